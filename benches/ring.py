@@ -1,0 +1,251 @@
+"""Ring oscillator bench: tuning curves of the 16 bands, quadrature trim at -15, 0 and +15, start-up mode."""
+
+import csv
+import os
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from sliq import measure, ngspice, tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["ring_vco", "divider"]
+TAPS = [0, 45, 90, 135, 180, 225, 270, 315]
+BANDS = range(16)
+STAIRCASE = [0.30, 0.40, 0.50, 0.60, 0.70]
+MIDDLE = 2
+TRIM_CODES = (-15, 15)
+CHANNELS = {10: 2.50e9, 11: 2.75e9, 12: 3.00e9, 13: 3.25e9}
+DIVIDE_BY = 12
+WORKERS = 2
+
+RAMP = 100e-12
+EDGE = 30e-12
+GRID = 10e-12
+START = 0.5e-9
+ENABLE_LATE = 0.3e-9
+SETTLE_PERIODS = 1
+COUNT_PERIODS = 10
+MARGIN = 0.96
+RETRY_STRETCH = 1.5
+PROBE_PERIODS = 3
+PROBE_GUESS = {15: 0.8e9, 0: 2.2e9}
+
+# Outside loads, and the dummies that give the four quadrature outputs equal loads.
+# ph0 drives the doubler's b input, the divider and a phase load; ph90 the doubler's d
+# input, a dummy first divider cell and a phase load; ph180 and ph270 a dummy doubler,
+# dummy first divider cells and phase loads. The odd taps' buffers drive nothing, since
+# their first stage alone sets what the ring node sees.
+FIXTURE = """
+.subckt inverter_load in vdd fins=4 route=5f
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*ajunc} adej={fins*ajunc} psej={fins*pjunc} pdej={fins*pjunc}
+Nn out in 0 0 nmos_lvt l=20n nfin={fins} asej={fins*ajunc} adej={fins*ajunc} psej={fins*pjunc} pdej={fins*pjunc}
+Cw_out out 0 {cwire}
+Croute in 0 {route}
+.ends inverter_load
+"""
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def deck(name, vdd, band, code, levels, lengths, late_enable=False):
+    """One transient from a supply ramp with no initial condition, then vctrl held at each level in turn.
+
+    Returns the deck and the (start, stop) time of each level.
+    """
+    qa, qb = 15 + code, 15 - code
+    controls = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    controls |= {f"qa{index}": bit for index, bit in enumerate(bits(qa, 5))}
+    controls |= {f"qb{index}": bit for index, bit in enumerate(bits(qb, 5))}
+    controls |= {f"n{index}": bit for index, bit in enumerate(bits(DIVIDE_BY - 8, 3))}
+
+    # Step times sit on a 10 ps grid: a breakpoint a hair away from a time point has
+    # stopped a run with "timestep too small".
+    points = [(0.0, levels[0] * vdd)]
+    windows = []
+    now = START + (ENABLE_LATE if late_enable else 0.0)
+    for index, (level, length) in enumerate(zip(levels, lengths)):
+        if index:
+            points += [(now, levels[index - 1] * vdd), (now + EDGE, level * vdd)]
+        length = GRID * np.ceil(length / GRID)
+        windows.append((now, now + length))
+        now += length
+    staircase = " ".join(f"{round(time / GRID) * 10}p {value:.6g}" for time, value in points)
+    if late_enable:
+        enable = f"pwl(0 0 {ENABLE_LATE:.6g} 0 {ENABLE_LATE + EDGE:.6g} {vdd})"
+    else:
+        enable = f"pwl(0 0 {RAMP:.6g} {vdd})"
+
+    taps = " ".join(f"v(p{tap})" for tap in TAPS)
+    lines = [
+        f"* ring bench, band {band}, trim code {code}",
+        ngspice.preamble(),
+        *[f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS],
+        FIXTURE,
+        "* supplies, split so the ring and the tap buffers are measured apart",
+        f"vring vdd_ring 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        f"vtap vdd_tap 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        f"vrest vdd 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        f"vload vdd_load 0 pwl(0 0 {RAMP:.6g} {vdd})",
+        f"ven en 0 {enable}",
+        *[f"v{net} {net} 0 {vdd * value}" for net, value in controls.items()],
+        f"vctrl vctrl_source 0 pwl({staircase})",
+        "rctrl vctrl_source vctrl 1k",
+        "",
+        "Xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
+        "+ p0 p45 p90 p135 p180 p225 p270 p315 vdd_ring 0 ring_vco",
+        *[f"Xtap{tap} p{tap} ph{tap} vdd_tap 0 tap_buffer" for tap in TAPS],
+        "",
+        "* write clock",
+        "Xdoubler ph0 ph90 double vdd 0 doubler",
+        "Xout double wck wckb vdd 0 out_buffer",
+        "Xwck wck vdd_load inverter_load fins=8 route=10f",
+        "Xwckb wckb vdd_load inverter_load fins=8 route=10f",
+        "",
+        f"* feedback divider, N = {DIVIDE_BY}",
+        "Xdivider ph0 n0 n1 n2 fb vdd 0 divider",
+        "Xfb fb vdd_load inverter_load fins=2 route=0",
+        "",
+        "* phase loads and dummies",
+        *[f"Xphase{tap} ph{tap} vdd_load inverter_load fins=4 route=5f" for tap in (0, 90, 180, 270)],
+        "Xdummy_doubler ph180 ph270 dummy_double vdd_load 0 doubler",
+        *[f"Xdummy_divider{tap} ph{tap} 0 0 dummy_mod{tap} dummy_out{tap} vdd_load 0 div23_tspc"
+          for tap in (90, 180, 270)],
+        "",
+        ".options method=trap",
+        f".tran 1p {round(now / GRID) * 10}p 0 1p",
+        f".save {taps} i(vring) i(vtap)",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {taps} i(vring) i(vtap)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", windows
+
+
+class Run:
+    """One transient of the bench and what was measured in each of its vctrl steps."""
+
+    def __init__(self, name, band, code, levels, periods, late_enable=False):
+        self.name, self.band, self.code, self.levels = name, band, code, levels
+        self.periods, self.late_enable = periods, late_enable
+
+    def simulate(self, folder, vdd, lengths):
+        text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable)
+        ngspice.run(text, folder, self.name)
+        path = folder / f"{self.name}.txt"
+        waves = ngspice.waves(path)
+        path.unlink()
+        t = waves["time"]
+        taps = [waves[f"v(p{tap})"] for tap in TAPS]
+        rising = measure.crossings(t, taps[0], vdd / 2)
+        self.frequency, self.spacing, self.ring_mw, self.tap_mw = [], [], [], []
+        for begin, end in windows:
+            edges = rising[(rising >= begin) & (rising <= end)][SETTLE_PERIODS:]
+            if edges.size < self.periods + 1:
+                raise measure.MeasureError(f"{self.name}: {max(edges.size - 1, 0)} periods in a step, "
+                                           f"{self.periods} needed")
+            self.frequency.append(measure.frequency(t, taps[0], vdd / 2, edges[0], edges[-1]))
+            self.spacing.append(tuning.spacing_deg(t, taps[0], taps[2], vdd / 2, edges[0], edges[-1]))
+            inside = (t >= edges[0]) & (t <= edges[-1])
+            self.ring_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vring)"][inside]))
+            self.tap_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vtap)"][inside]))
+        begin, end = windows[0]
+        first = rising[(rising >= begin) & (rising <= end)][SETTLE_PERIODS]
+        self.start_ok = tuning.tap_order_ok(t, taps, vdd / 2, first, end)
+        return self
+
+
+def _mean(t, v):
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def lengths_for(frequencies, periods):
+    """Step lengths that hold the settling and counted periods at the expected frequencies."""
+    return [(SETTLE_PERIODS + periods + 0.5) / (MARGIN * f) for f in frequencies]
+
+
+def main():
+    folder = ngspice.workdir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    volts = [level * vdd for level in STAIRCASE]
+
+    def attempt(job):
+        run, lengths = job
+        try:
+            return run.simulate(folder, vdd, lengths)
+        except measure.MeasureError:
+            # A step too short for its periods gets one rerun with longer steps.
+            return run.simulate(folder, vdd, [length * RETRY_STRETCH for length in lengths])
+
+    def pool(jobs):
+        with ThreadPoolExecutor(WORKERS) as workers:
+            return list(workers.map(attempt, jobs))
+
+    # Short probes of the slowest and fastest bands at the window's ends set the step lengths.
+    ends = [STAIRCASE[0], STAIRCASE[-1]]
+    probes = pool([(Run(f"probe{band}", band, 0, ends, PROBE_PERIODS), lengths_for([guess, guess], PROBE_PERIODS))
+                   for band, guess in PROBE_GUESS.items()])
+    slowest, fastest = probes
+
+    def expected(band):
+        share = band / 15
+        bottom, top = [1 / ((1 - share) / high + share / low)
+                       for high, low in zip(fastest.frequency, slowest.frequency)]
+        return [bottom + (top - bottom) * (level - ends[0]) / (ends[1] - ends[0]) for level in STAIRCASE]
+
+    runs = {run.band: run for run in pool(
+        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS), lengths_for(expected(band), COUNT_PERIODS))
+         for band in BANDS])}
+    curves = {band: (volts, runs[band].frequency) for band in BANDS}
+
+    # Trim at the band nearest 3 GHz mid-window, started with the enable raised after the supply.
+    middle = volts[MIDDLE]
+    trim_band = min(BANDS, key=lambda band: abs(runs[band].frequency[MIDDLE] - 3.0e9))
+    base = runs[trim_band]
+    trims = pool([(Run(f"trim{code:+d}", trim_band, code, [STAIRCASE[MIDDLE]], COUNT_PERIODS, late_enable=True),
+                   lengths_for([base.frequency[MIDDLE]], COUNT_PERIODS)) for code in TRIM_CODES])
+    codes = [TRIM_CODES[0], 0, TRIM_CODES[1]]
+    trim_frequency = [trims[0].frequency[0], base.frequency[MIDDLE], trims[1].frequency[0]]
+    trim_spacing = [trims[0].spacing[0], base.spacing[MIDDLE], trims[1].spacing[0]]
+
+    figures = {
+        "f_low_ghz": runs[15].frequency[0] / 1e9,
+        "f_high_ghz": runs[0].frequency[-1] / 1e9,
+        "overlap_pct": min(measure.band_overlap([(runs[band].frequency[0], runs[band].frequency[-1])
+                                                 for band in BANDS])),
+        "start_mode_ok": int(all(run.start_ok for run in [*runs.values(), *trims])),
+        "trim_shift_pct_per_code": tuning.trim_shift_pct(codes, trim_frequency),
+        "trim_step_deg": (trim_spacing[-1] - trim_spacing[0]) / (codes[-1] - codes[0]),
+        "kvco_rel_per_v": tuning.relative_gain(volts, base.frequency, middle),
+        "trim_band": trim_band,
+        "ring_power_mw": base.ring_mw[MIDDLE],
+        "tap_power_mw": base.tap_mw[MIDDLE],
+    }
+    for channel, target in CHANNELS.items():
+        band, vctrl = tuning.lock_point(curves, target, middle)
+        figures[f"lock_band_n{channel}"] = band
+        figures[f"lock_vctrl_n{channel}"] = vctrl
+
+    with open(folder / "tuning.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["band", "vctrl_v", "frequency_ghz"])
+        for band in BANDS:
+            for vctrl, frequency in zip(volts, runs[band].frequency):
+                writer.writerow([band, f"{vctrl:.4f}", f"{frequency / 1e9:.5f}"])
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

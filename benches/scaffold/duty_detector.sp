@@ -1,0 +1,4 @@
+* behavioural detector, decision held low (scaffolding)
+.subckt duty_detector wck wckb clk chop dout vdd vss
+R1 dout vss 1k
+.ends duty_detector

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had only the specification and the
+plan. A second reading of the plan added the cases marked R2. Each row gives the case that failed,
+how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
+is not built yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Loop centred on an 8 MHz crossover, while the row is the closed-loop -3 dB bandwidth. With
+       100 uA, 6 kohm, 14 pF and 0.9 pF the bandwidth reaches 17.8 MHz at slow.
+     - high
+     - Filter sized for an 8 MHz closed-loop bandwidth, with Icp made as V/R so that Icp times R
+       holds over rscale.
+     - ``sliq/loop.py`` sizes the filter. The model bench (bandwidth, phase_margin on every channel
+       and corner) is not built yet.
+   * - 2
+     - The band search keeps the band just above the target, which can need vctrl outside the
+       window (0.27 vdd at typical on channel 12).
+     - high
+     - A last trial counts band c+1 and keeps the nearer count. Bands span at least twice half a
+       step plus one count.
+     - Logic bench around the model, with targets swept across a band step. Not built yet.
+   * - 3
+     - Band bank covered transistor spread only. At fast with cscale 0.8 band 15 bottoms out at
+       2.81 GHz, and at slow with cscale 1.2 one pair overlaps 2.4%.
+     - high
+     - Four bits with about 2.8:1 coverage at typical and wide bands, with the overlap rule held at
+       each corner with its own cscale.
+     - Ring bench at typical, slow and fast: ring_low, ring_high, band_overlap over all 15 pairs.
+       The crossings runs are not made yet.
+   * - 4
+     - A one-sided trim slows the ring by 0.67% a code, so code +3 loses lock at slow on the top
+       channel.
+     - high
+     - Complementary trim, qa = 15 + c and qb = 15 - c, so the total trim load is constant.
+     - Ring bench at codes -15, 0 and +15, row ``trim_frequency_shift`` (under 0.1% a code).
+   * - 5
+     - Chopping with a "pair agrees" rule leaves the comparator offset as a dead band, up to 1.9
+       degrees of quadrature.
+     - high
+     - The trim settles in each input order and keeps the midpoint code.
+     - Trim bench and logic bench with a 14 mV offset. Not built yet.
+   * - 6
+     - Complements from the ring's 180 and 270 degree taps turn tap duty error into quadrature
+       error (4.5 degrees at 50.5% tap duty).
+     - high
+     - The doubler takes the 0 and 90 degree taps only and makes both complements from them.
+     - ``spice/doubler.sp`` has only the b and d inputs. The doubler bench judges single-cycle duty.
+       The trim bench log of tap duty is not built yet.
+   * - 7
+     - CPU plan short by one to two orders of magnitude (the loop deck carries the 6.5 GHz write
+       clock).
+     - high
+     - Loop run from the preset lock point with a 500 ps phase error, priced on a 50 ns trial.
+       The two-run form replaces a corner that passes 30 minutes.
+     - Every bench prints ``cpu_s``, and ``make trial`` prices the loop. The costs are in the
+       design notes.
+   * - 8
+     - Loss of lock missed when the loop slips by a few percent, since a 32-cycle window never
+       reads off by two.
+     - medium
+     - The count error accumulates from lock, and a drift of two cycles drops locked.
+     - Logic bench with the ring pinned 0.5%, 1.8% and 3% off. Not built yet.
+   * - 9
+     - The lock detector sampled the feedback count on the reference edge that feedback edges meet
+       in lock.
+     - medium
+     - The Gray count is sampled on the reference's falling edge.
+     - Logic bench with feedback within 50 ps of the reference. Not built yet.
+   * - 10
+     - vctrl held at vmid while bias_gen is off, qa's stages unnamed, only the 0 degree tap loaded.
+     - low
+     - vctrl goes to vss while en is low, taps are named by stage, and dummies equalise the tap loads.
+     - ``spice/loop_filter.sp``, ``spice/ring_vco.sp`` and the ring bench, which loads every tap as
+       in the core.
+   * - R2.1
+     - NAND(b, d) sees the taps directly and NAND(bbar, dbar) one inverter later, so every second
+       write-clock pulse is late. At 3.25 GHz with an 8 ps inverter single-cycle duty alternates
+       between 47.5% and 52.7% while the average stays 50%.
+     - high
+     - The true inputs pass a delay matched to the complementing inverters, so both NANDs see their
+       inputs together. The complements are still made from the 0 and 90 degree taps (row 6).
+     - Doubler bench rows ``doubler_cycle_duty_low`` and ``doubler_cycle_duty_high``, on each
+       single write-clock cycle. The trim bench must judge single cycles too (pending).
+   * - R2.2
+     - The band search never counts band 0, and reports band fail on usable end bands (slow,
+       channel 13, band 0 at 2.98 GHz at vmid). At band 15 the c+1 trial wraps to band 0.
+     - medium
+     - When the search ends on band 0, band 0 is counted in the last trial. At band 15 the c+1
+       trial is skipped. Band fail is set only if the loop then fails to lock.
+     - Logic bench on every channel and corner. Not built yet (``band_search_ends`` in
+       ``signoff/pending``).
+   * - R2.3
+     - A channel write while locked has no sequence. The loop can hold a wrong band outside the
+       window and stay locked, or fail to relock with auto-relock clear.
+     - medium
+     - A channel write clears locked and trim done and reruns preset, band search, lock and trim,
+       whatever auto-relock says.
+     - Logic bench with channel changes while locked. Not built yet (``channel_change`` in
+       ``signoff/pending``).

@@ -1,0 +1,1 @@
+"""SLIQ measurements, bench helpers and loop model."""

@@ -1,0 +1,209 @@
+"""Measurements on simulated waveforms: edges, frequency, duty, phase error, lock and band overlap."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a NaN or an infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated between samples."""
+    t, v = _trace(t, v)
+    above = v > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    edges = _window(crossings(t, v, level), start, stop)
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges in the window, three needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(t, v, level, start=None, stop=None):
+    """High time over period, averaged over the whole periods inside [start, stop]."""
+    rises = _window(crossings(t, v, level, True), start, stop)
+    falls = _window(crossings(t, v, level, False), start, stop)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges in the window")
+    highs = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        highs.append(fall[0] - first)
+    return float(np.sum(highs) / (rises[-1] - rises[0]))
+
+
+def _window(edges, start, stop):
+    lower = -np.inf if start is None else start
+    upper = np.inf if stop is None else stop
+    return edges[(edges >= lower) & (edges <= upper)]
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge minus the nearest reference edge, one value per reference edge.
+
+    Positive means the feedback lags the reference. Reference edges with no feedback
+    edge within half a reference period are left out.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.size < 2 or fb.size < 1:
+        raise MeasureError("two reference edges and one feedback edge are needed")
+    half = 0.5 * float(np.median(np.diff(ref)))
+    times, errors = [], []
+    for edge in ref:
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        if abs(nearest - edge) < half:
+            times.append(edge)
+            errors.append(nearest - edge)
+    return np.array(times), np.array(errors)
+
+
+def held_cycles(ref_edges, fb_edges, period, phase_limit, ppm_limit):
+    """Reference cycles at the end of a run in which the loop holds lock.
+
+    A cycle holds when |phase error| <= phase_limit and the feedback period lies
+    within ppm_limit of the reference period. Counting stops at the first cycle
+    from the end that fails either test.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if period <= 0 or phase_limit <= 0 or ppm_limit <= 0:
+        raise MeasureError("period and limits must be positive")
+    if ref.size < 2 or fb.size < 2:
+        raise MeasureError("two reference and two feedback edges are needed")
+    times, errors = phase_errors(ref, fb)
+    if times.size < 2:
+        raise MeasureError("no feedback edge near the reference")
+    pairs = {time: error for time, error in zip(times, errors)}
+    held = 0
+    for edge_now, edge_before in zip(ref[::-1][:-1], ref[::-1][1:]):
+        if edge_now not in pairs or edge_before not in pairs:
+            break
+        fb_period = (edge_now + pairs[edge_now]) - (edge_before + pairs[edge_before])
+        if abs(pairs[edge_now]) > phase_limit or abs(fb_period - period) > ppm_limit * 1e-6 * period:
+            break
+        held += 1
+    return held
+
+
+def band_overlap(bands):
+    """Overlap of each adjacent pair of bands, as a share of the narrower band's span, in percent.
+
+    bands holds (f_low, f_high) at the two ends of the control window, in band-code order.
+    Returns the list of the pairs' overlaps; its minimum is the worst pair.
+    """
+    spans = [(float(low), float(high)) for low, high in bands]
+    if len(spans) < 2:
+        raise MeasureError("two bands or more are needed")
+    for low, high in spans:
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+            raise MeasureError(f"band ({low}, {high}) does not rise over the window")
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(spans[:-1], spans[1:]):
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        overlaps.append(100.0 * shared / narrower)
+    return overlaps
+
+
+def cycle_duties(t, v, level, start=None, stop=None):
+    """Duty of each whole cycle inside [start, stop], rising edge to rising edge, in time order.
+
+    The doubled clock alternates between two kinds of cycle, so the extremes of this
+    list are the per-cycle duties that an averaged duty hides.
+    """
+    rises = _window(crossings(t, v, level, True), start, stop)
+    falls = _window(crossings(t, v, level, False), start, stop)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges in the window")
+    duties = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        duties.append((fall[0] - first) / (second - first))
+    return np.array(duties)
+
+
+def period_split(t, v, level, start=None, stop=None):
+    """Largest difference between two consecutive periods inside [start, stop], always positive."""
+    rises = _window(crossings(t, v, level, True), start, stop)
+    if rises.size < 3:
+        raise MeasureError(f"only {rises.size} rising edges in the window, three needed")
+    return float(np.max(np.abs(np.diff(np.diff(rises)))))
+
+
+def duty_skew(t, v, level, start=None, stop=None, group=1):
+    """Error of the averaged duty as a time: (duty - 1/2) times the mean period.
+
+    Positive when the high phase is the longer one. The average runs over whole groups of
+    cycles (group = 2 for a doubled clock, whose cycles alternate) so that an odd cycle left
+    at the end of the window does not bias it. On a doubled clock fed with exact quadrature
+    this is the rise/fall skew that a duty trim would turn into quadrature error.
+    """
+    if group < 1 or int(group) != group:
+        raise MeasureError("group must be a whole number of cycles")
+    rises = _window(crossings(t, v, level, True), start, stop)
+    falls = _window(crossings(t, v, level, False), start, stop)
+    cycles = (rises.size - 1) // group * group
+    if cycles < 1:
+        raise MeasureError(f"fewer than {group} whole cycles in the window")
+    rises = rises[:cycles + 1]
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        high += fall[0] - first
+    period = (rises[-1] - rises[0]) / cycles
+    return float(high / cycles - period / 2)
+
+
+def complement_skew(t, true, complement, level, start=None, stop=None):
+    """Worst time from an edge of a clock to the opposite edge of its complement.
+
+    Each rising edge of true is paired with the nearest falling edge of complement and each
+    falling edge with the nearest rising one. Returns the pairing of largest magnitude,
+    signed (complement minus true), so positive means the complement lags.
+    """
+    t, true = _trace(t, true)
+    t, complement = _trace(t, complement)
+    rises = _window(crossings(t, true, level, True), start, stop)
+    falls = _window(crossings(t, true, level, False), start, stop)
+    if rises.size < 2 or falls.size < 1:
+        raise MeasureError("the clock has fewer than two rising edges or no falling edge in the window")
+    quarter = 0.25 * float(np.mean(np.diff(rises)))
+    worst = 0.0
+    for edges, rising in ((rises, False), (falls, True)):
+        opposite = crossings(t, complement, level, rising)
+        for edge in edges:
+            if opposite.size == 0:
+                raise MeasureError("the complement has no edge to pair")
+            gap = opposite[np.argmin(np.abs(opposite - edge))] - edge
+            if abs(gap) > quarter:
+                raise MeasureError(f"no complement edge within a quarter period of the edge at {edge:.4g} s")
+            if abs(gap) > abs(worst):
+                worst = gap
+    return float(worst)

@@ -1,0 +1,82 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# ngspice and the OSDI models can abort with exit code 0, so the log is read too.
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+    r"no such command|unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
+    r"could not find a valid modelname|unknown subckt",
+    re.I | re.M,
+)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def preamble(ahead=()):
+    """The corner's models and parameters, then any files in ahead, then the project's leaf cells.
+
+    ngspice keeps the first definition of a subcircuit, so a file in ahead overrides a leaf cell.
+    """
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(name)
+        if not path or not Path(path).is_file():
+            raise SimulationError(f"{name} is not set to a file; run this bench through signoff")
+        paths[name] = path
+    lines = [f".include {paths['SIGNOFF_HEADER']}"]
+    lines += [f".include {Path(path).resolve()}" for path in ahead]
+    lines.append(f".include {paths['SIGNOFF_NETLIST']}")
+    return "\n".join(lines) + "\n"
+
+
+def workdir():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise SimulationError("SIGNOFF_DIR is not set; run this bench through signoff")
+    return Path(path)
+
+
+def run(deck, folder, name, minutes=30):
+    """Write and run one deck in batch mode; returns the log. Any sign of a failed run raises."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = FATAL.search(log)
+    if done.returncode or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
+    return log
+
+
+def values(log):
+    """{name: last value} of the 'name = number' lines a deck printed."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path} holds no usable columns")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}

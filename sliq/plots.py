@@ -1,0 +1,40 @@
+"""Plots of bench results for the documentation."""
+
+import csv
+from collections import defaultdict
+
+CHANNEL_EDGES_GHZ = (2.5, 3.25)
+
+
+def tuning(csv_path, png_path, title="Ring tuning curves, ring bench, schematic"):
+    """The 16 band tuning curves of a ring bench run (tuning.csv), with the channel range marked."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    curves = defaultdict(list)
+    with open(csv_path, newline="") as stream:
+        for row in csv.DictReader(stream):
+            curves[int(row["band"])].append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
+    if not curves:
+        raise ValueError(f"{csv_path} holds no tuning points")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    colours = plt.get_cmap("viridis")
+    for band in sorted(curves):
+        points = sorted(curves[band])
+        axes.plot([v for v, _ in points], [f for _, f in points], marker=".", lw=1.2,
+                  color=colours(band / 15), label=f"{band}")
+    for edge in CHANNEL_EDGES_GHZ:
+        axes.axhline(edge, color="firebrick", ls="--", lw=1)
+    axes.text(axes.get_xlim()[0], CHANNEL_EDGES_GHZ[1], " 3.25 GHz", va="bottom", color="firebrick", fontsize=8)
+    axes.text(axes.get_xlim()[0], CHANNEL_EDGES_GHZ[0], " 2.5 GHz", va="top", color="firebrick", fontsize=8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)

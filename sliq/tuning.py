@@ -1,0 +1,116 @@
+"""Ring tuning figures: tap order, tap spacing, relative gain, lock points and trim shift."""
+
+import numpy as np
+
+from .measure import MeasureError, crossings
+
+
+def tap_order_ok(t, taps, level, start, stop, tolerance=22.5):
+    """True when, in every whole period inside [start, stop], the taps rise in list order.
+
+    taps holds the waveforms of the eight taps in phase order (0, 45, ... 315 degrees).
+    Each tap must rise within tolerance degrees of its own 45-degree slot after the first.
+    """
+    if len(taps) < 2:
+        raise MeasureError("two taps or more are needed")
+    edges = [crossings(t, v, level) for v in taps]
+    first = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
+    if first.size < 2:
+        raise MeasureError("fewer than two rising edges of the first tap in the window")
+    slot = 360.0 / len(taps)
+    for begin, end in zip(first[:-1], first[1:]):
+        period = end - begin
+        for index, tap in enumerate(edges[1:], start=1):
+            inside = tap[(tap > begin) & (tap < end)]
+            if inside.size != 1:
+                return False
+            phase = (inside[0] - begin) / period * 360.0
+            if abs(phase - index * slot) > tolerance:
+                return False
+    return True
+
+
+def spacing_deg(t, early, late, level, start, stop):
+    """Mean delay from each rising edge of early to the next rising edge of late, in degrees of its period."""
+    first = crossings(t, early, level)
+    first = first[(first >= start) & (first <= stop)]
+    second = crossings(t, late, level)
+    if first.size < 2:
+        raise MeasureError("fewer than two rising edges of the early tap in the window")
+    phases = []
+    for begin, end in zip(first[:-1], first[1:]):
+        inside = second[(second >= begin) & (second < end)]
+        if inside.size != 1:
+            raise MeasureError("a period of the early tap without exactly one edge of the late tap")
+        phases.append((inside[0] - begin) / (end - begin))
+    return 360.0 * float(np.mean(phases))
+
+
+def _curve(vctrl, frequency):
+    v = np.asarray(vctrl, dtype=float)
+    f = np.asarray(frequency, dtype=float)
+    if v.ndim != 1 or v.shape != f.shape or v.size < 2:
+        raise MeasureError("a tuning curve needs two or more (vctrl, frequency) points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasureError("a tuning curve holds a NaN or an infinity")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("vctrl must rise strictly along the curve")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must be positive and rise with vctrl")
+    return v, f
+
+
+def relative_gain(vctrl, frequency, at):
+    """(df/dvctrl)/f at vctrl = at, from the two staircase points either side, per volt."""
+    v, f = _curve(vctrl, frequency)
+    if not v[0] < at < v[-1]:
+        raise MeasureError(f"vctrl {at} is not inside the curve")
+    below = np.flatnonzero(v < at)[-1]
+    above = np.flatnonzero(v > at)[0]
+    slope = (f[above] - f[below]) / (v[above] - v[below])
+    return float(slope / np.interp(at, v, f))
+
+
+def vctrl_at(vctrl, frequency, target):
+    """vctrl at which the curve reaches target, linear between points and beyond the ends."""
+    v, f = _curve(vctrl, frequency)
+    if target <= f[0]:
+        pair = 0
+    elif target >= f[-1]:
+        pair = v.size - 2
+    else:
+        pair = int(np.flatnonzero(f <= target)[-1])
+    slope = (v[pair + 1] - v[pair]) / (f[pair + 1] - f[pair])
+    return float(v[pair] + (target - f[pair]) * slope)
+
+
+def lock_point(curves, target, middle):
+    """(band, vctrl) for a target frequency: the band whose curve puts it nearest to vctrl = middle.
+
+    curves maps band code to (vctrl points, frequencies). The vctrl is interpolated on that
+    band's curve and may lie outside the curve when no band reaches the target.
+    """
+    if not curves:
+        raise MeasureError("no tuning curves")
+    best = None
+    for band in sorted(curves):
+        v = vctrl_at(*curves[band], target)
+        if best is None or abs(v - middle) < abs(best[1] - middle):
+            best = (band, v)
+    return best
+
+
+def trim_shift_pct(codes, frequencies):
+    """Largest frequency shift per trim code between any two of the runs, in percent."""
+    c = np.asarray(codes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if c.ndim != 1 or c.shape != f.shape or c.size < 2:
+        raise MeasureError("two trim codes or more are needed, each with its frequency")
+    if not (np.all(np.isfinite(f)) and np.all(f > 0)) or len(set(c.tolist())) != c.size:
+        raise MeasureError("frequencies must be positive and the codes distinct")
+    worst = 0.0
+    for i in range(c.size):
+        for j in range(i + 1, c.size):
+            shift = abs(f[j] - f[i]) / min(f[i], f[j]) / abs(c[j] - c[i])
+            worst = max(worst, shift)
+    return 100.0 * worst

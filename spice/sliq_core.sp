@@ -1,0 +1,30 @@
+* SLIQ core: ring, taps, doubler, divider, loop and duty detector
+.subckt sliq_core ref en pump_en preset chop dclk b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4
++ n0 n1 n2 fb ph0 ph90 ph180 ph270 wck wckb dout vdd vss
+
+* ring and tap buffers
+xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4
++ p0 p45 p90 p135 p180 p225 p270 p315 vdd vss ring_vco
+xtap0 p0 ph0 vdd vss tap_buffer
+xtap45 p45 ph45 vdd vss tap_buffer
+xtap90 p90 ph90 vdd vss tap_buffer
+xtap135 p135 ph135 vdd vss tap_buffer
+xtap180 p180 ph180 vdd vss tap_buffer
+xtap225 p225 ph225 vdd vss tap_buffer
+xtap270 p270 ph270 vdd vss tap_buffer
+xtap315 p315 ph315 vdd vss tap_buffer
+
+* write clock
+xdbl ph0 ph90 dbl vdd vss doubler
+xob dbl wck wckb vdd vss out_buffer
+
+* feedback
+xdiv ph0 n0 n1 n2 fb vdd vss divider
+xpfd ref fb up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vctrl ibias pump_en vdd vss charge_pump
+xlf vctrl preset en vmid vss loop_filter
+xbias en ibias vmid vdd vss bias_gen
+
+* duty and quadrature detector
+xdet wck wckb dclk chop dout vdd vss duty_detector
+.ends sliq_core

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from sliq import measure
+
+PS = 1e-12
+
+
+def clock(rises, falls, ramp=1 * PS, high=0.7, grid=None):
+    """Clock with linear edges whose half-swing crossings fall exactly on the given times.
+
+    Sampled at its corners, or on grid when two clocks must share one time axis.
+    """
+    events = sorted([(edge, True) for edge in rises] + [(edge, False) for edge in falls])
+    level = 0.0 if events[0][1] else high
+    t, v = [events[0][0] - 10 * PS], [level]
+    for edge, rising in events:
+        t += [edge - ramp / 2, edge + ramp / 2]
+        v += [level, high if rising else 0.0]
+        level = v[-1]
+    t.append(events[-1][0] + 10 * PS)
+    v.append(level)
+    if grid is None:
+        return np.array(t), np.array(v)
+    return grid, np.interp(grid, t, v)
+
+
+def alternating(first, second, high, cycles=8):
+    """Doubled clock whose periods alternate first, second, ... with a fixed high time."""
+    periods = [first, second] * (cycles // 2)
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    return clock(rises, rises[:-1] + high)
+
+
+def test_cycle_duties_alternate_with_the_periods():
+    t, v = alternating(160 * PS, 140 * PS, 60 * PS)
+    duties = measure.cycle_duties(t, v, 0.35)
+    assert duties[0::2] == pytest.approx(np.full(4, 60 / 160), abs=1e-4)
+    assert duties[1::2] == pytest.approx(np.full(4, 60 / 140), abs=1e-4)
+
+
+def test_cycle_duties_of_the_complement_are_the_low_times():
+    t, v = alternating(160 * PS, 140 * PS, 60 * PS)
+    duties = measure.cycle_duties(t, 0.7 - v, 0.35)
+    assert sorted(set(np.round(duties, 4))) == pytest.approx([1 - 60 / 140, 1 - 60 / 160], abs=1e-4)
+
+
+def test_period_split_of_alternating_periods():
+    t, v = alternating(160 * PS, 140 * PS, 60 * PS)
+    assert measure.period_split(t, v, 0.35) == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("periods", [[150, 150, 170, 150, 152], [152, 150, 170, 150, 150]])
+def test_period_split_picks_the_worst_pair_in_either_order(periods):
+    rises = np.concatenate([[0.0], np.cumsum(periods)]) * PS
+    t, v = clock(rises, rises[:-1] + 70 * PS)
+    assert measure.period_split(t, v, 0.35) == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("high, skew", [(78.5, 2.0), (75.0, -1.5)])
+def test_duty_skew_sign_and_size(high, skew):
+    rises = np.arange(9) * 153 * PS
+    t, v = clock(rises, rises[:-1] + high * PS)
+    assert measure.duty_skew(t, v, 0.35) == pytest.approx(skew * PS, abs=0.01 * PS)
+
+
+def test_duty_skew_of_alternating_cycles_is_the_mean():
+    t, v = alternating(160 * PS, 140 * PS, 75 * PS)
+    assert measure.duty_skew(t, v, 0.35, group=2) == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def test_duty_skew_drops_an_odd_cycle_at_the_end():
+    # seven cycles: 160, 140, ... 160 ps; over all seven the mean period is 151.4 ps, not 150
+    t, v = alternating(160 * PS, 140 * PS, 75 * PS, cycles=8)
+    stop = 1060 * PS + 1 * PS
+    assert measure.duty_skew(t, v, 0.35, stop=stop, group=2) == pytest.approx(0.0, abs=0.01 * PS)
+    assert measure.duty_skew(t, v, 0.35, stop=stop) == pytest.approx((75 - 1060 / 14) * PS, abs=0.01 * PS)
+
+
+def test_duty_skew_needs_a_whole_group():
+    t, v = clock([0.0, 150 * PS], [75 * PS])
+    with pytest.raises(measure.MeasureError):
+        measure.duty_skew(t, v, 0.35, group=2)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_skew(t, v, 0.35, group=0)
+
+
+@pytest.mark.parametrize("late_fall, late_rise, worst", [(2.0, -5.0, -5.0), (5.0, -2.0, 5.0)])
+def test_complement_skew_picks_the_worst_edge_in_either_order(late_fall, late_rise, worst):
+    rises = np.arange(6) * 150 * PS
+    falls = rises[:-1] + 75 * PS
+    grid = np.arange(-20.0, 800.0, 0.1) * PS
+    t, true = clock(rises, falls, grid=grid)
+    _, complement = clock(falls + late_rise * PS, rises + late_fall * PS, grid=grid)
+    assert measure.complement_skew(t, true, complement, 0.35) == pytest.approx(worst * PS, abs=0.05 * PS)
+
+
+def test_complement_skew_of_the_same_clock_fails():
+    rises = np.arange(6) * 150 * PS
+    t, v = clock(rises, rises[:-1] + 75 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.complement_skew(t, v, v, 0.35)
+
+
+@pytest.mark.parametrize("function", [measure.cycle_duties, measure.period_split, measure.duty_skew])
+def test_flat_or_garbled_waveform_raises(function):
+    t = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        function(t, np.full(101, 0.7), 0.35)
+    with pytest.raises(measure.MeasureError):
+        function(t, np.where(t > 0.5e-9, np.nan, 0.0), 0.35)
+    with pytest.raises(measure.MeasureError):
+        function(t[:-1], np.zeros(101), 0.35)
+
+
+def test_period_split_needs_three_edges():
+    t, v = clock([0.0, 150 * PS], [75 * PS])
+    with pytest.raises(measure.MeasureError):
+        measure.period_split(t, v, 0.35)
+
+
+def test_complement_skew_rejects_a_missing_complement():
+    rises = np.arange(6) * 150 * PS
+    t, v = clock(rises, rises[:-1] + 75 * PS)
+    with pytest.raises(measure.MeasureError):
+        measure.complement_skew(t, v, np.zeros_like(v), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.complement_skew(t, v, v[:-1], 0.35)

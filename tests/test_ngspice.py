@@ -1,0 +1,47 @@
+import pytest
+
+from sliq import ngspice
+
+
+def test_values_reads_printed_figures():
+    log = "f_low_ghz = 2.41\nnoise line\nheld_cycles = 25\ncpu_s = 1.5e+02\n"
+    assert ngspice.values(log) == {"f_low_ghz": 2.41, "held_cycles": 25.0, "cpu_s": 150.0}
+
+
+def test_values_skips_garbled_lines():
+    assert ngspice.values("f = nan\nx = 1.2.3\n") == {}
+
+
+def test_preamble_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.preamble()
+
+
+def test_waves_missing_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.waves(tmp_path / "absent.txt")
+
+
+def test_waves_garbled_file(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n1 2 3\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.waves(path)
+
+
+def test_waves_reads_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 0.1\n1e-9 0.6\n")
+    columns = ngspice.waves(path)
+    assert columns["v(a)"][1] == pytest.approx(0.6)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* broken\nx1 a b nosuchcell\n.end\n", tmp_path, "broken", minutes=1)
+
+
+def test_run_passes_a_good_deck(tmp_path):
+    log = ngspice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n", tmp_path, "good", minutes=1)
+    assert ngspice.values(log)["vb"] == pytest.approx(0.75)
