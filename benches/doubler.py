@@ -1,5 +1,6 @@
 """Doubler and output buffer: per-cycle duty, period split, rise/fall skew, wck/wckb skew and power."""
 
+import math
 import os
 import resource
 import sys
@@ -10,6 +11,7 @@ RING_GHZ = (3.25, 2.5)
 SETTLE_PERIODS = 4
 MEASURE_PERIODS = 6
 
+# pass limits: the quadrature budget's 0.8 ps and the detector's 0.5 ps
 LIMITS = {
     "cycle_duty_min_pct": (48.0, None),
     "cycle_duty_max_pct": (None, 52.0),
@@ -111,12 +113,12 @@ def main():
         "wck_wckb_skew_ps": max(run["wck_wckb_skew_ps"] for run in runs),
         "power_uw": runs[0]["power_uw"],
     }
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime
+                           for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
-    failures = []
+    failures = [f"{name} is not a number" for name, value in figures.items() if not math.isfinite(value)]
     for name, (low, high) in LIMITS.items():
         if (low is not None and figures[name] < low) or (high is not None and figures[name] > high):
             failures.append(f"{name} = {figures[name]:.4g}")

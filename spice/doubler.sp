@@ -28,7 +28,8 @@ Ncompnb nand_comp_stack bbar vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={
 
 * output NAND
 * Its pull-down is two stacks with the inputs in both orders, so both write-clock pulses of a
-* ring period end through the same mix of top and bottom devices.
+* ring period end through the same mix of top and bottom devices. The 9-fin pull-ups leave the
+* doubled clock about 0.5 ps long at half swing, which the out_buffer's input stage takes back.
 Noutpt out nand_true vdd vdd pmos_lvt l=20n nfin=9 asej={9*ajunc} adej={9*ajunc} psej={9*pjunc} pdej={9*pjunc}
 Noutpc out nand_comp vdd vdd pmos_lvt l=20n nfin=9 asej={9*ajunc} adej={9*ajunc} psej={9*pjunc} pdej={9*pjunc}
 Noutnta out nand_true out_stack_a vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}

@@ -2,8 +2,9 @@
 .subckt duty_detector wck wckb clk chop dout vdd vss
 
 * two-pole averagers
-* Two poles of 2 ns leave about 70 uV of 6.5 GHz ripple at the fast corner, a few fs of duty,
-* and settle within a small part of one comparator period after a trim step.
+* Two 2 ns sections leave about 0.25 mV p-p of 6.5 GHz ripple between the comparator inputs
+* (0.6 mV at the fast corner), under 0.05 ps of duty. They settle to 1% of a trim step in
+* 25 ns (35 ns at slow), inside one comparator period.
 Rwck1 wck avg_wck1 {10k*rscale}
 Cwck1 avg_wck1 vss {200f*cscale}
 Rwck2 avg_wck1 avg_wck {10k*rscale}
