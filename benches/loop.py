@@ -18,11 +18,11 @@ PERIOD = 1 / F_REF
 PHASE_STEP = 500e-12
 CHANNEL = 12
 
-# Preset band and vctrl (fraction of vdd) for channel 12, from the ring bench at each corner
+# Preset band and vctrl (volts) for channel 12, from the ring bench's lock points at each corner
 PRESET = {
-    "typical": (3, 0.45),
-    "slow": (3, 0.45),
-    "fast": (3, 0.45),
+    "typical": (4, 0.3452),
+    "slow": (4, 0.3452),
+    "fast": (4, 0.3452),
 }
 
 RUN_NS = 600
@@ -50,10 +50,11 @@ def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
     lines += [
         f".param nscaffold={CHANNEL}",
         "",
-        "* supplies ramp together; the outside loads have their own",
-        f"vcore vdd 0 pwl(0 0 100p {vdd})",
-        f"vload vddload 0 pwl(0 0 100p {vdd})",
-        f"ven en 0 pwl(0 0 100p {vdd})",
+        "* The supplies are on from the operating point, so vctrl keeps its preset; the ring",
+        "* starts when en rises. The outside loads have their own supply.",
+        f"vcore vdd 0 {vdd}",
+        f"vload vddload 0 {vdd}",
+        f"ven en 0 pwl(0 0 20p 0 40p {vdd})",
         f"vpump pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12} {vdd})",
     ]
     lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls.items()]
@@ -77,7 +78,8 @@ def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
         lines += inverter(f"load_{net}", net, 1, "1f")
     lines += [
         "",
-        f".ic v(xcore.vctrl)={vctrl * vdd}",
+        "* both filter capacitors start at the preset",
+        f".ic v(xcore.vctrl)={vctrl} v(xcore.xlf.c1top)={vctrl}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -3,6 +3,7 @@
 import csv
 import os
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,20 +25,22 @@ WORKERS = 2
 RAMP = 100e-12
 EDGE = 30e-12
 GRID = 10e-12
-START = 0.5e-9
+START = 0.8e-9
 ENABLE_LATE = 0.3e-9
-SETTLE_PERIODS = 1
+SETTLE = 100e-12
 COUNT_PERIODS = 10
 MARGIN = 0.96
 RETRY_STRETCH = 1.5
-PROBE_PERIODS = 3
-PROBE_GUESS = {15: 0.8e9, 0: 2.2e9}
+PROBE_PERIODS = 2
+PROBE_GUESS = {15: 0.7e9, 0: 2.2e9}
 
-# Outside loads, and the dummies that give the four quadrature outputs equal loads.
-# ph0 drives the doubler's b input, the divider and a phase load; ph90 the doubler's d
-# input, a dummy first divider cell and a phase load; ph180 and ph270 a dummy doubler,
-# dummy first divider cells and phase loads. The odd taps' buffers drive nothing, since
-# their first stage alone sets what the ring node sees.
+# Outside loads, and the dummies that give the four quadrature outputs equal loads:
+#   ph0    doubler b input, divider, phase load
+#   ph90   doubler d input, dummy first divider cell, phase load
+#   ph180  dummy doubler b input, dummy first divider cell, phase load
+#   ph270  dummy doubler d input, dummy first divider cell, phase load
+# The odd taps' buffers drive nothing, since their first stage alone sets what the ring
+# node sees.
 FIXTURE = """
 .subckt inverter_load in vdd fins=4 route=5f
 Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*ajunc} adej={fins*ajunc} psej={fins*pjunc} pdej={fins*pjunc}
@@ -63,8 +66,8 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
     controls |= {f"qb{index}": bit for index, bit in enumerate(bits(qb, 5))}
     controls |= {f"n{index}": bit for index, bit in enumerate(bits(DIVIDE_BY - 8, 3))}
 
-    # Step times sit on a 10 ps grid: a breakpoint a hair away from a time point has
-    # stopped a run with "timestep too small".
+    # Step times sit on a 10 ps grid, because a breakpoint a hair away from a time point
+    # has stopped a run with "timestep too small".
     points = [(0.0, levels[0] * vdd)]
     windows = []
     now = START + (ENABLE_LATE if late_enable else 0.0)
@@ -148,7 +151,7 @@ class Run:
         rising = measure.crossings(t, taps[0], vdd / 2)
         self.frequency, self.spacing, self.ring_mw, self.tap_mw = [], [], [], []
         for begin, end in windows:
-            edges = rising[(rising >= begin) & (rising <= end)][SETTLE_PERIODS:]
+            edges = rising[(rising >= begin + SETTLE) & (rising <= end)]
             if edges.size < self.periods + 1:
                 raise measure.MeasureError(f"{self.name}: {max(edges.size - 1, 0)} periods in a step, "
                                            f"{self.periods} needed")
@@ -158,8 +161,7 @@ class Run:
             self.ring_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vring)"][inside]))
             self.tap_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vtap)"][inside]))
         begin, end = windows[0]
-        first = rising[(rising >= begin) & (rising <= end)][SETTLE_PERIODS]
-        self.start_ok = tuning.tap_order_ok(t, taps, vdd / 2, first, end)
+        self.start_ok = tuning.tap_order_ok(t, taps, vdd / 2, begin + SETTLE, end)
         return self
 
 
@@ -168,8 +170,11 @@ def _mean(t, v):
 
 
 def lengths_for(frequencies, periods):
-    """Step lengths that hold the settling and counted periods at the expected frequencies."""
-    return [(SETTLE_PERIODS + periods + 0.5) / (MARGIN * f) for f in frequencies]
+    """Step lengths that settle and then hold the counted periods at the expected frequencies.
+
+    One period more than counted is allowed for where the first edge falls.
+    """
+    return [SETTLE + (periods + 1) / (MARGIN * f) for f in frequencies]
 
 
 def main():
@@ -181,25 +186,29 @@ def main():
         run, lengths = job
         try:
             return run.simulate(folder, vdd, lengths)
-        except measure.MeasureError:
+        except measure.MeasureError as error:
             # A step too short for its periods gets one rerun with longer steps.
+            print(f"{error}; rerunning {run.name} with longer steps", file=sys.stderr)
             return run.simulate(folder, vdd, [length * RETRY_STRETCH for length in lengths])
 
     def pool(jobs):
         with ThreadPoolExecutor(WORKERS) as workers:
             return list(workers.map(attempt, jobs))
 
-    # Short probes of the slowest and fastest bands at the window's ends set the step lengths.
+    # Short probes set the step lengths. Band 0 is probed at both ends of the window and
+    # band 15 at the bottom only, with band 0's rise over the window taken for every band.
+    # The period is near linear in the band code.
     ends = [STAIRCASE[0], STAIRCASE[-1]]
-    probes = pool([(Run(f"probe{band}", band, 0, ends, PROBE_PERIODS), lengths_for([guess, guess], PROBE_PERIODS))
-                   for band, guess in PROBE_GUESS.items()])
-    slowest, fastest = probes
+    fastest, slowest = pool([
+        (Run("probe0", 0, 0, ends, PROBE_PERIODS), lengths_for([PROBE_GUESS[0]] * 2, PROBE_PERIODS)),
+        (Run("probe15", 15, 0, ends[:1], PROBE_PERIODS), lengths_for([PROBE_GUESS[15]], PROBE_PERIODS)),
+    ])
+    rise = fastest.frequency[1] / fastest.frequency[0]
 
     def expected(band):
         share = band / 15
-        bottom, top = [1 / ((1 - share) / high + share / low)
-                       for high, low in zip(fastest.frequency, slowest.frequency)]
-        return [bottom + (top - bottom) * (level - ends[0]) / (ends[1] - ends[0]) for level in STAIRCASE]
+        bottom = 1 / ((1 - share) / fastest.frequency[0] + share / slowest.frequency[0])
+        return [bottom * (1 + (rise - 1) * (level - ends[0]) / (ends[1] - ends[0])) for level in STAIRCASE]
 
     runs = {run.band: run for run in pool(
         [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS), lengths_for(expected(band), COUNT_PERIODS))

@@ -38,3 +38,46 @@ def tuning(csv_path, png_path, title="Ring tuning curves, ring bench, schematic"
     figure.tight_layout()
     figure.savefig(png_path)
     plt.close(figure)
+
+
+def lock(csv_path, png_path, title="Lock transient, loop bench, typical, schematic"):
+    """Phase error and vctrl per reference cycle of a loop bench run (lock.csv)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(csv_path, newline="") as stream:
+        rows = [(float(row["time_ns"]), float(row["phase_error_ps"]), float(row["vctrl_v"])) for row in csv.DictReader(stream)]
+    if not rows:
+        raise ValueError(f"{csv_path} holds no cycles")
+    time = [row[0] for row in rows]
+
+    figure, (error_axes, vctrl_axes) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=90)
+    error_axes.plot(time, [row[1] for row in rows], marker=".", ms=3, lw=1)
+    for limit in (-40, 40):
+        error_axes.axhline(limit, color="firebrick", ls="--", lw=1)
+    error_axes.set_ylabel("phase error (ps)")
+    error_axes.set_title(title, fontsize=10)
+    error_axes.grid(alpha=0.3)
+    vctrl_axes.plot(time, [row[2] for row in rows], marker=".", ms=3, lw=1, color="darkgreen")
+    vctrl_axes.set_ylabel("vctrl (V)")
+    vctrl_axes.set_xlabel("time (ns)")
+    vctrl_axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    import sys
+
+    words = sys.argv[1:] if argv is None else argv
+    plots = {"tuning": tuning, "lock": lock}
+    if len(words) != 3 or words[0] not in plots:
+        raise SystemExit("usage: python3 -m sliq.plots tuning|lock CSV PNG")
+    plots[words[0]](words[1], words[2])
+
+
+if __name__ == "__main__":
+    main()

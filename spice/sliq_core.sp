@@ -22,7 +22,7 @@ xob dbl wck wckb vdd vss out_buffer
 xdiv ph0 n0 n1 n2 fb vdd vss divider
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl ibias pump_en vdd vss charge_pump
-xlf vctrl preset en vmid vss loop_filter
+xlf vctrl preset en vmid vss vdd loop_filter
 xbias en ibias vmid vdd vss bias_gen
 
 * duty and quadrature detector
