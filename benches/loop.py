@@ -20,9 +20,9 @@ CHANNEL = 12
 
 # Preset band and vctrl (volts) for channel 12, from the ring bench's lock points at each corner
 PRESET = {
-    "typical": (4, 0.3452),
-    "slow": (4, 0.3452),
-    "fast": (4, 0.3452),
+    "typical": (4, 0.345),
+    "slow": (0, 0.288),
+    "fast": (13, 0.386),
 }
 
 RUN_NS = 600

@@ -79,4 +79,7 @@ def waves(path):
         data = np.loadtxt(stream, ndmin=2)
     if not names or data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path} holds no usable columns")
+    # A transient that reaches its stop time can write its last time point twice.
+    if names[0].lower() == "time" and data.shape[0] > 1:
+        data = data[np.concatenate([np.diff(data[:, 0]) != 0, [True]])]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}

@@ -1,4 +1,4 @@
-* Tristate phase-frequency detector with reset delay
+* Tristate phase-frequency detector for the current-steering pump
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * ref input buffer
@@ -21,7 +21,7 @@ Nkeepun1 qbu qbui knu vss nmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} ps
 Nkeepun2 knu qbui vss vss nmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * up and upb
-* The pass gate stands in for an inverter delay so that up and upb cross together.
+* The pass gate stands in for an inverter, so up and upb both come two stages after qbu.
 Npassun qbud vdd qbu vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Npassup qbud vss qbu vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Ndrvup up0 qbud vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
@@ -30,8 +30,8 @@ Ndrvub1p qbui qbu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} ps
 Ndrvub1n qbui qbu vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Ndrvub2p upb qbui vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Ndrvub2n upb qbui vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-* up drives the dump-side switch. The pass gate makes it lag the vctrl side by a few ps,
-* so the charge of the switch overlap lands on dump rather than on vctrl.
+* up drives the dump-side switch. The last pass gate makes it lag the vctrl side
+* by a few ps, so the charge of the switch overlap lands on dump rather than on vctrl.
 Nlagun up vdd up0 vss nmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nlagup up vss up0 vdd pmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
@@ -55,7 +55,7 @@ Nkeepdn1 qbd qbdi knd vss nmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} ps
 Nkeepdn2 knd qbdi vss vss nmos_rvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * dn and dnb
-* The pass gate stands in for an inverter delay so that dn and dnb cross together.
+* The pass gate stands in for an inverter, so dn and dnb both come two stages after qbd.
 Npassdn qbdd vdd qbd vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Npassdp qbdd vss qbd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Ndrvdp dn qbdd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
@@ -66,7 +66,7 @@ Ndrvdb2p dnb qbdi vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} ps
 Ndrvdb2n dnb qbdi vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
 * reset when both are set
-* The reset path alone gives 40 ps of UP and DN overlap at typical and 57 ps at slow,
+* The reset path alone gives about 37 ps of UP and DN overlap at typical and 54 ps at slow,
 * enough to remove the dead zone, so it needs no delay chain.
 Nnorp1 norm qbu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Nnorp2 rst qbd norm vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}

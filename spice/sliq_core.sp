@@ -14,6 +14,12 @@ xtap225 p225 ph225 vdd vss tap_buffer
 xtap270 p270 ph270 vdd vss tap_buffer
 xtap315 p315 ph315 vdd vss tap_buffer
 
+* Dummies give the four quadrature phases the loads of ph0 (doubler input, divider clock).
+xdumdbl ph180 ph270 dumdbl vdd vss doubler
+xdumdiv90 ph90 vss vss dummod90 dumout90 vdd vss div23_tspc
+xdumdiv180 ph180 vss vss dummod180 dumout180 vdd vss div23_tspc
+xdumdiv270 ph270 vss vss dummod270 dumout270 vdd vss div23_tspc
+
 * write clock
 xdbl ph0 ph90 dbl vdd vss doubler
 xob dbl wck wckb vdd vss out_buffer

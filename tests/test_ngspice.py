@@ -45,3 +45,11 @@ def test_run_fails_on_a_broken_deck(tmp_path):
 def test_run_passes_a_good_deck(tmp_path):
     log = ngspice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n", tmp_path, "good", minutes=1)
     assert ngspice.values(log)["vb"] == pytest.approx(0.75)
+
+
+def test_waves_drops_a_repeated_last_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 0.1\n1e-9 0.6\n1e-9 0.6\n")
+    columns = ngspice.waves(path)
+    assert list(columns["time"]) == [0.0, 1e-9]
+    assert list(columns["v(a)"]) == [0.1, 0.6]

@@ -1,7 +1,7 @@
 * behavioural ring: amplitude-held quadrature oscillator, eight tanh taps (scaffolding)
 .subckt ring_vco vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4
 + p0 p45 p90 p135 p180 p225 p270 p315 vdd vss
-.param fmax=4.2e9 fstep=0.12 krel=0.64 sharp=8
+.param fmax=4.44e9 fstep=0.12 krel=0.95 sharp=8
 Bcode code 0 V = (v(b0)>v(vdd)/2) + 2*(v(b1)>v(vdd)/2) + 4*(v(b2)>v(vdd)/2) + 8*(v(b3)>v(vdd)/2)
 Bw w 0 V = 6.2831853e-9*fmax/(1+fstep*v(code))*(1+krel*(v(vctrl)-v(vdd)/2))
 * state in units of 1 pF, time in ns through the 1e-9 factor in w

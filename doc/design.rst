@@ -1,0 +1,118 @@
+SLIQ design notes
+=================
+
+SLIQ locks a four-stage differential ring to N times a 250 MHz reference, with N from 10 to 13,
+and doubles the ring clock into the write clock. These notes explain the blocks as they stand on
+the schematic, the loop they form, and how the loop is simulated. Sizes and the reasons for them
+sit beside the devices in ``spice/``.
+
+Ring oscillator
+---------------
+
+Each stage (``ring_cell``) pulls its outputs down with NMOS devices driven by the previous stage
+and up with PMOS devices driven from two stages back, and a cross-coupled PMOS pair latches the
+two outputs against each other. The pull-ups therefore turn on before the pull-downs of the same
+edge have finished, which is what makes the ring fast for its load. The stage outputs are the taps
+``p45`` to ``p315``, stage 4's complementary output is ``p0``, and the crossing between stage 4
+and stage 1 closes the ring with an odd number of inversions. The core devices are 40 nm long, to
+keep flicker noise down.
+
+vctrl tunes the ring lightly. The NMOS tail of each stage has a fixed path and a path whose gate is
+vctrl, so a band moves by about a quarter of its frequency over the control window (0.30 to 0.70
+of vdd). The range comes from the band bank: four binary switched capacitors on every ring node
+(10.75 fF to 86 fF, ideal and scaled by cscale), with NMOS switches sized for an RC near 2 ps. A
+higher band code adds capacitance and lowers the frequency.
+
+The quadrature trim (``trim_load``) is a 5-bit binary set of long-channel NMOS gate loads on each
+node. qa = 15 + c loads the four nodes of stages 1 and 2, and qb = 15 - c loads stages 3 and 4.
+The sum qa + qb is 30 at every code, so the total load, and with it the ring frequency, does not
+move with the trim while the 0°-to-90° spacing does.
+
+With ``en`` low every stage holds outp low and outn high, which is one instant of the wanted mode,
+so the ring always starts in the right mode when ``en`` rises.
+
+Taps, doubler and output buffer
+-------------------------------
+
+Every tap drives an identical non-inverting ``tap_buffer`` (4+4 then 12+12 fins), so every ring
+node carries the same load. The buffered 0° phase drives the doubler, the divider and an outside
+phase load; the buffered 90° phase drives the doubler and an outside load.
+
+The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)). Both complements are made
+from the 0° and 90° taps by inverters, and the true inputs pass through always-on pass gates whose
+delay matches the inverters at the NAND outputs. Without the pass gates every second write-clock
+pulse would come one inverter delay late, which the averaged duty cannot see. The output NAND has
+its pull-down in both stacking orders so both pulses of a ring period end alike.
+
+``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
+it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
+root (8+8 fins and 10 fF on each output).
+
+Divider
+-------
+
+Three cascaded 2/3 cells divide by N = 8 + 4 p2 + 2 p1 + p0. The first cell is true single-phase
+clock logic, the other two static CMOS master-slave. The feedback clock is the first cell's
+modulus output, so it is retimed by the ring clock and comes at a fixed delay after a ring edge
+(27 ps at typical). The divider needs no reset and counts correctly from its second output edge.
+
+Phase detector, charge pump and filter
+--------------------------------------
+
+The PFD is tristate, with matched two-inverter input buffers on ref and fb and a reset delay that
+removes the dead zone at the slow corner. Its outputs are complementary pairs for the
+current-steering pump.
+
+In the pump the UP source and the DN sink stay on, and switches steer each between vctrl and a
+dump node that ``replica_amp`` (a rail-to-rail follower) holds at vctrl. Icp is 20 µA, twice the
+reference current of ``bias_gen``. bias_gen makes the reference as vmid over a resistor that scales
+like the filter resistor, so Icp times R holds over rscale. The pump's ``en`` opens switches at the
+supply ends of the source and the sink, so the sequencer can keep the pump off while the ring and
+divider start and the band is searched.
+
+The filter is R = 7 kΩ in series with C1 = 18 pF, with C2 = 0.88 pF across, all ideal and scaled by
+rscale and cscale. While ``preset`` is high both ends of R are tied to vmid, and while ``en`` is
+low vctrl is pulled to vss.
+
+Loop
+----
+
+The ring bench measured a relative gain of 0.95 /V at 3 GHz (band 4), against the 0.64 /V that
+the plan assumed. We kept the plan's loop gain by lowering Icp from 30 µA to 20 µA, and moved the
+filter zero up by taking C1 from 22 pF to 18 pF, which shortens the slow settling tail of the
+phase-step response (closed-loop poles at 2.0, 4.1 and 21 MHz instead of 1.4, 4.9 and 21 MHz).
+With the continuous-time loop of ``sliq/loop.py`` (half a reference period of delay) this gives,
+for channel 12 at typical, a crossover of 5.1 MHz, a closed-loop bandwidth of 8.0 MHz and 62° of
+phase margin. Over gain 0.65 to 1.4 of nominal and cscale 0.8 to 1.2 the same model gives 5.1 to
+11.7 MHz and at least 54°. These are model figures for sizing; the rows bandwidth and
+phase_margin wait for the sampled model fitted to the block benches.
+
+Loop bench
+----------
+
+``benches/loop.py`` runs the whole core, every analog block as transistors, with the outside loads
+and the reference through 200 Ω with 20 ps edges. The band and vctrl are preset to the lock point
+that the ring bench found at the corner, both filter capacitors start at that vctrl, and the ring
+starts when en rises. The pump is held off while the ring and divider start, because whatever the
+PFD holds from start-up would otherwise reach vctrl. A pre-run finds the feedback edges. In the
+main run one clearing reference edge empties the PFD just after a feedback edge, the pump comes on,
+and the next reference edge arrives 500 ps ahead of the next feedback edge. The bench then counts
+the reference cycles at the end of the run in which the phase error stays within 40 ps and the
+feedback period within 100 ppm of 4 ns, and averages the core's supply power over those cycles.
+
+LOOP_RESULTS
+
+Bringing the loop up
+--------------------
+
+The loop was first closed with every block behavioural (``benches/scaffold``: a quadrature
+oscillator with the ring's gain and lock point, an XSPICE divider and PFD, a current-source pump),
+then with the transistor blocks swapped in group by group. Each row is one 600 ns run at typical,
+started as above, on the blocks as they stood when it ran.
+
+SWAP_TABLE
+
+CPU cost
+--------
+
+CPU_TABLE
