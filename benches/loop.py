@@ -25,9 +25,9 @@ PRESET = {
     "fast": (13, 0.386),
 }
 
-RUN_NS = 600
-PRE_NS = 18
-START = 8e-9
+RUN_NS = 650
+PRE_NS = 70
+START = 60e-9
 STEP_PS = 3
 
 
@@ -50,8 +50,10 @@ def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
     lines += [
         f".param nscaffold={CHANNEL}",
         "",
-        "* The supplies are on from the operating point, so vctrl keeps its preset; the ring",
-        "* starts when en rises. The outside loads have their own supply.",
+        "* The run starts from initial conditions (uic), since the PFD's dynamic nodes leave",
+        "* no operating point at the cold corner. The supplies are on from the first instant, so",
+        "* no junction on vctrl conducts while they rise, and the ring starts when en rises.",
+        "* The outside loads have their own supply.",
         f"vcore vdd 0 {vdd}",
         f"vload vddload 0 {vdd}",
         f"ven en 0 pwl(0 0 20p 0 40p {vdd})",
@@ -84,7 +86,7 @@ def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(fb) v(xcore.vctrl) i(vcore)",
-        f"tran 1p {stop_ns}n 0 {STEP_PS}p",
+        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
         "wrdata loop.txt v(ref) v(fb) v(xcore.vctrl) i(vcore)",
         ".endc",
         ".end",
@@ -116,6 +118,7 @@ def main():
     scaffold = os.environ.get("SLIQ_SCAFFOLD", "").split()
     run_ns = float(os.environ.get("SLIQ_LOOP_NS", RUN_NS))
 
+    # The first 60 ns let the bias loop and the replica amplifier settle from power-up.
     # With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
     # the main run too. A clearing reference edge just after one feedback edge empties the PFD,
     # whatever start-up left in it, so the next reference edge, 500 ps ahead of the next

@@ -36,7 +36,9 @@ Taps, doubler and output buffer
 
 Every tap drives an identical non-inverting ``tap_buffer`` (4+4 then 12+12 fins), so every ring
 node carries the same load. The buffered 0° phase drives the doubler, the divider and an outside
-phase load; the buffered 90° phase drives the doubler and an outside load.
+phase load, and the buffered 90° phase drives the doubler and an outside load. Dummies give every
+quadrature phase the same load: a second doubler across ph180 and ph270, and a copy of the first
+divider cell on ph90, ph180 and ph270.
 
 The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)). Both complements are made
 from the 0° and 90° taps by inverters, and the true inputs pass through always-on pass gates whose
@@ -92,9 +94,11 @@ Loop bench
 
 ``benches/loop.py`` runs the whole core, every analog block as transistors, with the outside loads
 and the reference through 200 Ω with 20 ps edges. The band and vctrl are preset to the lock point
-that the ring bench found at the corner, both filter capacitors start at that vctrl, and the ring
-starts when en rises. The pump is held off while the ring and divider start, because whatever the
-PFD holds from start-up would otherwise reach vctrl. A pre-run finds the feedback edges. In the
+that the ring bench found at the corner, and both filter capacitors start at that vctrl. The run
+starts from initial conditions with the supplies on (the PFD's dynamic nodes leave no operating
+point at -40 °C), and the ring starts when en rises. The pump is held off for the first 60 ns,
+while the bias loop settles and the ring and divider start, because whatever the PFD holds from
+start-up would otherwise reach vctrl. A pre-run finds the feedback edges. In the
 main run one clearing reference edge empties the PFD just after a feedback edge, the pump comes on,
 and the next reference edge arrives 500 ps ahead of the next feedback edge. The bench then counts
 the reference cycles at the end of the run in which the phase error stays within 40 ps and the
@@ -108,9 +112,27 @@ Bringing the loop up
 The loop was first closed with every block behavioural (``benches/scaffold``: a quadrature
 oscillator with the ring's gain and lock point, an XSPICE divider and PFD, a current-source pump),
 then with the transistor blocks swapped in group by group. Each row is one 600 ns run at typical,
-started as above, on the blocks as they stood when it ran.
+started as above, on the blocks as they stood when it ran. The settle time is when the phase error
+last entered 40 ps, counted from the start of the run (the 500 ps step comes at about 14 ns).
 
-SWAP_TABLE
+==========================================  ==========  ======  ========  =====  ======
+Transistor blocks in the run                settle      held    final     core   CPU
+                                            (ns)        cycles  error     power  (s)
+                                                                (ps)      (mW)
+==========================================  ==========  ======  ========  =====  ======
+none (every block behavioural)              100         63      -2.0      (1)    87
+ring_vco, tap buffers                       72          0 (2)   -0.5      1.58   391
+and the divider                             74          79      -2.6      1.59   628
+and the PFD                                 74          85      +0.9      1.60   550
+and the pump, filter and bias               102         66      -2.4      1.73   646
+every block (doubler, out_buffer, detector) 86          76      -3.0      1.91   718
+==========================================  ==========  ======  ========  =====  ======
+
+(1) The behavioural blocks draw nothing from the supply. (2) The XSPICE divider of the scaffold
+moves each feedback edge by up to one time step, 750 ppm of a reference period, so the 100 ppm test
+cannot pass with it; the loop itself had settled. These runs were made by hand with the bench's own
+script before the quadrature dummies were added to the core, so their power is lower than the
+final run's.
 
 CPU cost
 --------

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by readers who had only the specification and the
-plan. A second reading of the plan added the cases marked R2. Each row gives the case that failed,
+plan. A second reading of the plan added the cases marked R2. After the first transistor loop
+changed the plan (pump enable, refit loop, doubler pass gates), one more reader who had only the
+specification and the changed plan worked cases through it, and added the cases marked R3. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
 is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -108,3 +110,30 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        whatever auto-relock says.
      - Logic bench with channel changes while locked. Not built yet (``channel_change`` in
        ``signoff/pending``).
+   * - R3.1
+     - The refit rests on one gain point (0.95 /V on band 4). The vctrl device is near threshold at
+       the bottom of the window, so the gain there can fall below the 0.49 of nominal that 50° of
+       margin needs with passives 20% low.
+     - high
+     - The vctrl device is SLVT, which keeps the gain flattest. The ring bench measured 0.59 to
+       1.04 /V across the window on band 4 at typical (0.62 to 1.09 of nominal). The other bands
+       and corners are not measured at both window ends yet.
+     - Model bench with Kvco from both window ends on every band and corner (bandwidth,
+       phase_margin). Not built yet.
+   * - R3.2
+     - Only ph0 and ph90 carried the doubler and divider loads, so after trim the 90° to 180°
+       spacing comes 0.66 ps short at slow and quadrature reaches 3.7°.
+     - high
+     - ``sliq_core`` and the ring bench carry a dummy doubler across ph180 and ph270 and a dummy
+       first divider cell on ph90, ph180 and ph270, so all four phases see the loads of ph0.
+     - The trim bench must measure all four spacings. Not built yet (``trim_bench`` in
+       ``signoff/pending``).
+   * - R3.3
+     - pump_en is defined for cold start only. With the pump on during a band trial the PFD's
+       average current through the preset path biases the count, and a channel write from 10 to
+       13 pins vctrl at the rail.
+     - medium
+     - The sequencer drops pump_en whenever preset is high or the band or divider code changes,
+       and a channel write runs pump off, preset, band search and acquisition.
+     - Logic bench with an assertion on every path. Not built yet (``logic`` and
+       ``channel_change`` in ``signoff/pending``).

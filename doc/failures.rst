@@ -20,3 +20,131 @@ point the behavioural loop first swung to -200 ps and then crept back with a tim
 about 110 ns, which is the slow closed-loop pole near the filter zero (1.03 MHz). After 600 ns the
 feedback period still moved by about 110 ppm a cycle. The preset vctrl now comes from the ring
 bench's tuning curve at the corner, so the loop starts close to the lock point.
+
+**The loop deck had no operating point** once the quadrature dummies and the final PFD were in
+it ("Transient op failed, timestep too small"), and at -40 °C the PFD's dynamic nodes drive the
+device model to NaN even with initial conditions. The loop bench now starts from initial conditions
+(uic) with the supplies on from the first instant, and waits 60 ns for the bias loop and the
+replica amplifier to settle before the pump comes on.
+
+**vctrl fell 150 mV before the pump came on.** With the supplies on at the operating point and
+``en`` low there, the filter's disable pull-down held the C1 node at 0 V while the initial condition
+held only vctrl, so C2 discharged into C1 through R once the run began. Both filter nodes now get
+the preset as an initial condition.
+
+**The behavioural divider failed the 100 ppm test in lock.** With the transistor ring and the
+XSPICE divider of the scaffold, the loop settled to under 1 ps of phase error, but the divider's
+input bridge moves each feedback edge by up to one time step (3 ps), which is 750 ppm of a
+reference period. This is a limit of the scaffold only, and the swap table in the design notes
+shows the figure as such.
+
+Ring oscillator
+---------------
+
+**The tuning curve flattened at the top of the window.** The vctrl device could sink more current
+than the pull-downs in series with it could pass, so the gain fell about three times across the
+window. Larger pull-downs against a smaller vctrl device fixed it.
+
+**The planned 2.8:1 coverage failed at the corners.** With the measured corner spread (fast runs
+about 1.7 times typical at band 15, slow about 0.70 times at band 0), ring_high at slow and ring_low
+at fast cannot both hold at 2.8:1. The bank was sized for 3.4:1, with bands about 25% wide, so the
+worst pair still overlaps 32% at slow.
+
+**A switched-capacitor trim did not keep the frequency constant.** The wire load on each bit's
+inner net made the bits non-binary, so qa + qb = 30 did not give a constant load. The trim is now
+a set of gate loads with no inner net, which are exactly binary.
+
+**The trim was too weak at 20 nm.** It gave only 0.14° a code, because a node's load is shared
+between its own edge and the stages it drives. Gates of 80 nm at 8 fins a unit give about 0.52°.
+
+**The disabled ring leaked 110 µA through a shared header.** Current ran from the reset PMOS
+through outn, the latch, the shared header node and the pull-ups into the outp reset. One header a
+side removed the path.
+
+**A run stopped with "timestep too small"** where a vctrl step time sat a hair off a time point.
+All step times now sit on a 10 ps grid.
+
+**A bench step held only 9 periods** because its length allowed half a period for where the first
+edge falls. Each step now allows one full period.
+
+Doubler and output buffer
+-------------------------
+
+**Pass gates matched on their own delay left a 2 to 3 ps period split.** Their slow edges make the
+NAND they drive about 2 ps slower, so the match has to be made at the NAND outputs. A pass gate of
+1n+2p fins brings the split to 0.14 to 0.77 ps.
+
+**The split into wck and wckb sat directly on the doubler output.** The wck skew then moved from
++0.46 ps to -1.9 ps between fast and slow, because the pass gate's slow edges fed the next stage. An
+input inverter now sits ahead of the split, and each path has its own P to N ratios.
+
+**A cross-coupled pair on the split nodes fought the pass gate** and raised the skew to 3 to 7 ps.
+Only the pair between the middle inverters stays.
+
+**Single-fin steps in the small NAND devices moved the skew by 1 to 3 ps.** Fine trimming is done
+on the larger buffer devices instead.
+
+**The averaged duty picked up the alternating pulse widths** when its window held an odd number of
+write-clock cycles, which shifted it by up to 0.2 ps. The duty skew is now averaged over whole ring
+periods.
+
+**A StrongARM test deck aborted** where a PWL breakpoint landed on a clock edge. The input steps
+moved into the clock-low phase.
+
+Divider
+-------
+
+**The operating point failed** because the dynamic nodes float while the clock is low. The divider
+bench starts with a supply ramp and no initial condition.
+
+**Charge sharing in the TSPC second stage** pulled the precharged node to 0.37 V with the clocked
+device at the top of the stack, which slowed the output to a 29 ps rise. Moving the clocked device
+to the foot gave a 20.5 ps delay and a 12 ps rise.
+
+**A glitch in the third TSPC stage** dipped the stored node to 0.31 V of 0.665 V at slow with a
+2-fin pull-down. One fin limits the dip to about 0.5 V, at a cost of 9 ps of delay at slow.
+
+**The start-up check counted edges from during the supply ramp**, so its first period was wrong.
+Edges are now counted only after the ramp.
+
+**A transient that reaches its stop time writes its last point twice**, which the edge finder
+refuses as time that does not rise. The waveform reader drops the repeated point.
+
+Phase detector, charge pump and bias
+------------------------------------
+
+**The bias loop had positive feedback** with the amplifier's inputs on the wrong mirror sides, and
+ibias sat at 0. Swapping the inputs fixed it.
+
+**The PFD's operating point at -40 °C diverged to NaN** inside the device model, and keepers alone
+did not help. Its benches start from a supply ramp with uic.
+
+**A steering gap on the UP side put 8.8 ps of charge on vctrl.** up led upb, so both PMOS switches
+were off at turn-on. A pass gate after the up driver fixed it. A first try placed the pass gate
+before the driver, which loaded qbu and swung the offset to -5 ps.
+
+**UP/DN mismatch was about 13%** from the output resistance of 20 nm devices with 0.2 V of
+headroom. Stacks of five and six devices fixed it.
+
+**The dump node followed vctrl with 18 mV of error at the slow window edges**, worth 16 to 19 ps of
+charge sharing. SLVT mirror loads and 20 µA tails cut the error to 8 mV or less.
+
+**vmid sat at 0.478 vdd** from unequal header and footer drops. A 32-fin header fixed it.
+
+**The bias loop's phase margin fell to 58° at fast** after its input pair grew. The compensation
+capacitor went to 500 fF.
+
+**The pump enable made Icp 7% low.** The enable switch under the DN sink had no copy in the
+bias_gen diode stack. An always-on foot device there restores 20 µA.
+
+**Lowering Icp to 20 µA moved the static offset at slow to -10.9 ps and +15.4 ps** at the window
+edges (it was +1.6 ps at the top with 30 µA), because the switches' turn-on thresholds and charge
+sharing weigh more against a smaller current. This is still open. The row static_phase_error has no
+bench yet, and smaller switches (8 fins, -13.5 / -6.8 / +7.0 ps) are one way to trade it.
+
+**UP/DN mismatch at 3 sigma is 10 to 13.7%** across the window at typical over 16 seeds, against
+the plan's 10% budget. This is still open.
+
+**Preset settling at slow takes 307 ns** against the 0.2 µs that the cold-start budget allows for
+bias and preset. A stiffer vmid costs divider current. This is still open and stands in the lock
+time budget of the model.
