@@ -104,7 +104,23 @@ and the next reference edge arrives 500 ps ahead of the next feedback edge. The 
 the reference cycles at the end of the run in which the phase error stays within 40 ps and the
 feedback period within 100 ppm of 4 ns, and averages the core's supply power over those cycles.
 
-LOOP_RESULTS
+The loop locked on transistors at all three corners in the whole signoff run of CI on
+2026-12-21 (schematic, channel 12, 650 ns runs):
+
+=========  ======  ========  =====================  ==========  =====  ======
+Corner     Band    vctrl     Within 40 ps for good  Final       Held   Core
+           preset  preset    after the step         error       cycles power
+=========  ======  ========  =====================  ==========  =====  ======
+typical    4       0.345 V   64 ns                  -2.4 ps     89     1.99 mW
+slow       0       0.288 V   72 ns                  -7.6 ps     111    1.32 mW
+fast       13      0.386 V   177 ns                 0.0 ps      76     3.09 mW
+=========  ======  ========  =====================  ==========  =====  ======
+
+At fast the loop gain is highest (Icp 26 µA with rscale 0.8, relative gain 1.02 /V) and the phase
+error overshoots to about -110 ps before it settles, which is why it takes longest there. The
+final errors are the static offsets of the pump at the lock point, with no mismatch. The ring at
+the lock point draws 1.46 mW at typical (ring bench), the tap buffers 0.11 mW, the doubler,
+out_buffer and their loads 0.20 mW (doubler bench), and the divider 14 µW (divider bench).
 
 Bringing the loop up
 --------------------
@@ -137,4 +153,19 @@ final run's.
 CPU cost
 --------
 
-CPU_TABLE
+CPU seconds of each bench in the same run, with 8 cores shared by all benches at once. The ring
+bench runs two ngspice processes side by side, the others one.
+
+=========  =========  ========  =======  =======
+Corner     ring       loop      divider  doubler
+=========  =========  ========  =======  =======
+typical    1788       1422      53       23
+slow       2344       1344      57       29
+fast       1024       1410      54       29
+=========  =========  ========  =======  =======
+
+The spec check took 26 minutes of wall time in all. A full loop run (70 ns pre-run, 650 ns run,
+3 ps largest step) costs about 2 CPU seconds a nanosecond on these blocks, so every corner stays
+under 30 minutes and the single transistor run serves at each corner; the two-run form of the
+specification is not needed yet. The 50 ns trial (``make trial``) at typical cost 110 CPU seconds
+with 18 ns of pre-run, on the blocks before the quadrature dummies were added.

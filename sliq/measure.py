@@ -7,7 +7,8 @@ class MeasureError(ValueError):
     pass
 
 
-def _trace(t, v):
+def as_trace(t, v):
+    """A waveform as float vectors, checked: equal lengths, finite values, time rising strictly."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -21,7 +22,7 @@ def _trace(t, v):
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level, linearly interpolated between samples."""
-    t, v = _trace(t, v)
+    t, v = as_trace(t, v)
     above = v > level
     if rising:
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -41,6 +42,12 @@ def frequency(t, v, level, start=None, stop=None):
 
 def duty(t, v, level, start=None, stop=None):
     """High time over period, averaged over the whole periods inside [start, stop]."""
+    rises, highs = _cycles(t, v, level, start, stop)
+    return float(np.sum(highs) / (rises[-1] - rises[0]))
+
+
+def _cycles(t, v, level, start, stop):
+    """Rising edges inside [start, stop] and the high time of each whole cycle between them."""
     rises = _window(crossings(t, v, level, True), start, stop)
     falls = _window(crossings(t, v, level, False), start, stop)
     if rises.size < 2:
@@ -51,7 +58,7 @@ def duty(t, v, level, start=None, stop=None):
         if fall.size != 1:
             raise MeasureError("a period without exactly one falling edge")
         highs.append(fall[0] - first)
-    return float(np.sum(highs) / (rises[-1] - rises[0]))
+    return rises, np.array(highs)
 
 
 def _window(edges, start, stop):
@@ -134,17 +141,8 @@ def cycle_duties(t, v, level, start=None, stop=None):
     The doubled clock alternates between two kinds of cycle, so the extremes of this
     list are the per-cycle duties that an averaged duty hides.
     """
-    rises = _window(crossings(t, v, level, True), start, stop)
-    falls = _window(crossings(t, v, level, False), start, stop)
-    if rises.size < 2:
-        raise MeasureError("fewer than two rising edges in the window")
-    duties = []
-    for first, second in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > first) & (falls < second)]
-        if fall.size != 1:
-            raise MeasureError("a period without exactly one falling edge")
-        duties.append((fall[0] - first) / (second - first))
-    return np.array(duties)
+    rises, highs = _cycles(t, v, level, start, stop)
+    return highs / np.diff(rises)
 
 
 def period_split(t, v, level, start=None, stop=None):
@@ -188,8 +186,8 @@ def complement_skew(t, true, complement, level, start=None, stop=None):
     falling edge with the nearest rising one. Returns the pairing of largest magnitude,
     signed (complement minus true), so positive means the complement lags.
     """
-    t, true = _trace(t, true)
-    t, complement = _trace(t, complement)
+    t, true = as_trace(t, true)
+    t, complement = as_trace(t, complement)
     rises = _window(crossings(t, true, level, True), start, stop)
     falls = _window(crossings(t, true, level, False), start, stop)
     if rises.size < 2 or falls.size < 1:

@@ -6,7 +6,7 @@ from collections import defaultdict
 CHANNEL_EDGES_GHZ = (2.5, 3.25)
 
 
-def tuning(csv_path, png_path, title="Ring tuning curves, ring bench, schematic"):
+def tuning(csv_path, png_path, title="Ring tuning curves: ring bench, typical, schematic"):
     """The 16 band tuning curves of a ring bench run (tuning.csv), with the channel range marked."""
     import matplotlib
 
@@ -40,7 +40,7 @@ def tuning(csv_path, png_path, title="Ring tuning curves, ring bench, schematic"
     plt.close(figure)
 
 
-def lock(csv_path, png_path, title="Lock transient, loop bench, typical, schematic"):
+def lock(csv_path, png_path, title="Lock transient: loop bench (make lock), typical, schematic"):
     """Phase error and vctrl per reference cycle of a loop bench run (lock.csv)."""
     import matplotlib
 

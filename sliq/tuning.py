@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .measure import MeasureError, crossings
+from .measure import MeasureError, as_trace, crossings
 
 
 def tap_order_ok(t, taps, level, start, stop, tolerance=22.5):
@@ -47,14 +47,7 @@ def spacing_deg(t, early, late, level, start, stop):
 
 
 def _curve(vctrl, frequency):
-    v = np.asarray(vctrl, dtype=float)
-    f = np.asarray(frequency, dtype=float)
-    if v.ndim != 1 or v.shape != f.shape or v.size < 2:
-        raise MeasureError("a tuning curve needs two or more (vctrl, frequency) points")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
-        raise MeasureError("a tuning curve holds a NaN or an infinity")
-    if np.any(np.diff(v) <= 0):
-        raise MeasureError("vctrl must rise strictly along the curve")
+    v, f = as_trace(vctrl, frequency)
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise MeasureError("frequency must be positive and rise with vctrl")
     return v, f

@@ -23,11 +23,36 @@ the bring-up driver come later and are listed in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one whole `signoff run signoff/sliq.toml` (the `make test` of CI) on 2026-12-21, all
+from schematic simulation in ngspice with the kit's BSIM-CMG models. None is from a model or an
+extracted layout.
 
-Every figure above is from a schematic simulation in ngspice with the kit's BSIM-CMG models, at the
-run named in its row. None is from a model or an extracted layout yet. A row marked pending stands
-in `signoff/pending` with its reason.
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.43 | 0.87 | 2.37 | ring |
+| ring_high, band 0 at the window's top | at least 3.25 GHz | 4.82 | 3.40 | 6.62 | ring |
+| band_overlap, worst of 15 pairs | at least 15% | 56.9 | 32.0 | 73.6 | ring |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | 89 | 111 | 76 | loop |
+| power of the locked core | at most 16 mW | 1.99 | (1.32) | (3.09) | loop |
+| ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
+| trim_frequency_shift, per trim code | at most 0.1% | 0.007 | 0.023 | 0.016 | ring |
+| divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
+| divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.4 to 50.9 | 49.6 to 50.6 | 49.4 to 50.9 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.28 | 0.47 | 0.26 | doubler |
+| parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
+
+The specification sets power at typical only, so the slow and fast figures are shown in
+parentheses and judged by no row. The first six rows are the specification's, the rest the
+project's own. The rows lock_time, bandwidth, phase_margin, jitter, static_phase_error,
+duty_cycle, quadrature, model_agreement and the logic and flow rows have no bench yet and stand in
+`signoff/pending`, with every part of the specification not built yet. The stretch rows
+jitter_stretch and reference_spur are not measured yet.
+
+The loop runs at channel 12 (3.0 GHz ring, 6.0 GHz write clock) from the ring bench's lock point
+at each corner, with a 500 ps phase error. At typical the phase error came within 40 ps for good 64 ns after
+the step and ended 2.4 ps off (72 ns and 7.6 ps at slow, 177 ns and 0.02 ps at fast). The transient is in `doc/plots/lock_typical.png` (from `make lock`) and
+the tuning curves in `doc/plots/tuning_typical.png` (from the ring bench of the run above).
 
 ## Running it
 
