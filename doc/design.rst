@@ -159,13 +159,13 @@ bench runs two ngspice processes side by side, the others one.
 =========  =========  ========  =======  =======
 Corner     ring       loop      divider  doubler
 =========  =========  ========  =======  =======
-typical    1788       1422      53       23
-slow       2344       1344      57       29
-fast       1024       1410      54       29
+typical    2094       1558      62       25
+slow       2497       1447      66       14
+fast       1236       1547      58       42
 =========  =========  ========  =======  =======
 
-The spec check took 26 minutes of wall time in all. A full loop run (70 ns pre-run, 650 ns run,
-3 ps largest step) costs about 2 CPU seconds a nanosecond on these blocks, so every corner stays
+The spec check took 28 minutes of wall time in all. A full loop run (70 ns pre-run, 650 ns run,
+3 ps largest step) costs about 2.1 CPU seconds a nanosecond on these blocks, so every corner stays
 under 30 minutes and the single transistor run serves at each corner; the two-run form of the
 specification is not needed yet. The 50 ns trial (``make trial``) at typical cost 110 CPU seconds
 with 18 ns of pre-run, on the blocks before the quadrature dummies were added.

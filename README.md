@@ -25,7 +25,8 @@ the bring-up driver come later and are listed in `signoff/pending`.
 
 Figures from one whole `signoff run signoff/sliq.toml` (the `make test` of CI) on 2026-12-21, all
 from schematic simulation in ngspice with the kit's BSIM-CMG models. None is from a model or an
-extracted layout.
+extracted layout. That run ended `SIGNOFF OPEN`: every row it could not meet stands in
+`signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -43,16 +44,18 @@ extracted layout.
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
-parentheses and judged by no row. The first six rows are the specification's, the rest the
-project's own. The rows lock_time, bandwidth, phase_margin, jitter, static_phase_error,
+parentheses and judged by no row. The first five lines hold the specification's rows, the rest
+are the project's own. The rows lock_time, bandwidth, phase_margin, jitter, static_phase_error,
 duty_cycle, quadrature, model_agreement and the logic and flow rows have no bench yet and stand in
 `signoff/pending`, with every part of the specification not built yet. The stretch rows
 jitter_stretch and reference_spur are not measured yet.
 
 The loop runs at channel 12 (3.0 GHz ring, 6.0 GHz write clock) from the ring bench's lock point
-at each corner, with a 500 ps phase error. At typical the phase error came within 40 ps for good 64 ns after
-the step and ended 2.4 ps off (72 ns and 7.6 ps at slow, 177 ns and 0.02 ps at fast). The transient is in `doc/plots/lock_typical.png` (from `make lock`) and
-the tuning curves in `doc/plots/tuning_typical.png` (from the ring bench of the run above).
+at each corner, with a 500 ps phase error. At typical the phase error came within 40 ps for good
+64 ns after the step and ended 2.4 ps off (72 ns and 7.6 ps at slow, 177 ns and 0.02 ps at fast).
+The transient is in `doc/plots/lock_typical.png` (from `make lock`) and the tuning curves in
+`doc/plots/tuning_typical.png` (from the ring bench of the run above). More on the blocks, the
+loop and the cost of each run is in `doc/design.rst`.
 
 ## Running it
 
@@ -69,7 +72,10 @@ On a fresh machine two commands do all the set-up and the work:
 | `make lock` | the main job: the closed loop on transistors at typical, its figures, and `doc/plots/lock_typical.png` |
 | `make test` | everything that CI runs: the unit tests, then `signoff run signoff/sliq.toml` whole |
 
-Both install the Python packages of `requirements.txt` first. While designing, `make ring`,
+Both install the Python packages of `requirements.txt` first. `make lock` prints each row of the
+loop bench as signoff judges it. Its row model_agreement reads "not measured" until the loop model
+lands, so `make lock` does not take the exit status of `signoff sim`; a run that fails leaves no
+`lock.csv`, and the plot step then stops `make lock` with an error. While designing, `make ring`,
 `make divider` and `make doubler` run one bench at `CORNER=typical` (or `slow`, `fast`),
 `make trial` prices 50 ns of the transistor loop, and `make scaffold` runs the loop with the
 behavioural blocks of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which).
