@@ -116,9 +116,6 @@ def junction(fins):
 
 
 def measure(wave, vdd):
-    # A run that reaches its stop time repeats the last point
-    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    wave = {name: column[keep] for name, column in wave.items()}
     time = wave["time"]
     clk = crossings(time, wave["v(clk)"], 0.5 * vdd)
     out = crossings(time, wave["v(out)"], 0.5 * vdd)

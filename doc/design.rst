@@ -56,7 +56,7 @@ Divider
 Three cascaded 2/3 cells divide by N = 8 + 4 p2 + 2 p1 + p0. The first cell is true single-phase
 clock logic, the other two static CMOS master-slave. The feedback clock is the first cell's
 modulus output, so it is retimed by the ring clock and comes at a fixed delay after a ring edge
-(27 ps at typical). The divider needs no reset and counts correctly from its second output edge.
+(27 ps at typical, divider bench). The divider needs no reset and counts correctly from its second output edge.
 
 Phase detector, charge pump and filter
 --------------------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by readers who had only the specification and the
 plan. A second reading of the plan added the cases marked R2. After the first transistor loop
 changed the plan (pump enable, refit loop, doubler pass gates), one more reader who had only the
-specification and the changed plan worked cases through it, and added the cases marked R3. Each row gives the case that failed,
+specification and the changed plan worked cases through it, and added the cases marked R3. The
+failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
+the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
 is not built yet says so, and its part stands in ``signoff/pending``.
 

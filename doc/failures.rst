@@ -2,9 +2,15 @@ Design failures
 ===============
 
 Each failure met while building SLIQ, with its cause and its fix, newest at the end of its section.
+The figures here come from schematic runs made by hand while each block was designed, with the
+decks kept outside the project, unless a bench of ``signoff/sliq.toml`` is named.
 
 Loop bench
 ----------
+
+**The behavioural pump divided by the supply voltage**, which is zero at the first instant of a
+supply ramp, so its first step put a huge current on vctrl. The scaffold pump now scales by the
+nominal 0.7 V.
 
 **The loop started 3.5 ns off instead of 500 ps.** In the first behavioural loop the divider's
 output rose once while the supply ramped, which set the PFD's DN flip-flop before any reference
@@ -37,6 +43,14 @@ XSPICE divider of the scaffold, the loop settled to under 1 ps of phase error, b
 input bridge moves each feedback edge by up to one time step (3 ps), which is 750 ppm of a
 reference period. This is a limit of the scaffold only, and the swap table in the design notes
 shows the figure as such.
+
+**make lock failed although the loop locked.** ``signoff sim`` exits 1 while any row of the bench
+is not measured, and model_agreement has no model yet. ``make lock`` no longer takes that status;
+a run that fails leaves no ``lock.csv``, and the plot step then fails instead.
+
+**CI failed on a pending row that passed.** Once the loop locked at slow and fast, the row
+lock_corners had nothing failing under it, which signoff treats as an error. The row left
+``signoff/pending``.
 
 Ring oscillator
 ---------------
