@@ -5,18 +5,27 @@ CORNER ?= typical
 SIM := build/signoff/sliq.sim
 SCAFFOLD := ring_vco tap_buffer doubler out_buffer divider pfd charge_pump loop_filter bias_gen duty_detector
 
-.PHONY: deps lock test unit signoff ring divider doubler trial scaffold fo4 plots clean
+.PHONY: deps lock lock-full test unit signoff ring divider doubler trial scaffold fo4 plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# main job: the typical transistor loop, its figures and its plot
-# signoff sim exits 1 while model_agreement has no model to compare (it stands in
-# signoff/pending), so its status is not taken; a failed run leaves no lock.csv to plot.
+# main job: the typical loop as CI runs it (settling run, then ten cycles on transistors),
+# its figures and its plot. signoff sim exits 1 while model_agreement has no model to
+# compare (it stands in signoff/pending), so its status is not taken; a failed run leaves
+# no lock.csv to plot.
 lock: deps
 	rm -f $(SIM).loop/spec/loop/typical/lock.csv
 	-signoff sim $(CONFIG) loop --corner typical
-	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/lock.csv doc/plots/lock_typical.png
+	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/lock.csv doc/plots/lock_typical.png \
+		"Lock transient: loop bench settling run (make lock), typical, schematic with behavioural ring and divider"
+
+# the whole settling on transistors in one run, about 25 CPU minutes at a corner
+lock-full: deps
+	rm -f $(SIM).loop/spec/loop/$(CORNER)/lock.csv
+	-SLIQ_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_full_$(CORNER).png \
+		"Lock transient: loop bench, one transistor run (make lock-full), $(CORNER), schematic"
 
 # the whole CI: unit tests, then every check of the configuration
 test: deps unit signoff
@@ -33,9 +42,9 @@ signoff:
 ring divider doubler: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# 50 ns of the transistor loop, to price a full run at a corner
+# 50 ns of the one-run transistor loop, to price a full run at a corner
 trial: deps
-	SLIQ_LOOP_NS=50 signoff sim $(CONFIG) loop --corner $(CORNER)
+	SLIQ_LOOP_FORM=full SLIQ_LOOP_NS=50 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the loop with behavioural blocks from benches/scaffold; set SCAFFOLD to swap fewer
 scaffold: deps

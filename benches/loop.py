@@ -1,4 +1,19 @@
-"""Closed SLIQ loop on transistors: preset band and vctrl, a 500 ps phase error, run until settled."""
+"""Closed SLIQ loop: a preset band and vctrl, a 500 ps phase error, run until settled.
+
+The whole loop on transistors costs about 25 CPU minutes a corner (doc/design.rst), more
+than CI can give three corners on two cores, so CI runs the specification's two-run form:
+
+  settling run    PFD, charge pump, replica amplifier, loop filter and bias on transistors,
+                  with a behavioural oscillator and divider (a phase integrator); the
+                  oscillator is fitted in this bench to the ring bench's deck on the preset
+                  band at this corner. It gives held_cycles and the settling figures.
+  transistor run  every block of sliq_core on transistors, started in lock from the
+                  settling run's final state, for ten reference cycles with a phase error.
+                  It gives the divide count of each cycle, the sign of the correction and
+                  the power.
+
+SLIQ_LOOP_FORM=full runs the single transistor run of the whole settling instead.
+"""
 
 import csv
 import math
@@ -8,8 +23,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sliq import lock, ngspice
-from sliq.measure import crossings
+from benches import ring
+from sliq import lock, ngspice, tuning
+from sliq.measure import MeasureError, crossings, divide_counts
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ring_vco", "divider", "duty_detector", "sliq_core"]
@@ -17,55 +33,76 @@ F_REF = 250e6
 PERIOD = 1 / F_REF
 PHASE_STEP = 500e-12
 CHANNEL = 12
+DIVIDE_BY = CHANNEL
 
-# Preset band and vctrl (volts) for channel 12, from the ring bench's lock points at each corner
-PRESET = {
-    "typical": (4, 0.345),
-    "slow": (0, 0.288),
-    "fast": (13, 0.386),
-}
+# Preset band for channel 12 at each corner, from the ring bench's lock points (2026-12-22)
+BAND = {"typical": 4, "slow": 0, "fast": 12}
+# Preset vctrl (volts) of the one-run form, from the same lock points; the two-run form
+# takes its preset from its own fit run
+PRESET = {"typical": 0.345, "slow": 0.2805, "fast": 0.3448}
+
+# oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd
+FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
+FIT_PERIODS = 6
+FIT_GAIN = 0.95  # per volt, only to guess the step lengths of the fit run
 
 RUN_NS = 650
 PRE_NS = 70
 START = 60e-9
 STEP_PS = 3
 
+# transistor run
+TR_PHASE = 100e-12  # feedback this much late at the first reference edge
+TR_CYCLES = 10
+TR_PRE_NS = 11
+TR_START = 5e-9
+
+# analog loop blocks whose final state starts the transistor run
+STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
+STATE_PORT_NETS = ["vctrl", "ibias", "vmid"]
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
-    band, vctrl = PRESET[corner]
-    ahead = [ROOT / "benches" / "scaffold" / f"{name}.sp" for name in scaffold]
-    levels = [ROOT / "spice" / f"{name}.sp" for name in LEVELS if name not in scaffold]
+def controls(band):
     code = CHANNEL - 8
-    controls = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
-    controls |= {f"qa{index}": bit for index, bit in enumerate(bits(15, 5))}
-    controls |= {f"qb{index}": bit for index, bit in enumerate(bits(15, 5))}
-    controls |= {f"n{index}": bit for index, bit in enumerate(bits(code, 3))}
-    controls |= {"preset": 0, "chop": 0, "dclk": 0}
-    lines = [f"* SLIQ loop at {corner}", ngspice.preamble(ahead)]
-    lines += [f".include {path}" for path in levels]
-    lines += [
-        f".param nscaffold={CHANNEL}",
-        "",
+    found = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    found |= {f"qa{index}": bit for index, bit in enumerate(bits(15, 5))}
+    found |= {f"qb{index}": bit for index, bit in enumerate(bits(15, 5))}
+    found |= {f"n{index}": bit for index, bit in enumerate(bits(code, 3))}
+    return found | {"preset": 0, "chop": 0, "dclk": 0}
+
+
+def sources(vdd, clear, first, pump_on):
+    """Supplies, enables and the reference through 200 ohm with 20 ps edges, after one clearing edge."""
+    return [
         "* The run starts from initial conditions (uic), since the PFD's dynamic nodes leave",
         "* no operating point at the cold corner. The supplies are on from the first instant, so",
-        "* no junction on vctrl conducts while they rise, and the ring starts when en rises.",
-        "* The outside loads have their own supply.",
+        "* no junction on vctrl conducts while they rise. The outside loads have their own supply.",
         f"vcore vdd 0 {vdd}",
         f"vload vddload 0 {vdd}",
         f"ven en 0 pwl(0 0 20p 0 40p {vdd})",
         f"vpump pump_en 0 pwl(0 0 {pump_on} 0 {pump_on + 20e-12} {vdd})",
-    ]
-    lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls.items()]
-    lines += [
         "",
-        "* reference through 200 ohm, 20 ps edges, after one clearing edge",
-        f"vclear refsource refperiodic pwl(0 0 {clear} 0 {clear + 20e-12} {vdd} {clear + 1e-9} {vdd} {clear + 1.02e-9} 0)",
+        f"vclear refsource refperiodic pwl(0 0 {clear} 0 {clear + 20e-12} {vdd} {clear + 1e-9} {vdd} "
+        f"{clear + 1.02e-9} 0)",
         f"vref refperiodic 0 pulse(0 {vdd} {first - 10e-12} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})",
         "rref refsource ref 200",
+    ]
+
+
+def core_deck(corner, vdd, band, vctrl, clear, first, pump_on, stop_ns, ics=None, scaffold=()):
+    """The whole core on transistors (or with scaffold blocks) with its outside loads."""
+    ahead = [ROOT / "benches" / "scaffold" / f"{name}.sp" for name in scaffold]
+    levels = [ROOT / "spice" / f"{name}.sp" for name in LEVELS if name not in scaffold]
+    lines = [f"* SLIQ loop at {corner}", ngspice.preamble(ahead)]
+    lines += [f".include {path}" for path in levels]
+    lines += [f".param nscaffold={CHANNEL}", ""]
+    lines += sources(vdd, clear, first, pump_on)
+    lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls(band).items()]
+    lines += [
         "",
         "xcore ref en pump_en preset chop dclk b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
         "+ n0 n1 n2 fb ph0 ph90 ph180 ph270 wck wckb dout vdd 0 sliq_core",
@@ -78,16 +115,80 @@ def deck(corner, vdd, clear, first, pump_on, stop_ns, scaffold):
         lines += inverter(f"load_{net}", net, 8, "10f")
     for net in ("fb", "dout"):
         lines += inverter(f"load_{net}", net, 1, "1f")
+    state = {"vctrl": vctrl, "xlf.c1top": vctrl} | (ics or {})
+    lines += ["", "* initial state of the loop filter (and of the analog loop, when started in lock);",
+              "* the supplies are in it too, so a capacitor to vdd starts with its charge at vdd"]
+    lines += [f".ic v(vdd)={vdd} v(vddload)={vdd}"]
+    lines += [f".ic v(xcore.{net})={value:.6g}" for net, value in sorted(state.items())]
     lines += [
-        "",
-        "* both filter capacitors start at the preset",
-        f".ic v(xcore.vctrl)={vctrl} v(xcore.xlf.c1top)={vctrl}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(fb) v(xcore.vctrl) i(vcore)",
+        "save v(ref) v(fb) v(ph0) v(xcore.vctrl) i(vcore)",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        "wrdata loop.txt v(ref) v(fb) v(xcore.vctrl) i(vcore)",
+        "wrdata loop.txt v(ref) v(fb) v(ph0) v(xcore.vctrl) i(vcore)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def state_nets():
+    """Nets whose final values in the settling run start the transistor run, as named in the core."""
+    nets = list(STATE_PORT_NETS)
+    for instance, cell in STATE_BLOCKS.items():
+        found = ngspice.subckt_nets(ROOT / "spice" / f"{cell}.sp")
+        _, internal, children = found[cell]
+        nets += [f"{instance}.{net}" for net in internal]
+        for child, child_cell in children:
+            inner = ngspice.subckt_nets(ROOT / "spice" / f"{child_cell}.sp")[child_cell][1]
+            nets += [f"{instance}.{child}.{net}" for net in inner]
+    return nets
+
+
+def settling_deck(corner, vdd, band, vctrl, fit, clear, first, pump_on, stop_ns):
+    """PFD, pump, filter and bias on transistors around the fitted oscillator and divider."""
+    volts, frequency = fit
+    ends = [(2 * volts[0] - volts[1], 2 * frequency[0] - frequency[1]), *zip(volts, frequency),
+            (2 * volts[-1] - volts[-2], 2 * frequency[-1] - frequency[-2])]
+    table = ", ".join(f"{v:.6g}, {f / 1e9:.7g}" for v, f in ends)
+    nets = state_nets()
+    lines = [f"* SLIQ settling run at {corner}, band {band}", ngspice.preamble()]
+    lines += sources(vdd, clear, first, pump_on)
+    lines += [
+        "",
+        "* the core's loop blocks, as instantiated in sliq_core",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb vctrl ibias pump_en vdd 0 charge_pump",
+        "xlf vctrl preset en vmid 0 vdd loop_filter",
+        "xbias en ibias vmid vdd 0 bias_gen",
+        "vpreset preset 0 0",
+        "",
+        "* The ring's load on vctrl: the gates of the four stages' tuning devices",
+        "* (nfin=32, l=40n in ring_cell), drains and sources at ground.",
+        *[f"Ntune{stage} 0 vctrl 0 0 nmos_slvt l=40n nfin=32 asej={{32*ajunc}} adej={{32*ajunc}} "
+          f"psej={{32*pjunc}} pdej={{32*pjunc}}" for stage in range(1, 5)],
+        "",
+        f"* behavioural ring on band {band} and divider by {DIVIDE_BY}: the feedback phase, in cycles,",
+        "* integrates the ring frequency over N (GHz from the fit run, linear between its points",
+        "* and carried on at the end slopes). The phase integrator is linear, so it keeps its",
+        "* count to rounding error whatever the tolerances. fb rises as the phase passes a",
+        "* whole cycle, with an edge of about 35 ps.",
+        f"Bfvco fvco 0 V = pwl(v(vctrl), {table})",
+        "Cphase phase 0 1n",
+        f"Bphase 0 phase I = v(fvco)/{DIVIDE_BY}",
+        f"Bfb fbdrive 0 V = {vdd / 2}*(1 + tanh(40*sin(6.283185307*v(phase))))",
+        "Rfb fbdrive fb 100",
+        "Cfb fb 0 1f",
+        "",
+        f".ic v(vdd)={vdd} v(vctrl)={vctrl:.6g} v(xlf.c1top)={vctrl:.6g} v(phase)=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref) v(fb) v(vctrl) " + " ".join(f"v({net})" for net in nets),
+        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
+        "wrdata loop.txt v(ref) v(fb) v(vctrl)",
+        *[f"meas tran state{index} find v({net}) at={stop_ns - 0.01}n" for index, net in enumerate(nets)],
         ".endc",
         ".end",
     ]
@@ -103,12 +204,133 @@ def inverter(name, net, fins, wire):
     ]
 
 
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(folder, name, text):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(text, folder, name, minutes=55)
+    """Runs a deck; returns its waveforms, the values it printed and its CPU seconds."""
+    before = cpu()
+    log = ngspice.run(text, folder, name, minutes=55)
     columns = ngspice.waves(folder / "loop.txt")
     (folder / "loop.txt").rename(folder / f"{name}.txt")
-    return columns, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return columns, ngspice.values(log), cpu() - before
+
+
+def phase_stepped(folder, name, vdd, make_deck, pre_ns, start):
+    """A pre-run with the pump off finds the feedback edges; the main run then puts the
+    reference's first edge PHASE_STEP ahead of a feedback edge.
+
+    With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
+    the main run too. A clearing reference edge just after one feedback edge empties the PFD,
+    whatever start-up left in it, so the next reference edge starts a cleanly paired cycle.
+    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns).
+    """
+    columns, _, cpu_pre = simulate(folder, f"{name}_pre", make_deck(1.0, 1.0, 1.0, pre_ns))
+    fb_edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > start]
+    if fb_edges.size < 2:
+        raise SystemExit(f"{name}: fewer than two feedback edges after {start * 1e9:g} ns in the pre-run")
+    return fb_edges[0] + 300e-12, fb_edges[1], cpu_pre
+
+
+def fit_oscillator(folder, vdd, band, target):
+    """The ring bench's deck on one band: frequency at each FIT_LEVELS share of vdd."""
+    guess = [target * (1 + FIT_GAIN * vdd * (level - 0.5)) for level in FIT_LEVELS]
+    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS)
+    try:
+        run.simulate(folder, vdd, ring.lengths_for(guess, FIT_PERIODS))
+    except MeasureError:  # a step too short for its periods: one rerun with longer steps
+        run.simulate(folder, vdd, [length * 2 for length in ring.lengths_for(guess, FIT_PERIODS)])
+    return [level * vdd for level in FIT_LEVELS], run.frequency
+
+
+def write_lock_csv(path, columns, times, errors, vctrl_name):
+    vctrl = np.interp(times, columns["time"], columns[vctrl_name])
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
+        for time, error, volts in zip(times, errors, vctrl):
+            writer.writerow([f"{time * 1e9:.3f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
+
+
+def two_run(folder, corner, vdd):
+    band = BAND[corner]
+    target = DIVIDE_BY * F_REF
+    figures = {"channel": CHANNEL, "band": band}
+
+    before = cpu()
+    fit = fit_oscillator(folder, vdd, band, target)
+    preset = tuning.vctrl_at(*fit, target)
+    figures |= {"fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
+                "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
+    figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
+
+    # settling run
+    def settling(clear, first, pump_on, stop_ns):
+        return settling_deck(corner, vdd, band, preset, fit, clear, first, pump_on, stop_ns)
+
+    clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
+    first = fb_next - PHASE_STEP
+    columns, printed, cpu_main = simulate(folder, "settle", settling(clear, first, first - 1e-9, RUN_NS))
+    settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
+                                          start=first - 100e-12)
+    write_lock_csv(folder / "lock.csv", columns, times, errors, "v(vctrl)")
+    nets = state_nets()
+    missing = [net for index, net in enumerate(nets) if f"state{index}" not in printed]
+    if missing:
+        raise SystemExit(f"the settling run printed no final value of {', '.join(missing)}")
+    final = {net: printed[f"state{index}"] for index, net in enumerate(nets)}
+    figures |= settled | {"settle_run_ns": RUN_NS, "settle_cpu_s": cpu_pre + cpu_main,
+                          "settled_vctrl_v": final["vctrl"]}
+
+    # transistor run, started in lock from the settling run's final state
+    ics = dict(final)
+    ics["xlf.c1top"] = final["xlf.c1top"]
+
+    def transistors(clear, first, pump_on, stop_ns):
+        return core_deck(corner, vdd, band, final["vctrl"], clear, first, pump_on, stop_ns, ics=ics)
+
+    clear, fb_next, cpu_pre = phase_stepped(folder, "transistor", vdd, transistors, TR_PRE_NS, TR_START)
+    first = fb_next - TR_PHASE
+    stop_ns = (first + (TR_CYCLES + 0.5) * PERIOD) * 1e9
+    columns, _, cpu_main = simulate(folder, "transistor", transistors(clear, first, first - 1e-9, stop_ns))
+    t = columns["time"]
+    ref_edges = crossings(t, columns["v(ref)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges >= first - 100e-12]
+    _, tr_times, tr_errors = lock.analyse(t, columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
+                                             start=first - 100e-12)
+    fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
+    counts = divide_counts(crossings(t, columns["v(ph0)"], vdd / 2), fb_edges[fb_edges >= first - PERIOD])
+    vctrl = columns["v(xcore.vctrl)"]
+    vctrl_change = np.interp(tr_times[-1], t, vctrl) - np.interp(first, t, vctrl)
+    figures |= {
+        "tr_cycles": len(counts),
+        "tr_count_errors": sum(count != DIVIDE_BY for count in counts),
+        "tr_initial_phase_error_ps": tr_errors[0] * 1e12,
+        "tr_final_phase_error_ps": tr_errors[-1] * 1e12,
+        "tr_vctrl_change_mv": vctrl_change * 1e3,
+        "tr_correction_ok": int(lock.correction_ok(tr_errors, vctrl_change)),
+        "power_mw": lock.power(t, -columns["i(vcore)"], vdd, ref_edges[1], ref_edges[-1]) * 1e3,
+        "tr_cpu_s": cpu_pre + cpu_main,
+    }
+    return figures
+
+
+def full_run(folder, corner, vdd, scaffold, run_ns):
+    band, vctrl = BAND[corner], PRESET[corner]
+
+    def whole(clear, first, pump_on, stop_ns):
+        return core_deck(corner, vdd, band, vctrl, clear, first, pump_on, stop_ns, scaffold=scaffold)
+
+    clear, fb_next, cpu_pre = phase_stepped(folder, "loop", vdd, whole, PRE_NS, START)
+    first = fb_next - PHASE_STEP
+    columns, _, cpu_main = simulate(folder, "loop", whole(clear, first, first - 1e-9, run_ns))
+    figures, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
+                                          -columns["i(vcore)"], start=first - 100e-12)
+    write_lock_csv(folder / "lock.csv", columns, times, errors, "v(xcore.vctrl)")
+    return figures | {"run_ns": run_ns, "channel": CHANNEL, "band": band, "full_cpu_s": cpu_pre + cpu_main}
 
 
 def main():
@@ -116,35 +338,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
     scaffold = os.environ.get("SLIQ_SCAFFOLD", "").split()
-    run_ns = float(os.environ.get("SLIQ_LOOP_NS", RUN_NS))
-
-    # The first 60 ns let the bias loop and the replica amplifier settle from power-up.
-    # With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
-    # the main run too. A clearing reference edge just after one feedback edge empties the PFD,
-    # whatever start-up left in it, so the next reference edge, 500 ps ahead of the next
-    # feedback edge, starts a cleanly paired cycle. The pump comes on a nanosecond before it.
-    columns, cpu_pre = simulate(folder, "prerun", deck(corner, vdd, 1.0, 1.0, 1.0, PRE_NS, scaffold))
-    fb_edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > START]
-    if fb_edges.size < 2:
-        raise SystemExit(f"fewer than two feedback edges after {START * 1e9:g} ns in the pre-run")
-    clear = fb_edges[0] + 300e-12
-    first = fb_edges[1] - PHASE_STEP
-    pump_on = first - 1e-9
-
-    columns, cpu = simulate(folder, "loop", deck(corner, vdd, clear, first, pump_on, run_ns, scaffold))
-    figures, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
-                                          -columns["i(vcore)"], start=first - 100e-12)
-    vctrl = np.interp(times, columns["time"], columns["v(xcore.vctrl)"])
-    with open(folder / "lock.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
-        for time, error, volts in zip(times, errors, vctrl):
-            writer.writerow([f"{time * 1e9:.3f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
-
-    figures |= {"run_ns": run_ns, "cpu_s": cpu + cpu_pre, "channel": CHANNEL}
-    if scaffold:
-        print("scaffold blocks: " + " ".join(scaffold))
+    form = os.environ.get("SLIQ_LOOP_FORM", "two-run")
+    if form == "full" or scaffold:
+        figures = full_run(folder, corner, vdd, scaffold, float(os.environ.get("SLIQ_LOOP_NS", RUN_NS)))
+        print("form: one run, the whole loop" + (", scaffold blocks: " + " ".join(scaffold) if scaffold else
+                                                 " on transistors"))
+    elif form == "two-run":
+        figures = two_run(folder, corner, vdd)
+        print("form: two runs; held_cycles and settle_ns from the settling run (behavioural ring and divider),"
+              " tr_* and power_mw from the transistor run")
+    else:
+        raise SystemExit(f"SLIQ_LOOP_FORM is '{form}'; it must be two-run or full")
+    figures["cpu_s"] = cpu()
     for name, value in figures.items():
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")

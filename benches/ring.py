@@ -15,12 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ring_vco", "divider"]
 TAPS = [0, 45, 90, 135, 180, 225, 270, 315]
 BANDS = range(16)
-STAIRCASE = [0.30, 0.40, 0.50, 0.60, 0.70]
-MIDDLE = 2
+STAIRCASE = [0.30, 0.50, 0.70]
+MIDDLE = 1
 TRIM_CODES = (-15, 15)
 CHANNELS = {10: 2.50e9, 11: 2.75e9, 12: 3.00e9, 13: 3.25e9}
 DIVIDE_BY = 12
 WORKERS = 2
+# Largest time step. The ring frequency read at 5 ps is 0.1% below the 1 ps figure
+# (band 4, typical; doc/design.rst), at 30% of the CPU time. It divides the 10 ps grid
+# of the step times: a 4 ps step ended a run with "timestep too small" at its stop time.
+MAX_STEP_PS = 5
 
 RAMP = 100e-12
 EDGE = 30e-12
@@ -28,7 +32,7 @@ GRID = 10e-12
 START = 0.8e-9
 ENABLE_LATE = 0.3e-9
 SETTLE = 100e-12
-COUNT_PERIODS = 10
+COUNT_PERIODS = 6
 MARGIN = 0.96
 RETRY_STRETCH = 1.5
 PROBE_PERIODS = 2
@@ -120,7 +124,7 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
           for tap in (90, 180, 270)],
         "",
         ".options method=trap",
-        f".tran 1p {round(now / GRID) * 10}p 0 1p",
+        f".tran 1p {round(now / GRID) * 10}p 0 {MAX_STEP_PS}p",
         f".save {taps} i(vring) i(vtap)",
         ".control",
         "run",
@@ -233,7 +237,7 @@ def main():
         "start_mode_ok": int(all(run.start_ok for run in [*runs.values(), *trims])),
         "trim_shift_pct_per_code": tuning.trim_shift_pct(codes, trim_frequency),
         "trim_step_deg": (trim_spacing[-1] - trim_spacing[0]) / (codes[-1] - codes[0]),
-        "kvco_rel_per_v": tuning.relative_gain(volts, base.frequency, middle),
+        "kvco_span_rel_per_v": tuning.relative_gain(volts, base.frequency, middle),
         "trim_band": trim_band,
         "ring_power_mw": base.ring_mw[MIDDLE],
         "tap_power_mw": base.tap_mw[MIDDLE],

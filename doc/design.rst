@@ -92,20 +92,38 @@ phase_margin wait for the sampled model fitted to the block benches.
 Loop bench
 ----------
 
-``benches/loop.py`` runs the whole core, every analog block as transistors, with the outside loads
-and the reference through 200 Ω with 20 ps edges. The band and vctrl are preset to the lock point
-that the ring bench found at the corner, and both filter capacitors start at that vctrl. The run
-starts from initial conditions with the supplies on (the PFD's dynamic nodes leave no operating
-point at -40 °C), and the ring starts when en rises. The pump is held off for the first 60 ns,
-while the bias loop settles and the ring and divider start, because whatever the PFD holds from
-start-up would otherwise reach vctrl. A pre-run finds the feedback edges. In the
-main run one clearing reference edge empties the PFD just after a feedback edge, the pump comes on,
-and the next reference edge arrives 500 ps ahead of the next feedback edge. The bench then counts
-the reference cycles at the end of the run in which the phase error stays within 40 ps and the
-feedback period within 100 ppm of 4 ns, and averages the core's supply power over those cycles.
+The whole core on transistors costs about 25 CPU minutes a corner (see CPU cost below). CI has two
+cores for every bench at once and aims at 30 minutes, so ``benches/loop.py`` runs the
+specification's two-run form at each corner:
 
-The loop locked on transistors at all three corners in the whole signoff run of CI on
-2026-12-21 (schematic, channel 12, 650 ns runs):
+1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
+   divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
+   at the corner. The preset vctrl is where that curve meets N times 250 MHz.
+2. **Settling run.** PFD, charge pump, replica amplifier, loop filter and bias generator on
+   transistors, instantiated as in ``sliq_core``, with the gates of the ring's four tuning devices
+   as the load on vctrl. The ring and the divider are one behavioural block: the feedback phase
+   integrates the fitted frequency over N, and fb rises as it passes each whole cycle. A 70 ns
+   pre-run with the pump off lets the bias loop settle and finds the feedback edges; in the main
+   run one clearing reference edge empties the PFD, the pump comes on, and the next reference edge
+   arrives 500 ps ahead of the next feedback edge. After 650 ns the bench counts the reference
+   cycles at the end in which the phase error stays within 40 ps and the feedback period within
+   100 ppm of 4 ns (loop.held_cycles, the rows lock_typical and lock_corners).
+3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
+   lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
+   settling run's final node voltages. A 11 ns pre-run finds the feedback edges once the ring and
+   divider have started; the main run puts the feedback 100 ps late at the first reference edge
+   and runs ten reference cycles. It gives the number of ring cycles in each feedback cycle
+   (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
+   and the core's supply power over the last nine cycles (loop.power_mw, the row power).
+
+Both runs start from initial conditions (uic) with the supplies on and in the initial
+conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
+step is 3 ps in both; at 12 ps the settling run stopped at fast with "timestep too small" at the
+reference input. ``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the earlier single transistor
+run of the whole settling instead.
+
+The single transistor run (the bench before the two-run form) locked at all three corners in the
+whole signoff run of 2026-12-21 (schematic, channel 12, 650 ns runs):
 
 =========  ======  ========  =====================  ==========  =====  ======
 Corner     Band    vctrl     Within 40 ps for good  Final       Held   Core

@@ -66,9 +66,11 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        clock).
      - high
      - Loop run from the preset lock point with a 500 ps phase error, priced on a 50 ns trial.
-       The two-run form replaces a corner that passes 30 minutes.
-     - Every bench prints ``cpu_s``, and ``make trial`` prices the loop. The costs are in the
-       design notes.
+       The whole transistor loop costs about 25 CPU minutes a corner, which CI's two cores cannot
+       give three corners beside the other benches, so the two-run form serves at every corner.
+     - Every bench prints ``cpu_s``, and ``make trial`` prices the one-run loop. The loop bench
+       runs the two-run form in CI, with rows loop_divide_count and loop_correction_sign on the
+       transistor run. The costs are in the design notes.
    * - 8
      - Loss of lock missed when the loop slips by a few percent, since a 32-cycle window never
        reads off by two.

@@ -52,6 +52,20 @@ a run that fails leaves no ``lock.csv``, and the plot step then fails instead.
 lock_corners had nothing failing under it, which signoff treats as an error. The row left
 ``signoff/pending``.
 
+**CI ran past the loop bench's time-out.** The whole transistor loop costs about 25 CPU minutes
+a corner and the ring bench at 1 ps steps 20 to 40, about 2.9 CPU hours for the spec check. On the
+two cores that CI gives, shared by every bench, the loop bench reached its 60-minute time-out and
+the check failed after 3606 s. The loop bench now runs the specification's two-run form (a
+settling run with a behavioural ring and divider fitted at the corner, then ten reference cycles
+on transistors started in lock), and the ring bench takes 5 ps steps, three vctrl levels and six
+counted periods. The single transistor run stays as ``make lock-full``.
+
+**The transistor run started in lock lost its bias.** It starts from the settling run's final
+node voltages with uic, but the supplies were not in the initial conditions, so ngspice charged
+the bias amplifier's compensation capacitor (gate to vdd) as if vdd were 0 V. When vdd appeared
+the gate jumped to 1.13 V, the reference current stopped and ibias fell from 0.36 to 0.12 V in
+18 ns, and the pump gave no current. vdd is now in the initial conditions of both runs.
+
 Ring oscillator
 ---------------
 
@@ -123,6 +137,10 @@ Edges are now counted only after the ramp.
 
 **A transient that reaches its stop time writes its last point twice**, which the edge finder
 refuses as time that does not rise. The waveform reader drops the repeated point.
+
+**A 4 ps largest step stopped the ring bench with "timestep too small"** at the run's stop time
+(band 6, typical), since 4 ps does not divide the 10 ps grid of the vctrl steps and the last step
+came out at 5e-24 s. The largest step is 5 ps, which divides the grid.
 
 Phase detector, charge pump and bias
 ------------------------------------

@@ -57,3 +57,17 @@ def _settle(times, errors):
     if outside[-1] + 1 >= times.size:
         return float("nan")
     return float(times[outside[-1] + 1])
+
+
+def correction_ok(errors, vctrl_change):
+    """True when a run's correction has the right sign.
+
+    A late feedback (positive phase error) must raise vctrl and an early one lower it, and
+    the last error must be smaller in size than the first.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(vctrl_change):
+        raise MeasureError("two finite phase errors and a finite vctrl change are needed")
+    if errors[0] == 0 or vctrl_change == 0:
+        return False
+    return bool((vctrl_change > 0) == (errors[0] > 0) and abs(errors[-1]) < abs(errors[0]))

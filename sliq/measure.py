@@ -205,3 +205,16 @@ def complement_skew(t, true, complement, level, start=None, stop=None):
             if abs(gap) > abs(worst):
                 worst = gap
     return float(worst)
+
+
+def divide_counts(clock_edges, out_edges):
+    """Clock edges inside each output cycle, [out edge, next out edge), one count per cycle."""
+    clock = np.asarray(clock_edges, dtype=float)
+    out = np.asarray(out_edges, dtype=float)
+    if out.ndim != 1 or out.size < 2:
+        raise MeasureError("two output edges or more are needed")
+    if clock.ndim != 1 or clock.size == 0 or not np.all(np.isfinite(clock)) or not np.all(np.isfinite(out)):
+        raise MeasureError("the clock edges are missing or not finite")
+    if np.any(np.diff(out) <= 0):
+        raise MeasureError("output edges must rise in time")
+    return [int(np.count_nonzero((clock >= a) & (clock < b))) for a, b in zip(out[:-1], out[1:])]

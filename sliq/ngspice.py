@@ -83,3 +83,53 @@ def waves(path):
     if names[0].lower() == "time" and data.shape[0] > 1:
         data = data[np.concatenate([np.diff(data[:, 0]) != 0, [True]])]
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+SUPPLY_NETS = {"0", "gnd", "vdd", "vss"}
+
+
+def subckt_nets(path):
+    """{subcircuit name: (ports, internal nets, [(instance, its subcircuit)])} of a SPICE file.
+
+    Reads N (four terminals), R and C (two) and X lines; a line it cannot place raises,
+    so a device kind it does not know is never skipped unseen. Supplies are left out.
+    """
+    found, current = {}, None
+    lines = Path(path).read_text().splitlines()
+    joined = []
+    for line in lines:
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    for line in joined:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = tokens[1].lower()
+            found[current] = (ports, [], [])
+            continue
+        if head == ".ends":
+            current = None
+            continue
+        if head.startswith(".") or current is None:
+            continue
+        kind = head[0]
+        if kind == "n":
+            nets = tokens[1:5]
+        elif kind in "rc":
+            nets = tokens[1:3]
+        elif kind == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            nets = plain[:-1]
+            found[current][2].append((tokens[0].lower(), plain[-1].lower()))
+        else:
+            raise SimulationError(f"{path}: cannot read the nets of '{line}'")
+        ports, internal, _ = found[current]
+        for net in nets:
+            net = net.lower()
+            if net not in ports and net not in internal and net not in SUPPLY_NETS:
+                internal.append(net)
+    return found

@@ -40,7 +40,7 @@ def tuning(csv_path, png_path, title="Ring tuning curves: ring bench, typical, s
     plt.close(figure)
 
 
-def lock(csv_path, png_path, title="Lock transient: loop bench (make lock), typical, schematic"):
+def lock(csv_path, png_path, title="Lock transient: loop bench settling run, typical, schematic"):
     """Phase error and vctrl per reference cycle of a loop bench run (lock.csv)."""
     import matplotlib
 
@@ -74,9 +74,9 @@ def main(argv=None):
 
     words = sys.argv[1:] if argv is None else argv
     plots = {"tuning": tuning, "lock": lock}
-    if len(words) != 3 or words[0] not in plots:
-        raise SystemExit("usage: python3 -m sliq.plots tuning|lock CSV PNG")
-    plots[words[0]](words[1], words[2])
+    if len(words) not in (3, 4) or words[0] not in plots:
+        raise SystemExit("usage: python3 -m sliq.plots tuning|lock CSV PNG [TITLE]")
+    plots[words[0]](*words[1:])
 
 
 if __name__ == "__main__":

@@ -62,3 +62,25 @@ def test_start_drops_early_edges():
     t, ref, fb = clocks(30, np.full(30, 100e-12))
     _, times, _ = lock.analyse(t, ref, fb, 0.7, PERIOD, start=10 * PERIOD - 1e-12)
     assert times[0] == pytest.approx(10 * PERIOD, abs=1e-12)
+
+
+def test_correction_sign_late_feedback_must_raise_vctrl():
+    assert lock.correction_ok([100e-12, 60e-12, 30e-12], 2e-3)
+    assert not lock.correction_ok([100e-12, 60e-12, 30e-12], -2e-3)
+
+
+def test_correction_sign_early_feedback_must_lower_vctrl():
+    assert lock.correction_ok([-100e-12, -40e-12], -1e-3)
+    assert not lock.correction_ok([-100e-12, -40e-12], 1e-3)
+
+
+def test_correction_must_shrink_the_error():
+    assert not lock.correction_ok([100e-12, 120e-12], 1e-3)
+    assert not lock.correction_ok([30e-12, -40e-12], 1e-3)
+
+
+def test_correction_with_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        lock.correction_ok([100e-12], 1e-3)
+    with pytest.raises(MeasureError):
+        lock.correction_ok([100e-12, float("nan")], 1e-3)

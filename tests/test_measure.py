@@ -96,3 +96,25 @@ def test_band_overlap_gap_is_negative():
 def test_band_overlap_rejects_bad_input(bands):
     with pytest.raises(measure.MeasureError):
         measure.band_overlap(bands)
+
+
+def test_divide_counts_of_a_divide_by_12():
+    clock = np.arange(0, 100) * 1e-9 / 3 + 0.1e-9
+    out = np.arange(0, 8) * 4e-9
+    assert measure.divide_counts(clock, out) == [12] * 7
+
+
+def test_divide_counts_sees_a_lost_edge_in_either_cycle():
+    clock = np.arange(0, 100) * 1e-9 / 3 + 0.1e-9
+    out = np.arange(0, 4) * 4e-9
+    assert measure.divide_counts(np.delete(clock, 5), out) == [11, 12, 12]
+    assert measure.divide_counts(np.delete(clock, 30), out) == [12, 12, 11]
+
+
+def test_divide_counts_with_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.divide_counts([1e-9], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.divide_counts([], [0.0, 4e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.divide_counts([1e-9], [4e-9, 0.0])

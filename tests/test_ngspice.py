@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from sliq import ngspice
@@ -53,3 +55,17 @@ def test_waves_drops_a_repeated_last_time(tmp_path):
     columns = ngspice.waves(path)
     assert list(columns["time"]) == [0.0, 1e-9]
     assert list(columns["v(a)"]) == [0.1, 0.6]
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_subckt_nets_reads_ports_inner_nets_and_children():
+    found = ngspice.subckt_nets(CASES / "nets.sp")
+    assert found["child"] == (["a", "y", "vdd", "vss"], ["mid"], [])
+    assert found["top"] == (["in", "out", "vdd", "vss"], ["node1"], [("xc", "child")])
+
+
+def test_subckt_nets_refuses_a_device_it_cannot_read():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.subckt_nets(CASES / "nets_unknown_device.sp")

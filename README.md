@@ -69,7 +69,7 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the closed loop on transistors at typical, its figures, and `doc/plots/lock_typical.png` |
+| `make lock` | the main job: the closed loop at typical as CI runs it (settling run, then ten cycles on transistors), its figures, and `doc/plots/lock_typical.png` |
 | `make test` | everything that CI runs: the unit tests, then `signoff run signoff/sliq.toml` whole |
 
 Both install the Python packages of `requirements.txt` first. `make lock` prints each row of the
@@ -77,8 +77,9 @@ loop bench as signoff judges it. Its row model_agreement reads "not measured" un
 lands, so `make lock` does not take the exit status of `signoff sim`; a run that fails leaves no
 `lock.csv`, and the plot step then stops `make lock` with an error. While designing, `make ring`,
 `make divider` and `make doubler` run one bench at `CORNER=typical` (or `slow`, `fast`),
-`make trial` prices 50 ns of the transistor loop, and `make scaffold` runs the loop with the
-behavioural blocks of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which).
+`make lock-full` runs the whole settling on transistors in one run (about 25 CPU minutes a
+corner), `make trial` prices 50 ns of it, and `make scaffold` runs it with the behavioural blocks
+of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which).
 
 ## Repository
 
