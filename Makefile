@@ -18,7 +18,7 @@ lock: deps
 	rm -f $(SIM).loop/spec/loop/typical/lock.csv
 	-signoff sim $(CONFIG) loop --corner typical
 	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/lock.csv doc/plots/lock_typical.png \
-		"Lock transient: loop bench settling run (make lock), typical, schematic with behavioural ring and divider"
+		"Lock: loop bench settling run, typical, schematic, behavioural ring"
 
 # the whole settling on transistors in one run, about 25 CPU minutes at a corner
 lock-full: deps

@@ -110,7 +110,7 @@ specification's two-run form at each corner:
    100 ppm of 4 ns (loop.held_cycles, the rows lock_typical and lock_corners).
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
-   settling run's final node voltages. A 11 ns pre-run finds the feedback edges once the ring and
+   settling run's final node voltages. An 11 ns pre-run finds the feedback edges once the ring and
    divider have started; the main run puts the feedback 100 ps late at the first reference edge
    and runs ten reference cycles. It gives the number of ring cycles in each feedback cycle
    (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
@@ -125,14 +125,14 @@ run of the whole settling instead.
 The single transistor run (the bench before the two-run form) locked at all three corners in the
 whole signoff run of 2026-12-21 (schematic, channel 12, 650 ns runs):
 
-=========  ======  ========  =====================  ==========  =====  ======
-Corner     Band    vctrl     Within 40 ps for good  Final       Held   Core
-           preset  preset    after the step         error       cycles power
-=========  ======  ========  =====================  ==========  =====  ======
-typical    4       0.345 V   64 ns                  -2.4 ps     89     1.99 mW
-slow       0       0.288 V   72 ns                  -7.6 ps     111    1.32 mW
-fast       13      0.386 V   177 ns                 0.0 ps      76     3.09 mW
-=========  ======  ========  =====================  ==========  =====  ======
+=========  ======  ========  =====================  ==========  ======  =======
+Corner     Band    vctrl     Within 40 ps for good  Final       Held    Core
+           preset  preset    after the step         error       cycles  power
+=========  ======  ========  =====================  ==========  ======  =======
+typical    4       0.345 V   64 ns                  -2.4 ps     89      1.99 mW
+slow       0       0.288 V   72 ns                  -7.6 ps     111     1.32 mW
+fast       13      0.386 V   177 ns                 0.0 ps      76      3.09 mW
+=========  ======  ========  =====================  ==========  ======  =======
 
 At fast the loop gain is highest (Icp 26 µA with rscale 0.8, relative gain 1.02 /V) and the phase
 error overshoots to about -110 ps before it settles, which is why it takes longest there. The
@@ -149,18 +149,18 @@ then with the transistor blocks swapped in group by group. Each row is one 600 n
 started as above, on the blocks as they stood when it ran. The settle time is when the phase error
 last entered 40 ps, counted from the start of the run (the 500 ps step comes at about 14 ns).
 
-==========================================  ==========  ======  ========  =====  ======
-Transistor blocks in the run                settle      held    final     core   CPU
-                                            (ns)        cycles  error     power  (s)
-                                                                (ps)      (mW)
-==========================================  ==========  ======  ========  =====  ======
-none (every block behavioural)              100         63      -2.0      (1)    87
-ring_vco, tap buffers                       72          0 (2)   -0.5      1.58   391
-and the divider                             74          79      -2.6      1.59   628
-and the PFD                                 74          85      +0.9      1.60   550
-and the pump, filter and bias               102         66      -2.4      1.73   646
-every block (doubler, out_buffer, detector) 86          76      -3.0      1.91   718
-==========================================  ==========  ======  ========  =====  ======
+============================================  ==========  ======  ========  =====  ======
+Transistor blocks in the run                  settle      held    final     core   CPU
+                                              (ns)        cycles  error     power  (s)
+                                                                  (ps)      (mW)
+============================================  ==========  ======  ========  =====  ======
+none (every block behavioural)                100         63      -2.0      (1)    87
+ring_vco, tap buffers                         72          0 (2)   -0.5      1.58   391
+and the divider                               74          79      -2.6      1.59   628
+and the PFD                                   74          85      +0.9      1.60   550
+and the pump, filter and bias                 102         66      -2.4      1.73   646
+every block (doubler, out_buffer, detector)   86          76      -3.0      1.91   718
+============================================  ==========  ======  ========  =====  ======
 
 (1) The behavioural blocks draw nothing from the supply. (2) The XSPICE divider of the scaffold
 moves each feedback edge by up to one time step, 750 ppm of a reference period, so the 100 ppm test
@@ -168,22 +168,56 @@ cannot pass with it; the loop itself had settled. These runs were made by hand w
 script before the quadrature dummies were added to the core, so their power is lower than the
 final run's.
 
+Two-run form at the three corners
+---------------------------------
+
+The loop bench in the ``.ci/run`` of 2026-12-22 on a clean clone, held to two cores by taskset (schematic,
+channel 12; the settling run's ring and divider are behavioural, fitted at the corner):
+
+=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+Corner     Band  Preset  Ring gain  Held    Within      Final   Transistor  vctrl   Core
+                 vctrl   at preset  cycles  40 ps for   error   run: error  change  power
+                 (V)     (/V)               good (ns)   (ps)    after 10    (mV)    (mW)
+                                                                (ps)
+=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+typical    4     0.346   1.00       64      208         -4.0    37.4        +2.9    1.99
+slow       0     0.288   0.87       54      248         -9.4    81.4        +4.5    1.32
+fast       12    0.349   1.11       81      160         -2.7    5.5         +1.9    2.99
+=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+
+Each transistor run starts with the feedback 100 ps late. In every one of them each of the 11
+feedback cycles held 12 ring cycles. The settling run undershoots to about -80 ps at typical, where the single
+transistor run of 2026-12-21 undershot to about -25 ps; that run started 3.5 mV below its lock
+point (its preset came from a coarser lock-point estimate), the settling run at the fitted lock
+point, so the two are not the same case. model_agreement, once the model lands, compares like with
+like.
+
 CPU cost
 --------
 
-CPU seconds of each bench in the same run, with 8 cores shared by all benches at once. The ring
-bench runs two ngspice processes side by side, the others one.
+CPU seconds of each bench in the ``.ci/run`` of 2026-12-22 above (two cores shared by all benches;
+the ring bench runs two ngspice processes side by side, the others one):
 
-=========  =========  ========  =======  =======
-Corner     ring       loop      divider  doubler
-=========  =========  ========  =======  =======
-typical    2094       1558      62       25
-slow       2497       1447      66       14
-fast       1236       1547      58       42
-=========  =========  ========  =======  =======
+=========  =====  ===================================  =======  =======
+Corner     ring   loop (fit + settling + transistor)   divider  doubler
+=========  =====  ===================================  =======  =======
+typical    468    726 (35 + 404 + 286)                 92       19
+slow       621    698 (28 + 404 + 267)                 105      18
+fast       345    701 (28 + 383 + 290)                 94       18
+=========  =====  ===================================  =======  =======
 
-The spec check took 28 minutes of wall time in all. A full loop run (70 ns pre-run, 650 ns run,
-3 ps largest step) costs about 2.1 CPU seconds a nanosecond on these blocks, so every corner stays
-under 30 minutes and the single transistor run serves at each corner; the two-run form of the
-specification is not needed yet. The 50 ns trial (``make trial``) at typical cost 110 CPU seconds
-with 18 ns of pre-run, on the blocks before the quadrature dummies were added.
+The spec check took 2101 s and the whole ``.ci/run`` 35 minutes of wall time, against the
+specification's aim of 30 minutes. The ring bench now takes a largest step of 5 ps (in runs made by hand, the
+ring frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
+vctrl levels (0.3, 0.5 and 0.7 vdd) and six counted periods a level; its relative gain figure is
+now the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
+lock point. Both loop runs keep a 3 ps largest step: in a settling run made by hand at 6 ps the
+held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback period
+within 0.4 ps.
+
+Before the two-run form, in the whole signoff run of 2026-12-21 with 8 cores, the ring bench
+(1 ps steps, five levels, ten periods) cost 2094, 2497 and 1236 CPU seconds and the single
+transistor loop run (70 ns pre-run, 650 ns run, 3 ps largest step) 1558, 1447 and 1547 at typical,
+slow and fast. On the two cores of CI that run passed the loop bench's 60-minute time-out.
+The 50 ns trial (``make trial``) at typical cost 110 CPU seconds with 18 ns of pre-run, on the
+blocks before the quadrature dummies were added.

@@ -66,6 +66,15 @@ the bias amplifier's compensation capacitor (gate to vdd) as if vdd were 0 V. Wh
 the gate jumped to 1.13 V, the reference current stopped and ibias fell from 0.36 to 0.12 V in
 18 ns, and the pump gave no current. vdd is now in the initial conditions of both runs.
 
+**The first settling run stopped at fast with "timestep too small".** Its ring and divider were
+XSPICE models (a controlled digital oscillator, a frequency divider and a bridge to fb), and with a
+12 ps largest step the run stopped 9 ns after the pump came on. A 3 ps step, or a bridge edge of
+19.37 ps in place of 20 ps, let it run to 120 ns, which suggests the event times against the
+analog steps. The ring and
+divider are now one phase integrator with no events, and fb is a smooth function of its phase.
+With that, a 12 ps step still stopped the run at fast at 228 ns, at the reference input, so both
+loop runs keep the 3 ps step of the one-run form.
+
 Ring oscillator
 ---------------
 

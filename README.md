@@ -23,20 +23,24 @@ the bring-up driver come later and are listed in `signoff/pending`.
 
 ## Results
 
-Figures from one whole `signoff run signoff/sliq.toml` (the `make test` of CI) on 2026-12-21, all
-from schematic simulation in ngspice with the kit's BSIM-CMG models. None is from a model or an
-extracted layout. That run ended `SIGNOFF OPEN`: every row it could not meet stands in
-`signoff/pending`.
+Figures from one whole run of `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a
+clean clone on 2026-12-22, held to two cores, all from schematic simulation in ngspice with the
+kit's BSIM-CMG models. None is from the loop model or an extracted layout; the lock rows come from
+the loop bench's settling run, whose ring and divider are behavioural (fitted to the ring bench's
+deck at the corner), and every other figure from transistors alone. That run ended
+`SIGNOFF OPEN`: every row it could not meet stands in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Typical | Slow | Fast | Bench (run) |
 |---|---|---|---|---|---|
 | ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.43 | 0.87 | 2.37 | ring |
-| ring_high, band 0 at the window's top | at least 3.25 GHz | 4.82 | 3.40 | 6.62 | ring |
-| band_overlap, worst of 15 pairs | at least 15% | 56.9 | 32.0 | 73.6 | ring |
-| lock_typical and lock_corners, cycles held at the end | at least 20 | 89 | 111 | 76 | loop |
-| power of the locked core | at most 16 mW | 1.99 | (1.32) | (3.09) | loop |
+| ring_high, band 0 at the window's top | at least 3.25 GHz | 4.81 | 3.40 | 6.58 | ring |
+| band_overlap, worst of 15 pairs | at least 15% | 57.0 | 31.8 | 73.6 | ring |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | 64 | 54 | 81 | loop (settling run) |
+| power of the locked core | at most 16 mW | 1.99 | (1.32) | (2.99) | loop (transistor run) |
+| loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
+| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 37 ps) | 1 (to 81 ps) | 1 (to 5 ps) | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per trim code | at most 0.1% | 0.007 | 0.023 | 0.016 | ring |
+| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.013 | 0.015 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
 | doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.4 to 50.9 | 49.6 to 50.6 | 49.4 to 50.9 | doubler |
@@ -50,12 +54,18 @@ duty_cycle, quadrature, model_agreement and the logic and flow rows have no benc
 `signoff/pending`, with every part of the specification not built yet. The stretch rows
 jitter_stretch and reference_spur are not measured yet.
 
-The loop runs at channel 12 (3.0 GHz ring, 6.0 GHz write clock) from the ring bench's lock point
-at each corner, with a 500 ps phase error. At typical the phase error came within 40 ps for good
-64 ns after the step and ended 2.4 ps off (72 ns and 7.6 ps at slow, 177 ns and 0.02 ps at fast).
-The transient is in `doc/plots/lock_typical.png` (from `make lock`) and the tuning curves in
-`doc/plots/tuning_typical.png` (from the ring bench of the run above). More on the blocks, the
-loop and the cost of each run is in `doc/design.rst`.
+The loop runs at channel 12 (3.0 GHz ring, 6.0 GHz write clock) in the specification's two-run
+form, because the whole loop on transistors costs about 25 CPU minutes a corner: a 650 ns
+settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring and
+divider behavioural), then ten reference cycles with every block on transistors, started in lock
+with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps
+for good 208 ns after the step and ended 4.0 ps off (248 ns and 9.4 ps at slow, 160 ns and 2.7 ps
+at fast). The transient is in `doc/plots/lock_typical.png` and the tuning curves in
+`doc/plots/tuning_typical.png`, both from the run above. The single transistor run of the whole
+settling, from the run of 2026-12-21, and the cost of each run are in `doc/design.rst`.
+
+The spec check took 35 minutes of wall time on two cores (65 CPU minutes), against the
+specification's aim of 30 minutes for CI.
 
 ## Running it
 
