@@ -62,16 +62,12 @@ STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
 STATE_PORT_NETS = ["vctrl", "ibias", "vmid"]
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
 def controls(band):
     code = CHANNEL - 8
-    found = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
-    found |= {f"qa{index}": bit for index, bit in enumerate(bits(15, 5))}
-    found |= {f"qb{index}": bit for index, bit in enumerate(bits(15, 5))}
-    found |= {f"n{index}": bit for index, bit in enumerate(bits(code, 3))}
+    found = {f"b{index}": bit for index, bit in enumerate(ring.bits(band, 4))}
+    found |= {f"qa{index}": bit for index, bit in enumerate(ring.bits(15, 5))}
+    found |= {f"qb{index}": bit for index, bit in enumerate(ring.bits(15, 5))}
+    found |= {f"n{index}": bit for index, bit in enumerate(ring.bits(code, 3))}
     return found | {"preset": 0, "chop": 0, "dclk": 0}
 
 
@@ -287,7 +283,6 @@ def two_run(folder, corner, vdd):
 
     # transistor run, started in lock from the settling run's final state
     ics = dict(final)
-    ics["xlf.c1top"] = final["xlf.c1top"]
 
     def transistors(clear, first, pump_on, stop_ns):
         return core_deck(corner, vdd, band, final["vctrl"], clear, first, pump_on, stop_ns, ics=ics)

@@ -118,8 +118,8 @@ specification's two-run form at each corner:
 
 Both runs start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in both; at 12 ps the settling run stopped at fast with "timestep too small" at the
-reference input. ``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the earlier single transistor
+step is 3 ps in both; in a settling run made by hand at 12 ps the run stopped at fast with
+"timestep too small" at the reference input. ``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the earlier single transistor
 run of the whole settling instead.
 
 The single transistor run (the bench before the two-run form) locked at all three corners in the
