@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sliq import mismatch
+
 # ngspice and the OSDI models can abort with exit code 0, so the log is read too.
 FATAL = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
@@ -21,10 +23,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def preamble(ahead=()):
+def preamble(ahead=(), seed=None):
     """The corner's models and parameters, then any files in ahead, then the project's leaf cells.
 
     ngspice keeps the first definition of a subcircuit, so a file in ahead overrides a leaf cell.
+    With a seed, the cells carry threshold mismatch (sliq.mismatch) drawn from that seed.
     """
     paths = {}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -32,7 +35,12 @@ def preamble(ahead=()):
         if not path or not Path(path).is_file():
             raise SimulationError(f"{name} is not set to a file; run this bench through signoff")
         paths[name] = path
-    lines = [f".include {paths['SIGNOFF_HEADER']}"]
+    lines = []
+    if seed is not None:
+        # the header carries signoff's own seed option, and ngspice keeps the first one
+        paths["SIGNOFF_NETLIST"], option = mismatch.seeded_netlist(paths["SIGNOFF_NETLIST"], workdir(), seed)
+        lines.append(option)
+    lines.append(f".include {paths['SIGNOFF_HEADER']}")
     lines += [f".include {Path(path).resolve()}" for path in ahead]
     lines.append(f".include {paths['SIGNOFF_NETLIST']}")
     return "\n".join(lines) + "\n"
