@@ -3,9 +3,11 @@ PYTHON ?= python3
 CONFIG := signoff/sliq.toml
 CORNER ?= typical
 SIM := build/signoff/sliq.sim
+FULL = build/signoff/sliq.lock-full.$(CORNER)
+TRIAL = build/signoff/sliq.trial.$(CORNER)
 SCAFFOLD := ring_vco tap_buffer doubler out_buffer divider pfd charge_pump loop_filter bias_gen duty_detector
 
-.PHONY: deps lock lock-full test unit signoff ring divider doubler trial scaffold fo4 plots clean
+.PHONY: deps lock lock-full test unit signoff ring divider doubler trial scaffold trim-sweep fo4 plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -13,18 +15,19 @@ deps:
 # main job: the typical loop as CI runs it (settling run, then ten cycles on transistors),
 # its figures and its plot. signoff sim exits 1 while model_agreement has no model to
 # compare (it stands in signoff/pending), so its status is not taken; a failed run leaves
-# no lock.csv to plot.
+# no settle.csv to plot.
 lock: deps
-	rm -f $(SIM).loop/spec/loop/typical/lock.csv
+	rm -f $(SIM).loop/spec/loop/typical/settle.csv
 	-signoff sim $(CONFIG) loop --corner typical
-	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/lock.csv doc/plots/lock_typical.png \
+	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/settle.csv doc/plots/lock_typical.png \
 		"Lock: loop bench settling run, typical, schematic, behavioural ring"
 
-# the whole settling on transistors in one run, about 25 CPU minutes at a corner
+# The whole settling on transistors in one run. Each corner has its own output folder, so
+# the three corners can run side by side:
+#   for corner in typical slow fast; do make lock-full CORNER=$corner & done; wait
 lock-full: deps
-	rm -f $(SIM).loop/spec/loop/$(CORNER)/lock.csv
-	-SLIQ_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_full_$(CORNER).png \
+	-SLIQ_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out $(FULL)
+	$(PYTHON) -m sliq.plots lock $(FULL)/spec/loop/$(CORNER)/loop.csv doc/plots/lock_full_$(CORNER).png \
 		"Lock transient: loop bench, one transistor run (make lock-full), $(CORNER), schematic"
 
 # the whole CI: unit tests, then every check of the configuration
@@ -42,20 +45,34 @@ signoff:
 ring divider doubler: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# 50 ns of the one-run transistor loop, to price a full run at a corner
+# 50 ns of the one-run transistor loop, after the fit and the 70 ns pre-run, to price a
+# full run at a corner (run_cpu_s_per_ns)
 trial: deps
-	SLIQ_LOOP_FORM=full SLIQ_LOOP_NS=50 signoff sim $(CONFIG) loop --corner $(CORNER)
+	-SLIQ_LOOP_FORM=full SLIQ_LOOP_NS=50 signoff sim $(CONFIG) loop --corner $(CORNER) --out $(TRIAL)
 
 # the loop with behavioural blocks from benches/scaffold; set SCAFFOLD to swap fewer
 scaffold: deps
 	SLIQ_SCAFFOLD="$(SCAFFOLD)" signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The trim bench on the 64 seeds of mismatch.SWEEP_SEEDS at one corner. Its figures and
+# trim.csv in the output folder are the record, failures included.
+TRIM_SWEEP = build/signoff/sliq.trim-sweep.$(CORNER)
+trim-sweep: deps
+	SLIQ_TRIM_SEEDS=sweep signoff sim $(CONFIG) trim --corner $(CORNER) --out $(TRIM_SWEEP)
+
+# The pump bench on the 64 seeds of mismatch.SWEEP_SEEDS at one corner, about 20 CPU minutes.
+# Its figures and pump.csv in the output folder are the record, failures included.
+.PHONY: pump-sweep
+PUMP_SWEEP = build/signoff/sliq.pump-sweep.$(CORNER)
+pump-sweep: deps
+	SLIQ_PUMP_SEEDS=sweep signoff sim $(CONFIG) pump --corner $(CORNER) --out $(PUMP_SWEEP)
 
 fo4: deps
 	signoff sim $(CONFIG) fo4 --corner typical
 
 plots: deps
 	$(PYTHON) -m sliq.plots tuning $(SIM).ring/spec/ring/typical/tuning.csv doc/plots/tuning_typical.png
-	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/lock.csv doc/plots/lock_typical.png
+	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/settle.csv doc/plots/lock_typical.png
 
 clean:
 	rm -rf build

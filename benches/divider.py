@@ -181,7 +181,7 @@ def main():
     tstop = RAMP_NS * 1e-9 + warm_up + span + 1e-9
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(deck(vdd, tstop), folder, "divider", minutes=10)
+    ngspice.run(deck(vdd, tstop), folder, "divider")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

@@ -1,132 +1,121 @@
-"""Doubler and output buffer: per-cycle duty, period split, rise/fall skew, wck/wckb skew and power."""
+"""Doubler and output buffer driven by the ring bench's deck: each write-clock cycle and the rise/fall skew."""
 
 import math
 import os
 import resource
 import sys
 
-from sliq import measure, ngspice
+from benches import ring
+from sliq import measure, ngspice, tuning
 
-RING_GHZ = (3.25, 2.5)
-SETTLE_PERIODS = 4
-MEASURE_PERIODS = 6
+PHASES = (0, 90, 180, 270)
+CHANNELS = {10: 2.50e9, 13: 3.25e9}
 
-# pass limits: the quadrature budget's 0.8 ps and the detector's 0.5 ps
-LIMITS = {
-    "cycle_duty_min_pct": (48.0, None),
-    "cycle_duty_max_pct": (None, 52.0),
-    "skew_ps": (None, 0.8),
-    "wck_wckb_skew_ps": (None, 0.5),
+# Lock band and vctrl (share of vdd) of channels 10 and 13, from the ring bench's lock points
+# at each corner (schematic, 2026-12-22)
+LOCK = {
+    "typical": {10: (7, 0.549), 13: (3, 0.442)},
+    "slow": {10: (2, 0.469), 13: (0, 0.398)},
+    "fast": {10: (15, 0.425), 13: (10, 0.493)},
 }
-POWER_LIMIT_UW = 1200.0
+# Further off than this, the lock points above are stale and the run is refused.
+FREQUENCY_TOLERANCE = 0.02
 
-# Stand-ins for the ring tap and its buffer, and for the serializer clock root
-FIXTURE = """
-.subckt tap_stage in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nn out in vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Cw_out out vss {cwire}
-.ends tap_stage
-
-.subckt clock_root in vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Nn out in vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Cw_out out vss {cwire}
-Croute in vss 10f
-.ends clock_root
-"""
+# A 2 ps step moved the cycle duties by 0.04% and the skew by 0.015 ps against 0.5 ps
+# (typical, band 4); 1 ps costs twice as much and is within 0.01%.
+MAX_STEP_PS = 1
+SETTLE = 0.3e-9
+RING_PERIODS = 4
 
 
-def deck(ghz, vdd, name):
-    period = 1e-9 / ghz
-    start = SETTLE_PERIODS * period
-    stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    pulse = f"0 {vdd} {{delay}} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g}"
-    return f"""* doubler and out_buffer at a {ghz} GHz ring clock
-{ngspice.preamble()}{FIXTURE}
-.options method=trap
-
-* exact quadrature with ring-like edges, through the tap buffer's two stages
-Vtap tap_supply 0 {vdd}
-Vb source_b 0 pulse({pulse.format(delay=0)})
-Vd source_d 0 pulse({pulse.format(delay=f"{period / 4:.6g}")})
-Rb source_b ring_b 100
-Rd source_d ring_d 100
-xb1 ring_b b_mid tap_supply 0 tap_stage
-xb2 b_mid b tap_supply 0 tap_stage
-xd1 ring_d d_mid tap_supply 0 tap_stage
-xd2 d_mid d tap_supply 0 tap_stage
-
-* device under test, with its own supply for the power figure
-Vdut dut_supply 0 {vdd}
-xdoubler b d doubled dut_supply 0 doubler
-xbuffer doubled wck wckb dut_supply 0 out_buffer
-xroot_wck wck dut_supply 0 clock_root
-xroot_wckb wckb dut_supply 0 clock_root
-
-.tran 0.25p {stop + period / 2:.6g} 0 0.25p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-meas tran supply_current avg i(Vdut) from={start:.6g} to={stop:.6g}
-print supply_current
-wrdata {name}.txt v(wck) v(wckb) v(doubled)
-.endc
-.end
-"""
+def simulate(folder, vdd, channel, band, share):
+    """One run of the ring bench's deck at a fixed vctrl; returns its waveforms and measuring window."""
+    name = f"doubler_n{channel}"
+    length = SETTLE + (RING_PERIODS + 1) / CHANNELS[channel]
+    text, windows = ring.deck(name, vdd, band, 0, [share], [length], max_step_ps=MAX_STEP_PS)
+    ngspice.run(text, folder, name)
+    path = folder / f"{name}.txt"
+    waves = ngspice.waves(path)
+    path.unlink()
+    begin, end = windows[0]
+    return waves, begin + SETTLE, end
 
 
-def measure_ring(ghz, vdd, folder):
-    name = f"doubler_{round(ghz * 1000)}mhz"
-    log = ngspice.run(deck(ghz, vdd, name), folder, name)
-    found = ngspice.values(log)
-    if "supply_current" not in found:
-        raise ngspice.SimulationError(f"{name}: the supply current was not measured")
-    columns = ngspice.waves(folder / f"{name}.txt")
-    t, wck, wckb = columns["time"], columns["v(wck)"], columns["v(wckb)"]
-    period = 1e-9 / ghz
-    window = dict(start=SETTLE_PERIODS * period, stop=(SETTLE_PERIODS + MEASURE_PERIODS) * period)
+def figures(waves, vdd, start, stop):
+    """Write-clock figures of one run, beside those that the doubler's inputs alone would give.
+
+    The skew is the averaged duty error of wck and wckb less that of a zero-delay doubler on
+    the same input edges, so the ring's 0-to-90 spacing error is taken out.
+    """
+    t = waves["time"]
     level = vdd / 2
-    duties = measure.cycle_duties(t, wck, level, **window)
-    return {
-        "cycle_duty_min_pct": 100 * duties.min(),
-        "cycle_duty_max_pct": 100 * duties.max(),
-        "period_split_ps": 1e12 * measure.period_split(t, wck, level, **window),
-        "skew_ps": 1e12 * max(abs(measure.duty_skew(t, wave, level, group=2, **window)) for wave in (wck, wckb)),
-        "wck_wckb_skew_ps": 1e12 * abs(measure.complement_skew(t, wck, wckb, level, **window)),
-        "power_uw": -1e6 * found["supply_current"] * vdd,
+    window = dict(start=start, stop=stop)
+    phases = {phase: waves[f"v(ph{phase})"] for phase in PHASES}
+    ideal_t, ideal = measure.ideal_doubler(t, phases[0], phases[90], level, bbar=phases[180], dbar=phases[270])
+    clocks = {"wck": (t, waves["v(wck)"], ideal_t, ideal),
+              "wckb": (t, waves["v(wckb)"], ideal_t, 2 * level - ideal)}
+
+    found = {"ring_ghz": measure.frequency(t, phases[0], level, **window) / 1e9}
+    duties = [100 * measure.duty(t, wave, level, **window) for wave in phases.values()]
+    found |= {"tap_duty_min_pct": min(duties), "tap_duty_max_pct": max(duties)}
+    cycles, made, skews, input_skews = [], [], [], []
+    for clock_t, clock, reference_t, reference in clocks.values():
+        cycles += list(100 * measure.cycle_duties(clock_t, clock, level, **window))
+        made += list(100 * measure.cycle_duties(reference_t, reference, level, **window))
+        input_skew = measure.duty_skew(reference_t, reference, level, group=2, **window)
+        skews.append(measure.duty_skew(clock_t, clock, level, group=2, **window) - input_skew)
+        input_skews.append(input_skew)
+    found |= {
+        "cycle_duty_min_pct": min(cycles),
+        "cycle_duty_max_pct": max(cycles),
+        "input_cycle_duty_min_pct": min(made),
+        "input_cycle_duty_max_pct": max(made),
+        "skew_ps": 1e12 * max(skews, key=abs),
+        "input_skew_ps": 1e12 * input_skews[0],
+        "wck_wckb_skew_ps": 1e12 * measure.complement_skew(t, waves["v(wck)"], waves["v(wckb)"], level, **window),
     }
+
+    # A duty trim moves the 0-to-90 spacing until wck's averaged duty is 50%, which leaves
+    # this much error on the rising-edge spacing of ph0 and ph90.
+    period = 1e-9 / found["ring_ghz"]
+    spacing = tuning.spacing_deg(t, phases[0], phases[90], level, start, stop) / 360 * period
+    trimmed = spacing - period / 4 + measure.duty_skew(t, waves["v(wck)"], level, group=2, **window)
+    found["quadrature_after_trim_ps"] = 1e12 * trimmed
+    return found
 
 
 def main():
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = ngspice.workdir()
-    runs = [measure_ring(ghz, vdd, folder) for ghz in RING_GHZ]
+    print("mismatch: none (nominal devices); the trim bench covers the single cycles under mismatch")
 
-    # worst over both ring frequencies; power at the top one
-    figures = {
-        "cycle_duty_min_pct": min(run["cycle_duty_min_pct"] for run in runs),
-        "cycle_duty_max_pct": max(run["cycle_duty_max_pct"] for run in runs),
-        "period_split_ps": max(run["period_split_ps"] for run in runs),
-        "skew_ps": max(run["skew_ps"] for run in runs),
-        "wck_wckb_skew_ps": max(run["wck_wckb_skew_ps"] for run in runs),
-        "power_uw": runs[0]["power_uw"],
+    runs = {}
+    for channel, (band, share) in LOCK[corner].items():
+        waves, start, stop = simulate(folder, vdd, channel, band, share)
+        runs[channel] = figures(waves, vdd, start, stop)
+        offset = runs[channel]["ring_ghz"] * 1e9 / CHANNELS[channel] - 1
+        if abs(offset) > FREQUENCY_TOLERANCE:
+            print(f"channel {channel}: the ring ran {100 * offset:+.1f}% off its frequency on band {band} at "
+                  f"{share:g} vdd; the lock points of this bench need a new fit", file=sys.stderr)
+            return 1
+
+    printed = {}
+    for channel, found in runs.items():
+        printed |= {f"{name}_n{channel}": value for name, value in found.items()}
+    printed |= {
+        "cycle_duty_min_pct": min(found["cycle_duty_min_pct"] for found in runs.values()),
+        "cycle_duty_max_pct": max(found["cycle_duty_max_pct"] for found in runs.values()),
+        "skew_ps": max(abs(found["skew_ps"]) for found in runs.values()),
+        "wck_wckb_skew_ps": max(abs(found["wck_wckb_skew_ps"]) for found in runs.values()),
     }
-    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime
-                           for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
-    for name, value in figures.items():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    printed["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            print(f"{name} is not a number", file=sys.stderr)
+            return 1
         print(f"{name} = {value:.4g}")
-
-    failures = [f"{name} is not a number" for name, value in figures.items() if not math.isfinite(value)]
-    for name, (low, high) in LIMITS.items():
-        if (low is not None and figures[name] < low) or (high is not None and figures[name] > high):
-            failures.append(f"{name} = {figures[name]:.4g}")
-    if os.environ.get("SIGNOFF_CORNER") == "typical" and figures["power_uw"] > POWER_LIMIT_UW:
-        failures.append(f"power_uw = {figures['power_uw']:.4g} over {POWER_LIMIT_UW:g} at typical")
-    if failures:
-        print("failed: " + ", ".join(failures), file=sys.stderr)
-        return 1
     return 0
 
 

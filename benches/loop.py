@@ -1,21 +1,5 @@
-"""Closed SLIQ loop: a preset band and vctrl, a 500 ps phase error, run until settled.
+"""Closed SLIQ loop from a preset band and vctrl with a 500 ps phase error, in two runs or in one."""
 
-The whole loop on transistors costs about 25 CPU minutes a corner (doc/design.rst), more
-than CI can give three corners on two cores, so CI runs the specification's two-run form:
-
-  settling run    PFD, charge pump, replica amplifier, loop filter and bias on transistors,
-                  with a behavioural oscillator and divider (a phase integrator); the
-                  oscillator is fitted in this bench to the ring bench's deck on the preset
-                  band at this corner. It gives held_cycles and the settling figures.
-  transistor run  every block of sliq_core on transistors, started in lock from the
-                  settling run's final state, for ten reference cycles with a phase error.
-                  It gives the divide count of each cycle, the sign of the correction and
-                  the power.
-
-SLIQ_LOOP_FORM=full runs the single transistor run of the whole settling instead.
-"""
-
-import csv
 import math
 import os
 import resource
@@ -32,22 +16,20 @@ LEVELS = ["ring_vco", "divider", "duty_detector", "sliq_core"]
 F_REF = 250e6
 PERIOD = 1 / F_REF
 PHASE_STEP = 500e-12
-CHANNEL = 12
-DIVIDE_BY = CHANNEL
 
-# Preset band for channel 12 at each corner, from the ring bench's lock points (2026-12-22)
-BAND = {"typical": 4, "slow": 0, "fast": 12}
-# Preset vctrl (volts) of the one-run form, from the same lock points; the two-run form
-# takes its preset from its own fit run
-PRESET = {"typical": 0.345, "slow": 0.2805, "fast": 0.3448}
+# The channel that puts vctrl nearest a window end at each corner, and its band from the
+# ring bench's lock points (lock_band_nN). The preset vctrl comes from this bench's own fit.
+CHANNEL_BAND = {"typical": (12, 4), "slow": (13, 0), "fast": (10, 15)}
 
 # oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd
 FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
 FIT_PERIODS = 6
-FIT_GAIN = 0.95  # per volt, only to guess the step lengths of the fit run
+FIT_GAIN = 0.95  # per volt, only to size the steps of the fit run
 
 RUN_NS = 650
+FULL_AFTER_STEP_NS = 585  # the one-run form, ending near 650 ns like the settling run
 PRE_NS = 70
+PRICED_CYCLES = 30
 START = 60e-9
 STEP_PS = 3
 
@@ -62,8 +44,8 @@ STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
 STATE_PORT_NETS = ["vctrl", "ibias", "vmid"]
 
 
-def controls(band):
-    code = CHANNEL - 8
+def controls(channel, band):
+    code = channel - 8
     found = {f"b{index}": bit for index, bit in enumerate(ring.bits(band, 4))}
     found |= {f"qa{index}": bit for index, bit in enumerate(ring.bits(15, 5))}
     found |= {f"qb{index}": bit for index, bit in enumerate(ring.bits(15, 5))}
@@ -89,15 +71,15 @@ def sources(vdd, clear, first, pump_on):
     ]
 
 
-def core_deck(corner, vdd, band, vctrl, clear, first, pump_on, stop_ns, ics=None, scaffold=()):
+def core_deck(corner, vdd, channel, band, vctrl, clear, first, pump_on, stop_ns, ics=None, scaffold=()):
     """The whole core on transistors (or with scaffold blocks) with its outside loads."""
     ahead = [ROOT / "benches" / "scaffold" / f"{name}.sp" for name in scaffold]
     levels = [ROOT / "spice" / f"{name}.sp" for name in LEVELS if name not in scaffold]
-    lines = [f"* SLIQ loop at {corner}", ngspice.preamble(ahead)]
+    lines = [f"* SLIQ loop at {corner}, channel {channel}, band {band}", ngspice.preamble(ahead)]
     lines += [f".include {path}" for path in levels]
-    lines += [f".param nscaffold={CHANNEL}", ""]
+    lines += [f".param nscaffold={channel}", ""]
     lines += sources(vdd, clear, first, pump_on)
-    lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls(band).items()]
+    lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls(channel, band).items()]
     lines += [
         "",
         "xcore ref en pump_en preset chop dclk b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
@@ -120,9 +102,9 @@ def core_deck(corner, vdd, band, vctrl, clear, first, pump_on, stop_ns, ics=None
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(fb) v(ph0) v(xcore.vctrl) i(vcore)",
+        "save v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) i(vcore)",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        "wrdata loop.txt v(ref) v(fb) v(ph0) v(xcore.vctrl) i(vcore)",
+        "wrdata loop.txt v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) i(vcore)",
         ".endc",
         ".end",
     ]
@@ -142,14 +124,14 @@ def state_nets():
     return nets
 
 
-def settling_deck(corner, vdd, band, vctrl, fit, clear, first, pump_on, stop_ns):
+def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns):
     """PFD, pump, filter and bias on transistors around the fitted oscillator and divider."""
     volts, frequency = fit
     ends = [(2 * volts[0] - volts[1], 2 * frequency[0] - frequency[1]), *zip(volts, frequency),
             (2 * volts[-1] - volts[-2], 2 * frequency[-1] - frequency[-2])]
     table = ", ".join(f"{v:.6g}, {f / 1e9:.7g}" for v, f in ends)
     nets = state_nets()
-    lines = [f"* SLIQ settling run at {corner}, band {band}", ngspice.preamble()]
+    lines = [f"* SLIQ settling run at {corner}, channel {channel}, band {band}", ngspice.preamble()]
     lines += sources(vdd, clear, first, pump_on)
     lines += [
         "",
@@ -165,14 +147,14 @@ def settling_deck(corner, vdd, band, vctrl, fit, clear, first, pump_on, stop_ns)
         *[f"Ntune{stage} 0 vctrl 0 0 nmos_slvt l=40n nfin=32 asej={{32*ajunc}} adej={{32*ajunc}} "
           f"psej={{32*pjunc}} pdej={{32*pjunc}}" for stage in range(1, 5)],
         "",
-        f"* behavioural ring on band {band} and divider by {DIVIDE_BY}: the feedback phase, in cycles,",
+        f"* behavioural ring on band {band} and divider by {channel}: the feedback phase, in cycles,",
         "* integrates the ring frequency over N (GHz from the fit run, linear between its points",
         "* and carried on at the end slopes). The phase integrator is linear, so it keeps its",
         "* count to rounding error whatever the tolerances. fb rises as the phase passes a",
         "* whole cycle, with an edge of about 35 ps.",
         f"Bfvco fvco 0 V = pwl(v(vctrl), {table})",
         "Cphase phase 0 1n",
-        f"Bphase 0 phase I = v(fvco)/{DIVIDE_BY}",
+        f"Bphase 0 phase I = v(fvco)/{channel}",
         f"Bfb fbdrive 0 V = {vdd / 2}*(1 + tanh(40*sin(6.283185307*v(phase))))",
         "Rfb fbdrive fb 100",
         "Cfb fb 0 1f",
@@ -208,7 +190,7 @@ def cpu():
 def simulate(folder, name, text):
     """Runs a deck; returns its waveforms, the values it printed and its CPU seconds."""
     before = cpu()
-    log = ngspice.run(text, folder, name, minutes=55)
+    log = ngspice.run(text, folder, name)
     columns = ngspice.waves(folder / "loop.txt")
     (folder / "loop.txt").rename(folder / f"{name}.txt")
     return columns, ngspice.values(log), cpu() - before
@@ -232,60 +214,66 @@ def phase_stepped(folder, name, vdd, make_deck, pre_ns, start):
 
 
 def fit_oscillator(folder, vdd, band, target):
-    """The ring bench's deck on one band: frequency at each FIT_LEVELS share of vdd."""
-    guess = [target * (1 + FIT_GAIN * vdd * (level - 0.5)) for level in FIT_LEVELS]
+    """The ring bench's deck on one band: frequency at each FIT_LEVELS share of vdd.
+
+    The channel sits near a window end, so every step is sized for the frequency at the
+    bottom of the window.
+    """
+    lowest = target * (1 - FIT_GAIN * vdd * (FIT_LEVELS[-1] - FIT_LEVELS[0]))
+    lengths = ring.lengths_for([lowest] * len(FIT_LEVELS), FIT_PERIODS)
     run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS)
     try:
-        run.simulate(folder, vdd, ring.lengths_for(guess, FIT_PERIODS))
+        run.simulate(folder, vdd, lengths)
     except MeasureError:  # a step too short for its periods: one rerun with longer steps
-        run.simulate(folder, vdd, [length * 2 for length in ring.lengths_for(guess, FIT_PERIODS)])
+        run.simulate(folder, vdd, [length * 2 for length in lengths])
     return [level * vdd for level in FIT_LEVELS], run.frequency
 
 
-def write_lock_csv(path, columns, times, errors, vctrl_name):
-    vctrl = np.interp(times, columns["time"], columns[vctrl_name])
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["time_ns", "phase_error_ps", "vctrl_v"])
-        for time, error, volts in zip(times, errors, vctrl):
-            writer.writerow([f"{time * 1e9:.3f}", f"{error * 1e12:.3f}", f"{volts:.5f}"])
-
-
-def two_run(folder, corner, vdd):
-    band = BAND[corner]
-    target = DIVIDE_BY * F_REF
-    figures = {"channel": CHANNEL, "band": band}
-
+def lock_point(folder, corner, vdd):
+    """The corner's channel and band, the fitted ring curve, and the preset vctrl where it meets the channel."""
+    channel, band = CHANNEL_BAND[corner]
+    target = channel * F_REF
     before = cpu()
     fit = fit_oscillator(folder, vdd, band, target)
     preset = tuning.vctrl_at(*fit, target)
-    figures |= {"fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
-                "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
+    figures = {"channel": channel, "band": band, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
+               "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
     figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
+    return channel, band, fit, preset, figures
+
+
+def save_trace(folder, name, columns, vctrl_name, times, errors):
+    """The run's phase error and vctrl, one row a reference cycle, as NAME.csv in the run folder."""
+    vctrl, vctrl_mean = lock.cycle_trace(columns["time"], columns[vctrl_name], times, PERIOD)
+    lock.write_trace(folder / f"{name}.csv", times, errors, vctrl, vctrl_mean)
+
+
+def two_run(folder, corner, vdd):
+    channel, band, fit, preset, figures = lock_point(folder, corner, vdd)
 
     # settling run
     def settling(clear, first, pump_on, stop_ns):
-        return settling_deck(corner, vdd, band, preset, fit, clear, first, pump_on, stop_ns)
+        return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
     first = fb_next - PHASE_STEP
     columns, printed, cpu_main = simulate(folder, "settle", settling(clear, first, first - 1e-9, RUN_NS))
     settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
                                           start=first - 100e-12)
-    write_lock_csv(folder / "lock.csv", columns, times, errors, "v(vctrl)")
+    save_trace(folder, "settle", columns, "v(vctrl)", times, errors)
     nets = state_nets()
     missing = [net for index, net in enumerate(nets) if f"state{index}" not in printed]
     if missing:
         raise SystemExit(f"the settling run printed no final value of {', '.join(missing)}")
     final = {net: printed[f"state{index}"] for index, net in enumerate(nets)}
-    figures |= settled | {"settle_run_ns": RUN_NS, "settle_cpu_s": cpu_pre + cpu_main,
-                          "settled_vctrl_v": final["vctrl"]}
+    figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
+                          "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
 
     # transistor run, started in lock from the settling run's final state
     ics = dict(final)
 
     def transistors(clear, first, pump_on, stop_ns):
-        return core_deck(corner, vdd, band, final["vctrl"], clear, first, pump_on, stop_ns, ics=ics)
+        return core_deck(corner, vdd, channel, band, final["vctrl"], clear, first, pump_on, stop_ns, ics=ics)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "transistor", vdd, transistors, TR_PRE_NS, TR_START)
     first = fb_next - TR_PHASE
@@ -295,37 +283,51 @@ def two_run(folder, corner, vdd):
     ref_edges = crossings(t, columns["v(ref)"], vdd / 2)
     ref_edges = ref_edges[ref_edges >= first - 100e-12]
     _, tr_times, tr_errors = lock.analyse(t, columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
-                                             start=first - 100e-12)
+                                          start=first - 100e-12)
+    save_trace(folder, "transistor", columns, "v(xcore.vctrl)", tr_times, tr_errors)
     fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
     counts = divide_counts(crossings(t, columns["v(ph0)"], vdd / 2), fb_edges[fb_edges >= first - PERIOD])
     vctrl = columns["v(xcore.vctrl)"]
     vctrl_change = np.interp(tr_times[-1], t, vctrl) - np.interp(first, t, vctrl)
     figures |= {
         "tr_cycles": len(counts),
-        "tr_count_errors": sum(count != DIVIDE_BY for count in counts),
+        "tr_count_errors": sum(count != channel for count in counts),
         "tr_initial_phase_error_ps": tr_errors[0] * 1e12,
         "tr_final_phase_error_ps": tr_errors[-1] * 1e12,
         "tr_vctrl_change_mv": vctrl_change * 1e3,
         "tr_correction_ok": int(lock.correction_ok(tr_errors, vctrl_change)),
         "power_mw": lock.power(t, -columns["i(vcore)"], vdd, ref_edges[1], ref_edges[-1]) * 1e3,
-        "tr_cpu_s": cpu_pre + cpu_main,
     }
+    figures |= {f"tr_{name}": value for name, value in
+                lock.write_clock(t, columns["v(wck)"], vdd, ref_edges[1], ref_edges[-1]).items()}
+    figures["tr_cpu_s"] = cpu_pre + cpu_main
     return figures
 
 
-def full_run(folder, corner, vdd, scaffold, run_ns):
-    band, vctrl = BAND[corner], PRESET[corner]
+def full_run(folder, corner, vdd, scaffold, after_step_ns):
+    channel, band, fit, preset, figures = lock_point(folder, corner, vdd)
 
     def whole(clear, first, pump_on, stop_ns):
-        return core_deck(corner, vdd, band, vctrl, clear, first, pump_on, stop_ns, scaffold=scaffold)
+        return core_deck(corner, vdd, channel, band, preset, clear, first, pump_on, stop_ns, scaffold=scaffold)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "loop", vdd, whole, PRE_NS, START)
     first = fb_next - PHASE_STEP
+    run_ns = round(first * 1e9 + after_step_ns, 3)
     columns, _, cpu_main = simulate(folder, "loop", whole(clear, first, first - 1e-9, run_ns))
-    figures, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
+    settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
                                           -columns["i(vcore)"], start=first - 100e-12)
-    write_lock_csv(folder / "lock.csv", columns, times, errors, "v(xcore.vctrl)")
-    return figures | {"run_ns": run_ns, "channel": CHANNEL, "band": band, "full_cpu_s": cpu_pre + cpu_main}
+    save_trace(folder, "loop", columns, "v(xcore.vctrl)", times, errors)
+
+    # price of the shortest run that settles and then holds PRICED_CYCLES
+    per_ns = cpu_main / run_ns
+    extra = settled["held_cycles"] - PRICED_CYCLES
+    shortest_ns = run_ns - extra * PERIOD * 1e9 if extra >= 0 else math.nan
+    return figures | settled | {
+        "run_ns": run_ns, "step_ns": first * 1e9, "settle_after_step_ns": settled["settle_ns"] - first * 1e9,
+        "pre_cpu_s": cpu_pre, "run_cpu_s": cpu_main, "run_cpu_s_per_ns": per_ns, "full_cpu_s": cpu_pre + cpu_main,
+        "priced_run_ns": shortest_ns,
+        "priced_cpu_s": figures["fit_cpu_s"] + cpu_pre + per_ns * shortest_ns,
+    }
 
 
 def main():
@@ -335,7 +337,8 @@ def main():
     scaffold = os.environ.get("SLIQ_SCAFFOLD", "").split()
     form = os.environ.get("SLIQ_LOOP_FORM", "two-run")
     if form == "full" or scaffold:
-        figures = full_run(folder, corner, vdd, scaffold, float(os.environ.get("SLIQ_LOOP_NS", RUN_NS)))
+        after_step_ns = float(os.environ.get("SLIQ_LOOP_NS", FULL_AFTER_STEP_NS))
+        figures = full_run(folder, corner, vdd, scaffold, after_step_ns)
         print("form: one run, the whole loop" + (", scaffold blocks: " + " ".join(scaffold) if scaffold else
                                                  " on transistors"))
     elif form == "two-run":
@@ -344,6 +347,7 @@ def main():
               " tr_* and power_mw from the transistor run")
     else:
         raise SystemExit(f"SLIQ_LOOP_FORM is '{form}'; it must be two-run or full")
+    print("mismatch: none, every device at its nominal threshold")
     figures["cpu_s"] = cpu()
     for name, value in figures.items():
         if math.isfinite(value):

@@ -14,6 +14,7 @@ from sliq import measure, ngspice, tuning
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ring_vco", "divider"]
 TAPS = [0, 45, 90, 135, 180, 225, 270, 315]
+PHASES = [0, 90, 180, 270]
 BANDS = range(16)
 STAIRCASE = [0.30, 0.50, 0.70]
 MIDDLE = 1
@@ -25,6 +26,11 @@ WORKERS = 2
 # (band 4, typical; doc/design.rst), at 30% of the CPU time. It divides the 10 ps grid
 # of the step times: a 4 ps step ended a run with "timestep too small" at its stop time.
 MAX_STEP_PS = 5
+# Bands that stay below 2 GHz over the whole window carry no channel and only give the tuning
+# curve, so they run at 10 ps, which also divides the grid. At slow band 15 then costs half the
+# CPU time (31 against 62 s), and those bands' frequencies move by less than 0.12%.
+COARSE_STEP_PS = 10
+COARSE_BELOW = 2.0e9
 
 RAMP = 100e-12
 EDGE = 30e-12
@@ -32,17 +38,17 @@ GRID = 10e-12
 START = 0.8e-9
 ENABLE_LATE = 0.3e-9
 SETTLE = 100e-12
-COUNT_PERIODS = 6
+COUNT_PERIODS = 4
 MARGIN = 0.96
 RETRY_STRETCH = 1.5
 PROBE_PERIODS = 2
 PROBE_GUESS = {15: 0.7e9, 0: 2.2e9}
 
 # Outside loads, and the dummies that give the four quadrature outputs equal loads:
-#   ph0    doubler b input, divider, phase load
-#   ph90   doubler d input, dummy first divider cell, phase load
-#   ph180  dummy doubler b input, dummy first divider cell, phase load
-#   ph270  dummy doubler d input, dummy first divider cell, phase load
+#   ph0    doubler b and dummy doubler bbar inputs, divider, phase load
+#   ph90   doubler d and dummy doubler dbar inputs, dummy first divider cell, phase load
+#   ph180  doubler bbar and dummy doubler b inputs, dummy first divider cell, phase load
+#   ph270  doubler dbar and dummy doubler d inputs, dummy first divider cell, phase load
 # The odd taps' buffers drive nothing, since their first stage alone sets what the ring
 # node sees.
 FIXTURE = """
@@ -59,7 +65,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(name, vdd, band, code, levels, lengths, late_enable=False):
+def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=MAX_STEP_PS):
     """One transient from a supply ramp with no initial condition, then vctrl held at each level in turn.
 
     Returns the deck and the (start, stop) time of each level.
@@ -87,7 +93,7 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
     else:
         enable = f"pwl(0 0 {RAMP:.6g} {vdd})"
 
-    taps = " ".join(f"v(p{tap})" for tap in TAPS)
+    probes = " ".join([*(f"v(p{tap})" for tap in TAPS), *(f"v(ph{tap})" for tap in PHASES), "v(wck)", "v(wckb)"])
     lines = [
         f"* ring bench, band {band}, trim code {code}",
         ngspice.preamble(),
@@ -105,10 +111,10 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
         "",
         "Xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
         "+ p0 p45 p90 p135 p180 p225 p270 p315 vdd_ring 0 ring_vco",
-        *[f"Xtap{tap} p{tap} ph{tap} vdd_tap 0 tap_buffer" for tap in TAPS],
+        *[f"Xtap{tap} p{tap} p{(tap + 180) % 360} ph{tap} vdd_tap 0 tap_buffer" for tap in TAPS],
         "",
         "* write clock",
-        "Xdoubler ph0 ph90 double vdd 0 doubler",
+        "Xdoubler ph0 ph90 ph180 ph270 double vdd 0 doubler",
         "Xout double wck wckb vdd 0 out_buffer",
         "Xwck wck vdd_load inverter_load fins=8 route=10f",
         "Xwckb wckb vdd_load inverter_load fins=8 route=10f",
@@ -119,18 +125,18 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
         "",
         "* phase loads and dummies",
         *[f"Xphase{tap} ph{tap} vdd_load inverter_load fins=4 route=5f" for tap in (0, 90, 180, 270)],
-        "Xdummy_doubler ph180 ph270 dummy_double vdd_load 0 doubler",
+        "Xdummy_doubler ph180 ph270 ph0 ph90 dummy_double vdd_load 0 doubler",
         *[f"Xdummy_divider{tap} ph{tap} 0 0 dummy_mod{tap} dummy_out{tap} vdd_load 0 div23_tspc"
           for tap in (90, 180, 270)],
         "",
         ".options method=trap",
-        f".tran 1p {round(now / GRID) * 10}p 0 {MAX_STEP_PS}p",
-        f".save {taps} i(vring) i(vtap)",
+        f".tran 1p {round(now / GRID) * 10}p 0 {max_step_ps}p",
+        f".save {probes} i(vring) i(vtap)",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt {taps} i(vring) i(vtap)",
+        f"wrdata {name}.txt {probes} i(vring) i(vtap)",
         ".endc",
         ".end",
     ]
@@ -140,12 +146,13 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False):
 class Run:
     """One transient of the bench and what was measured in each of its vctrl steps."""
 
-    def __init__(self, name, band, code, levels, periods, late_enable=False):
+    def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS):
         self.name, self.band, self.code, self.levels = name, band, code, levels
-        self.periods, self.late_enable = periods, late_enable
+        self.periods, self.late_enable, self.max_step_ps = periods, late_enable, max_step_ps
 
     def simulate(self, folder, vdd, lengths):
-        text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable)
+        text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable,
+                             self.max_step_ps)
         ngspice.run(text, folder, self.name)
         path = folder / f"{self.name}.txt"
         waves = ngspice.waves(path)
@@ -154,6 +161,7 @@ class Run:
         taps = [waves[f"v(p{tap})"] for tap in TAPS]
         rising = measure.crossings(t, taps[0], vdd / 2)
         self.frequency, self.spacing, self.ring_mw, self.tap_mw = [], [], [], []
+        self.phase_duty, self.wck_duty, self.wck_split = [], [], []
         for begin, end in windows:
             edges = rising[(rising >= begin + SETTLE) & (rising <= end)]
             if edges.size < self.periods + 1:
@@ -164,6 +172,11 @@ class Run:
             inside = (t >= edges[0]) & (t <= edges[-1])
             self.ring_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vring)"][inside]))
             self.tap_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vtap)"][inside]))
+            self.phase_duty.append([measure.duty(t, waves[f"v(ph{tap})"], vdd / 2, edges[0], edges[-1])
+                                    for tap in PHASES])
+            cycles = measure.cycle_duties(t, waves["v(wck)"], vdd / 2, edges[0], edges[-1])
+            self.wck_duty.append((float(cycles.min()), float(cycles.max())))
+            self.wck_split.append(measure.period_split(t, waves["v(wck)"], vdd / 2, edges[0], edges[-1]))
         begin, end = windows[0]
         self.start_ok = tuning.tap_order_ok(t, taps, vdd / 2, begin + SETTLE, end)
         return self
@@ -171,6 +184,10 @@ class Run:
 
 def _mean(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def step_for(frequencies):
+    return COARSE_STEP_PS if max(frequencies) < COARSE_BELOW else MAX_STEP_PS
 
 
 def lengths_for(frequencies, periods):
@@ -215,8 +232,8 @@ def main():
         return [bottom * (1 + (rise - 1) * (level - ends[0]) / (ends[1] - ends[0])) for level in STAIRCASE]
 
     runs = {run.band: run for run in pool(
-        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS), lengths_for(expected(band), COUNT_PERIODS))
-         for band in BANDS])}
+        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS, max_step_ps=step_for(expected(band))),
+          lengths_for(expected(band), COUNT_PERIODS)) for band in BANDS])}
     curves = {band: (volts, runs[band].frequency) for band in BANDS}
 
     # Trim at the band nearest 3 GHz mid-window, started with the enable raised after the supply.
@@ -246,6 +263,17 @@ def main():
         band, vctrl = tuning.lock_point(curves, target, middle)
         figures[f"lock_band_n{channel}"] = band
         figures[f"lock_vctrl_n{channel}"] = vctrl
+
+    # phase outputs and write clock at every channel's band, all three vctrl levels
+    channel_bands = sorted({figures[f"lock_band_n{channel}"] for channel in CHANNELS})
+    duties = [duty for band in channel_bands for step in runs[band].phase_duty for duty in step]
+    cycles = [duty for band in channel_bands for step in runs[band].wck_duty for duty in step]
+    figures["tap_duty_min_pct"] = 100 * min(duties)
+    figures["tap_duty_max_pct"] = 100 * max(duties)
+    figures["tap_duty_error_pct"] = 100 * abs(measure.duty_error(duties))
+    figures["wck_cycle_duty_min_pct"] = 100 * min(cycles)
+    figures["wck_cycle_duty_max_pct"] = 100 * max(cycles)
+    figures["wck_period_split_ps"] = 1e12 * max(split for band in channel_bands for split in runs[band].wck_split)
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

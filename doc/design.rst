@@ -20,8 +20,11 @@ keep flicker noise down.
 vctrl tunes the ring lightly. The NMOS tail of each stage has a fixed path and a path whose gate is
 vctrl, so a band moves by about a quarter of its frequency over the control window (0.30 to 0.70
 of vdd). The range comes from the band bank: four binary switched capacitors on every ring node
-(10.75 fF to 86 fF, ideal and scaled by cscale), with NMOS switches sized for an RC near 2 ps. A
-higher band code adds capacitance and lowers the frequency.
+(11.25 fF to 90 fF, ideal and scaled by cscale), with NMOS switches sized for an RC near 3 ps. A
+higher band code adds capacitance and lowers the frequency. The junctions of the off switches stay
+in series with every capacitor and load the node even at band 0, so the switches are kept no
+larger than that RC needs (16 fins a unit). At 23 fins a unit slow band 0 reached only 3.33 GHz
+at the top of the window once the differential tap buffers were on the ring.
 
 The quadrature trim (``trim_load``) is a 5-bit binary set of long-channel NMOS gate loads on each
 node. qa = 15 + c loads the four nodes of stages 1 and 2, and qb = 15 - c loads stages 3 and 4.
@@ -34,11 +37,90 @@ so the ring always starts in the right mode when ``en`` rises.
 Taps, doubler and output buffer
 -------------------------------
 
-Every tap drives an identical non-inverting ``tap_buffer`` (4+4 then 12+12 fins), so every ring
-node carries the same load. The buffered 0° phase drives the doubler, the divider and an outside
-phase load, and the buffered 90° phase drives the doubler and an outside load. Dummies give every
-quadrature phase the same load: a second doubler across ph180 and ph270, and a copy of the first
-divider cell on ph90, ph180 and ph270.
+Each phase output comes from a differential-to-single-ended ``tap_buffer`` that takes a tap and
+its complement:
+
+======  ============  ============
+Output  ``inp``       ``inn``
+======  ============  ============
+ph0     p0            p180
+ph45    p45           p225
+ph90    p90           p270
+ph135   p135          p315
+ph180   p180          p0
+ph225   p225          p45
+ph270   p270          p90
+ph315   p315          p135
+======  ============  ============
+
+A single tap of the skewed P-latch ring is not a 50% clock. Its rising edge comes through the
+latch and its falling edge through the starved tail, so p0 is high for 57 to 60% of a period at
+vdd/2, and an inverter on it passes that on (the first buffers gave 58.8% at ph0, and write-clock
+cycles of 136 and 196 ps at 3 GHz). A tap and its complement cross exactly half a period apart,
+though, so the buffer switches where they cross. An inverter on each input drives one of the
+nodes ``a`` and ``b``, and a cross-coupled inverter pair of the same strength ties the two nodes
+together, so they flip together at the crossing instead of at each input's own threshold. A
+second inverter pair with a weaker cross-coupled pair (``c``, ``d``) sharpens the edges, and the
+output inverter drives the phase output from ``d``, with a dummy of the same size on ``c``.
+
+The output inverter's 21p/18n ratio centres the duty with a phase output's real load (doubler
+input, divider clock and phase load). The ring bench reads the phase outputs and the write clock
+at the bands of channels 10 to 13 and at vctrl 0.3, 0.5 and 0.7 vdd, on the real ring with no
+mismatch (schematic, ring bench of 2026-12-22):
+
+=========  ================  ===================  ===========  ============
+Corner     Channel bands     Phase-output duty    Write-clock  Write-clock
+                                                  cycles       period split
+=========  ================  ===================  ===========  ============
+typical    7, 5, 4, 3        49.96 to 50.13%      49.20 to     3.5 ps
+                                                  50.81%
+slow       2, 1, 1, 0        50.05 to 50.32%      49.07 to     4.4 ps
+                                                  50.76%
+fast       15, 14, 12, 10    49.87 to 50.08%      49.12 to     2.7 ps
+                                                  50.68%
+=========  ================  ===================  ===========  ============
+
+The write-clock cycles that remain are the doubler's own split, which the doubler bench covers.
+
+The eight buffers are identical, so every ring node carries the same load: two input inverters of
+10+10 fins (its own buffer's ``inp`` and the complementary buffer's ``inn``). The odd taps'
+buffers drive nothing, but they load the ring like the others. The buffered 0° phase drives the
+doubler, the divider and an outside phase load, and the buffered 90° phase drives the doubler and
+an outside load. Dummies give every quadrature phase the same load: a second doubler across ph180
+and ph270, and a copy of the first divider cell on ph90, ph180 and ph270. All eight buffers draw
+0.85 mW at typical (ring bench, the band nearest 3 GHz at mid-window), within the 1.2 mW of the
+power budget, 0.66 mW at slow and 1.09 mW at fast.
+
+Mismatch in the buffers is what the quadrature budget is most exposed to. The trim sets only the
+0°-to-90° spacing, so every phase output's own delay error and the difference of the ph0 and ph90
+duties land in the other spacings. The budget asks for a delay sigma of at most 0.18 ps on each
+phase output and |D0 - D90| at most 0.26% at 3 sigma. We estimated both from a sensitivity run:
+each device of a buffer in turn shifted by +3 and -3 sigma of delvtrand (15 mV/sqrt(nfin)), on
+the ring bench's deck at vctrl 0.5 vdd, and the rise and fall delays from the pair's crossing to
+the output summed in quadrature (schematic, hand decks, 2026-12-22):
+
+=========  ====  =======================  ==================  ==================
+Corner     Band  Delay sigma of a phase   Duty sigma of a     3 sigma of
+                 output                   phase output        abs(D0 - D90)
+=========  ====  =======================  ==================  ==================
+typical    4     0.38 ps                  0.33%               1.41%
+slow       0     0.37 ps                  0.37%               1.55%
+fast       12    0.35 ps                  0.31%               1.32%
+limit            0.18 ps                                      0.26%
+=========  ====  =======================  ==================  ==================
+
+About 95% of the variance comes from the input inverters and the first cross-coupled pair. The
+ring's edges are slow at the crossing (7 to 9 mV/ps at 3 GHz), so a threshold offset there turns
+into time directly, and an offset between the two halves moves the rising and falling output
+edges in opposite directions, which is duty. Reaching the delay limit by size alone takes about
+4.5 times the fins in the first stage (45+45 per input inverter, 180 fins of gate on each ring
+node, roughly 9% off slow band 0 and over the power budget), and the duty limit about 29 times,
+which no ring node can carry. The buffers therefore need a per-phase trim of duty and delay,
+set from a per-phase measurement. From the figures above it needs about ±1.5% of duty and
+±1.2 ps of delay on each phase output, in steps of about 0.1% and 0.1 ps. The trim is not in
+the netlist yet: it adds control inputs to every buffer, and the detector can see only the
+0°-to-90° spacing today. Until it is, the trim bench's per-seed spacings carry these buffer
+terms in place of the budget's.
 
 The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)). Both complements are made
 from the 0° and 90° taps by inverters, and the true inputs pass through always-on pass gates whose
@@ -49,6 +131,93 @@ its pull-down in both stacking orders so both pulses of a ring period end alike.
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
 root (8+8 fins and 10 fF on each output).
+
+Quadrature trim
+---------------
+
+The write clock's averaged duty is a measure of the 0°-to-90° spacing, so one loop trims both.
+The duty detector averages wck and wckb, each through two RC sections of 10 kΩ and 200 fF, and a
+StrongARM comparator clocked at fref/16 (every 64 ns) compares the two averages. ``chop`` swaps
+the pair at the comparator's inputs, and an SR latch holds the decision (``dout``) for the logic.
+The averagers settle to a trim step's worth within about 25 ns, so each comparator edge sees the
+code set after the one before.
+
+The trim logic is described by ``sliq/trim.py``, a register-level model that the SystemVerilog
+must match move for move. The code c runs from -15 to +15, with qa = 15 + c and qb = 15 - c. A
+higher code takes load off stages 1 and 2, which shortens the 0°-to-90° spacing and raises the
+write clock's duty, so with the inputs straight (chop low) a high decision steps the code down
+and with the inputs swapped it steps the code up. The loop steps one count a comparator edge.
+An order ends at the first decision that reverses the previous step, and its settled value is
+the sum of the two codes around the reversal. A code at an end whose decision asks to go further
+ends the order with twice that code and sets trim saturated. The straight order runs first, from
+the start code, and the swapped order from where it stopped. The final code is
+(sum_straight + sum_swapped + 2) >> 2, the midpoint rounded half up, so the comparator's offset
+cancels. For example, seed 12 at typical has a comparator offset of about 18 mV, four codes: the
+straight order settles at +4.5, the swapped one at -3.5, and the loop keeps +1.
+
+Trim bench
+~~~~~~~~~~
+
+``benches/trim.py`` runs channel 13 (3.25 GHz, the tightest in picoseconds) on the ring bench's
+own blocks, loads and dummies, with the duty detector on wck and wckb, for the 16 seeds of
+``mismatch.SEEDS`` at each corner. Every device of the IP, the detector's included, carries
+delvtrand with σ = 15 mV/√nfin. The band is the ring bench's lock band for channel 13 (3 at
+typical, 0 at slow, 10 at fast), and vctrl comes from a short fit on the ring bench's deck. A
+closed trim loop on transistors costs a comparator period (64 ns) for each step, so the bench
+does not run one for every seed. For each seed it
+
+1. runs the chain at codes 0, -6 and +6 in one transient, two ring periods a code, and reads
+   the phase-output duties, all four spacings, every single write-clock cycle and the averaged
+   difference (the mean of wck minus wckb over whole ring periods, which is where the linear
+   averagers settle);
+2. finds the comparator's threshold in each input order by bisection, with the averagers held at
+   the write clock's common mode from step 1;
+3. replays ``sliq/trim.py`` on those figures, the difference taken piecewise linear in the code;
+4. runs the chain again at the code the replay picks and reads the same figures there.
+
+The averagers start from initial conditions in every run. Each phase's spacing is taken from its
+rising edge to the next phase's, and trim.quad_error_deg is the worst of the four over all seeds.
+trim.duty_pct is the single write-clock cycle (of wck or wckb) farthest from 50%. Runs use a 4 ps
+step: on one seed at typical it read single cycles within 0.08%, spacings within 0.02° and the
+averaged difference within 0.1 mV of a 1 ps run.
+
+One closed transient at typical checks the replay. It takes the seed with the largest comparator
+offset and clocks the comparator at fref/16 with the ring and detector on transistors. The trim
+logic is not built yet, so the code and chop are held for one comparator period at each point,
+not stepped by a model: first the code next to the straight order's reversal, then the code next
+to the swapped order's reversal, each the one nearer its threshold. The latched decisions must be
+those the replay took there (row trim_replay). ``SLIQ_TRIM_DECISIONS`` adds the other code of
+each reversal and the picked code in both orders, a comparator period each.
+
+Results
+~~~~~~~
+
+The trim bench through ``signoff sim`` at typical on 2026-12-22 (schematic, 16 seeds, band 3,
+vctrl 0.318 V from the fit). The slow and fast corners were not rerun on the bench as it stands.
+
+==============================================  =========
+Figure                                          Typical
+==============================================  =========
+trim.duty_pct, worst single cycle after trim    49.06%
+trim.quad_error_deg, worst spacing after trim   3.80°
+worst single cycle before trim (code 0)         48.14%
+worst spacing before trim                       3.58°
+largest comparator offset                       18.2 mV
+picked codes                                    -3 to +4
+replay decisions matched in the closed run      2 of 2
+CPU time                                        671 s
+==============================================  =========
+
+Duty meets its row and quadrature does not. After trim the averaged write-clock duty sits within
+a few tenths of a percent of 50% on every seed, but the trim only nulls the mean of the 0°-to-90°
+spacing on the rising and falling edges, and the phase outputs add their own spread that no trim
+reaches. Phase-output spacing minus the ring's own crossing spacing has a σ of 1.0 to 1.4° (0.85
+to 1.2 ps) for each of the four spacings, against the 0.18 ps a buffer that the quadrature budget
+allows. The worst seed (3) lands at -3.80° on 180° to 270° where the ring's own crossings are
+-0.57° off, with ph0 and ph90 at 50.53% and 49.57% duty. The fix is in the tap buffers' matching
+(larger input devices, or the per-phase trim of the plan), not in the trim loop. The closed run
+costs about a third of the bench's CPU time, so the bench takes 671 CPU s at typical against its
+8-minute share.
 
 Divider
 -------
@@ -61,9 +230,13 @@ modulus output, so it is retimed by the ring clock and comes at a fixed delay af
 Phase detector, charge pump and filter
 --------------------------------------
 
-The PFD is tristate, with matched two-inverter input buffers on ref and fb and a reset delay that
-removes the dead zone at the slow corner. Its outputs are complementary pairs for the
-current-steering pump.
+The PFD is tristate, with matched two-inverter input buffers on ref and fb. When both flip-flops
+are set, a NOR and a designed delay of two inverters clear them. The delay sets the overlap of
+the UP and DN pulses near zero phase: it must be long enough that the pump sees full pulses at
+the fast and cold end, where the gates are quickest, and short enough at slow, where the overlap
+times the UP/DN mismatch becomes static offset. The NOR drives only the first delay inverter, so
+the delay adds only 2 ps at fast and 4 ps at slow to the overlap that the reset loop gave alone. Its outputs are complementary pairs for
+the current-steering pump.
 
 In the pump the UP source and the DN sink stay on, and switches steer each between vctrl and a
 dump node that ``replica_amp`` (a rail-to-rail follower) holds at vctrl. Icp is 20 µA, twice the
@@ -75,6 +248,49 @@ divider start and the band is searched.
 The filter is R = 7 kΩ in series with C1 = 18 pF, with C2 = 0.88 pF across, all ideal and scaled by
 rscale and cscale. While ``preset`` is high both ends of R are tied to vmid, and while ``en`` is
 low vctrl is pulled to vss.
+
+The pump bench (``benches/pump.py``) holds vctrl with a source at 0.3, 0.4, 0.5, 0.6 and 0.7 of
+vdd and reads each reference cycle's charge from that source's current. The PFD, the pump with
+its replica amplifier, the bias generator and the filter are on transistors, the gates of the
+ring's four tuning devices load vctrl, the reference comes through 200 Ω with 20 ps edges, and fb
+is the modulus output of the divider's own first cell (div23_tspc). That cell runs with modin
+high from a 500 MHz clock through a tap buffer's two inverters, which gives one fb edge a
+reference period with the divider's own output stage and load, at a quarter of the cost of the
+ring and the whole divider. For each of the 16 seeds a DC sweep gives the UP and DN currents and
+the analog blocks' state between pulses at every level. One short transient a level then starts
+from that state and measures the charge of one cycle at zero offset, and the DC current on the
+side of the charge turns it into the zero-charge offset. A nominal run at a finer step measures
+the charge at offsets of ±2 and ±20 ps at both ends of the window, for the gain around zero
+phase (row pump_gain_ratio, at least 0.8, because the loop keeps its margins over 0.65 to 1.4 of
+nominal gain and the ring's gain already spends part of that) and the pulse overlap. The spur
+takes the vctrl ripple at 250 MHz from the locked cycle's current and the filter impedance, and
+the ring's relative gain at the lock point from the loop bench's CI run of 2026-12-22 (1.00,
+0.87 and 1.11 /V), typed in per corner, and is given at the write clock.
+
+Pump bench, schematic, 16 seeds, runs of 2026-12-22 made with ``signoff sim`` on a machine
+shared with other benches:
+
+==========================================  =======  =======  =======
+Figure                                      Typical  Slow     Fast
+==========================================  =======  =======  =======
+static phase error, worst of 80 (ps)        12.9     24.7     11.4
+zero-charge offset at 0.3 vdd, mean (ps)    -5.1     -15.9    -5.8
+zero-charge offset at 0.7 vdd, mean (ps)    +3.1     +1.8     +2.2
+UP/DN mismatch, 3σ, worst level (%)         10.7     9.0      12.1
+UP and DN current at 0.5 vdd (µA)           19.7     15.6     25.9
+                                            19.4     15.3     25.6
+gain ratio ±2 over ±20 ps, lowest           1.00     1.13     1.38
+UP and DN overlap near zero (ps)            40.6     55.1     29.3
+replica amplifier bias, nominal (µA)        9.99     7.88     13.17
+reference spur at the write clock (dBc)     -76.8    -74.0    -50.8
+CPU (s)                                     246      235      358
+==========================================  =======  =======  =======
+
+Overlap times the 3σ mismatch is 4.4 ps at typical, 5.0 ps at slow and 3.6 ps at fast, inside the
+6 ps of the static phase error budget. At fast 23 of the seeds' runs stopped with "timestep too
+small" at the 10 ps step and were rerun at 5 ps, which raised the CPU time over the 5 minutes
+aimed for, and the fast spur (217 µV of ripple) and the gain ratios above 1 have not been
+checked against a finer step. The 64-seed sweep (``make pump-sweep``) has not been run yet.
 
 Loop
 ----
@@ -92,13 +308,29 @@ phase_margin wait for the sampled model fitted to the block benches.
 Loop bench
 ----------
 
-The whole core on transistors costs about 25 CPU minutes a corner (see CPU cost below). CI has two
-cores for every bench at once and aims at 30 minutes, so ``benches/loop.py`` runs the
-specification's two-run form at each corner:
+``benches/loop.py`` closes the loop on one channel a corner, the one that puts vctrl nearest an
+end of the control window, because that is where the pump has the least headroom:
+
+=========  =======  ==========  ============
+Corner     Channel  Ring clock  Preset band
+=========  =======  ==========  ============
+typical    12       3.00 GHz    4
+slow       13       3.25 GHz    0
+fast       10       2.50 GHz    15
+=========  =======  ==========  ============
+
+The bands are the ring bench's lock points for those channels (``lock_band_n12``, ``_n13`` and
+``_n10``) and sit in one small table, ``CHANNEL_BAND``, at the top of the bench, to be updated
+whenever the band bank changes. The preset vctrl is never typed in. Every run of the bench starts
+with a fit, and both forms of the loop start from the vctrl that the fit gives.
 
 1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
    divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
    at the corner. The preset vctrl is where that curve meets N times 250 MHz.
+
+The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI
+runs the specification's two-run form:
+
 2. **Settling run.** PFD, charge pump, replica amplifier, loop filter and bias generator on
    transistors, instantiated as in ``sliq_core``, with the gates of the ring's four tuning devices
    as the load on vctrl. The ring and the divider are one behavioural block: the feedback phase
@@ -114,31 +346,45 @@ specification's two-run form at each corner:
    divider have started; the main run puts the feedback 100 ps late at the first reference edge
    and runs ten reference cycles. It gives the number of ring cycles in each feedback cycle
    (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
-   and the core's supply power over the last nine cycles (loop.power_mw, the row power).
+   and the core's supply power over the last nine cycles (loop.power_mw, the row power). Over the
+   same nine cycles it reads the write clock's single-cycle duty at wck, lowest and highest of
+   every cycle so that both cycles of a ring period are in, and its period split
+   (``tr_wck_duty_min_pct``, ``tr_wck_duty_max_pct``, ``tr_wck_split_ps``). These show what the
+   doubler bench's rows hold, in the closed loop, and no row of this bench judges them.
 
-Both runs start from initial conditions (uic) with the supplies on and in the initial
+``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the one-run form instead: after the fit, the whole
+``sliq_core`` on transistors from the fitted preset, with the same 70 ns pre-run and 500 ps step,
+and a main run that goes on for 585 ns after the step (``SLIQ_LOOP_NS`` changes that length;
+``make trial`` runs 50 ns). Besides the lock figures it prints the CPU seconds a simulated
+nanosecond of the main run, and what a run cut to the settling plus 30 held cycles would have cost
+(``priced_run_ns``, ``priced_cpu_s``: the fit, the pre-run, and the main run up to the 30th held
+cycle at the measured rate).
+
+Each run leaves its trace in its run folder, one row a reference cycle, for the comparison with
+the loop model: ``settle.csv``, ``transistor.csv`` and ``loop.csv`` (the one-run form), beside the
+raw waveforms (``settle.txt``, ``transistor.txt``, ``loop.txt``).
+
+==================  ============================================================
+Column              Meaning
+==================  ============================================================
+``time_ns``         the reference edge
+``phase_error_ps``  feedback edge minus reference edge, positive when fb lags
+``vctrl_v``         vctrl at the reference edge
+``vctrl_mean_v``    vctrl averaged over the reference cycle that ends at the edge
+==================  ============================================================
+
+Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in both; in a settling run made by hand at 12 ps the run stopped at fast with
-"timestep too small" at the reference input. ``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the earlier single transistor
-run of the whole settling instead.
+step is 3 ps in every run; in a settling run made by hand at 12 ps the run stopped at fast with
+"timestep too small" at the reference input. Every device is at its nominal threshold, with no
+mismatch. A run is bounded by its simulated time and never by the clock: the ngspice runner
+(``sliq/ngspice.py``) has no time limit, and the only guard is signoff's time-out for the bench,
+which is sized in ``signoff/sliq.toml`` for ``make lock-full`` at slow on a machine three times
+slower than ours.
 
-The single transistor run (the bench before the two-run form) locked at all three corners in the
-whole signoff run of 2026-12-21 (schematic, channel 12, 650 ns runs):
-
-=========  ======  ========  =====================  ==========  ======  =======
-Corner     Band    vctrl     Within 40 ps for good  Final       Held    Core
-           preset  preset    after the step         error       cycles  power
-=========  ======  ========  =====================  ==========  ======  =======
-typical    4       0.345 V   64 ns                  -2.4 ps     89      1.99 mW
-slow       0       0.288 V   72 ns                  -7.6 ps     111     1.32 mW
-fast       13      0.386 V   177 ns                 0.0 ps      76      3.09 mW
-=========  ======  ========  =====================  ==========  ======  =======
-
-At fast the loop gain is highest (Icp 26 µA with rscale 0.8, relative gain 1.02 /V) and the phase
-error overshoots to about -110 ps before it settles, which is why it takes longest there. The
-final errors are the static offsets of the pump at the lock point, with no mismatch. The ring at
-the lock point draws 1.46 mW at typical (ring bench), the tap buffers 0.11 mW, the doubler,
-out_buffer and their loads 0.20 mW (doubler bench), and the divider 14 µW (divider bench).
+The ring at the lock point draws 1.46 mW at typical (ring bench), the tap buffers 0.11 mW, the
+doubler, out_buffer and their loads 0.20 mW (doubler bench), and the divider 14 µW (divider
+bench).
 
 Bringing the loop up
 --------------------
@@ -171,26 +417,48 @@ final run's.
 Two-run form at the three corners
 ---------------------------------
 
-The loop bench in the ``.ci/run`` of 2026-12-22 on a clean clone, held to two cores by taskset (schematic,
-channel 12; the settling run's ring and divider are behavioural, fitted at the corner):
+The loop bench's two-run form at each corner's own channel, on the blocks before the differential
+tap buffers, the band bank re-centring and the PFD reset delay (``signoff sim``, 2026-12-22,
+schematic; the settling run's ring and divider are behavioural, fitted at the corner):
 
-=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
-Corner     Band  Preset  Ring gain  Held    Within      Final   Transistor  vctrl   Core
-                 vctrl   at preset  cycles  40 ps for   error   run: error  change  power
-                 (V)     (/V)               good (ns)   (ps)    after 10    (mV)    (mW)
-                                                                (ps)
-=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
-typical    4     0.346   1.00       64      208         -4.0    37.4        +2.9    1.99
-slow       0     0.288   0.87       54      248         -9.4    81.4        +4.5    1.32
-fast       12    0.349   1.11       81      160         -2.7    5.5         +1.9    2.99
-=========  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+Corner     Channel  Band  Preset  Ring gain  Held    Within      Final   Transistor  vctrl   Core
+                          vctrl   at preset  cycles  40 ps for   error   run: error  change  power
+                          (V)     (/V)               good (ns)   (ps)    after 10    (mV)    (mW)
+                                                                         (ps)
+=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+typical    12       4     0.346   1.00       64      208         -4.0    39.3        +3.0    1.99
+slow       13       0     0.389   0.74       43      276         -5.6    13.9        +3.1    1.43
+fast       10       15    0.286   0.80       73      200         -4.0    48.7        +3.1    2.75
+=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
 
-Each transistor run starts with the feedback 100 ps late. In every one of them each of the 11
-feedback cycles held 12 ring cycles. The settling run undershoots to about -80 ps at typical, where the single
-transistor run of 2026-12-21 undershot to about -25 ps; that run started 3.5 mV below its lock
-point (its preset came from a coarser lock-point estimate), the settling run at the fitted lock
-point, so the two are not the same case. model_agreement, once the model lands, compares like with
-like.
+The settle time is counted from the 500 ps step. Each transistor run starts with the feedback
+100 ps late, and in every one of them each of the 11 feedback cycles held N ring cycles. The
+write clock in those transistor runs shows what the single-ended taps did to it: single-cycle duty
+from 38.5 to 57.8% and a period split of 60.2 ps at typical (39.8 to 56.5% and 46.6 ps at slow,
+35.9 to 59.1% and 85.9 ps at fast), while the averaged duty stays near 50%.
+
+One-run form at the three corners
+---------------------------------
+
+``make lock-full`` at each corner on the repaired blocks (differential tap buffers, re-centred band
+bank, PFD reset delay, replica amplifier foot), 2026-12-22, schematic, every block on
+transistors. The three corners ran side by side, each in its own output folder:
+
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
+Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)
+                          vctrl   cycles  40 ps for   error   power   (ns)
+                          (V)             good (ns)   (ps)    (mW)
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
+typical    12       4     0.328   89      60          -3.3    2.68    70 + 651   3785
+slow       13       0     0.283   108     80          -7.6    1.95    70 + 651   3628
+fast       10       15    0.321   82      148         -2.1    3.73    70 + 651   3715
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
+
+The settle time is counted from the 500 ps step, and the simulated time is the pre-run plus the
+main run. The CPU seconds include the fit (97, 70 and 91 s). The main run cost 4.9, 4.7 and
+4.9 CPU seconds a simulated nanosecond, and the transients are in
+``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``.
 
 CPU cost
 --------
@@ -209,15 +477,16 @@ fast       345    701 (28 + 383 + 290)                 94       18
 The spec check took 2101 s and the whole ``.ci/run`` 35 minutes of wall time, against the
 specification's aim of 30 minutes. The ring bench now takes a largest step of 5 ps (in runs made by hand, the
 ring frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
-vctrl levels (0.3, 0.5 and 0.7 vdd) and six counted periods a level; its relative gain figure is
+vctrl levels (0.3, 0.5 and 0.7 vdd) and four counted periods a level; its relative gain figure is
 now the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
 lock point. Both loop runs keep a 3 ps largest step: in a settling run made by hand at 6 ps the
 held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback period
 within 0.4 ps.
 
-Before the two-run form, in the whole signoff run of 2026-12-21 with 8 cores, the ring bench
-(1 ps steps, five levels, ten periods) cost 2094, 2497 and 1236 CPU seconds and the single
-transistor loop run (70 ns pre-run, 650 ns run, 3 ps largest step) 1558, 1447 and 1547 at typical,
-slow and fast. On the two cores of CI that run passed the loop bench's 60-minute time-out.
-The 50 ns trial (``make trial``) at typical cost 110 CPU seconds with 18 ns of pre-run, on the
-blocks before the quadrature dummies were added.
+The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
+would cost 2623 CPU seconds at typical (a 415 ns main run), 2159 at slow (339 ns) and 2691 at fast
+(443 ns). Every corner is past the specification's 30 minutes, so the two-run form serves in CI at
+all three. The one-run form at every corner would take about 125 CPU minutes for the loop alone,
+against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
+the blocks before the repair) cost 851 CPU seconds, with 4.7 CPU seconds a nanosecond in its main
+run.

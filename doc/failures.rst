@@ -75,6 +75,23 @@ divider are now one phase integrator with no events, and fb is a smooth function
 With that, a 12 ps step still stopped the run at fast at 228 ns, at the reference input, so both
 loop runs keep the 3 ps step of the one-run form.
 
+**make lock-full did not reproduce the design notes at slow.** Its preset vctrl was a typed
+value, 0.2805 V, while the two-run form took its preset from its own fit, so the two forms started
+from different points. 10.6 mV below the lock point the one-run loop settled 268 ns after the step
+instead of 72 ns and held 37 cycles instead of 111. Both forms now preset at the vctrl where the
+fit run's curve meets the channel, and the notes give only figures rerun from the bench.
+
+**The one-run loop stopped on its time limits** on the design review's machine, which is slower
+than ours. The 55-minute ngspice limit in the bench and signoff's 60-minute bench time-out stopped
+both 650 ns runs there, after 71 and 65 minutes of wall time in the main runs. The runner now has
+no wall-clock limit, since a run's length is its simulated time, and the loop bench's time-out is
+sized for a machine three times slower than ours (see ``signoff/sliq.toml``).
+
+**make trial could not price anything.** It ran the one-run form with a 50 ns main run, but the
+phase step comes at about 64 ns, after the 60 ns that the bias loop needs, so the run ended before
+the step and the lock analysis found no reference edge. The length given to the one-run form
+(``SLIQ_LOOP_NS``) now counts from the step.
+
 Ring oscillator
 ---------------
 
@@ -103,6 +120,38 @@ All step times now sit on a 10 ps grid.
 
 **A bench step held only 9 periods** because its length allowed half a period for where the first
 edge falls. Each step now allows one full period.
+
+**The single-ended taps were not 50% duty.** On the ring bench's own deck (typical, band 4, vctrl
+0.5 vdd) p0 was high for 57.2% of a period at vdd/2 and ph0 for 58.8%, so the write clock
+alternated 136 and 196 ps cycles while its averaged duty read 49.5%. The skewed P-latch ring
+rises through the latch and falls through the starved tail, and the inverting tap buffer passed
+each tap's own duty on. ``tap_buffer`` is now a differential-to-single-ended converter that
+switches where a tap and its complement cross.
+
+**The first converter sat at 49.0 to 49.3%**, with its cross-coupled pair at half the input
+inverters' strength and a 12p/12n output inverter. The output's rising edge into the phase load
+was the slower one, and the weak pair let ``a`` and ``b`` follow each input's own threshold, so
+the duty also moved 0.4% over the control window. A first pair as strong as the input
+inverters cut that to about 0.15%, and a 21p/18n output inverter centred it (49.9 to 50.3% over
+the corners, hand decks with the ring bench's deck).
+
+**Slow band 0 fell to 3.33 GHz at the top of the window** (2.4% above ring_high) once each ring
+node carried two 10+10-fin input inverters. The junctions of the band bank's off switches were a
+large part of the node's load at band 0. Switches of 16 fins a unit instead of 23, with the
+capacitors 4.7% larger to keep the low end, brought slow band 0 to 3.70 GHz.
+
+**The buffers miss the mismatch limits of the quadrature budget.** A sensitivity run on every
+device of the final buffer gives 0.35 to 0.38 ps of delay sigma a phase output (limit 0.18 ps) and
+1.3 to 1.6% for 3 sigma of abs(D0 - D90) (limit 0.26%) over the corners. The first stage carries
+nearly all of it, and sizing it to the limits would load the ring far more than the band bank can
+give back. A per-phase trim of the buffers is needed and is not built yet.
+
+**The ring bench cost 663 CPU s at slow** with the new buffers and the phase outputs and write
+clock saved, over its 9-minute share of the CI time. Each vctrl level now counts four periods
+instead of six, and bands that stay below 2 GHz run at a 10 ps largest step (half the CPU time of
+slow band 15, frequencies within 0.12%). The last runs cost 460, 512 and 519 CPU s at typical,
+slow and fast on a machine shared with other benches, which moves the figure by up to 40% from run
+to run.
 
 Doubler and output buffer
 -------------------------
@@ -180,12 +229,84 @@ bias_gen diode stack. An always-on foot device there restores 20 µA.
 
 **Lowering Icp to 20 µA moved the static offset at slow to -10.9 ps and +15.4 ps** at the window
 edges (it was +1.6 ps at the top with 30 µA), because the switches' turn-on thresholds and charge
-sharing weigh more against a smaller current. This is still open. The row static_phase_error has no
-bench yet, and smaller switches (8 fins, -13.5 / -6.8 / +7.0 ps) are one way to trade it.
+sharing weigh more against a smaller current. The pump bench now measures the offset under mismatch: at slow the mean is -15.9 ps at 0.3 vdd
+and the worst of 16 seeds -24.7 ps, inside the 40 ps of static_phase_error, so the switches stay.
 
 **UP/DN mismatch at 3 sigma is 10 to 13.7%** across the window at typical over 16 seeds, against
-the plan's 10% budget. This is still open.
+the plan's 10% budget. The pump bench's DC sweep gives 10.7% at typical, 9.0% at slow and 12.1% at
+fast. Times the overlap that is 4.4, 5.0 and 3.6 ps, inside the 6 ps that the budget gives the
+product, so the budget line holds though the mismatch alone is over 10% at typical and fast.
 
 **Preset settling at slow takes 307 ns** against the 0.2 µs that the cold-start budget allows for
 bias and preset. A stiffer vmid costs divider current. This is still open and stands in the lock
 time budget of the model.
+
+**The PFD had no reset delay.** The reset loop's own delay gave the overlap (about 28 ps at fast,
+54 ps at slow), which no design intent held. A NOR driving two inverters now sets it: 30 ps at
+fast and 59 ps at slow in hand runs with nominal devices, under the 60 ps that the 10% mismatch
+budget allows. Two plain inverters after the old NOR gave 37 and 73 ps, so the NOR's PMOS went
+to 4 fins and the reset devices moved to the second inverter.
+
+**The replica amplifier's bias was 7% high** (10.71 µA against 10 µA at typical, 14.20 µA
+against 13.17 µA at fast), for the same reason as the pump's earlier: its mirror stack had no
+copy of the bias_gen diode's always-on foot. The foot is in, and the pump bench prints the bias.
+
+**The pump bench stopped with "timestep too small"** at 20 ps steps at the PFD's reference
+input, and at 2 ps wherever a pulse source's corner met a time point. The sources are smooth
+tanh functions with no breakpoints, the step is 10 ps, and a run that still stops is rerun at
+5 ps (23 runs at fast).
+
+**The divider cell lost its parity** when a run started from another run's node voltages: the
+dynamic nodes do not hold through the first step, and fb came one clock period late. The PFD and
+the cell now start from zero in every run, which takes the same clock edge each time.
+
+**Walking vctrl through one transient read 10 ps of false offset at slow.** After a 70 mV step
+the replica amplifier brings the 1 pF dump node back with a time constant of about 3 ns, and at
+slow the second cycle after the step was 0.17 fC off. Each level is now its own short run,
+started from the DC state between pulses at that level.
+
+**The charge a few ps either side of zero was wrong at 10 ps steps** by up to 0.05 fC, which made
+the gain near zero read twice its true value. The gain run takes 5 ps steps; the seed runs, which
+only need the zero, stay at 10 ps, where the zero moved by under 1 ps against 3 ps at typical.
+
+Trim bench
+----------
+
+**The replay stepped the trim the wrong way.** The loop model first took a high decision (wck
+above wckb) as a call for a higher code, following the note in ``ring_vco`` that a higher qa
+widens the 0°-to-90° spacing. On the bench a higher code narrows it: in hand runs of the bench's deck (typical, seed 3,
+schematic) the spacing moved from 100.9° at code -15 to 84.9° at +15, and the averaged difference
+from -65 to +61 mV, so the
+loop would have run to an end code. The model now steps down on a high decision, and the bench
+fails a seed whose averaged difference does not rise with the code, which is the loop's own
+stability condition.
+
+**The averaged difference moved with the time step** by 1.3 mV between 1 ps and 5 ps (typical,
+one seed), about a third of a code. Most of it was the measurement window, which was cut at the
+nearest samples instead of at the ph0 edges. Integrating over exactly whole periods brought 3 ps
+and 4 ps within 0.1 mV of the 1 ps figure. Single write-clock cycles still read 0.3% low at 5 ps,
+so the bench runs at a 4 ps step.
+
+**The write-clock duty crept by 0.6% over the first 10 ns.** The averagers started at 0 V, so
+each 10 kΩ input resistor loaded wck and wckb unequally until the capacitors charged. They now
+start from initial conditions at vdd/2.
+
+**One ring period per code read the averaged difference 3.4 mV off** at code +15, because the
+dummy first divider cells on ph90, ph180 and ph270 divide by two and so alternate the phase loads
+from one ring period to the next. Every code is measured over two ring periods.
+
+**The first period after a code change was not settled** (1.5 mV off in the averaged difference,
+0.05° in the ring's own spacing), and neither was the period that started 0.6 ns after the supply
+ramp. Measurement now starts 0.35 ns after a code change and 0.7 ns after the ramp.
+
+**A closed transient stopped with "timestep too small"** at a comparator clock edge that ended
+30 ps after a breakpoint on the 4 ps step. Every edge of the bench is now 20 ps long and every
+change sits on a 20 ps grid.
+
+**The closed transient disagreed with the replay on both decisions** (seed 12, typical, trim bench
+run of 2026-12-22): the comparator in the chain needed over 20 mV where the offset deck had found
+18.1 mV. The offset deck held the averagers at vdd/2, while the write clock's common mode sits at
+0.357 V, and the comparator's offset moves with it. The averaged difference was also 1.7 mV off at
+code +5, interpolated between codes 0 and +15, because it bends with the code. The offset is now
+found at the common mode measured on the chain, and the codes are 0 and ±6. The rerun matched both
+decisions.

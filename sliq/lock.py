@@ -1,8 +1,10 @@
 """Lock figures of a closed-loop run: phase error per reference cycle, cycles held, supply power."""
 
+import csv
+
 import numpy as np
 
-from .measure import MeasureError, crossings, held_cycles, phase_errors
+from .measure import MeasureError, as_trace, crossings, cycle_duties, held_cycles, period_split, phase_errors
 
 PHASE_LIMIT = 40e-12
 PPM_LIMIT = 100.0
@@ -71,3 +73,46 @@ def correction_ok(errors, vctrl_change):
     if errors[0] == 0 or vctrl_change == 0:
         return False
     return bool((vctrl_change > 0) == (errors[0] > 0) and abs(errors[-1]) < abs(errors[0]))
+
+
+def cycle_trace(t, vctrl, times, period):
+    """vctrl at each reference edge in times, and its mean over the reference cycle that ends there.
+
+    The mean leaves out the pump's ripple, which a sampled loop model does not carry.
+    """
+    t, vctrl = as_trace(t, vctrl)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)) or not period > 0:
+        raise MeasureError("reference edges and a positive period are needed")
+    if times[0] - period < t[0] or times[-1] > t[-1]:
+        raise MeasureError("a reference cycle of the trace lies outside the run")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (vctrl[1:] + vctrl[:-1]) / 2)])
+    mean = (np.interp(times, t, area) - np.interp(times - period, t, area)) / period
+    return np.interp(times, t, vctrl), mean
+
+
+def write_trace(path, times, errors, vctrl, vctrl_mean):
+    """One row a reference cycle: time (ns), phase error (ps), vctrl at the edge and its cycle mean (V)."""
+    columns = [np.asarray(column, dtype=float) for column in (times, errors, vctrl, vctrl_mean)]
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or columns[0].size == 0:
+        raise MeasureError("the trace needs four equal-length columns")
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["time_ns", "phase_error_ps", "vctrl_v", "vctrl_mean_v"])
+        for time, error, volts, mean in zip(*columns):
+            writer.writerow([f"{time * 1e9:.4f}", f"{error * 1e12:.3f}", f"{volts:.6f}", f"{mean:.6f}"])
+
+
+def write_clock(t, wck, vdd, start, stop):
+    """Single-cycle duty extremes (%) and period split (ps) of the write clock inside [start, stop].
+
+    The doubled clock's cycles alternate, so at least two whole ring periods are asked for.
+    """
+    duties = cycle_duties(t, wck, vdd / 2, start, stop)
+    if duties.size < 4:
+        raise MeasureError(f"only {duties.size} write-clock cycles in the window, four needed")
+    return {
+        "wck_duty_min_pct": 100 * float(duties.min()),
+        "wck_duty_max_pct": 100 * float(duties.max()),
+        "wck_split_ps": 1e12 * period_split(t, wck, vdd / 2, start, stop),
+    }

@@ -1,8 +1,4 @@
-"""Continuous-time charge-pump loop with the PFD's half-period sampling delay.
-
-Used to size the loop filter from the measured ring gain. The sampled z-domain
-loop model that the specification asks for builds on the same parameters.
-"""
+"""Continuous-time charge-pump loop with a half-period sampling delay, for sizing the filter."""
 
 import dataclasses
 import math

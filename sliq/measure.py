@@ -145,6 +145,17 @@ def cycle_duties(t, v, level, start=None, stop=None):
     return highs / np.diff(rises)
 
 
+def duty_error(duties):
+    """The duty furthest from one half, less one half, so a short high time is negative."""
+    values = np.asarray(duties, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("one duty or more is needed")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= 1):
+        raise MeasureError("a duty must lie between 0 and 1")
+    error = values - 0.5
+    return float(error[np.argmax(np.abs(error))])
+
+
 def period_split(t, v, level, start=None, stop=None):
     """Largest difference between two consecutive periods inside [start, stop], always positive."""
     rises = _window(crossings(t, v, level, True), start, stop)
@@ -205,6 +216,46 @@ def complement_skew(t, true, complement, level, start=None, stop=None):
             if abs(gap) > abs(worst):
                 worst = gap
     return float(worst)
+
+
+def ideal_doubler(t, b, d, level, bbar=None, dbar=None, ramp=1e-15):
+    """The doubler's logic at zero delay, (b and d) or (bbar and dbar), on the inputs' crossings of level.
+
+    The complements default to not b and not d. Returns a trace (time, value) swinging 0 to
+    2 * level whose crossings of level fall exactly on the input crossings that switch it, so
+    the clock measurements above give what the inputs alone would make of each cycle.
+    """
+    t, b = as_trace(t, b)
+    inputs = {"b": b, "d": as_trace(t, d)[1]}
+    for name, wave in (("bbar", bbar), ("dbar", dbar)):
+        if wave is not None:
+            inputs[name] = as_trace(t, wave)[1]
+    state = {name: bool(wave[0] > level) for name, wave in inputs.items()}
+    events = []
+    for name, wave in inputs.items():
+        for rising in (True, False):
+            events += [(time, name, rising) for time in crossings(t, wave, level, rising)]
+    if not all(any(name == which for _, which, _ in events) for name in inputs):
+        raise MeasureError("an input of the doubler never switches")
+
+    def output():
+        b_high, d_high = state["b"], state["d"]
+        b_low = state["bbar"] if "bbar" in state else not b_high
+        d_low = state["dbar"] if "dbar" in state else not d_high
+        return (b_high and d_high) or (b_low and d_low)
+
+    high = 2.0 * level
+    value = output()
+    times, values = [t[0]], [high if value else 0.0]
+    for time, name, rising in sorted(events):
+        state[name] = rising
+        if output() != value:
+            times += [time - ramp / 2, time + ramp / 2]
+            values += [values[-1], 0.0 if value else high]
+            value = not value
+    times.append(t[-1])
+    values.append(values[-1])
+    return as_trace(times, values)
 
 
 def divide_counts(clock_edges, out_edges):

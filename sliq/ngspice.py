@@ -53,16 +53,17 @@ def workdir():
     return Path(path)
 
 
-def run(deck, folder, name, minutes=30):
-    """Write and run one deck in batch mode; returns the log. Any sign of a failed run raises."""
+def run(deck, folder, name):
+    """Write and run one deck in batch mode; returns the log. Any sign of a failed run raises.
+
+    No wall-clock limit: a run's length is its simulated time, and signoff's bench time-out
+    is the only guard against a hung process.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = FATAL.search(log)

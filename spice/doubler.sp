@@ -1,26 +1,17 @@
-* XNOR frequency doubler on the 0 and 90 degree taps
-.subckt doubler b d out vdd vss
-
-* complements
-Nbinvp bbar b vdd vdd pmos_lvt l=20n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-Nbinvn bbar b vss vss nmos_lvt l=20n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-Ndinvp dbar d vdd vdd pmos_lvt l=20n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-Ndinvn dbar d vss vss nmos_lvt l=20n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-
-* Always-on pass gates give the true inputs the complements' delay, so both NANDs switch
-* together and the two write-clock periods of a ring period stay equal. The sizes match the
-* arrival at the NAND outputs, not at the pass-gate outputs, because the pass gates' slower
-* edges slow the NAND that they drive.
-Nbpassn btrue vdd b vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nbpassp btrue vss b vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Ndpassn dtrue vdd d vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Ndpassp dtrue vss d vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+* XNOR frequency doubler on the 0 and 90 degree phases and their complements
+.subckt doubler b d bbar dbar out vdd vss
 
 * NAND(b, d) and NAND(bbar, dbar), later input at the top of each stack
-Ntruepd nand_true dtrue vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Ntruepb nand_true btrue vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Ntruend nand_true dtrue nand_true_stack vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Ntruenb nand_true_stack btrue vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+* The complements are the 180 and 270 degree phase outputs, not inverters on b and d. Every
+* rising edge of out comes from a rising edge of d or dbar through identical NANDs, so the two
+* write-clock cycles of a ring period stay equal whatever the tap duty. Inverters with matched
+* always-on pass gates drifted apart over corners and mismatch: on the ring-driven doubler bench's
+* deck at 3.25 GHz (schematic, 2026-12-22) their worst single cycle was 4.05% off 50% at slow over
+* 8 seeds, against 1.84% here.
+Ntruepd nand_true d vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Ntruepb nand_true b vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Ntruend nand_true d nand_true_stack vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Ntruenb nand_true_stack b vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Ncomppd nand_comp dbar vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Ncomppb nand_comp bbar vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Ncompnd nand_comp dbar nand_comp_stack vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
@@ -29,7 +20,7 @@ Ncompnb nand_comp_stack bbar vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={
 * output NAND
 * Its pull-down is two stacks with the inputs in both orders, so both write-clock pulses of a
 * ring period end through the same mix of top and bottom devices. The 9-fin pull-ups leave the
-* doubled clock about 0.5 ps long at half swing, which the out_buffer's input stage takes back.
+* doubled clock about 0.3 ps short at typical and 0.6 ps long at fast, which the out_buffer passes on.
 Noutpt out nand_true vdd vdd pmos_lvt l=20n nfin=9 asej={9*ajunc} adej={9*ajunc} psej={9*pjunc} pdej={9*pjunc}
 Noutpc out nand_comp vdd vdd pmos_lvt l=20n nfin=9 asej={9*ajunc} adej={9*ajunc} psej={9*pjunc} pdej={9*pjunc}
 Noutnta out nand_true out_stack_a vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
@@ -37,10 +28,6 @@ Noutnca out_stack_a nand_comp vss vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej=
 Noutncb out nand_comp out_stack_b vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
 Noutntb out_stack_b nand_true vss vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
 
-Cw_bbar bbar vss {cwire}
-Cw_dbar dbar vss {cwire}
-Cw_btrue btrue vss {cwire}
-Cw_dtrue dtrue vss {cwire}
 Cw_nand_true nand_true vss {cwire}
 Cw_nand_true_stack nand_true_stack vss {cwire}
 Cw_nand_comp nand_comp vss {cwire}

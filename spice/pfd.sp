@@ -66,12 +66,19 @@ Ndrvdb2p dnb qbdi vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} ps
 Ndrvdb2n dnb qbdi vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
 * reset when both are set
-* The reset path alone gives about 37 ps of UP and DN overlap at typical and 54 ps at slow,
-* enough to remove the dead zone, so it needs no delay chain.
-Nnorp1 norm qbu vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nnorp2 rst qbd norm vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nnorn1 rst qbu vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nnorn2 rst qbd vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nnorp1 norm qbu vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nnorp2 rstn qbd norm vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nnorn1 rstn qbu vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nnorn2 rstn qbd vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+
+* reset delay
+* Two inverters set the UP and DN overlap: about 30 ps at fast and cold, where the pump still
+* sees full pulses, and under 60 ps at slow, where overlap times UP/DN mismatch becomes offset.
+* The NOR only drives the first inverter, which keeps the loop fast enough for the slow bound.
+Ndly1p rstd rstn vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Ndly1n rstd rstn vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Ndly2p rst rstd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Ndly2n rst rstd vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 
 * wire load
 Cw_clkub clkub vss {cwire}
@@ -100,5 +107,7 @@ Cw_dn dn vss {cwire}
 Cw_qbdi qbdi vss {cwire}
 Cw_dnb dnb vss {cwire}
 Cw_norm norm vss {cwire}
+Cw_rstn rstn vss {cwire}
+Cw_rstd rstd vss {cwire}
 Cw_rst rst vss {cwire}
 .ends pfd

@@ -7,7 +7,8 @@ Nbref2 bref1 ibias bref2 vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*aju
 Nbref3 bref2 ibias bref3 vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
 Nbref4 bref3 ibias bref4 vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
 Nbref5 bref4 ibias bref5 vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
-Nbref6 bref5 ibias vss vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
+Nbref6 bref5 ibias bref6 vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
+Nbreffoot bref6 vdd vss vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}  $ always-on copy of the bias_gen diode's foot, so the two stacks match
 Npdiode1 pbias pbias pdiode1 vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 Npdiode2 pdiode1 pbias vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 Npcopy1 nbias pbias pcopy1 vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
@@ -51,6 +52,7 @@ Cw_bref2 bref2 vss {cwire}
 Cw_bref3 bref3 vss {cwire}
 Cw_bref4 bref4 vss {cwire}
 Cw_bref5 bref5 vss {cwire}
+Cw_bref6 bref6 vss {cwire}
 Cw_pdiode1 pdiode1 vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pcopy1 pcopy1 vss {cwire}

@@ -5,23 +5,24 @@
 * ring and tap buffers
 xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4
 + p0 p45 p90 p135 p180 p225 p270 p315 vdd vss ring_vco
-xtap0 p0 ph0 vdd vss tap_buffer
-xtap45 p45 ph45 vdd vss tap_buffer
-xtap90 p90 ph90 vdd vss tap_buffer
-xtap135 p135 ph135 vdd vss tap_buffer
-xtap180 p180 ph180 vdd vss tap_buffer
-xtap225 p225 ph225 vdd vss tap_buffer
-xtap270 p270 ph270 vdd vss tap_buffer
-xtap315 p315 ph315 vdd vss tap_buffer
+xtap0 p0 p180 ph0 vdd vss tap_buffer
+xtap45 p45 p225 ph45 vdd vss tap_buffer
+xtap90 p90 p270 ph90 vdd vss tap_buffer
+xtap135 p135 p315 ph135 vdd vss tap_buffer
+xtap180 p180 p0 ph180 vdd vss tap_buffer
+xtap225 p225 p45 ph225 vdd vss tap_buffer
+xtap270 p270 p90 ph270 vdd vss tap_buffer
+xtap315 p315 p135 ph315 vdd vss tap_buffer
 
-* Dummies give the four quadrature phases the loads of ph0 (doubler input, divider clock).
-xdumdbl ph180 ph270 dumdbl vdd vss doubler
+* Dummies give the four quadrature phases the loads of ph0 (a true and a complement doubler input,
+* divider clock).
+xdumdbl ph180 ph270 ph0 ph90 dumdbl vdd vss doubler
 xdumdiv90 ph90 vss vss dummod90 dumout90 vdd vss div23_tspc
 xdumdiv180 ph180 vss vss dummod180 dumout180 vdd vss div23_tspc
 xdumdiv270 ph270 vss vss dummod270 dumout270 vdd vss div23_tspc
 
 * write clock
-xdbl ph0 ph90 dbl vdd vss doubler
+xdbl ph0 ph90 ph180 ph270 dbl vdd vss doubler
 xob dbl wck wckb vdd vss out_buffer
 
 * feedback

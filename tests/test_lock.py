@@ -84,3 +84,76 @@ def test_correction_with_garbled_input_fails():
         lock.correction_ok([100e-12], 1e-3)
     with pytest.raises(MeasureError):
         lock.correction_ok([100e-12, float("nan")], 1e-3)
+
+
+def test_cycle_trace_of_a_ramp():
+    t = np.linspace(0.0, 40e-9, 4001)
+    vctrl = 0.3 + 1e6 * t
+    at, mean = lock.cycle_trace(t, vctrl, [8e-9, 20e-9], PERIOD)
+    assert at == pytest.approx([0.308, 0.320], abs=1e-6)
+    assert mean == pytest.approx([0.306, 0.318], abs=1e-6)
+
+
+def test_cycle_trace_mean_removes_a_ripple():
+    t = np.linspace(0.0, 40e-9, 8001)
+    vctrl = 0.35 + 0.01 * np.sin(2 * np.pi * t / PERIOD + 1.0)
+    at, mean = lock.cycle_trace(t, vctrl, [12e-9], PERIOD)
+    assert at[0] == pytest.approx(0.35 + 0.01 * np.sin(1.0), abs=1e-5)
+    assert mean[0] == pytest.approx(0.35, abs=1e-5)
+
+
+def test_cycle_trace_refuses_a_cycle_outside_the_run():
+    t = np.linspace(0.0, 40e-9, 401)
+    with pytest.raises(MeasureError):
+        lock.cycle_trace(t, np.full(401, 0.3), [2e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        lock.cycle_trace(t, np.full(401, 0.3), [41e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        lock.cycle_trace(t, np.full(400, 0.3), [8e-9], PERIOD)
+
+
+def test_write_trace_rows(tmp_path):
+    path = tmp_path / "trace.csv"
+    lock.write_trace(path, [4e-9, 8e-9], [500e-12, -20e-12], [0.31, 0.32], [0.305, 0.318])
+    rows = path.read_text().splitlines()
+    assert rows[0] == "time_ns,phase_error_ps,vctrl_v,vctrl_mean_v"
+    assert rows[2] == "8.0000,-20.000,0.320000,0.318000"
+
+
+def test_write_trace_refuses_unequal_columns(tmp_path):
+    with pytest.raises(MeasureError):
+        lock.write_trace(tmp_path / "trace.csv", [4e-9, 8e-9], [1e-12], [0.3, 0.3], [0.3, 0.3])
+
+
+def doubled(periods, high, ramp=1e-12):
+    """Write clock with the given periods in turn and a fixed high time, linear edges."""
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    t, v = [-10e-12], [0.0]
+    for rise in rises[:-1]:
+        t += [rise - ramp / 2, rise + ramp / 2, rise + high - ramp / 2, rise + high + ramp / 2]
+        v += [0.0, 0.7, 0.7, 0.0]
+    t += [rises[-1] - ramp / 2, rises[-1] + ramp / 2, rises[-1] + 20e-12]
+    v += [0.0, 0.7, 0.7]
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("periods", [[160e-12, 140e-12] * 4, [140e-12, 160e-12] * 4])
+def test_write_clock_extremes_in_either_order(periods):
+    t, v = doubled(periods, 70e-12)
+    figures = lock.write_clock(t, v, 0.7, None, None)
+    assert figures["wck_duty_min_pct"] == pytest.approx(100 * 70 / 160, abs=0.01)
+    assert figures["wck_duty_max_pct"] == pytest.approx(100 * 70 / 140, abs=0.01)
+    assert figures["wck_split_ps"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_write_clock_needs_two_ring_periods():
+    t, v = doubled([160e-12, 140e-12, 160e-12], 70e-12)
+    with pytest.raises(MeasureError):
+        lock.write_clock(t, v, 0.7, None, None)
+
+
+def test_write_clock_with_a_garbled_trace_fails():
+    t, v = doubled([160e-12, 140e-12] * 4, 70e-12)
+    v[5] = np.nan
+    with pytest.raises(MeasureError):
+        lock.write_clock(t, v, 0.7, None, None)

@@ -126,3 +126,78 @@ def test_complement_skew_rejects_a_missing_complement():
         measure.complement_skew(t, v, np.zeros_like(v), 0.35)
     with pytest.raises(measure.MeasureError):
         measure.complement_skew(t, v, v[:-1], 0.35)
+
+
+def quadrature(spacing, high=150.0, period=300.0, periods=4, late_bbar_fall=None):
+    """Taps b and d on one time axis, d later by spacing; all times in ps."""
+    grid = np.arange(-20.0, periods * period + 200.0, 0.1) * PS
+    rises = np.arange(periods + 1) * period
+    b = clock(rises * PS, (rises + high) * PS, grid=grid)[1]
+    d = clock((rises + spacing) * PS, (rises + spacing + period / 2) * PS, grid=grid)[1]
+    if late_bbar_fall is None:
+        return grid, b, d
+    bbar = clock((rises + high) * PS, (rises + late_bbar_fall) * PS, grid=grid)[1]
+    return grid, b, d, bbar
+
+
+def test_ideal_doubler_of_late_d_is_short_by_twice_the_error():
+    t, b, d = quadrature(80.0)
+    t_out, v_out = measure.ideal_doubler(t, b, d, 0.35)
+    window = dict(start=50 * PS, stop=1050 * PS)
+    assert measure.cycle_duties(t_out, v_out, 0.35, **window) == pytest.approx(np.full(6, 70 / 150), abs=1e-4)
+    assert measure.duty_skew(t_out, v_out, 0.35, group=2, **window) == pytest.approx(-5 * PS, abs=0.01 * PS)
+
+
+def test_ideal_doubler_splits_the_cycles_by_the_tap_duty():
+    t, b, d = quadrature(80.0, high=156.0)
+    t_out, v_out = measure.ideal_doubler(t, b, d, 0.35)
+    duties = measure.cycle_duties(t_out, v_out, 0.35, start=50 * PS, stop=1050 * PS)
+    assert duties[0::2] == pytest.approx(np.full(3, 76 / 150), abs=1e-4)
+    assert duties[1::2] == pytest.approx(np.full(3, 70 / 150), abs=1e-4)
+
+
+@pytest.mark.parametrize("shift", [3.0, -2.0])
+def test_ideal_doubler_follows_a_separate_complement(shift):
+    # bbar falls shift ps after b rises, so the write-clock cycle that starts at d's fall ends high later
+    t, b, d, bbar = quadrature(75.0, late_bbar_fall=shift)
+    t_out, v_out = measure.ideal_doubler(t, b, d, 0.35, bbar=bbar, dbar=0.7 - d)
+    duties = measure.cycle_duties(t_out, v_out, 0.35, start=50 * PS, stop=1050 * PS)
+    assert duties[0::2] == pytest.approx(np.full(3, 75 / 150), abs=1e-4)
+    assert duties[1::2] == pytest.approx(np.full(3, (75 + shift) / 150), abs=1e-4)
+
+
+def test_ideal_doubler_rejects_a_stuck_or_garbled_input():
+    t, b, d = quadrature(75.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_doubler(t, b, np.zeros_like(d), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_doubler(t, b, np.where(t > 500 * PS, np.nan, d), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_doubler(t, b, d[:-1], 0.35)
+
+
+def test_duty_error_of_a_known_set():
+    assert measure.duty_error([0.499, 0.503, 0.5]) == pytest.approx(0.003)
+    assert measure.duty_error([0.496, 0.503]) == pytest.approx(-0.004)
+
+
+@pytest.mark.parametrize("duties, worst", [([0.52, 0.49], 0.02), ([0.49, 0.52], 0.02),
+                                           ([0.47, 0.51], -0.03), ([0.51, 0.47], -0.03)])
+def test_duty_error_picks_the_worst_in_either_order(duties, worst):
+    assert measure.duty_error(duties) == pytest.approx(worst)
+
+
+def test_duty_error_of_measured_clocks():
+    period = 300 * PS
+    rises = np.arange(10) * period
+    grid = np.linspace(-20 * PS, 10 * period, 20001)
+    _, short = clock(rises, rises + 0.48 * period, grid=grid)
+    _, long = clock(rises, rises + 0.51 * period, grid=grid)
+    duties = [measure.duty(grid, v, 0.35) for v in (long, short)]
+    assert measure.duty_error(duties) == pytest.approx(-0.02, abs=1e-4)
+
+
+@pytest.mark.parametrize("duties", [[], [0.5, float("nan")], [0.5, 1.2], [0.0], [[0.5, 0.5]]])
+def test_duty_error_rejects_garbled_input(duties):
+    with pytest.raises(measure.MeasureError):
+        measure.duty_error(duties)

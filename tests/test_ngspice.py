@@ -41,11 +41,11 @@ def test_waves_reads_columns(tmp_path):
 
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run("* broken\nx1 a b nosuchcell\n.end\n", tmp_path, "broken", minutes=1)
+        ngspice.run("* broken\nx1 a b nosuchcell\n.end\n", tmp_path, "broken")
 
 
 def test_run_passes_a_good_deck(tmp_path):
-    log = ngspice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n", tmp_path, "good", minutes=1)
+    log = ngspice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n", tmp_path, "good")
     assert ngspice.values(log)["vb"] == pytest.approx(0.75)
 
 
