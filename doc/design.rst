@@ -122,11 +122,37 @@ the netlist yet: it adds control inputs to every buffer, and the detector can se
 0°-to-90° spacing today. Until it is, the trim bench's per-seed spacings carry these buffer
 terms in place of the budget's.
 
-The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)). Both complements are made
-from the 0° and 90° taps by inverters, and the true inputs pass through always-on pass gates whose
-delay matches the inverters at the NAND outputs. Without the pass gates every second write-clock
-pulse would come one inverter delay late, which the averaged duty cannot see. The output NAND has
-its pull-down in both stacking orders so both pulses of a ring period end alike.
+The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)), with ph180 and ph270 as
+its complements bbar and dbar. The tap buffers switch where each differential pair crosses, so
+every rising edge of the write clock comes from a rising edge of ph90 or ph270 through identical
+NANDs, and the two write-clock cycles of a ring period last half a ring period each whatever the
+tap duty. The dummy doubler takes ph180 and ph270 as its true inputs and ph0 and ph90 as its
+complements, so every quadrature phase drives one true and one complement NAND input. The output
+NAND has its pull-down in both stacking orders so both pulses of a ring period end alike.
+
+We first made the complements with inverters on ph0 and ph90 and matched them with always-on pass
+gates on the true inputs. Driven by the ring at 3.25 GHz, that doubler's worst single cycle was
+2.6% off 50% at typical (16 seeds) and 4.1% at slow (8 seeds), against 1.5% and 1.8% with the
+phase outputs as complements (hand runs of the doubler bench's deck, schematic, 2026-12-22). The
+price is that the tap duty now reaches the averaged duty: the high time runs from a rising edge of
+ph90 to a falling edge of ph0, so a tap duty of 50% + δ leaves the trimmed 0°-to-90° spacing off
+by δ·T. The bench prints that residue as quadrature_after_trim_ps.
+
+The doubler bench runs the ring bench's deck (the ring, eight tap buffers, doubler, out_buffer and
+the serializer clock root, divider, phase loads and dummies) with vctrl held at the lock points of
+channels 10 and 13, and refuses a run whose ring is more than 2% off the channel. It measures four
+ring periods at a 1 ps largest step, nominal devices. The skew row is the averaged duty error of
+wck or wckb less that of a zero-delay doubler on the measured phase-output edges
+(``measure.ideal_doubler``), which takes out the ring's spacing error. Results (signoff sim,
+2026-12-22, schematic):
+
+=========  =======================  ==========  =============  =====
+Corner     Single cycles (%)        Skew (ps)   wck/wckb (ps)  CPU s
+=========  =======================  ==========  =============  =====
+typical    49.92 to 50.07           0.32        0.12           59
+slow       49.48 to 50.34           0.17        0.27           42
+fast       49.83 to 50.30           0.65        0.21           51
+=========  =======================  ==========  =============  =====
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
@@ -192,21 +218,22 @@ each reversal and the picked code in both orders, a comparator period each.
 Results
 ~~~~~~~
 
-The trim bench through ``signoff sim`` at typical on 2026-12-22 (schematic, 16 seeds, band 3,
-vctrl 0.318 V from the fit). The slow and fast corners were not rerun on the bench as it stands.
+The trim bench through ``signoff sim`` at typical and slow on 2026-12-22 (schematic, 16 seeds,
+band 3 and 0, vctrl 0.318 and 0.281 V from the fit). The fast corner was not run on the bench as
+it stands. The closed run is at typical only.
 
-==============================================  =========
-Figure                                          Typical
-==============================================  =========
-trim.duty_pct, worst single cycle after trim    49.06%
-trim.quad_error_deg, worst spacing after trim   3.80°
-worst single cycle before trim (code 0)         48.14%
-worst spacing before trim                       3.58°
-largest comparator offset                       18.2 mV
-picked codes                                    -3 to +4
-replay decisions matched in the closed run      2 of 2
-CPU time                                        671 s
-==============================================  =========
+==============================================  =========  =========
+Figure                                          Typical    Slow
+==============================================  =========  =========
+trim.duty_pct, worst single cycle after trim    49.06%     48.86%
+trim.quad_error_deg, worst spacing after trim   3.80°      4.85°
+worst single cycle before trim (code 0)         48.14%     47.60%
+worst spacing before trim                       3.58°      3.70°
+largest comparator offset                       18.2 mV    19.1 mV
+picked codes                                    -3 to +4   -5 to +3
+replay decisions matched in the closed run      2 of 2     (none)
+CPU time                                        671 s      342 s
+==============================================  =========  =========
 
 Duty meets its row and quadrature does not. After trim the averaged write-clock duty sits within
 a few tenths of a percent of 50% on every seed, but the trim only nulls the mean of the 0°-to-90°

@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
 plan. A second reading of the plan added the cases marked R2. After the first transistor loop
 changed the plan (pump enable, refit loop, doubler pass gates), one more reader who had only the
 specification and the changed plan worked cases through it, and added the cases marked R3. The
+review of the first loop read the landed netlists, benches and waveforms, with short runs of
+single blocks, and added cases 11 to 19. The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -141,3 +143,82 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        and a channel write runs pump off, preset, band search and acquisition.
      - Logic bench with an assertion on every path. Not built yet (``logic`` and
        ``channel_change`` in ``signoff/pending``).
+   * - 11
+     - The ring's single-ended taps run at 57 to 60% duty, so the write clock alternates 136 and
+       196 ps cycles at 3 GHz while its average reads 49.5%. The doubler bench hid it behind ideal
+       50% sources.
+     - high
+     - ``tap_buffer`` is a differential-to-single-ended converter (``inp inn out``) that switches
+       where the pair crosses, and the band bank was re-centred for its load.
+     - Ring bench rows ``ring_tap_duty`` (every phase output within 0.5% of 50% on the channel
+       bands and the whole window) and ``ring_wck_cycle_duty_low`` and ``_high`` (single
+       write-clock cycles), at every corner. The loop bench's transistor run prints the
+       write-clock cycles in lock.
+   * - 12
+     - The doubler bench was driven by ideal pulses through stand-in inverters, which hid 1.18 ps
+       of period split that the real tap buffers and loads give at 3.25 GHz.
+     - medium
+     - The doubler bench runs the ring bench's deck, so the doubler sees the real ring, tap
+       buffers, phase loads and dummies at the lock points of channels 10 and 13.
+     - Doubler bench rows ``doubler_cycle_duty_low``, ``_high``, ``doubler_skew`` and
+       ``doubler_complement_skew`` at every corner.
+   * - 13
+     - The trim nulls only the 0-to-90 spacing, so the other three spacings carry the phase
+       buffers' mismatch. The spacings close at 3 sigma only for a delay sigma of 0.18 ps a buffer
+       and 0.26% between the duties of ph0 and ph90.
+     - high
+     - Equal loads on all four phase outputs, and input stages of 24 fins. A sensitivity run on the
+       10-fin buffer gave 0.38 ps and 1.4% at 3 sigma, against those limits, and the trim bench
+       then read 3.8 degrees of quadrature after trim. At 24 fins it read 2.7 degrees at typical.
+       The budget limits are still missed, and no per-phase trim is built.
+     - Trim bench row ``quadrature`` (worst of all four spacings over 16 seeds, every corner),
+       with each seed's phase duties and spacings in its log.
+   * - 14
+     - The doubler's complement inverters against their matched pass gates split the write-clock
+       cycles over corners (49.0 and 51.0% for 3 ps of mismatch at 6.5 GHz).
+     - high
+     - The doubler takes its complements from ph180 and ph270, which the differential tap buffers
+       make at the same crossings as ph0 and ph90. With the ring driving, the worst single cycle
+       under mismatch was 1.5% off 50% against 2.6% with the pass gates at typical.
+     - Doubler bench rows at every corner, and trim bench row ``duty_cycle`` on single cycles
+       under mismatch. The fault ``doubler_complement_nand`` must fail ``doubler_cycle_duty_low``.
+   * - 15
+     - The PFD had no designed reset delay, and the notes described one.
+     - medium
+     - Two inverters after the reset NOR, sized for about 30 ps of overlap at fast and cold.
+     - Pump bench row ``pump_gain_ratio`` (gain at 2 ps over gain at 20 ps) at every corner, and
+       ``static_phase_error``.
+   * - 16
+     - The two-run form was justified by a one-run cost measured on older blocks.
+     - medium
+     - ``make lock-full`` was run at every corner on the repaired blocks and its cost recorded.
+       At 2159 to 2691 CPU seconds for the settling plus 30 held cycles, it passes 30 minutes at
+       every corner, so CI keeps the two-run form. Both runs use channel 12 at typical, 13 at slow
+       and 10 at fast.
+     - Loop bench in CI (lock_typical, lock_corners, power, loop_divide_count,
+       loop_correction_sign) and the ``make lock-full`` records in the design notes.
+   * - 16b
+     - The slow preset was typed 10.6 mV below the lock point, and the one-run target stopped on
+       its own wall-clock limits.
+     - medium
+     - Both forms preset at the lock point fitted in the same run, and no run has a wall-clock
+       limit.
+     - ``make lock-full`` records at every corner.
+   * - 17
+     - The band search sets band fail on end bands that still lock inside the window (slow
+       channel 13 on band 0, fast channel 10 on band 15).
+     - high
+     - An end band goes on to acquire, and band fail is set only if lock then fails.
+     - The loop bench locks slow channel 13 on band 0 and fast channel 10 on band 15. The logic
+       and the model's cold start are not built yet (``logic``, ``band_search_ends``).
+   * - 18
+     - The replica amplifier's bias stack lacked the always-on copy of the enable foot.
+     - low
+     - The copy is added. The amplifier's bias now reads 9.99 uA against 10.71 uA before.
+     - The pump bench prints ``amp_bias_ua`` at every corner.
+   * - 19
+     - The plan's own runs exceeded a two-core CI.
+     - high
+     - Averagers start from initial conditions, duty and quadrature are read from waveforms, the
+       trim is replayed on per-seed figures, and one closed trim transient runs at typical.
+     - The CPU table in the design notes, from the CI run.

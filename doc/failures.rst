@@ -177,6 +177,14 @@ periods.
 **A StrongARM test deck aborted** where a PWL breakpoint landed on a clock edge. The input steps
 moved into the clock-low phase.
 
+**The pass-gate match held at one corner only.** Driven by the ring, the inverter complements and
+their matched pass gates split the write-clock cycles by up to 0.9% nominal and 4.1% at slow under
+mismatch. The complements now come from ph180 and ph270.
+
+**The doubler bench's lock points went stale** when the tap buffers and band bank changed: the
+ring ran 6.7% fast at slow. The bench now refuses a run more than 2% off the channel, and the lock
+points were refitted.
+
 Divider
 -------
 
