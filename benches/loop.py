@@ -26,8 +26,10 @@ FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
 FIT_PERIODS = 6
 FIT_GAIN = 0.95  # per volt, only to size the steps of the fit run
 
-RUN_NS = 650
-FULL_AFTER_STEP_NS = 585  # the one-run form, ending near 650 ns like the settling run
+# At 650 ns slow (channel 13), the latest to settle, held 54 cycles (loop bench, 2026-12-22),
+# so 550 ns leaves about 29 against the 20 of the lock rows.
+RUN_NS = 550
+FULL_AFTER_STEP_NS = 585  # the one-run form, ending near 650 ns
 PRE_NS = 70
 PRICED_CYCLES = 30
 START = 60e-9
@@ -36,8 +38,11 @@ STEP_PS = 3
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
 TR_CYCLES = 10
-TR_PRE_NS = 11
-TR_START = 5e-9
+# The ring's start-up pulls vctrl about 5 mV below the filter's integral node (slow, channel 13),
+# and that relaxes through R with about 8 ns; the step waits two of those, with the pump off.
+# The pre-run's last feedback period, before TR_PRE_NS, gives the core ring's frequency there.
+TR_PRE_NS = 29  # two feedback periods after TR_START, and a nanosecond
+TR_START = 20e-9
 
 # analog loop blocks whose final state starts the transistor run
 STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
@@ -270,15 +275,28 @@ def two_run(folder, corner, vdd):
                           "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
 
     # transistor run, started in lock from the settling run's final state
-    ics = dict(final)
+    def transistors(clear, first, pump_on, stop_ns, state):
+        return core_deck(corner, vdd, channel, band, state["vctrl"], clear, first, pump_on, stop_ns, ics=state)
 
-    def transistors(clear, first, pump_on, stop_ns):
-        return core_deck(corner, vdd, channel, band, final["vctrl"], clear, first, pump_on, stop_ns, ics=ics)
-
-    clear, fb_next, cpu_pre = phase_stepped(folder, "transistor", vdd, transistors, TR_PRE_NS, TR_START)
+    # The pre-run (pump off) shows where the whole core's ring runs at the settled vctrl; the
+    # main run starts with vctrl and the filter's integral node moved to its own lock point.
+    columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_PRE_NS, final))
+    edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
+    if edges.size < 2 or edges[-2] <= TR_START - PERIOD:
+        raise SystemExit(f"transistor: fewer than two feedback edges near {TR_START * 1e9:g} ns in the pre-run")
+    error = PERIOD / (edges[-1] - edges[-2]) - 1
+    shift = -error / figures["kvco_rel_per_v"]
+    ics = dict(final) | {"vctrl": final["vctrl"] + shift, "xlf.c1top": final["xlf.c1top"] + shift}
+    # With the ring's frequency moved by -error from the start, each feedback edge comes at its
+    # pre-run time scaled by 1 + error.
+    predicted = edges[edges > TR_START] * (1 + error)
+    if predicted.size < 2:
+        raise SystemExit(f"transistor: fewer than two feedback edges after {TR_START * 1e9:g} ns in the pre-run")
+    clear, fb_next = predicted[0] + 300e-12, predicted[1]
+    figures |= {"tr_free_run_error_ppm": error * 1e6, "tr_vctrl_shift_mv": shift * 1e3}
     first = fb_next - TR_PHASE
     stop_ns = (first + (TR_CYCLES + 0.5) * PERIOD) * 1e9
-    columns, _, cpu_main = simulate(folder, "transistor", transistors(clear, first, first - 1e-9, stop_ns))
+    columns, _, cpu_main = simulate(folder, "transistor", transistors(clear, first, first - 1e-9, stop_ns, ics))
     t = columns["time"]
     ref_edges = crossings(t, columns["v(ref)"], vdd / 2)
     ref_edges = ref_edges[ref_edges >= first - 100e-12]

@@ -364,14 +364,21 @@ runs the specification's two-run form:
    integrates the fitted frequency over N, and fb rises as it passes each whole cycle. A 70 ns
    pre-run with the pump off lets the bias loop settle and finds the feedback edges; in the main
    run one clearing reference edge empties the PFD, the pump comes on, and the next reference edge
-   arrives 500 ps ahead of the next feedback edge. After 650 ns the bench counts the reference
+   arrives 500 ps ahead of the next feedback edge. After 550 ns the bench counts the reference
    cycles at the end in which the phase error stays within 40 ps and the feedback period within
    100 ppm of 4 ns (loop.held_cycles, the rows lock_typical and lock_corners).
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
-   settling run's final node voltages. An 11 ns pre-run finds the feedback edges once the ring and
-   divider have started; the main run puts the feedback 100 ps late at the first reference edge
-   and runs ten reference cycles. It gives the number of ring cycles in each feedback cycle
+   settling run's final node voltages. A 29 ns pre-run with the pump off finds the feedback edges
+   once the ring and divider have started and the ring's start-up kick on vctrl (about 5 mV,
+   relaxing through R in about 8 ns) has died down. Its last feedback period shows how far the
+   whole core's ring runs from N times 250 MHz at the settled vctrl
+   (``tr_free_run_error_ppm``), since the behavioural ring of the settling run is fitted to the
+   ring bench's deck and not to the core; the main run starts with vctrl and the filter's
+   integral node moved by that error over the fitted gain (``tr_vctrl_shift_mv``), so it starts
+   at the core ring's own lock point, and with the pre-run's feedback edges scaled to match. The
+   main run puts the feedback 100 ps late at the first reference edge after 20 ns and runs ten
+   reference cycles. It gives the number of ring cycles in each feedback cycle
    (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
    and the core's supply power over the last nine cycles (loop.power_mw, the row power). Over the
    same nine cycles it reads the write clock's single-cycle duty at wck, lowest and highest of

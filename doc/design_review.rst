@@ -167,10 +167,13 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        buffers' mismatch. The spacings close at 3 sigma only for a delay sigma of 0.18 ps a buffer
        and 0.26% between the duties of ph0 and ph90.
      - high
-     - Equal loads on all four phase outputs, and input stages of 24 fins. A sensitivity run on the
-       10-fin buffer gave 0.38 ps and 1.4% at 3 sigma, against those limits, and the trim bench
-       then read 3.8 degrees of quadrature after trim. At 24 fins it read 2.7 degrees at typical.
-       The budget limits are still missed, and no per-phase trim is built.
+     - Equal loads on all four phase outputs, and input stages of 10 fins. A sensitivity run on
+       the 10-fin buffer gave 0.38 ps and 1.4% at 3 sigma, against those limits, and the trim
+       bench read 3.8 degrees at typical and 4.9 at slow after trim. Three recorded attempts
+       (``doc/attempts``) did not meet the row at every corner: larger input stages cut the random
+       part, but the phase outputs' mean duty enters the write clock through the doubler's
+       complements from ph180 and ph270, and the trim turns it into quadrature error (5.0 degrees
+       at slow). The row stays in ``signoff/pending``; the plan's per-phase trim is not built.
      - Trim bench row ``quadrature`` (worst of all four spacings over 16 seeds, every corner),
        with each seed's phase duties and spacings in its log.
    * - 14

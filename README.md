@@ -3,16 +3,19 @@
 SLIQ is a quadrature clock generator for an LPDDR PHY, built on the ASAP7 FinFET kit at 0.7 V. A
 charge-pump loop multiplies a 250 MHz reference by 10 to 13 onto a four-stage differential ring of
 skewed P-latch cells, which runs at 2.5 to 3.25 GHz and gives eight taps 45° apart. The 0° and 90°
-taps feed three NAND2 gates that form their XNOR, so the write clock for the serializers comes out
-at twice the ring frequency, 5.0 to 6.5 GHz. The 0°, 90°, 180° and 270° taps go out as the
-quadrature phases for strobe placement. The write clock's duty cycle and the ring's quadrature
-error are the same quantity, so one duty detector and one trim loop correct both.
+taps feed three NAND2 gates that form their XNOR (with the 180° and 270° taps as their
+complements), so the write clock for the serializers comes out at twice the ring frequency, 5.0
+to 6.5 GHz. Each tap buffer switches where a differential pair of ring nodes crosses, so the
+phases keep 50% duty although a single ring node does not. The 0°, 90°, 180° and 270° taps go out as the
+quadrature phases for strobe placement. The write clock's averaged duty follows the ring's
+0°-to-90° spacing, so one duty detector and one trim loop set both; it also follows the phase
+outputs' own duty, which the trim then turns into quadrature error (see Results).
 
 ```
-ref 250 MHz ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► ring_vco ─8 taps─► tap_buffer x8 ─► ph0, ph90, ph180, ph270
+ref 250 MHz ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► ring_vco ─8 taps─► tap_buffer x8 (differential in) ─► ph0, ph90, ph180, ph270
                 ▲            (replica_amp)  (preset, en)         band[3:0]             │
-                │                                                qa[4:0] qb[4:0]       ├─ ph0, ph90 ─► doubler ─► out_buffer ─► wck, wckb
-                └── fb ◄── divider /10../13 (div23_tspc, div23, div23) ◄── ph0 ────────┘                               │
+                │                                                qa[4:0] qb[4:0]       ├─ ph0, ph90 (ph180, ph270 as complements) ─► doubler ─► out_buffer ─► wck, wckb
+                └── fb ◄── divider /10../13 (div23_tspc, div23, div23) ◄── ph0 ────────┘                                                        │
 bias_gen ─► ibias, vmid                                         duty_detector ◄─ wck, wckb (RC average, swap, strongarm)
 ```
 
