@@ -21,9 +21,9 @@ LOCK = {
 # Further off than this, the lock points above are stale and the run is refused.
 FREQUENCY_TOLERANCE = 0.02
 
-# A 2 ps step moved the cycle duties by 0.04% and the skew by 0.015 ps against 0.5 ps
-# (typical, band 4); 1 ps costs twice as much and is within 0.01%.
-MAX_STEP_PS = 1
+# A 2 ps step moved the cycle duties by 0.04% and the skew by 0.015 ps against 1 ps and 0.5 ps
+# (typical, band 4), well inside the rows' margins, at half the CPU time of 1 ps.
+MAX_STEP_PS = 2
 SETTLE = 0.3e-9
 RING_PERIODS = 4
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import ring
-from sliq import lock, ngspice, tuning
+from sliq import lock, ngspice, quadrature, tuning
 from sliq.measure import MeasureError, crossings, divide_counts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,7 @@ CHANNEL_BAND = {"typical": (12, 4), "slow": (13, 0), "fast": (10, 15)}
 
 # oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd
 FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
-FIT_PERIODS = 6
+FIT_PERIODS = 4
 FIT_GAIN = 0.95  # per volt, only to size the steps of the fit run
 
 # At 650 ns slow (channel 13), the latest to settle, held 54 cycles (loop bench, 2026-12-22),
@@ -34,6 +34,9 @@ PRE_NS = 70
 PRICED_CYCLES = 30
 START = 60e-9
 STEP_PS = 3
+# The settling run carries no write clock (its ring is behavioural), so its fastest edges are the
+# PFD's, of 20 ps and more.
+SETTLE_STEP_PS = 4
 
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
@@ -41,7 +44,7 @@ TR_CYCLES = 10
 # The ring's start-up pulls vctrl about 5 mV below the filter's integral node (slow, channel 13),
 # and that relaxes through R with about 8 ns; the step waits two of those, with the pump off.
 # The pre-run's last feedback period, before TR_PRE_NS, gives the core ring's frequency there.
-TR_PRE_NS = 29  # two feedback periods after TR_START, and a nanosecond
+TR_PRE_NS = 25  # a feedback period after TR_START, and a nanosecond
 TR_START = 20e-9
 
 # analog loop blocks whose final state starts the transistor run
@@ -116,6 +119,22 @@ def core_deck(corner, vdd, channel, band, vctrl, clear, first, pump_on, stop_ns,
     return "\n".join(lines) + "\n"
 
 
+def lock_mean(columns, begin, end):
+    """Mean of the core's vctrl between two times of a run."""
+    return quadrature.window_mean(columns["time"], columns["v(xcore.vctrl)"], begin, end)
+
+
+def settled_value(values):
+    """Where three equally spaced samples of a first-order relaxation settle.
+
+    The last value where they do not move towards a level in shrinking steps.
+    """
+    first, second, third = values
+    if (second - first) * (third - second) > 0 and abs(third - second) < abs(second - first):
+        return (first * third - second * second) / (first + third - 2 * second)
+    return third
+
+
 def state_nets():
     """Nets whose final values in the settling run start the transistor run, as named in the core."""
     nets = list(STATE_PORT_NETS)
@@ -169,7 +188,7 @@ def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on,
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(fb) v(vctrl) " + " ".join(f"v({net})" for net in nets),
-        f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
+        f"tran 1p {stop_ns}n 0 {SETTLE_STEP_PS}p uic",
         "wrdata loop.txt v(ref) v(fb) v(vctrl)",
         *[f"meas tran state{index} find v({net}) at={stop_ns - 0.01}n" for index, net in enumerate(nets)],
         ".endc",
@@ -282,18 +301,28 @@ def two_run(folder, corner, vdd):
     # main run starts with vctrl and the filter's integral node moved to its own lock point.
     columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_PRE_NS, final))
     edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
-    if edges.size < 2 or edges[-2] <= TR_START - PERIOD:
-        raise SystemExit(f"transistor: fewer than two feedback edges near {TR_START * 1e9:g} ns in the pre-run")
+    after = np.flatnonzero(edges > TR_START)
+    if after.size == 0 or after[0] == 0 or edges[after[0] - 1] < TR_START - 2 * PERIOD:
+        raise SystemExit(f"transistor: the pre-run has no feedback period across {TR_START * 1e9:g} ns")
+    edges = edges[:after[0] + 1]
+    if edges.size < 4:
+        raise SystemExit("transistor: the pre-run has fewer than three feedback periods")
     error = PERIOD / (edges[-1] - edges[-2]) - 1
-    shift = -error / figures["kvco_rel_per_v"]
+    # vctrl is still relaxing from the start-up kick there, so the shift aims at where it
+    # settles (a geometric fit to its means over the last three feedback periods), not at
+    # its mean over the period measured; what relaxation is left after the step then slows
+    # the ring, against the correction.
+    means = [lock_mean(columns, begin, end) for begin, end in zip(edges[-4:-1], edges[-3:])]
+    settles = settled_value(means)
+    kvco = figures["kvco_rel_per_v"]
+    shift = -error / kvco - (settles - means[-1])
     ics = dict(final) | {"vctrl": final["vctrl"] + shift, "xlf.c1top": final["xlf.c1top"] + shift}
-    # With the ring's frequency moved by -error from the start, each feedback edge comes at its
-    # pre-run time scaled by 1 + error.
-    predicted = edges[edges > TR_START] * (1 + error)
-    if predicted.size < 2:
-        raise SystemExit(f"transistor: fewer than two feedback edges after {TR_START * 1e9:g} ns in the pre-run")
-    clear, fb_next = predicted[0] + 300e-12, predicted[1]
-    figures |= {"tr_free_run_error_ppm": error * 1e6, "tr_vctrl_shift_mv": shift * 1e3}
+    # With the ring's frequency moved by kvco times the shift from the start, each feedback edge
+    # comes at its pre-run time scaled by 1 - kvco * shift, a reference period apart near lock.
+    predicted = edges[-1] * (1 - kvco * shift)
+    clear, fb_next = predicted + 300e-12, predicted + PERIOD
+    figures |= {"tr_free_run_error_ppm": error * 1e6, "tr_vctrl_relax_mv": (settles - means[-1]) * 1e3,
+                "tr_vctrl_shift_mv": shift * 1e3}
     first = fb_next - TR_PHASE
     stop_ns = (first + (TR_CYCLES + 0.5) * PERIOD) * 1e9
     columns, _, cpu_main = simulate(folder, "transistor", transistors(clear, first, first - 1e-9, stop_ns, ics))

@@ -218,22 +218,21 @@ each reversal and the picked code in both orders, a comparator period each.
 Results
 ~~~~~~~
 
-The trim bench through ``signoff sim`` at typical and slow on 2026-12-22 (schematic, 16 seeds,
-band 3 and 0, vctrl 0.318 and 0.281 V from the fit). The fast corner was not run on the bench as
-it stands. The closed run is at typical only.
+The trim bench in the whole ``.ci/run`` of 2026-12-22 (schematic, 16 seeds, band 3, 0 and 10,
+vctrl 0.318, 0.281 and 0.368 V from the fit). The closed run is at typical only.
 
-==============================================  =========  =========
-Figure                                          Typical    Slow
-==============================================  =========  =========
-trim.duty_pct, worst single cycle after trim    49.06%     48.86%
-trim.quad_error_deg, worst spacing after trim   3.80°      4.85°
-worst single cycle before trim (code 0)         48.14%     47.60%
-worst spacing before trim                       3.58°      3.70°
-largest comparator offset                       18.2 mV    19.1 mV
-picked codes                                    -3 to +4   -5 to +3
-replay decisions matched in the closed run      2 of 2     (none)
-CPU time                                        671 s      342 s
-==============================================  =========  =========
+==============================================  =========  =========  =========
+Figure                                          Typical    Slow       Fast
+==============================================  =========  =========  =========
+trim.duty_pct, worst single cycle after trim    49.06%     48.86%     49.05%
+trim.quad_error_deg, worst spacing after trim   3.80°      4.85°      4.44°
+3σ estimate of the spacing after trim           4.59°      5.16°      4.59°
+worst spacing before trim (code 0)              3.58°      3.70°      3.37°
+largest comparator offset                       18.2 mV    19.1 mV    -17.0 mV
+picked codes                                    -3 to +4   -5 to +3   -2 to +4
+replay decisions matched in the closed run      2 of 2     (none)     (none)
+CPU time                                        753 s      439 s      523 s
+==============================================  =========  =========  =========
 
 Duty meets its row and quadrature does not. After trim the averaged write-clock duty sits within
 a few tenths of a percent of 50% on every seed, but the trim only nulls the mean of the 0°-to-90°
@@ -241,10 +240,17 @@ spacing on the rising and falling edges, and the phase outputs add their own spr
 reaches. Phase-output spacing minus the ring's own crossing spacing has a σ of 1.0 to 1.4° (0.85
 to 1.2 ps) for each of the four spacings, against the 0.18 ps a buffer that the quadrature budget
 allows. The worst seed (3) lands at -3.80° on 180° to 270° where the ring's own crossings are
--0.57° off, with ph0 and ph90 at 50.53% and 49.57% duty. The fix is in the tap buffers' matching
-(larger input devices, or the per-phase trim of the plan), not in the trim loop. The closed run
-costs about a third of the bench's CPU time, so the bench takes 671 CPU s at typical against its
-8-minute share.
+-0.57° off, with ph0 and ph90 at 50.53% and 49.57% duty. At slow and fast the trim makes the worst spacing
+worse than at code 0, because a second, systematic term adds to the random one. With its
+complements taken from ph180 and ph270, each of the doubler's two NAND terms starts at one
+phase's rising edge and ends at another's falling edge, so the write clock's averaged duty also
+moves with the duties D90 and D270 of ph90 and ph270, by (D90 + D270 - 1). The detector cannot
+tell that from spacing, and the trim sets the ring's 0°-to-90° spacing off by (D90 + D270 - 1)·T/2
+to null it: 0.8 ps (0.9°) for duties 0.25% over 50%, with the same sign on every seed. Larger
+input stages cut the random part by about 40% and met the row at typical, but not at slow, where
+this term grew (``doc/attempts``, three attempts). The fix needs the per-phase trim of the plan,
+or phase-output duty held within about 0.1% of 50% at every corner; the row stays in
+``signoff/pending``. The closed run costs about a third of the bench's CPU time at typical.
 
 Divider
 -------
@@ -369,16 +375,18 @@ runs the specification's two-run form:
    100 ppm of 4 ns (loop.held_cycles, the rows lock_typical and lock_corners).
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
-   settling run's final node voltages. A 29 ns pre-run with the pump off finds the feedback edges
-   once the ring and divider have started and the ring's start-up kick on vctrl (about 5 mV,
-   relaxing through R in about 8 ns) has died down. Its last feedback period shows how far the
-   whole core's ring runs from N times 250 MHz at the settled vctrl
+   settling run's final node voltages. A 25 ns pre-run with the pump off finds the feedback edges
+   once the ring and divider have started. The ring's start-up kicks vctrl about 5 mV below the
+   filter's integral node, and that relaxes through R in about 8 ns. The feedback period that
+   spans 20 ns shows how far the whole core's ring runs from N times 250 MHz there
    (``tr_free_run_error_ppm``), since the behavioural ring of the settling run is fitted to the
-   ring bench's deck and not to the core; the main run starts with vctrl and the filter's
-   integral node moved by that error over the fitted gain (``tr_vctrl_shift_mv``), so it starts
-   at the core ring's own lock point, and with the pre-run's feedback edges scaled to match. The
-   main run puts the feedback 100 ps late at the first reference edge after 20 ns and runs ten
-   reference cycles. It gives the number of ring cycles in each feedback cycle
+   ring bench's deck and not to the core. A geometric fit to vctrl's means over the last three
+   feedback periods gives where it settles (``tr_vctrl_relax_mv`` beyond the last mean). The main
+   run starts with vctrl and the filter's integral node moved so that the settled vctrl sits at
+   the core ring's own lock point (``tr_vctrl_shift_mv``), and with the pre-run's feedback edges
+   scaled to match. It puts the feedback 100 ps late at the first reference edge after 20 ns and
+   runs ten reference cycles; what is left of the relaxation then slows the ring, against the
+   correction. It gives the number of ring cycles in each feedback cycle
    (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
    and the core's supply power over the last nine cycles (loop.power_mw, the row power). Over the
    same nine cycles it reads the write clock's single-cycle duty at wck, lowest and highest of
@@ -477,7 +485,10 @@ One-run form at the three corners
 
 ``make lock-full`` at each corner on the repaired blocks (differential tap buffers, re-centred band
 bank, PFD reset delay, replica amplifier foot), 2026-12-22, schematic, every block on
-transistors. The three corners ran side by side, each in its own output folder:
+transistors. These runs came before the doubler took its complements from ph180 and ph270 in
+place of its own inverters, and have not been rerun since: the change moves a few femtofarads of
+load between the phase outputs, and the cost per simulated nanosecond that decides the two-run
+form is not expected to move much, but the figures below are of the earlier doubler. The three corners ran side by side, each in its own output folder:
 
 =========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
 Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)

@@ -100,10 +100,13 @@ step came 10 ns into the run. And the whole core's ring runs 0.33% slower at the
 than the ring bench's deck, to which the settling run's behavioural ring is fitted: with the pump
 off, feedback periods of 4013 ps where 4000 were expected. The cause of that offset is not found:
 a 1 pF capacitor on vctrl in the ring bench's deck moved its frequency by under 0.001%, and the
-loop's 3 ps step against the fit's 5 ps moves it the other way (+0.07%). The step now comes 20 ns
-into the run, and the pre-run's last feedback period sets vctrl and the filter's integral node at
-the core ring's own lock point before the main run. With that (and the step at 30 ns) the error
-at slow went from 99 to 13 ps in ten cycles.
+loop's 3 ps step against the fit's 5 ps moves it the other way (+0.07%). The pre-run's feedback period
+now sets vctrl and the filter's integral node at the core ring's own lock point before the main
+run: with the step at 30 ns the error at slow went from 99 to 13 ps in ten cycles. Brought to
+20 ns for CPU time, the same shift read the frequency while vctrl was still relaxing, so the
+relaxation left after the step sped the ring up and helped the correction (99 to 0.7 ps). The
+shift now aims at where vctrl settles, from a geometric fit to its means over three feedback
+periods, so what relaxation is left works against the correction.
 
 Ring oscillator
 ---------------
@@ -334,11 +337,11 @@ decisions.
 
 **Quadrature after trim stayed over 3° in three attempts** (records in ``doc/attempts``:
 ``quadrature_1.rst``, ``quadrature_2.rst`` and ``quadrature_3.rst``). The 10-fin buffer read 3.80°
-at typical and 4.85° at slow; 24-fin input stages read 2.75° and 2.73° at typical, but the second
+at typical, 4.85° at slow and 4.44° at fast; 24-fin input stages read 2.75° and 2.73° at typical, but the second
 of them 5.04° at slow. Two terms add up. The buffers' random delay error, 0.8 to 1.1 ps a spacing
 with 10 fins and about 40% less with 24, is four times what the budget allows. And the phase
 outputs' mean duty enters the write clock's averaged duty through the doubler's complements from
 ph180 and ph270, so the trim sets the ring off by (D90 + D270 - 1)·T/2 to null the detector: about
 0.9° at slow, with the same sign on every seed, which made the trimmed quadrature worse than the
-untrimmed at slow. The row stays in ``signoff/pending`` with its best figures; the fix needs the
+untrimmed at slow and fast. The row stays in ``signoff/pending`` with its best figures; the fix needs the
 plan's per-phase trim or duty held within about 0.1% of 50% at every corner.

@@ -7,10 +7,11 @@ complements from ph180 and ph270.
 
 Runs. Trim bench through ``signoff sim`` (schematic, 16 seeds, channel 13): typical and slow on
 2026-12-22 before this record, and typical again on 2026-12-22 for this record
-(band 3, vctrl 0.318 V); the fast figure is from the CI run named in the design notes.
+(band 3, vctrl 0.318 V); the fast figure is from the whole ``.ci/run`` of 2026-12-22.
 
-Figures. trim.quad_error_deg 3.80° at typical and 4.85° at slow, against the limit of 3°. Before
-the trim the worst spacing was 3.58° and 3.70°, so at slow the trim made it worse. From each
+Figures. trim.quad_error_deg 3.80° at typical, 4.85° at slow and 4.44° at fast, against the limit
+of 3°. Before the trim the worst spacing was 3.58°, 3.70° and 3.37°, so at slow and fast the trim
+made it worse. From each
 seed's log at typical, the phase outputs' spacings less the ring's own crossing spacings have a
 σ of 0.98 to 1.30° (0.84 to 1.11 ps) for the four spacings, and the ring's own crossings 0.35 to
 0.47°. Phase-output duties have a σ of 0.37 to 0.45% and means of 50.04 to 50.15%.

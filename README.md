@@ -27,48 +27,58 @@ the bring-up driver come later and are listed in `signoff/pending`.
 ## Results
 
 Figures from one whole run of `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a
-clean clone on 2026-12-22, held to two cores, all from schematic simulation in ngspice with the
-kit's BSIM-CMG models. None is from the loop model or an extracted layout; the lock rows come from
-the loop bench's settling run, whose ring and divider are behavioural (fitted to the ring bench's
-deck at the corner), and every other figure from transistors alone. That run ended
+clean clone on 2026-12-22, all from schematic simulation in ngspice with the kit's BSIM-CMG
+models. None is from the loop model or an extracted layout. The lock rows come from the loop
+bench's settling run, whose ring and divider are behavioural (fitted to the ring bench's deck at
+the corner); every other figure is from transistors alone. The pump and trim figures are the
+worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). That run ended
 `SIGNOFF OPEN`: every row it could not meet stands in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench (run) |
 |---|---|---|---|---|---|
-| ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.43 | 0.87 | 2.37 | ring |
-| ring_high, band 0 at the window's top | at least 3.25 GHz | 4.81 | 3.40 | 6.58 | ring |
-| band_overlap, worst of 15 pairs | at least 15% | 57.0 | 31.8 | 73.6 | ring |
-| lock_typical and lock_corners, cycles held at the end | at least 20 | 64 | 54 | 81 | loop (settling run) |
-| power of the locked core | at most 16 mW | 1.99 | (1.32) | (2.99) | loop (transistor run) |
-| loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
-| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 37 ps) | 1 (to 81 ps) | 1 (to 5 ps) | loop (transistor run) |
+| ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.28 | ring |
+| ring_high, band 0 at the window's top | at least 3.25 GHz | 5.17 | 3.70 | 6.96 | ring |
+| band_overlap, worst of 15 pairs | at least 15% | 50.2 | 21.9 | 69.3 | ring |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | @LT | @LS | @LF | loop (settling run) |
+| power of the locked core | at most 16 mW | @PT | (@PS) | (@PF) | loop (transistor run) |
+| static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 12.9 | 24.7 | 11.4 | pump |
+| duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.06 | 48.86 | 49.05 | trim |
+| quadrature, worst spacing after trim (pending) | at most 3° | 3.80 | 4.85 | 4.44 | trim |
+| reference_spur (stretch) | at most -40 dBc | -76.8 | -74.0 | -50.8 | pump |
+| loop_divide_count, feedback cycles not of N ring cycles | 0 | @DT | @DS | @DF | loop (transistor run) |
+| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | @CT | @CS | @CF | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.013 | 0.015 | ring |
-| divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
-| divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.4 to 50.9 | 49.6 to 50.6 | 49.4 to 50.9 | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.28 | 0.47 | 0.26 | doubler |
+| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.006 | 0.015 | ring |
+| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.11 | 0.26 | 0.19 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.66 to 50.34 | 50.07 to 50.56 | 49.53 to 50.23 | ring |
+| divider_ratio, wrong cases of 12 | 0 | @RT | @RS | @RF | divider |
+| divider_start, counts after a supply ramp | 1 | @ST | @SS | @SF | divider |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | @WT | @WS | @WF | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | @KT | @KS | @KF | doubler |
+| doubler_complement_skew, wck against wckb | at most 0.5 ps | @QT | @QS | @QF | doubler |
+| pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.00 | 1.13 | 1.38 | pump |
+| trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
-parentheses and judged by no row. The first five lines hold the specification's rows, the rest
-are the project's own. The rows lock_time, bandwidth, phase_margin, jitter, static_phase_error,
-duty_cycle, quadrature, model_agreement and the logic and flow rows have no bench yet and stand in
-`signoff/pending`, with every part of the specification not built yet. The stretch rows
-jitter_stretch and reference_spur are not measured yet.
+parentheses and judged by no row. The first nine lines hold the specification's rows, the rest
+are the project's own. quadrature is missed at every corner after three recorded attempts
+(`doc/attempts`, `doc/failures.rst`): the buffers' random delay error and the phase outputs' mean
+duty, which the doubler's complements from ph180 and ph270 bring into the trim, both exceed the
+budget, and the plan's per-phase trim is not built. The rows lock_time, bandwidth, phase_margin,
+jitter, model_agreement and the logic and flow rows have no bench yet and stand in
+`signoff/pending`, with every part of the specification not built yet. The stretch row
+jitter_stretch is not measured yet.
 
-The loop runs at channel 12 (3.0 GHz ring, 6.0 GHz write clock) in the specification's two-run
-form, because the whole loop on transistors costs about 25 CPU minutes a corner: a 650 ns
-settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring and
-divider behavioural), then ten reference cycles with every block on transistors, started in lock
-with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps
-for good 208 ns after the step and ended 4.0 ps off (248 ns and 9.4 ps at slow, 160 ns and 2.7 ps
-at fast). The transient is in `doc/plots/lock_typical.png` and the tuning curves in
-`doc/plots/tuning_typical.png`, both from the run above. The single transistor run of the whole
-settling, from the run of 2026-12-21, and the cost of each run are in `doc/design.rst`.
+The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
+of the control window at each corner (12 at typical, 13 at slow, 10 at fast), because the whole
+loop on transistors costs about an hour of CPU a corner (`make lock-full`, in `doc/design.rst`):
+a 550 ns settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring
+and divider behavioural), then ten reference cycles with every block on transistors, started in
+lock with the feedback 100 ps late. @SETTLE The transient is in `doc/plots/lock_typical.png` and
+the tuning curves in `doc/plots/tuning_typical.png`.
 
-The spec check took 35 minutes of wall time on two cores (65 CPU minutes), against the
-specification's aim of 30 minutes for CI.
+@CPU
 
 ## Running it
 
@@ -88,19 +98,20 @@ On a fresh machine two commands do all the set-up and the work:
 Both install the Python packages of `requirements.txt` first. `make lock` prints each row of the
 loop bench as signoff judges it. Its row model_agreement reads "not measured" until the loop model
 lands, so `make lock` does not take the exit status of `signoff sim`; a run that fails leaves no
-`lock.csv`, and the plot step then stops `make lock` with an error. While designing, `make ring`,
+`settle.csv`, and the plot step then stops `make lock` with an error. While designing, `make ring`,
 `make divider` and `make doubler` run one bench at `CORNER=typical` (or `slow`, `fast`),
-`make lock-full` runs the whole settling on transistors in one run (about 25 CPU minutes a
-corner), `make trial` prices 50 ns of it, and `make scaffold` runs it with the behavioural blocks
-of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which).
+`make lock-full` runs the whole settling on transistors in one run (about an hour of CPU a
+corner), `make trial` prices 50 ns of it, `make scaffold` runs it with the behavioural blocks
+of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which), and `make pump-sweep`
+and `make trim-sweep` run the pump and trim benches on 64 mismatch seeds.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file; leaves are signoff cells, `ring_vco`, `divider`, `duty_detector` and `sliq_core` are levels |
-| `benches/` | command benches for signoff (`ring`, `divider`, `doubler`, `loop`), the FO4 deck, and the behavioural scaffold |
-| `sliq/` | measurements, the ngspice runner of the benches, the continuous-time loop sizing, plots |
+| `benches/` | command benches for signoff (`ring`, `divider`, `doubler`, `pump`, `trim`, `loop`), the FO4 deck, and the behavioural scaffold |
+| `sliq/` | measurements, the ngspice runner of the benches, mismatch, the register-level trim loop (`trim.py`), the continuous-time loop sizing, plots |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
-| `doc/` | design notes, the review table, design failures, the parasitic check, plots |
-| `tests/` | unit tests of the measurements |
+| `doc/` | design notes, the review table, design failures and the records of attempts at a missed row (`attempts/`), the parasitic check, plots |
+| `tests/` | unit tests of the measurements and the trim loop; `cases/` holds test inputs and the planted fault |
