@@ -141,17 +141,18 @@ by δ·T. The bench prints that residue as quadrature_after_trim_ps.
 The doubler bench runs the ring bench's deck (the ring, eight tap buffers, doubler, out_buffer and
 the serializer clock root, divider, phase loads and dummies) with vctrl held at the lock points of
 channels 10 and 13, and refuses a run whose ring is more than 2% off the channel. It measures four
-ring periods at a 1 ps largest step, nominal devices. The skew row is the averaged duty error of
+ring periods at a 2 ps largest step, nominal devices (against 1 ps, single cycles within 0.03% and
+the skews within 0.04 ps in the runs of 2026-12-22, at half the CPU time). The skew row is the averaged duty error of
 wck or wckb less that of a zero-delay doubler on the measured phase-output edges
-(``measure.ideal_doubler``), which takes out the ring's spacing error. Results (signoff sim,
-2026-12-22, schematic):
+(``measure.ideal_doubler``), which takes out the ring's spacing error. Results (the whole
+``.ci/run`` of 2026-12-22, schematic):
 
 =========  =======================  ==========  =============  =====
 Corner     Single cycles (%)        Skew (ps)   wck/wckb (ps)  CPU s
 =========  =======================  ==========  =============  =====
-typical    49.92 to 50.07           0.32        0.12           59
-slow       49.48 to 50.34           0.17        0.27           42
-fast       49.83 to 50.30           0.65        0.21           51
+typical    49.93 to 50.06           0.31        0.15           34
+slow       49.48 to 50.32           0.19        0.29           31
+fast       49.80 to 50.31           0.61        0.23           33
 =========  =======================  ==========  =============  =====
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
@@ -252,6 +253,18 @@ this term grew (``doc/attempts``, three attempts). The fix needs the per-phase t
 or phase-output duty held within about 0.1% of 50% at every corner; the row stays in
 ``signoff/pending``. The closed run costs about a third of the bench's CPU time at typical.
 
+The 64-seed sweep (``make trim-sweep``, seeds 1 to 64, typical, 2026-12-22, schematic) gave a
+worst single cycle of 49.02% and a worst spacing of 3.80° (3σ estimate 4.02°), both from the same
+seeds as the CI run, and the largest comparator offset -24.5 mV, for 2183 CPU seconds. Its closed
+run took seed 22, and both of its decisions differed from the replay's (row trim_replay 2, a
+listed miss in ``signoff/pending``): each was within 0.6 mV of its threshold in the replay, and
+the comparator input in the closed run sat 0.8 and 1.4 mV further from it than the chain's
+averaged difference gave. The CI seeds show the same gap, 0.5 and 1.0 mV, with more margin. The
+replay's figures for a code are therefore good to about 1.5 mV, a quarter of a code; a trim loop
+that lands within that of a reversal may stop a code away from the replay's, which moves
+the 0°-to-90° spacing by about 0.5° (16° over the 30 codes in a hand run of the bench's deck, typical, seed 3). Slow
+and fast have not been swept.
+
 Divider
 -------
 
@@ -323,7 +336,10 @@ Overlap times the 3σ mismatch is 4.4 ps at typical, 5.0 ps at slow and 3.6 ps a
 6 ps of the static phase error budget. At fast 23 of the seeds' runs stopped with "timestep too
 small" at the 10 ps step and were rerun at 5 ps, which raised the CPU time over the 5 minutes
 aimed for, and the fast spur (217 µV of ripple) and the gain ratios above 1 have not been
-checked against a finer step. The 64-seed sweep (``make pump-sweep``) has not been run yet.
+checked against a finer step. The 64-seed sweep (``make pump-sweep``, seeds 1 to 64, typical,
+2026-12-22, schematic) gave a worst offset of 15.1 ps (-15.1 to +14.4 ps) against the 12.9 ps of
+the 16 CI seeds, UP/DN mismatch of 10.9% at 3σ and a reference spur of -74.8 dBc, for 1278 CPU
+seconds. Slow and fast have not been swept.
 
 Loop
 ----
@@ -417,8 +433,11 @@ Column              Meaning
 
 Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in every run; in a settling run made by hand at 12 ps the run stopped at fast with
-"timestep too small" at the reference input. Every device is at its nominal threshold, with no
+step is 3 ps in the transistor and one-run forms and 4 ps in the settling run (its held cycles
+moved by one at slow and fast against 3 ps, loop bench runs of 2026-12-22); in a settling run made
+by hand at 12 ps the run stopped at fast with "timestep too small" at the reference input, and at
+6 ps the held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback
+period within 0.4 ps. Every device is at its nominal threshold, with no
 mismatch. A run is bounded by its simulated time and never by the clock: the ngspice runner
 (``sliq/ngspice.py``) has no time limit, and the only guard is signoff's time-out for the bench,
 which is sized in ``signoff/sliq.toml`` for ``make lock-full`` at slow on a machine three times
@@ -459,26 +478,29 @@ final run's.
 Two-run form at the three corners
 ---------------------------------
 
-The loop bench's two-run form at each corner's own channel, on the blocks before the differential
-tap buffers, the band bank re-centring and the PFD reset delay (``signoff sim``, 2026-12-22,
-schematic; the settling run's ring and divider are behavioural, fitted at the corner):
+The loop bench's two-run form at each corner's own channel in the whole ``.ci/run`` of
+2026-12-22 (schematic; the settling run's ring and divider are behavioural, fitted at the
+corner; the transistor run is the whole core):
 
-=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
-Corner     Channel  Band  Preset  Ring gain  Held    Within      Final   Transistor  vctrl   Core
-                          vctrl   at preset  cycles  40 ps for   error   run: error  change  power
-                          (V)     (/V)               good (ns)   (ps)    after 10    (mV)    (mW)
-                                                                         (ps)
-=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
-typical    12       4     0.346   1.00       64      208         -4.0    39.3        +3.0    1.99
-slow       13       0     0.389   0.74       43      276         -5.6    13.9        +3.1    1.43
-fast       10       15    0.286   0.80       73      200         -4.0    48.7        +3.1    2.75
-=========  =======  ====  ======  =========  ======  ==========  ======  ==========  ======  ======
+=========  =======  ====  ======  =========  ======  ==========  ======  ======  ==========  ======  ======
+Corner     Channel  Band  Preset  Ring gain  Held    Within      Final   Core    Transistor  vctrl   Core
+                          vctrl   at preset  cycles  40 ps for   error   ring    run: error  change  power
+                          (V)     (/V)               good (ns)   (ps)    off     after 10    (mV)    (mW)
+                                                                         (ppm)   (ps)
+=========  =======  ====  ======  =========  ======  ==========  ======  ======  ==========  ======  ======
+typical    12       4     0.328   1.03       42      196         -5.7    -1544   28.3        +2.1    2.67
+slow       13       0     0.282   0.88       28      252         -13.3   -4529   22.1        +2.6    1.94
+fast       10       15    0.321   1.15       58      160         -3.8    -1570   -0.2        +1.3    3.73
+=========  =======  ====  ======  =========  ======  ==========  ======  ======  ==========  ======  ======
 
-The settle time is counted from the 500 ps step. Each transistor run starts with the feedback
-100 ps late, and in every one of them each of the 11 feedback cycles held N ring cycles. The
-write clock in those transistor runs shows what the single-ended taps did to it: single-cycle duty
-from 38.5 to 57.8% and a period split of 60.2 ps at typical (39.8 to 56.5% and 46.6 ps at slow,
-35.9 to 59.1% and 85.9 ps at fast), while the averaged duty stays near 50%.
+The settle time is counted from the 500 ps step. "Core ring off" is how far the whole core's ring
+ran from N times 250 MHz at the settled vctrl in the transistor pre-run, near 20 ns, while vctrl
+was still relaxing from the start-up kick; the main run started at its own lock point from there.
+Each transistor run starts with the feedback about 100 ps late (101.7, 102.4 and 101.3 ps), and in
+every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
+single cycles of 49.82 to 50.01% and a period split of 0.50 ps at typical (50.15 to 50.28% and
+0.27 ps at slow, 49.64 to 49.86% and 0.75 ps at fast). Before the differential tap buffers the
+same runs read 38.5 to 57.8% and 60.2 ps at typical.
 
 One-run form at the three corners
 ---------------------------------
@@ -508,25 +530,32 @@ main run. The CPU seconds include the fit (97, 70 and 91 s). The main run cost 4
 CPU cost
 --------
 
-CPU seconds of each bench in the ``.ci/run`` of 2026-12-22 above (two cores shared by all benches;
-the ring bench runs two ngspice processes side by side, the others one):
+CPU seconds of each bench, as each printed it, in the whole ``.ci/run`` of 2026-12-22 on a clean
+clone (eight cores here, shared by the benches that signoff runs side by side; the ring, pump and
+trim benches run two ngspice processes each, the others one):
 
-=========  =====  ===================================  =======  =======
-Corner     ring   loop (fit + settling + transistor)   divider  doubler
-=========  =====  ===================================  =======  =======
-typical    468    726 (35 + 404 + 286)                 92       19
-slow       621    698 (28 + 404 + 267)                 105      18
-fast       345    701 (28 + 383 + 290)                 94       18
-=========  =====  ===================================  =======  =======
+=========  =====  =====  =====  =========================================  =======  =======  =====
+Corner     ring   pump   trim   loop (fit + settling + transistor)         divider  doubler  sum
+=========  =====  =====  =====  =========================================  =======  =======  =====
+typical    351    277    705    799 (35 + 286 + 478)                       55       34       2221
+slow       331    264    392    736 (29 + 274 + 433)                       56       31       1810
+fast       309    393    500    791 (43 + 282 + 466)                       56       33       2082
+=========  =====  =====  =====  =========================================  =======  =======  =====
 
-The spec check took 2101 s and the whole ``.ci/run`` 35 minutes of wall time, against the
-specification's aim of 30 minutes. The ring bench now takes a largest step of 5 ps (in runs made by hand, the
-ring frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
+The sum is 6113 CPU seconds, 102 CPU minutes, against the 120 that the spec check may use; the
+FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The whole ``.ci/run``
+(the unit tests, the spec check and the planted fault) took 103 CPU minutes and 19.6 minutes of
+wall time here, so about 52 minutes on two cores, against the specification's aim of 30 minutes.
+The trim bench's closed run costs about 300 s at typical; the pump bench at fast reruns 23 of
+its runs at a 5 ps step after "timestep too small" at 10 ps. The doubler and divider benches take
+a 2 ps largest step (the divider's rows count edges) and the loop's settling run 4 ps, since its
+ring is behavioural and its fastest edges are the PFD's; the transistor run keeps 3 ps for the
+write clock. The ring bench takes a largest step of 5 ps (in runs made by hand, the ring
+frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
 vctrl levels (0.3, 0.5 and 0.7 vdd) and four counted periods a level; its relative gain figure is
-now the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
-lock point. Both loop runs keep a 3 ps largest step: in a settling run made by hand at 6 ps the
-held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback period
-within 0.4 ps.
+the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
+lock point. The 64-seed sweeps are make targets outside CI: 1278 CPU seconds for the pump and
+2183 for the trim at typical.
 
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2623 CPU seconds at typical (a 415 ns main run), 2159 at slow (339 ns) and 2691 at fast

@@ -345,3 +345,11 @@ ph180 and ph270, so the trim sets the ring off by (D90 + D270 - 1)·T/2 to null 
 0.9° at slow, with the same sign on every seed, which made the trimmed quadrature worse than the
 untrimmed at slow and fast. The row stays in ``signoff/pending`` with its best figures; the fix needs the
 plan's per-phase trim or duty held within about 0.1% of 50% at every corner.
+
+**The 64-seed trim sweep found two closed-run decisions unlike the replay's** (seed 22, typical,
+``make trim-sweep`` of 2026-12-22). Each lay within 0.6 mV of its threshold in the replay, and the
+comparator input in the closed run sat 0.8 and 1.4 mV off the averaged difference of the chain
+runs. Measuring the codes beyond -6 and +6 as well (a trial of the bench at typical) did not
+close the gap at the measured codes, so it comes from the closed run itself (the comparator
+clocked against the averagers, and the averagers' own settling) rather than from the replay's
+straight lines between codes. It stays in ``signoff/pending`` as trim_replay_sweep.

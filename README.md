@@ -39,23 +39,23 @@ worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). 
 | ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.28 | ring |
 | ring_high, band 0 at the window's top | at least 3.25 GHz | 5.17 | 3.70 | 6.96 | ring |
 | band_overlap, worst of 15 pairs | at least 15% | 50.2 | 21.9 | 69.3 | ring |
-| lock_typical and lock_corners, cycles held at the end | at least 20 | @LT | @LS | @LF | loop (settling run) |
-| power of the locked core | at most 16 mW | @PT | (@PS) | (@PF) | loop (transistor run) |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 28 | 58 | loop (settling run) |
+| power of the locked core | at most 16 mW | 2.67 | (1.94) | (3.73) | loop (transistor run) |
 | static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 12.9 | 24.7 | 11.4 | pump |
 | duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.06 | 48.86 | 49.05 | trim |
 | quadrature, worst spacing after trim (pending) | at most 3° | 3.80 | 4.85 | 4.44 | trim |
 | reference_spur (stretch) | at most -40 dBc | -76.8 | -74.0 | -50.8 | pump |
-| loop_divide_count, feedback cycles not of N ring cycles | 0 | @DT | @DS | @DF | loop (transistor run) |
-| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | @CT | @CS | @CF | loop (transistor run) |
+| loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
+| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 28 ps) | 1 (to 22 ps) | 1 (to -0.2 ps) | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
 | trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.006 | 0.015 | ring |
 | ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.11 | 0.26 | 0.19 | ring |
 | ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.66 to 50.34 | 50.07 to 50.56 | 49.53 to 50.23 | ring |
-| divider_ratio, wrong cases of 12 | 0 | @RT | @RS | @RF | divider |
-| divider_start, counts after a supply ramp | 1 | @ST | @SS | @SF | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | @WT | @WS | @WF | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | @KT | @KS | @KF | doubler |
-| doubler_complement_skew, wck against wckb | at most 0.5 ps | @QT | @QS | @QF | doubler |
+| divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
+| divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.93 to 50.06 | 49.48 to 50.32 | 49.80 to 50.31 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.31 | 0.19 | 0.61 | doubler |
+| doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.15 | 0.29 | 0.23 | doubler |
 | pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.00 | 1.13 | 1.38 | pump |
 | trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
@@ -75,10 +75,14 @@ of the control window at each corner (12 at typical, 13 at slow, 10 at fast), be
 loop on transistors costs about an hour of CPU a corner (`make lock-full`, in `doc/design.rst`):
 a 550 ns settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring
 and divider behavioural), then ten reference cycles with every block on transistors, started in
-lock with the feedback 100 ps late. @SETTLE The transient is in `doc/plots/lock_typical.png` and
-the tuning curves in `doc/plots/tuning_typical.png`.
+lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps for good 196 ns after the step and ended 5.7 ps off, with 42 cycles held (252 ns, 13.3 ps and 28 cycles at slow; 160 ns, 3.8 ps and 58 cycles at fast). The transient is in
+`doc/plots/lock_typical.png` and the tuning curves in `doc/plots/tuning_typical.png`, both drawn
+from the run above.
 
-@CPU
+The spec check cost 102 CPU minutes, priced bench by bench in `doc/design.rst`, and the whole
+`.ci/run` 103 CPU minutes: 19.6 minutes of wall time on this machine's eight cores, and about 52
+minutes on the two cores that CI may have, against the specification's aim of 30 minutes for CI
+(`ci_time` in `signoff/pending`).
 
 ## Running it
 
