@@ -262,8 +262,12 @@ the comparator input in the closed run sat 0.8 and 1.4 mV further from it than t
 averaged difference gave. The CI seeds show the same gap, 0.5 and 1.0 mV, with more margin. The
 replay's figures for a code are therefore good to about 1.5 mV, a quarter of a code; a trim loop
 that lands within that of a reversal may stop a code away from the replay's, which moves
-the 0°-to-90° spacing by about 0.5° (16° over the 30 codes in a hand run of the bench's deck, typical, seed 3). Slow
-and fast have not been swept.
+the 0°-to-90° spacing by about 0.5° (16° over the 30 codes in a hand run of the bench's deck, typical, seed 3). At fast
+the sweep gave 49.05% and 4.44° (the same worst seeds as the CI run; 3σ estimate 4.34°) for 1649
+CPU seconds, with no closed run there. At slow it stopped at seed 29: in the bisection for the
+comparator's offset a step landed 0.1 mV from the threshold (8.98 mV), and the comparator had not
+resolved 250 ps after its clock (its two sides at 0.54 and 0.16 V), which the bench takes as a
+failed measurement; the slow sweep has no figures (``trim_sweep_slow`` in ``signoff/pending``).
 
 Divider
 -------
@@ -339,7 +343,9 @@ aimed for, and the fast spur (217 µV of ripple) and the gain ratios above 1 hav
 checked against a finer step. The 64-seed sweep (``make pump-sweep``, seeds 1 to 64, typical,
 2026-12-22, schematic) gave a worst offset of 15.1 ps (-15.1 to +14.4 ps) against the 12.9 ps of
 the 16 CI seeds, UP/DN mismatch of 10.9% at 3σ and a reference spur of -74.8 dBc, for 1278 CPU
-seconds. Slow and fast have not been swept.
+seconds. At slow the same sweep gave 24.7 ps (-24.7 to +16.8 ps), 9.1% and -72.6 dBc for 920 CPU
+seconds, and at fast 16.0 ps (-16.0 to +13.7 ps), 12.3% and -50.8 dBc for 1323 CPU seconds, with
+65 runs repeated at the 5 ps step.
 
 Loop
 ----

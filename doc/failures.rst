@@ -353,3 +353,10 @@ runs. Measuring the codes beyond -6 and +6 as well (a trial of the bench at typi
 close the gap at the measured codes, so it comes from the closed run itself (the comparator
 clocked against the averagers, and the averagers' own settling) rather than from the replay's
 straight lines between codes. It stays in ``signoff/pending`` as trim_replay_sweep.
+
+**The 64-seed trim sweep at slow stopped at seed 29** (``make trim-sweep CORNER=slow``,
+2026-12-22). Bisecting for the comparator's offset, one step landed 0.1 mV from the threshold, and
+250 ps after the clock the comparator was still metastable (0.54 and 0.16 V on its two sides), so
+the bench failed the measurement, as it must for a decision it cannot read. The bisection could
+take an unresolved step as the threshold itself, to within its resolution, or read later; it does
+neither yet, and the row stays in ``signoff/pending`` as trim_sweep_slow.
