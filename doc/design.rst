@@ -254,13 +254,13 @@ or phase-output duty held within about 0.1% of 50% at every corner; the row stay
 ``signoff/pending``. The closed run costs about a third of the bench's CPU time at typical.
 
 The 64-seed sweep (``make trim-sweep``, seeds 1 to 64, typical, 2026-12-22, schematic) gave a
-worst single cycle of 49.02% and a worst spacing of 3.80° (3σ estimate 4.02°), both from the same
-seeds as the CI run, and the largest comparator offset -24.5 mV, for 2183 CPU seconds. Its closed
+worst single cycle of 49.02% and a worst spacing of 3.80° (3σ estimate 4.02°), the spacing from
+the same seed as the CI run, and the largest comparator offset -24.5 mV, for 2183 CPU seconds. Its closed
 run took seed 22, and both of its decisions differed from the replay's (row trim_replay 2, a
 listed miss in ``signoff/pending``): each was within 0.6 mV of its threshold in the replay, and
 the comparator input in the closed run sat 0.8 and 1.4 mV further from it than the chain's
 averaged difference gave. The CI seeds show the same gap, 0.5 and 1.0 mV, with more margin. The
-replay's figures for a code are therefore good to about 1.5 mV, a quarter of a code; a trim loop
+replay's figures for a code are therefore good to about 1.5 mV, about a third of a code (4.2 mV a code); a trim loop
 that lands within that of a reversal may stop a code away from the replay's, which moves
 the 0°-to-90° spacing by about 0.5° (16° over the 30 codes in a hand run of the bench's deck, typical, seed 3). At fast
 the sweep gave 49.05% and 4.44° (the same worst seeds as the CI run; 3σ estimate 4.34°) for 1649
