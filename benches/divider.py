@@ -80,7 +80,7 @@ def deck(vdd, tstop):
         "Cout out vss {1f*cscale}",
         "",
         ".options method=trap",
-        # a 2 ps step: 40 a period at the 6 GHz case; the rows count edges
+        # a 2 ps step: 83 a period at the 6 GHz case; the rows count edges
         f".tran 1p {tstop:.3e} 0 2p uic",
         "",
         ".control",

@@ -21,8 +21,9 @@ LOCK = {
 # Further off than this, the lock points above are stale and the run is refused.
 FREQUENCY_TOLERANCE = 0.02
 
-# A 2 ps step moved the cycle duties by 0.04% and the skew by 0.015 ps against 1 ps and 0.5 ps
-# (typical, band 4), well inside the rows' margins, at half the CPU time of 1 ps.
+# A 2 ps step moved the cycle duties by 0.04% and the skew by 0.015 ps against 0.5 ps (typical,
+# band 4, hand run), and by at most 0.03% and 0.04 ps against 1 ps at every corner (signoff sim
+# against the .ci/run, 2026-12-22), well inside the rows' margins, at half the CPU time of 1 ps.
 MAX_STEP_PS = 2
 SETTLE = 0.3e-9
 RING_PERIODS = 4

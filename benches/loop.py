@@ -26,8 +26,8 @@ FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
 FIT_PERIODS = 4
 FIT_GAIN = 0.95  # per volt, only to size the steps of the fit run
 
-# At 650 ns slow (channel 13), the latest to settle, held 54 cycles (loop bench, 2026-12-22),
-# so 550 ns leaves about 29 against the 20 of the lock rows.
+# Slow (channel 13) settles latest: it held 54 cycles at 650 ns and 28 at 550 ns (loop bench
+# and .ci/run, 2026-12-22), against the 20 of the lock rows.
 RUN_NS = 550
 FULL_AFTER_STEP_NS = 585  # the one-run form, ending near 650 ns
 PRE_NS = 70
@@ -313,6 +313,8 @@ def two_run(folder, corner, vdd):
     # its mean over the period measured; what relaxation is left after the step then slows
     # the ring, against the correction.
     means = [lock_mean(columns, begin, end) for begin, end in zip(edges[-4:-1], edges[-3:])]
+    if not np.all(np.isfinite(means)) or not np.isfinite(error):
+        raise SystemExit("transistor: the pre-run's vctrl or feedback period is not a finite number")
     settles = settled_value(means)
     kvco = figures["kvco_rel_per_v"]
     shift = -error / kvco - (settles - means[-1])

@@ -232,7 +232,7 @@ worst spacing before trim (code 0)              3.58°      3.70°      3.37°
 largest comparator offset                       18.2 mV    19.1 mV    -17.0 mV
 picked codes                                    -3 to +4   -5 to +3   -2 to +4
 replay decisions matched in the closed run      2 of 2     (none)     (none)
-CPU time                                        753 s      439 s      523 s
+CPU time                                        705 s      392 s      500 s
 ==============================================  =========  =========  =========
 
 Duty meets its row and quadrature does not. After trim the averaged write-clock duty sits within
@@ -501,7 +501,10 @@ fast       10       15    0.321   1.15       58      160         -3.8    -1570  
 
 The settle time is counted from the 500 ps step. "Core ring off" is how far the whole core's ring
 ran from N times 250 MHz at the settled vctrl in the transistor pre-run, near 20 ns, while vctrl
-was still relaxing from the start-up kick; the main run started at its own lock point from there.
+was still relaxing from the start-up kick (about 0.08% of the slow figure is that relaxation); the
+main run started at its own lock point from there. Why the core's ring runs slower than the ring
+bench's deck is not found (``core_ring_offset`` in ``signoff/pending``), so the ring bench's lock
+points and the settling run's fit sit that far from the core.
 Each transistor run starts with the feedback about 100 ps late (101.7, 102.4 and 101.3 ps), and in
 every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
 single cycles of 49.82 to 50.01% and a period split of 0.50 ps at typical (50.15 to 50.28% and

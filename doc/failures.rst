@@ -93,18 +93,24 @@ the step and the lock analysis found no reference edge. The length given to the 
 (``SLIQ_LOOP_NS``) now counts from the step.
 
 **The transistor run at slow corrected too little to pass.** In the CI run of 2026-12-22 the
-row loop_correction_sign read 0 at slow (channel 13): over the ten cycles the error went from 100
-to 105 ps while vctrl rose 6.2 mV. The ring started slow, for two reasons. Its start-up pulls
+row loop_correction_sign read 0 at slow (channel 13); the loop bench rerun at slow through
+``signoff sim`` the same day (schematic) showed the error going from 100 to 105 ps over the ten
+cycles while vctrl rose 6.2 mV. The ring started slow, for two reasons. Its start-up pulls
 vctrl about 5 mV below the filter's integral node, which relaxes through R in about 8 ns, and the
 step came 10 ns into the run. And the whole core's ring runs 0.33% slower at the settled vctrl
 than the ring bench's deck, to which the settling run's behavioural ring is fitted: with the pump
-off, feedback periods of 4013 ps where 4000 were expected. The cause of that offset is not found:
-a 1 pF capacitor on vctrl in the ring bench's deck moved its frequency by under 0.001%, and the
-loop's 3 ps step against the fit's 5 ps moves it the other way (+0.07%). The pre-run's feedback period
+off, feedback periods of 4013 ps where 4000 were expected (the transistor pre-run of a loop bench
+run at slow with the step at 30 ns). The cause of that offset is not found: in hand runs of the
+fit's own deck at slow, band 0, vctrl 0.283 V, a 1 pF capacitor on vctrl moved its frequency by
+under 0.001%, and the loop's 3 ps step against the fit's 5 ps moves it the other way (+0.07%). It
+stands in ``signoff/pending`` as core_ring_offset. The pre-run's feedback period
 now sets vctrl and the filter's integral node at the core ring's own lock point before the main
-run: with the step at 30 ns the error at slow went from 99 to 13 ps in ten cycles. Brought to
-20 ns for CPU time, the same shift read the frequency while vctrl was still relaxing, so the
-relaxation left after the step sped the ring up and helped the correction (99 to 0.7 ps). The
+run: with the step at 30 ns the error at slow went from 99 to 13 ps in ten cycles (loop bench
+through ``signoff sim``, 2026-12-22). Brought to 20 ns for CPU time, the same shift read the
+frequency while vctrl was still relaxing, so the relaxation left after the step sped the ring up
+and helped the correction (99 to 0.7 ps in the same kind of run). A 26 ns pre-run for the 20 ns
+step also stopped the bench at typical, since it held only one feedback edge after 20 ns; the
+pre-run now needs only the period that spans 20 ns and the first edge after it. The
 shift now aims at where vctrl settles, from a geometric fit to its means over three feedback
 periods, so what relaxation is left works against the correction.
 
