@@ -551,7 +551,10 @@ slow       331    264    392    736 (29 + 274 + 433)                       56   
 fast       309    393    500    791 (43 + 282 + 466)                       56       33       2082
 =========  =====  =====  =====  =========================================  =======  =======  =====
 
-The sum is 6113 CPU seconds, 102 CPU minutes, against the 120 that the spec check may use; the
+The sum is 6113 CPU seconds, 102 CPU minutes, against the 120 that the spec check may use. A
+second whole ``.ci/run`` of the same code later that day, with the locked files beside the clone,
+gave the same figures for 6959 CPU seconds (116 minutes; loop 873, 838 and 882 s, trim 785, 447
+and 566 s): the cost moves by over 10% with the load on the machine, so the margin is thin; the
 FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The whole ``.ci/run``
 (the unit tests, the spec check and the planted fault) took 103 CPU minutes and 19.6 minutes of
 wall time here, so about 52 minutes on two cores, against the specification's aim of 30 minutes.

@@ -82,7 +82,10 @@ from the run above.
 The spec check cost 102 CPU minutes, priced bench by bench in `doc/design.rst`, and the whole
 `.ci/run` 103 CPU minutes: 19.6 minutes of wall time on this machine's eight cores, and about 52
 minutes on the two cores that CI may have, against the specification's aim of 30 minutes for CI
-(`ci_time` in `signoff/pending`).
+(`ci_time` in `signoff/pending`). A second whole run of the same code on the same day, with the
+locked files beside the clone, gave the same figures for 116 CPU minutes of spec check and 117
+for the whole `.ci/run` (22 minutes of wall time): the CPU cost moves by over 10% with the load
+on the machine, so the margin under 120 is thin.
 
 ## Running it
 
