@@ -70,6 +70,11 @@ pump-sweep: deps
 fo4: deps
 	signoff sim $(CONFIG) fo4 --corner typical
 
+# the logic bench (cocotb and Icarus around the loop model)
+.PHONY: logic
+logic: deps
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
 plots: deps
 	$(PYTHON) -m sliq.plots tuning $(SIM).ring/spec/ring/typical/tuning.csv doc/plots/tuning_typical.png
 	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/settle.csv doc/plots/lock_typical.png

@@ -1,0 +1,462 @@
+"""cocotb cases of the logic bench: sliq_logic closed around the loop model's plant."""
+
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+
+from sliq.logic import (
+    AUTO_RELOCK, BAND_FAIL, BAND_OVR, ENABLE, LOCKED, LOSS_OF_LOCK, TRIM_BYPASS, TRIM_DONE,
+    TRIM_OVR, TRIM_SAT, Address, State,
+)
+from sliq.model import Params
+from sliq.plant import Plant
+from verif.cases import CASES
+from verif.harness import Bench, BenchError, Transfer
+
+PARAMS = Path(os.environ.get("SLIQ_LOGIC_PARAMS", "verif/params"))
+RECORD = Path(os.environ.get("SLIQ_LOGIC_RECORD", "logic_record.json"))
+
+# cycle limits, 4 ns each
+LOCK_LIMIT = 1250          # 5 us from the ENABLE write
+TRIM_LIMIT = 1200          # two settled orders from the farthest code, 16 cycles a decision
+FAIL_LIMIT = 1600          # preset, search, two acquisitions and the retry's preset
+REQUALIFY_LIMIT = 2500
+WINDOW_LIMIT = 4 * 32 + 4  # four lock windows from ACQUIRE and the count's pipeline
+HOLD = 400
+CHANNEL_EFFECT = 2         # a CHANNEL write restarts the sequence one edge after it lands
+
+VCTRL_WINDOW = (0.30, 0.70)
+
+_params = {}
+_bench = None
+_record = {"cases": {}, "unknown": {}, "cycles": 0}
+
+
+def params(corner):
+    if corner not in _params:
+        path = PARAMS / f"{corner}.json"
+        if not path.is_file():
+            raise BenchError(f"no parameter file {path}")
+        _params[corner] = Params.load(path)
+    return _params[corner]
+
+
+def save():
+    RECORD.write_text(json.dumps(_record, indent=1, sort_keys=True))
+
+
+# hooks changed in the middle of a case
+def set_scale(plant, scale):
+    plant.frequency_scale = scale
+    plant.tunings = {band: plant.params.tuning(band, scale) for band in plant.tunings}
+
+
+def pin(plant, share):
+    plant.pinned_share = share
+    plant.pinned_from = plant.cycles
+
+
+def in_window(bench, corner_params):
+    low, high = (share * corner_params.vdd for share in VCTRL_WINDOW)
+    return low <= bench.plant.vctrl <= high
+
+
+def vctrl_share(bench, corner_params):
+    return bench.plant.vctrl / corner_params.vdd
+
+
+# common steps
+async def new_case(case, **hooks):
+    bench = _bench
+    bench.plant = Plant(params(case.corner), **hooks)
+    bench.monitors = []
+    await bench.reset()
+    return bench
+
+
+async def start(bench, channel, ctrl=ENABLE):
+    """CHANNEL then CTRL from OFF; returns the cycle of the edge where ENABLE lands."""
+    if await bench.write(Address.CHANNEL, channel):
+        bench.fail(f"CHANNEL write of {channel} refused")
+    await bench.write(Address.CTRL, ctrl)
+    return bench.cycle
+
+
+async def wait_locked(bench, limit, what):
+    count = await bench.until(lambda b: b.now["locked"] == 1, limit)
+    if count is None:
+        bench.fail(f"LOCKED not asserted within {limit} cycles {what}")
+    return count
+
+
+async def wait_state(bench, state, limit, what):
+    count = await bench.until(lambda b: b.seen.state == state, limit)
+    if count is None:
+        bench.fail(f"state {state.name} not reached within {limit} cycles {what} "
+                   f"(state {State(b_state(bench)).name})")
+    return count
+
+
+def b_state(bench):
+    return int(bench.seen.state)
+
+
+def expect_status(bench, bits, present, what):
+    status = bench.seen.status
+    for bit, name in ((LOCKED, "LOCKED"), (LOSS_OF_LOCK, "LOSS_OF_LOCK"), (BAND_FAIL, "BAND_FAIL"),
+                      (TRIM_SAT, "TRIM_SAT"), (TRIM_DONE, "TRIM_DONE")):
+        if bits & bit and bool(status & bit) != present:
+            bench.fail(f"{name} {'clear' if present else 'set'} {what}")
+
+
+def never_band_fail(bench, now):
+    if bench.seen.status & BAND_FAIL:
+        bench.fail("BAND_FAIL set")
+
+
+def window_while_locked(corner_params):
+    def monitor(bench, now):
+        if now["locked"] and not in_window(bench, corner_params):
+            bench.fail(f"vctrl {vctrl_share(bench, corner_params):.3f} vdd outside the window while locked")
+    return monitor
+
+
+def holds_locked(bench, now):
+    if not now["locked"]:
+        bench.fail("LOCKED dropped")
+
+
+async def lock_and_check(bench, case, note, limit=LOCK_LIMIT):
+    """Waits for LOCKED; checks the time and vctrl at lock; returns True when locked."""
+    corner_params = params(case.corner)
+    # the first edge counted is the one where the write lands
+    count = await wait_locked(bench, limit + 1, "of the write")
+    if count is None:
+        return False
+    share = vctrl_share(bench, corner_params)
+    note["lock_us"] = round((count - 1) * 4e-3, 3)
+    note["vctrl_vdd"] = round(share, 4)
+    note["band"] = bench.seen.band
+    if not VCTRL_WINDOW[0] <= share <= VCTRL_WINDOW[1]:
+        bench.fail(f"vctrl at lock {share:.3f} vdd outside 0.30 to 0.70")
+    return True
+
+
+async def lock_fully(bench, case, note, ctrl=ENABLE):
+    await start(bench, case.channel, ctrl)
+    if not await lock_and_check(bench, case, note):
+        return False
+    if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "after lock") is None:
+        return False
+    note["code"] = bench.seen.code
+    return True
+
+
+# cases
+async def time_zero(dut, case, note):
+    bench = _bench
+    bench.drive_idle()
+    await ReadOnly()
+    now = bench.sample()
+    bench.check_reset_values(now, "at time zero")
+    await Timer(1, unit="ps")
+    bench.plant = Plant(params(case.corner))
+    bench.reset_change = 0
+    await bench.run(4)
+    bench.reset_change = 1
+    await bench.tick()
+    bench.previous = None
+    await start(bench, case.channel)
+    await lock_and_check(bench, case, note)
+
+
+async def cold_start(dut, case, note):
+    bench = await new_case(case)
+    bench.monitors.append(never_band_fail)
+    if not await lock_fully(bench, case, note):
+        return
+    end_band = case.options.get("end_band")
+    if end_band is not None and bench.seen.band != end_band:
+        bench.fail(f"locked on band {bench.seen.band}, not the end band {end_band}")
+
+
+def band_step_scale(case):
+    """Frequency scale that puts the target a share of the way from band b's vmid frequency to b+1's."""
+    corner_params = params(case.corner)
+    target = case.channel * corner_params.f_ref
+    vmid = corner_params.band_vmid
+    for band in range(15):
+        if vmid[band] >= target > vmid[band + 1]:
+            break
+    else:
+        raise BenchError(f"no band pair brackets {target / 1e9:.3f} GHz at vmid")
+    share = case.options["point"] / (case.options["points"] - 1)
+    return band, target / (vmid[band] + share * (vmid[band + 1] - vmid[band]))
+
+
+async def band_step(dut, case, note):
+    band, scale = band_step_scale(case)
+    note["pair"] = [band, band + 1]
+    note["scale"] = round(scale, 5)
+    bench = await new_case(case, frequency_scale=scale)
+    bench.monitors.append(never_band_fail)
+    await start(bench, case.channel, ENABLE | TRIM_BYPASS)
+    await lock_and_check(bench, case, note)
+
+
+async def calibration_fail(dut, case, note):
+    bench = await new_case(case, frequency_scale=case.options["scale"])
+    await start(bench, case.channel)
+    if await wait_state(bench, State.FAIL, FAIL_LIMIT, "with the ring out of range") is None:
+        note["band"] = bench.seen.band
+        note["vctrl_vdd"] = round(vctrl_share(bench, params(case.corner)), 4)
+        return
+    expect_status(bench, BAND_FAIL, True, "in FAIL")
+    expect_status(bench, LOCKED, False, "in FAIL")
+
+    def pump_off(bench, now):
+        if now["pump_en"] or not now["preset"] or not now["en"]:
+            bench.fail(f"FAIL with pump_en {now['pump_en']}, preset {now['preset']}, en {now['en']}")
+    bench.monitors.append(pump_off)
+    await bench.run(100)
+    if bench.seen.state != State.FAIL:
+        bench.fail(f"left FAIL on its own to {bench.seen.state.name}")
+    bench.monitors.remove(pump_off)
+
+    set_scale(bench.plant, 1.0)
+    if case.options["restart"] == "channel":
+        await bench.write(Address.CHANNEL, case.channel)
+    else:
+        await bench.write(Address.CTRL, 0)
+        await bench.run(2)
+        await bench.write(Address.CTRL, ENABLE)
+    note["restart"] = case.options["restart"]
+    if await lock_and_check(bench, case, note):
+        expect_status(bench, BAND_FAIL, False, "after the restart")
+
+
+async def trim_saturates(dut, case, note):
+    corner_params = params(case.corner)
+    bench = await new_case(case, null_code=case.options["null_code"])
+    await start(bench, case.channel)
+    if not await lock_and_check(bench, case, note):
+        return
+    bench.monitors += [holds_locked, window_while_locked(corner_params)]
+    if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "in trim") is None:
+        return
+    note["code"] = bench.seen.code
+    expect_status(bench, TRIM_SAT | TRIM_DONE | LOCKED, True, "after a saturating trim")
+    await bench.run(HOLD)
+
+
+async def trim_offset(dut, case, note):
+    null_code = case.options["null_code"]
+    bench = await new_case(case, null_code=null_code, comparator_offset_v=case.options["offset_v"])
+    if not await lock_fully(bench, case, note):
+        return
+    code = bench.seen.code
+    if abs(code - null_code) > 1:
+        bench.fail(f"trim code {code}, null code {null_code}")
+    expect_status(bench, TRIM_DONE, True, "after trim")
+    expect_status(bench, TRIM_SAT, False, "after trim")
+
+
+async def pinned(dut, case, note):
+    share, auto = case.options["share"], case.options["auto"]
+    bench = await new_case(case)
+    ctrl = ENABLE | (AUTO_RELOCK if auto else 0)
+    if not await lock_fully(bench, case, note, ctrl):
+        return
+    code = bench.seen.code
+    await bench.run(64)
+
+    pin(bench.plant, share)
+    limit = math.ceil(2 / abs(share))
+    count = await bench.until(lambda b: b.now["locked"] == 0, limit)
+    if count is None:
+        bench.fail(f"LOCKED held {limit} cycles after the ring was pinned {share:+.1%} off")
+        return
+    note["loss_cycles"] = count
+    expect_status(bench, LOSS_OF_LOCK, True, "at the loss of lock")
+    pin(bench.plant, None)
+
+    if auto:
+        if await wait_state(bench, State.PRESET, 2, "after the loss with AUTO_RELOCK") is None:
+            return
+        if not await lock_and_check(bench, case, note):
+            return
+        await wait_state(bench, State.LOCKED, TRIM_LIMIT, "after the relock")
+    else:
+        if bench.seen.state != State.LOST:
+            bench.fail(f"state {bench.seen.state.name} after the loss, not LOST")
+        if await wait_locked(bench, REQUALIFY_LIMIT, "after the ring came back") is None:
+            return
+        if bench.seen.state != State.LOCKED or bench.seen.code != code:
+            bench.fail(f"requalified to {bench.seen.state.name} with code {bench.seen.code}, "
+                       f"not LOCKED with code {code}")
+
+    # LOSS_OF_LOCK is sticky until written 1
+    await bench.write(Address.STATUS, 0)
+    await bench.run(1)
+    expect_status(bench, LOSS_OF_LOCK, True, "after a write of 0")
+    await bench.write(Address.STATUS, LOSS_OF_LOCK)
+    await bench.run(1)
+    expect_status(bench, LOSS_OF_LOCK, False, "after a write of 1")
+
+
+async def fb_near_ref(dut, case, note):
+    bench = await new_case(case, fb_offset_s=case.options["offset_s"])
+    await start(bench, case.channel)
+    if await wait_state(bench, State.ACQUIRE, LOCK_LIMIT, "with fb forced") is None:
+        return
+    count = await wait_locked(bench, WINDOW_LIMIT, "of ACQUIRE with fb forced")
+    if count is None:
+        return
+    note["acquire_to_lock_cycles"] = count
+    bench.monitors.append(holds_locked)
+    await bench.run(HOLD)
+
+
+async def channel_change(dut, case, note):
+    target = case.options["to"]
+    bench = await new_case(case)
+    if not await lock_fully(bench, case, note):
+        return
+    await bench.write(Address.CHANNEL, target)
+    count = await bench.until(lambda b: b.seen.state == State.PRESET, CHANNEL_EFFECT)
+    if count is None:
+        bench.fail(f"no restart within {CHANNEL_EFFECT} edges of the CHANNEL write")
+        return
+    now = bench.now
+    note["restart_edges_after_write"] = count - 1
+    if now["pump_en"] or now["locked"] or now["ndiv"] != target - 8:
+        bench.fail(f"restart cycle with pump_en {now['pump_en']}, locked {now['locked']}, ndiv {now['ndiv']}")
+    expect_status(bench, LOCKED | TRIM_DONE, False, "after the CHANNEL write")
+    if not await lock_and_check(bench, case, note):
+        return
+    if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "on the new channel") is not None:
+        if bench.now["ndiv"] != target - 8:
+            bench.fail(f"locked with ndiv {bench.now['ndiv']} on channel {target}")
+
+
+async def reach(bench, case, state):
+    """Drives the loop into state; False when it did not get there."""
+    if state == "off":
+        await bench.run(20)
+        return True
+    if state == "lost":
+        await lock_fully(bench, case, {})
+        pin(bench.plant, 0.03)
+        await wait_state(bench, State.LOST, 100, "with the ring pinned")
+        return bench.seen.state == State.LOST
+    if state == "fail":
+        set_scale(bench.plant, 0.5)
+        await start(bench, case.channel)
+        await wait_state(bench, State.FAIL, FAIL_LIMIT, "with the ring out of range")
+        return bench.seen.state == State.FAIL
+    target = State[state.upper()]
+    await start(bench, case.channel)
+    await wait_state(bench, target, LOCK_LIMIT + TRIM_LIMIT, "before the reset")
+    await bench.run(20)
+    return bench.seen.state == target
+
+
+async def reset_in_state(dut, case, note):
+    state = case.options["state"]
+    bench = await new_case(case)
+    if not await reach(bench, case, state):
+        bench.fail(f"state {bench.seen.state.name} before the reset, not {state}")
+        return
+    await bench.reset()
+    bench.plant = Plant(params(case.corner))
+    await start(bench, 10)
+    await lock_and_check(bench, case, note)
+
+
+async def mixed(dut, case, note):
+    bench = await new_case(case)
+    for address, data in ((0x20, 5), (0x03, 1), (Address.CHANNEL, 9), (Address.CHANNEL, 14)):
+        if not await bench.write(address, data):
+            bench.fail(f"no pslverr on the write of {data} to {address:#04x}")
+    if not (await bench.transfer(Transfer(0x24))).pslverr:
+        bench.fail("no pslverr on the read of 0x24")
+    if await bench.read(Address.ID) != 0x534C4951:
+        bench.fail("ID is not SLIQ")
+    for address in (Address.STATUS, Address.BAND, Address.TRIM, Address.COUNT, Address.ID):
+        await bench.write(address, 0xFFFFFFFF)
+    await bench.sweep()
+
+    # lock with auto-relock and trim, then loss of lock
+    if not await lock_fully(bench, case, note, ENABLE | AUTO_RELOCK):
+        return
+    band, code = bench.seen.band, bench.seen.code
+    pin(bench.plant, 0.03)
+    await wait_state(bench, State.PRESET, 100, "after the pin")
+    pin(bench.plant, None)
+    await wait_state(bench, State.LOCKED, LOCK_LIMIT + TRIM_LIMIT, "after the relock")
+    await bench.write(Address.STATUS, LOSS_OF_LOCK)
+
+    # overrides: the band and code of the first lock, the code moved by two
+    await bench.write(Address.CTRL, 0)
+    await bench.write(Address.OVERRIDE, band | ((code + 2) & 0x1F) << 8)
+    await bench.write(Address.CTRL, ENABLE | BAND_OVR | TRIM_OVR)
+    await wait_state(bench, State.LOCKED, LOCK_LIMIT, "with both overrides")
+    if bench.seen.code != code + 2:
+        bench.fail(f"TRIM_OVR gave code {bench.seen.code}, not {code + 2}")
+    await bench.sweep()
+
+    # trim bypass with a channel change, then ENABLE low in the middle of the search
+    await bench.write(Address.CTRL, ENABLE | TRIM_BYPASS)
+    await bench.write(Address.CHANNEL, 13)
+    await wait_state(bench, State.LOCKED, LOCK_LIMIT, "on channel 13 with TRIM_BYPASS")
+    await bench.write(Address.CHANNEL, 10)
+    await wait_state(bench, State.SEARCH, 200, "after the channel write")
+    await bench.run(30)
+    await bench.write(Address.CTRL, AUTO_RELOCK)
+    await bench.run(4)
+    if bench.seen.state != State.OFF:
+        bench.fail(f"ENABLE low left state {bench.seen.state.name}")
+    await bench.write(Address.CTRL, ENABLE)
+    await wait_locked(bench, LOCK_LIMIT, "after the last enable")
+
+
+PROCEDURES = {
+    "time_zero": time_zero, "cold_start": cold_start, "band_step": band_step,
+    "calibration_fail": calibration_fail, "trim_saturates": trim_saturates,
+    "trim_offset": trim_offset, "pinned": pinned, "fb_near_ref": fb_near_ref,
+    "channel_change": channel_change, "reset_in_state": reset_in_state, "mixed": mixed,
+}
+
+
+def _register(case):
+    async def run(dut):
+        global _bench
+        if _bench is None:
+            _bench = Bench(dut, _record["unknown"])
+        note = {}
+        _record["cases"][case.name] = {"passed": False, "errors": ["did not finish"], "note": note}
+        save()
+        start_cycle = _bench.cycle
+        try:
+            await PROCEDURES[case.kind](dut, case, note)
+            await _bench.sweep()
+        except BenchError as error:
+            _bench.fail(f"bench: {error}")
+        errors, count = _bench.take_errors()
+        note["cycles"] = _bench.cycle - start_cycle
+        _record["cycles"] = _bench.cycle
+        _record["cases"][case.name] = {"passed": count == 0, "errors": errors, "error_count": count,
+                                       "note": note}
+        save()
+        assert count == 0, f"{count} failed checks, first: {errors[0]}"
+
+    run.__name__ = run.__qualname__ = case.name
+    return cocotb.test(run)
+
+
+for _case in CASES:
+    globals()[_case.name] = _register(_case)
