@@ -2,8 +2,9 @@
 
 The loop steps the code c one count a comparator decision until the decision reverses, first
 with the comparator inputs straight (chop low) and then swapped, and keeps the code midway
-between the two reversals, so the comparator's own offset cancels. The SystemVerilog trim
-logic must make the same moves as run() on the same decisions.
+between the two reversals, so the comparator's own offset cancels. Stepper makes one decision
+a call; run() and the logic model (sliq.logic) both drive it, and the SystemVerilog trim logic
+must make the same moves on the same decisions.
 """
 
 from dataclasses import dataclass
@@ -62,32 +63,69 @@ def _decision(value, code, chop):
     raise TrimError(f"decision {value!r} at code {code}, chop {chop} is not 0 or 1")
 
 
-def run(decide, start=0):
-    """Runs the trim loop on decide(code, chop) -> 0 or 1, the latched comparator output.
+class Stepper:
+    """The trim loop one comparator decision at a time, as the logic makes it.
 
-    Each order starts where the last one stopped, the first one at start. An order ends at the
-    first decision that reverses the previous step, or at an end code whose decision asks to go
-    further, which sets saturated. The final code is (sum of the two settled sums + 2) // 4,
-    the midpoint rounded half up, which the logic forms with one add and a shift.
+    code and chop are what the next decision is taken at. Each order starts where the last one
+    stopped, the first one at start. An order ends at the first decision that reverses the
+    previous step, or at an end code whose decision asks to go further, which sets saturated.
+    The final code is (sum of the two settled sums + 2) // 4, the midpoint rounded half up,
+    which the logic forms with one add and a shift.
     """
-    check_code(start)
-    code, settled, trace, saturated = start, [], [], False
-    for chop in ORDERS:
-        previous = None
-        while True:
-            decision = _decision(decide(code, chop), code, chop)
-            trace.append((chop, code, decision))
-            step = STRAIGHT_HIGH_STEP if decision else -STRAIGHT_HIGH_STEP
-            if chop:
-                step = -step
-            if previous is not None and step != previous:
-                settled.append(2 * code - previous)
-                break
-            if not LOWEST <= code + step <= HIGHEST:
-                settled.append(2 * code)
-                saturated = True
-                break
-            code += step
-            previous = step
-    final = (settled[0] + settled[1] + 2) // 4
-    return Result(code=final, saturated=saturated, settled_twice=tuple(settled), trace=tuple(trace))
+
+    def __init__(self, start=0):
+        check_code(start)
+        self.code = start
+        self.chop = ORDERS[0]
+        self.previous = None
+        self.settled_twice = []
+        self.saturated = False
+        self.trace = []
+        self.final = None
+
+    @property
+    def done(self):
+        return self.final is not None
+
+    def decide(self, value):
+        """Takes one latched comparator decision at (code, chop) and moves the loop on."""
+        if self.done:
+            raise TrimError("the trim loop has already finished")
+        code, chop = self.code, self.chop
+        decision = _decision(value, code, chop)
+        self.trace.append((chop, code, decision))
+
+        step = STRAIGHT_HIGH_STEP if decision else -STRAIGHT_HIGH_STEP
+        if chop:
+            step = -step
+        if self.previous is not None and step != self.previous:
+            self._settle(2 * code - self.previous)
+        elif not LOWEST <= code + step <= HIGHEST:
+            self.saturated = True
+            self._settle(2 * code)
+        else:
+            self.code = code + step
+            self.previous = step
+
+    def _settle(self, twice):
+        self.settled_twice.append(twice)
+        self.previous = None
+        if len(self.settled_twice) < len(ORDERS):
+            self.chop = ORDERS[len(self.settled_twice)]
+            return
+        self.final = (sum(self.settled_twice) + 2) // 4
+        self.code = self.final
+
+    def result(self):
+        if not self.done:
+            raise TrimError("the trim loop has not finished")
+        return Result(code=self.final, saturated=self.saturated,
+                      settled_twice=tuple(self.settled_twice), trace=tuple(self.trace))
+
+
+def run(decide, start=0):
+    """Runs the trim loop on decide(code, chop) -> 0 or 1, the latched comparator output."""
+    stepper = Stepper(start)
+    while not stepper.done:
+        stepper.decide(decide(stepper.code, stepper.chop))
+    return stepper.result()

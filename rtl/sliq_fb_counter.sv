@@ -1,0 +1,56 @@
+// Counts fb edges in Gray code and brings the count into the clk domain.
+// The falling-edge sample sits half a period from the rising edges that fb meets in lock,
+// so the Gray register is almost never caught changing; when it is, only one bit moves and
+// the sample is off by one edge at most, never garbled.
+module sliq_fb_counter (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       fb,
+  output logic [6:0] delta
+);
+
+  logic [6:0] count;
+  logic [6:0] gray;
+  logic [6:0] gray_fall;
+  logic [6:0] gray_sync;
+  logic [6:0] sync_binary;
+  logic [6:0] last;
+
+  // fb domain
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      gray  <= '0;
+    end else begin
+      count <= count + 7'd1;
+      gray  <= (count + 7'd1) ^ ((count + 7'd1) >> 1);
+    end
+  end
+
+  // falling-edge sample
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      gray_fall <= '0;
+    else
+      gray_fall <= gray;
+  end
+
+  // rising-edge sample and count of the cycle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_sync <= '0;
+      last      <= '0;
+    end else begin
+      gray_sync <= gray_fall;
+      last      <= sync_binary;
+    end
+  end
+
+  always_comb begin
+    for (int i = 0; i < 7; i++)
+      sync_binary[i] = ^(gray_sync >> i);
+  end
+
+  assign delta = sync_binary - last;
+
+endmodule

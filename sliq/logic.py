@@ -1,0 +1,562 @@
+"""Register-level model of the SLIQ logic (rtl/sliq_logic.sv), one step() a rising edge of clk.
+
+Every register of the SystemVerilog has its twin here, and step() computes each one's next
+value from the values before the edge, in the order of the RTL's dependencies. After step k the
+outputs and registers equal the RTL's after its rising edge k, given the same fb edge times,
+dout levels and APB transfers.
+
+Edges of fb. step() takes the fb rising edges of the period that this clk edge closes, as times
+t from the previous rising edge, 0 <= t < T. The Gray counter on fb is sampled on the falling
+edge of clk (t = T/2), then again on the rising edge, and the per-cycle count is the difference
+of two successive rising-edge samples. So an edge with t < T/2 in the period closed by step k
+is first counted at step k + 1, and an edge with T/2 <= t < T at step k + 2. An edge exactly at
+T/2 meets the falling-edge sample, which is a race in the RTL, so a testbench must keep edges
+off it. In lock the fb edges sit near t = 0 (or just below T), half a period from the sample,
+and every cycle counts exactly one.
+
+dout. step(fb_times, dout) takes dout's level at this rising edge. The trim loop samples it at
+the first rising edge after dclk rises (the edge that starts frame cycle 1), and the code and
+chop it decides are output after that same edge.
+
+APB. write() and read() stand for the access phase of a transfer that ends at the next step().
+read() returns prdata as it is before that edge, and write() returns pslverr and takes effect at
+that edge. The sequencer sees CTRL and a CHANNEL write one edge later, so a CHANNEL write that
+lands at edge k restarts the sequence at edge k + 1, where ndiv also changes.
+"""
+
+import math
+from enum import IntEnum
+
+from sliq import trim
+from sliq.model import Controls
+
+T_REF = 4e-9
+T_PRESET = 100
+T_SETTLE = 5
+T_ACQUIRE = 500
+WINDOW = 32
+LOCK_WINDOWS = 4
+DRIFT_LIMIT = 2
+FRAME = 16
+GRAY_BITS = 7
+
+ID = 0x534C4951
+
+
+class State(IntEnum):
+    OFF = 0
+    PRESET = 1
+    SEARCH = 2
+    ACQUIRE = 3
+    TRIM = 4
+    LOCKED = 5
+    LOST = 6
+    FAIL = 7
+
+
+LOOP_STATES = (State.ACQUIRE, State.TRIM, State.LOCKED, State.LOST)
+PRESET_STATES = (State.PRESET, State.SEARCH, State.FAIL)
+
+
+class Address(IntEnum):
+    CTRL = 0x00
+    CHANNEL = 0x04
+    STATUS = 0x08
+    BAND = 0x0C
+    TRIM = 0x10
+    COUNT = 0x14
+    OVERRIDE = 0x18
+    ID = 0x1C
+
+
+# CTRL bits
+ENABLE = 1 << 0
+AUTO_RELOCK = 1 << 1
+TRIM_BYPASS = 1 << 2
+BAND_OVR = 1 << 3
+TRIM_OVR = 1 << 4
+
+# STATUS bits
+LOCKED = 1 << 0
+LOSS_OF_LOCK = 1 << 1
+BAND_FAIL = 1 << 2
+TRIM_SAT = 1 << 3
+TRIM_DONE = 1 << 4
+
+CHANNELS = range(10, 14)
+
+
+class LogicError(ValueError):
+    pass
+
+
+def _bit(value, what):
+    if isinstance(value, bool) or type(value) is int:
+        if value in (0, 1):
+            return int(value)
+    elif getattr(value, "shape", None) == () and getattr(value, "dtype", None) is not None:
+        if value.dtype.kind in "biu" and value in (0, 1):
+            return int(value)
+    raise LogicError(f"{what} {value!r} is not 0 or 1")
+
+
+def _word(value, bits, what):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << bits:
+        raise LogicError(f"{what} {value!r} is not a {bits}-bit whole number")
+    return value
+
+
+def _signed5(field):
+    return field - 32 if field & 0x10 else field
+
+
+class FbCounter:
+    """Gray counter on fb, its falling-edge sample, the rising-edge sample and the last count."""
+
+    MODULUS = 1 << GRAY_BITS
+
+    def __init__(self):
+        self.count = 0
+        self.fall = 0
+        self.sync = 0
+        self.last = 0
+
+    def delta(self):
+        return (self.sync - self.last) % self.MODULUS
+
+    def clock(self, early, late):
+        self.fall = (self.count + early) % self.MODULUS
+        self.last = self.sync
+        self.sync = self.fall
+        self.count = (self.count + early + late) % self.MODULUS
+
+
+class BandSearch:
+    """Band register and the binary search with its final nearer-count trial."""
+
+    FINAL = -1
+
+    def __init__(self):
+        self.band = 0
+        self.alternate = 0
+        self.bit = 3
+        self.kept = 0
+        self.kept_count = 0
+        self.other_count = 0
+        self.timer = 0
+        self.total = 0
+
+    def start(self):
+        self.band = 1 << 3
+        self.bit = 3
+        self.kept = 0
+        self.kept_count = 0
+        self.other_count = 0
+        self.timer = 0
+        self.total = 0
+
+    def load(self, band):
+        self.band = band
+
+    def window(self):
+        return WINDOW if self.bit >= 2 else 2 * WINDOW
+
+    def advance(self, delta):
+        """One cycle of a trial. Returns (finished trial's raw count or None, search done)."""
+        width = self.window()
+        counting = self.timer >= T_SETTLE
+        if self.timer < T_SETTLE + width - 1:
+            self.timer += 1
+            if counting:
+                self.total = min(self.total + delta, 255)
+            return None, False
+
+        count = min(self.total + delta, 255)
+        self.timer = 0
+        self.total = 0
+        scaled = 2 * count if width == WINDOW else count
+
+        if self.bit != self.FINAL:
+            bit = self.bit
+            if scaled > 2 * WINDOW:
+                self.kept |= 1 << bit
+                self.kept_count = scaled
+            self.other_count = scaled
+            if bit > 0:
+                self.bit = bit - 1
+                self.band = self.kept | 1 << (bit - 1)
+                return count, False
+            if self.kept == 15:
+                self.band = 15
+                self.alternate = 14
+                return count, True
+            self.bit = self.FINAL
+            if self.kept == 0:
+                self.band = 0
+            else:
+                self.band = self.kept + 1
+                self.other_count = self.kept_count
+            return count, False
+
+        # final trial: the lower band of the pair wins a tie
+        if self.kept == 0:
+            lower, upper = 0, 1
+            lower_count, upper_count = scaled, self.other_count
+        else:
+            lower, upper = self.kept, self.kept + 1
+            lower_count, upper_count = self.other_count, scaled
+        target = 2 * WINDOW
+        if abs(lower_count - target) <= abs(upper_count - target):
+            self.band, self.alternate = lower, upper
+        else:
+            self.band, self.alternate = upper, lower
+        return count, True
+
+
+class LockDetector:
+    """Four exact 32-cycle windows qualify lock, then a two-cycle count drift loses it."""
+
+    def __init__(self):
+        self.clear()
+
+    def clear(self):
+        self.tracking = False
+        self.cycle = 0
+        self.total = 0
+        self.good = 0
+        self.drift = 0
+
+    def advance(self, delta):
+        """One cycle. Returns (finished window's count or None, qualified, lost)."""
+        qualified = lost = False
+        count = None
+        total = min(self.total + delta, 255)
+        if self.cycle == WINDOW - 1:
+            count = total
+            self.cycle = 0
+            self.total = 0
+            if not self.tracking:
+                if count != WINDOW:
+                    self.good = 0
+                elif self.good == LOCK_WINDOWS - 1:
+                    qualified = True
+                    self.tracking = True
+                    self.good = 0
+                    self.drift = 0
+                else:
+                    self.good += 1
+        else:
+            self.cycle += 1
+            self.total = total
+
+        if self.tracking and not qualified:
+            drift = self.drift + delta - 1
+            if abs(drift) >= DRIFT_LIMIT:
+                lost = True
+                self.clear()
+            else:
+                self.drift = drift
+        return count, qualified, lost
+
+
+class TrimLoop:
+    """Comparator frame counter and the trim code, chop and dclk registers around trim.Stepper."""
+
+    def __init__(self):
+        self.code = 0
+        self.chop = 0
+        self.dclk = 0
+        self.frame = 0
+        self.stepper = None
+
+    def start(self):
+        self.stepper = trim.Stepper(0)
+        self.code = 0
+        self.chop = 0
+        self.frame = 0
+        self.dclk = 1
+
+    def load(self, code):
+        self.stepper = None
+        self.code = code
+        self.chop = 0
+        self.dclk = 0
+
+    def stop(self):
+        self.stepper = None
+        self.chop = 0
+        self.dclk = 0
+
+    def advance(self, dout):
+        """One cycle of a frame. Returns the stepper's result when the loop finished here."""
+        decide = self.frame == 0
+        self.frame = (self.frame + 1) % FRAME
+        self.dclk = int(self.frame < FRAME // 2)
+        if not decide:
+            return None
+        self.stepper.decide(dout)
+        self.code = self.stepper.code
+        self.chop = self.stepper.chop
+        if not self.stepper.done:
+            return None
+        result = self.stepper.result()
+        self.stop()
+        return result
+
+
+class Logic:
+    """The logic at reset. step() is one rising edge of clk."""
+
+    def __init__(self, t_ref=T_REF):
+        if not (isinstance(t_ref, float) and math.isfinite(t_ref) and t_ref > 0):
+            raise LogicError(f"reference period {t_ref!r} is not a positive finite number of seconds")
+        self.t_ref = t_ref
+        self.reset()
+
+    def reset(self):
+        """rst_n asserted: every register to its reset value."""
+        self.cycle = 0
+        self.fb = FbCounter()
+        self.search = BandSearch()
+        self.detector = LockDetector()
+        self.trim = TrimLoop()
+        self._pending = None
+
+        # registers of the APB block
+        self.ctrl = 0
+        self.channel = 10
+        self.override = 0
+        self.count = 0
+        self.loss_of_lock = 0
+        self.channel_written = 0
+
+        # sequencer
+        self.state = State.OFF
+        self.timer = 0
+        self.retry = 0
+        self.locked = 0
+        self.band_fail = 0
+        self.trim_sat = 0
+        self.trim_done = 0
+        self.ndiv = self.channel - 8
+        self.en = 0
+        self.preset = 0
+        self.pump_en = 0
+
+    # APB
+
+    def _mapped(self, addr):
+        return addr & 3 == 0 and addr <= Address.ID
+
+    def pslverr(self, addr, data=None):
+        """pslverr of an access to addr, a write of data or a read when data is None."""
+        _word(addr, 8, "address")
+        if not self._mapped(addr):
+            return True
+        if data is None:
+            return False
+        _word(data, 32, "write data")
+        return addr == Address.CHANNEL and data not in CHANNELS
+
+    def read(self, addr):
+        """prdata of a read of addr before the next edge (0 where unmapped)."""
+        if self.pslverr(addr):
+            return 0
+        if addr == Address.CTRL:
+            return self.ctrl
+        if addr == Address.CHANNEL:
+            return self.channel
+        if addr == Address.STATUS:
+            return self.status()
+        if addr == Address.BAND:
+            return self.search.band
+        if addr == Address.TRIM:
+            code = self.trim.code
+            return (code & 0x1F) | (15 + code) << 8 | (15 - code) << 16
+        if addr == Address.COUNT:
+            return self.count
+        if addr == Address.OVERRIDE:
+            return self.override
+        return ID
+
+    def write(self, addr, data):
+        """A write whose access phase ends at the next step(). Returns pslverr."""
+        if self._pending is not None:
+            raise LogicError("one APB transfer a cycle: a write is already waiting for step()")
+        error = self.pslverr(addr, data)
+        self._pending = (addr, data, error)
+        return error
+
+    def status(self):
+        return (self.locked * LOCKED | self.loss_of_lock * LOSS_OF_LOCK | self.band_fail * BAND_FAIL
+                | self.trim_sat * TRIM_SAT | self.trim_done * TRIM_DONE | int(self.state) << 8)
+
+    @property
+    def outputs(self):
+        return Controls(en=self.en, pump_en=self.pump_en, preset=self.preset, band=self.search.band,
+                        ndiv=self.ndiv, code=self.trim.code, chop=self.trim.chop,
+                        dclk=self.trim.dclk)
+
+    # one rising edge
+
+    def _split(self, fb_times):
+        early = late = 0
+        previous = 0.0
+        for value in fb_times:
+            t = float(value)
+            if not (math.isfinite(t) and 0.0 <= t < self.t_ref):
+                raise LogicError(f"fb edge at {value!r} s is outside [0, {self.t_ref}) s")
+            if t < previous:
+                raise LogicError("fb edge times are not in order")
+            previous = t
+            if t < self.t_ref / 2:
+                early += 1
+            else:
+                late += 1
+        return early, late
+
+    def step(self, fb_times, dout):
+        early, late = self._split(fb_times)
+        dout = _bit(dout, "dout")
+        state = self.state
+        enable = bool(self.ctrl & ENABLE)
+        restart = bool(self.channel_written) and state != State.OFF
+        running = enable and not restart
+
+        # fb count of the cycle, then the falling and rising samples of this period
+        delta = self.fb.delta()
+        self.fb.clock(early, late)
+
+        # band search
+        trial_count, search_done = None, False
+        if running and state == State.SEARCH:
+            trial_count, search_done = self.search.advance(delta)
+
+        # lock detector
+        window_count, qualified, lost = None, False, False
+        if running and state in LOOP_STATES:
+            window_count, qualified, lost = self.detector.advance(delta)
+        else:
+            self.detector.clear()
+
+        # trim loop
+        trim_result = None
+        if running and state == State.TRIM and not lost:
+            trim_result = self.trim.advance(dout)
+
+        # sequencer
+        self._sequence(state, enable, restart, search_done, qualified, lost, trim_result)
+
+        # APB registers
+        self.channel_written = 0
+        if self._pending is not None:
+            addr, data, error = self._pending
+            self._pending = None
+            if not error:
+                self._register_write(addr, data)
+        if lost:
+            self.loss_of_lock = 1
+        for count in (trial_count, window_count):
+            if count is not None:
+                self.count = count
+        self.cycle += 1
+
+    def _register_write(self, addr, data):
+        if addr == Address.CTRL:
+            self.ctrl = data & 0x1F
+        elif addr == Address.CHANNEL:
+            self.channel = data
+            self.channel_written = 1
+        elif addr == Address.STATUS and data & LOSS_OF_LOCK:
+            self.loss_of_lock = 0
+        elif addr == Address.OVERRIDE:
+            self.override = data & 0x1F0F
+
+    def _sequence(self, state, enable, restart, search_done, qualified, lost, trim_result):
+        ctrl = self.ctrl
+        trim_wanted = not ctrl & (TRIM_BYPASS | TRIM_OVR)
+        override_band = self.override & 0xF
+        override_code = max(_signed5(self.override >> 8 & 0x1F), trim.LOWEST)
+        following = state
+        entered = True
+
+        if not enable:
+            following = State.OFF
+            self.locked = 0
+            self.search.load(0)
+            self.search.alternate = 0
+            self.trim.load(0)
+        elif restart or state == State.OFF:
+            following = self._preset()
+            if state == State.TRIM:
+                self.trim.stop()
+        elif state == State.PRESET:
+            if ctrl & BAND_OVR and not self.retry:
+                self.search.load(override_band)
+            if self.timer < T_PRESET - 1:
+                entered = False
+            elif self.retry or ctrl & BAND_OVR:
+                following = State.ACQUIRE
+            else:
+                following = State.SEARCH
+                self.search.start()
+        elif state == State.SEARCH:
+            if search_done:
+                following = State.ACQUIRE
+            else:
+                entered = False
+        elif state == State.ACQUIRE:
+            if qualified:
+                self.locked = 1
+                if trim_wanted:
+                    following = State.TRIM
+                    self.trim.start()
+                else:
+                    following = State.LOCKED
+                    self.trim.load(override_code if ctrl & TRIM_OVR else 0)
+            elif self.timer < T_ACQUIRE - 1:
+                entered = False
+            elif self.retry or ctrl & BAND_OVR:
+                following = State.FAIL
+                self.band_fail = 1
+            else:
+                following = State.PRESET
+                self.retry = 1
+                self.search.load(self.search.alternate)
+        elif state in (State.TRIM, State.LOCKED) and lost:
+            self.locked = 0
+            if state == State.TRIM:
+                self.trim.stop()
+            following = self._preset() if ctrl & AUTO_RELOCK else State.LOST
+        elif state == State.TRIM and trim_result is not None:
+            following = State.LOCKED
+            self.trim_done = 1
+            self.trim_sat = int(trim_result.saturated)
+        elif state == State.LOST and qualified:
+            self.locked = 1
+            if trim_wanted and not self.trim_done:
+                following = State.TRIM
+                self.trim.start()
+            else:
+                following = State.LOCKED
+        else:
+            entered = False
+
+        if following == State.OFF:
+            self.ndiv = self.channel - 8
+        self.timer = 0 if entered else min(self.timer + 1, T_ACQUIRE - 1)
+        self.pump_en = int(following in (State.TRIM, State.LOCKED, State.LOST)
+                           or following == State.ACQUIRE and not entered)
+        self.en = int(following != State.OFF)
+        self.preset = int(following in PRESET_STATES)
+        self.state = following
+
+    def _preset(self):
+        """A fresh start at PRESET: flags of the last run cleared, ndiv from CHANNEL."""
+        self.locked = 0
+        self.band_fail = 0
+        self.trim_sat = 0
+        self.trim_done = 0
+        self.retry = 0
+        self.ndiv = self.channel - 8
+        return State.PRESET

@@ -1,0 +1,624 @@
+import math
+
+import pytest
+
+from sliq import logic, trim
+from sliq.logic import Address, Logic, LogicError, State
+
+T_PS = 4000
+HALF_PS = T_PS // 2
+STEP_MV = 4.0
+
+
+class StandIn:
+    """Plant by edge counts. Each band's ring runs at a fixed ratio to channel 10's target, so
+    fb edges fall at anchor + m * T / ratio on an absolute time grid. With the pump on and a
+    band that can reach the target, fb sits on the reference grid at offset_ps. The comparator
+    sees STEP_MV a code from null_code plus its offset."""
+
+    def __init__(self, ratios, offset_ps=0, lock_bands=None, null_code=0.0, offset_mv=0.0):
+        assert len(ratios) == 16
+        self.ratios = list(ratios)
+        self.offset_ps = offset_ps
+        self.lock_bands = lock_bands
+        self.null_code = null_code
+        self.offset_mv = offset_mv
+        self.k = 0
+        self.last_edge = None
+        self.pin = None
+        self.dclk = 0
+        self.latch = 0
+        self.decisions = []
+
+    def ratio(self, band, ndiv):
+        return self.ratios[band] * 10 / (8 + ndiv)
+
+    def pin_ring(self, cycle, share):
+        """From plant cycle `cycle` on, the ring runs `share` off N * fref whatever the pump does."""
+        self.pin = (cycle, share)
+
+    def edges(self, controls):
+        start, stop = self.k * T_PS, (self.k + 1) * T_PS
+        if not controls.en:
+            return []
+        ratio = self.ratio(controls.band, controls.ndiv)
+        reaches = (self.lock_bands is None and abs(ratio - 1) <= 0.09
+                   or self.lock_bands is not None and controls.band in self.lock_bands)
+        anchor, period = self.offset_ps, T_PS / ratio
+        if self.pin is not None and self.k >= self.pin[0]:
+            anchor, period = self.pin[0] * T_PS + self.offset_ps, T_PS / (1 + self.pin[1])
+        elif controls.pump_en and reaches:
+            period = T_PS
+        times = []
+        m = math.floor((start - anchor) / period) - 1
+        while anchor + m * period < stop + 1:
+            t = round(anchor + m * period)
+            if start <= t < stop and (self.last_edge is None or t - self.last_edge >= 600):
+                if t - start == HALF_PS:
+                    t += 1
+                times.append(t)
+                self.last_edge = t
+            m += 1
+        return times
+
+    def cycle(self, controls):
+        times = self.edges(controls)
+        if controls.dclk and not self.dclk:
+            difference = STEP_MV * (controls.code - self.null_code)
+            if controls.chop:
+                self.latch = int(-difference + self.offset_mv > 0)
+            else:
+                self.latch = int(difference + self.offset_mv > 0)
+            self.decisions.append((controls.chop, controls.code, self.latch))
+        self.dclk = controls.dclk
+        start = self.k * T_PS
+        self.k += 1
+        return [(t - start) * 1e-12 for t in times], self.latch
+
+
+class Bench:
+    """Logic and stand-in plant in lockstep, with the pump_en rule checked on every edge."""
+
+    def __init__(self, plant):
+        self.logic = Logic()
+        self.plant = plant
+        self.states = []
+        self.bands = []
+
+    def write(self, addr, data):
+        assert not self.logic.write(addr, data)
+
+    def step(self, count=1):
+        for _ in range(count):
+            before = self.logic.outputs
+            self.logic.step(*self.plant.cycle(before))
+            after = self.logic.outputs
+            if after.preset or after.band != before.band or after.ndiv != before.ndiv:
+                assert not after.pump_en, f"pump on at step {self.logic.cycle}"
+            self.states.append(self.logic.state)
+            self.bands.append(after.band)
+
+    def until(self, condition, limit):
+        for _ in range(limit):
+            self.step()
+            if condition(self.logic):
+                return self.logic.cycle
+        raise AssertionError(f"condition not met in {limit} steps")
+
+    def enable(self, ctrl=logic.ENABLE):
+        self.write(Address.CTRL, ctrl)
+        self.step()
+
+    def entered(self, state):
+        """Steps after which the logic first was in state."""
+        return [i + 1 for i, s in enumerate(self.states)
+                if s == state and (i == 0 or self.states[i - 1] != state)]
+
+
+def through(band, slope=0.05):
+    """Ratios that cross the target at band exactly."""
+    return [1 + slope * (band - b) for b in range(16)]
+
+
+# Cold start with the ENABLE write at step 1: PRESET after step 2, SEARCH after 102, ACQUIRE
+# after 102 + 281 = 383, four windows of 32 from step 384 qualify lock at step 511.
+PRESET_AT, SEARCH_AT, ACQUIRE_AT, LOCKED_AT = 2, 102, 383, 511
+
+
+def cold(plant, ctrl=logic.ENABLE):
+    bench = Bench(plant)
+    bench.enable(ctrl)
+    return bench
+
+
+# band search
+
+
+@pytest.mark.parametrize("band", [1, 6, 9, 14, 15])
+def test_search_finds_the_band_on_target(band):
+    bench = cold(StandIn(through(band)))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.logic.cycle == ACQUIRE_AT
+    assert bench.logic.outputs.band == band
+    assert bench.entered(State.PRESET) == [PRESET_AT]
+    assert bench.entered(State.SEARCH) == [SEARCH_AT]
+
+
+def test_search_ends_on_band_0_and_counts_it():
+    # every band slow of the target: bits all dropped, then band 0 itself is counted
+    bench = cold(StandIn([58 / 64 - 0.02 * b for b in range(16)]))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.logic.cycle == ACQUIRE_AT
+    trials = bench.bands[SEARCH_AT - 1:ACQUIRE_AT - 1]
+    assert trials == [8] * 37 + [4] * 37 + [2] * 69 + [1] * 69 + [0] * 69
+    assert bench.logic.outputs.band == 0
+    assert bench.logic.search.alternate == 1
+    assert bench.logic.read(Address.COUNT) == 58
+
+
+def test_search_ends_on_band_15_without_a_further_trial():
+    bench = cold(StandIn([1.5 - 0.01 * b for b in range(16)]))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.logic.cycle == SEARCH_AT + 212
+    trials = bench.bands[SEARCH_AT - 1:SEARCH_AT + 211]
+    assert trials == [8] * 37 + [12] * 37 + [14] * 69 + [15] * 69
+    assert bench.logic.outputs.band == 15
+    assert bench.logic.search.alternate == 14
+
+
+def test_search_final_trial_keeps_band_1_over_band_0():
+    ratios = [1.06] + [0.99 - 0.03 * (b - 1) for b in range(1, 16)]
+    bench = cold(StandIn(ratios))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.bands[ACQUIRE_AT - 2] == 0
+    assert bench.logic.outputs.band == 1
+    assert bench.logic.search.alternate == 0
+
+
+@pytest.mark.parametrize("upper, band, alternate", [(62 / 64, 6, 7), (63 / 64, 7, 6)])
+def test_search_final_comparison_and_its_tie(upper, band, alternate):
+    # band 6 counts 66 of 64, band 7 counts 62 (a tie, which keeps c) or 63
+    ratios = through(5, slope=0.04)
+    ratios[6], ratios[7] = 66 / 64, upper
+    bench = cold(StandIn(ratios))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.bands[ACQUIRE_AT - 71:ACQUIRE_AT - 1] == [7] * 70
+    assert bench.logic.outputs.band == band
+    assert bench.logic.search.alternate == alternate
+
+
+def test_search_compares_a_32_cycle_count_doubled():
+    # c = 4 kept on a 32-cycle count of 33 (66 of 64), band 5 counts 62 on 64: a tie, so 4
+    ratios = [1.3 - 0.05 * b for b in range(4)] + [33 / 32, 62 / 64] + [0.9 - 0.02 * b for b in range(10)]
+    bench = cold(StandIn(ratios))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.logic.outputs.band == 4
+    assert bench.logic.search.alternate == 5
+
+
+# acquisition, retry and band fail
+
+
+def test_lock_after_four_exact_windows():
+    bench = cold(StandIn(through(6)))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    bench.step(127)
+    assert not bench.logic.locked
+    bench.step()
+    assert bench.logic.cycle == LOCKED_AT
+    assert bench.logic.locked and bench.logic.outputs.pump_en
+    assert bench.logic.state == State.TRIM
+    assert bench.logic.read(Address.COUNT) == 32
+
+
+def test_one_short_window_restarts_the_four():
+    # with the pump off the ring on band 6 is 0.5% fast, so the first window of ACQUIRE, which
+    # counts edges from before the pump came on, reads 33; lock waits one window more
+    ratios = through(6)
+    ratios[6] = 1.005
+    bench = cold(StandIn(ratios, offset_ps=1900))
+    bench.until(lambda x: x.locked, 800)
+    assert bench.logic.cycle == LOCKED_AT + 32
+
+
+def test_neighbour_retry_then_band_fail():
+    # the ring at half speed: every band is slow, the search ends on band 0 and nothing locks
+    bench = cold(StandIn([0.5 * (1.6 - 0.05 * b) for b in range(16)]))
+    bench.until(lambda x: x.state == State.FAIL, 2000)
+    assert bench.entered(State.ACQUIRE) == [ACQUIRE_AT, ACQUIRE_AT + 600]
+    assert bench.entered(State.PRESET) == [PRESET_AT, ACQUIRE_AT + 500]
+    assert bench.logic.cycle == ACQUIRE_AT + 1100
+    assert bench.bands[ACQUIRE_AT - 1] == 0
+    assert bench.bands[ACQUIRE_AT + 499] == 1
+    outputs = bench.logic.outputs
+    assert (outputs.en, outputs.preset, outputs.pump_en, outputs.band) == (1, 1, 0, 1)
+    assert bench.logic.read(Address.STATUS) == logic.BAND_FAIL | State.FAIL << 8
+
+    # FAIL holds until a CHANNEL write
+    bench.step(1000)
+    assert bench.logic.state == State.FAIL
+    bench.plant.ratios = through(6)
+    bench.write(Address.CHANNEL, 10)
+    bench.step(2)
+    assert bench.logic.state == State.PRESET
+    assert not bench.logic.read(Address.STATUS) & logic.BAND_FAIL
+    bench.until(lambda x: x.locked, 700)
+
+
+def test_retry_locks_on_the_alternate_band():
+    # band 6 counts 66 and band 7 60, so the search keeps 6, which cannot lock
+    ratios = through(6)
+    ratios[6], ratios[7] = 66 / 64, 60 / 64
+    bench = cold(StandIn(ratios, lock_bands={7}))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    assert bench.logic.outputs.band == 6
+    locked_at = bench.until(lambda x: x.locked, 1000)
+    assert bench.logic.outputs.band == 7
+    assert locked_at in (ACQUIRE_AT + 600 + 128, ACQUIRE_AT + 600 + 160)
+    assert not bench.logic.band_fail
+
+
+def test_band_override_skips_the_search():
+    bench = Bench(StandIn(through(6)))
+    bench.write(Address.OVERRIDE, 6)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.BAND_OVR | logic.TRIM_BYPASS)
+    bench.until(lambda x: x.state == State.ACQUIRE, 200)
+    assert bench.logic.cycle == SEARCH_AT + 1
+    assert bench.logic.outputs.band == 6
+    bench.until(lambda x: x.locked, 200)
+    assert bench.logic.cycle == SEARCH_AT + 1 + 128
+    assert bench.logic.state == State.LOCKED
+    assert bench.logic.outputs.code == 0 and not bench.logic.trim_done
+
+
+def test_band_override_that_cannot_lock_fails_without_a_retry():
+    bench = Bench(StandIn(through(6)))
+    bench.write(Address.OVERRIDE, 12)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.BAND_OVR)
+    bench.until(lambda x: x.state == State.FAIL, 800)
+    assert bench.logic.cycle == SEARCH_AT + 1 + 500
+    assert bench.logic.outputs.band == 12
+
+
+# loss of lock
+
+
+def locked_bench(ctrl=logic.ENABLE | logic.TRIM_BYPASS, offset_ps=50):
+    bench = cold(StandIn(through(6), offset_ps=offset_ps), ctrl)
+    bench.until(lambda x: x.locked, 600)
+    assert bench.logic.cycle == LOCKED_AT
+    return bench
+
+
+@pytest.mark.parametrize("share, lost_after", [(-0.018, 84), (0.018, 85)])
+def test_loss_of_lock_on_a_two_cycle_drift(share, lost_after):
+    # fb edges at 50 ps: 1.8% slow, the 27th edge passes the falling-edge sample and the 82nd
+    # the next one, so the window counted at step pin + 85 reads none; 1.8% fast, the 29th and
+    # 86th edges cross back, and a window reads two at step pin + 86
+    bench = locked_bench()
+    bench.step(200)
+    pin = bench.plant.k
+    bench.plant.pin_ring(pin, share)
+    lost_at = bench.until(lambda x: not x.locked, 200)
+    assert lost_at == pin + 1 + lost_after
+    assert lost_at - (pin + 1) <= 2 / 0.018
+    assert bench.logic.read(Address.STATUS) == logic.LOSS_OF_LOCK | State.LOST << 8
+    assert bench.logic.outputs.pump_en
+
+
+def test_loss_then_requalify_keeps_the_trim():
+    bench = cold(StandIn(through(6), offset_ps=50, null_code=-4.4))
+    bench.until(lambda x: x.trim_done, 1500)
+    code = bench.logic.outputs.code
+    assert code == -4
+    bench.plant.pin_ring(bench.plant.k, 0.03)
+    bench.until(lambda x: not x.locked, 100)
+    assert bench.logic.state == State.LOST
+    bench.plant.pin = None
+    relocked = bench.until(lambda x: x.locked, 300)
+    assert bench.logic.state == State.LOCKED
+    assert bench.logic.outputs.code == code and bench.logic.trim_done
+    assert bench.states[relocked - 2] == State.LOST
+
+
+def test_auto_relock_searches_again():
+    bench = locked_bench(logic.ENABLE | logic.AUTO_RELOCK | logic.TRIM_BYPASS)
+    bench.plant.pin_ring(bench.plant.k, 0.03)
+    lost_at = bench.until(lambda x: not x.locked, 100)
+    assert bench.logic.state == State.PRESET
+    assert bench.logic.outputs.preset and not bench.logic.outputs.pump_en
+    bench.plant.pin = None
+    assert bench.until(lambda x: x.locked, 700) == lost_at + LOCKED_AT - PRESET_AT
+    assert bench.logic.read(Address.STATUS) & logic.LOSS_OF_LOCK
+
+
+@pytest.mark.parametrize("offset_ps", [50, -50])
+def test_fb_beside_the_reference_edge_counts_exactly(offset_ps):
+    bench = locked_bench(offset_ps=offset_ps)
+    for _ in range(100):
+        bench.step(32)
+        assert bench.logic.locked
+        assert bench.logic.read(Address.COUNT) == 32
+    assert bench.logic.loss_of_lock == 0
+
+
+@pytest.mark.parametrize("t, counted", [(0.0, 2), (1.999e-9, 2), (2.001e-9, 3), (3.999e-9, 3)])
+def test_fb_edge_mapping(t, counted):
+    # an edge in the early half of the period closed by step 1 is counted at step 2, one in the
+    # late half at step 3; fb.delta() after step j is the count that step j + 1 takes
+    unit = Logic()
+    unit.step([t], 0)
+    seen = []
+    for _ in range(3):
+        seen.append(unit.fb.delta())
+        unit.step([], 0)
+    assert seen == [int(counted == step) for step in (2, 3, 4)]
+
+
+# channel change
+
+
+@pytest.mark.parametrize("new", [13, 10])
+def test_channel_write_while_locked_reruns_the_sequence(new):
+    ratios = through(6)
+    bench = cold(StandIn(ratios))
+    bench.until(lambda x: x.trim_done, 1500)
+    # the plant's ratios are for channel 10; channel 13 needs a ring 1.3 times faster
+    bench.plant.ratios = [r * new / 10 for r in ratios]
+    bench.write(Address.CHANNEL, new)
+    bench.step()
+    assert bench.logic.locked and bench.logic.outputs.pump_en
+    assert bench.logic.outputs.ndiv == 2
+    write_at = bench.logic.cycle
+
+    bench.step()
+    outputs = bench.logic.outputs
+    assert bench.logic.state == State.PRESET
+    assert (outputs.pump_en, outputs.preset, outputs.ndiv) == (0, 1, new - 8)
+    status = bench.logic.read(Address.STATUS)
+    assert not status & (logic.LOCKED | logic.TRIM_DONE | logic.TRIM_SAT | logic.BAND_FAIL)
+
+    bench.until(lambda x: x.trim_done, 1500)
+    assert bench.entered(State.SEARCH)[-1] == write_at + 101
+    assert bench.logic.outputs.band == 6
+
+
+def test_channel_write_in_off_only_sets_ndiv():
+    bench = Bench(StandIn(through(6)))
+    bench.write(Address.CHANNEL, 12)
+    bench.step()
+    assert bench.logic.outputs.ndiv == 2
+    bench.step()
+    assert bench.logic.outputs.ndiv == 4 and bench.logic.state == State.OFF
+
+
+def test_enable_low_turns_everything_off():
+    bench = cold(StandIn(through(6)))
+    bench.until(lambda x: x.state == State.TRIM, 600)
+    bench.step(20)
+    bench.write(Address.CTRL, 0)
+    bench.step(2)
+    assert bench.logic.state == State.OFF
+    assert bench.logic.outputs == logic.Controls(en=0, pump_en=0, preset=0, band=0, ndiv=2, code=0,
+                                                 chop=0, dclk=0)
+    assert not bench.logic.locked
+
+
+# trim
+
+
+def trim_run(bench):
+    bench.until(lambda x: x.state == State.TRIM, 600)
+    start = bench.logic.cycle
+    bench.until(lambda x: x.trim_done, 1200)
+    return start, bench.logic.cycle
+
+
+@pytest.mark.parametrize("null_code, offset_mv", [(2.2, 14.0), (2.2, -14.0), (-6.2, 0.0)])
+def test_trim_makes_the_replay_moves(null_code, offset_mv):
+    plant = StandIn(through(6), null_code=null_code, offset_mv=offset_mv)
+    bench = cold(plant)
+    start, done = trim_run(bench)
+
+    def decide(code, chop):
+        difference = STEP_MV * (code - null_code)
+        return int((-difference if chop else difference) + offset_mv > 0)
+
+    replay = trim.run(decide)
+    assert plant.decisions == list(replay.trace)
+    assert done == start + 1 + 16 * (replay.cycles - 1)
+    assert bench.logic.outputs.code == replay.code == round(null_code)
+    assert bench.logic.state == State.LOCKED
+    outputs = bench.logic.outputs
+    assert (outputs.chop, outputs.dclk) == (0, 0)
+    assert bench.logic.read(Address.STATUS) & (logic.TRIM_DONE | logic.TRIM_SAT) == logic.TRIM_DONE
+
+
+def test_trim_with_an_offset_lands_midway():
+    plant = StandIn(through(6), null_code=2.2, offset_mv=14.0)
+    bench = cold(plant)
+    start, done = trim_run(bench)
+    assert done == start + 1 + 16 * 11
+    assert bench.logic.outputs.code == 2
+    qa, qb = trim.qa_qb(2)
+    assert bench.logic.read(Address.TRIM) == 2 | qa << 8 | qb << 16
+
+
+def test_trim_dclk_and_decision_timing():
+    bench = cold(StandIn(through(6), null_code=1.5))
+    bench.until(lambda x: x.state == State.TRIM, 600)
+    dclk, codes = [], []
+    for _ in range(33):
+        dclk.append(bench.logic.outputs.dclk)
+        codes.append(bench.logic.outputs.code)
+        bench.step()
+    assert dclk == ([1] * 8 + [0] * 8) * 2 + [1]
+    # decisions at the first edge of frame cycle 1: the code moves after steps 1 and 17
+    assert codes == [0] + [1] * 16 + [2] * 16
+
+
+@pytest.mark.parametrize("null_code, code", [(20.0, 15), (-40.0, -15)])
+def test_trim_saturates_and_lock_holds(null_code, code):
+    bench = cold(StandIn(through(6), null_code=null_code, offset_mv=3.0))
+    trim_run(bench)
+    status = bench.logic.read(Address.STATUS)
+    assert status & (logic.LOCKED | logic.TRIM_DONE | logic.TRIM_SAT) == (
+        logic.LOCKED | logic.TRIM_DONE | logic.TRIM_SAT)
+    assert bench.logic.outputs.code == code
+    qa, qb = trim.qa_qb(code)
+    assert bench.logic.read(Address.TRIM) == (code & 0x1F) | qa << 8 | qb << 16
+
+
+def test_trim_override_loads_the_code():
+    bench = Bench(StandIn(through(6)))
+    bench.write(Address.OVERRIDE, 0x1B00)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.TRIM_OVR)
+    bench.until(lambda x: x.locked, 600)
+    assert bench.logic.state == State.LOCKED
+    assert bench.logic.outputs.code == -5
+    assert bench.logic.read(Address.TRIM) == 0x1B | 10 << 8 | 20 << 16
+
+
+def test_trim_override_of_minus_16_is_taken_as_minus_15():
+    bench = Bench(StandIn(through(6)))
+    bench.write(Address.OVERRIDE, 0x1000)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.TRIM_OVR)
+    bench.until(lambda x: x.locked, 600)
+    assert bench.logic.outputs.code == -15
+    assert bench.logic.read(Address.OVERRIDE) == 0x1000
+
+
+# APB
+
+
+RESET_VALUES = {
+    Address.CTRL: 0, Address.CHANNEL: 10, Address.STATUS: 0, Address.BAND: 0,
+    Address.TRIM: 0x000F0F00, Address.COUNT: 0, Address.OVERRIDE: 0, Address.ID: 0x534C4951,
+}
+
+
+def test_reset_values():
+    unit = Logic()
+    assert {addr: unit.read(addr) for addr in Address} == RESET_VALUES
+    assert unit.outputs == logic.Controls(en=0, pump_en=0, preset=0, band=0, ndiv=2, code=0, chop=0,
+                                          dclk=0)
+    unit.write(Address.CTRL, 0x1F)
+    unit.step([], 0)
+    unit.write(Address.CHANNEL, 12)
+    unit.step([], 0)
+    unit.reset()
+    assert {addr: unit.read(addr) for addr in Address} == RESET_VALUES
+
+
+def test_read_back_of_every_register():
+    unit = Logic()
+    for addr, data in ((Address.CTRL, 0xFFFFFFFE), (Address.CHANNEL, 13), (Address.OVERRIDE, 0xFFFFFFFF)):
+        assert not unit.write(addr, data)
+        unit.step([], 0)
+    assert unit.read(Address.CTRL) == 0x1E
+    assert unit.read(Address.CHANNEL) == 13
+    assert unit.read(Address.OVERRIDE) == 0x1F0F
+    assert unit.read(Address.ID) == 0x534C4951
+
+    # read-only registers ignore writes
+    for addr in (Address.BAND, Address.TRIM, Address.COUNT, Address.ID):
+        assert not unit.write(addr, 0x5A5A5A5A)
+        unit.step([], 0)
+    assert unit.read(Address.BAND) == 0
+    assert unit.read(Address.TRIM) == 0x000F0F00
+    assert unit.read(Address.COUNT) == 0
+    assert unit.read(Address.ID) == 0x534C4951
+
+
+def test_status_and_band_read_while_searching():
+    ratios = through(6)
+    ratios[8] = 30 / 32
+    bench = cold(StandIn(ratios))
+    bench.step(SEARCH_AT - 1)
+    assert bench.logic.read(Address.STATUS) == State.SEARCH << 8
+    assert bench.logic.read(Address.BAND) == 8
+    bench.step(37)
+    assert bench.logic.read(Address.BAND) == 4
+    assert bench.logic.read(Address.COUNT) == 30
+
+
+@pytest.mark.parametrize("addr", [0x01, 0x02, 0x03, 0x20, 0x24, 0x80, 0xFC, 0xFF])
+def test_pslverr_on_unmapped_addresses(addr):
+    unit = Logic()
+    assert unit.pslverr(addr)
+    assert unit.read(addr) == 0
+    assert unit.write(addr, 0xFFFFFFFF)
+    unit.step([], 0)
+    assert {a: unit.read(a) for a in Address} == RESET_VALUES
+
+
+@pytest.mark.parametrize("data", [0, 9, 14, 15, 0x10A, 0x8000000B])
+def test_pslverr_on_channel_outside_10_to_13(data):
+    unit = Logic()
+    assert unit.write(Address.CHANNEL, data)
+    unit.step([], 0)
+    assert unit.read(Address.CHANNEL) == 10
+    assert unit.channel_written == 0
+
+
+@pytest.mark.parametrize("data", [10, 11, 12, 13])
+def test_channel_writes_in_range(data):
+    unit = Logic()
+    assert not unit.write(Address.CHANNEL, data)
+    unit.step([], 0)
+    assert unit.read(Address.CHANNEL) == data
+
+
+def test_loss_of_lock_is_write_one_to_clear():
+    unit = Logic()
+    unit.loss_of_lock = 1
+    unit.write(Address.STATUS, 0xFFFFFFFD)
+    unit.step([], 0)
+    assert unit.read(Address.STATUS) == logic.LOSS_OF_LOCK
+    unit.write(Address.STATUS, logic.LOSS_OF_LOCK)
+    unit.step([], 0)
+    assert unit.read(Address.STATUS) == 0
+
+
+def test_new_loss_wins_over_its_clear():
+    bench = locked_bench()
+    bench.plant.pin_ring(bench.plant.k, 0.03)
+    for _ in range(200):
+        before = bench.logic.locked
+        bench.write(Address.STATUS, logic.LOSS_OF_LOCK)
+        bench.step()
+        if before and not bench.logic.locked:
+            break
+    assert bench.logic.read(Address.STATUS) & logic.LOSS_OF_LOCK
+
+
+# garbled inputs
+
+
+@pytest.mark.parametrize("times", [[4e-9], [-1e-12], [math.nan], [2e-9, 1e-9], [math.inf]])
+def test_garbled_fb_times_fail(times):
+    with pytest.raises(LogicError):
+        Logic().step(times, 0)
+
+
+@pytest.mark.parametrize("dout", [None, 2, -1, 0.5, 1.0, "1"])
+def test_garbled_dout_fails(dout):
+    with pytest.raises(LogicError):
+        Logic().step([], dout)
+
+
+@pytest.mark.parametrize("addr, data", [(-4, 0), (0x100, 0), (0.0, 0), (0, -1), (0, 1 << 32), (0, 1.0)])
+def test_garbled_transfers_fail(addr, data):
+    with pytest.raises(LogicError):
+        Logic().write(addr, data)
+
+
+def test_one_write_a_cycle():
+    unit = Logic()
+    unit.write(Address.CTRL, 1)
+    with pytest.raises(LogicError):
+        unit.write(Address.CHANNEL, 11)
