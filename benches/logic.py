@@ -60,6 +60,8 @@ def simulate(folder, sources):
                                "COCOTB_RANDOM_SEED": "1"})
     except subprocess.CalledProcessError as error:
         raise BenchFailure(f"{error.cmd[0]} failed with status {error.returncode}") from None
+    except RuntimeError as error:
+        raise BenchFailure(f"{error} (build.log, sim.log)") from None
     except SystemExit as error:
         raise BenchFailure(f"the simulation stopped with status {error.code} (sim.log)") from None
     return results, record
@@ -68,12 +70,37 @@ def simulate(folder, sources):
 def read_results(results):
     if not results.is_file():
         raise BenchFailure(f"cocotb wrote no {results.name}")
+    try:
+        root = ElementTree.parse(results).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchFailure(f"{results.name} does not parse: {error}") from None
     outcome = {}
-    for testcase in ElementTree.parse(results).getroot().iter("testcase"):
+    for testcase in root.iter("testcase"):
         failed = testcase.find("failure") is not None or testcase.find("error") is not None
         skipped = testcase.find("skipped") is not None
         outcome[testcase.get("name")] = "fail" if failed or skipped else "pass"
     return outcome
+
+
+def summarize(outcome, record):
+    """Lines to print, the failed cases and the cases with no result."""
+    lines, failures, missing = [], 0, []
+    for case in CASES:
+        result = outcome.get(case.name)
+        if result is None:
+            missing.append(case.name)
+            result = "fail (no result)"
+        entry = record["cases"].get(case.name, {})
+        if result == "pass" and not entry.get("passed"):
+            result = "fail (record)"
+        failures += result != "pass"
+        detail = " ".join(f"{key}={value}" for key, value in sorted(entry.get("note", {}).items()))
+        lines.append(f"{case.name}: {result}  {detail}".rstrip())
+        if result != "pass":
+            lines += [f"    {error}" for error in entry.get("errors", [])]
+    for port, first in sorted(record["unknown"].items()):
+        lines.append(f"unknown output {port}, first at {first}")
+    return lines, failures, missing
 
 
 def main():
@@ -85,25 +112,11 @@ def main():
         raise BenchFailure("the test module wrote no record")
     record = json.loads(record_file.read_text())
 
-    failures, missing = 0, []
-    for case in CASES:
-        result = outcome.get(case.name)
-        if result is None:
-            missing.append(case.name)
-            result = "fail (no result)"
-        entry = record["cases"].get(case.name, {})
-        if result == "pass" and not entry.get("passed"):
-            result = "fail (record)"
-        failures += result != "pass"
-        detail = " ".join(f"{key}={value}" for key, value in sorted(entry.get("note", {}).items()))
-        print(f"{case.name}: {result}  {detail}".rstrip())
-        if result != "pass":
-            for error in entry.get("errors", []):
-                print(f"    {error}")
-
+    lines, failures, missing = summarize(outcome, record)
+    print("\n".join(lines))
+    if missing:
+        raise BenchFailure(f"no result for {len(missing)} cases: {', '.join(missing)}")
     unknown = record["unknown"]
-    for port, first in sorted(unknown.items()):
-        print(f"unknown output {port}, first at {first}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(use.ru_utime + use.ru_stime for use in usage)
 
@@ -111,8 +124,6 @@ def main():
     print(f"failures = {failures}")
     print(f"unknown_outputs = {len(unknown)}")
     print(f"cpu_s = {cpu:.1f}")
-    if missing:
-        raise BenchFailure(f"no result for {len(missing)} cases: {', '.join(missing)}")
 
 
 if __name__ == "__main__":
