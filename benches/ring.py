@@ -65,16 +65,27 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=MAX_STEP_PS):
-    """One transient from a supply ramp with no initial condition, then vctrl held at each level in turn.
-
-    Returns the deck and the (start, stop) time of each level.
-    """
+def controls_for(band, code):
     qa, qb = 15 + code, 15 - code
     controls = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
     controls |= {f"qa{index}": bit for index, bit in enumerate(bits(qa, 5))}
     controls |= {f"qb{index}": bit for index, bit in enumerate(bits(qb, 5))}
     controls |= {f"n{index}": bit for index, bit in enumerate(bits(DIVIDE_BY - 8, 3))}
+    return controls
+
+
+def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=MAX_STEP_PS, extra=()):
+    """One transient from a supply ramp with no initial condition, then vctrl held at each level in turn.
+
+    band and code are one value, or a list with one value a level that steps with vctrl. extra
+    names more vectors to save, such as v(fb). Returns the deck and the (start, stop) time of
+    each level.
+    """
+    bands = list(band) if isinstance(band, (list, tuple)) else [band] * len(levels)
+    codes = list(code) if isinstance(code, (list, tuple)) else [code] * len(levels)
+    if not len(bands) == len(codes) == len(levels):
+        raise ValueError("a band and a trim code are needed for every level")
+    settings = [controls_for(*pair) for pair in zip(bands, codes)]
 
     # Step times sit on a 10 ps grid, because a breakpoint a hair away from a time point
     # has stopped a run with "timestep too small".
@@ -88,12 +99,24 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         windows.append((now, now + length))
         now += length
     staircase = " ".join(f"{round(time / GRID) * 10}p {value:.6g}" for time, value in points)
+    sources = []
+    for net, first in settings[0].items():
+        steps = [(begin, settings[index - 1][net], setting[net])
+                 for index, ((begin, _), setting) in enumerate(zip(windows, settings))
+                 if index and setting[net] != settings[index - 1][net]]
+        if not steps:
+            sources.append(f"v{net} {net} 0 {vdd * first}")
+            continue
+        corners = [(0.0, first)] + [pair for begin, old, new in steps for pair in ((begin, old), (begin + EDGE, new))]
+        sources.append(f"v{net} {net} 0 pwl(" + " ".join(f"{round(time / GRID) * 10}p {vdd * value:.6g}"
+                                                        for time, value in corners) + ")")
     if late_enable:
         enable = f"pwl(0 0 {ENABLE_LATE:.6g} 0 {ENABLE_LATE + EDGE:.6g} {vdd})"
     else:
         enable = f"pwl(0 0 {RAMP:.6g} {vdd})"
 
-    probes = " ".join([*(f"v(p{tap})" for tap in TAPS), *(f"v(ph{tap})" for tap in PHASES), "v(wck)", "v(wckb)"])
+    probes = [*(f"v(p{tap})" for tap in TAPS), *(f"v(ph{tap})" for tap in PHASES), "v(wck)", "v(wckb)"]
+    probes = " ".join(probes + [name for name in extra if name not in probes])
     lines = [
         f"* ring bench, band {band}, trim code {code}",
         ngspice.preamble(),
@@ -105,7 +128,7 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         f"vrest vdd 0 pwl(0 0 {RAMP:.6g} {vdd})",
         f"vload vdd_load 0 pwl(0 0 {RAMP:.6g} {vdd})",
         f"ven en 0 {enable}",
-        *[f"v{net} {net} 0 {vdd * value}" for net, value in controls.items()],
+        *sources,
         f"vctrl vctrl_source 0 pwl({staircase})",
         "rctrl vctrl_source vctrl 1k",
         "",
@@ -146,18 +169,22 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
 class Run:
     """One transient of the bench and what was measured in each of its vctrl steps."""
 
-    def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS):
+    def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS, extra=()):
         self.name, self.band, self.code, self.levels = name, band, code, levels
         self.periods, self.late_enable, self.max_step_ps = periods, late_enable, max_step_ps
+        self.extra = tuple(extra)
 
     def simulate(self, folder, vdd, lengths):
         text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable,
-                             self.max_step_ps)
+                             self.max_step_ps, self.extra)
         ngspice.run(text, folder, self.name)
         path = folder / f"{self.name}.txt"
         waves = ngspice.waves(path)
         path.unlink()
         t = waves["time"]
+        # the saved vectors asked for in extra, with time, and the level windows
+        self.kept = {name: waves[name.lower()] for name in ("time", *self.extra)}
+        self.windows = windows
         taps = [waves[f"v(p{tap})"] for tap in TAPS]
         rising = measure.crossings(t, taps[0], vdd / 2)
         self.frequency, self.spacing, self.ring_mw, self.tap_mw = [], [], [], []
