@@ -254,7 +254,7 @@ def test_retry_locks_on_the_alternate_band():
     assert bench.logic.outputs.band == 6
     locked_at = bench.until(lambda x: x.locked, 1000)
     assert bench.logic.outputs.band == 7
-    assert locked_at in (ACQUIRE_AT + 600 + 128, ACQUIRE_AT + 600 + 160)
+    assert locked_at == ACQUIRE_AT + 600 + 128
     assert not bench.logic.band_fail
 
 
@@ -593,6 +593,7 @@ def test_new_loss_wins_over_its_clear():
         bench.step()
         if before and not bench.logic.locked:
             break
+    assert not bench.logic.locked
     assert bench.logic.read(Address.STATUS) & logic.LOSS_OF_LOCK
 
 

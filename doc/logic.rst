@@ -1,0 +1,246 @@
+SLIQ logic
+==========
+
+The logic starts the loop, keeps it locked and trims quadrature. It runs on the 250 MHz reference
+(``clk``), with the APB port on the same clock, and only a 7-bit Gray counter runs on ``fb``. The
+SystemVerilog is in ``rtl/``, one module a file. The top ``sliq_logic`` holds the sequencer
+(``sliq_sequencer``), the band search (``sliq_band_search``), the fb counter
+(``sliq_fb_counter``), the lock detector (``sliq_lock_detect``), the trim loop (``sliq_trim``)
+and the APB registers (``sliq_apb_regs``). Every flop has an asynchronous active-low reset.
+``sliq/logic.py`` is the register-level model of the same logic, one ``step()`` a rising edge of
+``clk``, and the RTL must match it cycle for cycle on every output and register. The model's trim
+part is ``sliq/trim.py``, the same stepper that the trim bench replays.
+
+Operation
+---------
+
+After reset the logic sits in OFF with everything powered down. Writing CTRL.ENABLE starts the
+sequence below. Times are in reference cycles of 4 ns.
+
+#. PRESET. ``en`` powers the bias, ring, divider and detector, and ``preset`` holds vctrl at vmid
+   with the pump off for 100 cycles.
+#. SEARCH. ``preset`` stays high while the band search picks the band whose ring is nearest the
+   target at vmid.
+#. ACQUIRE. ``preset`` drops, the pump comes on one cycle later and the PFD pulls the loop in.
+   The lock detector starts from scratch here and asserts LOCKED after four exact windows.
+#. TRIM. The trim loop runs with the loop locked and leaves the code midway between its two
+   chop orders.
+#. LOCKED. TRIM_DONE is set and the lock detector watches for drift.
+
+``pump_en`` is low in every cycle in which ``preset`` is high or ``band`` or ``ndiv`` differs from
+the cycle before. Both only change in states where the pump is off, and the pump comes on one cycle
+after ACQUIRE is entered.
+
+Band search
+~~~~~~~~~~~
+
+We search from the top bit down. Each trial sets ``band`` to the code found so far with the trial
+bit added, waits 5 cycles and counts fb edges over a window of 32 cycles for bits 3 and 2 or 64
+cycles for bits 1 and 0. A count above the window length means the ring is still too fast at
+vmid, so the bit is kept and the band gets more capacitance.
+
+The binary search alone leaves c, the slowest band that is still fast, which can put vctrl outside
+the window. A final 64-cycle trial therefore counts band c+1, and the band whose count is nearer
+64 is kept, c on a tie. A 32-cycle count is doubled for this comparison. When the search ends on
+band 0 the final trial counts band 0 itself against band 1's count from the bit-0 trial, and when
+it ends on band 15 there is no final trial. The band that lost the comparison is kept as the
+alternate for a retry (14 after a search that ended on 15).
+
+An example on channel 12: band 8 counts 29 of 32 (slow, bit dropped), band 4 counts 35 (fast,
+kept), band 6 counts 65 of 64 (kept) and band 7 counts 62 (dropped), so c is 6. The final trial
+counts band 7 again at 62, which is 2 from 64 against band 6's 1, so the search keeps band 6 with
+7 as the alternate.
+
+A trial lasts 5 + 32 or 5 + 64 cycles, so the whole search takes 281 cycles, or 212 when it ends
+on band 15. Because of the two samples on the way into the ``clk`` domain (see below), the edges a
+trial counts start 3.5 cycles (14 ns) after the band changes.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+The Gray counter on ``fb`` is sampled on the falling edge of ``clk``, half a period from the
+rising edges where ``fb`` sits in lock, and sampled again on the rising edge. The count of a cycle
+is the difference of two successive rising-edge samples. An ``fb`` rising edge therefore reaches
+the count one or two cycles late:
+
+==========================================================  ======================
+``fb`` rising edge at t after rising edge k − 1 of ``clk``  Counted at rising edge
+==========================================================  ======================
+0 ≤ t < T/2                                                 k + 1
+T/2 ≤ t < T                                                 k + 2
+==========================================================  ======================
+
+An edge exactly at T/2 races the falling-edge sample, so testbenches keep ``fb`` edges off it. In
+lock every cycle counts exactly one edge, even with ``fb`` 50 ps either side of the reference edge.
+
+Four back-to-back windows of 32 cycles, each with a count of exactly 32, assert LOCKED. From the
+next cycle on we accumulate the drift, fb edges minus reference cycles, and a drift of two either
+way clears LOCKED and sets LOSS_OF_LOCK. A ring 1.8% slow therefore drops lock within
+2/0.018 = 111 cycles, and in 85 cycles when ``fb`` sat 50 ps late as the slip began.
+The windows keep running while lock holds, so COUNT reads 32 every 32 cycles in a healthy loop.
+
+Trim loop
+~~~~~~~~~
+
+While trimming, ``dclk`` runs at fref/16, high for the first 8 cycles of each 16-cycle frame, and
+it is low in every other state. ``dout`` is taken at the first rising edge of ``clk`` after
+``dclk`` rises, and the new code and ``chop`` appear after that same edge, so the averagers have
+15 cycles to settle before the next decision. The loop starts at code 0 with ``chop`` 0, steps the
+code one count a decision until a decision reverses the last step, then does the same with the
+comparator inputs swapped, starting where the first order stopped. An order that asks past code
+−15 or +15 stops there and sets TRIM_SAT. The final code is (s0 + s1 + 2) >> 2, with s0 and s1
+twice the codes the two orders settled on, which is their midpoint rounded half up. TRIM_DONE is
+set and the state moves to LOCKED at the last decision. With n decisions the trim takes
+16(n − 1) + 1 cycles.
+
+Cold start
+~~~~~~~~~~
+
+Counted from the rising edge that takes the CTRL write, for a loop that settles as soon as the
+pump comes on:
+
+================================  ==========  ==========
+Step                              Cycles      Time
+================================  ==========  ==========
+CTRL write seen by the sequencer  1           0.004 µs
+Preset                            100         0.40 µs
+Band search                       281         1.12 µs
+Acquisition                       0 to 372    0 to 1.49 µs
+Lock detection                    128         0.51 µs
+Total                             510 to 882  2.04 to 3.53 µs
+================================  ==========  ==========
+
+Acquisition and detection together must fit the 500-cycle (2 µs) timeout, which bounds the total
+at 3.53 µs against the specification's 5 µs. A start that needs the retry takes at least 1110
+cycles (4.44 µs), which leaves 0.56 µs for acquisition on the alternate band. The trim runs after
+LOCKED and is not part of the lock time.
+
+Special cases
+-------------
+
+Retry and FAIL
+  With no lock 500 cycles after ACQUIRE was entered, the logic goes back through PRESET with the
+  alternate band and acquires again. A second timeout sets BAND_FAIL and stops in FAIL, with
+  ``en`` and ``preset`` high, the pump off and the band held. FAIL is left only by clearing ENABLE
+  or by a CHANNEL write.
+
+Loss of lock
+  With AUTO_RELOCK set the sequence restarts at PRESET and searches and trims again. Without it
+  the logic waits in LOST with the pump on, and the detector qualifies again over four windows.
+  LOCKED then returns and the state goes back to LOCKED with the trim code kept, or to TRIM if the
+  loss had interrupted the trim.
+
+Channel change
+  A valid CHANNEL write in any state but OFF clears LOCKED, TRIM_DONE, TRIM_SAT and BAND_FAIL and
+  restarts at PRESET, whatever AUTO_RELOCK says. The write lands at one edge and the restart, the
+  new ``ndiv`` and the pump turning off come at the next. In OFF a write only updates ``ndiv``.
+
+Overrides
+  BAND_OVR skips the search. The OVERRIDE band is loaded during PRESET and the logic goes straight
+  to ACQUIRE, and a timeout there goes to FAIL with no retry, since there is no alternate. TRIM_OVR
+  loads the OVERRIDE code at lock and skips the trim loop (code −16 is taken as −15), and
+  TRIM_BYPASS skips it with code 0. TRIM_DONE stays low in both cases.
+
+ENABLE cleared
+  The logic goes to OFF at the next edge from any state, with LOCKED cleared and band, code and
+  ``chop`` at 0. The other flags keep the last run's result until ENABLE is set again.
+
+Ports
+-----
+
+=============================  =========  =====  ==========================================
+Port                           Direction  Width  Function
+=============================  =========  =====  ==========================================
+clk                            in         1      reference, 250 MHz, rising edge active
+rst_n                          in         1      asynchronous reset, active low
+fb                             in         1      feedback clock from the divider
+dout                           in         1      duty detector's latched decision
+psel, penable, pwrite          in         1      APB
+paddr                          in         8      APB byte address
+pwdata                         in         32     APB write data
+prdata                         out        32     APB read data, 0 outside reads
+pready                         out        1      always 1
+pslverr                        out        1      unmapped address or invalid CHANNEL write
+en                             out        1      bias, ring, divider and detector on
+pump_en                        out        1      charge pump on
+preset                         out        1      vctrl held at vmid
+band                           out        4      band code
+ndiv                           out        3      divider code, channel − 8
+qa, qb                         out        5      trim words, 15 + c and 15 − c
+chop                           out        1      comparator input order, 0 straight
+dclk                           out        1      comparator clock, fref/16 while trimming
+locked                         out        1      STATUS.LOCKED
+=============================  =========  =====  ==========================================
+
+Every output but prdata, pready and pslverr comes straight from a flop, and every flop holds its
+reset value while ``rst_n`` is low. In simulation the Gray counter on ``fb`` only takes its reset on an edge of
+``rst_n`` or ``fb``, so a testbench must drive ``rst_n`` low from an unknown or high level rather
+than start it at 0.
+
+Registers
+---------
+
+Registers are 32 bits at byte addresses, and unused bits read 0. A write takes effect at the
+rising edge of its access phase, and prdata and pslverr are valid during that phase. An unmapped
+address (including one that is not a multiple of 4) raises pslverr, reads 0 and writes nothing. A
+CHANNEL write of any word but 10 to 13 raises pslverr and is ignored. Writes to read-only registers
+are ignored without an error.
+
+=======  =========  ==================  ===========  ============================================
+Address  Name       Access              Reset        Fields
+=======  =========  ==================  ===========  ============================================
+0x00     CTRL       RW                  0x0000_0000  [0] ENABLE, [1] AUTO_RELOCK, [2] TRIM_BYPASS,
+                                                     [3] BAND_OVR, [4] TRIM_OVR
+0x04     CHANNEL    RW                  0x0000_000A  [3:0] N, 10 to 13
+0x08     STATUS     RO, bit 1 W1C       0x0000_0000  [0] LOCKED, [1] LOSS_OF_LOCK, [2] BAND_FAIL,
+                                                     [3] TRIM_SAT, [4] TRIM_DONE, [11:8] STATE
+0x0C     BAND       RO                  0x0000_0000  [3:0] band in use
+0x10     TRIM       RO                  0x000F_0F00  [4:0] code c (two's complement), [12:8] qa,
+                                                     [20:16] qb
+0x14     COUNT      RO                  0x0000_0000  [7:0] fb count of the last finished band
+                                                     trial or lock window, saturating at 255
+0x18     OVERRIDE   RW                  0x0000_0000  [3:0] band, [12:8] trim code (two's complement)
+0x1C     ID         RO                  0x534C_4951  "SLIQ"
+=======  =========  ==================  ===========  ============================================
+
+LOSS_OF_LOCK is sticky and is cleared by writing 1 to it. A loss in the same cycle as the clear
+wins. COUNT holds the raw count, so a 32-cycle trial reads about 32 near the target.
+
+========  =======  ===============================================
+STATE     Name     Outputs
+========  =======  ===============================================
+0         OFF      en 0, pump off, band 0, code 0
+1         PRESET   en 1, preset 1, pump off
+2         SEARCH   en 1, preset 1, pump off, band stepping
+3         ACQUIRE  en 1, preset 0, pump on from the second cycle
+4         TRIM     pump on, dclk running
+5         LOCKED   pump on
+6         LOST     pump on, lock detector qualifying
+7         FAIL     en 1, preset 1, pump off, band held
+========  =======  ===============================================
+
+Timing figures
+--------------
+
+==================================  ============================
+Figure                              Value
+==================================  ============================
+Preset                              100 cycles (400 ns)
+Wait after each band change         5 cycles (20 ns)
+Band trial windows                  32 cycles (bits 3, 2), 64 cycles (bits 1, 0, final)
+Lock windows                        4 of 32 cycles, count exactly 32
+Loss of lock                        drift of 2 fb edges from lock
+Acquisition timeout                 500 cycles (2 µs), one retry
+Trim frame                          16 cycles, dclk high for 8
+==================================  ============================
+
+Checks
+------
+
+``tests/test_logic.py`` runs the model against a stand-in plant that gives fb edges from a fixed
+ratio for each band, and checks exact bands and exact cycles: the search on and between bands and
+at both ends, the retry and FAIL, lock after four windows, loss on a 1.8% drift either way, fb 50 ps
+either side of the reference edge, channel changes, the trim against ``sliq.trim.run`` and its
+saturation, and every register. The RTL synthesises in Yosys (``read_slang``, ``synth``) with no
+latch. The cycle-for-cycle comparison of the RTL with the model is the logic bench's job
+(``verif/``).
