@@ -16,7 +16,6 @@ Time domain, between events with a pump current i held:
 """
 
 import bisect
-import cmath
 import json
 import math
 from dataclasses import dataclass
@@ -215,8 +214,19 @@ class Params:
         return self.tuning(band).value(vctrl)
 
     def pump(self, vctrl):
-        """UP and DN currents at vctrl, linear between the measured points and held at the ends."""
-        return _held(self.pump_vctrl, self.pump_up, vctrl), _held(self.pump_vctrl, self.pump_dn, vctrl)
+        """UP and DN currents at vctrl, linear between the measured points and held at the ends.
+
+        Past the end points each current falls linearly to zero at its rail (UP at vdd, DN at 0),
+        so that vctrl cannot be pumped beyond the supply.
+        """
+        up = _held(self.pump_vctrl, self.pump_up, vctrl)
+        dn = _held(self.pump_vctrl, self.pump_dn, vctrl)
+        top, bottom = self.pump_vctrl[-1], self.pump_vctrl[0]
+        if vctrl > top:
+            up *= max(0.0, (self.vdd - vctrl) / (self.vdd - top)) if self.vdd > top else 0.0
+        if vctrl < bottom:
+            dn *= max(0.0, vctrl / bottom)
+        return up, dn
 
 
 def _held(points, values, at):
@@ -733,7 +743,7 @@ def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, **plant_hooks):
 
     _modulus(channel)
     plant = Plant(params, **plant_hooks)
-    logic = Logic()
+    logic = Logic(params.t_ref)
     for address, data in ((CHANNEL, channel), (CTRL, ENABLE)):
         fb_times, dout = plant.cycle(logic.outputs)
         if logic.write(address, data):
