@@ -67,6 +67,20 @@ PUMP_SWEEP = build/signoff/sliq.pump-sweep.$(CORNER)
 pump-sweep: deps
 	SLIQ_PUMP_SEEDS=sweep signoff sim $(CONFIG) pump --corner $(CORNER) --out $(PUMP_SWEEP)
 
+# The model bench at each corner, each into its own folder, and its parameter file copied to
+# verif/params/CORNER.json for the logic bench. The files name their generator (generated_by).
+# signoff's status is not taken, since rows may still stand in signoff/pending. A corner whose
+# measurements failed leaves no parameter file, and the copy stops the target.
+.PHONY: model-params
+MODEL_PARAMS = build/signoff/sliq.model-params
+model-params: deps
+	mkdir -p verif/params
+	for corner in typical slow fast; do \
+		rm -f $(MODEL_PARAMS).$$corner/spec/model/$$corner/model_params.json; \
+		signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_PARAMS).$$corner; \
+		cp $(MODEL_PARAMS).$$corner/spec/model/$$corner/model_params.json verif/params/$$corner.json || exit 1; \
+	done
+
 fo4: deps
 	signoff sim $(CONFIG) fo4 --corner typical
 

@@ -1,14 +1,19 @@
 """Closed SLIQ loop from a preset band and vctrl with a 500 ps phase error, in two runs or in one."""
 
+import argparse
+import csv
 import math
 import os
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches import model as model_bench
 from benches import ring
 from sliq import lock, ngspice, quadrature, tuning
+from sliq import model as loop_model
 from sliq.measure import MeasureError, crossings, divide_counts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -245,12 +250,12 @@ def fit_oscillator(folder, vdd, band, target):
     """
     lowest = target * (1 - FIT_GAIN * vdd * (FIT_LEVELS[-1] - FIT_LEVELS[0]))
     lengths = ring.lengths_for([lowest] * len(FIT_LEVELS), FIT_PERIODS)
-    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS)
+    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS, extra=("v(ph0)", "v(fb)"))
     try:
         run.simulate(folder, vdd, lengths)
     except MeasureError:  # a step too short for its periods: one rerun with longer steps
         run.simulate(folder, vdd, [length * 2 for length in lengths])
-    return [level * vdd for level in FIT_LEVELS], run.frequency
+    return [level * vdd for level in FIT_LEVELS], run.frequency, run
 
 
 def lock_point(folder, corner, vdd):
@@ -258,12 +263,12 @@ def lock_point(folder, corner, vdd):
     channel, band = CHANNEL_BAND[corner]
     target = channel * F_REF
     before = cpu()
-    fit = fit_oscillator(folder, vdd, band, target)
+    *fit, run = fit_oscillator(folder, vdd, band, target)
     preset = tuning.vctrl_at(*fit, target)
     figures = {"channel": channel, "band": band, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
                "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
     figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
-    return channel, band, fit, preset, figures
+    return channel, band, fit, preset, figures, run
 
 
 def save_trace(folder, name, columns, vctrl_name, times, errors):
@@ -273,14 +278,14 @@ def save_trace(folder, name, columns, vctrl_name, times, errors):
 
 
 def two_run(folder, corner, vdd):
-    channel, band, fit, preset, figures = lock_point(folder, corner, vdd)
+    channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
     # settling run
     def settling(clear, first, pump_on, stop_ns):
         return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
-    first = fb_next - PHASE_STEP
+    first = first_settle = fb_next - PHASE_STEP
     columns, printed, cpu_main = simulate(folder, "settle", settling(clear, first, first - 1e-9, RUN_NS))
     settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
                                           start=first - 100e-12)
@@ -350,11 +355,14 @@ def two_run(folder, corner, vdd):
     figures |= {f"tr_{name}": value for name, value in
                 lock.write_clock(t, columns["v(wck)"], vdd, ref_edges[1], ref_edges[-1]).items()}
     figures["tr_cpu_s"] = cpu_pre + cpu_main
-    return figures
+    settle_edges = math.floor((RUN_NS * 1e-9 - first_settle) / PERIOD) - 1
+    comparison = Comparison(channel, band, fit, preset, fit_run,
+                            [("settle", "settle.csv", settle_edges), ("transistor", "transistor.csv", TR_CYCLES)])
+    return figures, comparison
 
 
 def full_run(folder, corner, vdd, scaffold, after_step_ns):
-    channel, band, fit, preset, figures = lock_point(folder, corner, vdd)
+    channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
     def whole(clear, first, pump_on, stop_ns):
         return core_deck(corner, vdd, channel, band, preset, clear, first, pump_on, stop_ns, scaffold=scaffold)
@@ -371,12 +379,141 @@ def full_run(folder, corner, vdd, scaffold, after_step_ns):
     per_ns = cpu_main / run_ns
     extra = settled["held_cycles"] - PRICED_CYCLES
     shortest_ns = run_ns - extra * PERIOD * 1e9 if extra >= 0 else math.nan
-    return figures | settled | {
+    figures = figures | settled | {
         "run_ns": run_ns, "step_ns": first * 1e9, "settle_after_step_ns": settled["settle_ns"] - first * 1e9,
         "pre_cpu_s": cpu_pre, "run_cpu_s": cpu_main, "run_cpu_s_per_ns": per_ns, "full_cpu_s": cpu_pre + cpu_main,
         "priced_run_ns": shortest_ns,
         "priced_cpu_s": figures["fit_cpu_s"] + cpu_pre + per_ns * shortest_ns,
     }
+    edges = math.floor((run_ns * 1e-9 - first) / PERIOD) - 1
+    return figures, Comparison(channel, band, fit, preset, fit_run, [("full", "loop.csv", edges)])
+
+
+# Model comparison
+
+TRACE_HEADER = ["time_ns", "phase_error_ps", "vctrl_v", "vctrl_mean_v"]
+# rows of a recorded lock-full loop.csv that the compare command asks for (a run gives about 145)
+RECORDED_EDGES = 100
+
+
+class Comparison:
+    """What the model needs to replay this bench's runs: the channel, band, fitted ring curve,
+    preset vctrl, the fit run (for the divider delay) and each trace with its least edge count."""
+
+    def __init__(self, channel, band, fit, preset, fit_run, traces):
+        self.channel, self.band, self.fit, self.preset, self.fit_run = channel, band, fit, preset, fit_run
+        self.traces = traces
+
+
+def block_params(folder, corner, vdd, band, fit, fit_run):
+    """Model parameters of the channel's band: this bench's ring fit, and the pump, filter, divider
+    delay and PFD overlap measured by the model bench's functions."""
+    pump_found = model_bench.measure_pump(folder, vdd)
+    vmid = pump_found["vmid_v"]
+    filter_found = model_bench.measure_filter(folder, vdd, vmid)
+    overlap = model_bench.measure_overlap(folder, vdd)
+    delay = model_bench.divider_delay([fit_run], vdd)
+    volts, frequency = (tuple(float(value) for value in column) for column in fit)
+    model_bench.check_finite([vmid, delay, overlap["overlap_s"], *filter_found.values(), *volts, *frequency,
+                              *pump_found["up_a"], *pump_found["dn_a"]])
+    # The phase step uses neither the trim step nor the preset's time constant, which this
+    # bench does not measure, so they are left NaN and any use of them would show.
+    params = loop_model.Params(
+        corner=corner, vdd=vdd, f_ref=F_REF, vmid=vmid,
+        band_vmid={band: float(np.interp(vmid, volts, frequency))}, curves={band: (volts, frequency)},
+        trim_step_deg=math.nan,
+        pump_vctrl=tuple(pump_found["vctrl_v"]), pump_up=tuple(pump_found["up_a"]), pump_dn=tuple(pump_found["dn_a"]),
+        r=filter_found["r_ohm"], c1=filter_found["c1_f"], c2=filter_found["c2_f"],
+        divider_delay=delay, overlap=overlap["overlap_s"], preset_vmid=vmid, preset_tau=math.nan,
+    )
+    up, down = params.pump(vmid)
+    figures = {
+        "model_vmid_v": vmid,
+        "model_up_ua": up * 1e6,
+        "model_dn_ua": down * 1e6,
+        "model_r_kohm": params.r / 1e3,
+        "model_c1_pf": params.c1 * 1e12,
+        "model_c2_pf": params.c2 * 1e12,
+        "model_divider_delay_ps": delay * 1e12,
+        "model_overlap_ps": params.overlap * 1e12,
+    }
+    return params, figures
+
+
+def read_trace(path, edges):
+    """Reference edge times and phase errors (s) of a trace written by lock.write_trace.
+
+    The trace must hold at least edges rows, one a reference period with none left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0] != TRACE_HEADER:
+        raise MeasureError(f"{path.name} does not begin with the header {','.join(TRACE_HEADER)}")
+    try:
+        values = np.array([[float(value) for value in row] for row in rows[1:]], dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if values.ndim != 2 or values.shape[0] < max(edges, 2) or values.shape[1] != len(TRACE_HEADER):
+        raise MeasureError(f"{path.name} holds {len(rows) - 1} reference edges, {max(edges, 2)} needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    times, errors = values[:, 0] * 1e-9, values[:, 1] * 1e-12
+    if np.any(np.abs(np.diff(times) / PERIOD - 1) > 0.02):
+        raise MeasureError(f"{path.name} leaves out a reference edge or is not one a period")
+    return times, errors
+
+
+def model_error(params, channel, band, vctrl, path, edges):
+    """The model's phase step from lock at vctrl, started with the trace's own first error and
+    run for as many reference edges as the trace has, against the trace (percent of the step)."""
+    _, measured = read_trace(path, edges)
+    step = float(measured[0])
+    modelled = loop_model.phase_step(params, channel, band, vctrl, step, measured.size - 1)
+    return loop_model.model_error_pct(modelled, measured, step)
+
+
+def compare_runs(folder, corner, vdd, comparison):
+    before = cpu()
+    params, figures = block_params(folder, corner, vdd, comparison.band, comparison.fit, comparison.fit_run)
+    errors = {}
+    for name, filename, edges in comparison.traces:
+        errors[name] = model_error(params, comparison.channel, comparison.band, comparison.preset,
+                                   folder / filename, edges)
+        figures[f"model_error_{name}_pct"] = errors[name]
+    figures["model_error_pct"] = max(errors.values())
+    figures["model_cpu_s"] = cpu() - before
+    return figures
+
+
+def show(figures):
+    for name, value in figures.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name}: not reached in this run")
+
+
+def compare_command(arguments):
+    """A recorded trace against the model at a parameter file, as the bench compares its own runs."""
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop compare",
+                                     description="Phase-step error of the loop model against a recorded trace")
+    parser.add_argument("params", help="parameter file written by the model bench (model_params.json)")
+    parser.add_argument("trace", help="trace of a loop run (loop.csv of make lock-full, or settle.csv)")
+    parser.add_argument("--channel", type=int, required=True)
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, help="lock vctrl of the run (V); the model's lock point when left out")
+    parser.add_argument("--edges", type=int, default=RECORDED_EDGES, help="least reference edges the trace must hold")
+    options = parser.parse_args(arguments)
+    params = loop_model.Params.load(options.params)
+    vctrl = options.vctrl
+    if vctrl is None:
+        vctrl = loop_model.lock_point(params, options.channel, options.band)
+    error = model_error(params, options.channel, options.band, vctrl, options.trace, options.edges)
+    print(f"vctrl_v = {vctrl:.6g}")
+    print(f"model_error_pct = {error:.6g}")
 
 
 def main():
@@ -387,23 +524,33 @@ def main():
     form = os.environ.get("SLIQ_LOOP_FORM", "two-run")
     if form == "full" or scaffold:
         after_step_ns = float(os.environ.get("SLIQ_LOOP_NS", FULL_AFTER_STEP_NS))
-        figures = full_run(folder, corner, vdd, scaffold, after_step_ns)
+        figures, comparison = full_run(folder, corner, vdd, scaffold, after_step_ns)
         print("form: one run, the whole loop" + (", scaffold blocks: " + " ".join(scaffold) if scaffold else
                                                  " on transistors"))
     elif form == "two-run":
-        figures = two_run(folder, corner, vdd)
+        figures, comparison = two_run(folder, corner, vdd)
         print("form: two runs; held_cycles and settle_ns from the settling run (behavioural ring and divider),"
               " tr_* and power_mw from the transistor run")
     else:
         raise SystemExit(f"SLIQ_LOOP_FORM is '{form}'; it must be two-run or full")
     print("mismatch: none, every device at its nominal threshold")
-    figures["cpu_s"] = cpu()
-    for name, value in figures.items():
-        if math.isfinite(value):
-            print(f"{name} = {value:.6g}")
-        else:
-            print(f"{name}: not reached in this run")
+    # The run's figures are out before the comparison, which can still fail the bench.
+    show(figures)
+    try:
+        found = compare_runs(folder, corner, vdd, comparison)
+    except (MeasureError, ngspice.SimulationError, loop_model.ModelError) as error:
+        print(f"model comparison failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print("model: phase step from the preset vctrl with each trace's first error, blocks measured here")
+    show(found | {"cpu_s": cpu()})
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["compare"]:
+        try:
+            compare_command(sys.argv[2:])
+        except (MeasureError, loop_model.ModelError) as error:
+            print(f"compare failed: {error}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        main()

@@ -1,11 +1,13 @@
-"""The model bench's measurement helpers on known answers."""
+"""The model bench's measurement helpers and the loop bench's model comparison, on known answers."""
 
 import math
 
 import numpy as np
 import pytest
 
-from benches import model
+from benches import loop, model
+from sliq import lock
+from sliq import model as loop_model
 from sliq.measure import MeasureError
 
 
@@ -180,3 +182,63 @@ def test_check_finite_fails_on_anything_but_numbers():
     for broken in ({"a": math.nan}, {"a": [1.0, math.inf]}, {"a": []}, {"a": None}, {"a": True}):
         with pytest.raises(MeasureError):
             model.check_finite(broken)
+
+
+# loop bench's comparison
+
+VOLTS = (0.21, 0.28, 0.35, 0.42, 0.49)
+HERTZ = (2.70e9, 2.85e9, 3.07e9, 3.26e9, 3.40e9)
+
+
+def params():
+    return loop_model.Params(
+        corner="typical", vdd=0.7, f_ref=250e6, vmid=0.35, band_vmid={4: 3.07e9}, curves={4: (VOLTS, HERTZ)},
+        trim_step_deg=math.nan, pump_vctrl=(0.07, 0.35, 0.63), pump_up=(20e-6, 20e-6, 19e-6),
+        pump_dn=(18e-6, 20e-6, 20e-6), r=7e3, c1=18e-12, c2=0.9e-12, divider_delay=24e-12, overlap=34e-12,
+        preset_vmid=0.35, preset_tau=math.nan)
+
+
+def write(path, errors, start=60e-9):
+    times = start + 4e-9 * np.arange(len(errors))
+    lock.write_trace(path, times, errors, np.full(len(errors), 0.33), np.full(len(errors), 0.33))
+
+
+def test_model_error_is_nil_on_the_models_own_step(tmp_path):
+    vctrl = loop_model.lock_point(params(), 12, 4)
+    errors = loop_model.phase_step(params(), 12, 4, vctrl, 500e-12, 30)
+    write(tmp_path / "settle.csv", errors)
+    assert loop.model_error(params(), 12, 4, vctrl, tmp_path / "settle.csv", 31) == pytest.approx(0, abs=0.05)
+
+
+def test_model_error_is_the_largest_miss_over_the_step(tmp_path):
+    vctrl = loop_model.lock_point(params(), 12, 4)
+    errors = loop_model.phase_step(params(), 12, 4, vctrl, 100e-12, 10)
+    errors[6] += 10e-12
+    errors[3] -= 4e-12
+    write(tmp_path / "transistor.csv", errors)
+    assert loop.model_error(params(), 12, 4, vctrl, tmp_path / "transistor.csv", 10) == pytest.approx(10, abs=0.1)
+
+
+def test_read_trace_gives_seconds(tmp_path):
+    write(tmp_path / "loop.csv", [500e-12, 450e-12, 380e-12])
+    times, errors = loop.read_trace(tmp_path / "loop.csv", 3)
+    assert times == pytest.approx([60e-9, 64e-9, 68e-9], rel=1e-6)
+    assert errors == pytest.approx([500e-12, 450e-12, 380e-12], rel=1e-6)
+
+
+def test_read_trace_fails_on_a_missing_short_or_garbled_trace(tmp_path):
+    path = tmp_path / "loop.csv"
+    with pytest.raises(MeasureError):
+        loop.read_trace(path, 3)
+    write(path, [500e-12, 450e-12, 380e-12, 300e-12])
+    with pytest.raises(MeasureError):
+        loop.read_trace(path, 5)
+    lines = path.read_text().splitlines()
+    for broken in (lines[1:],                                   # no header
+                   lines[:2] + lines[3:],                       # an edge left out
+                   lines[:2] + [lines[2].replace(",", ";")] + lines[3:],
+                   lines[:2] + ["64.0000,nan,0.33,0.33"] + lines[3:],
+                   lines[:2] + ["64.0000,abc,0.33,0.33"] + lines[3:]):
+        path.write_text("\n".join(broken) + "\n")
+        with pytest.raises(MeasureError):
+            loop.read_trace(path, 3)
