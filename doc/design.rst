@@ -514,27 +514,26 @@ same runs read 38.5 to 57.8% and 60.2 ps at typical.
 One-run form at the three corners
 ---------------------------------
 
-``make lock-full`` at each corner on the repaired blocks (differential tap buffers, re-centred band
-bank, PFD reset delay, replica amplifier foot), 2026-12-22, schematic, every block on
-transistors. These runs came before the doubler took its complements from ph180 and ph270 in
-place of its own inverters, and have not been rerun since: the change moves a few femtofarads of
-load between the phase outputs, and the cost per simulated nanosecond that decides the two-run
-form is not expected to move much, but the figures below are of the earlier doubler. The three corners ran side by side, each in its own output folder:
+``make lock-full`` at each corner on the blocks as they stand (differential tap buffers, re-centred
+band bank, PFD reset delay, replica amplifier foot, doubler complements from ph180 and ph270),
+2026-12-22, schematic, every block on transistors. The three corners ran side by side from a clean
+clone, each in its own output folder:
 
 =========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
 Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)
                           vctrl   cycles  40 ps for   error   power   (ns)
                           (V)             good (ns)   (ps)    (mW)
 =========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
-typical    12       4     0.328   89      60          -3.3    2.68    70 + 651   3785
-slow       13       0     0.283   108     80          -7.6    1.95    70 + 651   3628
-fast       10       15    0.321   82      148         -2.1    3.73    70 + 651   3715
+typical    12       4     0.328   91      60          -3.3    2.67    70 + 651   3792
+slow       13       0     0.282   102     92          -6.8    1.94    70 + 651   3542
+fast       10       15    0.321   82      148         -2.1    3.72    70 + 651   3734
 =========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
 
 The settle time is counted from the 500 ps step, and the simulated time is the pre-run plus the
-main run. The CPU seconds include the fit (97, 70 and 91 s). The main run cost 4.9, 4.7 and
-4.9 CPU seconds a simulated nanosecond, and the transients are in
-``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``.
+main run. The CPU seconds include the fit (32, 26 and 40 s). The main run cost 5.3, 5.0 and
+5.2 CPU seconds a simulated nanosecond, and the transients are in
+``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The runs before the doubler
+change (same code otherwise) held 89, 108 and 82 cycles for 3785, 3628 and 3715 CPU seconds.
 
 CPU cost
 --------
@@ -570,7 +569,7 @@ lock point. The 64-seed sweeps are make targets outside CI: 1278 CPU seconds for
 2183 for the trim at typical.
 
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
-would cost 2623 CPU seconds at typical (a 415 ns main run), 2159 at slow (339 ns) and 2691 at fast
+would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast
 (443 ns). Every corner is past the specification's 30 minutes, so the two-run form serves in CI at
 all three. The one-run form at every corner would take about 125 CPU minutes for the loop alone,
 against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
