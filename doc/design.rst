@@ -571,7 +571,7 @@ lock point. The 64-seed sweeps are make targets outside CI: 1278 CPU seconds for
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast
 (443 ns). Every corner is past the specification's 30 minutes, so the two-run form serves in CI at
-all three. The one-run form at every corner would take about 125 CPU minutes for the loop alone,
+all three. The one-run form at every corner would take about 121 CPU minutes for the loop alone,
 against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
 the blocks before the repair) cost 851 CPU seconds, with 4.7 CPU seconds a nanosecond in its main
 run.
