@@ -1,7 +1,6 @@
-// Start-up and lock sequencer.
-// ENABLE takes the loop from OFF through PRESET (100 cycles with vctrl held at vmid), the band
-// search and ACQUIRE, where the pump runs until the lock detector qualifies, then through the
-// trim loop to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
+// The sequencer takes the loop on ENABLE from OFF through PRESET (100 cycles with vctrl at
+// vmid), the band search and ACQUIRE, where the pump runs until the lock detector qualifies,
+// then through the trim loop to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
 // stops in FAIL. A CHANNEL write restarts at PRESET from any state but OFF, and a loss of lock
 // restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify.
 module sliq_sequencer (
