@@ -33,8 +33,8 @@ GENERATED_BY = "benches/model.py (signoff sim signoff/sliq.toml model --corner {
 # the .ci/run of 2026-12-22, less 3%, and the bands between with the period linear in the code,
 # which puts every band at or below its frequency.
 VMID_GUESS_HZ = {"typical": (4.53e9, 1.51e9), "slow": (3.30e9, 0.907e9), "fast": (6.05e9, 2.55e9)}
-# The curve runs are sized from the frequency at vmid, with a relative gain above the
-# ring's below vmid and one below it above vmid, so every step is long enough.
+# The curve runs are sized from the frequency at vmid and these relative gains below and above
+# vmid. Against the ring's gain of about 1 /V they put every level at or below its frequency.
 GAIN_BELOW_PER_V = 1.4
 GAIN_ABOVE_PER_V = 0.5
 
