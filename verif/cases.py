@@ -60,9 +60,9 @@ def _cases():
     yield from _cold_starts()
     yield from _band_steps()
     yield Case("calibration_fail_slow_ring", "calibration_fail",
-               options={"scale": 0.5, "restart": "channel"})
+               options={"side": "slow", "restart": "channel"})
     yield Case("calibration_fail_fast_ring", "calibration_fail",
-               options={"scale": 2.0, "restart": "enable"})
+               options={"side": "fast", "restart": "enable"})
     yield Case("trim_saturates_high", "trim_saturates", options={"null_code": 18})
     yield Case("trim_saturates_low", "trim_saturates", options={"null_code": -18})
     yield Case("trim_offset_plus_14mv", "trim_offset", options={"offset_v": 0.014, "null_code": 5})

@@ -208,8 +208,23 @@ async def band_step(dut, case, note):
     await lock_and_check(bench, case, note)
 
 
+def missing_scale(case, side):
+    """Frequency scale at which the ring misses the channel by 10% even at the rails.
+
+    At least a factor of 2 either way; the bands' 3:1 coverage still reaches some
+    channels at twice the frequency.
+    """
+    corner_params = params(case.corner)
+    target = case.channel * corner_params.f_ref
+    if side == "slow":
+        return min(0.5, target / (1.1 * corner_params.tuning(0).value(corner_params.vdd)))
+    return max(2.0, 1.1 * target / corner_params.tuning(15).value(0.0))
+
+
 async def calibration_fail(dut, case, note):
-    bench = await new_case(case, frequency_scale=case.options["scale"])
+    scale = missing_scale(case, case.options["side"])
+    note["scale"] = round(scale, 4)
+    bench = await new_case(case, frequency_scale=scale)
     await start(bench, case.channel)
     if await wait_state(bench, State.FAIL, FAIL_LIMIT, "with the ring out of range") is None:
         note["band"] = bench.seen.band
@@ -354,7 +369,7 @@ async def reach(bench, case, state):
         await wait_state(bench, State.LOST, 100, "with the ring pinned")
         return bench.seen.state == State.LOST
     if state == "fail":
-        set_scale(bench.plant, 0.5)
+        set_scale(bench.plant, missing_scale(case, "slow"))
         await start(bench, case.channel)
         await wait_state(bench, State.FAIL, FAIL_LIMIT, "with the ring out of range")
         return bench.seen.state == State.FAIL
@@ -437,6 +452,10 @@ def _register(case):
         global _bench
         if _bench is None:
             _bench = Bench(dut, _record["unknown"])
+            # a run filtered to later cases still starts from known inputs under reset
+            if case.kind != "time_zero":
+                _bench.drive_idle()
+                await Timer(1, unit="ps")
         note = {}
         _record["cases"][case.name] = {"passed": False, "errors": ["did not finish"], "note": note}
         save()
