@@ -97,6 +97,8 @@ def summarize(outcome, record):
         detail = " ".join(f"{key}={value}" for key, value in sorted(entry.get("note", {}).items()))
         lines.append(f"{case.name}: {result}  {detail}".rstrip())
         if result != "pass":
+            if entry.get("error_count"):
+                lines.append(f"    {entry['error_count']} failed checks, the first ones:")
             lines += [f"    {error}" for error in entry.get("errors", [])]
     for port, first in sorted(record["unknown"].items()):
         lines.append(f"unknown output {port}, first at {first}")

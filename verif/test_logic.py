@@ -79,11 +79,9 @@ async def new_case(case, **hooks):
 
 
 async def start(bench, channel, ctrl=ENABLE):
-    """CHANNEL then CTRL from OFF; returns the cycle of the edge where ENABLE lands."""
     if await bench.write(Address.CHANNEL, channel):
         bench.fail(f"CHANNEL write of {channel} refused")
     await bench.write(Address.CTRL, ctrl)
-    return bench.cycle
 
 
 async def wait_locked(bench, limit, what):
@@ -97,12 +95,8 @@ async def wait_state(bench, state, limit, what):
     count = await bench.until(lambda b: b.seen.state == state, limit)
     if count is None:
         bench.fail(f"state {state.name} not reached within {limit} cycles {what} "
-                   f"(state {State(b_state(bench)).name})")
+                   f"(state {bench.seen.state.name})")
     return count
-
-
-def b_state(bench):
-    return int(bench.seen.state)
 
 
 def expect_status(bench, bits, present, what):
@@ -455,7 +449,9 @@ def _register(case):
             # a run filtered to later cases still starts from known inputs under reset
             if case.kind != "time_zero":
                 _bench.drive_idle()
-                await Timer(1, unit="ps")
+        # a case that stopped in the read-only phase leaves it here
+        if case.kind != "time_zero":
+            await Timer(1, unit="ps")
         note = {}
         _record["cases"][case.name] = {"passed": False, "errors": ["did not finish"], "note": note}
         save()
@@ -465,6 +461,8 @@ def _register(case):
             await _bench.sweep()
         except BenchError as error:
             _bench.fail(f"bench: {error}")
+        except Exception as error:
+            _bench.fail(f"stopped by {type(error).__name__}: {error}")
         errors, count = _bench.take_errors()
         note["cycles"] = _bench.cycle - start_cycle
         _record["cycles"] = _bench.cycle
