@@ -40,6 +40,8 @@ class Transfer:
     done: bool = False
     prdata: int = 0
     pslverr: int = 0
+    expected: tuple = (0, 0)
+    last_of_sweep: bool = False
 
 
 class Bench:
@@ -101,7 +103,8 @@ class Bench:
         return values
 
     def controls(self, now):
-        if any(now[name] is None for name in ("en", "pump_en", "preset", "band", "ndiv", "qa", "chop", "dclk")):
+        names = ("en", "pump_en", "preset", "band", "ndiv", "qa", "chop", "dclk")
+        if any(now[name] is None for name in names):
             raise BenchError(f"cycle {self.cycle}: unknown outputs leave the plant without controls")
         return Controls(en=now["en"], pump_en=now["pump_en"], preset=now["preset"], band=now["band"],
                         ndiv=now["ndiv"], code=now["qa"] - 15, chop=now["chop"], dclk=now["dclk"])
@@ -118,9 +121,8 @@ class Bench:
                 self.fail(f"{name} = {now[name]}, model {value}")
 
         # pump off under preset and for a cycle after a band or divider change
-        before = self.previous
-        if now["pump_en"] and (now["preset"] or (before is not None and (
-                now["band"] != before["band"] or now["ndiv"] != before["ndiv"]))):
+        before = self.previous or now
+        if now["pump_en"] and (now["preset"] or now["band"] != before["band"] or now["ndiv"] != before["ndiv"]):
             self.fail(f"pump_en high with preset {now['preset']}, band {before['band']} to "
                       f"{now['band']}, ndiv {before['ndiv']} to {now['ndiv']}")
 
@@ -225,7 +227,7 @@ class Bench:
         fb_times, dout = self.plant.cycle(self.controls(now))
         rises, events = self.fb_events(fb_times)
         apb = self.apb_cycle()
-        if self.setup is not None and getattr(self.setup, "last_of_sweep", False):
+        if self.setup is not None and self.setup.last_of_sweep:
             self.sweep_waiting = False
         self.apb_model()
 
