@@ -37,6 +37,10 @@ VMID_GUESS_HZ = {"typical": (4.53e9, 1.51e9), "slow": (3.30e9, 0.907e9), "fast":
 # vmid. Against the ring's gain of about 1 /V they put every level at or below its frequency.
 GAIN_BELOW_PER_V = 1.4
 GAIN_ABOVE_PER_V = 0.5
+# Fewer counted periods than the ring bench's four, for CPU time. The band search resolves one
+# count in 64 (1.6%), so two periods at vmid are plenty; the curves keep three for the gain.
+VMID_PERIODS = 2
+CURVE_PERIODS = 3
 
 # filter admittance: 100 kHz to 100 MHz around the zero (1.3 MHz) and the pole (24 MHz)
 AC_POINTS_PER_DECADE = 3
@@ -394,11 +398,11 @@ def halves(groups, weight):
     return [part for part in split if part]
 
 
-def merged_run(name, steps, guesses, extra=()):
+def merged_run(name, steps, guesses, periods, extra=()):
     """One ring run through steps of (band, trim code, vctrl share), each sized for its guessed frequency."""
     bands, codes, levels = (list(column) for column in zip(*steps))
-    run = ring.Run(name, bands, codes, levels, ring.COUNT_PERIODS, max_step_ps=ring.step_for(guesses), extra=extra)
-    return run, ring.lengths_for(guesses, ring.COUNT_PERIODS)
+    run = ring.Run(name, bands, codes, levels, periods, max_step_ps=ring.step_for(guesses), extra=extra)
+    return run, ring.lengths_for(guesses, periods)
 
 
 def channel_bands(band_vmid_hz, channels=CHANNELS):
@@ -429,7 +433,7 @@ def measure_ring(folder, vdd, vmid, corner):
         for index, part in enumerate(halves(chosen, lambda band: 1 / guesses[band])):
             part = sorted(part)
             jobs.append(merged_run(f"vmid{'_coarse' if coarse else ''}{index}", [(band, 0, share) for band in part],
-                                   [guesses[band] for band in part]))
+                                   [guesses[band] for band in part], VMID_PERIODS))
     at_vmid = {}
     for run in pool(folder, vdd, jobs):
         at_vmid |= dict(zip(run.band, run.frequency))
@@ -454,7 +458,7 @@ def measure_ring(folder, vdd, vmid, corner):
             shares = CURVE_LEVELS if order % 2 == 0 else CURVE_LEVELS[::-1]
             steps += [(band, 0, level) for level in shares]
             frequencies += guess[band] if order % 2 == 0 else guess[band][::-1]
-        jobs.append(merged_run(f"curve{index}", steps, frequencies, extra=("v(ph0)", "v(fb)")))
+        jobs.append(merged_run(f"curve{index}", steps, frequencies, CURVE_PERIODS, extra=("v(ph0)", "v(fb)")))
     runs = pool(folder, vdd, jobs)
 
     found, spacing = {}, {}
