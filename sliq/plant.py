@@ -31,10 +31,15 @@ class Plant:
         self.comparator_offset_v = _number(comparator_offset_v, "comparator_offset_v", positive=False)
 
         self.engine = Engine(params)
-        self.tunings = {band: params.tuning(band, self.frequency_scale) for band in range(BANDS)}
+        self.set_frequency_scale(self.frequency_scale)
         self.cycles = 0
         self.dout = 0
         self.dclk = 0
+
+    def set_frequency_scale(self, scale):
+        """Every band's frequency times scale from the next period on."""
+        self.frequency_scale = _number(scale, "frequency_scale")
+        self.tunings = {band: self.params.tuning(band, self.frequency_scale) for band in range(BANDS)}
 
     @property
     def vctrl(self):

@@ -51,8 +51,7 @@ def save():
 
 # hooks changed in the middle of a case
 def set_scale(plant, scale):
-    plant.frequency_scale = scale
-    plant.tunings = {band: plant.params.tuning(band, scale) for band in plant.tunings}
+    plant.set_frequency_scale(scale)
 
 
 def pin(plant, share):
