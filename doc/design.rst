@@ -535,6 +535,158 @@ main run. The CPU seconds include the fit (32, 26 and 40 s). The main run cost 5
 ``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The runs before the doubler
 change (same code otherwise) held 89, 108 and 82 cycles for 3785, 3628 and 3715 CPU seconds.
 
+Loop model
+----------
+
+``sliq/model.py`` is a sampled model of the charge-pump loop, built from the same blocks as the
+transistor loop and nothing else: the PFD sampling at the reference, the UP and DN currents at the
+present vctrl, R, C1 and C2, the ring's frequency against vctrl on its band, the divider's delay and
+the PFD's reset overlap. It has two forms that share their parameters.
+
+The linear form treats the PFD as an impulse sampler at fref, so the open-loop gain is the alias sum
+of the continuous loop, L(e^{jωT}) = Σ Lc(j(ω + m·2π/T)) with Lc(s) = Icp·Z(s)·Kvco·e^{-s·delay}/(N·s),
+which the model evaluates in closed form. Icp is the mean of UP and DN at the lock vctrl and Kvco
+the slope of the measured curve there. The bandwidth is the first fall of |L/(1 + L)| below
+1/√2 and the phase margin is read at the first unity crossing of |L|. Against the continuous
+model of ``sliq/loop.py`` it gives about 3° more margin, since its integral path has no half-period
+delay, and the two agree to 1e-4 at 10 kHz (``tests/test_model.py``).
+
+The time-domain form steps one reference period at a time and is event-driven inside it. A
+tristate PFD sets UP at the reference edge and DN at the feedback edge and clears both the overlap
+time after both are set, the filter is solved exactly between events, and the ring's cycle count
+integrates f(band, vctrl(t)) to about 0.1 ps a period, with fb rising the divider delay after every
+N-th ring cycle. Preset pulls vctrl and the C1 node to vmid with the measured time constant, and en
+low holds vctrl at zero and stops the ring. ``sliq/plant.py`` wraps it with the duty detector
+(averaged difference 2·vdd·trim step/180 volts a code, plus a comparator offset) and the hooks the
+logic bench needs. A cold start steps the register-level logic model (``sliq/logic.py``) and the
+plant together from the ENABLE write until LOCKED, with a limit of 2500 reference cycles that
+counts as a failed start.
+
+Model bench
+~~~~~~~~~~~
+
+``benches/model.py`` measures the blocks on transistors at the corner and writes them into
+``model_params.json`` in its run folder: the ring (the ring bench's deck with its real loads) at
+vmid on all 16 bands and at 0.3, 0.4, 0.5, 0.6 and 0.7 vdd on the band nearest each channel at
+vmid, the trim step on channel 13's band at codes -15 and +15, the divider's delay from ph0 to fb in
+the same decks, the pump's UP and DN currents at 0.1 to 0.9 vdd with the bias generator and replica
+amplifier, R, C1 and C2 from an AC run of the filter with the pump, bias and the ring's four tuning
+gates on vctrl (a known network in the same run checks the solver to 1%), the PFD's reset overlap
+in the pump bench's deck, and the preset's time constant. A ring run starts the ring once and steps
+through several bands and levels. It counts two periods a step at vmid and three on the curves,
+which is enough for the band search (one count in 64 is 1.6%) and costs 150 CPU seconds a corner
+against 215 with four periods. It then runs the model on every channel: a cold start through the
+band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
+window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
+lowest phase margin.
+
+``make model-params`` runs the bench at the three corners and copies each parameter file to
+``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
+generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures):
+
+=====================================  =============  =============  =============
+Figure                                 Typical        Slow           Fast
+=====================================  =============  =============  =============
+vmid (V)                               0.350          0.331          0.368
+ring at vmid, band 0 to band 15 (GHz)  4.67 to 1.56   3.40 to 0.94   6.25 to 2.63
+UP and DN at 0.5 vdd (µA)              20.0, 19.9     15.9, 15.7     26.4, 26.3
+R (kΩ), C1 (pF), C2 (pF)               7.00, 18.0,    8.40, 21.6,    5.60, 14.4,
+                                       0.90           1.08           0.73
+divider delay (ps)                     23.8           32.1           18.3
+PFD overlap (ps)                       33.5           46.7           26.2
+preset time constant (ns)              36.5           55.2           22.7
+trim step (degrees a code)             0.575          0.580          0.579
+bands of channels 10, 11, 12, 13       7, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
+lock time, worst channel (µs)          2.17           2.17           2.17
+bandwidth, each channel (MHz)          7.1 to 8.3     5.7 to 7.0     8.2 to 9.8
+phase margin, lowest (°)               64.6           64.9           62.2
+window ends: bandwidth (MHz)           5.3 to 6.0     4.3 to 5.3     5.8 to 6.9
+window ends: phase margin (°)          62.7 to 63.8   64.2 to 65.1   57.5 to 60.2
+CPU (s)                                148            115            145
+=====================================  =============  =============  =============
+
+The bands are the ones the model's band search kept, and every channel locks without a retry. The
+lock time is set by the logic's own counts (100 cycles of preset, 281 of search, then four 32-cycle
+windows): 510 or 542 cycles, and 473 at fast channel 10, whose search ends on band 15 with no final
+trial. The loop pulls in from the band search's residual within the first lock window or the
+second. Slow channel 13 ends on band 0 and fast
+channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.3 MHz
+with Kvco at the top of the window at slow, is near the 4 MHz limit, but the loop never sits there:
+the lock points put every channel at 5.7 MHz or more.
+
+Model against the transistor runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench measures its own channel's blocks with the model bench's functions (its fit, the
+pump, the filter, the divider delay and the overlap, about 8 CPU seconds) and runs the model's
+phase step from the preset vctrl with each trace's own first error. The figure
+``loop.model_error_pct`` (the row model_agreement) is defined here once: for each run, the largest
+difference between the model's phase error and the run's at the same reference edge, over every
+edge after the step, as a share of the step (the run's first error), and then the worse of the
+settling run and the transistor run. In the loop bench runs of 2026-12-22 (schematic):
+
+=========  =============  ==============  =================
+Corner     Settling run   Transistor run  model_error_pct
+=========  =============  ==============  =================
+typical    1.7%           11.3%           11.3%
+slow       1.9%           8.9%            8.9%
+fast       2.0%           4.7%            4.7%
+=========  =============  ==============  =================
+
+The ``make lock-full`` runs above were compared once with the same parameter files
+(``python3 -m benches.loop compare verif/params/<corner>.json loop.csv --channel N --band B --vctrl V``
+at the runs' preset vctrl): 8.9% at typical, 20.6% at slow and 5.3% at fast. Slow is over the 20%
+of model_agreement, which CI judges on the two-run form. The one-run loop at slow catches up more
+slowly than the model and does not overshoot (103 ps left after 16 cycles where the model reaches
+zero), because the whole core's ring runs 0.32% slower at the preset vctrl than the ring bench's
+deck that the model is fitted to (``core_ring_offset``), so the loop has a frequency step to
+correct as well as the phase step. Read off the run's own feedback periods against vctrl, the
+core's ring gain at slow is 2.99 GHz/V against the model's 2.90. With the model's curve moved by
+the offset read from each trace (-0.32%, -0.15% and -0.02%), the difference falls to 1.9%, 2.7%
+and 4.5%. That is a diagnostic made by hand, not a figure of the bench. The transistor run of the
+two-run form starts at the core ring's own lock point and so has no such step.
+
+Logic and its bench
+-------------------
+
+The logic that starts and keeps the loop is described in ``doc/logic.rst``. Its self-checking bench
+(``benches/logic.py``, ``verif/``) runs the SystemVerilog in Icarus under cocotb, around the plant of
+``sliq/plant.py`` with the parameters of ``verif/params``. Each reference cycle the bench reads the
+logic's outputs, gives them to the plant, drives the feedback edges the plant returns at their
+times in the cycle, and drives the comparator's decision for the next edge. The register-level
+model runs in lockstep on the same edges, decisions and APB transfers, and every output must equal
+the model's in every cycle; every register is read through APB in both at each state change and at
+the end of each case. In every cycle pump_en must be low whenever preset is high or the band or
+divider code has just changed, and any output bit seen as X or Z counts against its port
+(``logic.unknown_outputs``, the row logic_reset). The row logic_bench counts the failed cases.
+
+==========================================  ========================================================
+Cases                                       Checks
+==========================================  ========================================================
+cold start, channels 10 to 13, every        LOCKED within 5 µs of the ENABLE write, vctrl at lock
+corner's parameters (12)                    in 0.30 to 0.70 vdd, no band fail; slow 13 and fast 10
+                                            on their end bands
+band step (9)                               ring scaled so the target crosses from band 4's vmid
+                                            frequency to band 5's at typical, vctrl in the window
+calibration that can't succeed (2)          ring too slow or too fast for any band: BAND_FAIL, FAIL,
+                                            pump off, then a restart that locks
+trim saturation (2)                         null code at +18 and -18: TRIM_SAT and TRIM_DONE, lock
+                                            held, vctrl in the window
+comparator offset ±14 mV (2)                final code equal to the null code
+ring pinned 0.5%, ±1.8%, ±3% off (8)        loss of lock within 2/ε cycles, relock with
+                                            AUTO_RELOCK, LOST and requalification without it
+fb 50 ps after and before ref (2)           LOCKED after four windows and held
+channel change while locked (3)             LOCKED and TRIM_DONE clear, pump off, relock on the new
+                                            channel (10 to 13, 13 to 10, 12 to 12)
+reset in every state (8), reset at time     outputs known and at reset values, then a full start
+zero (1)
+mixed sequence (1)                          every register and flag against the model
+==========================================  ========================================================
+
+In ``signoff sim signoff/sliq.toml logic`` (2026-12-22) every one of the 50 cases passed, with no
+unknown output, over 46,875 reference cycles for 13 CPU seconds. Only the cold starts use the slow
+and fast parameters; the other cases run at typical.
+
 CPU cost
 --------
 
