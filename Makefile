@@ -12,13 +12,11 @@ SCAFFOLD := ring_vco tap_buffer doubler out_buffer divider pfd charge_pump loop_
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# main job: the typical loop as CI runs it (settling run, then ten cycles on transistors),
-# its figures and its plot. signoff sim exits 1 while model_agreement has no model to
-# compare (it stands in signoff/pending), so its status is not taken; a failed run leaves
-# no settle.csv to plot.
+# main job: the typical loop as CI runs it (settling run, then ten cycles on transistors, and
+# the model against both), its figures and its plot
 lock: deps
 	rm -f $(SIM).loop/spec/loop/typical/settle.csv
-	-signoff sim $(CONFIG) loop --corner typical
+	signoff sim $(CONFIG) loop --corner typical
 	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/settle.csv doc/plots/lock_typical.png \
 		"Lock: loop bench settling run, typical, schematic, behavioural ring"
 

@@ -27,15 +27,18 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Filter sized for an 8 MHz closed-loop bandwidth, with Icp made as V/R so that Icp times R
        holds over rscale.
-     - ``sliq/loop.py`` sizes the filter. The model bench (bandwidth, phase_margin on every channel
-       and corner) is not built yet.
+     - ``sliq/loop.py`` sizes the filter. Model bench rows bandwidth and phase_margin on every
+       channel at every corner, from the sampled loop at the lock point, with both window ends
+       logged.
    * - 2
      - The band search keeps the band just above the target, which can need vctrl outside the
        window (0.27 vdd at typical on channel 12).
      - high
      - A last trial counts band c+1 and keeps the nearer count. Bands span at least twice half a
        step plus one count.
-     - Logic bench around the model, with targets swept across a band step. Not built yet.
+     - Logic bench cases ``band_step_0`` to ``band_step_8`` (target swept from band 4's vmid
+       frequency to band 5's, vctrl at lock within 0.30 to 0.70 vdd) and the cold starts of every
+       channel at every corner; ``tests/test_logic.py`` for the search's exact bands.
    * - 3
      - Band bank covered transistor spread only. At fast with cscale 0.8 band 15 bottoms out at
        2.81 GHz, and at slow with cscale 1.2 one pair overlaps 2.4%.
@@ -55,21 +58,24 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        degrees of quadrature.
      - high
      - The trim settles in each input order and keeps the midpoint code.
-     - Trim bench and logic bench with a 14 mV offset. Not built yet.
+     - Trim bench (each seed's comparator offset beside its code) and logic bench cases
+       ``trim_offset_plus_14mv`` and ``trim_offset_minus_14mv``.
    * - 6
      - Complements from the ring's 180 and 270 degree taps turn tap duty error into quadrature
        error (4.5 degrees at 50.5% tap duty).
      - high
      - The doubler takes the 0 and 90 degree taps only and makes both complements from them.
      - ``spice/doubler.sp`` has only the b and d inputs. The doubler bench judges single-cycle duty.
-       The trim bench log of tap duty is not built yet.
+       The trim bench logs each seed's phase-output duties. Case 14 later moved the complements
+       to ph180 and ph270.
    * - 7
      - CPU plan short by one to two orders of magnitude (the loop deck carries the 6.5 GHz write
        clock).
      - high
      - Loop run from the preset lock point with a 500 ps phase error, priced on a 50 ns trial.
-       The whole transistor loop costs about 25 CPU minutes a corner, which CI's two cores cannot
-       give three corners beside the other benches, so the two-run form serves at every corner.
+       The whole transistor loop costs about an hour of CPU a corner (``make lock-full``), past
+       the 30 minutes at which the specification allows the two-run form, which serves at every
+       corner.
      - Every bench prints ``cpu_s``, and ``make trial`` prices the one-run loop. The loop bench
        runs the two-run form in CI, with rows loop_divide_count and loop_correction_sign on the
        transistor run. The costs are in the design notes.
@@ -78,13 +84,15 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        reads off by two.
      - medium
      - The count error accumulates from lock, and a drift of two cycles drops locked.
-     - Logic bench with the ring pinned 0.5%, 1.8% and 3% off. Not built yet.
+     - Logic bench cases ``ring_pinned_*`` (0.5%, both signs of 1.8% and 3%): loss of lock
+       within 2/ε cycles.
    * - 9
      - The lock detector sampled the feedback count on the reference edge that feedback edges meet
        in lock.
      - medium
      - The Gray count is sampled on the reference's falling edge.
-     - Logic bench with feedback within 50 ps of the reference. Not built yet.
+     - Logic bench cases ``fb_ref_plus_50ps`` and ``fb_ref_minus_50ps``, and the planted fault
+       ``gray_rising_edge`` (the count sampled on the rising edge), which the bench must fail.
    * - 10
      - vctrl held at vmid while bias_gen is off, qa's stages unnamed, only the 0 degree tap loaded.
      - low
@@ -106,16 +114,16 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - When the search ends on band 0, band 0 is counted in the last trial. At band 15 the c+1
        trial is skipped. Band fail is set only if the loop then fails to lock.
-     - Logic bench on every channel and corner. Not built yet (``band_search_ends`` in
-       ``signoff/pending``).
+     - Logic bench cold starts on every channel and corner (slow channel 13 on band 0, fast
+       channel 10 on band 15) and ``tests/test_logic.py`` (band 0 counted, no trial past 15,
+       band fail only after the retry).
    * - R2.3
      - A channel write while locked has no sequence. The loop can hold a wrong band outside the
        window and stay locked, or fail to relock with auto-relock clear.
      - medium
      - A channel write clears locked and trim done and reruns preset, band search, lock and trim,
        whatever auto-relock says.
-     - Logic bench with channel changes while locked. Not built yet (``channel_change`` in
-       ``signoff/pending``).
+     - Logic bench cases ``channel_change_10_to_13``, ``_13_to_10`` and ``_12_to_12``.
    * - R3.1
      - The refit rests on one gain point (0.95 /V on band 4). The vctrl device is near threshold at
        the bottom of the window, so the gain there can fall below the 0.49 of nominal that 50° of
@@ -124,16 +132,16 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - The vctrl device is SLVT, which keeps the gain flattest. The ring bench measured 0.59 to
        1.04 /V across the window on band 4 at typical (0.62 to 1.09 of nominal). The other bands
        and corners are not measured at both window ends yet.
-     - Model bench with Kvco from both window ends on every band and corner (bandwidth,
-       phase_margin). Not built yet.
+     - Model bench: bandwidth and phase margin with Kvco at both ends of the window on every
+       channel's band at every corner, in its log (57.5° and 4.3 MHz at the worst ends). Bands
+       that carry no channel are measured at vmid only.
    * - R3.2
      - Only ph0 and ph90 carried the doubler and divider loads, so after trim the 90° to 180°
        spacing comes 0.66 ps short at slow and quadrature reaches 3.7°.
      - high
      - ``sliq_core`` and the ring bench carry a dummy doubler across ph180 and ph270 and a dummy
        first divider cell on ph90, ph180 and ph270, so all four phases see the loads of ph0.
-     - The trim bench must measure all four spacings. Not built yet (``trim_bench`` in
-       ``signoff/pending``).
+     - Trim bench row ``quadrature``, the worst of all four spacings over 16 seeds.
    * - R3.3
      - pump_en is defined for cold start only. With the pump on during a band trial the PFD's
        average current through the preset path biases the count, and a channel write from 10 to
@@ -141,8 +149,8 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - The sequencer drops pump_en whenever preset is high or the band or divider code changes,
        and a channel write runs pump off, preset, band search and acquisition.
-     - Logic bench with an assertion on every path. Not built yet (``logic`` and
-       ``channel_change`` in ``signoff/pending``).
+     - Logic bench: in every cycle of every case pump_en must be low while preset is high or
+       the band or divider code has just changed.
    * - 11
      - The ring's single-ended taps run at 57 to 60% duty, so the write clock alternates 136 and
        196 ps cycles at 3 GHz while its average reads 49.5%. The doubler bench hid it behind ideal
@@ -212,8 +220,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        channel 13 on band 0, fast channel 10 on band 15).
      - high
      - An end band goes on to acquire, and band fail is set only if lock then fails.
-     - The loop bench locks slow channel 13 on band 0 and fast channel 10 on band 15. The logic
-       and the model's cold start are not built yet (``logic``, ``band_search_ends``).
+     - The loop bench locks slow channel 13 on band 0 and fast channel 10 on band 15, and the
+       model bench's cold starts and the logic bench's cases ``cold_start_slow_13_end_band`` and
+       ``cold_start_fast_10_end_band`` lock there without band fail.
    * - 18
      - The replica amplifier's bias stack lacked the always-on copy of the enable foot.
      - low
