@@ -366,3 +366,46 @@ straight lines between codes. It stays in ``signoff/pending`` as trim_replay_swe
 the bench failed the measurement, as it must for a decision it cannot read. The bisection could
 take an unresolved step as the threshold itself, to within its resolution, or read later; it does
 neither yet, and the row stays in ``signoff/pending`` as trim_sweep_slow.
+
+Loop model and model bench
+--------------------------
+
+**A ring too slow for any band locked above the supply in the model.** With the pump currents
+held at their end values beyond the measured points (0.1 and 0.9 vdd), a cold start with the
+ring's frequency halved pumped vctrl up to 0.735 V at typical and reported lock. UP now falls
+linearly to zero at vdd and DN to zero at 0 V beyond the measured points, as a current source does
+when it runs out of headroom, and the same start ends in a retry and band fail.
+
+**The model bench cost 215 CPU seconds at typical.** It counted four periods a step, as the ring
+bench does, on 16 bands at vmid and on four five-point curves, and the ring deck costs about 2.5
+CPU seconds a simulated nanosecond here. It now counts two periods at vmid and three on the curves
+(148 s at typical, ``make model-params``, 2026-12-22), and every band kept the same channel band.
+
+**A stepped ring run read the trim spacing 1.5° off** in the first window after a change of trim
+code, because the spacing follows the trim load more slowly than the frequency settles. Each trim
+code now opens its own run on channel 13's band.
+
+**The model does not follow the one-run transistor loop at slow** (20.6% against the 20% of
+model_agreement, ``make lock-full`` of 2026-12-22 compared once by hand). The whole core's ring
+runs 0.32% slower at the preset vctrl than the ring bench's deck that the model is fitted to, so
+the transistor loop corrects a frequency step as well as the phase step and settles without the
+model's overshoot. With the model's curve moved by that offset the difference is 1.9%. The cause of
+the offset is open (``core_ring_offset`` in ``signoff/pending``); CI's model_agreement runs on the
+two-run form, whose transistor run starts at the core ring's own lock point.
+
+Logic
+-----
+
+**The override band gave a first lock window from the wrong band.** With BAND_OVR the override
+band was loaded only when PRESET ended, so the first lock window counted edges from the old band
+and lock came one window late. It is now loaded in every PRESET cycle.
+
+**The Gray counter stayed unknown in a first Icarus testbench.** The flops on ``fb`` take their
+reset only on an edge of ``rst_n`` or ``fb``, and a testbench that declared ``rst_n`` low from time
+zero gave no edge. The logic bench drives ``rst_n`` from high to low at the start, as a real reset
+does, and counts any unknown output.
+
+**A ring scaled by 2 still locked.** The logic bench's first calibration case doubled the ring's
+frequency to make every band miss channel 12, but the bands cover about 3:1 and band 15 still
+locked at 0.31 V. The bench now takes each scale from the corner's own range, at least a factor of
+2 and enough that the ring misses the target by 10% at both ends of the window.
