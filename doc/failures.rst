@@ -402,8 +402,8 @@ and lock came one window late. It is now loaded in every PRESET cycle.
 
 **The Gray counter stayed unknown in a first Icarus testbench.** The flops on ``fb`` take their
 reset only on an edge of ``rst_n`` or ``fb``, and a testbench that declared ``rst_n`` low from time
-zero gave no edge. The logic bench drives ``rst_n`` from high to low at the start, as a real reset
-does, and counts any unknown output.
+zero gave no edge. The logic bench drives ``rst_n`` low at time zero from its unknown start, which
+Icarus takes as a falling edge, and counts any unknown output.
 
 **A ring scaled by 2 still locked.** The logic bench's first calibration case doubled the ring's
 frequency to make every band miss channel 12, but the bands cover about 3:1 and band 15 still
