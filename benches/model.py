@@ -37,8 +37,8 @@ VMID_GUESS_HZ = {"typical": (4.53e9, 1.51e9), "slow": (3.30e9, 0.907e9), "fast":
 # vmid. Against the ring's gain of about 1 /V they put every level at or below its frequency.
 GAIN_BELOW_PER_V = 1.4
 GAIN_ABOVE_PER_V = 0.5
-# Fewer counted periods than the ring bench's four, for CPU time. The band search resolves one
-# count in 64 (1.6%), so two periods at vmid are plenty; the curves keep three for the gain.
+# Fewer counted periods than the ring bench, for CPU time. The band search resolves one count
+# in 64 (1.6%), so two periods at vmid are plenty; the curves keep three for the gain.
 VMID_PERIODS = 2
 CURVE_PERIODS = 3
 

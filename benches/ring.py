@@ -38,7 +38,9 @@ GRID = 10e-12
 START = 0.8e-9
 ENABLE_LATE = 0.3e-9
 SETTLE = 100e-12
-COUNT_PERIODS = 4
+# Three counted periods a level, for CPU time: every band's frequency read within 0.01% of the
+# four-period figures (typical, ring bench runs of 2026-12-22).
+COUNT_PERIODS = 3
 MARGIN = 0.96
 RETRY_STRETCH = 1.5
 PROBE_PERIODS = 2

@@ -575,7 +575,7 @@ gates on vctrl (a known network in the same run checks the solver to 1%), the PF
 in the pump bench's deck, and the preset's time constant. A ring run starts the ring once and steps
 through several bands and levels. It counts two periods a step at vmid and three on the curves,
 which is enough for the band search (one count in 64 is 1.6%) and costs 150 CPU seconds a corner
-against 215 with four periods. It then runs the model on every channel: a cold start through the
+against 215 with the ring bench's four periods. It then runs the model on every channel: a cold start through the
 band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
 window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
 lowest phase margin.
@@ -715,7 +715,8 @@ a 2 ps largest step (the divider's rows count edges) and the loop's settling run
 ring is behavioural and its fastest edges are the PFD's; the transistor run keeps 3 ps for the
 write clock. The ring bench takes a largest step of 5 ps (in runs made by hand, the ring
 frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
-vctrl levels (0.3, 0.5 and 0.7 vdd) and four counted periods a level; its relative gain figure is
+vctrl levels (0.3, 0.5 and 0.7 vdd) and three counted periods a level (every frequency within 0.01%
+of four periods in a typical run of 2026-12-22); its relative gain figure is
 the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
 lock point. The 64-seed sweeps are make targets outside CI: 1278 CPU seconds for the pump and
 2183 for the trim at typical.

@@ -377,9 +377,11 @@ linearly to zero at vdd and DN to zero at 0 V beyond the measured points, as a c
 when it runs out of headroom, and the same start ends in a retry and band fail.
 
 **The model bench cost 215 CPU seconds at typical.** It counted four periods a step, as the ring
-bench does, on 16 bands at vmid and on four five-point curves, and the ring deck costs about 2.5
+bench then did, on 16 bands at vmid and on four five-point curves, and the ring deck costs about 2.5
 CPU seconds a simulated nanosecond here. It now counts two periods at vmid and three on the curves
 (148 s at typical, ``make model-params``, 2026-12-22), and every band kept the same channel band.
+The whole spec check then cost 120.4 CPU minutes in a ``.ci/run`` on eight cores, and the ring
+bench went from four counted periods a level to three, with every frequency within 0.01%.
 
 **A stepped ring run read the trim spacing 1.5° off** in the first window after a change of trim
 code, because the spacing follows the trim load more slowly than the frequency settles. Each trim
