@@ -691,24 +691,27 @@ CPU cost
 --------
 
 CPU seconds of each bench, as each printed it, in the whole ``.ci/run`` of 2026-12-22 on a clean
-clone (eight cores here, shared by the benches that signoff runs side by side; the ring, pump and
-trim benches run two ngspice processes each, the others one):
+clone with the locked files beside it, held to two cores of this machine (``taskset -c 0,1``), as
+CI may have (the ring, pump, trim and model benches run two ngspice processes each, the others one):
 
-=========  =====  =====  =====  =========================================  =======  =======  =====
-Corner     ring   pump   trim   loop (fit + settling + transistor)         divider  doubler  sum
-=========  =====  =====  =====  =========================================  =======  =======  =====
-typical    351    277    705    799 (35 + 286 + 478)                       55       34       2221
-slow       331    264    392    736 (29 + 274 + 433)                       56       31       1810
-fast       309    393    500    791 (43 + 282 + 466)                       56       33       2082
-=========  =====  =====  =====  =========================================  =======  =======  =====
+=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
+Corner     ring   pump   trim   loop (fit + settling + transistor + model)      model  divider  doubler  logic  sum
+=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
+typical    266    276    739    778 (39 + 259 + 472 + 8)                        159    54       28       14     2314
+slow       251    264    422    717 (24 + 251 + 435 + 7)                        132    55       25              1867
+fast       238    400    496    768 (39 + 259 + 459 + 11)                       159    54       31              2146
+=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
 
-The sum is 6113 CPU seconds, 102 CPU minutes, against the 120 that the spec check may use. A
-second whole ``.ci/run`` of the same code later that day, with the locked files beside the clone,
-gave the same figures for 6959 CPU seconds (116 minutes; loop 873, 838 and 882 s, trim 785, 447
-and 566 s): the cost moves by over 10% with the load on the machine, so the margin is thin; the
-FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The whole ``.ci/run``
-(the unit tests, the spec check and the planted fault) took 103 CPU minutes and 19.6 minutes of
-wall time here, so about 52 minutes on two cores, against the specification's aim of 30 minutes.
+The sum is 6326 CPU seconds, 105 CPU minutes, against the 120 that the spec check may use; the
+FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The spec check took 57
+minutes of wall time on the two cores, against the specification's aim of 30 minutes for CI. The
+cost moves with the load on the machine: the same check on all eight cores, with every bench side
+by side, cost 120.4 CPU minutes earlier that day (ring 407, 383 and 360 s with four counted periods,
+model 217, 184 and 214 s), which is why the ring bench now counts three periods a level. The model
+bench costs most in its ring runs at vmid and on the channels' curves (53 and 80 s at typical
+on a quiet machine), and the logic bench's 50 cases take 14 s. The whole ``.ci/run`` (the unit
+tests, the spec check and the three planted faults) took 115 CPU minutes and 61.5 minutes of wall
+time on the two cores.
 The trim bench's closed run costs about 300 s at typical; the pump bench at fast reruns 23 of
 its runs at a 5 ps step after "timestep too small" at 10 ps. The doubler and divider benches take
 a 2 ps largest step (the divider's rows count edges) and the loop's settling run 4 ps, since its

@@ -21,16 +21,21 @@ bias_gen ─► ibias, vmid                                         duty_detecto
 
 This is a pre-layout design on the kit's predictive models. Every block is a hand-written SPICE
 subcircuit in `spice/`, with estimated wire and junction parasitics (`doc/parasitics.rst`), and
-the benches in `benches/` are plain ngspice decks driven from Python. The logic, the loop model and
-the bring-up driver come later and are listed in `signoff/pending`.
+the benches in `benches/` are plain ngspice decks driven from Python. The logic that starts and
+keeps the loop is SystemVerilog in `rtl/` (`doc/logic.rst`), with a register-level model in Python
+that it must match cycle for cycle. The loop model (`sliq/model.py`) is a sampled model of the
+charge-pump loop whose parameters the model bench measures on the schematic at each corner. The
+bring-up driver comes later and is listed in `signoff/pending`.
 
 ## Results
 
 Figures from one whole run of `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a
-clean clone on 2026-12-22, all from schematic simulation in ngspice with the kit's BSIM-CMG
-models. None is from the loop model or an extracted layout. The lock rows come from the loop
-bench's settling run, whose ring and divider are behavioural (fitted to the ring bench's deck at
-the corner); every other figure is from transistors alone. The pump and trim figures are the
+clean clone on 2026-12-22, held to two cores. The rows marked model come from the loop model, with
+its parameters measured by the model bench on the schematic at the corner; logic_bench and
+logic_reset come from RTL simulation in Icarus; every other figure is from schematic simulation in
+ngspice with the kit's BSIM-CMG models, and none is from an extracted layout. The lock rows come
+from the loop bench's settling run, whose ring and divider are behavioural (fitted to the ring
+bench's deck at the corner); the other schematic figures are from transistors alone. The pump and trim figures are the
 worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). That run ended
 `SIGNOFF OPEN`: every row it could not meet stands in `signoff/pending`.
 
@@ -39,18 +44,24 @@ worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). 
 | ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.28 | ring |
 | ring_high, band 0 at the window's top | at least 3.25 GHz | 5.17 | 3.70 | 6.96 | ring |
 | band_overlap, worst of 15 pairs | at least 15% | 50.2 | 21.9 | 69.3 | ring |
+| lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.17 | 2.17 | 2.17 | model |
+| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 7.07 | 5.74 | 8.22 | model |
+| phase_margin, lowest channel (model) | at least 50° | 64.6 | 64.9 | 62.2 | model |
 | lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 28 | 58 | loop (settling run) |
 | power of the locked core | at most 16 mW | 2.67 | (1.94) | (3.73) | loop (transistor run) |
 | static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 12.9 | 24.7 | 11.4 | pump |
 | duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.06 | 48.86 | 49.05 | trim |
 | quadrature, worst spacing after trim (pending) | at most 3° | 3.80 | 4.85 | 4.44 | trim |
 | reference_spur (stretch) | at most -40 dBc | -76.8 | -74.0 | -50.8 | pump |
+| model_agreement, model against the loop runs' phase-step response | at most 20% | 11.3 | 8.9 | 4.7 | loop (model against both runs) |
+| logic_bench, failed cases of 50 | 0 | 0 | | | logic (Icarus, cocotb) |
+| logic_reset, output ports ever unknown | 0 | 0 | | | logic (Icarus, cocotb) |
 | loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
 | loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 28 ps) | 1 (to 22 ps) | 1 (to -0.2 ps) | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.006 | 0.015 | ring |
-| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.11 | 0.26 | 0.19 | ring |
-| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.66 to 50.34 | 50.07 to 50.56 | 49.53 to 50.23 | ring |
+| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.005 | 0.014 | ring |
+| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.12 | 0.27 | 0.21 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.74 to 50.30 | 50.07 to 50.58 | 49.53 to 50.04 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
 | doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.93 to 50.06 | 49.48 to 50.32 | 49.80 to 50.31 | doubler |
@@ -61,13 +72,14 @@ worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). 
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
-parentheses and judged by no row. The first nine lines hold the specification's rows, the rest
-are the project's own. quadrature is missed at every corner after three recorded attempts
+parentheses and judged by no row. The first fifteen lines hold the specification's rows, the rest
+are the project's own. The logic rows are judged once, since RTL simulation has no corner; the
+logic bench runs the cold starts with every corner's model parameters. quadrature is missed at every corner after three recorded attempts
 (`doc/attempts`, `doc/failures.rst`): the buffers' random delay error and the phase outputs' mean
 duty, which the doubler's complements from ph180 and ph270 bring into the trim, both exceed the
-budget, and the plan's per-phase trim is not built. The rows lock_time, bandwidth, phase_margin,
-jitter, model_agreement and the logic and flow rows have no bench yet and stand in
-`signoff/pending`, with every part of the specification not built yet. The stretch row
+budget, and the plan's per-phase trim is not built. The rows jitter, setup_slack, hold_slack and
+route_violations have no bench yet and stand in `signoff/pending`, with every part of the
+specification not built yet. The stretch row
 jitter_stretch is not measured yet.
 
 The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
@@ -79,12 +91,25 @@ lock with the feedback 100 ps late. In the settling run at typical the phase err
 `doc/plots/lock_typical.png` and the tuning curves in `doc/plots/tuning_typical.png`, both drawn
 from the run above.
 
-The spec check cost 102 CPU minutes, priced bench by bench in `doc/design.rst`, and the whole
-`.ci/run` 103 CPU minutes: 19.6 minutes of wall time on this machine's eight cores, and about 52
-minutes on the two cores that CI may have, against the specification's aim of 30 minutes for CI
-(`ci_time` in `signoff/pending`). A second whole run of the same code on the same day, with the
-locked files beside the clone, gave the same figures for 116 CPU minutes of spec check and 117
-for the whole `.ci/run` (22 minutes of wall time): the CPU cost moves by over 10% with the load
+The model bench measures the ring on all 16 bands and on each channel's band, the pump's currents,
+the filter, the divider's delay, the PFD's overlap and the preset at the corner, and runs the
+model: every channel starts cold through the register-level logic model and locks in 1.9 to 2.2
+µs, most of it the logic's own counts (preset, band search and four lock windows). The loop bench
+compares the model's phase-step response with its two runs (the row model_agreement, defined in
+`doc/design.rst`). Against the one-run transistor loop of `make lock-full`, compared once, the
+model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: the whole core's ring runs 0.32%
+slower at slow than the ring bench's deck the model is fitted to (`core_ring_offset` in
+`signoff/pending`), which the two-run form's transistor run removes by starting at the core's own
+lock point. The logic bench closes the SystemVerilog around the model's plant in 50 cases (cold
+starts, band-search targets across a band step, calibration that can't succeed, trim saturation,
+a 14 mV comparator offset, loss of lock, feedback 50 ps either side of the reference, channel
+changes, resets in every state) and compares it with the register-level model in every cycle.
+
+The spec check cost 105 CPU minutes, priced bench by bench in `doc/design.rst`, and the whole
+`.ci/run` 115 CPU minutes and 61.5 minutes of wall time, held to two cores of this machine as CI
+may be, against the specification's aim of 30 minutes for CI (`ci_time` in `signoff/pending`). The
+same spec check on all eight cores, with every bench side by side, cost 120.4 CPU minutes earlier
+that day (before the ring bench went to three counted periods): the CPU cost moves with the load
 on the machine, so the margin under 120 is thin.
 
 ## Running it
