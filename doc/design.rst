@@ -643,7 +643,8 @@ deck that the model is fitted to (``core_ring_offset``), so the loop has a frequ
 correct as well as the phase step. Read off the run's own feedback periods against vctrl, the
 core's ring gain at slow is 2.99 GHz/V against the model's 2.90. With the model's curve moved by
 the offset read from each trace (-0.32%, -0.15% and -0.02%), the difference falls to 1.9%, 2.7%
-and 4.5%. That is a diagnostic made by hand, not a figure of the bench. The transistor run of the
+and 4.5%. That is a diagnostic made by hand, not a figure of the bench, and the slow comparison
+stays in ``signoff/pending`` (``model_lock_full_slow``) until the offset is understood. The transistor run of the
 two-run form starts at the core ring's own lock point and so has no such step.
 
 Logic and its bench
