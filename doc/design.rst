@@ -684,8 +684,9 @@ zero (1)
 mixed sequence (1)                          every register and flag against the model
 ==========================================  ========================================================
 
-In ``signoff sim signoff/sliq.toml logic`` (2026-12-22) every one of the 50 cases passed, with no
-unknown output, over 46,875 reference cycles for 13 CPU seconds. Only the cold starts use the slow
+In the logic bench of the whole ``.ci/run`` on two cores (2026-12-22; RTL in Icarus around the
+model, with the model bench's parameters from the schematic) every one of the 50 cases passed, with
+no unknown output, for 14 CPU seconds. Only the cold starts use the slow
 and fast parameters; the other cases run at typical.
 
 CPU cost
@@ -709,8 +710,8 @@ minutes of wall time on the two cores, against the specification's aim of 30 min
 cost moves with the load on the machine: the same check on all eight cores, with every bench side
 by side, cost 120.4 CPU minutes earlier that day (ring 407, 383 and 360 s with four counted periods,
 model 217, 184 and 214 s), which is why the ring bench now counts three periods a level. The model
-bench costs most in its ring runs at vmid and on the channels' curves (53 and 80 s at typical
-on a quiet machine), and the logic bench's 50 cases take 14 s. The whole ``.ci/run`` (the unit
+bench costs most in its ring runs at vmid and on the channels' curves (53 and 80 s in a model bench
+run by hand at typical on a quiet machine, 2026-12-22), and the logic bench's 50 cases take 14 s. The whole ``.ci/run`` (the unit
 tests, the spec check and the three planted faults) took 115 CPU minutes and 61.5 minutes of wall
 time on the two cores.
 The trim bench's closed run costs about 300 s at typical; the pump bench at fast reruns 23 of

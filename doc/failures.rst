@@ -372,7 +372,8 @@ Loop model and model bench
 
 **A ring too slow for any band locked above the supply in the model.** With the pump currents
 held at their end values beyond the measured points (0.1 and 0.9 vdd), a cold start with the
-ring's frequency halved pumped vctrl up to 0.735 V at typical and reported lock. UP now falls
+ring's frequency halved pumped vctrl up to 0.735 V and reported lock (a model run by hand on the
+hand-made example parameters of ``tests/cases``). UP now falls
 linearly to zero at vdd and DN to zero at 0 V beyond the measured points, as a current source does
 when it runs out of headroom, and the same start ends in a retry and band fail.
 

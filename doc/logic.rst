@@ -76,7 +76,8 @@ lock every cycle counts exactly one edge, even with ``fb`` 50 ps either side of 
 Four back-to-back windows of 32 cycles, each with a count of exactly 32, assert LOCKED. From the
 next cycle on we accumulate the drift, fb edges minus reference cycles, and a drift of two either
 way clears LOCKED and sets LOSS_OF_LOCK. A ring 1.8% slow therefore drops lock within
-2/0.018 = 111 cycles, and in 85 cycles when ``fb`` sat 50 ps late as the slip began.
+2/0.018 = 111 cycles, and in 85 cycles when ``fb`` sat 50 ps late as the slip began (register-level
+model, ``tests/test_logic.py``).
 The windows keep running while lock holds, so COUNT reads 32 every 32 cycles in a healthy loop.
 
 Trim loop

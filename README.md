@@ -96,7 +96,7 @@ the filter, the divider's delay, the PFD's overlap and the preset at the corner,
 model: every channel starts cold through the register-level logic model and locks in 1.9 to 2.2
 µs, most of it the logic's own counts (preset, band search and four lock windows). The loop bench
 compares the model's phase-step response with its two runs (the row model_agreement, defined in
-`doc/design.rst`). Against the one-run transistor loop of `make lock-full`, compared once, the
+`doc/design.rst`). Against the one-run transistor loop of `make lock-full` (schematic, 2026-12-22), compared once, the
 model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: the whole core's ring runs 0.32%
 slower at slow than the ring bench's deck the model is fitted to (`core_ring_offset` in
 `signoff/pending`), which the two-run form's transistor run removes by starting at the core's own
