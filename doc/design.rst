@@ -713,7 +713,9 @@ model 217, 184 and 214 s), which is why the ring bench now counts three periods 
 bench costs most in its ring runs at vmid and on the channels' curves (53 and 80 s in a model bench
 run by hand at typical on a quiet machine, 2026-12-22), and the logic bench's 50 cases take 14 s. The whole ``.ci/run`` (the unit
 tests, the spec check and the three planted faults) took 115 CPU minutes and 61.5 minutes of wall
-time on the two cores.
+time on the two cores. A last whole ``.ci/run`` of the same benches on all eight cores (edce0d8,
+which changes only docs over the run above) gave the same figures, with 109 CPU minutes of spec
+check and 22 minutes of wall time.
 The trim bench's closed run costs about 300 s at typical; the pump bench at fast reruns 23 of
 its runs at a 5 ps step after "timestep too small" at 10 ps. The doubler and divider benches take
 a 2 ps largest step (the divider's rows count edges) and the loop's settling run 4 ps, since its
