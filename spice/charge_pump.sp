@@ -72,7 +72,8 @@ Cw_dnst2 dnst2 vss {cwire}
 Cw_dnst3 dnst3 vss {cwire}
 Cw_dnst4 dnst4 vss {cwire}
 Cw_dnst5 dnst5 vss {cwire}
-Cw_vctrl vctrl vss {cwire}
+* vctrl runs from the pump to the loop filter and on to the four ring cells: three wire loads.
+Cw_vctrl vctrl vss {3*cwire}
 Cw_enb enb vss {cwire}
 Cw_upen upen vss {cwire}
 Cw_pden pden vss {cwire}

@@ -36,8 +36,10 @@ Nreset_n outn en vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} pse
 Ndummy_p outp vdd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Ndummy_n outn vss vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-Cw_outp outp vss {cwire}
-Cw_outn outn vss {cwire}
+* Each tap runs across the ring to two ring cells (input and skew input), its band bank, its
+* trim load and two tap buffers, so it carries two wire loads.
+Cw_outp outp vss {2*cwire}
+Cw_outn outn vss {2*cwire}
 Cw_enb enb vss {cwire}
 Cw_top_p top_p vss {cwire}
 Cw_top_n top_n vss {cwire}

@@ -42,7 +42,8 @@ Cw_a a vss {cwire}
 Cw_b b vss {cwire}
 Cw_c c vss {cwire}
 Cw_d d vss {cwire}
-Cw_out out vss {cwire}
+* The output runs from the ring to the doubler, the divider and the phase outputs: two wire loads.
+Cw_out out vss {2*cwire}
 Cw_spare spare vss {cwire}
 
 .ends tap_buffer
