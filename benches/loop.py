@@ -24,6 +24,7 @@ PHASE_STEP = 500e-12
 
 # The channel that puts vctrl nearest a window end at each corner, and its band from the
 # ring bench's lock points (lock_band_nN). The preset vctrl comes from this bench's own fit.
+# SLIQ_LOOP_CHANNEL runs another channel on the band measured here (channel_band).
 CHANNEL_BAND = {"typical": (12, 4), "slow": (13, 0), "fast": (10, 15)}
 
 # oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd
@@ -258,14 +259,60 @@ def fit_oscillator(folder, vdd, band, target):
     return [level * vdd for level in FIT_LEVELS], run.frequency, run
 
 
+def loop_channel():
+    """SLIQ_LOOP_CHANNEL as a channel number, or None when it is not set."""
+    chosen = os.environ.get("SLIQ_LOOP_CHANNEL", "")
+    if not chosen:
+        return None
+    if chosen not in [str(channel) for channel in model_bench.CHANNELS]:
+        raise SystemExit(f"SLIQ_LOOP_CHANNEL is '{chosen}'; it must be one of 10, 11, 12 or 13")
+    return int(chosen)
+
+
+def nearest_band(band_vmid_hz, channel):
+    """The model bench's band for a channel: its ring at vmid nearest N times the reference."""
+    if not all(math.isfinite(f) and f > 0 for f in band_vmid_hz.values()):
+        raise MeasureError("a band's frequency at vmid is not a positive number")
+    return model_bench.channel_bands(band_vmid_hz, [channel])[channel]
+
+
+def vmid_frequencies(folder, vdd, corner):
+    """vmid and every band's ring frequency there, measured as the model bench does.
+
+    The runs go one after another, so the bench keeps to one ngspice process.
+    """
+    vmid = model_bench.measure_pump(folder, vdd, name="band_pump")["vmid_v"]
+    guesses = model_bench.between_bands(*model_bench.VMID_GUESS_HZ[corner])
+    found = {}
+    for coarse in (False, True):
+        bands = [band for band in model_bench.BANDS if (guesses[band] < ring.COARSE_BELOW) == coarse]
+        job = model_bench.merged_run(f"band_vmid{int(coarse)}", [(band, 0, vmid / vdd) for band in bands],
+                                     [guesses[band] for band in bands], model_bench.VMID_PERIODS)
+        run = model_bench.attempt(folder, vdd, job)
+        found |= dict(zip(run.band, run.frequency))
+    return vmid, found
+
+
+def channel_band(folder, corner, vdd):
+    """The corner's own channel and band, or SLIQ_LOOP_CHANNEL's with the band the model bench
+    picks at this corner, and the figures of that choice."""
+    channel = loop_channel()
+    if channel is None:
+        return *CHANNEL_BAND[corner], {}
+    before = cpu()
+    vmid, found = vmid_frequencies(folder, vdd, corner)
+    band = nearest_band(found, channel)
+    return channel, band, {"band_vmid_v": vmid, "band_vmid_ghz": found[band] / 1e9, "band_cpu_s": cpu() - before}
+
+
 def lock_point(folder, corner, vdd):
-    """The corner's channel and band, the fitted ring curve, and the preset vctrl where it meets the channel."""
-    channel, band = CHANNEL_BAND[corner]
+    """The channel and band, the fitted ring curve, and the preset vctrl where it meets the channel."""
+    channel, band, chosen = channel_band(folder, corner, vdd)
     target = channel * F_REF
     before = cpu()
     *fit, run = fit_oscillator(folder, vdd, band, target)
     preset = tuning.vctrl_at(*fit, target)
-    figures = {"channel": channel, "band": band, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
+    figures = {"channel": channel, "band": band, **chosen, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
                "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
     figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
     return channel, band, fit, preset, figures, run
