@@ -1,6 +1,7 @@
 """Plots of bench results for the documentation."""
 
 import csv
+import textwrap
 from collections import defaultdict
 
 CHANNEL_EDGES_GHZ = (2.5, 3.25)
@@ -69,13 +70,42 @@ def lock(csv_path, png_path, title="Lock transient: loop bench settling run, typ
     plt.close(figure)
 
 
+def phase_noise(csv_path, png_path, title="Phase noise at wck by source: jitter bench, typical, estimate, schematic"):
+    """Phase noise of each source and of their sum at the write clock, from a jitter bench run (phase_noise.csv)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(csv_path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        names = [name for name in (reader.fieldnames or []) if name != "frequency_hz"]
+        rows = [{name: float(value) for name, value in row.items()} for row in reader]
+    if not rows or "total" not in names:
+        raise ValueError(f"{csv_path} holds no phase noise with a total")
+    frequency = [row["frequency_hz"] for row in rows]
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    for name in names:
+        style = {"color": "black", "lw": 2.0} if name == "total" else {"lw": 1.2}
+        axes.semilogx(frequency, [row[name] for row in rows], label=name, **style)
+    axes.set_xlabel("offset from the write clock (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(textwrap.fill(title, 90), fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+
+
 def main(argv=None):
     import sys
 
     words = sys.argv[1:] if argv is None else argv
-    plots = {"tuning": tuning, "lock": lock}
+    plots = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
     if len(words) not in (3, 4) or words[0] not in plots:
-        raise SystemExit("usage: python3 -m sliq.plots tuning|lock CSV PNG [TITLE]")
+        raise SystemExit("usage: python3 -m sliq.plots tuning|lock|phase_noise CSV PNG [TITLE]")
     plots[words[0]](*words[1:])
 
 

@@ -1,0 +1,231 @@
+Jitter
+======
+
+The write clock takes every edge from the ring, so its jitter is the ring's phase noise as the
+loop leaves it, plus the noise that the loop adds at its input (pump, filter resistor, divider)
+and what the tap buffers, the doubler and out_buffer add on the way out. The specification holds
+the jitter integrated from 10 kHz to 125 MHz at typical to 5 ps rms (row jitter), with 4 ps as a
+stretch (row jitter_stretch). ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the jitter bench (``benches/jitter.py``) builds an estimate from
+simulated sensitivities and device noise, fed into the loop model. Every figure below is that
+estimate, and no noiseless run's jitter is given as random jitter.
+
+All sources are followed in time units. A timing density S(f) in s²/Hz at the ring is the same at
+wck, since the doubler takes its edges from the ring's, and the phase noise at wck is
+L(f) = (2π·f_wck)²·S(f)/2. The integrated jitter is the square root of the sum of the sources'
+densities over the band, so the sources are taken as uncorrelated.
+
+Method
+------
+
+Lock point and loop
+~~~~~~~~~~~~~~~~~~~
+
+One channel is run, for CPU time. We take channel 13 (3.25 GHz) as the worst case at typical: it
+locks lowest in the control window (0.32 V), where the ring's tail is most starved, it runs
+fastest on the least band capacitance, and its relative gain at lock (1.06 /V) is as high as any
+channel's, which sets how the filter resistor's noise reaches the ring. Channels 10 to 12 were not
+run.
+
+The bench measures what the loop model needs itself, with the model bench's functions: the ring
+bench's deck on band 3 at 0.40, 0.45 and 0.50 of vdd gives the lock vctrl and the ring's gain
+there, and ``measure_pump``, ``measure_filter`` and ``measure_overlap`` give Icp, R, C1, C2 and
+the PFD's reset overlap. The divider's delay comes from the kick-free run below. The sampled loop
+of ``sliq/model.py`` (``linear_loop``) then gives the open-loop gain L(f), and the sources are
+shaped as follows:
+
+=====================================  ================================================================
+Source                                 Path to wck
+=====================================  ================================================================
+ring                                   free-running timing density times \|1/(1 + L)\|²
+loop filter resistor                   noise current into vctrl, times the filter impedance, times
+                                       (Kvco/f_ring)²/(2πf)², times \|1/(1 + L)\|²
+charge pump and its bias               noise current into vctrl while UP and DN overlap, referred to
+                                       the PFD input by (T_ref/Icp)², times \|L/(1 + L)\|²
+divider (with the ph0 tap buffer)      edge error of each fb edge, times \|L/(1 + L)\|²
+doubler and out_buffer (with the ph90  edge error of each wck rising edge, straight to wck
+and ph270 tap buffers)
+=====================================  ================================================================
+
+In phase units the divider and pump terms carry N·H with H = L/(1 + L). In time units, as here,
+the factor N drops out.
+
+Ring
+~~~~
+
+The ring's noise comes from its impulse sensitivity function (ISF) and its devices' noise
+currents. The bench runs the ring bench's own deck (``ring.deck``: ring, eight tap buffers,
+doubler, out_buffer and the serializer clock root, divider, phase loads and dummies) at the lock
+vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 20 charge kicks
+of 1 fC into p0, each a triangle of current 2 ps wide, against a period of 307 ps. The other
+carries the same source with no charge, so both runs take the same time points up to the first
+kick. Kicks come 1.55 periods apart and so land on 20 phases 0.05 apart. The shift of a kick is
+the change in the mean offset of all 16 ring edges (both edges of every tap) against the kick-free
+run, read over the last period before the next kick. An upset of the ring's amplitude decays
+about tenfold a period, and the mean over all 16 edges of a period cancels most of what is left.
+The shift per charge against the phase, measured from p0's rising edge, is the ISF in ps/fC.
+Kicks 14 and 19, a quarter period apart, are repeated at 2 fC two whole periods later, on their
+own phase, to show that the shift is linear in the charge. Both runs use trap with a largest step
+of 1/200 of the period (1.538 ps).
+
+For the noise we freeze the ring at 16 instants of one period of the kick-free run. Sources hold
+the eight ring nodes at their voltages there, the cells' inner nodes (tails, headers, band banks)
+stay free so that their noise reaches the held nodes, and ``.noise`` (default solver, one thread)
+gives the short-circuit noise current into p0, with each device's flicker apart from the total.
+The kit's model cards have no noise section, so these are BSIM-CMG's default noise parameters.
+Every one of the eight ring nodes is taken to carry the same ISF and noise a phase step apart,
+uncorrelated. The noise is cyclostationary, so it is combined with the ISF h(x) (edge shift per
+charge at phase x) over the cycle, in ``sliq/jitter.py``:
+
+- white current of density S(x) gives a timing drift of density 8·mean(h²·S), and a timing
+  density of that over (2πf)², the ring's 1/f² region;
+- each device's flicker is slow against the period, so it enters as the square of the cycle mean
+  of h times its current's amplitude, summed over devices, the ring's 1/f³ region.
+
+For a sinusoidal ISF and white noise this is Hajimiri's result, which ``tests/test_jitter.py``
+checks.
+
+Pump, filter and divider
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's noise comes from ``.noise`` on the pump and the bias generator, with vctrl held at the
+lock point and both UP and DN steered to vctrl, as in the reset overlap of a locked cycle. The
+steering switches send the currents to the dump node the rest of the cycle, so the white part is
+scaled by the overlap's share of the reference period and the slow flicker part by its square.
+The overlap is what ``measure_overlap`` reads in the pump bench's PFD deck. The loop filter runs
+in the same deck on a node of its own, held at the same voltage, and gives the resistor's noise
+current into vctrl.
+
+Edges
+~~~~~
+
+The tap buffers, the doubler, out_buffer and the divider add an error to each edge that they
+switch. For each node on the path of a wck rising edge (through ph90 and the true NAND, or ph270
+and the complement NAND) and of an fb rising edge (through ph0 and the first divider cell's
+modulus stage), the bench takes the node's switching instant in the kick-free run, freezes every
+net of the deck there except the ring's inner nodes, and reads the node's short-circuit noise
+current and its admittance from ``.noise``. Their ratio gives the noise voltage at the switching
+instant, with the admittance taken as at least C over the transition time, since a node cannot
+integrate noise for longer than it switches. That voltage over the slew is the edge's error, and
+the errors of a path's nodes add in power. A white edge error of rms σ at n edges a second spreads
+its power evenly up to n/2, so only 125 MHz of the 3.25 GHz that wck's white error covers falls
+in the band.
+
+What was run
+------------
+
+``signoff sim`` of the jitter bench, on a copy of ``signoff/sliq.toml`` with the bench's entry
+added, at typical, 2026-12-23, schematic with doubled wire loads (0.30 fF), nominal devices. The
+machine was shared with two whole sign-off runs and other benches.
+
+=========================================  ===========================================
+Lock point and loop (channel 13, band 3)   Figure
+=========================================  ===========================================
+lock vctrl (V)                             0.3228
+ring in the kick-free run (GHz)            3.2530
+relative gain at lock (/V)                 1.059
+Icp (µA), R (kΩ)                           19.98, 7.004
+PFD overlap (ps), as a share of T_ref      37.8, 0.94%
+divider delay, ph0 to fb (ps)              28.9
+closed-loop bandwidth (MHz)                8.43
+phase margin (°)                           64.9
+=========================================  ===========================================
+
+The ISF read from the 20 kicks has an rms of 0.269 ps/fC, a mean of 0.074 ps/fC and peaks of
++0.44 ps/fC near phase 0.5 and -0.47 ps/fC near phase 0.93. The kicks' shifts and phases are in
+``isf.csv`` in the bench's run folder, and each edge's path node in ``edges.csv``.
+
+Results
+-------
+
+Integrated jitter at wck, 10 kHz to 125 MHz, against the plan's Budgets section (model figures on
+schematic blocks, from the run above):
+
+====================================================  ==============  ===========
+Source                                                Estimate        Budget
+                                                      (ps rms)        (ps rms)
+====================================================  ==============  ===========
+ring, thermal and flicker (``jitter.ring_ps``)        0.674           2.0
+charge pump and its bias (``jitter.pump_ps``)         0.231           1.5
+loop filter resistor (``jitter.resistor_ps``)         0.923           0.8
+divider and ph0 tap buffer (``jitter.divider_ps``)    0.055           0.5
+doubler, out_buffer, ph90 and ph270 tap buffers       0.019           0.5
+(``jitter.doubler_ps``)
+total (``jitter.rms_ps``)                             **1.17**        2.7
+====================================================  ==============  ===========
+
+The total meets both rows with room to spare. The resistor is the largest term and is over its
+budget line. The loop was resized for the measured ring gain (1.06 /V here, against the 0.64 /V
+of the plan's starting values) by lowering Icp and keeping R at 7 kΩ, so the resistor's noise
+voltage now reaches the ring through 1.65 times the gain that the budget assumed. The ring itself
+sits well inside its line.
+
+The free-running ring's phase noise at 1 MHz from 3.25 GHz is -94.9 dBc/Hz, of which the thermal
+(1/f²) part alone is -96.0 dBc/Hz. The plan asks for -85 dBc/Hz or better at 1 MHz from 3 GHz in
+the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still. The pump's noise
+current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noise current at
+10 GHz is 1.01 times 4kT/R, a check of the noise run. A wck rising edge carries 98 fs rms of
+white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
+divider cell's ``mb`` node (162 fs, switching at 24 mV/ps).
+
+The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the run above,
+``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
+doubled wire loads). The resistor and the ring peak near 3 MHz, inside the loop's bandwidth, and
+the pump sets the floor below 300 kHz, where the ring and resistor terms are held down by the
+loop.
+
+Checks of the method
+--------------------
+
+===================================================  ==========================================
+Check                                                Result (run above)
+===================================================  ==========================================
+2 fC kick over twice the 1 fC shift, same phase      1.031 at phase 0.589 (shift 1.24 times the
+                                                     rms), 0.981 at phase 0.343 (0.82 times)
+kick-free run's own timing noise (edges about a      0.0007 ps, against 0.016 ps for the smallest
+quadratic over the kicks)                            shift and 0.27 ps rms
+offset before the first kick                         0 ps (same time points)
+ring frequency against the channel                   +0.09%
+===================================================  ==========================================
+
+Hand runs of the same decks (2026-12-23, an earlier schedule of 21 kicks at vctrl 0.3165 V) back
+the settings. With reltol at 1e-4 no shift moved by more than 0.0002 ps against
+ngspice's default, for 30% more CPU time, so the runs keep the default tolerances. With 5.55
+periods between kicks, five kicks read shifts 2 to 4% smaller than the 1.55-period schedule gives
+at the same phases (interpolated), so the ISF, and with it the ring term, may read a few percent
+high.
+
+CPU
+---
+
+Each part's CPU seconds as the bench printed them in the run above, on the shared machine:
+
+=================================================================  =====
+Part                                                               CPU s
+=================================================================  =====
+lock fit, pump currents, filter, PFD overlap (``block_cpu_s``)     19
+kicked and kick-free transients, 11.7 ns each (``isf_cpu_s``)      133
+ring, edge, pump and filter noise runs (``noise_cpu_s``)           23
+spectra and loop model (``model_cpu_s``)                           0.1
+whole bench (``jitter.cpu_s``)                                     176
+=================================================================  =====
+
+Two earlier runs of the bench that day, with the same figures, cost 183 and 194 CPU seconds. The
+two transients are nearly all of it: the deck carries about 580 transistors, and a largest step
+of 1.538 ps over 11.7 ns makes about 7600 steps a run.
+
+What the estimate leaves out
+----------------------------
+
+- the PFD, including its input buffers on ref and fb, and the reference's own noise;
+- supply and substrate noise, and the duty detector and trim loop while they run;
+- correlation between the ring's nodes and between its devices' noise at different nodes, and
+  the ISF of the cells' inner nodes, whose noise is taken through the tap node's ISF;
+- the tap buffers' nodes off the path of the edge (``a``, ``c``), and the cross-coupled pairs'
+  share in the delay of a path's nodes;
+- noise above half the reference that the sampling folds into the band, beyond what the sampled
+  model's L(f) carries;
+- mismatch, the slow and fast corners, and channels 10 to 12;
+- extracted parasitics: the doubled wire loads stand in for them;
+- real flicker parameters: the kit's cards have none, and BSIM-CMG's defaults may be far from
+  silicon, so the 1/f³ part and the pump's slow noise are the least certain figures here.
