@@ -1,8 +1,9 @@
 """Margins table: every row at every corner with single and doubled wire loads, from two signoff runs.
 
-    python3 -m sliq.margins SINGLE_VALUES DOUBLED_VALUES OUT.rst --single-run TEXT --doubled-run TEXT
+    python3 -m sliq.margins OUT.rst --single VALUES... --doubled VALUES... --single-run TEXT --doubled-run TEXT
 
-Each VALUES file is the spec/values.csv that signoff leaves in its output folder. The limits come
+Each VALUES file is the spec/values.csv that signoff leaves in its output folder; a side may take
+several (a whole run and a bench run on its own), and a figure found twice on one side fails. The limits come
 from signoff/sliq.toml and the file it includes. Whether a row is met is signoff's verdict; this
 table only gives the distance to the limit.
 """
@@ -52,8 +53,18 @@ def limits(config=CONFIG):
     return rows
 
 
-def values(path):
-    """spec/values.csv of a signoff run: (row, corner) -> value."""
+def values(*paths):
+    """spec/values.csv of one or more signoff runs: (row, corner) -> value."""
+    found = {}
+    for path in paths:
+        for key, value in _values(path).items():
+            if key in found:
+                raise MarginError(f"row {key[0]} at {key[1]} is in more than one of {', '.join(map(str, paths))}")
+            found[key] = value
+    return found
+
+
+def _values(path):
     found = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
@@ -141,14 +152,14 @@ def render(lines, single_run, doubled_run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("single")
-    parser.add_argument("doubled")
     parser.add_argument("out")
+    parser.add_argument("--single", nargs="+", required=True)
+    parser.add_argument("--doubled", nargs="+", required=True)
     parser.add_argument("--single-run", required=True)
     parser.add_argument("--doubled-run", required=True)
     arguments = parser.parse_args(argv)
     try:
-        lines = table(limits(), values(arguments.single), values(arguments.doubled))
+        lines = table(limits(), values(*arguments.single), values(*arguments.doubled))
     except (MarginError, OSError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

@@ -55,3 +55,11 @@ def test_limits_read_from_the_configuration():
     assert rows["ring_high"][0] == 3.25
     assert rows["jitter_stretch"][3] is True
     assert rows["duty_cycle"][:2] == (48, 52)
+
+
+def test_several_files_a_side_and_no_figure_twice(tmp_path):
+    a = write(tmp_path / "a.csv", [("ring_high", "slow", 3.35)])
+    b = write(tmp_path / "b.csv", [("jitter", "typical", 1.2)])
+    assert margins.values(a, b) == {("ring_high", "slow"): 3.35, ("jitter", "typical"): 1.2}
+    with pytest.raises(margins.MarginError):
+        margins.values(a, write(tmp_path / "c.csv", [("ring_high", "slow", 3.36)]))
