@@ -286,6 +286,8 @@ def vmid_frequencies(folder, vdd, corner):
     found = {}
     for coarse in (False, True):
         bands = [band for band in model_bench.BANDS if (guesses[band] < ring.COARSE_BELOW) == coarse]
+        if not bands:
+            continue
         job = model_bench.merged_run(f"band_vmid{int(coarse)}", [(band, 0, vmid / vdd) for band in bands],
                                      [guesses[band] for band in bands], model_bench.VMID_PERIODS)
         run = model_bench.attempt(folder, vdd, job)

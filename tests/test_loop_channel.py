@@ -54,3 +54,23 @@ def test_a_frequency_that_is_not_a_positive_number_fails(bad):
 def test_a_missing_band_fails():
     with pytest.raises(MeasureError):
         loop.nearest_band({band: f for band, f in BAND_VMID_HZ.items() if band != 3}, 12)
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_every_band_is_measured_at_vmid(monkeypatch, corner):
+    # at fast every band runs above the coarse step's 2 GHz, so one group is empty
+    runs = []
+
+    def attempt(folder, vdd, job):
+        run, _ = job
+        run.frequency = [BAND_VMID_HZ[band] for band in run.band]
+        runs.append(run)
+        return run
+
+    monkeypatch.setattr(loop.model_bench, "measure_pump", lambda *_, **__: {"vmid_v": 0.36})
+    monkeypatch.setattr(loop.model_bench, "attempt", attempt)
+    vmid, found = loop.vmid_frequencies(None, 0.7, corner)
+    assert vmid == 0.36
+    assert found == BAND_VMID_HZ
+    assert all(run.band for run in runs)
+    assert all(level == pytest.approx(0.36 / 0.7) for run in runs for level in run.levels)
