@@ -54,7 +54,9 @@ KNOWN_TOLERANCE = 0.01
 # preset transient
 PRESET_EN_AT = 1e-9
 PRESET_STOP = 800e-9
-PRESET_STEP = 0.5e-9
+# At 0.5 ns the run stopped on a too-small time step in the pump's bias (pgate) at fast with the
+# filter's C1 a decade low and doubled wire loads; 0.2 ns runs through and gives the same fit.
+PRESET_STEP = 0.2e-9
 PRESET_FIT_SPAN = (0.2, 0.95)
 PRESET_SETTLED_V = 1e-3  # vctrl moves by less than this over the last tenth of the run
 
