@@ -49,12 +49,13 @@ SMALL, LARGE, UP_SIDE, DOWN_SIDE = (0, 1), (2, 3), (1, 3), (2, 0)
 # Largest time steps. The seed runs take 10 ps: 20 ps stopped runs with "timestep too small" at
 # the PFD's reference input, and 10 ps moved the zero-charge offset by under 1 ps against 3 ps
 # (typical, by hand). The charge a few ps either side of zero is off by up to 0.05 fC at 10 ps,
-# as much as the gain run measures there, so the gain run takes 5 ps with a looser reltol, which
-# stays within 0.01 fC of 3 ps at half the cost of 3 ps.
+# as much as the gain run measures there. The gain run takes 2 ps and reltol 1e-3: at fast with
+# doubled wire loads, 5 ps and 3e-3 read a gain ratio of 0.84 where 1 ps and 1e-4 read 1.08, and
+# 2 ps and 1e-3 read within 0.05 of that at fast and 0.001 at slow (by hand, 2026-12-23).
 MAX_STEP_PS = 10
 RETRY_STEP_PS = 5
-GAIN_STEP_PS = 5
-GAIN_OPTIONS = ".option reltol=3e-3"
+GAIN_STEP_PS = 2
+GAIN_OPTIONS = ".option reltol=1e-3"
 
 # Sources are smooth functions of time with no breakpoints, since a pulse corner near a time
 # point stopped runs with "timestep too small".
