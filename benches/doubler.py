@@ -91,17 +91,30 @@ def main():
     folder = ngspice.workdir()
     print("mismatch: none (nominal devices); the trim bench covers the single cycles under mismatch")
 
-    runs = {}
+    runs, searched = {}, {}
     for channel, (band, share) in LOCK[corner].items():
         waves, start, stop = simulate(folder, vdd, channel, band, share)
         runs[channel] = figures(waves, vdd, start, stop)
         offset = runs[channel]["ring_ghz"] * 1e9 / CHANNELS[channel] - 1
+
+        # Away from the corner's own supply, temperature or passives (a crossing of the ranges)
+        # the table's point is stale, so the lock point is searched for on the ring bench's curves.
+        if abs(offset) > FREQUENCY_TOLERANCE:
+            print(f"channel {channel}: the ring ran {100 * offset:+.1f}% off its frequency on band {band} at "
+                  f"{share:g} vdd; searching for the lock point")
+            band, vctrl, _ = ring.lock_search(folder, vdd, CHANNELS[channel], band, runs[channel]["ring_ghz"] * 1e9,
+                                              name=f"search_n{channel}")
+            share = vctrl / vdd
+            searched |= {f"band_n{channel}": band, f"share_n{channel}": share}
+            waves, start, stop = simulate(folder, vdd, channel, band, share)
+            runs[channel] = figures(waves, vdd, start, stop)
+            offset = runs[channel]["ring_ghz"] * 1e9 / CHANNELS[channel] - 1
         if abs(offset) > FREQUENCY_TOLERANCE:
             print(f"channel {channel}: the ring ran {100 * offset:+.1f}% off its frequency on band {band} at "
                   f"{share:g} vdd; the lock points of this bench need a new fit", file=sys.stderr)
             return 1
 
-    printed = {}
+    printed = dict(searched)
     for channel, found in runs.items():
         printed |= {f"{name}_n{channel}": value for name, value in found.items()}
     printed |= {
@@ -121,4 +134,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"doubler bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

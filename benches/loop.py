@@ -314,6 +314,13 @@ def lock_point(folder, corner, vdd):
     before = cpu()
     *fit, run = fit_oscillator(folder, vdd, band, target)
     preset = tuning.vctrl_at(*fit, target)
+
+    # Away from the corner's own supply, temperature or passives (a crossing of the ranges) the
+    # table's band can miss the window, so the ring bench's lock search picks the band.
+    if not FIT_LEVELS[0] * vdd <= preset <= FIT_LEVELS[-1] * vdd:
+        band, _, _ = ring.lock_search(folder, vdd, target, band, fit[1][len(FIT_LEVELS) // 2])
+        *fit, run = fit_oscillator(folder, vdd, band, target)
+        preset = tuning.vctrl_at(*fit, target)
     figures = {"channel": channel, "band": band, **chosen, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
                "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
     figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}

@@ -227,6 +227,54 @@ def lengths_for(frequencies, periods):
     return [SETTLE + (periods + 1) / (MARGIN * f) for f in frequencies]
 
 
+# lock search: each try is sized for this share of the frequency expected at the window's middle
+SEARCH_SIZING = 0.75
+SEARCH_STEP = 0.08  # relative frequency change a band code, for the guess after a single band
+
+
+def lock_search(folder, vdd, target, band, seen_hz, name="search"):
+    """(band, vctrl, run) putting the ring at target with vctrl inside the window, on this bench's curves.
+
+    The search starts on band, where the ring ran at seen_hz. Each try takes one band over the
+    staircase, as the band runs of this bench do, and reads vctrl off its curve. A band that
+    misses the window gives way to the band whose period meets the target at the window's
+    middle, with the period taken as linear in the band code between the last two bands tried.
+    No band in reach raises MeasureError.
+    """
+    volts = [level * vdd for level in STAIRCASE]
+    middle_hz = {}
+    expected = seen_hz
+    for _ in BANDS:
+        run = Run(f"{name}_band{band}", band, 0, STAIRCASE, COUNT_PERIODS)
+        lengths = lengths_for([SEARCH_SIZING * expected] * len(STAIRCASE), COUNT_PERIODS)
+        try:
+            run.simulate(folder, vdd, lengths)
+        except measure.MeasureError:
+            run.simulate(folder, vdd, [length * RETRY_STRETCH for length in lengths])
+        vctrl = tuning.vctrl_at(volts, run.frequency, target)
+        if volts[0] <= vctrl <= volts[-1]:
+            return band, vctrl, run
+        middle_hz[band] = run.frequency[MIDDLE]
+
+        # the higher the code, the slower the band
+        toward = 1 if middle_hz[band] > target else -1
+        if len(middle_hz) < 2:
+            following, expected = band + toward, middle_hz[band] * (1 - toward * SEARCH_STEP)
+        else:
+            (first, f_first), (second, f_second) = list(middle_hz.items())[-2:]
+            slope = (1 / f_second - 1 / f_first) / (second - first)
+            following = round(second + (1 / target - 1 / f_second) / slope) if slope > 0 else band + toward
+            if following in middle_hz or not 0 <= following <= BANDS[-1]:
+                following = band + toward
+            expected = target
+        if following in middle_hz or not 0 <= following <= BANDS[-1]:
+            break
+        band = following
+    tried = ", ".join(f"band {code} {f / 1e9:.3f} GHz" for code, f in middle_hz.items())
+    raise measure.MeasureError(f"no band puts {target / 1e9:g} GHz inside the control window "
+                               f"(at {STAIRCASE[MIDDLE]:g} vdd: {tried})")
+
+
 def main():
     folder = ngspice.workdir()
     vdd = float(os.environ["SIGNOFF_VDD"])

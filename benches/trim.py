@@ -349,17 +349,26 @@ class Seed:
 
 
 def fit_vctrl(folder, vdd, band):
-    """vctrl that puts the band at RING_HZ, from the ring bench's deck at two levels (no mismatch)."""
+    """(band, vctrl) that put the ring at RING_HZ, from the ring bench's deck at two levels (no mismatch).
+
+    Where the corner's band needs vctrl outside the window, as at a crossing of the ranges, the
+    ring bench's lock search picks the band.
+    """
     run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS)
-    run.simulate(folder, vdd, ring.lengths_for([RING_HZ * 0.9, RING_HZ * 1.1], FIT_PERIODS))
+    lengths = ring.lengths_for([RING_HZ * 0.9, RING_HZ * 1.1], FIT_PERIODS)
+    try:
+        run.simulate(folder, vdd, lengths)
+    except measure.MeasureError:
+        run.simulate(folder, vdd, [length * ring.RETRY_STRETCH for length in lengths])
     volts = [level * vdd for level in FIT_LEVELS]
     (low, high), (f_low, f_high) = volts, run.frequency
     vctrl = low + (RING_HZ - f_low) * (high - low) / (f_high - f_low)
-    if not 0.30 * vdd <= vctrl <= 0.70 * vdd:
-        raise measure.MeasureError(f"band {band} runs at {f_low / 1e9:.3f} and {f_high / 1e9:.3f} GHz at "
-                                   f"{low:.3f} and {high:.3f} V, so {RING_HZ / 1e9} GHz needs vctrl {vctrl:.3f} V, "
-                                   f"outside the window")
-    return vctrl
+    if 0.30 * vdd <= vctrl <= 0.70 * vdd:
+        return band, vctrl
+    print(f"band {band} runs at {f_low / 1e9:.3f} and {f_high / 1e9:.3f} GHz at {low:.3f} and {high:.3f} V, "
+          f"so {RING_HZ / 1e9} GHz needs vctrl {vctrl:.3f} V, outside the window; searching for the lock point")
+    band, vctrl, _ = ring.lock_search(folder, vdd, RING_HZ, band, (f_low + f_high) / 2)
+    return band, vctrl
 
 
 def closed_points(seed):
@@ -431,8 +440,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = ngspice.workdir()
-    band = BAND[corner]
-    vctrl = fit_vctrl(folder, vdd, band)
+    band, vctrl = fit_vctrl(folder, vdd, BAND[corner])
     chosen = seeds()
     print(f"channel 13, band {band}, vctrl {vctrl:.4f} V from the fit; threshold mismatch "
           f"{1e3 * mismatch.SIGMA_ONE_FIN_V:g} mV / sqrt(nfin), seeds {chosen[0]} to {chosen[-1]}")
