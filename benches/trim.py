@@ -51,8 +51,9 @@ OFFSET_READ = 250e-12
 
 CLOSED_CORNER = "typical"
 CLOSED_DECISIONS = int(os.environ.get("SLIQ_TRIM_DECISIONS", "2"))
-# The start-up of the ring kicks the averagers by about 5 mV, which is under 0.1 mV after 18 ns.
-CLOSED_FIRST = 20e-9
+# The start-up of the ring kicks the averagers by about 5 mV. At 20 ns the comparator input was
+# still 0.9 mV off its settled value (seed 12, typical, doubled wire loads), at 40 ns it is settled.
+CLOSED_FIRST = 40e-9
 CLOSED_READ = 2e-9
 
 

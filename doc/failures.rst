@@ -412,3 +412,35 @@ Icarus takes as a falling edge, and counts any unknown output.
 frequency to make every band miss channel 12, but the bands cover about 3:1 and band 15 still
 locked at 0.31 V. The bench now takes each scale from the corner's own range, at least a factor of
 2 and enough that the ring misses the target by 10% at both ends of the window.
+
+Doubled wire loads
+------------------
+
+**The preset run stopped at fast under the loop_filter_c1 fault.** With every wire load doubled
+and the filter's C1 a decade low, the model bench's preset transient stopped at 27 ns on a
+too-small time step at the pump's bias gate (``pgate``), so the fault's phase_margin had no figure
+at fast and the fault was not caught (``signoff run`` of 2026-12-23). Single loads ran through. The
+preset run now takes a 0.2 ns step in place of 0.5 ns, which runs through and fits the same vmid
+and time constant (0.3682 V and 22.7 ns at fast, both steps, nominal filter).
+
+**The pump's gain ratio at fast fell from 1.38 to 0.84 with doubled loads**, 0.04 from its limit.
+The run's numerics moved it, not the loads. At 5 ps and reltol 3e-3 the charge two picoseconds
+either side of zero is off by about a tenth of what is measured there, and a hand rerun of the
+same deck at 1 ps and reltol 1e-4 read 1.10 and 1.08 at the two ends of the window. The gain run
+now takes 2 ps and reltol 1e-3, within 0.05 of that at fast and 0.001 at slow, for about half a
+CPU minute more a corner.
+
+**A closed-run trim decision differed from the replay's with doubled loads** (row trim_replay 1,
+seed 12 at typical, ``signoff run`` of 2026-12-23). The replay put the comparator input 0.77 mV
+past its threshold at code +1 in the straight order and took a high decision, and the circuit
+latched low. Two things add up there. The first decision came at 20 ns, before the averagers had
+recovered from the ring's start-up: the comparator input read 19.39 mV there and 18.46 mV at 60 ns
+in a hand rerun with every edge 40 ns later. The replay's averaged difference at code +1, read
+off the chain between codes 0 and +6, was also 0.57 mV above the settled input. That leaves the
+circuit 0.2 mV past its threshold, inside what the replay can resolve (about 1.5 mV, Trim bench
+above), and the circuit still latched low there. A hand rerun with a third averager section,
+which leaves no ripple at the comparator (18.50 mV), latched low too, so the 0.28 mV of ripple is
+not the cause. The threshold that the bisection finds with the averagers held and the one the
+circuit shows in the closed run differ by more than 0.2 mV, and why is not found yet. The bench
+now takes its first closed decision at 40 ns; the row stays open in ``signoff/pending`` with its
+figure.
