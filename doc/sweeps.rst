@@ -128,6 +128,12 @@ replay, matches. In the sweep of 2026-12-22 both decisions of seed 22 differed, 
 0.6 mV of its threshold (``trim_replay_sweep``). The miss therefore recurs on the same seed from
 the same cause, a replay decision within about 1 mV of the threshold, but on one decision of two.
 
+The sweep ran the trim bench as it stood before commit 5f6161e, with the first closed decision at
+20 ns. That commit moved it to 40 ns, because at 20 ns the averagers were still about 0.9 mV off
+their settled value after the ring's start-up (seed 12, typical, doubled loads). The decision
+that missed here is the one at 20 ns, so it may not recur with the bench as it stands. The sweep
+was not run again with it.
+
 Loop at both end channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
