@@ -65,6 +65,29 @@ PUMP_SWEEP = build/signoff/sliq.pump-sweep.$(CORNER)
 pump-sweep: deps
 	SLIQ_PUMP_SEEDS=sweep signoff sim $(CONFIG) pump --corner $(CORNER) --out $(PUMP_SWEEP)
 
+# The loop in the two-run form at both end channels, 10 and 13, at every corner, 13 to 15 CPU
+# minutes a run on one ngspice process (doc/sweeps.rst). Each run has its own folder
+# (build/signoff/sliq.loop-ends.CORNER.CHANNEL), and the bench measures the band that the model
+# bench would pick for the channel. make -j3 -k loop-ends runs three at a time.
+LOOP_ENDS := $(foreach corner,typical slow fast,$(foreach channel,10 13,loop-end.$(corner).$(channel)))
+.PHONY: loop-ends $(LOOP_ENDS)
+loop-ends: $(LOOP_ENDS)
+$(LOOP_ENDS): loop-end.%: deps
+	SLIQ_LOOP_CHANNEL=$(lastword $(subst ., ,$*)) signoff sim $(CONFIG) loop \
+		--corner $(firstword $(subst ., ,$*)) --out build/signoff/sliq.loop-ends.$*
+
+# Every long sweep, one after another, about 4 CPU hours: the pump sweep (16 to 19 CPU minutes)
+# and the trim sweep (about 30) at each corner, then loop-ends (about 90). A failed run does not
+# stop the others, so each leaves its record, and the target fails at the end.
+.PHONY: sweeps
+sweeps: deps
+	status=0; \
+	for corner in typical slow fast; do \
+		$(MAKE) -k pump-sweep trim-sweep CORNER=$$corner || status=1; \
+	done; \
+	$(MAKE) -k loop-ends || status=1; \
+	exit $$status
+
 # The model bench at each corner, each into its own folder, and its parameter file copied to
 # verif/params/CORNER.json for the logic bench. The files name their generator (generated_by).
 # signoff's status is not taken, since rows may still stand in signoff/pending. A corner whose
@@ -93,3 +116,32 @@ plots: deps
 
 clean:
 	rm -rf build
+
+# The whole check with the specification's single wire load (0.15 fF a net) in place of the
+# doubled load that CI judges, into its own folder. signoff's status is not taken, since it
+# judges the single-load state that is not signed off. Its spec/values.csv feeds make margins.
+# JOBS=N holds it to N cores.
+.PHONY: single-loads margins
+SINGLE = build/signoff/sliq.single
+single-loads: deps
+	-signoff run $(CONFIG) -D wire=single $(if $(JOBS),-j $(JOBS)) --out $(SINGLE)
+
+# doc/margins_table.rst from the single-load run and a doubled-load run (signoff run's folder).
+# Figures of a bench run on its own can be added on either side, e.g.
+#   make margins SINGLE_VALUES="build/signoff/sliq.single/spec/values.csv other/spec/values.csv"
+DOUBLED = build/signoff/sliq
+SINGLE_VALUES ?= $(SINGLE)/spec/values.csv
+DOUBLED_VALUES ?= $(DOUBLED)/spec/values.csv
+SINGLE_RUN ?= make single-loads
+DOUBLED_RUN ?= signoff run signoff/sliq.toml
+margins:
+	$(PYTHON) -m sliq.margins doc/margins_table.rst --single $(SINGLE_VALUES) --doubled $(DOUBLED_VALUES) \
+		--single-run "$(SINGLE_RUN)" --doubled-run "$(DOUBLED_RUN)"
+
+# the jitter bench at typical and its phase-noise plot
+.PHONY: jitter
+JITTER = build/signoff/sliq.jitter
+jitter: deps
+	signoff sim $(CONFIG) jitter --corner typical --out $(JITTER)
+	$(PYTHON) -m sliq.plots phase_noise $(JITTER)/spec/jitter/typical/phase_noise.csv doc/plots/phase_noise_typical.png \
+		"Phase noise at wck by source: jitter bench, typical, channel 13, estimate from impulse sensitivity and .noise, schematic, doubled wire loads"
