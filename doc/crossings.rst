@@ -1,0 +1,166 @@
+Crossings of the ranges
+=======================
+
+The three sign-off corners pair the slow process with the low supply and heat (slow) and the fast
+process with the high supply and cold (fast). The specification's ranges (0.7 V within 5%, -40 to
+125 °C, passives within 20%) also allow pairings that none of those corners covers, so the shortest
+bench of every block was run once at four of them, outside CI:
+
+=================  =======  ======  ===========  ===============  =======================================
+Crossing           Process  Supply  Temperature  rscale, cscale   Why
+=================  =======  ======  ===========  ===============  =======================================
+slow_cold          ss       0.665   -40 °C       1.2              slow devices and cold
+fast_hot_low       ff       0.665   125 °C       0.8              fast devices, hot, at the low supply
+slow_passive_low   ss       0.665   125 °C       0.8              slow devices against low passives
+fast_passive_high  ff       0.735   -40 °C       1.2              fast devices against high passives
+=================  =======  ======  ===========  ===============  =======================================
+
+Every run uses the doubled wire loads (0.30 fF a net, ``spice/wire_doubled.spice``), which is the
+state that signoff judges. The benches and their blocks are those of ``signoff/sliq.toml``:
+divider (div23_tspc, div23), doubler (the ring's cells driving the doubler and out_buffer), ring
+(ring cell, band bank, trim load and tap buffer, with the ring's range rows), pump (PFD, replica
+amplifier, charge pump, loop filter and bias, 16 seeds), trim (StrongARM, duty detector and trim
+loop, 16 seeds), loop (the closed loop in its two-run form) and fo4.
+
+Running a crossing
+------------------
+
+A crossing is a named corner with one or two of its settings moved by ``--at``, for example::
+
+    signoff sim signoff/sliq.toml ring --corner fast --at vdd=0.665 --at temp=125 \
+        --out build/signoff/crossings.fast_hot_low.ring
+
+``--at`` can be given twice. In that fast_hot_low run of the divider, the bench process's
+environment held SIGNOFF_CORNER=fast, SIGNOFF_PROCESS=ff, SIGNOFF_VDD=0.665, SIGNOFF_TEMP=125.0,
+SIGNOFF_RSCALE=0.8 and SIGNOFF_CSCALE=0.8 (read from ``/proc`` while it ran), and its
+``header.spice`` carried the FF models, ``.temp 125.0``, ``vdd=0.665``, ``rscale=0.8`` and
+``cscale=0.8``. The table generator reads every run's header and refuses a run whose process,
+supply, temperature or passive scales are not the crossing's, so each figure below was made where
+its column says.
+
+Note that SIGNOFF_CORNER keeps the name of the corner the crossing starts from. A bench that keys a
+constant on that name gets the named corner's value, which at a crossing can be far off. Against
+the doubler's table point for channel 10, the ring ran 13% fast at slow_cold, 10% fast at
+slow_passive_low, 25% slow at fast_hot_low and 26% slow at fast_passive_high (the band capacitors
+scale with cscale, so the passive crossings move the ring too).
+
+Bench changes
+-------------
+
+Three benches take the ring's lock band from a table of the named corners: the doubler (band and
+vctrl of channels 10 and 13), the trim bench (band of channel 13) and the loop bench (channel and
+band). At the crossings the doubler refused every run, because the ring ran more than 2% off the
+channel, and the trim and loop benches would have stopped at three of the four on a band that
+cannot reach the channel inside the control window. The benches now keep their tables but check them against a first
+measurement:
+
+- The doubler runs the table's point as before. When the ring is more than 2% off there, it
+  searches for the lock point and reruns at it.
+- The trim bench fits the table's band as before. When that needs vctrl outside 0.3 to 0.7 vdd, it
+  searches, and its fit gets one rerun with longer steps when a step is too short for its periods,
+  as the ring bench's own runs do.
+- The loop bench fits the table's band as before. When the preset falls outside the window, it
+  searches and fits the band found.
+
+The search (``ring.lock_search``) runs one band over the ring bench's three vctrl levels, as the
+ring bench does, and reads vctrl off that curve. A band that misses the window gives way to the
+band whose period meets the target at mid-window, with the period taken as linear in the band
+code between the last two bands tried (one code at a time after the first band). It stops with a
+failure when no band reaches the target. At the named corners the tables still hold, so nothing
+is searched there and CI's runs and figures do not change.
+
+In the crossing runs of 2026-12-23 (schematic, doubled wire loads, each bench's
+``command.log``) the bands found agree with the ring bench's own lock points (``lock_band_n10``
+and ``lock_band_n13``) at every crossing:
+
+=================  ==================  ==================  ================  ====================
+Crossing           Doubler, channel    Doubler, channel    Trim, channel     Loop channel and
+                   10 (vctrl/vdd)      13 (vctrl/vdd)      13 (vctrl/vdd)    band (preset/vdd)
+=================  ==================  ==================  ================  ====================
+slow_cold          3 (0.451)           1 (0.454)           1 (0.454)         13, 1 (0.466)
+fast_hot_low       9 (0.455)           5 (0.525)           5 (0.525)         10, 9 (0.460)
+slow_passive_low   3 (0.448)           0 (0.398, table)    0 (0.422, table)  13, 0 (0.424, table)
+fast_passive_high  10 (0.472)          6 (0.461)           6 (0.461)         10, 10 (0.477)
+=================  ==================  ==================  ================  ====================
+
+The loop bench keeps the named corner's channel (13 at the slow crossings, 10 at the fast ones)
+on the band that reaches it, and every lock point above lies between 0.39 and 0.53 of vdd.
+
+Results
+-------
+
+The tables below come from ``sliq/crossings.py`` (``make crossings``) and hold every row that each
+bench judges, with signoff's verdict.
+
+.. include:: crossings_table.rst
+
+Every row of the divider, doubler, ring, pump and loop benches holds at every crossing. The
+figures in parentheses below come from the whole run with doubled wire loads at the named corners
+(``signoff run signoff/sliq.toml``, 2026-12-23, schematic), and the crossings that come nearest a
+limit are these:
+
+- static_phase_error is worst at slow_passive_low (26.1 ps against 40, 25.7 at slow).
+- model_agreement is 14.0% at slow_cold against 20 (11.6% at slow, 10.2% at typical).
+- duty_cycle after trim is lowest at slow_passive_low (48.63% against 48, 48.69% at slow).
+- ring_high is lowest at slow_passive_low (3.707 GHz against 3.25, 3.657 at slow), since band 0
+  has every band capacitor switched out and cscale hardly moves it.
+
+The pump bench's gain run moved to a 2 ps step and reltol 1e-3 while these runs were made. The
+fast_hot_low and fast_passive_high pump runs in the table were repeated with it. The first runs,
+at 5 ps and reltol 3e-3, had read pump_gain_ratio 1.03 and 0.91 there against 1.07 and 1.21 now,
+with the same static phase error and spur. The slow_cold and slow_passive_low pump runs are from
+the earlier settings, which the change found within 0.001 of the finer ones at slow.
+
+The pump bench's reference spur uses a ring gain typed in for each named corner (0.87 /V at slow,
+1.11 /V at fast), so at a crossing the spur figure carries the named corner's gain. The ring
+bench's span gain there was 0.72 to 0.94 /V, which moves the spur by at most 4 dB against a margin
+of more than 20 dB.
+
+The trim bench holds duty_cycle at the three crossings where it finished and misses quadrature
+there as at every named corner (3.60°, 4.91° and 4.53° at fast_hot_low, slow_passive_low and
+fast_passive_high, against 3.81°, 4.90° and 4.42° at typical, slow and fast), which
+``signoff/pending`` already lists with three recorded attempts.
+
+Trim bench at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench stopped at slow_cold in the comparator's offset bisection. A step about 0.7 mV
+from the threshold of seed 1 (input -7.8 mV, swapped order) left the StrongARM's two sides at
+0.135 and 0.652 V when they were read, 200 ps after the clock edge, and the bench takes a side
+above 0.2 vdd (0.133 V) as an unresolved comparator. The same deck (``offset_seed1.sp`` of that
+run) was rerun in ngspice outside the bench with the read moved to 500 ps and to 1 ns
+(2026-12-23, schematic, doubled wire loads). Both reruns resolved every step fully and agreed on
+every decision, and they put the threshold 1.6 mV further out (-8.40 to -8.59 mV against
+-6.84 mV). The output latch's dout had also read 0.51 V at 250 ps in that step, where the later
+reads found it low, so the 250 ps bisection was wrong at this crossing as well as refused. The comparator
+therefore resolves well inside its 64 ns clock period, and the read time is the bench's own, the
+same that stopped the 64-seed sweep at slow (``trim_sweep_slow`` in ``signoff/pending``). A
+500 ps read cost 6.4 CPU seconds for that deck against 3.3 s, about 50 s more for the 16 seeds of
+a corner. The bench was not changed, and the duty_cycle and quadrature rows have no figure at
+slow_cold.
+
+Not run
+-------
+
+- fo4 at slow_passive_low and fast_passive_high. signoff refuses ``--at rscale`` and
+  ``--at cscale`` on a deck that uses neither, and the FO4 deck has no resistor or capacitor that
+  the passive spread scales, so those runs would repeat slow and fast.
+- trim_replay and the other typical-only rows. The trim bench runs its closed transient at typical
+  alone, so trim_replay has no figure at any crossing. power, lock_typical and parasitic_estimate
+  are judged at typical only in CI and are shown at the crossings for reference.
+- The one-run loop (``make lock-full``), about an hour of CPU a run. The crossings run the two-run
+  form that CI runs.
+
+CPU time
+--------
+
+The runs went one after another, with at most two ngspice processes at a time, on a machine that
+also ran two whole sign-off runs. The CPU column of each table is the whole ``signoff sim``
+command's, and those runs took 134 CPU minutes, of which the four loop runs took 57. About 17
+CPU minutes more went into runs that were repeated (the doubler's four first runs, refused by its
+table, the two first fast pump runs, and four divider, one doubler and two FO4 runs made before
+the CPU time was recorded) and into the three reruns of the comparator deck.
+
+The whole set is one make target, ``make crossings``, which runs every bench at every crossing
+and then writes ``doc/crossings_table.rst``. A run that misses a row or stops still leaves its
+folder, and the table records it.
