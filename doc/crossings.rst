@@ -132,9 +132,9 @@ run) was rerun in ngspice outside the bench with the read moved to 500 ps and to
 (2026-12-23, schematic, doubled wire loads). Both reruns resolved every step fully and agreed on
 every decision, and they put the threshold 1.6 mV further out (-8.40 to -8.59 mV against
 -6.84 mV). The output latch's dout had also read 0.51 V at 250 ps in that step, where the later
-reads found it low, so the 250 ps bisection was wrong at this crossing as well as refused. The comparator
-therefore resolves well inside its 64 ns clock period, and the read time is the bench's own, the
-same that stopped the 64-seed sweep at slow (``trim_sweep_slow`` in ``signoff/pending``). A
+reads found it low, so the 250 ps bisection was wrong at this crossing as well as refused.
+The comparator therefore resolves well inside its 64 ns clock period, and the read time is the
+bench's own, the same that stopped the 64-seed sweep at slow (``trim_sweep_slow`` in ``signoff/pending``). A
 500 ps read cost 6.4 CPU seconds for that deck against 3.3 s, about 50 s more for the 16 seeds of
 a corner. The bench was not changed, and the duty_cycle and quadrature rows have no figure at
 slow_cold.
@@ -154,8 +154,8 @@ Not run
 CPU time
 --------
 
-The runs went one after another, with at most two ngspice processes at a time, on a machine that
-also ran two whole sign-off runs. The CPU column of each table is the whole ``signoff sim``
+The runs kept to two ngspice processes at a time (two of the one-process benches side by side,
+or one ring, pump or trim run alone) on a machine that also ran two whole sign-off runs. The CPU column of each table is the whole ``signoff sim``
 command's, and those runs took 134 CPU minutes, of which the four loop runs took 57. About 17
 CPU minutes more went into runs that were repeated (the doubler's four first runs, refused by its
 table, the two first fast pump runs, and four divider, one doubler and two FO4 runs made before
