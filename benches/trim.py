@@ -47,7 +47,10 @@ SETTLE = 0.35e-9
 OFFSET_SPAN = 0.1
 OFFSET_STEPS = 10
 OFFSET_CLOCK = 50e-12
-OFFSET_READ = 250e-12
+# At 250 ps the comparator at ss, 0.665 V and -40 C had not resolved a step 0.2 mV from its
+# threshold, and the latch read mid-swing there moved the threshold by 1.6 mV. 500 ps resolved
+# every step there and gives the same thresholds as 1 ns at typical and slow (2026-12-23).
+OFFSET_READ = 500e-12
 
 CLOSED_CORNER = "typical"
 CLOSED_DECISIONS = int(os.environ.get("SLIQ_TRIM_DECISIONS", "2"))
@@ -237,6 +240,8 @@ def thresholds(log, vdd):
         for mid, decision, side_p, side_n in rows:
             if min(side_p, side_n) > 0.2 * vdd or max(side_p, side_n) < 0.8 * vdd:
                 raise measure.MeasureError(f"the comparator did not resolve {mid * 1e3:.3f} mV in order {chop}")
+            if 0.2 * vdd < decision < 0.8 * vdd:
+                raise measure.MeasureError(f"the latch was still switching at {mid * 1e3:.3f} mV in order {chop}")
             (high if decision > vdd / 2 else low).append(mid)
         if not high or not low:
             raise measure.MeasureError(f"the decision did not change over +-{OFFSET_SPAN} V in order {chop}")
