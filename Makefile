@@ -145,3 +145,27 @@ jitter: deps
 	signoff sim $(CONFIG) jitter --corner typical --out $(JITTER)
 	$(PYTHON) -m sliq.plots phase_noise $(JITTER)/spec/jitter/typical/phase_noise.csv doc/plots/phase_noise_typical.png \
 		"Phase noise at wck by source: jitter bench, typical, channel 13, estimate from impulse sensitivity and .noise, schematic, doubled wire loads"
+
+# The short benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst),
+# each into build/signoff/crossings.CROSSING.BENCH with its CPU time beside it, then the table
+# doc/crossings_table.rst from those folders. The runs go one at a time, because the ring, pump
+# and trim benches run two ngspice processes each: about 150 CPU minutes in all. A run that misses
+# a row or stops still leaves its folder, which the table records. signoff refuses rscale and
+# cscale on the FO4 deck, which has no passives, so it runs at two crossings only.
+CROSSING_OPTIONS.slow_cold := --corner slow --at temp=-40
+CROSSING_OPTIONS.fast_hot_low := --corner fast --at vdd=0.665 --at temp=125
+CROSSING_OPTIONS.slow_passive_low := --corner slow --at rscale=0.8 --at cscale=0.8
+CROSSING_OPTIONS.fast_passive_high := --corner fast --at rscale=1.2 --at cscale=1.2
+CROSSING_RUNS := $(foreach bench,divider doubler fo4 ring pump trim loop,$(foreach crossing,slow_cold fast_hot_low \
+	slow_passive_low fast_passive_high,crossing.$(crossing).$(bench)))
+CROSSING_RUNS := $(filter-out crossing.slow_passive_low.fo4 crossing.fast_passive_high.fo4,$(CROSSING_RUNS))
+.PHONY: crossings crossings-table $(CROSSING_RUNS)
+crossings: deps
+	$(MAKE) -j1 $(CROSSING_RUNS)
+	$(MAKE) crossings-table
+crossings-table:
+	$(PYTHON) -m sliq.crossings build/signoff doc/crossings_table.rst
+$(CROSSING_RUNS): crossing.%: deps
+	mkdir -p build/signoff
+	-/usr/bin/time -f "%U %S" -o build/signoff/crossings.$*.cpu signoff sim $(CONFIG) $(lastword $(subst ., ,$*)) \
+		$(CROSSING_OPTIONS.$(firstword $(subst ., ,$*))) -j 2 --out build/signoff/crossings.$*
