@@ -116,8 +116,8 @@ The pump bench's reference spur uses a ring gain typed in for each named corner 
 bench's span gain there was 0.72 to 0.94 /V, which moves the spur by at most 4 dB against a margin
 of more than 20 dB.
 
-The trim bench holds duty_cycle at the three crossings where it finished and misses quadrature
-there as at every named corner (3.60°, 4.91° and 4.53° at fast_hot_low, slow_passive_low and
+The trim bench holds duty_cycle at every crossing and misses quadrature there as at every named
+corner (4.36°, 3.60°, 4.91° and 4.53° at slow_cold, fast_hot_low, slow_passive_low and
 fast_passive_high, against 3.81°, 4.90° and 4.42° at typical, slow and fast), which
 ``signoff/pending`` already lists with three recorded attempts.
 
@@ -136,8 +136,10 @@ reads found it low, so the 250 ps bisection was wrong at this crossing as well a
 The comparator therefore resolves well inside its 64 ns clock period, and the read time is the
 bench's own, the same that stopped the 64-seed sweep at slow (``trim_sweep_slow`` in ``signoff/pending``). A
 500 ps read cost 6.4 CPU seconds for that deck against 3.3 s, about 50 s more for the 16 seeds of
-a corner. The bench was not changed, and the duty_cycle and quadrature rows have no figure at
-slow_cold.
+a corner. The bench now reads at 500 ps and fails a step whose latch is still switching, and
+``make crossing.slow_cold.trim`` was rerun with it (2026-12-23, schematic, doubled wire loads):
+every step resolved, duty_cycle held at 48.70% and quadrature read 4.36°, the figures in the
+table above.
 
 Not run
 -------

@@ -6,6 +6,13 @@ and doubles the ring clock into the write clock. These notes explain the blocks 
 the schematic, the loop they form, and how the loop is simulated. Sizes and the reasons for them
 sit beside the devices in ``spice/``.
 
+Every table here names the run that made it. Runs before 2026-12-23 carried the single wire load
+(0.15 fF) with one load a net. Since then every net carries the doubled load, and the nets that
+run across a block or between blocks carry two or three (``doc/margins.rst``), which is what CI
+judges. ``doc/margins.rst`` gives every row with single and doubled loads from two whole runs,
+and the README the figures of the last CI run. The jitter estimate is in ``doc/jitter.rst``, the
+crossings of the ranges in ``doc/crossings.rst`` and the long sweeps in ``doc/sweeps.rst``.
+
 Ring oscillator
 ---------------
 
@@ -94,7 +101,7 @@ power budget, 0.66 mW at slow and 1.09 mW at fast.
 Mismatch in the buffers is what the quadrature budget is most exposed to. The trim sets only the
 0°-to-90° spacing, so every phase output's own delay error and the difference of the ph0 and ph90
 duties land in the other spacings. The budget asks for a delay sigma of at most 0.18 ps on each
-phase output and |D0 - D90| at most 0.26% at 3 sigma. We estimated both from a sensitivity run:
+phase output and abs(D0 - D90) at most 0.26% at 3 sigma. We estimated both from a sensitivity run:
 each device of a buffer in turn shifted by +3 and -3 sigma of delvtrand (15 mV/sqrt(nfin)), on
 the ring bench's deck at vctrl 0.5 vdd, and the rise and fall delays from the pair's crossing to
 the output summed in quadrature (schematic, hand decks, 2026-12-22):
@@ -253,21 +260,11 @@ this term grew (``doc/attempts``, three attempts). The fix needs the per-phase t
 or phase-output duty held within about 0.1% of 50% at every corner; the row stays in
 ``signoff/pending``. The closed run costs about a third of the bench's CPU time at typical.
 
-The 64-seed sweep (``make trim-sweep``, seeds 1 to 64, typical, 2026-12-22, schematic) gave a
-worst single cycle of 49.02% and a worst spacing of 3.80° (3σ estimate 4.02°), the spacing from
-the same seed as the CI run, and the largest comparator offset -24.5 mV, for 2183 CPU seconds. Its closed
-run took seed 22, and both of its decisions differed from the replay's (row trim_replay 2, a
-listed miss in ``signoff/pending``): each was within 0.6 mV of its threshold in the replay, and
-the comparator input in the closed run sat 0.8 and 1.4 mV further from it than the chain's
-averaged difference gave. The CI seeds show the same gap, 0.5 and 1.0 mV, with more margin. The
-replay's figures for a code are therefore good to about 1.5 mV, about a third of a code (4.2 mV a code); a trim loop
-that lands within that of a reversal may stop a code away from the replay's, which moves
-the 0°-to-90° spacing by about 0.5° (16° over the 30 codes in a hand run of the bench's deck, typical, seed 3). At fast
-the sweep gave 49.05% and 4.44° (the same worst seeds as the CI run; 3σ estimate 4.34°) for 1649
-CPU seconds, with no closed run there. At slow it stopped at seed 29: in the bisection for the
-comparator's offset a step landed 0.1 mV from the threshold (8.98 mV), and the comparator had not
-resolved 250 ps after its clock (its two sides at 0.54 and 0.16 V), which the bench takes as a
-failed measurement; the slow sweep has no figures (``trim_sweep_slow`` in ``signoff/pending``).
+The 64-seed sweeps (``make trim-sweep`` at each corner) are recorded, with their failures, in
+``doc/sweeps.rst``. Their last runs (2026-12-23, doubled wire loads) gave 49.00% and 3.81° at
+typical and 49.01% and 4.42° at fast, seed 3 the worst spacing as in CI; the slow sweep stopped
+on an unresolved bisection step (``trim_sweep_slow``), and one closed-run decision at typical
+differed from the replay's (``trim_replay_sweep``).
 
 Divider
 -------
@@ -339,13 +336,9 @@ CPU (s)                                     246      235      358
 Overlap times the 3σ mismatch is 4.4 ps at typical, 5.0 ps at slow and 3.6 ps at fast, inside the
 6 ps of the static phase error budget. At fast 23 of the seeds' runs stopped with "timestep too
 small" at the 10 ps step and were rerun at 5 ps, which raised the CPU time over the 5 minutes
-aimed for, and the fast spur (217 µV of ripple) and the gain ratios above 1 have not been
-checked against a finer step. The 64-seed sweep (``make pump-sweep``, seeds 1 to 64, typical,
-2026-12-22, schematic) gave a worst offset of 15.1 ps (-15.1 to +14.4 ps) against the 12.9 ps of
-the 16 CI seeds, UP/DN mismatch of 10.9% at 3σ and a reference spur of -74.8 dBc, for 1278 CPU
-seconds. At slow the same sweep gave 24.7 ps (-24.7 to +16.8 ps), 9.1% and -72.6 dBc for 920 CPU
-seconds, and at fast 16.0 ps (-16.0 to +13.7 ps), 12.3% and -50.8 dBc for 1323 CPU seconds, with
-65 runs repeated at the 5 ps step.
+aimed for. The fast spur (217 µV of ripple) has not been checked against a finer step. The gain
+run now takes 2 ps, after the 5 ps run of doubled wire loads read the fast ratio 0.24 low
+(``doc/failures.rst``, Doubled wire loads). The 64-seed sweeps (``make pump-sweep``) are recorded in ``doc/sweeps.rst``.
 
 Loop
 ----
@@ -546,8 +539,8 @@ the PFD's reset overlap. It has two forms that share their parameters.
 The linear form treats the PFD as an impulse sampler at fref, so the open-loop gain is the alias sum
 of the continuous loop, L(e^{jωT}) = Σ Lc(j(ω + m·2π/T)) with Lc(s) = Icp·Z(s)·Kvco·e^{-s·delay}/(N·s),
 which the model evaluates in closed form. Icp is the mean of UP and DN at the lock vctrl and Kvco
-the slope of the measured curve there. The bandwidth is the first fall of |L/(1 + L)| below
-1/√2 and the phase margin is read at the first unity crossing of |L|. Against the continuous
+the slope of the measured curve there. The bandwidth is the first fall of \|L/(1 + L)\| below
+1/√2 and the phase margin is read at the first unity crossing of \|L\|. Against the continuous
 model of ``sliq/loop.py`` it gives about 3° more margin, since its integral path has no half-period
 delay, and the two agree to 1e-4 at 10 kHz (``tests/test_model.py``).
 
@@ -725,8 +718,7 @@ frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the C
 vctrl levels (0.3, 0.5 and 0.7 vdd) and three counted periods a level (every frequency within 0.01%
 of four periods in a typical run of 2026-12-22); its relative gain figure is
 the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
-lock point. The 64-seed sweeps are make targets outside CI: 1278 CPU seconds for the pump and
-2183 for the trim at typical.
+lock point. The long sweeps are make targets outside CI, priced in ``doc/sweeps.rst``.
 
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast

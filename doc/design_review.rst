@@ -46,7 +46,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Four bits with about 2.8:1 coverage at typical and wide bands, with the overlap rule held at
        each corner with its own cscale.
      - Ring bench at typical, slow and fast: ring_low, ring_high, band_overlap over all 15 pairs.
-       The crossings runs are not made yet.
+       The crossings (``make crossings``, 2026-12-23, schematic, doubled wire loads,
+       ``doc/crossings.rst``): ff with cscale 1.2 gives ring_low 1.70 GHz, ss with cscale 0.8
+       ring_high 3.71 GHz, and band_overlap is at least 39.5% at all four crossings.
    * - 4
      - A one-sided trim slows the ring by 0.67% a code, so code +3 loses lock at slow on the top
        channel.
@@ -198,7 +200,8 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - Two inverters after the reset NOR, sized for about 30 ps of overlap at fast and cold.
      - Pump bench row ``pump_gain_ratio`` (gain at 2 ps over gain at 20 ps) at every corner, and
-       ``static_phase_error``.
+       ``static_phase_error``. At the four crossings of the ranges the gain ratio is 1.06 to 1.21
+       (``doc/crossings.rst``).
    * - 16
      - The two-run form was justified by a one-run cost measured on older blocks.
      - medium

@@ -444,3 +444,21 @@ not the cause. The threshold that the bisection finds with the averagers held an
 circuit shows in the closed run differ by more than 0.2 mV, and why is not found yet. The bench
 now takes its first closed decision at 40 ns; the row stays open in ``signoff/pending`` with its
 figure.
+
+Crossings
+---------
+
+**Three benches could not run at the crossings of the ranges.** The doubler, trim and loop benches
+took the ring's lock band (and the doubler its vctrl) from a table of the named corners, and a
+crossing keeps its corner's name while the ring runs 10 to 26% away from it. The doubler refused
+every crossing, and the trim and loop benches would have run a band that cannot reach the channel
+inside the control window. They now check the table against a first measurement and, where it
+misses, search for the lock band (``ring.lock_search``), which found the ring bench's own lock
+bands at every crossing. At the named corners nothing is searched.
+
+**The comparator had not resolved 250 ps after its clock at slow and cold** (ss, 0.665 V, -40 °C,
+trim bench, seed 1, a bisection step 0.2 mV from the threshold), and the latch read mid-swing
+there had already given a wrong decision on an earlier step, which moved the threshold by 1.6 mV.
+The bisection now reads 500 ps after the clock and fails a step whose latch is still switching.
+At typical and slow the thresholds are the same at 250 ps, 500 ps and 1 ns (seeds 1 and 12, by
+hand). The same early read stopped the 64-seed trim sweep at slow (``trim_sweep_slow``).
