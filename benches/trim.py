@@ -47,9 +47,10 @@ SETTLE = 0.35e-9
 OFFSET_SPAN = 0.1
 OFFSET_STEPS = 10
 OFFSET_CLOCK = 50e-12
-# At 250 ps the comparator at ss, 0.665 V and -40 C had not resolved a step 0.2 mV from its
-# threshold, and the latch read mid-swing there moved the threshold by 1.6 mV. 500 ps resolved
-# every step there and gives the same thresholds as 1 ns at typical and slow (2026-12-23).
+# At 250 ps (200 ps after the clock edge) the comparator at ss, 0.665 V and -40 C had not
+# resolved a step near its threshold, and the latch read mid-swing there moved the threshold by
+# 1.6 mV. 500 ps resolved every step there and gives the same thresholds as 1 ns at typical and
+# slow (2026-12-23).
 OFFSET_READ = 500e-12
 
 CLOSED_CORNER = "typical"

@@ -456,9 +456,10 @@ inside the control window. They now check the table against a first measurement 
 misses, search for the lock band (``ring.lock_search``), which found the ring bench's own lock
 bands at every crossing. At the named corners nothing is searched.
 
-**The comparator had not resolved 250 ps after its clock at slow and cold** (ss, 0.665 V, -40 °C,
-trim bench, seed 1, a bisection step 0.2 mV from the threshold), and the latch read mid-swing
+**The comparator had not resolved at the 250 ps read, 200 ps after its clock edge, at slow and cold** (ss, 0.665 V, -40 °C,
+trim bench, seed 1, a bisection step about 0.7 mV from the threshold), and the latch read mid-swing
 there had already given a wrong decision on an earlier step, which moved the threshold by 1.6 mV.
-The bisection now reads 500 ps after the clock and fails a step whose latch is still switching.
+The bisection now reads at 500 ps, 450 ps after the edge, and fails a step whose latch is still
+switching.
 At typical and slow the thresholds are the same at 250 ps, 500 ps and 1 ns (seeds 1 and 12, by
 hand). The same early read stopped the 64-seed trim sweep at slow (``trim_sweep_slow``).
