@@ -134,7 +134,7 @@ every decision, and they put the threshold 1.6 mV further out (-8.40 to -8.59 mV
 -6.84 mV). The output latch's dout had also read 0.51 V at 250 ps in that step, where the later
 reads found it low, so the 250 ps bisection was wrong at this crossing as well as refused.
 The comparator therefore resolves well inside its 64 ns clock period, and the read time is the
-bench's own, the same that stopped the 64-seed sweep at slow (``trim_sweep_slow`` in ``signoff/pending``). A
+bench's own, the same that stopped the first 64-seed sweep at slow (``doc/sweeps.rst``). A
 500 ps read cost 6.4 CPU seconds for that deck against 3.3 s, about 50 s more for the 16 seeds of
 a corner. The bench now reads at 500 ps and fails a step whose latch is still switching, and
 ``make crossing.slow_cold.trim`` was rerun with it (2026-12-23, schematic, doubled wire loads):

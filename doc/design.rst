@@ -262,9 +262,9 @@ or phase-output duty held within about 0.1% of 50% at every corner; the row stay
 
 The 64-seed sweeps (``make trim-sweep`` at each corner) are recorded, with their failures, in
 ``doc/sweeps.rst``. Their last runs (2026-12-23, doubled wire loads) gave 49.00% and 3.81° at
-typical and 49.01% and 4.42° at fast, seed 3 the worst spacing as in CI; the slow sweep stopped
-on an unresolved bisection step (``trim_sweep_slow``), and one closed-run decision at typical
-differed from the replay's (``trim_replay_sweep``).
+typical, 48.60% and 4.90° at slow and 49.01% and 4.42° at fast, the worst spacings from the same
+seeds as in CI. One closed-run decision at typical differed from the replay's
+(``trim_replay_sweep``).
 
 Divider
 -------

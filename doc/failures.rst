@@ -365,7 +365,8 @@ straight lines between codes. It stays in ``signoff/pending`` as trim_replay_swe
 250 ps after the clock the comparator was still metastable (0.54 and 0.16 V on its two sides), so
 the bench failed the measurement, as it must for a decision it cannot read. The bisection could
 take an unresolved step as the threshold itself, to within its resolution, or read later; it does
-neither yet, and the row stays in ``signoff/pending`` as trim_sweep_slow.
+neither then. It now reads later (Crossings below), and the slow sweep of 2026-12-23 ran all 64
+seeds.
 
 Loop model and model bench
 --------------------------
@@ -462,4 +463,4 @@ there had already given a wrong decision on an earlier step, which moved the thr
 The bisection now reads at 500 ps, 450 ps after the edge, and fails a step whose latch is still
 switching.
 At typical and slow the thresholds are the same at 250 ps, 500 ps and 1 ns (seeds 1 and 12, by
-hand). The same early read stopped the 64-seed trim sweep at slow (``trim_sweep_slow``).
+hand). The same early read had stopped the 64-seed trim sweep at slow, which now runs through.

@@ -11,7 +11,7 @@ failed run, so every run leaves its record and the target fails at the end.
 Target                         Runs                                          Output folder                          CPU (2026-12-23)
 =============================  ============================================  =====================================  ====================================
 ``make pump-sweep CORNER=c``   pump bench, seeds 1 to 64, two processes      ``build/signoff/sliq.pump-sweep.c``    963 to 1149 s
-``make trim-sweep CORNER=c``   trim bench, seeds 1 to 64, two processes      ``build/signoff/sliq.trim-sweep.c``    1665 to 1834 s (slow stopped at 870)
+``make trim-sweep CORNER=c``   trim bench, seeds 1 to 64, two processes      ``build/signoff/sliq.trim-sweep.c``    1451 to 1834 s (first slow run stopped at 870)
 ``make loop-ends``             loop bench, two-run form, channels 10 and 13  ``build/signoff/sliq.loop-ends.c.N``   792 to 919 s a run
                                at each corner, one process a run
 ``make sweeps``                all of the above, one after another                                                  about 4 CPU hours
@@ -133,6 +133,34 @@ The sweep ran the trim bench as it stood before commit 5f6161e, with the first c
 their settled value after the ring's start-up (seed 12, typical, doubled loads). The decision
 that missed here is the one at 20 ns, so it may not recur with the bench as it stands. The sweep
 was not run again with it.
+
+Reruns after the bench fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three sweeps were run again on 2026-12-23 with the benches as they now stand, on doubled wire
+loads, held to six cores beside a whole ``.ci/run``.
+
+``make pump-sweep CORNER=fast``, with the gain run at 2 ps and reltol 1e-3: gain ratio 1.08 (row
+pump_gain_ratio, at least 0.8), overlap 31.6 ps, and the seed runs' figures as above (static phase
+error 15.9 ps, UP/DN mismatch 12.3% at 3σ, spur -63.9 dBc), for 1156 CPU seconds. This replaces
+the fast gain ratio and overlap of the table above.
+
+``make trim-sweep CORNER=slow``, with the comparator offset read at 500 ps, ran all 64 seeds for
+1451 CPU seconds. The worst single write-clock cycle after trim was 48.60% (seed 49, row duty_cycle
+met) and the worst spacing 4.90° (seed 11, quadrature missed as in CI, where seed 11 gave the same
+4.90°). Eight seeds are over 3°, the 3σ estimate is 4.83°, the largest comparator offset
+-24.7 mV and the picked codes run from -5 to +3. No bisection step was left unresolved, so the stop
+of the first run does not recur.
+
+``make trim-sweep CORNER=typical``, with the first closed decision at 40 ns, gave 49.00% and
+3.81° (seeds 49 and 3) again, for 1687 CPU seconds, and its closed run took seed 22 again. The
+straight-order decision at code -5 still differs from the replay's: the settled comparator input
+was -23.27 mV against the replay's -23.07 mV, so 0.85 mV past the threshold that the bisection
+found, and the comparator latched low. The swapped-order decision matches. In both misses of
+the doubled-load runs (this one and seed 12 in CI) the circuit latched low in the straight order
+where the bisection's threshold says high, by 0.85 and 0.2 mV, which points at a difference
+between the comparator's threshold with steady inputs and in the closed run rather than at the
+averagers. Its cause is not found (``trim_replay_sweep``).
 
 Loop at both end channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~
