@@ -685,31 +685,34 @@ and fast parameters; the other cases run at typical.
 CPU cost
 --------
 
-CPU seconds of each bench, as each printed it, in the whole ``.ci/run`` of 2026-12-22 on a clean
-clone with the locked files beside it, held to two cores of this machine (``taskset -c 0,1``), as
-CI may have (the ring, pump, trim and model benches run two ngspice processes each, the others one):
+CPU seconds of each bench, as each printed it, in the whole ``.ci/run`` of 2026-12-23 on a clean
+clone of b6682ea with the locked files beside it, held to two cores of this machine (``taskset -c
+0,1``), as CI may have (the ring, pump, trim and model benches run two ngspice processes each, the
+jitter bench two side by side, the others one):
 
-=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
-Corner     ring   pump   trim   loop (fit + settling + transistor + model)      model  divider  doubler  logic  sum
-=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
-typical    266    276    739    778 (39 + 259 + 472 + 8)                        159    54       28       14     2314
-slow       251    264    422    717 (24 + 251 + 435 + 7)                        132    55       25              1867
-fast       238    400    496    768 (39 + 259 + 459 + 11)                       159    54       31              2146
-=========  =====  =====  =====  ==============================================  =====  =======  =======  =====  =====
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
+Corner     ring   pump   trim   loop (fit + settling + transistor + model)      model  jitter  divider  doubler  logic  sum
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
+typical    297    271    695    682 (30 + 226 + 418 + 7)                        208    170     51       29       13     2416
+slow       286    273    372    648 (23 + 228 + 390 + 7)                        137            53       52              1821
+fast       262    317    433    706 (36 + 238 + 424 + 8)                        154            47       27              1946
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
 
-The sum is 6326 CPU seconds, 105 CPU minutes, against the 120 that the spec check may use; the
-FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The spec check took 57
-minutes of wall time on the two cores, against the specification's aim of 30 minutes for CI. The
-cost moves with the load on the machine: the same check on all eight cores, with every bench side
-by side, cost 120.4 CPU minutes earlier that day (ring 407, 383 and 360 s with four counted periods,
-model 217, 184 and 214 s), which is why the ring bench now counts three periods a level. The model
-bench costs most in its ring runs at vmid and on the channels' curves (53 and 80 s in a model bench
-run by hand at typical on a quiet machine, 2026-12-22), and the logic bench's 50 cases take 14 s. The whole ``.ci/run`` (the unit
-tests, the spec check and the three planted faults) took 115 CPU minutes and 61.5 minutes of wall
-time on the two cores. A last whole ``.ci/run`` of the same benches on all eight cores (edce0d8,
-which changes only docs over the run above) gave the same figures, with 109 CPU minutes of spec
-check and 22 minutes of wall time.
-The trim bench's closed run costs about 300 s at typical; the pump bench at fast reruns 23 of
+The sum is 6183 CPU seconds, 103 CPU minutes, against the 120 that the spec check may use; the
+FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The spec check took 55
+minutes of wall time on the two cores, against the specification's aim of 30 minutes for CI, and
+the whole ``.ci/run`` (the unit tests, the spec check and the three planted faults) 114 CPU
+minutes and 60.5 minutes of wall time. Against the run of 2026-12-22 (105 CPU minutes, single
+wire loads) the jitter bench adds 170 s, the pump's gain run at 2 ps about 20 s a corner, the trim
+bench's later comparator read and closed run about 60 s at typical, and the model bench's preset
+at 0.2 ns a few seconds; the loop's transistor run came out cheaper. The cost moves with the load
+on the machine: the first whole signoff run with doubled loads, made that morning beside six
+other busy processes with nearly the same benches, read 119 CPU minutes (ring 361, 339 and 332 s,
+model 247, 186 and 196 s), so the margin under 120 is thin. The jitter bench spends 127 s on its
+two impulse-sensitivity transients, 22 s on ``.noise`` and 19 s on the loop's block figures. The
+model bench costs most in its ring runs at vmid and on the channels' curves, and the logic bench's
+50 cases take 13 s.
+The trim bench's closed run, now 106 ns long, took about 300 s at typical before it grew by 20 ns; the pump bench at fast reruns some of
 its runs at a 5 ps step after "timestep too small" at 10 ps. The doubler and divider benches take
 a 2 ps largest step (the divider's rows count edges) and the loop's settling run 4 ps, since its
 ring is behavioural and its fastest edges are the PFD's; the transistor run keeps 3 ps for the

@@ -30,10 +30,14 @@ bring-up driver comes later and is listed in `signoff/pending`.
 ## Results
 
 Figures from one whole run of `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a
-clean clone on 2026-12-22, held to two cores. The rows marked model come from the loop model, with
+clean clone of b6682ea on 2026-12-23, held to two cores. Every net carries the doubled wire load
+that stands in for layout (0.30 fF, and two or three on the nets that run between blocks), and
+`doc/margins.rst` gives every row with single and doubled loads. The rows marked model come from the loop model, with
 its parameters measured by the model bench on the schematic at the corner; logic_bench and
-logic_reset come from RTL simulation in Icarus; every other figure is from schematic simulation in
-ngspice with the kit's BSIM-CMG models, and none is from an extracted layout. The lock rows come
+logic_reset come from RTL simulation in Icarus; jitter is an estimate from the ring's impulse sensitivity and
+device noise from `.noise`, fed through the loop model (`doc/jitter.rst`); every other figure is
+from schematic simulation in ngspice with the kit's BSIM-CMG models, and none is from an
+extracted layout. The lock rows come
 from the loop bench's settling run, whose ring and divider are behavioural (fitted to the ring
 bench's deck at the corner); the other schematic figures are from transistors alone. The pump and trim figures are the
 worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). That run ended
@@ -41,55 +45,58 @@ worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). 
 
 | Row | Limit | Typical | Slow | Fast | Bench (run) |
 |---|---|---|---|---|---|
-| ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.28 | ring |
-| ring_high, band 0 at the window's top | at least 3.25 GHz | 5.17 | 3.70 | 6.96 | ring |
-| band_overlap, worst of 15 pairs | at least 15% | 50.2 | 21.9 | 69.3 | ring |
+| ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.27 | ring |
+| ring_high, band 0 at the window's top | at least 3.25 GHz | 5.11 | 3.66 | 6.88 | ring |
+| band_overlap, worst of 15 pairs | at least 15% | 51.4 | 23.7 | 70.1 | ring |
 | lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.17 | 2.17 | 2.17 | model |
-| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 7.07 | 5.74 | 8.22 | model |
+| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 7.04 | 5.68 | 8.19 | model |
 | phase_margin, lowest channel (model) | at least 50° | 64.6 | 64.9 | 62.2 | model |
-| lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 28 | 58 | loop (settling run) |
-| power of the locked core | at most 16 mW | 2.67 | (1.94) | (3.73) | loop (transistor run) |
-| static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 12.9 | 24.7 | 11.4 | pump |
-| duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.06 | 48.86 | 49.05 | trim |
-| quadrature, worst spacing after trim (pending) | at most 3° | 3.80 | 4.85 | 4.44 | trim |
-| reference_spur (stretch) | at most -40 dBc | -76.8 | -74.0 | -50.8 | pump |
-| model_agreement, model against the loop runs' phase-step response | at most 20% | 11.3 | 8.9 | 4.7 | loop (model against both runs) |
+| jitter, wck, 10 kHz to 125 MHz (estimate) | at most 5 ps | 1.17 | | | jitter |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 29 | 54 | loop (settling run) |
+| power of the locked core | at most 16 mW | 2.71 | (1.98) | (3.76) | loop (transistor run) |
+| static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 17.5 | 25.7 | 15.9 | pump |
+| duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.04 | 48.69 | 49.01 | trim |
+| quadrature, worst spacing after trim (pending) | at most 3° | 3.81 | 4.90 | 4.42 | trim |
+| reference_spur (stretch) | at most -40 dBc | -73.5 | -73.6 | -65.0 | pump |
+| jitter_stretch (stretch) | at most 4 ps | 1.17 | | | jitter |
+| model_agreement, model against the loop runs' phase-step response | at most 20% | 10.2 | 11.6 | 5.9 | loop (model against both runs) |
 | logic_bench, failed cases of 50 | 0 | 0 | | | logic (Icarus, cocotb) |
 | logic_reset, output ports ever unknown | 0 | 0 | | | logic (Icarus, cocotb) |
 | loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
-| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 28 ps) | 1 (to 22 ps) | 1 (to -0.2 ps) | loop (transistor run) |
+| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 28 ps) | 1 (to 20 ps) | 1 (to -1.3 ps) | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.005 | 0.014 | ring |
-| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.12 | 0.27 | 0.21 | ring |
-| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.74 to 50.30 | 50.07 to 50.58 | 49.53 to 50.04 | ring |
+| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.006 | 0.014 | ring |
+| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.15 | 0.30 | 0.23 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.85 to 50.29 | 50.13 to 50.77 | 49.53 to 50.12 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.93 to 50.06 | 49.48 to 50.32 | 49.80 to 50.31 | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.31 | 0.19 | 0.61 | doubler |
-| doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.15 | 0.29 | 0.23 | doubler |
-| pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.00 | 1.13 | 1.38 | pump |
-| trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
-| parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 10.2 | | | fo4 |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.86 to 50.10 | 49.29 to 50.49 | 49.84 to 50.24 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.21 | 0.39 | 0.53 | doubler |
+| doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.24 | doubler |
+| pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.11 | 1.15 | 1.08 | pump |
+| trim_replay, closed-run decisions unlike the replay's (pending) | 0 | 1 | | | trim (typical only) |
+| parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 5.8 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
-parentheses and judged by no row. The first fifteen lines hold the specification's rows, the rest
+parentheses and judged by no row. The first seventeen lines hold the specification's rows, the rest
 are the project's own. The logic rows are judged once, since RTL simulation has no corner; the
 logic bench runs the cold starts with every corner's model parameters. quadrature is missed at every corner after three recorded attempts
 (`doc/attempts`, `doc/failures.rst`): the buffers' random delay error and the phase outputs' mean
 duty, which the doubler's complements from ph180 and ph270 bring into the trim, both exceed the
-budget, and the plan's per-phase trim is not built. The rows jitter, setup_slack, hold_slack and
-route_violations have no bench yet and stand in `signoff/pending`, with every part of the
-specification not built yet. The stretch row
-jitter_stretch is not measured yet.
+budget, and the plan's per-phase trim is not built. trim_replay, met with single wire loads, is
+missed with doubled loads: one of the closed trim run's two decisions, 0.2 mV past the
+comparator's threshold found with steady inputs, latched the other way (`doc/failures.rst`). The
+rows setup_slack, hold_slack and route_violations have no bench yet and stand in
+`signoff/pending`, with every part of the specification not built yet.
 
 The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
 of the control window at each corner (12 at typical, 13 at slow, 10 at fast), because the whole
 loop on transistors costs about an hour of CPU a corner (`make lock-full`, in `doc/design.rst`):
 a 550 ns settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring
 and divider behavioural), then ten reference cycles with every block on transistors, started in
-lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps for good 196 ns after the step and ended 5.7 ps off, with 42 cycles held (252 ns, 13.3 ps and 28 cycles at slow; 160 ns, 3.8 ps and 58 cycles at fast). The transient is in
-`doc/plots/lock_typical.png` and the tuning curves in `doc/plots/tuning_typical.png`, both drawn
-from the run above.
+lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps for good 200 ns after the step and ended 6.3 ps off, with 42 cycles held (252 ns, 13.3 ps and 29 cycles at slow; 164 ns, 5.5 ps and 54 cycles at fast). The transient is in
+`doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_typical.png` and the phase
+noise by source in `doc/plots/phase_noise_typical.png`, all drawn from the run above.
 
 The model bench measures the ring on all 16 bands and on each channel's band, the pump's currents,
 the filter, the divider's delay, the PFD's overlap and the preset at the corner, and runs the
@@ -105,12 +112,12 @@ starts, band-search targets across a band step, calibration that can't succeed, 
 a 14 mV comparator offset, loss of lock, feedback 50 ps either side of the reference, channel
 changes, resets in every state) and compares it with the register-level model in every cycle.
 
-The spec check cost 105 CPU minutes, priced bench by bench in `doc/design.rst`, and the whole
-`.ci/run` 115 CPU minutes and 61.5 minutes of wall time, held to two cores of this machine as CI
-may be, against the specification's aim of 30 minutes for CI (`ci_time` in `signoff/pending`). The
-same spec check on all eight cores, with every bench side by side, cost 120.4 CPU minutes earlier
-that day (before the ring bench went to three counted periods): the CPU cost moves with the load
-on the machine, so the margin under 120 is thin.
+The spec check cost 103 CPU minutes (the sum of the benches' own CPU seconds, priced bench by
+bench in `doc/design.rst`) and 55 minutes of wall time, and the whole `.ci/run` 114 CPU minutes
+and 60.5 minutes of wall time, held to two cores of this machine as CI may be, against the
+specification's aim of 30 minutes for CI (`ci_time` in `signoff/pending`). The CPU cost moves with
+the load on the machine: a whole signoff run of nearly the same benches beside six other busy
+processes read 119 CPU minutes that morning, so the margin under 120 is thin.
 
 ## Running it
 
