@@ -116,7 +116,10 @@ What was run
 
 ``signoff sim`` of the jitter bench, on a copy of ``signoff/sliq.toml`` with the bench's entry
 added, at typical, 2026-12-23, schematic with doubled wire loads (0.30 fF), nominal devices. The
-machine was shared with two whole sign-off runs and other benches.
+machine was shared with two whole sign-off runs and other benches. ``make jitter`` and the whole
+``.ci/run`` of that day (clean clone of b6682ea) ran the same bench from ``signoff/sliq.toml`` and
+printed the same figures to the last digit shown here (``jitter.rms_ps`` 1.168, ring at lock
+vctrl 0.3228 V), in 170 CPU seconds in the CI run; the plot is redrawn from the CI run.
 
 =========================================  ===========================================
 Lock point and loop (channel 13, band 3)   Figure
@@ -168,7 +171,7 @@ current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noi
 white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
 divider cell's ``mb`` node (162 fs, switching at 24 mV/ps).
 
-The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the run above,
+The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the CI run,
 ``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
 doubled wire loads). The resistor and the ring peak near 3 MHz, inside the loop's bandwidth, and
 the pump sets the floor below 300 kHz, where the ring and resistor terms are held down by the
