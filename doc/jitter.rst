@@ -118,8 +118,9 @@ What was run
 added, at typical, 2026-12-23, schematic with doubled wire loads (0.30 fF), nominal devices. The
 machine was shared with two whole sign-off runs and other benches. ``make jitter`` and the whole
 ``.ci/run`` of that day (clean clone of b6682ea) ran the same bench from ``signoff/sliq.toml`` and
-printed the same figures to the last digit shown here (``jitter.rms_ps`` 1.168, ring at lock
-vctrl 0.3228 V), in 170 CPU seconds in the CI run; the plot is redrawn from the CI run.
+printed the same lock vctrl (0.3228 V), the same five contributions and total to the digits of
+the table below, and the same ring L at 1 MHz (-94.9 dBc/Hz), in 170 CPU seconds in the CI run;
+the plot is redrawn from the CI run.
 
 =========================================  ===========================================
 Lock point and loop (channel 13, band 3)   Figure
