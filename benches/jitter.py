@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import model as model_bench
+from benches.model import cpu, own_cpu, show
 from benches import pump as pump_bench
 from benches import ring
 from sliq import jitter, ngspice, tuning
@@ -82,16 +82,6 @@ ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices ar
             "figures come from the ring's impulse sensitivity (charge kicks in a transient), device noise from "
             ".noise at frozen instants (BSIM-CMG default noise parameters) and the loop model; no noiseless "
             "run's jitter is given as random jitter")
-
-
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def own_cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Lock point
@@ -309,19 +299,22 @@ def noise_columns(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name} was not written")
-    with open(path) as stream:
-        names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+    try:
+        columns = ngspice.waves(path)
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path.name} holds no usable noise columns")
     if "onoise_spectrum" not in names or "inoise_spectrum" not in names:
         raise MeasureError(f"{path.name} has no total noise")
-    flicker = {name[len("onoise_"):-len("_1overf")]: data[:, index]
-               for index, name in enumerate(names) if name.startswith("onoise_") and name.endswith("_1overf")}
+    flicker = {name[len("onoise_"):-len("_1overf")]: columns[name]
+               for name in names if name.startswith("onoise_") and name.endswith("_1overf")}
     if not flicker:
         raise MeasureError(f"{path.name} has no flicker noise of any device")
     path.unlink()
-    return (data[:, 0], data[:, names.index("onoise_spectrum")], data[:, names.index("inoise_spectrum")], flicker)
+    return columns[names[0]], columns["onoise_spectrum"], columns["inoise_spectrum"], flicker
 
 
 def hold_sources(nets, values, measured=()):
@@ -568,14 +561,6 @@ def write_phase_noise(path, frequency, sources, carrier):
         writer.writerow(["frequency_hz", *sources, "total"])
         for index, value in enumerate(frequency):
             writer.writerow([f"{value:.6g}", *(f"{column[index]:.3f}" for column in columns)])
-
-
-def show(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not a finite number")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def main():
