@@ -444,7 +444,7 @@ which leaves no ripple at the comparator (18.50 mV), latched low too, so the 0.2
 not the cause. The threshold that the bisection finds with the averagers held and the one the
 circuit shows in the closed run differ by more than 0.2 mV, and why is not found yet. The bench
 now takes its first closed decision at 40 ns; the row stays open in ``signoff/pending`` with its
-figure.
+figure, after the three attempts in ``doc/attempts`` (trim_replay_1 to 3).
 
 Crossings
 ---------

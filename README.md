@@ -85,7 +85,8 @@ logic bench runs the cold starts with every corner's model parameters. quadratur
 duty, which the doubler's complements from ph180 and ph270 bring into the trim, both exceed the
 budget, and the plan's per-phase trim is not built. trim_replay, met with single wire loads, is
 missed with doubled loads: one of the closed trim run's two decisions, 0.2 mV past the
-comparator's threshold found with steady inputs, latched the other way (`doc/failures.rst`). The
+comparator's threshold found with steady inputs, latched the other way, after three recorded
+attempts (`doc/attempts/trim_replay_1..3.rst`, `doc/failures.rst`). The
 rows setup_slack, hold_slack and route_violations have no bench yet and stand in
 `signoff/pending`, with every part of the specification not built yet.
 
