@@ -703,9 +703,10 @@ FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The 
 minutes of wall time on the two cores, against the specification's aim of 30 minutes for CI, and
 the whole ``.ci/run`` (the unit tests, the spec check and the three planted faults) 114 CPU
 minutes and 60.5 minutes of wall time. Against the run of 2026-12-22 (105 CPU minutes, single
-wire loads) the jitter bench adds 170 s, the pump's gain run at 2 ps about 20 s a corner, the trim
-bench's later comparator read and closed run about 60 s at typical, and the model bench's preset
-at 0.2 ns a few seconds; the loop's transistor run came out cheaper. The cost moves with the load
+wire loads) the jitter bench adds 170 s and the pump's gain run at 2 ps about 20 s a corner (its
+``gain_cpu_s`` went from 20 to 41 s). The ring bench came out 24 to 35 s a corner dearer and the
+model bench 49 s at typical, and the trim and loop benches 44 to 96 s a corner cheaper, in spite of the
+trim bench's later comparator read and longer closed run. The cost moves with the load
 on the machine: the first whole signoff run with doubled loads, made that morning beside six
 other busy processes with nearly the same benches, read 119 CPU minutes (ring 361, 339 and 332 s,
 model 247, 186 and 196 s), so the margin under 120 is thin. The jitter bench spends 127 s on its

@@ -39,9 +39,8 @@ exposure shows in the trim rows through the taps.
 How the margins move
 --------------------
 
-Doubling the load moves most rows by little, because the nets that matter already carry the
-gates and junctions of their loads, which are several femtofarads. The table below gives every
-row, and these are the moves worth knowing.
+Doubling the load moves most rows by little. The table below gives every row, from the two
+runs it names, and these are the moves worth knowing.
 
 - Ring range. The fastest band at the top of the window slows by 1.0 to 1.2% (ring_high 3.70 to
   3.66 GHz at slow, 0.41 GHz above its limit), and the slowest band hardly moves, since its band
@@ -54,9 +53,10 @@ row, and these are the moves worth knowing.
 - Trim. The frequency shift a trim code is unchanged. The closed trim run's decisions, which
   matched the replay's with single loads, differ in one of two with doubled loads (trim_replay,
   ``doc/failures.rst``, Doubled wire loads).
-- Pump. The static phase error grows by 1 to 4.6 ps, because the PFD's reset overlap grows by 4 to
-  7 ps, and it is 25.7 ps at slow against 40.
-- Loop. Bandwidth, phase margin and lock time move by 1% or less, the held cycles by four or
+- Pump. The static phase error grows by 1 to 4.6 ps, and it is 25.7 ps at slow against 40. The
+  PFD's reset overlap in the 64-seed sweeps grew by 4 to 7 ps over the single-load sweeps
+  (``doc/sweeps.rst``).
+- Loop. Bandwidth, phase margin and lock time move by 1.1% or less, the held cycles by four or
   fewer, and power rises 1.4%.
 - Jitter does not move (1.17 ps at typical).
 

@@ -115,6 +115,9 @@ def table(rows, single, doubled):
     lines = []
     for name, (low, high, unit, stretch) in rows.items():
         corners = [corner for corner in CORNERS if (name, corner) in single or (name, corner) in doubled]
+        if not corners:
+            lines.append((name + (" (stretch)" if stretch else ""), "", group(name), NOT_RUN, NOT_RUN, "",
+                          limit_text(low, high), unit, ""))
         for corner in corners:
             one, two = single.get((name, corner)), doubled.get((name, corner))
             move = number(two - one) if one is not None and two is not None else ""

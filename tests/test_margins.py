@@ -63,3 +63,11 @@ def test_several_files_a_side_and_no_figure_twice(tmp_path):
     assert margins.values(a, b) == {("ring_high", "slow"): 3.35, ("jitter", "typical"): 1.2}
     with pytest.raises(margins.MarginError):
         margins.values(a, write(tmp_path / "c.csv", [("ring_high", "slow", 3.36)]))
+
+
+def test_row_in_neither_run_is_listed_as_not_run(tmp_path):
+    rows = {"ring_high": (3.25, None, "GHz", False), "setup_slack": (0, None, "ps", False)}
+    single = margins.values(write(tmp_path / "a.csv", [("ring_high", "slow", 3.4)]))
+    doubled = margins.values(write(tmp_path / "b.csv", [("ring_high", "slow", 3.35)]))
+    lines = margins.table(rows, single, doubled)
+    assert lines[-1][0] == "setup_slack" and lines[-1][3:5] == (margins.NOT_RUN, margins.NOT_RUN)
