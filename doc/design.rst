@@ -707,9 +707,12 @@ wire loads) the jitter bench adds 170 s and the pump's gain run at 2 ps about 20
 ``gain_cpu_s`` went from 20 to 41 s). The ring bench came out 24 to 35 s a corner dearer and the
 model bench 49 s at typical, and the trim and loop benches 44 to 96 s a corner cheaper, in spite of the
 trim bench's later comparator read and longer closed run. The cost moves with the load
-on the machine: the first whole signoff run with doubled loads, made that morning beside six
+on the host: the first whole signoff run with doubled loads, made that morning beside six
 other busy processes with nearly the same benches, read 119 CPU minutes (ring 361, 339 and 332 s,
-model 247, 186 and 196 s), so the margin under 120 is thin. The jitter bench spends 127 s on its
+model 247, 186 and 196 s), and two later whole ``.ci/run`` runs on all eight cores with nothing
+else running in the machine (clean clones of 14fa1fb and ff074c2, the same figures) read 108 and
+121.5 CPU minutes, every bench 10 to 15% dearer in the second. The margin under 120 is thin, and
+on eight cores it was once gone (``ci_time`` in ``signoff/pending``). The jitter bench spends 127 s on its
 two impulse-sensitivity transients, 22 s on ``.noise`` and 19 s on the loop's block figures. The
 model bench costs most in its ring runs at vmid and on the channels' curves, and the logic bench's
 50 cases take 13 s.

@@ -117,8 +117,10 @@ The spec check cost 103 CPU minutes (the sum of the benches' own CPU seconds, pr
 bench in `doc/design.rst`) and 55 minutes of wall time, and the whole `.ci/run` 114 CPU minutes
 and 60.5 minutes of wall time, held to two cores of this machine as CI may be, against the
 specification's aim of 30 minutes for CI (`ci_time` in `signoff/pending`). The CPU cost moves with
-the load on the machine: a whole signoff run of nearly the same benches beside six other busy
-processes read 119 CPU minutes that morning, so the margin under 120 is thin.
+the load on the host: two later whole `.ci/run`s of the same benches on all eight cores, with
+nothing else running in this machine and the same figures, read 108 and 121.5 CPU minutes for the
+spec check (every bench 10 to 15% dearer in the second), and a whole signoff run beside six other
+busy processes read 119. The margin under 120 is thin, and on eight cores it was once gone.
 
 ## Running it
 
