@@ -94,9 +94,14 @@ def core_deck(corner, vdd, channel, band, vctrl, clear, first, pump_on, stop_ns,
     lines += [f".param nscaffold={channel}", ""]
     lines += sources(vdd, clear, first, pump_on)
     lines += [f"v{name} {name} 0 {vdd * value}" for name, value in controls(channel, band).items()]
+    lines += ["* calibration words at mid-code, sensor and detector selector off", *ring.trim_sources(vdd),
+              "vdet_sel det_sel 0 0"]
     lines += [
         "",
         "xcore ref en pump_en preset chop dclk b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
+        f"+ {' '.join(ring.trim_nets('t180'))} {' '.join(ring.trim_nets('u180'))}",
+        f"+ {' '.join(ring.trim_nets('t270'))} {' '.join(ring.trim_nets('k'))}",
+        f"+ {' '.join(ring.SENSOR_NETS)} det_sel",
         "+ n0 n1 n2 fb ph0 ph90 ph180 ph270 wck wckb dout vdd 0 sliq_core",
         "",
         "* loads outside SLIQ",

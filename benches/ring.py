@@ -63,8 +63,54 @@ Croute in 0 {route}
 """
 
 
+# Calibration words as signed codes: ph180's and ph270's delay trims, ph180's duty trim and the
+# write clock's duty trim. Every other buffer's trims are tied at mid-code.
+TRIM_WIDTHS = {"t180": 6, "u180": 6, "t270": 6, "k": 5}
+# the quad_sensor's controls, all low (sensor off) unless a bench sets them
+SENSOR_NETS = ("qs_en", "qs_m0", "qs_m1", "qs_swap")
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def trim_bits(code, width):
+    """Offset-binary bits of a signed trim code, LSB first: code 0 is the word 2^(width-1)."""
+    half = 1 << (width - 1)
+    if isinstance(code, bool) or not isinstance(code, int) or not -half <= code < half:
+        raise ValueError(f"trim code {code!r} does not fit {width} signed bits")
+    return bits(code + half, width)
+
+
+def trim_nets(name):
+    return [f"{name}_{index}" for index in range(TRIM_WIDTHS[name])]
+
+
+def mid_code(width, high="vdd"):
+    return " ".join(["0"] * (width - 1) + [high])
+
+
+def tap_lines(supply, high="vdd"):
+    """The eight tap buffers. ph180 and ph270 take their trims from the calibration words, the rest
+    sit at mid-code."""
+    lines = []
+    for tap in TAPS:
+        delay = " ".join(trim_nets(f"t{tap}")) if f"t{tap}" in TRIM_WIDTHS else mid_code(6, high)
+        duty = " ".join(trim_nets(f"u{tap}")) if f"u{tap}" in TRIM_WIDTHS else mid_code(6, high)
+        lines.append(f"Xtap{tap} p{tap} p{(tap + 180) % 360} {delay} {duty} ph{tap} {supply} 0 tap_buffer")
+    return lines
+
+
+def trim_sources(vdd, codes=None):
+    """Fixed sources for the calibration words (mid-code unless codes gives one) and the sensor's
+    controls (low)."""
+    codes = codes or {}
+    lines = []
+    for name, width in TRIM_WIDTHS.items():
+        for net, bit in zip(trim_nets(name), trim_bits(codes.get(name, 0), width)):
+            lines.append(f"v{net} {net} 0 {vdd * bit}")
+    lines += [f"v{net} {net} 0 0" for net in SENSOR_NETS]
+    return lines
 
 
 def controls_for(band, code):
@@ -131,16 +177,17 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         f"vload vdd_load 0 pwl(0 0 {RAMP:.6g} {vdd})",
         f"ven en 0 {enable}",
         *sources,
+        *trim_sources(vdd),
         f"vctrl vctrl_source 0 pwl({staircase})",
         "rctrl vctrl_source vctrl 1k",
         "",
         "Xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
         "+ p0 p45 p90 p135 p180 p225 p270 p315 vdd_ring 0 ring_vco",
-        *[f"Xtap{tap} p{tap} p{(tap + 180) % 360} ph{tap} vdd_tap 0 tap_buffer" for tap in TAPS],
+        *tap_lines("vdd_tap"),
         "",
         "* write clock",
         "Xdoubler ph0 ph90 ph180 ph270 double vdd 0 doubler",
-        "Xout double wck wckb vdd 0 out_buffer",
+        f"Xout double {' '.join(trim_nets('k'))} wck wckb vdd 0 out_buffer",
         "Xwck wck vdd_load inverter_load fins=8 route=10f",
         "Xwckb wckb vdd_load inverter_load fins=8 route=10f",
         "",
@@ -153,6 +200,9 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         "Xdummy_doubler ph180 ph270 ph0 ph90 dummy_double vdd_load 0 doubler",
         *[f"Xdummy_divider{tap} ph{tap} 0 0 dummy_mod{tap} dummy_out{tap} vdd_load 0 div23_tspc"
           for tap in (90, 180, 270)],
+        "",
+        "* quadrature sensor, off unless a bench enables it",
+        f"Xsensor ph0 ph90 ph180 ph270 {' '.join(SENSOR_NETS)} pa pb vdd 0 quad_sensor",
         "",
         ".options method=trap",
         f".tran 1p {round(now / GRID) * 10}p 0 {max_step_ps}p",

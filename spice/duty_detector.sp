@@ -1,5 +1,5 @@
 * Duty and quadrature detector: averaged wck against averaged wckb
-.subckt duty_detector wck wckb clk chop dout vdd vss
+.subckt duty_detector wck wckb pa pb sel clk chop dout vdd vss
 
 * two-pole averagers
 * Two 2 ns sections leave about 0.25 mV p-p of 6.5 GHz ripple between the comparator inputs

@@ -1,5 +1,5 @@
 * Write-clock buffer: complementary wck and wckb for the serializer clock root
-.subckt out_buffer in wck wckb vdd vss
+.subckt out_buffer in k0 k1 k2 k3 k4 wck wckb vdd vss
 
 * input stage
 * It isolates the doubler from the split below and gives the pass gate sharp edges to pass.

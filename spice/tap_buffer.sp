@@ -1,5 +1,5 @@
 * Differential-to-single-ended tap buffer, out in phase with inp
-.subckt tap_buffer inp inn out vdd vss
+.subckt tap_buffer inp inn t0 t1 t2 t3 t4 t5 u0 u1 u2 u3 u4 u5 out vdd vss
 
 * input inverters
 * The ring node sees these two gates from each of its two buffers (inp of one, inn of the

@@ -1,4 +1,4 @@
 * behavioural detector, decision held low (scaffolding)
-.subckt duty_detector wck wckb clk chop dout vdd vss
+.subckt duty_detector wck wckb pa pb sel clk chop dout vdd vss
 R1 dout vss 1k
 .ends duty_detector
