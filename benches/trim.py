@@ -1,4 +1,4 @@
-"""Trim bench: write-clock duty and quadrature before and after the trim, 16 mismatch seeds, channel 13."""
+"""Trim bench: the calibration's five loops replayed on transistor figures, 16 mismatch seeds, channel 13."""
 
 import csv
 import math
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import ring
-from sliq import measure, mismatch, ngspice, quadrature, trim
+from sliq import calibration, measure, mismatch, ngspice, quadrature, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ring_vco", "divider", "duty_detector"]
@@ -29,21 +29,41 @@ BAND = {"typical": 3, "slow": 0, "fast": 10}
 FIT_LEVELS = [0.40, 0.60]
 FIT_PERIODS = 4
 
-# The averaged difference bends with the code (steeper at the middle), so the three codes stay
-# close to where the decisions change and the replay extends the outer segments to the ends.
-CODES = (-6, 0, 6)
-STEP_PS = 4
-# Two ring periods a code: the dummy divider cells divide by two, so the phase loads alternate.
-WINDOW_PERIODS = 2
+# One transient a seed holds every window: the codes it sets (the rest at 0) and the sensor's mode
+# and swap. Each knob is read at its two outer codes besides 0, and each of the sensor's eight
+# settings at least once; mode 0, 1 and 2 straight are read twice, at different codes, which
+# checks that the sensor's error does not move with the spacing.
+WINDOWS = (
+    ({}, 0, 0),
+    ({"t180": -16}, 0, 0),
+    ({"t180": 16}, 0, 1),
+    ({"c": -6}, 1, 0),
+    ({"k": -8}, 1, 0),
+    ({"c": 6}, 1, 1),
+    ({"t270": -16}, 2, 0),
+    ({"k": 8}, 2, 0),
+    ({"t270": 16}, 2, 1),
+    ({"u180": -16}, 3, 0),
+    ({"u180": 16}, 3, 1),
+)
 RAMP = 100e-12
 # Edges and every change sit on the 20 ps grid, a multiple of the step: a clock edge that ended
 # between steps stopped a closed transient with "timestep too small".
 EDGE = 20e-12
 GRID = 20e-12
 START = 0.7e-9
-SETTLE = 0.35e-9
+STEP_PS = 4
+# After a change the sensor's latches are right from the first edge of each, at most three
+# quarters of a period later; the ring takes 0.35 ns to settle after its trim moves.
+SENSOR_SETTLE = 0.28e-9
+RING_SETTLE = 0.35e-9
+# two ring periods are measured; the window allows for a ring up to 1% slow
+WINDOW_PERIODS = 2.02
+GUARD = 20e-12
+# the picked codes' run also reads every single write-clock cycle, so it holds three periods
+PICKED_PERIODS = 3.2
 
-# comparator offset, found by bisection on the averaged difference, in volts
+# comparator threshold, found by bisection on the averaged difference, in volts
 OFFSET_SPAN = 0.1
 OFFSET_STEPS = 10
 OFFSET_CLOCK = 50e-12
@@ -52,17 +72,31 @@ OFFSET_CLOCK = 50e-12
 # 1.6 mV. 500 ps resolved every step there and gives the same thresholds as 1 ns at typical and
 # slow (2026-12-23).
 OFFSET_READ = 500e-12
+# (sel, chop) pairs that the loops read: the sensor straight, the write clock in both orders
+READS = ((1, 0), (0, 0), (0, 1))
+STATES = (0, 1)
+# the detector's latch, set high or low before each bisection's decision
+LATCH_NODES = ("dout", "xdet.dout_bar")
+COMPARATOR_OUTPUTS = ("xdet.outp", "xdet.outn")
+AVERAGERS = {"wck": ("xdet.avg_wck1", "xdet.avg_wck"), "wckb": ("xdet.avg_wckb1", "xdet.avg_wckb"),
+             "pa": ("xdet.avg_pa1", "xdet.avg_pa"), "pb": ("xdet.avg_pb1", "xdet.avg_pb")}
+# supplies of the chain: ring, tap buffers, the rest of the IP (doubler, out_buffer, divider, dummies,
+# sensor), the loads outside SLIQ and the detector
+SUPPLIES = ("vdd_ring", "vdd_tap", "vdd", "vdd_load", "vdd_det")
+FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "nlatch_set_p"]
 
 CLOSED_CORNER = "typical"
-CLOSED_DECISIONS = int(os.environ.get("SLIQ_TRIM_DECISIONS", "2"))
 # The start-up of the ring kicks the averagers by about 5 mV. At 20 ns the comparator input was
 # still 0.9 mV off its settled value (seed 12, typical, doubled wire loads), at 40 ns it is settled.
 CLOSED_FIRST = 40e-9
 CLOSED_READ = 2e-9
+# The second decision comes 34 ns after its codes and selector change, near the 32 ns that the
+# logic allows, rather than at the next fref/16 edge.
+CLOSED_SECOND = 34e-9
 
 
 def blocks(vdd):
-    """The ring with its tap buffers, doubler, out_buffer, divider, loads and dummies, as the ring bench has them."""
+    """The ring with its tap buffers, doubler, out_buffer, divider, sensor, loads and dummies, as the ring bench has them."""
     text, _ = ring.deck("chain", vdd, 0, 0, [0.5], [PERIOD])
     lines = text.splitlines()
     first = next(index for index, line in enumerate(lines) if line.startswith("Xring"))
@@ -93,25 +127,35 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(f"{round(time * 1e12)}p {vdd * level:.6g}" for time, level in out) + ")"
 
 
-def code_bits(schedule):
-    """Level schedules of the ten trim bits for a code schedule [(time, code)]."""
-    bits = {}
-    for time, code in schedule:
+def word_bits(word, code):
+    """{net: bit} of one calibration word at a code; the ring trim's c drives qa and qb."""
+    if word == "c":
         qa, qb = trim.qa_qb(code)
-        for name, word in (("qa", qa), ("qb", qb)):
-            for index, bit in enumerate(ring.bits(word, 5)):
-                bits.setdefault(f"{name}{index}", []).append((time, bit))
-    return bits
+        return {**{f"qa{index}": bit for index, bit in enumerate(ring.bits(qa, 5))},
+                **{f"qb{index}": bit for index, bit in enumerate(ring.bits(qb, 5))}}
+    return dict(zip(ring.trim_nets(word), ring.trim_bits(code, ring.TRIM_WIDTHS[word])))
+
+
+def control_schedules(settings):
+    """Level schedules {net: [(time, level)]} from [(time, codes, sensor)], sensor (en, mode, swap)."""
+    schedules = {}
+    for time, codes, (enable, mode, swap) in settings:
+        levels = {}
+        for word in trim.WORDS:
+            levels |= word_bits(word, codes.get(word, 0))
+        levels |= {"qs_en": enable, "qs_m0": mode & 1, "qs_m1": mode >> 1, "qs_swap": swap}
+        for net, level in levels.items():
+            schedules.setdefault(net, []).append((time, level))
+    return schedules
 
 
 def fingerprint_lines():
-    devices = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "nsetpa"]
-    return [f"print @n.xdet.{device}[delvtrand]" for device in devices]
+    return [f"print @n.xdet.{device}[delvtrand]" for device in FINGERPRINT]
 
 
 def fingerprint(log):
     found = re.findall(r"@n\.xdet\.(\S+)\[delvtrand\]\s*=\s*(\S+)", log)
-    if len(found) != 4:
+    if len(found) != len(FINGERPRINT):
         raise ngspice.SimulationError("the detector's mismatch could not be read back")
     return tuple((name, float(value)) for name, value in found)
 
@@ -119,16 +163,16 @@ def fingerprint(log):
 def header(title, folder, seed):
     return [title, ngspice.preamble(seeded_levels(folder, seed), seed=seed), ring.FIXTURE,
             "* The detector comes first, so its devices draw the same mismatch in every deck of a seed.",
-            "xdet wck wckb clk chop dout vdd_det 0 duty_detector",
+            "xdet wck wckb pa pb sel clk chop dout vdd_det 0 duty_detector",
             "Xdout dout vdd_load inverter_load fins=2 route=1f", ""]
 
 
-def chain_deck(name, folder, seed, vdd, band, vctrl, schedule, stop, chop=(), clock=(), preset=0.0, common=None,
-               saves=()):
-    """The whole chain under mismatch with the trim code, chop and comparator clock on schedules.
+def chain_deck(name, folder, seed, vdd, band, vctrl, settings, stop, chop=(), clock=(), sel=((0, 1),),
+               presets=None, saves=()):
+    """The whole chain under mismatch with the calibration words, the sensor, the selector, chop
+    and the comparator clock on schedules.
 
-    The averagers start from their settled common mode with the difference preset, since they
-    would take about 25 ns to get there from a cold start.
+    The averagers start from presets {net: (difference, common)} in volts, or from vdd/2.
     """
     controls = {f"b{index}": bit for index, bit in enumerate(ring.bits(band, 4))}
     controls |= {f"n{index}": bit for index, bit in enumerate(ring.bits(13 - 8, 3))}
@@ -136,16 +180,19 @@ def chain_deck(name, folder, seed, vdd, band, vctrl, schedule, stop, chop=(), cl
     lines += [f"v{net} {net} 0 pwl(0 0 {RAMP:.6g} {vdd})" for net in ("vdd_ring", "vdd_tap", "vdd", "vdd_load", "vdd_det")]
     lines += [f"ven en 0 pwl(0 0 {RAMP:.6g} {vdd})"]
     lines += [f"v{net} {net} 0 {vdd * value}" for net, value in controls.items()]
-    lines += [f"v{net} {net} 0 {pwl(points, vdd)}" for net, points in code_bits(schedule).items()]
+    lines += [f"v{net} {net} 0 {pwl(points, vdd)}" for net, points in control_schedules(settings).items()]
     lines += [f"vctrl vctrl_source 0 {vctrl:.6g}", "rctrl vctrl_source vctrl 1k"]
     lines += [f"vclk clk_source 0 {pwl([(0, 0), *clock], vdd)}", "rclk clk_source clk 200",
-              f"vchop chop_source 0 {pwl([(0, 0), *chop], vdd)}", "rchop chop_source chop 200", ""]
+              f"vchop chop_source 0 {pwl([(0, 0), *chop], vdd)}", "rchop chop_source chop 200",
+              f"vsel sel_source 0 {pwl(list(sel), vdd)}", "rsel sel_source sel 200", ""]
     lines += blocks(vdd)
-    common = vdd / 2 if common is None else common
-    lines += [f".ic v(xdet.avg_wck1)={common + preset / 2:.6g} v(xdet.avg_wck)={common + preset / 2:.6g}",
-              f".ic v(xdet.avg_wckb1)={common - preset / 2:.6g} v(xdet.avg_wckb)={common - preset / 2:.6g}"]
-    probes = " ".join([*(f"v(ph{phase})" for phase in PHASES), *(f"v(p{phase})" for phase in PHASES),
-                       "v(wck)", "v(wckb)", *saves])
+    presets = presets or {}
+    for pair in (("wck", "wckb"), ("pa", "pb")):
+        difference, common = presets.get(pair[0], (0.0, vdd / 2))
+        for net, value in zip(pair, (common + difference / 2, common - difference / 2)):
+            lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node in AVERAGERS[net]))
+    probes = " ".join([*(f"v(ph{phase})" for phase in PHASES), "v(wck)", "v(wckb)", "v(pa)", "v(pb)",
+                       *(f"i(v{supply})" for supply in SUPPLIES), *saves])
     lines += [
         ".options method=trap",
         f".tran 1p {stop:.6g} 0 {STEP_PS}p",
@@ -162,31 +209,40 @@ def chain_deck(name, folder, seed, vdd, band, vctrl, schedule, stop, chop=(), cl
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(folder, seed, vdd, common):
-    """The detector alone, its averagers held at a difference around the write clock's common mode,
-    in both input orders.
+def offset_deck(folder, seed, vdd, common, state):
+    """The detector alone, its averagers held at a difference around the common mode, with its
+    latch set to state before every decision, in each pair and order the loops read.
 
     A bisection in the deck steps the difference; every step is printed and checked afterwards.
     """
-    lines = header(f"* trim bench comparator offset, seed {seed}", folder, seed)
+    high, low = (vdd, 0.0) if state else (0.0, vdd)
+    lines = header(f"* trim bench comparator threshold, seed {seed}, latch {state}", folder, seed)
     lines += [
         f"vdet vdd_det 0 {vdd}",
         f"vload vdd_load 0 {vdd}",
-        f"vwck wck 0 {common}",
-        f"vwckb wckb 0 {common}",
+        *[f"v{net} {net} 0 {common}" for net in ("wck", "wckb", "pa", "pb")],
         f"vclk clk_source 0 pwl(0 0 {OFFSET_CLOCK:.6g} 0 {OFFSET_CLOCK + 20e-12:.6g} {vdd})",
         "rclk clk_source clk 200",
         "vchop chop_source 0 0",
         "rchop chop_source chop 200",
+        "vsel sel_source 0 0",
+        "rsel sel_source sel 200",
+        f".ic v({LATCH_NODES[0]})={high} v({LATCH_NODES[1]})={low}",
         ".options method=trap",
         ".control",
         *fingerprint_lines(),
     ]
-    for chop in (0, 1):
-        # straight, a high decision means wck above wckb; swapped, below
+    for sel, chop in READS:
+        first, second = ("pa", "pb") if sel else ("wck", "wckb")
+        # straight, a high decision means the first input above the second; swapped, below
         above, below = ("hi", "lo") if chop == 0 else ("lo", "hi")
         lines += [
+            f"alter vsel dc = {vdd * sel}",
             f"alter vchop dc = {vdd * chop}",
+            f"alter vwck dc = {common}",
+            f"alter vwckb dc = {common}",
+            f"alter vpa dc = {common}",
+            f"alter vpb dc = {common}",
             f"let lo = {-OFFSET_SPAN}",
             f"let hi = {OFFSET_SPAN}",
             "let step = 0",
@@ -202,13 +258,13 @@ def offset_deck(folder, seed, vdd, common):
             "  end",
             f"  let vp = {common} + mid / 2",
             f"  let vn = {common} - mid / 2",
-            "  alter vwck dc = $&vp",
-            "  alter vwckb dc = $&vn",
+            f"  alter v{first} dc = $&vp",
+            f"  alter v{second} dc = $&vn",
             f"  tran 1p {OFFSET_READ + 20e-12:.6g}",
             f"  meas tran decision find v(dout) at={OFFSET_READ:.6g}",
-            f"  meas tran side_p find v(xdet.outp) at={OFFSET_READ:.6g}",
-            f"  meas tran side_n find v(xdet.outn) at={OFFSET_READ:.6g}",
-            f"  echo bisect {chop} $&mid $&decision $&side_p $&side_n",
+            f"  meas tran side_p find v({COMPARATOR_OUTPUTS[0]}) at={OFFSET_READ:.6g}",
+            f"  meas tran side_n find v({COMPARATOR_OUTPUTS[1]}) at={OFFSET_READ:.6g}",
+            f"  echo bisect {sel} {chop} {state} $&mid $&decision $&side_p $&side_n",
             "  if step > 1",
             f"    if decision > {vdd / 2}",
             f"      let {above} = mid",
@@ -224,74 +280,99 @@ def offset_deck(folder, seed, vdd, common):
     return "\n".join(lines) + "\n"
 
 
-def thresholds(log, vdd):
-    """(straight, swapped) threshold in volts of averaged wck minus wckb, from the bisection lines.
+def thresholds(log, vdd, keys):
+    """{(sel, chop, state): threshold in volts of the selected pair's first input minus its second},
+    from the bisection lines, for every key asked.
 
     Straight, the decision is high above its threshold; swapped, below. Every step must agree with
-    that and every comparator must have resolved, or the offset is not known.
+    that and every comparator must have resolved, or the threshold is not known.
     """
-    steps = re.findall(r"^bisect (\d) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
-    found = []
-    for chop in (0, 1):
+    steps = re.findall(r"^bisect (\d) (\d) (\d) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    found = {}
+    for key in keys:
+        sel, chop, state = key
         rows = [(float(mid), float(decision), float(side_p), float(side_n))
-                for order, mid, decision, side_p, side_n in steps if int(order) == chop]
+                for *order, mid, decision, side_p, side_n in steps if tuple(int(part) for part in order) == key]
         if len(rows) != OFFSET_STEPS + 2:
-            raise measure.MeasureError(f"{len(rows)} bisection steps in order {chop}, {OFFSET_STEPS + 2} expected")
+            raise measure.MeasureError(f"{len(rows)} bisection steps in {key}, {OFFSET_STEPS + 2} expected")
         high, low = [], []
         for mid, decision, side_p, side_n in rows:
             if min(side_p, side_n) > 0.2 * vdd or max(side_p, side_n) < 0.8 * vdd:
-                raise measure.MeasureError(f"the comparator did not resolve {mid * 1e3:.3f} mV in order {chop}")
+                raise measure.MeasureError(f"the comparator did not resolve {mid * 1e3:.3f} mV in {key}")
             if 0.2 * vdd < decision < 0.8 * vdd:
-                raise measure.MeasureError(f"the latch was still switching at {mid * 1e3:.3f} mV in order {chop}")
+                raise measure.MeasureError(f"the latch was still switching at {mid * 1e3:.3f} mV in {key}")
             (high if decision > vdd / 2 else low).append(mid)
         if not high or not low:
-            raise measure.MeasureError(f"the decision did not change over +-{OFFSET_SPAN} V in order {chop}")
+            raise measure.MeasureError(f"the decision did not change over +-{OFFSET_SPAN} V in {key}")
         below, above = (low, high) if chop == 0 else (high, low)
         if max(below) >= min(above):
-            raise measure.MeasureError(f"decisions in order {chop} are not monotonic in the difference")
+            raise measure.MeasureError(f"decisions in {key} are not monotonic in the difference")
         if min(above) - max(below) > 1.01 * 2 * OFFSET_SPAN / 2 ** OFFSET_STEPS:
-            raise measure.MeasureError(f"the bisection in order {chop} did not narrow to its resolution")
-        found.append((max(below) + min(above)) / 2)
-    return tuple(found)
+            raise measure.MeasureError(f"the bisection in {key} did not narrow to its resolution")
+        found[key] = (max(below) + min(above)) / 2
+    return found
 
 
-def code_schedule(codes, windows):
-    """[(time, code)] holding each code long enough to settle and measure its window of ring periods,
-    with the start of each measurement and the stop time."""
-    times, starts, now = [], [], 0.0
-    for index, periods in enumerate(windows):
-        settle = START if index == 0 else EDGE + SETTLE
-        times.append(now)
+def window_plan(windows):
+    """[(time, codes, sensor)] settings, the start of each measurement and the stop time, each
+    window long enough to settle and hold two ring periods."""
+    settings, starts, now, before = [], [], 0.0, None
+    for index, (codes, mode, swap) in enumerate(windows):
+        if index == 0:
+            settle = START
+        elif codes.get("c", 0) != before.get("c", 0):
+            settle = RING_SETTLE
+        else:
+            settle = SENSOR_SETTLE
+        settings.append((now, codes, (1, mode, swap)))
         starts.append(now + settle)
-        now += GRID * math.ceil((settle + (periods + 2) * PERIOD) / GRID)
-    return list(zip(times, codes)), starts, now
+        now += GRID * math.ceil((settle + WINDOW_PERIODS * PERIOD + GUARD) / GRID)
+        before = codes
+    return settings, starts, now
 
 
-def read_window(waves, vdd, start, count):
-    """Figures of count ring periods from the first ph0 rising edge after start."""
+def read_window(waves, vdd, start, stop, cycles=False):
+    """Figures of two ring periods from start: spacings, duties, period, the averaged wck minus
+    wckb and pa minus pb in mV, and with cycles every single write-clock cycle after them."""
     t = waves["time"]
     phases = [waves[f"v(ph{phase})"] for phase in PHASES]
-    edges = quadrature.periods(t, phases[0], vdd / 2, start, count)
-    begin, end = edges[0], edges[-1]
-    ring_taps = [waves[f"v(p{phase})"] - waves[f"v(p{(phase + 180) % 360})"] for phase in PHASES]
-    # a ring period holds two write-clock cycles, which differ
-    wck = quadrature.cycle_duties_pct(t, waves["v(wck)"], vdd / 2, begin, 2 * count)
-    cycles = [*wck, *quadrature.cycle_duties_pct(t, waves["v(wckb)"], vdd / 2, begin, 2 * count)]
+    found, end = quadrature.window_figures(t, phases, vdd / 2, start, stop)
+    found["period_ps"] = 1e12 * found.pop("period_s")
+    found["difference_mv"] = 1e3 * quadrature.window_mean(t, waves["v(wck)"] - waves["v(wckb)"], start, end)
+    found["sensor_mv"] = 1e3 * quadrature.window_mean(t, waves["v(pa)"] - waves["v(pb)"], start, end)
+    found["common_v"] = quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, start, end)
+    found["sensor_common_v"] = quadrature.window_mean(t, (waves["v(pa)"] + waves["v(pb)"]) / 2, start, end)
+    found["power_mw"] = {supply: -1e3 * vdd * quadrature.window_mean(t, waves[f"i(v{supply})"], start, end)
+                         for supply in SUPPLIES}
+    if cycles:
+        count = 4
+        wck = quadrature.cycle_duties_pct(t, waves["v(wck)"], vdd / 2, start, count)
+        both = [*wck, *quadrature.cycle_duties_pct(t, waves["v(wckb)"], vdd / 2, start, count)]
+        found["wck_mean_pct"] = float(np.mean(wck))
+        found["cycle_duty_pct"] = quadrature.worst_from(both, 50.0)
+    return found
+
+
+def quadrature_error_deg(figures):
+    return max(abs(value - 90) for value in figures["spacing_deg"])
+
+
+def residuals(figures, vdd):
+    """What each loop nulls, left at these figures: ph180 against half a period after ph0 (ps),
+    ph90 against the middle of ph0 and ph180 (ps), ph270 against half a period after ph90 (ps),
+    ph0's duty less ph180's (%) and the write clock's averaged duty off 50% (%)."""
+    spacing, duty, period = figures["spacing_deg"], figures["phase_duty_pct"], figures["period_ps"]
     return {
-        "wck_mean_pct": float(np.mean(wck)),
-        "wck_split_pct": float(np.mean(wck[0::2]) - np.mean(wck[1::2])),
-        "frequency_ghz": count / (end - begin) / 1e9,
-        "difference_mv": 1e3 * quadrature.window_mean(t, waves["v(wck)"] - waves["v(wckb)"], begin, end),
-        "common_v": quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, begin, end),
-        "cycle_duty_pct": quadrature.worst_from(cycles, 50.0),
-        "phase_duty_pct": quadrature.phase_duties_pct(t, phases, vdd / 2, begin, count),
-        "spacing_deg": list(quadrature.spacings_deg(t, phases, vdd / 2, begin, count)),
-        "ring_spacing_deg": list(quadrature.spacings_deg(t, ring_taps, 0.0, begin, count)),
+        "delay180": (spacing[0] + spacing[1] - 180) * period / 360,
+        "ring": (spacing[0] - spacing[1]) / 2 * period / 360,
+        "delay270": (spacing[1] + spacing[2] - 180) * period / 360,
+        "duty180": duty[0] - duty[2],
+        "wck": figures["difference_mv"] / (2e3 * vdd) * 100,
     }
 
 
 class Seed:
-    """One mismatch seed: comparator offset, the chain at three codes, the replay, the picked code."""
+    """One mismatch seed: the windows, the comparator's thresholds, the replay, the picked codes."""
 
     def __init__(self, seed, folder, vdd, band, vctrl):
         self.seed, self.folder, self.vdd, self.band, self.vctrl = seed, folder, vdd, band, vctrl
@@ -305,54 +386,71 @@ class Seed:
         elif found != self.print:
             raise ngspice.SimulationError(f"{name}: the detector's mismatch differs from the seed's first deck")
 
-    def offset(self, common):
-        name = f"offset_seed{self.seed}"
-        log = ngspice.run(offset_deck(self.folder, self.seed, self.vdd, common), self.folder, name)
-        self.check(log, name)
-        self.threshold = thresholds(log, self.vdd)
-
-    def chain(self, name, codes, windows):
-        schedule, starts, stop = code_schedule(codes, windows)
-        text = chain_deck(name, self.folder, self.seed, self.vdd, self.band, self.vctrl, schedule, stop)
+    def simulate(self, name, text):
         log = ngspice.run(text, self.folder, name)
         self.check(log, name)
         path = self.folder / f"{name}.txt"
         waves = ngspice.waves(path)
         path.unlink()
-        return [read_window(waves, self.vdd, start, count) for start, count in zip(starts, windows)]
+        return waves
 
-    def difference(self, code):
-        """Averaged wck minus wckb at any code in volts, linear between the measured codes and
-        along the outer segments beyond them."""
-        values = [self.at[code]["difference_mv"] / 1e3 for code in CODES]
-        pair = 0 if code < CODES[1] else 1
-        slope = (values[pair + 1] - values[pair]) / (CODES[pair + 1] - CODES[pair])
-        return values[pair] + slope * (code - CODES[pair])
+    def windows(self):
+        settings, starts, stop = window_plan(WINDOWS)
+        name = f"windows_seed{self.seed}"
+        waves = self.simulate(name, chain_deck(name, self.folder, self.seed, self.vdd, self.band, self.vctrl,
+                                               settings, stop))
+        ends = [time for time, _, _ in settings[1:]] + [stop]
+        return [read_window(waves, self.vdd, start, end) for start, end in zip(starts, ends)]
 
-    def margin(self, code, chop):
-        """Comparator input past its threshold at a code, in volts; positive gives a high decision."""
-        difference = self.difference(code) - self.threshold[chop]
-        return difference if chop == 0 else -difference
+    def offsets(self, common):
+        found = {}
+        for state in STATES:
+            name = f"offset_seed{self.seed}_latch{state}"
+            log = ngspice.run(offset_deck(self.folder, self.seed, self.vdd, common, state), self.folder, name)
+            self.check(log, name)
+            found |= thresholds(log, self.vdd, [(sel, chop, state) for sel, chop in READS])
+        return found
 
-    def decide(self, code, chop):
-        return self.margin(code, chop) > 0
+    def picked_run(self, codes):
+        start = START
+        stop = GRID * math.ceil((start + PICKED_PERIODS * PERIOD + GUARD) / GRID)
+        name = f"picked_seed{self.seed}"
+        waves = self.simulate(name, chain_deck(name, self.folder, self.seed, self.vdd, self.band, self.vctrl,
+                                               [(0.0, codes, (0, 0, 0))], stop))
+        return read_window(waves, self.vdd, start, stop, cycles=True)
 
     def run(self):
-        order = [0, CODES[0], CODES[-1]]
-        found = dict(zip(order, self.chain(f"codes_seed{self.seed}", order, [WINDOW_PERIODS] * 3)))
-        self.at = {code: found[code] for code in CODES}
-        slope = np.diff([self.at[code]["difference_mv"] for code in CODES])
-        if np.any(slope * trim.STRAIGHT_HIGH_STEP >= 0):
-            raise measure.MeasureError(f"seed {self.seed}: the averaged difference does not fall as the code "
-                                       f"rises, so the trim loop would run away")
-        self.offset(self.at[0]["common_v"])
-        self.result = trim.run(self.decide)
-        picked = self.result.code
-        if picked == 0:
-            self.after = self.at[0]
-        else:
-            self.after = self.chain(f"picked_seed{self.seed}", [picked], [WINDOW_PERIODS])[0]
+        measured = self.windows()
+        self.window_figures = measured
+        base = measured[0]
+        knobs = {}
+        for (codes, _, _), figures in zip(WINDOWS, measured):
+            for word, code in codes.items():
+                knobs.setdefault(word, {})[code] = figures
+        self.plant = calibration.Plant(base, knobs, self.vdd)
+        self.plant.check()
+        self.errors = calibration.sensor_errors(
+            [(mode, swap, figures["sensor_mv"], figures) for (_, mode, swap), figures in zip(WINDOWS, measured)],
+            self.vdd)
+        self.threshold_v = self.offsets(base["common_v"])
+        self.replay = calibration.Replay(self.plant, self.errors,
+                                         {key: 1e3 * value for key, value in self.threshold_v.items()})
+        self.result = self.replay.run()
+        if not self.result.settle_ok():
+            raise measure.MeasureError(f"seed {self.seed}: a replayed decision came too soon after a change")
+        self.after = self.picked_run(self.result.codes)
         return self
+
+    def latch_spread_mv(self):
+        return max(abs(self.threshold_v[(sel, chop, 1)] - self.threshold_v[(sel, chop, 0)]) * 1e3
+                   for sel, chop in READS)
+
+    def sensor_error(self, loop):
+        return self.replay.sensor_error(loop)
+
+    def steps(self):
+        """Each loop's input change a code of its knob at the picked code: mV."""
+        return {loop.name: self.plant.step(loop, self.result.codes[loop.word]) for loop in trim.LOOPS}
 
 
 def fit_vctrl(folder, vdd, band):
@@ -378,60 +476,67 @@ def fit_vctrl(folder, vdd, band):
     return band, vctrl
 
 
-def closed_points(seed):
-    """(chop, code) of each comparator edge of the closed transient, CLOSED_DECISIONS of them.
+def nearest(seeds):
+    """(seed, sensor decision, write-clock decision) for the closed run: the seed whose replay put a
+    decision through the sensor nearest its threshold, that decision, and the seed's write-clock
+    decision nearest its threshold. A decision is (loop, order, codes, latch state, margin in mV)."""
+    def sensor_margins(seed):
+        return [entry for entry in seed.replay.margins if entry[0] != "wck"]
 
-    The decisions that set the picked code are those at the two codes around each order's
-    reversal, so these come first, the one nearer its threshold first in each order, then the
-    picked code itself in both orders.
+    chosen = min(seeds, key=lambda seed: min(abs(entry[-1]) for entry in sensor_margins(seed)))
+    first = min(sensor_margins(chosen), key=lambda entry: abs(entry[-1]))
+    second = min((entry for entry in chosen.replay.margins if entry[0] == "wck"), key=lambda entry: abs(entry[-1]))
+    return chosen, first, second
+
+
+def closed(seed, folder, first, second):
+    """The chain with the comparator clocked at two decisions, the first through the sensor and the
+    second on the write clock, each against the replay's decision there.
+
+    The trim logic is not built yet, so the codes, sensor, selector and chop are held at each
+    decision's state; where the latched decisions agree with the replay's, the circuit decides as
+    the replay does where the replay is least sure.
     """
-    brackets = []
-    for chop, settled in enumerate(seed.result.settled):
-        codes = {min(max(math.floor(settled), trim.LOWEST), trim.HIGHEST),
-                 min(max(math.ceil(settled), trim.LOWEST), trim.HIGHEST)}
-        brackets.append(sorted(((chop, code) for code in codes), key=lambda point: abs(seed.margin(point[1], point[0]))))
-    ordered = [bracket[0] for bracket in brackets] + [bracket[1] for bracket in brackets if len(bracket) > 1]
-    ordered += [(0, seed.result.code), (1, seed.result.code)]
-    return ordered[:CLOSED_DECISIONS]
+    loops = {loop.name: loop for loop in trim.LOOPS}
+    decisions = []
+    for entry in (first, second):
+        name, order, codes, _, margin = entry
+        loop = loops[name]
+        sel, chop, value = seed.replay.comparator_input_mv(loop, codes, order)
+        decisions.append((loop, order, codes, sel, chop, value, int(margin > 0), margin))
+    edges = [CLOSED_FIRST, CLOSED_FIRST + CLOSED_READ + CLOSED_SECOND]
+    change = CLOSED_FIRST + CLOSED_READ
 
-
-def closed(seed, folder):
-    """The chain with the comparator clocked at fref/16, its decisions against the replay's.
-
-    The trim logic is not built yet, so the code and chop are held for one comparator period at
-    each point of closed_points(), and each latched decision is compared with the one the replay
-    takes there. Where all agree, the loop on the circuit reverses where the replay's does in
-    both orders, and so keeps the picked code.
-    """
-    moves = [(chop, code, int(seed.decide(code, chop))) for chop, code in closed_points(seed)]
-    edges = [CLOSED_FIRST + index * COMPARATOR_PERIOD for index in range(len(moves))]
-    clock = []
-    for edge in edges:
-        clock += [(edge, 1), (edge + COMPARATOR_PERIOD / 2, 0)]
-    codes, chops = [], []
-    for index, (chop, code, _) in enumerate(moves):
-        change = 0.0 if index == 0 else edges[index - 1] + CLOSED_READ
-        codes.append((change, code))
-        chops.append((change, chop))
-    stop = GRID * math.ceil((edges[-1] + CLOSED_READ + GRID) / GRID)
+    settings, chops, sels, presets = [], [], [], {}
+    for time, (loop, order, codes, sel, chop, value, _, _) in zip((0.0, change), decisions):
+        sensor = (1, loop.mode, order) if loop.mode is not None else (0, 0, 0)
+        settings.append((time, codes, sensor))
+        chops.append((time, chop))
+        sels.append((time, sel))
+    # the averagers start where each pair will be read: pa and pb at the first decision, wck and
+    # wckb at the second
+    sensor_first = decisions[0][5] / 1e3
+    presets["pa"] = (sensor_first, seed.window_figures[0]["sensor_common_v"])
+    presets["wck"] = (decisions[1][5] / 1e3, seed.window_figures[0]["common_v"])
+    clock = [(edges[0], 1), (edges[1] - 4e-9, 0), (edges[1], 1)]
+    stop = GRID * math.ceil((edges[1] + CLOSED_READ + GRID) / GRID)
     name = f"closed_seed{seed.seed}"
-    text = chain_deck(name, folder, seed.seed, seed.vdd, seed.band, seed.vctrl, codes, stop,
-                      chop=chops[1:], clock=clock, preset=seed.difference(moves[0][1]), common=seed.at[0]["common_v"],
-                      saves=("v(dout)", "v(xdet.outp)", "v(xdet.outn)", "v(xdet.inp)", "v(xdet.inn)"))
-    log = ngspice.run(text, folder, name)
-    seed.check(log, name)
-    waves = ngspice.waves(folder / f"{name}.txt")
+    waves = seed.simulate(name, chain_deck(name, folder, seed.seed, seed.vdd, seed.band, seed.vctrl, settings, stop,
+                                           chop=chops[1:], clock=clock, sel=sels, presets=presets,
+                                           saves=("v(dout)", f"v({COMPARATOR_OUTPUTS[0]})",
+                                                  f"v({COMPARATOR_OUTPUTS[1]})", "v(xdet.inp)", "v(xdet.inn)")))
     t = waves["time"]
     rows = []
-    for edge, (chop, code, predicted) in zip(edges, moves):
+    for edge, (loop, order, codes, sel, chop, value, predicted, margin) in zip(edges, decisions):
         read = edge + CLOSED_READ
-        sides = [float(np.interp(read, t, waves[f"v(xdet.{side})"])) for side in ("outp", "outn")]
+        sides = [float(np.interp(read, t, waves[f"v({side})"])) for side in COMPARATOR_OUTPUTS]
         if min(sides) > 0.2 * seed.vdd or max(sides) < 0.8 * seed.vdd:
             raise measure.MeasureError(f"{name}: the comparator did not resolve at {edge * 1e9:.1f} ns")
         decision = int(np.interp(read, t, waves["v(dout)"]) > seed.vdd / 2)
         before = edge - 20e-12
-        difference = float(np.interp(before, t, waves["v(xdet.inp)"] - waves["v(xdet.inn)"]))
-        rows.append((edge, chop, code, predicted, decision, difference))
+        seen = float(np.interp(before, t, waves["v(xdet.inp)"] - waves["v(xdet.inn)"]))
+        rows.append((edge, loop.name, order, codes[loop.word], predicted, decision, 1e3 * seen,
+                     value * (-1 if chop else 1), margin))
     return rows
 
 
@@ -441,6 +546,53 @@ def seeds():
     if chosen not in ("ci", "sweep"):
         raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} is neither ci nor sweep")
     return mismatch.SWEEP_SEEDS if chosen == "sweep" else mismatch.SEEDS
+
+
+def write_table(folder, done):
+    """trim.csv: every seed's base and picked figures, thresholds, codes, residuals and sensor errors."""
+    with open(folder / "trim.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["seed", "at", *(f"code_{word}" for word in trim.WORDS), "cycle_duty_pct", "wck_mean_pct",
+                         *(f"duty_ph{p}_pct" for p in PHASES), *(f"spacing_{p}_deg" for p in PHASES),
+                         *(f"residual_{loop.name}" for loop in trim.LOOPS),
+                         *(f"sensor_error_{loop.name}" for loop in trim.LOOPS[:4]),
+                         *(f"threshold_{sel}{chop}{state}_mv" for sel, chop in READS for state in STATES),
+                         *(f"saturated_{loop.name}" for loop in trim.LOOPS)])
+        for seed in done:
+            codes = seed.result.codes
+            for label, found, at in (("base", seed.window_figures[0], {}), ("picked", seed.after, codes)):
+                left = residuals(found, seed.vdd)
+                writer.writerow([seed.seed, label, *(at.get(word, 0) for word in trim.WORDS),
+                                 f"{found.get('cycle_duty_pct', math.nan):.4f}", f"{found.get('wck_mean_pct', math.nan):.4f}",
+                                 *(f"{value:.4f}" for value in found["phase_duty_pct"]),
+                                 *(f"{value:.4f}" for value in found["spacing_deg"]),
+                                 *(f"{left[loop.name]:.4f}" for loop in trim.LOOPS),
+                                 *(f"{seed.sensor_error(loop):.4f}" for loop in trim.LOOPS[:4]),
+                                 *(f"{1e3 * seed.threshold_v[(sel, chop, state)]:.4f}"
+                                   for sel, chop in READS for state in STATES),
+                                 *(int(seed.result.saturated[loop.name]) for loop in trim.LOOPS)])
+
+
+def report(seed):
+    before, after = seed.window_figures[0], seed.after
+    left = residuals(after, seed.vdd)
+    steps = seed.steps()
+    loops = []
+    for loop in trim.LOOPS:
+        unit = "%" if loop.name in ("duty180", "wck") else " ps"
+        text = f"{loop.name} {seed.result.codes[loop.word]:+d}{' saturated' if seed.result.saturated[loop.name] else ''}"
+        text += f" left {left[loop.name]:+.3f}{unit}, step {steps[loop.name]:+.2f} mV"
+        if loop.mode is not None:
+            text += f", sensor {seed.sensor_error(loop):+.3f}{unit}"
+        loops.append(text)
+    thresholds = " ".join(f"{sel}{chop}: {1e3 * seed.threshold_v[(sel, chop, 0)]:+.2f}/{1e3 * seed.threshold_v[(sel, chop, 1)]:+.2f}"
+                          for sel, chop in READS)
+    print(f"seed {seed.seed}: thresholds (sel chop: latch low/high, mV) {thresholds}; " + "; ".join(loops))
+    print(f"seed {seed.seed}: before spacings {' '.join(f'{value - 90:+.2f}' for value in before['spacing_deg'])}, "
+          f"phase duties {' '.join(f'{value:.2f}' for value in before['phase_duty_pct'])}%; after spacings "
+          f"{' '.join(f'{value - 90:+.2f}' for value in after['spacing_deg'])}, phase duties "
+          f"{' '.join(f'{value:.2f}' for value in after['phase_duty_pct'])}%, worst write-clock cycle "
+          f"{after['cycle_duty_pct']:.2f}% (wck mean {after['wck_mean_pct']:.2f}%)")
 
 
 def main():
@@ -454,69 +606,49 @@ def main():
 
     with ThreadPoolExecutor(WORKERS) as workers:
         done = list(workers.map(Seed.run, [Seed(seed, folder, vdd, band, vctrl) for seed in chosen]))
-
-    with open(folder / "trim.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["seed", "code", "difference_mv", "cycle_duty_pct", "wck_mean_pct", "wck_split_pct",
-                         *(f"duty_ph{p}_pct" for p in PHASES),
-                         *(f"spacing_{p}_deg" for p in PHASES), *(f"ring_spacing_{p}_deg" for p in PHASES),
-                         "threshold_straight_mv", "threshold_swapped_mv", "picked", "saturated"])
-        for seed in done:
-            for label, found in [*((str(code), seed.at[code]) for code in CODES), ("picked", seed.after)]:
-                code = seed.result.code if label == "picked" else int(label)
-                writer.writerow([seed.seed, code, f"{found['difference_mv']:.4f}", f"{found['cycle_duty_pct']:.4f}",
-                                 f"{found['wck_mean_pct']:.4f}", f"{found['wck_split_pct']:.4f}",
-                                 *(f"{value:.4f}" for value in found["phase_duty_pct"]),
-                                 *(f"{value:.4f}" for value in found["spacing_deg"]),
-                                 *(f"{value:.4f}" for value in found["ring_spacing_deg"]),
-                                 f"{1e3 * seed.threshold[0]:.4f}", f"{1e3 * seed.threshold[1]:.4f}",
-                                 int(label == "picked"), int(seed.result.saturated)])
-
+    write_table(folder, done)
     for seed in done:
-        before, after = seed.at[0], seed.after
-        print(f"seed {seed.seed}: thresholds {1e3 * seed.threshold[0]:+.2f} / {1e3 * seed.threshold[1]:+.2f} mV, "
-              f"settled {seed.result.settled[0]:+.1f} / {seed.result.settled[1]:+.1f}, code {seed.result.code:+d}"
-              f"{' saturated' if seed.result.saturated else ''}; before: cycle {before['cycle_duty_pct']:.2f}% "
-              f"(wck mean {before['wck_mean_pct']:.2f}%, split {before['wck_split_pct']:+.2f}%), "
-              f"spacings {' '.join(f'{value - 90:+.2f}' for value in before['spacing_deg'])}; after: cycle "
-              f"{after['cycle_duty_pct']:.2f}% (wck mean {after['wck_mean_pct']:.2f}%, split "
-              f"{after['wck_split_pct']:+.2f}%), averaged difference {after['difference_mv']:+.2f} mV, spacings {' '.join(f'{value - 90:+.2f}' for value in after['spacing_deg'])}, "
-              f"ring {' '.join(f'{value - 90:+.2f}' for value in after['ring_spacing_deg'])}, phase duties "
-              f"{' '.join(f'{value:.2f}' for value in after['phase_duty_pct'])}%")
+        report(seed)
 
-    def worst_duty(key):
-        return quadrature.worst_from([(seed.at[0] if key == "before" else seed.after)["cycle_duty_pct"] for seed in done], 50.0)
-
-    def worst_quad(key):
-        return max(max(abs(value - 90) for value in (seed.at[0] if key == "before" else seed.after)["spacing_deg"])
-                   for seed in done)
-
-    after_quad = [max(abs(value - 90) for value in seed.after["spacing_deg"]) for seed in done]
+    after_quad = [quadrature_error_deg(seed.after) for seed in done]
     after_duty = [abs(seed.after["cycle_duty_pct"] - 50) for seed in done]
-    offsets = [1e3 * (seed.threshold[0] - seed.threshold[1]) / 2 for seed in done]
     figures = {
-        "duty_pct": worst_duty("after"),
-        "quad_error_deg": worst_quad("after"),
-        "duty_before_pct": worst_duty("before"),
-        "quad_error_before_deg": worst_quad("before"),
+        "duty_pct": quadrature.worst_from([seed.after["cycle_duty_pct"] for seed in done], 50.0),
+        "quad_error_deg": max(after_quad),
+        "quad_error_before_deg": max(quadrature_error_deg(seed.window_figures[0]) for seed in done),
         "duty_3sigma_pct": float(np.mean(after_duty) + 3 * np.std(after_duty, ddof=1)),
         "quad_3sigma_deg": float(np.mean(after_quad) + 3 * np.std(after_quad, ddof=1)),
-        "offset_max_mv": max(offsets, key=abs),
-        "code_min": min(seed.result.code for seed in done),
-        "code_max": max(seed.result.code for seed in done),
-        "saturated": sum(seed.result.saturated for seed in done),
+        "latch_state_mv": max(seed.latch_spread_mv() for seed in done),
+        "offset_max_mv": max((1e3 * (seed.threshold_v[(0, 0, 0)] - seed.threshold_v[(0, 1, 0)]) / 2 for seed in done), key=abs),
+        "saturated": sum(any(seed.result.saturated.values()) for seed in done),
+        "calibration_us": max(seed.result.time_ns for seed in done) / 1e3,
         "vctrl_v": vctrl,
     }
+    for loop in trim.LOOPS:
+        codes = [seed.result.codes[loop.word] for seed in done]
+        figures[f"code_{loop.word}_min"] = min(codes)
+        figures[f"code_{loop.word}_max"] = max(codes)
+        left = [residuals(seed.after, vdd)[loop.name] for seed in done]
+        figures[f"residual_{loop.name}"] = max(left, key=abs)
+        if loop.mode is not None:
+            figures[f"sensor_error_{loop.name}"] = max((seed.sensor_error(loop) for seed in done), key=abs)
+
+    # power by supply, mean over the seeds: the picked codes' run with the sensor off, and the
+    # sensor's own share from the windows it runs in
+    for supply in SUPPLIES:
+        figures[f"power_{supply}_mw"] = float(np.mean([seed.after["power_mw"][supply] for seed in done]))
+    figures["power_sensor_mw"] = float(np.mean([
+        np.mean([window["power_mw"]["vdd"] for window in seed.window_figures]) - seed.after["power_mw"]["vdd"]
+        for seed in done]))
 
     if corner == CLOSED_CORNER:
-        chosen = max(done, key=lambda seed: abs(seed.threshold[0] - seed.threshold[1]))
-        rows = closed(chosen, folder)
-        for edge, chop, code, predicted, decision, difference in rows:
-            print(f"closed seed {chosen.seed}: edge {edge * 1e9:.1f} ns, chop {chop}, code {code:+d}, "
-                  f"replay {predicted}, circuit {decision}, comparator input {1e3 * difference:+.3f} mV, predicted "
-                  f"{1e3 * chosen.difference(code) * (-1 if chop else 1):+.3f} mV, "
-                  f"{1e3 * chosen.margin(code, chop):+.3f} mV past the threshold")
-        figures["replay_mismatches"] = sum(predicted != decision for *_, predicted, decision, _ in rows)
+        seed, first, second = nearest(done)
+        rows = closed(seed, folder, first, second)
+        for edge, name, order, code, predicted, decision, seen, expected, margin in rows:
+            print(f"closed seed {seed.seed}: edge {edge * 1e9:.1f} ns, loop {name}, order {order}, code {code:+d}, "
+                  f"replay {predicted}, circuit {decision}, comparator input {seen:+.3f} mV, predicted "
+                  f"{expected:+.3f} mV, {margin:+.3f} mV past the threshold")
+        figures["replay_mismatches"] = sum(predicted != decision for _, _, _, _, predicted, decision, *_ in rows)
         figures["replay_decisions"] = len(rows)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

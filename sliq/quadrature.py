@@ -77,3 +77,44 @@ def worst_from(values, centre):
     if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to choose from")
     return float(values[np.argmax(np.abs(values - centre))])
+
+
+def window_figures(t, phases, level, start, stop):
+    """Rising-edge spacings (deg), duties (%) and the period (s) of the four phase outputs from the
+    edges in exactly two periods from start, a time that need not sit on an edge.
+
+    The period is the mean spacing of successive rising edges of every phase in [start, stop],
+    which must hold two periods from start. Each edge's place in the period is taken from ph0's
+    first rising edge, and every phase then has two rising and two falling edges in the window,
+    so the alternation of the phase loads from period to period averages out. Returns the
+    figures and the window's end.
+    """
+    if len(phases) != 4:
+        raise MeasureError("four phase outputs are needed")
+    rising = [crossings(t, phase, level) for phase in phases]
+    falling = [crossings(t, phase, level, rising=False) for phase in phases]
+    steps = [np.diff(edges[(edges >= start) & (edges <= stop)]) for edges in rising]
+    if any(step.size < 1 for step in steps):
+        raise MeasureError(f"a phase has no whole period in {start:.4g} to {stop:.4g} s")
+    period = float(np.mean(np.concatenate(steps)))
+    end = start + 2 * period
+    if end > stop:
+        raise MeasureError(f"two periods from {start:.4g} s run past the window's end at {stop:.4g} s")
+
+    def inside(edges):
+        found = edges[(edges >= start) & (edges < end)]
+        if found.size != 2:
+            raise MeasureError(f"{found.size} edges of a phase in two periods from {start:.4g} s")
+        return found
+
+    reference = inside(rising[0])[0]
+
+    def place(edges):
+        return float(np.mean((inside(edges) - reference + period / 8) % period - period / 8))
+
+    rise = [place(edges) for edges in rising]
+    fall = [place(edges) for edges in falling]
+    marks = [*rise, rise[0] + period]
+    spacing = [360.0 * (later - earlier) / period for earlier, later in zip(marks[:-1], marks[1:])]
+    duty = [100.0 * ((down - up) % period) / period for up, down in zip(rise, fall)]
+    return {"spacing_deg": spacing, "phase_duty_pct": duty, "period_s": period}, end

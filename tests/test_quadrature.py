@@ -107,3 +107,55 @@ def test_worst_from_nothing_fails():
         quadrature.worst_from([], 50.0)
     with pytest.raises(MeasureError):
         quadrature.worst_from([49.0, np.nan], 50.0)
+
+
+def phase_waves(period, delays, duties, stop, step=0.5e-12, vdd=0.7, edge=10e-12):
+    """Four square waves crossing vdd/2 upwards at the delays (s) after each multiple of the period
+    and downwards the duty's share of a period later, with straight 10 ps edges."""
+    t = np.arange(0, stop, step)
+    waves = []
+    for delay, duty in zip(delays, duties):
+        times, levels = [-1.0], [0.0]
+        for start in np.arange(delay - period, stop + period, period):
+            for crossing, level in ((start, vdd), (start + duty * period, 0.0)):
+                times += [crossing - edge / 2, crossing + edge / 2]
+                levels += [vdd - level, level]
+        waves.append(np.interp(t, times, levels))
+    return t, waves
+
+
+def test_window_figures_from_a_window_off_the_edges():
+    period = 307.7e-12
+    delays = [20e-12, 20e-12 + 78e-12, 20e-12 + 152e-12, 20e-12 + 232e-12]
+    t, waves = phase_waves(period, delays, [0.52, 0.49, 0.50, 0.47], 3e-9)
+    found, end = quadrature.window_figures(t, waves, 0.35, 0.513e-9, 1.3e-9)
+    assert end == pytest.approx(0.513e-9 + 2 * period, rel=1e-4)
+    assert found["period_s"] == pytest.approx(period, rel=1e-4)
+    expected = [78, 74, 80, 307.7 - 232]
+    assert found["spacing_deg"] == pytest.approx([360 * ps / 307.7 for ps in expected], abs=0.02)
+    assert found["phase_duty_pct"] == pytest.approx([52, 49, 50, 47], abs=0.02)
+
+
+def test_window_figures_average_two_unequal_periods():
+    # ph90 alternates 2 ps either side of its place, as the dividers' loads do
+    period = 300e-12
+    t, waves = phase_waves(2 * period, [0, 75e-12 - 2e-12, 150e-12, 225e-12], [0.25, 0.25, 0.25, 0.25], 3e-9)
+    _, second = phase_waves(2 * period, [period, period + 75e-12 + 2e-12, period + 150e-12, period + 225e-12],
+                            [0.25, 0.25, 0.25, 0.25], 3e-9)
+    both = [np.maximum(one, two) for one, two in zip(waves, second)]
+    assert quadrature.window_figures(t, both, 0.35, 0.41e-9, 1.5e-9)[0]["period_s"] == pytest.approx(period)
+    for start in (0.41e-9, 0.56e-9):
+        found, _ = quadrature.window_figures(t, both, 0.35, start, 1.5e-9)
+        assert found["spacing_deg"][0] == pytest.approx(90.0, abs=0.01)
+
+
+def test_window_figures_fail_on_a_short_window_or_a_dead_phase():
+    period = 307.7e-12
+    t, waves = phase_waves(period, [0, 77e-12, 154e-12, 231e-12], [0.5] * 4, 2e-9)
+    with pytest.raises(MeasureError):
+        quadrature.window_figures(t, waves, 0.35, 0.5e-9, 0.5e-9 + 1.5 * period)
+    waves[2] = np.zeros_like(waves[2])
+    with pytest.raises(MeasureError):
+        quadrature.window_figures(t, waves, 0.35, 0.5e-9, 1.4e-9)
+    with pytest.raises(MeasureError):
+        quadrature.window_figures(t, waves[:3], 0.35, 0.5e-9, 1.4e-9)

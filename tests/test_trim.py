@@ -121,3 +121,85 @@ def test_trim_words():
     assert trim.qa_qb(4) == (19, 11)
     with pytest.raises(trim.TrimError):
         trim.qa_qb(16)
+
+
+def linear_loops(nulls, offset_mv=0.0, mismatch_mv=None, gain_mv=1.0):
+    """decide() of five loops whose input moves gain_mv a code of their own word from the null,
+    with the sign of each loop's straight_high_step turned (so the loop converges), a comparator
+    offset in every order, and for the sensor's loops a mismatch that keeps its sign when the
+    sensor's inputs are exchanged."""
+    mismatch_mv = mismatch_mv or {}
+    seen = []
+
+    def decide(loop, codes, order):
+        seen.append((loop.name, order, codes[loop.word]))
+        signal = -loop.straight_high_step * gain_mv * (codes[loop.word] - nulls[loop.name])
+        if order:
+            signal = -signal
+        return int(signal + offset_mv + mismatch_mv.get(loop.name, 0.0) > 0)
+
+    decide.seen = seen
+    return decide
+
+
+NULLS = {"delay180": 7.3, "ring": -2.6, "delay270": -11.2, "duty180": 4.6, "wck": -3.4}
+
+
+def test_calibration_runs_the_five_loops_in_order_to_their_nulls():
+    found = trim.calibrate(linear_loops(NULLS, offset_mv=3.3, mismatch_mv={"ring": -2.1, "duty180": 1.4}))
+    assert [decision.loop for decision in found.decisions][0] == "delay180"
+    names = [decision.loop for decision in found.decisions]
+    assert names == sorted(names, key=[loop.name for loop in trim.LOOPS].index)
+    assert found.codes == {"t180": 8, "c": -2, "t270": -11, "u180": 5, "k": -3}
+    assert not any(found.saturated.values())
+
+
+def test_calibration_holds_later_words_at_mid_code_and_earlier_at_their_results():
+    decide = linear_loops(NULLS)
+    found = trim.calibrate(decide)
+    for decision in found.decisions:
+        codes = dict(decision.codes)
+        index = trim.WORDS.index(decision.word)
+        assert all(codes[word] == 0 for word in trim.WORDS[index + 1:])
+        assert all(codes[word] == found.codes[word] for word in trim.WORDS[:index])
+
+
+def test_each_order_has_its_first_decision_a_period_after_a_change():
+    found = trim.calibrate(linear_loops(NULLS, offset_mv=5.0))
+    assert found.settle_ok()
+    for loop in trim.LOOPS:
+        first = next(decision for decision in found.decisions if decision.loop == loop.name)
+        time = first.edge * 64.0
+        assert time - max(change for change in found.changes if change < time) == 60.0
+    assert found.time_ns == found.edges * 64.0
+    # a restart that moves the code 10 ns before a decision is what the rule forbids
+    late = trim.Calibration(found.results, found.decisions, found.codes,
+                            found.changes + (found.decisions[3].edge * 64.0 - 10.0,))
+    assert not late.settle_ok()
+
+
+def test_sensor_mismatch_cancels_but_its_sign_matters_to_each_order():
+    # 6 mV of sensor mismatch is six codes: each order settles six codes off on opposite sides
+    found = trim.calibrate(linear_loops(NULLS, mismatch_mv={"delay180": 6.0}))
+    first = found.results[0]
+    assert first.settled == pytest.approx((7.5 - 6.0, 7.5 + 6.0), abs=0.51)
+    assert found.codes["t180"] == 8
+
+
+def test_a_loop_saturates_on_its_own_range():
+    found = trim.calibrate(linear_loops(NULLS | {"wck": 40.0, "delay270": -50.0}))
+    assert found.saturated == {"delay180": False, "ring": False, "delay270": True, "duty180": False, "wck": True}
+    assert found.codes["t270"] == -32
+    assert found.codes["k"] == 15
+
+
+def test_the_ring_loop_keeps_the_old_single_loop_sense():
+    ring_loop = next(loop for loop in trim.LOOPS if loop.name == "ring")
+    assert (ring_loop.lowest, ring_loop.highest, ring_loop.word) == (-15, 15, "c")
+    assert ring_loop.straight_high_step == -trim.STRAIGHT_HIGH_STEP
+    assert [loop.exchange for loop in trim.LOOPS] == ["swap"] * 4 + ["chop"]
+
+
+def test_calibration_refuses_a_garbled_decision():
+    with pytest.raises(trim.TrimError):
+        trim.calibrate(lambda loop, codes, order: 0.5)
