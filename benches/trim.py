@@ -53,9 +53,12 @@ EDGE = 20e-12
 GRID = 20e-12
 START = 0.7e-9
 STEP_PS = 4
-# After a change the sensor's latches are right from the first edge of each, at most three
-# quarters of a period later; the ring takes 0.35 ns to settle after its trim moves.
-SENSOR_SETTLE = 0.28e-9
+# After a change of its setting the sensor's outputs are right from about one and a half ring
+# periods on, since a latch may wait a whole period for its first edge in the new setting; the
+# ring takes 0.35 ns to settle after its trim moves. The tap
+# buffers and out_buffer hold no state, so their trims settle with their own edges.
+TRIM_SETTLE = 0.1e-9
+SENSOR_SETTLE = 0.5e-9
 RING_SETTLE = 0.35e-9
 # two ring periods are measured; the window allows for a ring up to 1% slow
 WINDOW_PERIODS = 2.02
@@ -63,27 +66,29 @@ GUARD = 20e-12
 # the picked codes' run also reads every single write-clock cycle, so it holds three periods
 PICKED_PERIODS = 3.2
 
-# comparator threshold, found by bisection on the averaged difference, in volts
-OFFSET_SPAN = 0.1
-OFFSET_STEPS = 10
+# comparator threshold, found by bisection on the averaged difference, in volts: 0.2 mV resolution
+# over +-25 mV, against offsets of a few millivolts
+OFFSET_SPAN = 0.025
+OFFSET_STEPS = 8
 OFFSET_CLOCK = 50e-12
 # At 250 ps (200 ps after the clock edge) the comparator at ss, 0.665 V and -40 C had not
 # resolved a step near its threshold, and the latch read mid-swing there moved the threshold by
 # 1.6 mV. 500 ps resolved every step there and gives the same thresholds as 1 ns at typical and
-# slow (2026-12-23).
+# slow (2026-12-23). A 5 ps largest step gives the 1 ps thresholds to the last digit (seed 1,
+# typical) at a quarter of the CPU time.
 OFFSET_READ = 500e-12
 # (sel, chop) pairs that the loops read: the sensor straight, the write clock in both orders
 READS = ((1, 0), (0, 0), (0, 1))
 STATES = (0, 1)
 # the detector's latch, set high or low before each bisection's decision
-LATCH_NODES = ("dout", "xdet.dout_bar")
+LATCH_NODES = ("dout", "xdet.doutb")
 COMPARATOR_OUTPUTS = ("xdet.outp", "xdet.outn")
 AVERAGERS = {"wck": ("xdet.avg_wck1", "xdet.avg_wck"), "wckb": ("xdet.avg_wckb1", "xdet.avg_wckb"),
              "pa": ("xdet.avg_pa1", "xdet.avg_pa"), "pb": ("xdet.avg_pb1", "xdet.avg_pb")}
 # supplies of the chain: ring, tap buffers, the rest of the IP (doubler, out_buffer, divider, dummies,
 # sensor), the loads outside SLIQ and the detector
 SUPPLIES = ("vdd_ring", "vdd_tap", "vdd", "vdd_load", "vdd_det")
-FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "nlatch_set_p"]
+FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "ndoutpa"]
 
 CLOSED_CORNER = "typical"
 # The start-up of the ring kicks the averagers by about 5 mV. At 20 ns the comparator input was
@@ -260,7 +265,7 @@ def offset_deck(folder, seed, vdd, common, state):
             f"  let vn = {common} - mid / 2",
             f"  alter v{first} dc = $&vp",
             f"  alter v{second} dc = $&vn",
-            f"  tran 1p {OFFSET_READ + 20e-12:.6g}",
+            f"  tran 5p {OFFSET_READ + 20e-12:.6g}",
             f"  meas tran decision find v(dout) at={OFFSET_READ:.6g}",
             f"  meas tran side_p find v({COMPARATOR_OUTPUTS[0]}) at={OFFSET_READ:.6g}",
             f"  meas tran side_n find v({COMPARATOR_OUTPUTS[1]}) at={OFFSET_READ:.6g}",
@@ -320,14 +325,13 @@ def window_plan(windows):
     for index, (codes, mode, swap) in enumerate(windows):
         if index == 0:
             settle = START
-        elif codes.get("c", 0) != before.get("c", 0):
-            settle = RING_SETTLE
         else:
-            settle = SENSOR_SETTLE
+            settle = max(TRIM_SETTLE, RING_SETTLE if codes.get("c", 0) != before[0].get("c", 0) else 0.0,
+                         SENSOR_SETTLE if (mode, swap) != before[1:] else 0.0)
         settings.append((now, codes, (1, mode, swap)))
         starts.append(now + settle)
         now += GRID * math.ceil((settle + WINDOW_PERIODS * PERIOD + GUARD) / GRID)
-        before = codes
+        before = (codes, mode, swap)
     return settings, starts, now
 
 
@@ -479,13 +483,20 @@ def fit_vctrl(folder, vdd, band):
 def nearest(seeds):
     """(seed, sensor decision, write-clock decision) for the closed run: the seed whose replay put a
     decision through the sensor nearest its threshold, that decision, and the seed's write-clock
-    decision nearest its threshold. A decision is (loop, order, codes, latch state, margin in mV)."""
-    def sensor_margins(seed):
-        return [entry for entry in seed.replay.margins if entry[0] != "wck"]
+    decision nearest its threshold. A decision is (loop, order, codes, latch state, margin in mV).
 
-    chosen = min(seeds, key=lambda seed: min(abs(entry[-1]) for entry in sensor_margins(seed)))
-    first = min(sensor_margins(chosen), key=lambda entry: abs(entry[-1]))
-    second = min((entry for entry in chosen.replay.margins if entry[0] == "wck"), key=lambda entry: abs(entry[-1]))
+    Only decisions at least the bisection's resolution past their threshold count, since the
+    replay's own figures can't tell which way a nearer one goes.
+    """
+    resolution = 1e3 * 2 * OFFSET_SPAN / 2 ** OFFSET_STEPS
+
+    def decided(seed, sensor):
+        return [entry for entry in seed.replay.margins
+                if (entry[0] != "wck") == sensor and abs(entry[-1]) >= resolution]
+
+    chosen = min(seeds, key=lambda seed: min((abs(entry[-1]) for entry in decided(seed, True)), default=math.inf))
+    first = min(decided(chosen, True), key=lambda entry: abs(entry[-1]))
+    second = min(decided(chosen, False), key=lambda entry: abs(entry[-1]))
     return chosen, first, second
 
 

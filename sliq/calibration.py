@@ -12,8 +12,9 @@ SPACING_MODES = (0, 1, 2)
 # piecewise-linear reading of them is no longer trusted.
 BEND_LIMIT = 0.25
 # Two readings of the sensor's error in the same setting at different codes must agree this
-# closely, in mV (a tenth of a picosecond of spacing at 3.25 GHz is 0.45 mV).
-SENSOR_AGREE_MV = 0.5
+# closely, in mV (a third of a picosecond of spacing at 3.25 GHz): the pa and pb drivers sag into
+# the averagers, so a reading moves a little with the averager's lag behind a change of code.
+SENSOR_AGREE_MV = 1.5
 
 
 def vector(figures):

@@ -73,7 +73,9 @@ def test_window_plan_reads_every_sensor_setting_and_settles_the_ring():
         later = settings[index + 1][0] if index + 1 < len(settings) else stop
         # two periods and the guard fit between the settle and the next change
         assert later - start >= trim.WINDOW_PERIODS * trim.PERIOD + trim.GUARD - 1e-15
-        if index and codes.get("c", 0) != settings[index - 1][1].get("c", 0):
+        if index and settings[index][2] != settings[index - 1][2]:
+            assert start - time == pytest.approx(trim.SENSOR_SETTLE)
+        elif index and codes.get("c", 0) != settings[index - 1][1].get("c", 0):
             assert start - time == pytest.approx(trim.RING_SETTLE)
     for word, point in (("t180", 16), ("c", 6), ("t270", 16), ("u180", 16), ("k", 8)):
         assert sorted(codes[word] for codes, _, _ in trim.WINDOWS if word in codes) == [-point, point]
