@@ -258,6 +258,56 @@ def ideal_doubler(t, b, d, level, bbar=None, dbar=None, ramp=1e-15):
     return as_trace(times, values)
 
 
+def trim_shift(t, source, out, level, rising_window, falling_window):
+    """How much longer a non-inverting stage makes the high phase: falling-edge delay less rising-edge delay.
+
+    The first rising edge of source inside rising_window (start, stop) and the first falling edge
+    inside falling_window are each paired with the next edge of out in the same direction, so the
+    stage's delay must be shorter than a period of source. Choosing the edges where they enter
+    the stage lets a bench read a trim code that was held only briefly.
+    """
+    t, source = as_trace(t, source)
+    t, out = as_trace(t, out)
+    rises = crossings(t, source, level, True)
+    if rises.size < 2:
+        raise MeasureError("the source has fewer than two rising edges")
+    period = float(np.mean(np.diff(rises)))
+    delays = {}
+    for rising, (start, stop) in ((True, rising_window), (False, falling_window)):
+        kind = "rising" if rising else "falling"
+        edges = _refined(t, source, level, _window(crossings(t, source, level, rising), start, stop))
+        if edges.size == 0:
+            raise MeasureError(f"no {kind} edge of the source in its window")
+        following = crossings(t, out, level, rising)
+        following = _refined(t, out, level, following[following > edges[0]][:1])
+        if following.size == 0 or following[0] - edges[0] > period:
+            raise MeasureError(f"no {kind} output edge within a period of the source edge at {edges[0]:.4g} s")
+        delays[rising] = following[0] - edges[0]
+    return float(delays[False] - delays[True])
+
+
+def _refined(t, v, level, edges):
+    """Crossing times moved onto a cubic through the two samples either side of each.
+
+    At a 2 ps time step the straight line between samples reads a fast edge up to about
+    0.03 ps off, which is a tenth of a trim step. Near either end of the trace, or where the
+    cubic has no root between the two samples, the straight-line time is kept.
+    """
+    refined = []
+    for edge in edges:
+        index = int(np.searchsorted(t, edge))
+        if index < 2 or index + 2 > t.size:
+            refined.append(edge)
+            continue
+        near = slice(index - 2, index + 2)
+        scale = t[index] - t[index - 1]
+        roots = np.roots(np.polyfit((t[near] - edge) / scale, v[near] - level, 3))
+        roots = roots[np.isreal(roots)].real * scale + edge
+        roots = roots[(roots >= t[index - 1]) & (roots <= t[index])]
+        refined.append(roots[np.argmin(np.abs(roots - edge))] if roots.size else edge)
+    return np.array(refined, dtype=float)
+
+
 def divide_counts(clock_edges, out_edges):
     """Clock edges inside each output cycle, [out edge, next out edge), one count per cycle."""
     clock = np.asarray(clock_edges, dtype=float)

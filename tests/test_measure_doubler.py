@@ -201,3 +201,97 @@ def test_duty_error_of_measured_clocks():
 def test_duty_error_rejects_garbled_input(duties):
     with pytest.raises(measure.MeasureError):
         measure.duty_error(duties)
+
+
+# holds the source's rising edge at 308 ps and its falling edge at 385 ps
+WINDOW = (300 * PS, 460 * PS)
+
+
+def stage(delay_rise, delay_fall, cycles=6, period=154.0, high=77.0):
+    """A source clock and a stage output with the given edge delays, on one grid; times in ps."""
+    grid = np.arange(-20.0, cycles * period + 200.0, 0.1) * PS
+    rises = np.arange(cycles + 1) * period
+    falls = rises[:-1] + high
+    _, source = clock(rises * PS, falls * PS, grid=grid)
+    _, out = clock((rises + delay_rise) * PS, (falls + delay_fall) * PS, grid=grid)
+    return grid, source, out
+
+
+@pytest.mark.parametrize("delay_rise, delay_fall", [(50.0, 53.0), (55.0, 52.0), (40.0, 40.25)])
+def test_trim_shift_is_the_fall_delay_less_the_rise_delay(delay_rise, delay_fall):
+    t, source, out = stage(delay_rise, delay_fall)
+    shift = measure.trim_shift(t, source, out, 0.35, WINDOW, WINDOW)
+    assert shift == pytest.approx((delay_fall - delay_rise) * PS, abs=0.01 * PS)
+
+
+def test_trim_shift_takes_the_edges_that_enter_the_window():
+    # the output's fourth falling edge is 2 ps late; only a window holding the source's
+    # fourth falling edge (at 539 ps) must see it
+    grid = np.arange(-20.0, 1200.0, 0.1) * PS
+    rises = np.arange(7) * 154.0
+    falls = rises[:-1] + 77.0
+    late = np.where(np.arange(6) == 3, 2.0, 0.0)
+    _, source = clock(rises * PS, falls * PS, grid=grid)
+    _, out = clock((rises + 50.0) * PS, (falls + 50.0 + late) * PS, grid=grid)
+    first, second = (480 * PS, 640 * PS), (560 * PS, 720 * PS)
+    assert measure.trim_shift(grid, source, out, 0.35, first, first) == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert measure.trim_shift(grid, source, out, 0.35, second, second) == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def test_trim_shift_reads_each_edge_in_its_own_window():
+    # rising edges at 308 and 462 ps, falling edges at 385 and 539 ps; the late fall is the fourth
+    grid = np.arange(-20.0, 1200.0, 0.1) * PS
+    rises = np.arange(7) * 154.0
+    falls = rises[:-1] + 77.0
+    late = np.where(np.arange(6) == 3, 2.0, 0.0)
+    _, source = clock(rises * PS, falls * PS, grid=grid)
+    _, out = clock((rises + 50.0) * PS, (falls + 50.0 + late) * PS, grid=grid)
+    shift = measure.trim_shift(grid, source, out, 0.35, (300 * PS, 320 * PS), (530 * PS, 550 * PS))
+    assert shift == pytest.approx(2 * PS, abs=0.01 * PS)
+
+
+def test_trim_shift_rejects_a_missing_or_garbled_output():
+    t, source, out = stage(50.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, np.zeros_like(out), 0.35, WINDOW, WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, out[:-1], 0.35, WINDOW, WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, np.where(t > 500 * PS, np.nan, out), 0.35, WINDOW, WINDOW)
+
+
+def test_trim_shift_rejects_an_output_that_stopped():
+    t, source, out = stage(50.0, 50.0)
+    stuck = np.where(t > 250 * PS, 0.0, out)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, stuck, 0.35, WINDOW, WINDOW)
+
+
+def test_trim_shift_needs_both_edges_in_the_window():
+    t, source, out = stage(50.0, 53.0)
+    # no source edge between 390 and 450 ps, and only a rising one between 300 and 320 ps
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, out, 0.35, (390 * PS, 450 * PS), WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_shift(t, source, out, 0.35, WINDOW, (300 * PS, 320 * PS))
+
+
+def smooth_stage(delay_rise, delay_fall, step=2.0, cycles=6, period=154.0, high=77.0, edge=12.0):
+    """Source and output with tanh edges, both sampled every step ps from an offset grid; times in ps."""
+    grid = np.arange(-20.0 + 0.37 * step, cycles * period + 200.0, step)
+    rises = np.arange(cycles + 1) * period
+    falls = rises[:-1] + high
+
+    def wave(rise_times, fall_times):
+        v = np.zeros_like(grid)
+        for rise, fall in zip(rise_times, fall_times):
+            v += 0.5 * (np.tanh((grid - rise) / (edge / 4)) - np.tanh((grid - fall) / (edge / 4)))
+        return 0.7 * v
+
+    return grid * PS, wave(rises, falls), wave(rises + delay_rise, falls + delay_fall)
+
+
+def test_trim_shift_reads_coarsely_sampled_edges_closely():
+    # straight lines between the 2 ps samples read this shift 0.045 ps short
+    t, source, out = smooth_stage(49.1, 50.9, edge=16.0)
+    assert measure.trim_shift(t, source, out, 0.35, WINDOW, WINDOW) == pytest.approx(1.8 * PS, abs=0.02 * PS)
