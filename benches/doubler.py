@@ -1,4 +1,4 @@
-"""Doubler and output buffer driven by the ring bench's deck: each write-clock cycle and the rise/fall skew."""
+"""Doubler and output buffer driven by the ring bench's deck: each write-clock cycle, the rise/fall skew and the duty trim."""
 
 import math
 import os
@@ -12,10 +12,12 @@ PHASES = (0, 90, 180, 270)
 CHANNELS = {10: 2.50e9, 13: 3.25e9}
 
 # Lock band and vctrl (share of vdd) of channels 10 and 13, from the ring bench's lock points
-# at each corner (schematic, 2026-12-22)
+# at each corner (schematic, 2026-12-22). Slow channel 13 is the point this bench's own lock
+# search found on 2026-12-23, since the table's 0.398 ran the ring 2.7% slow and the search
+# would repeat the trim sweep.
 LOCK = {
     "typical": {10: (7, 0.549), 13: (3, 0.442)},
-    "slow": {10: (2, 0.469), 13: (0, 0.398)},
+    "slow": {10: (2, 0.469), 13: (0, 0.4384)},
     "fast": {10: (15, 0.425), 13: (10, 0.493)},
 }
 # Further off than this, the lock points above are stale and the run is refused.
@@ -28,18 +30,63 @@ MAX_STEP_PS = 2
 SETTLE = 0.3e-9
 RING_PERIODS = 4
 
+# Duty trim sweep at channel 13, appended to that channel's run: every code of k in turn, each
+# held for 240 ps. A code is read on the first rising and the first falling edge that enter the
+# out_buffer inside their windows after the switch, so that both trim nodes switch after the
+# bits have settled and before they move again. At slow the bit inverters settle about 45 ps
+# after the switch, and edges entering sooner read up to 0.14 ps off. Each window is longer than
+# a write-clock cycle, so it always holds its edge.
+TRIM_CHANNEL = 13
+TRIM_CODES = range(-16, 16)
+TRIM_HOLD = 240e-12
+TRIM_RISING_WINDOW = (45e-12, 205e-12)
+TRIM_FALLING_WINDOW = (55e-12, 230e-12)
+TRIM_EDGE = 10e-12
+TRIM_TAIL = 80e-12
+
 
 def simulate(folder, vdd, channel, band, share):
-    """One run of the ring bench's deck at a fixed vctrl; returns its waveforms and measuring window."""
+    """One run of the ring bench's deck at a fixed vctrl.
+
+    Returns its waveforms, the measuring window at the mid-code of k and, at the trim channel,
+    the times at which each code of the sweep that follows is applied (otherwise empty).
+    """
     name = f"doubler_n{channel}"
-    length = SETTLE + (RING_PERIODS + 1) / CHANNELS[channel]
-    text, windows = ring.deck(name, vdd, band, 0, [share], [length], max_step_ps=MAX_STEP_PS)
+    length = ring.GRID * math.ceil((SETTLE + (RING_PERIODS + 1) / CHANNELS[channel]) / ring.GRID)
+    sweep = channel == TRIM_CHANNEL
+    extra = ("v(double)",) if sweep else ()
+    total = length + (len(TRIM_CODES) * TRIM_HOLD + TRIM_TAIL if sweep else 0.0)
+    text, windows = ring.deck(name, vdd, band, 0, [share], [total], max_step_ps=MAX_STEP_PS, extra=extra)
+    begin = windows[0][0]
+    switches = [begin + length + index * TRIM_HOLD for index in range(len(TRIM_CODES))] if sweep else []
+    if sweep:
+        text = trim_sweep(text, vdd, switches)
     ngspice.run(text, folder, name)
     path = folder / f"{name}.txt"
     waves = ngspice.waves(path)
     path.unlink()
-    begin, end = windows[0]
-    return waves, begin + SETTLE, end
+    return waves, begin + SETTLE, begin + length, switches
+
+
+def trim_sweep(text, vdd, switches):
+    """The deck with the fixed sources of k replaced by pwl sources that step through TRIM_CODES."""
+    fixed = [line for line in ring.trim_sources(vdd) if line.startswith("vk_")]
+    lines = text.splitlines()
+    missing = [line for line in fixed if line not in lines]
+    if missing:
+        raise measure.MeasureError(f"the ring deck has no source {missing[0]!r} to replace")
+    width = ring.TRIM_WIDTHS["k"]
+    middle = ring.trim_bits(0, width)
+    words = [ring.trim_bits(code, width) for code in TRIM_CODES]
+    for index, line in enumerate(fixed):
+        net = line.split()[1]
+        levels = [vdd * bits[index] for bits in words]
+        corners = [(0.0, vdd * middle[index])]
+        for time, level in zip(switches, levels):
+            corners += [(time, corners[-1][1]), (time + TRIM_EDGE, level)]
+        points = " ".join(f"{round(time * 1e12)}p {level:.6g}" for time, level in corners)
+        lines[lines.index(line)] = f"v{net} {net} 0 pwl({points})"
+    return "\n".join(lines) + "\n"
 
 
 def figures(waves, vdd, start, stop):
@@ -85,15 +132,44 @@ def figures(waves, vdd, start, stop):
     return found
 
 
+def trim_figures(waves, vdd, switches):
+    """Steps, range, monotonicity and complement skew of the duty trim over the sweep.
+
+    Each code is read as the high time that out_buffer adds to its input's cycle, so the small
+    cycle-to-cycle pattern of the ring and doubler drops out of the steps. Percentages are of
+    the write-clock cycle at the trim channel's nominal frequency, where the targets are set.
+    """
+    t = waves["time"]
+    level = vdd / 2
+    shifts = []
+    for switch in switches:
+        rising = [switch + offset for offset in TRIM_RISING_WINDOW]
+        falling = [switch + offset for offset in TRIM_FALLING_WINDOW]
+        shifts.append(measure.trim_shift(t, waves["v(double)"], waves["v(wck)"], level, rising, falling))
+    cycle = 1 / (2 * CHANNELS[TRIM_CHANNEL])
+    duty = {code: 100 * shift / cycle for code, shift in zip(TRIM_CODES, shifts)}
+    steps = [duty[code + 1] - duty[code] for code in TRIM_CODES[:-1]]
+    skew = measure.complement_skew(t, waves["v(wck)"], waves["v(wckb)"], level,
+                                   switches[0], switches[-1] + TRIM_HOLD)
+    return {
+        "wck_trim_step_min_pct": min(steps),
+        "wck_trim_step_max_pct": max(steps),
+        "wck_trim_range_low_pct": duty[TRIM_CODES[0]] - duty[0],
+        "wck_trim_range_high_pct": duty[TRIM_CODES[-1]] - duty[0],
+        "wck_trim_monotonic": int(all(step > 0 for step in steps)),
+        "wck_trim_skew_ps": 1e12 * abs(skew),
+    }
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = ngspice.workdir()
     print("mismatch: none (nominal devices); the trim bench covers the single cycles under mismatch")
 
-    runs, searched = {}, {}
+    runs, searched, trim = {}, {}, {}
     for channel, (band, share) in LOCK[corner].items():
-        waves, start, stop = simulate(folder, vdd, channel, band, share)
+        waves, start, stop, switches = simulate(folder, vdd, channel, band, share)
         runs[channel] = figures(waves, vdd, start, stop)
         offset = runs[channel]["ring_ghz"] * 1e9 / CHANNELS[channel] - 1
 
@@ -106,13 +182,15 @@ def main():
                                               name=f"search_n{channel}")
             share = vctrl / vdd
             searched |= {f"band_n{channel}": band, f"share_n{channel}": share}
-            waves, start, stop = simulate(folder, vdd, channel, band, share)
+            waves, start, stop, switches = simulate(folder, vdd, channel, band, share)
             runs[channel] = figures(waves, vdd, start, stop)
             offset = runs[channel]["ring_ghz"] * 1e9 / CHANNELS[channel] - 1
         if abs(offset) > FREQUENCY_TOLERANCE:
             print(f"channel {channel}: the ring ran {100 * offset:+.1f}% off its frequency on band {band} at "
                   f"{share:g} vdd; the lock points of this bench need a new fit", file=sys.stderr)
             return 1
+        if switches:
+            trim = trim_figures(waves, vdd, switches)
 
     printed = dict(searched)
     for channel, found in runs.items():
@@ -123,6 +201,7 @@ def main():
         "skew_ps": max(abs(found["skew_ps"]) for found in runs.values()),
         "wck_wckb_skew_ps": max(abs(found["wck_wckb_skew_ps"]) for found in runs.values()),
     }
+    printed |= trim
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     printed["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in printed.items():
