@@ -261,6 +261,71 @@ class Run:
         return self
 
 
+# Trim sweeps of ph180's buffer at channel 13's lock point, every code of one trim in one run.
+# Each code holds the last two whole pulses of ph180 after the guard, since the dummy divider
+# cells on the phase outputs divide by two and the loads alternate period by period. Edges
+# inside the guard are left out, because a bit's edge kicks the node its gate load sits on.
+SWEEP_TRIMS = ("t180", "u180")
+SWEEP_CODES = range(-32, 32)
+SWEEP_PULSES = 2
+SWEEP_GUARD = 60e-12
+# The sweeps need 2 ps: at 5 ps the steps read 0.06 to 0.14 ps where 2 ps gives 0.125 to 0.129 ps
+# (typical, hand runs), which would hide a step that does not rise.
+SWEEP_STEP_PS = 2
+SWEEP_TARGET = 3.25e9
+
+
+def sweep_sources(vdd, name, starts):
+    """Sources stepping one calibration word through SWEEP_CODES, a code from each start time."""
+    width = TRIM_WIDTHS[name]
+    words = [trim_bits(code, width) for code in SWEEP_CODES]
+    lines = []
+    for index, net in enumerate(trim_nets(name)):
+        points = [(0.0, words[0][index])]
+        for start, old, new in zip(starts[1:], words, words[1:]):
+            if old[index] != new[index]:
+                points += [(start, old[index]), (start + EDGE, new[index])]
+        lines.append(f"v{net} {net} 0 pwl(" + " ".join(f"{round(time / 1e-12)}p {vdd * bit:.6g}"
+                                                    for time, bit in points) + ")")
+    return lines
+
+
+class Sweep:
+    """One trim stepped over every code on ph180's buffer, and ph180's edges at each code."""
+
+    def __init__(self, trim, band, level):
+        self.trim, self.band, self.level, self.name = trim, band, level, f"sweep_{trim}"
+
+    def simulate(self, folder, vdd, lengths):
+        length = GRID * np.ceil(lengths[0] / GRID)
+        text, windows = deck(self.name, vdd, self.band, 0, [self.level], [length * len(SWEEP_CODES)],
+                             max_step_ps=SWEEP_STEP_PS)
+        begin = windows[0][0]
+        starts = [begin + index * length for index in range(len(SWEEP_CODES))]
+        own = {f"v{net}" for net in trim_nets(self.trim)}
+        lines = [line for line in text.splitlines() if line.split(" ", 1)[0] not in own]
+        at = lines.index(".options method=trap")
+        # KLU gives the same waveforms here at three quarters of the CPU time.
+        lines[at] = ".options method=trap klu"
+        lines[at:at] = sweep_sources(vdd, self.trim, starts)
+        ngspice.run("\n".join(lines) + "\n", folder, self.name)
+        path = folder / f"{self.name}.txt"
+        waves = ngspice.waves(path)
+        path.unlink()
+        t = waves["time"]
+        windows = [(start + SWEEP_GUARD, start + length) for start in starts]
+        delay, high, self.period = tuning.code_edges(t, waves["v(ph0)"], waves["v(ph180)"], vdd / 2, windows,
+                                                     SWEEP_PULSES)
+        # ph180's rising edge against half a period after ph0's, which takes out the ring's own drift
+        self.rise = delay - self.period / 2
+        self.duty = high / self.period
+        return self
+
+
+def sweep_length(frequency):
+    return SWEEP_GUARD + (SWEEP_PULSES + 0.5) / (MARGIN * frequency)
+
+
 def _mean(t, v):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
@@ -401,6 +466,29 @@ def main():
     figures["wck_cycle_duty_min_pct"] = 100 * min(cycles)
     figures["wck_cycle_duty_max_pct"] = 100 * max(cycles)
     figures["wck_period_split_ps"] = 1e12 * max(split for band in channel_bands for split in runs[band].wck_split)
+
+    # both trims of ph180's buffer over every code at channel 13's lock point
+    sweeps = {sweep.trim: sweep for sweep in pool(
+        [(Sweep(trim, figures["lock_band_n13"], figures["lock_vctrl_n13"] / vdd), [sweep_length(SWEEP_TARGET)])
+         for trim in SWEEP_TRIMS])}
+    codes = list(SWEEP_CODES)
+    delay, duty = sweeps["t180"], sweeps["u180"]
+    low, high, below, above, rising = tuning.trim_curve(codes, 1e12 * delay.rise)
+    figures |= {"tap_delay_step_min_ps": low, "tap_delay_step_max_ps": high, "tap_delay_range_low_ps": below,
+                "tap_delay_range_high_ps": above, "tap_delay_monotonic": int(rising),
+                "tap_delay_duty_shift_pct_per_code": tuning.worst_shift(codes, 100 * delay.duty)}
+    low, high, below, above, rising = tuning.trim_curve(codes, 100 * duty.duty)
+    figures |= {"tap_duty_step_min_pct": low, "tap_duty_step_max_pct": high, "tap_duty_range_low_pct": below,
+                "tap_duty_range_high_pct": above, "tap_duty_monotonic": int(rising),
+                "tap_duty_rise_shift_ps_per_code": tuning.worst_shift(codes, 1e12 * duty.rise)}
+    figures["tap_trim_shift_pct_per_code"] = max(
+        100 * tuning.worst_shift(codes, sweep.period / np.mean(sweep.period)) for sweep in sweeps.values())
+    with open(folder / "trim_sweeps.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["trim", "code", "rise_ps", "duty_pct", "period_ps"])
+        for trim, sweep in sweeps.items():
+            for code, rise, share, period in zip(codes, sweep.rise, sweep.duty, sweep.period):
+                writer.writerow([trim, code, f"{1e12 * rise:.4f}", f"{100 * share:.4f}", f"{1e12 * period:.4f}"])
 
     with open(folder / "tuning.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

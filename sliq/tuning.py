@@ -107,3 +107,61 @@ def trim_shift_pct(codes, frequencies):
             shift = abs(f[j] - f[i]) / min(f[i], f[j]) / abs(c[j] - c[i])
             worst = max(worst, shift)
     return 100.0 * worst
+
+
+def code_edges(t, reference, output, level, windows, pulses=2):
+    """Rise delay, high time and period of output in each code's window, averaged over whole pulses.
+
+    In each (start, stop) window the last pulses whole high pulses of output are taken. The
+    rise delay runs from the reference's last rising edge before each rising edge of output,
+    and the period is the reference's mean period over the same number of its own periods,
+    counted from the edge before the first pulse. Returns three arrays, one value a window.
+    """
+    references = crossings(t, reference, level, True)
+    rises = crossings(t, output, level, True)
+    falls = crossings(t, output, level, False)
+    delay, high, period = [], [], []
+    for start, stop in windows:
+        inside = rises[(rises >= start) & (rises < stop)]
+        whole = [(rise, falls[falls > rise][0]) for rise in inside
+                 if np.any(falls > rise) and falls[falls > rise][0] < stop]
+        if len(whole) < pulses:
+            raise MeasureError(f"{len(whole)} whole pulses of the output in the window from {start:.4g} s, "
+                               f"{pulses} needed")
+        whole = whole[-pulses:]
+        before = np.flatnonzero(references < whole[0][0])
+        if before.size == 0 or before[-1] + pulses >= references.size:
+            raise MeasureError(f"the reference has no {pulses} whole periods around the window from {start:.4g} s")
+        first = before[-1]
+        delay.append(np.mean([rise - references[references < rise][-1] for rise, _ in whole]))
+        high.append(np.mean([fall - rise for rise, fall in whole]))
+        period.append((references[first + pulses] - references[first]) / pulses)
+    return np.array(delay), np.array(high), np.array(period)
+
+
+def trim_curve(codes, values):
+    """Step and range figures of a trim swept over consecutive codes that include 0.
+
+    Returns (smallest step, largest step, value at the lowest code less value at 0, value at
+    the highest code less value at 0, True when every step rises). Steps are per code.
+    """
+    c = np.asarray(codes, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if c.ndim != 1 or c.shape != v.shape or c.size < 2:
+        raise MeasureError("two codes or more are needed, each with its value")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(c) != 1) or 0 not in c:
+        raise MeasureError("codes must be consecutive and include 0, and every value finite")
+    steps = np.diff(v)
+    zero = v[np.flatnonzero(c == 0)[0]]
+    return float(steps.min()), float(steps.max()), float(v[0] - zero), float(v[-1] - zero), bool(np.all(steps > 0))
+
+
+def worst_shift(codes, values):
+    """Largest change of values between neighbouring codes, per code, either sign."""
+    c = np.asarray(codes, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if c.ndim != 1 or c.shape != v.shape or c.size < 2:
+        raise MeasureError("two codes or more are needed, each with its value")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(c) == 0):
+        raise MeasureError("codes must be distinct and every value finite")
+    return float(np.max(np.abs(np.diff(v) / np.diff(c))))

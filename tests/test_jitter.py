@@ -207,7 +207,7 @@ def test_held_nets_leave_out_driven_nets_and_the_ring_inner_nodes():
     netlist = "\n".join([
         "* test",
         "vp p0 0 0.3",
-        "Xtap0 p0 p180 ph0 vdd 0 tap_buffer",
+        "Xtap0 p0 p180 0 0 0 0 0 vdd 0 0 0 0 0 vdd ph0 vdd 0 tap_buffer",
         "Xring vctrl en b0 b1 b2 b3 qa0 qa1 qa2 qa3 qa4 qb0 qb1 qb2 qb3 qb4",
         "+ p0 p45 p90 p135 p180 p225 p270 p315 vdd 0 ring_vco",
         "vdd vdd 0 0.7",

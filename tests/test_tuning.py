@@ -133,3 +133,66 @@ def test_trim_shift_picks_the_worst_pair_in_either_order():
 def test_trim_shift_rejects_garbled_input(codes, frequency):
     with pytest.raises(MeasureError):
         tuning.trim_shift_pct(codes, frequency)
+
+
+def pulses(frequency, rise_phase, high_share, stop, points=4000):
+    """A square wave of one frequency rising at rise_phase degrees and high for high_share of a period."""
+    t = np.linspace(0.0, stop, int(stop * frequency * points) + 1)
+    cycle = (t * frequency - rise_phase / 360.0) % 1.0
+    return t, np.where(cycle < high_share, 0.7, 0.0)
+
+
+def test_code_edges_read_a_known_delay_and_duty_in_each_window():
+    frequency = 3.25e9
+    t, reference = pulses(frequency, 0.0, 0.5, 4e-9)
+    _, output = pulses(frequency, 190.0, 0.47, 4e-9)
+    windows = [(0.2e-9, 1.2e-9), (1.2e-9, 2.2e-9), (2.2e-9, 3.2e-9)]
+    delay, high, period = tuning.code_edges(t, reference, output, 0.35, windows)
+    assert delay == pytest.approx([190.0 / 360.0 / frequency] * 3, abs=0.2e-12)
+    assert high == pytest.approx([0.47 / frequency] * 3, abs=0.2e-12)
+    assert period == pytest.approx([1 / frequency] * 3, abs=0.2e-12)
+
+
+def test_code_edges_take_rising_edges_and_need_whole_pulses():
+    frequency = 3.25e9
+    t, reference = pulses(frequency, 0.0, 0.5, 4e-9)
+    _, output = pulses(frequency, 190.0, 0.4, 4e-9)
+    delay, high, _ = tuning.code_edges(t, reference, 0.7 - output, 0.35, [(0.2e-9, 1.2e-9)])
+    assert delay[0] == pytest.approx((190.0 + 0.4 * 360.0) / 360.0 / frequency, abs=0.2e-12)
+    assert high[0] == pytest.approx(0.6 / frequency, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        tuning.code_edges(t, reference, output, 0.35, [(0.2e-9, 0.6e-9)])
+    with pytest.raises(MeasureError):
+        tuning.code_edges(t, reference, np.zeros_like(t), 0.35, [(0.2e-9, 1.2e-9)])
+
+
+def test_trim_curve_of_a_known_staircase():
+    codes = list(range(-4, 4))
+    values = [0.2 * code for code in codes]
+    values[6] += 0.05
+    low, high, below, above, rising = tuning.trim_curve(codes, values)
+    assert (low, high) == (pytest.approx(0.15), pytest.approx(0.25))
+    assert (below, above) == (pytest.approx(-0.8), pytest.approx(0.6))
+    assert rising
+    values[3] = values[4] + 0.01
+    assert not tuning.trim_curve(codes, values)[4]
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([0, 1, 3], [0.0, 0.2, 0.6]),
+    ([1, 2, 3], [0.2, 0.4, 0.6]),
+    ([-1, 0, 1], [-0.2, float("nan"), 0.2]),
+    ([-1, 0], [0.0]),
+])
+def test_trim_curve_rejects_garbled_input(codes, values):
+    with pytest.raises(MeasureError):
+        tuning.trim_curve(codes, values)
+
+
+def test_worst_shift_takes_either_sign_per_code():
+    assert tuning.worst_shift([0, 1, 2, 3], [0.0, 0.01, -0.02, -0.02]) == pytest.approx(0.03)
+    assert tuning.worst_shift([0, 2], [0.0, 0.1]) == pytest.approx(0.05)
+    with pytest.raises(MeasureError):
+        tuning.worst_shift([0, 0], [0.0, 0.1])
+    with pytest.raises(MeasureError):
+        tuning.worst_shift([0, 1], [0.0, float("inf")])
