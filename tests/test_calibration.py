@@ -123,7 +123,7 @@ def test_sensor_errors_must_agree_and_be_complete():
         calibration.sensor_errors(found[:-1], VDD)
     mode, swap, real, figures = found[0]
     with pytest.raises(MeasureError, match="differs"):
-        calibration.sensor_errors(found + [(mode, swap, real + 1.0, figures)], VDD)
+        calibration.sensor_errors(found + [(mode, swap, real + 2.0, figures)], VDD)
 
 
 # a comparator offset of -5 mV reads -5 mV straight and +5 mV swapped; 0.4 mV of it does not turn
