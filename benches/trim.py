@@ -88,7 +88,7 @@ AVERAGERS = {"wck": ("xdet.avg_wck1", "xdet.avg_wck"), "wckb": ("xdet.avg_wckb1"
 # supplies of the chain: ring, tap buffers, the rest of the IP (doubler, out_buffer, divider, dummies,
 # sensor), the loads outside SLIQ and the detector
 SUPPLIES = ("vdd_ring", "vdd_tap", "vdd", "vdd_load", "vdd_det")
-FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "ndoutpa"]
+FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "nsetpa"]
 
 CLOSED_CORNER = "typical"
 # The start-up of the ring kicks the averagers by about 5 mV. At 20 ns the comparator input was
@@ -197,6 +197,7 @@ def chain_deck(name, folder, seed, vdd, band, vctrl, settings, stop, chop=(), cl
         for net, value in zip(pair, (common + difference / 2, common - difference / 2)):
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node in AVERAGERS[net]))
     probes = " ".join([*(f"v(ph{phase})" for phase in PHASES), "v(wck)", "v(wckb)", "v(pa)", "v(pb)",
+                       f"v({AVERAGERS['pa'][0]})", f"v({AVERAGERS['pb'][0]})",
                        *(f"i(v{supply})" for supply in SUPPLIES), *saves])
     lines += [
         ".options method=trap",
@@ -346,6 +347,9 @@ def read_window(waves, vdd, start, stop, cycles=False):
     found["sensor_mv"] = 1e3 * quadrature.window_mean(t, waves["v(pa)"] - waves["v(pb)"], start, end)
     found["common_v"] = quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, start, end)
     found["sensor_common_v"] = quadrature.window_mean(t, (waves["v(pa)"] + waves["v(pb)"]) / 2, start, end)
+    # what pa and pb drop across the averagers' first resistors, which is zero once they settle
+    drop = [waves[f"v({side})"] - waves[f"v({AVERAGERS[side][0]})"] for side in ("pa", "pb")]
+    found["sensor_drop_mv"] = 1e3 * quadrature.window_mean(t, drop[0] - drop[1], start, end)
     found["power_mw"] = {supply: -1e3 * vdd * quadrature.window_mean(t, waves[f"i(v{supply})"], start, end)
                          for supply in SUPPLIES}
     if cycles:
@@ -433,9 +437,9 @@ class Seed:
                 knobs.setdefault(word, {})[code] = figures
         self.plant = calibration.Plant(base, knobs, self.vdd)
         self.plant.check()
-        self.errors = calibration.sensor_errors(
-            [(mode, swap, figures["sensor_mv"], figures) for (_, mode, swap), figures in zip(WINDOWS, measured)],
-            self.vdd)
+        self.errors, self.load_share = calibration.sensor_errors(
+            [(mode, swap, figures["sensor_mv"], figures["sensor_drop_mv"], figures)
+             for (_, mode, swap), figures in zip(WINDOWS, measured)], self.vdd)
         self.threshold_v = self.offsets(base["common_v"])
         self.replay = calibration.Replay(self.plant, self.errors,
                                          {key: 1e3 * value for key, value in self.threshold_v.items()})

@@ -11,10 +11,11 @@ SPACING_MODES = (0, 1, 2)
 # A knob's three points may bend by this share of their half-span before the replay's
 # piecewise-linear reading of them is no longer trusted.
 BEND_LIMIT = 0.25
-# Two readings of the sensor's error in the same setting at different codes must agree this
-# closely, in mV (a third of a picosecond of spacing at 3.25 GHz): the pa and pb drivers sag into
-# the averagers, so a reading moves a little with the averager's lag behind a change of code.
-SENSOR_AGREE_MV = 1.5
+# Two settled readings of the sensor's error in the same setting at different codes must agree
+# this closely, in mV (a tenth of a picosecond of spacing at 3.25 GHz is 0.45 mV).
+SENSOR_AGREE_MV = 0.5
+# The pa and pb drivers' output resistance against the averagers' 10 kohm is a few percent.
+LOAD_SHARE_LIMIT = 0.3
 
 
 def vector(figures):
@@ -133,23 +134,38 @@ class Plant:
 
 
 def sensor_errors(readings, vdd):
-    """{(mode, swap): error in mV} from [(mode, swap, real_mv, figures)] of the windows.
+    """({(mode, swap): error in mV}, load share) from [(mode, swap, real_mv, drop_mv, figures)] of
+    the windows.
 
-    The error is the real reading less the ideal one, with its sign turned when swapped. Two
-    readings of one setting must agree within SENSOR_AGREE_MV, and every setting must be read.
+    pa and pb drive the averagers through their own output resistance, so while an averager lags
+    behind a change of code the driver's level sags by the load share k (that resistance over the
+    averager's first resistor) times the drop across that resistor, and the settled reading is
+    real + k * drop. k is fitted so that the settings read twice agree, and the error is the settled
+    reading less the ideal one, with its sign turned when swapped. The repeated readings must then
+    agree within SENSOR_AGREE_MV, and every setting must be read.
     """
     found = {}
-    for mode, swap, real, figures in readings:
+    for mode, swap, real, drop, figures in readings:
         ideal = ideal_mv(mode, figures, vdd)
-        found.setdefault((mode, swap), []).append(real - (-ideal if swap else ideal))
+        found.setdefault((mode, swap), []).append((real - (-ideal if swap else ideal), drop))
     missing = [(mode, swap) for mode in range(4) for swap in (0, 1) if (mode, swap) not in found]
     if missing:
         raise MeasureError(f"the sensor was not read in settings {missing}")
+    pairs = [(first, other) for values in found.values() for first, other in zip(values[:-1], values[1:])]
+    if not pairs:
+        raise MeasureError("no setting of the sensor was read twice")
+    spread = sum((a[1] - b[1]) ** 2 for a, b in pairs)
+    share = -sum((a[0] - b[0]) * (a[1] - b[1]) for a, b in pairs) / spread if spread > 0 else 0.0
+    if not 0.0 <= share < LOAD_SHARE_LIMIT:
+        raise MeasureError(f"the sensor's load share fits at {share:.3f}, outside 0 to {LOAD_SHARE_LIMIT}")
+    errors = {}
     for setting, values in found.items():
-        if max(values) - min(values) > SENSOR_AGREE_MV:
+        settled = [error + share * drop for error, drop in values]
+        if max(settled) - min(settled) > SENSOR_AGREE_MV:
             raise MeasureError(f"the sensor's error in mode {setting[0]}, swap {setting[1]} differs by "
-                               f"{max(values) - min(values):.2f} mV between codes")
-    return {setting: float(np.mean(values)) for setting, values in found.items()}
+                               f"{max(settled) - min(settled):.2f} mV between codes")
+        errors[setting] = float(np.mean(settled))
+    return errors, share
 
 
 class Replay:

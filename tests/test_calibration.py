@@ -99,31 +99,45 @@ def test_plant_needs_a_window_either_side():
         plant().figures({"z": 3})
 
 
-def readings(errors, chain):
+def readings(errors, chain, share=0.0, drops=None):
+    """Window readings of a sensor with these errors, each setting read once at the chain's base,
+    and once more where drops gives the averager's lag (mV) for a setting: that reading sags by
+    share times its drop."""
     figures = chain.figures({})
     found = []
     for (mode, swap), error in errors.items():
         ideal = calibration.ideal_mv(mode, figures, VDD)
-        found.append((mode, swap, (-ideal if swap else ideal) + error, figures))
+        found.append((mode, swap, (-ideal if swap else ideal) + error, 0.0, figures))
+        for drop in (drops or {}).get((mode, swap), ()):
+            found.append((mode, swap, (-ideal if swap else ideal) + error - share * drop, drop, figures))
     return found
 
 
 SENSOR = {(0, 0): 1.1, (0, 1): 2.0, (1, 0): -0.6, (1, 1): 0.3, (2, 0): 0.2, (2, 1): 0.2, (3, 0): 3.5, (3, 1): 2.5}
+LAGS = {(0, 0): [30.0], (1, 0): [-20.0], (2, 0): [12.0]}
 
 
 def test_sensor_errors_from_readings():
     chain = plant()
-    assert calibration.sensor_errors(readings(SENSOR, chain), VDD) == pytest.approx(SENSOR)
+    errors, share = calibration.sensor_errors(readings(SENSOR, chain, 0.06, LAGS), VDD)
+    assert errors == pytest.approx(SENSOR)
+    assert share == pytest.approx(0.06)
 
 
-def test_sensor_errors_must_agree_and_be_complete():
+def test_sensor_errors_must_agree_be_repeated_and_complete():
     chain = plant()
-    found = readings(SENSOR, chain)
+    found = readings(SENSOR, chain, 0.06, LAGS)
     with pytest.raises(MeasureError, match="not read"):
-        calibration.sensor_errors(found[:-1], VDD)
-    mode, swap, real, figures = found[0]
+        calibration.sensor_errors([entry for entry in found if entry[:2] != (3, 1)], VDD)
+    with pytest.raises(MeasureError, match="twice"):
+        calibration.sensor_errors(readings(SENSOR, chain), VDD)
+    mode, swap, real, drop, figures = found[0]
+    # a third reading 2 mV off with no lag can't be fitted away
     with pytest.raises(MeasureError, match="differs"):
-        calibration.sensor_errors(found + [(mode, swap, real + 2.0, figures)], VDD)
+        calibration.sensor_errors(found + [(mode, swap, real + 2.0, drop, figures)], VDD)
+    # a sag that rises with the lag is no load
+    with pytest.raises(MeasureError, match="load share"):
+        calibration.sensor_errors(readings(SENSOR, chain, -0.06, LAGS), VDD)
 
 
 # a comparator offset of -5 mV reads -5 mV straight and +5 mV swapped; 0.4 mV of it does not turn
