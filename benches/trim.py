@@ -30,9 +30,8 @@ FIT_LEVELS = [0.40, 0.60]
 FIT_PERIODS = 4
 
 # One transient a seed holds every window: the codes it sets (the rest at 0) and the sensor's mode
-# and swap. Each knob is read at its two outer codes besides 0, and each of the sensor's eight
-# settings at least once; mode 0, 1 and 2 straight are read twice, at different codes, which
-# checks that the sensor's error does not move with the spacing.
+# and swap. Each knob is read at its two outer codes besides 0, and every mode of the sensor twice
+# straight, at codes that move its reading apart, and once swapped.
 WINDOWS = (
     ({}, 0, 0),
     ({"t180": -16}, 0, 0),
@@ -44,6 +43,7 @@ WINDOWS = (
     ({"k": 8}, 2, 0),
     ({"t270": 16}, 2, 1),
     ({"u180": -16}, 3, 0),
+    ({}, 3, 0),
     ({"u180": 16}, 3, 1),
 )
 RAMP = 100e-12
@@ -197,7 +197,6 @@ def chain_deck(name, folder, seed, vdd, band, vctrl, settings, stop, chop=(), cl
         for net, value in zip(pair, (common + difference / 2, common - difference / 2)):
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node in AVERAGERS[net]))
     probes = " ".join([*(f"v(ph{phase})" for phase in PHASES), "v(wck)", "v(wckb)", "v(pa)", "v(pb)",
-                       f"v({AVERAGERS['pa'][0]})", f"v({AVERAGERS['pb'][0]})",
                        *(f"i(v{supply})" for supply in SUPPLIES), *saves])
     lines += [
         ".options method=trap",
@@ -347,9 +346,6 @@ def read_window(waves, vdd, start, stop, cycles=False):
     found["sensor_mv"] = 1e3 * quadrature.window_mean(t, waves["v(pa)"] - waves["v(pb)"], start, end)
     found["common_v"] = quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, start, end)
     found["sensor_common_v"] = quadrature.window_mean(t, (waves["v(pa)"] + waves["v(pb)"]) / 2, start, end)
-    # what pa and pb drop across the averagers' first resistors, which is zero once they settle
-    drop = [waves[f"v({side})"] - waves[f"v({AVERAGERS[side][0]})"] for side in ("pa", "pb")]
-    found["sensor_drop_mv"] = 1e3 * quadrature.window_mean(t, drop[0] - drop[1], start, end)
     found["power_mw"] = {supply: -1e3 * vdd * quadrature.window_mean(t, waves[f"i(v{supply})"], start, end)
                          for supply in SUPPLIES}
     if cycles:
@@ -437,12 +433,12 @@ class Seed:
                 knobs.setdefault(word, {})[code] = figures
         self.plant = calibration.Plant(base, knobs, self.vdd)
         self.plant.check()
-        self.errors, self.load_share = calibration.sensor_errors(
-            [(mode, swap, figures["sensor_mv"], figures["sensor_drop_mv"], figures)
-             for (_, mode, swap), figures in zip(WINDOWS, measured)], self.vdd)
+        self.errors, self.gains = calibration.sensor_errors(
+            [(mode, swap, figures["sensor_mv"], figures) for (_, mode, swap), figures in zip(WINDOWS, measured)],
+            self.vdd)
         self.threshold_v = self.offsets(base["common_v"])
         self.replay = calibration.Replay(self.plant, self.errors,
-                                         {key: 1e3 * value for key, value in self.threshold_v.items()})
+                                         {key: 1e3 * value for key, value in self.threshold_v.items()}, self.gains)
         self.result = self.replay.run()
         if not self.result.settle_ok():
             raise measure.MeasureError(f"seed {self.seed}: a replayed decision came too soon after a change")

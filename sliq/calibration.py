@@ -11,11 +11,10 @@ SPACING_MODES = (0, 1, 2)
 # A knob's three points may bend by this share of their half-span before the replay's
 # piecewise-linear reading of them is no longer trusted.
 BEND_LIMIT = 0.25
-# Two settled readings of the sensor's error in the same setting at different codes must agree
-# this closely, in mV (a tenth of a picosecond of spacing at 3.25 GHz is 0.45 mV).
-SENSOR_AGREE_MV = 0.5
-# The pa and pb drivers' output resistance against the averagers' 10 kohm is a few percent.
-LOAD_SHARE_LIMIT = 0.3
+# The sensor's gain against the phase outputs' own crossings is fitted on two straight readings
+# this far apart (about two picoseconds of spacing), and must lie within these limits.
+MIN_SPAN_MV = 8.0
+GAIN_LIMITS = (0.7, 1.3)
 
 
 def vector(figures):
@@ -134,38 +133,32 @@ class Plant:
 
 
 def sensor_errors(readings, vdd):
-    """({(mode, swap): error in mV}, load share) from [(mode, swap, real_mv, drop_mv, figures)] of
-    the windows.
+    """({(mode, swap): offset in mV}, {mode: gain}) from [(mode, swap, real_mv, figures)] of the
+    windows.
 
-    pa and pb drive the averagers through their own output resistance, so while an averager lags
-    behind a change of code the driver's level sags by the load share k (that resistance over the
-    averager's first resistor) times the drop across that resistor, and the settled reading is
-    real + k * drop. k is fitted so that the settings read twice agree, and the error is the settled
-    reading less the ideal one, with its sign turned when swapped. The repeated readings must then
-    agree within SENSOR_AGREE_MV, and every setting must be read.
+    The sensor reads G times the ideal reading of the phase outputs' vdd/2 crossings, plus an
+    offset of each setting: straight, real = G * ideal + e0; swapped, real = -G * ideal + e1. Each
+    mode must be read straight at two codes whose ideal readings lie at least MIN_SPAN_MV apart,
+    which give G and e0, and swapped at least once, which gives e1. G must lie within GAIN_LIMITS.
     """
     found = {}
-    for mode, swap, real, drop, figures in readings:
-        ideal = ideal_mv(mode, figures, vdd)
-        found.setdefault((mode, swap), []).append((real - (-ideal if swap else ideal), drop))
+    for mode, swap, real, figures in readings:
+        found.setdefault((mode, swap), []).append((ideal_mv(mode, figures, vdd), real))
     missing = [(mode, swap) for mode in range(4) for swap in (0, 1) if (mode, swap) not in found]
     if missing:
         raise MeasureError(f"the sensor was not read in settings {missing}")
-    pairs = [(first, other) for values in found.values() for first, other in zip(values[:-1], values[1:])]
-    if not pairs:
-        raise MeasureError("no setting of the sensor was read twice")
-    spread = sum((a[1] - b[1]) ** 2 for a, b in pairs)
-    share = -sum((a[0] - b[0]) * (a[1] - b[1]) for a, b in pairs) / spread if spread > 0 else 0.0
-    if not 0.0 <= share < LOAD_SHARE_LIMIT:
-        raise MeasureError(f"the sensor's load share fits at {share:.3f}, outside 0 to {LOAD_SHARE_LIMIT}")
-    errors = {}
-    for setting, values in found.items():
-        settled = [error + share * drop for error, drop in values]
-        if max(settled) - min(settled) > SENSOR_AGREE_MV:
-            raise MeasureError(f"the sensor's error in mode {setting[0]}, swap {setting[1]} differs by "
-                               f"{max(settled) - min(settled):.2f} mV between codes")
-        errors[setting] = float(np.mean(settled))
-    return errors, share
+    errors, gains = {}, {}
+    for mode in range(4):
+        straight = np.array(found[(mode, 0)])
+        if straight.shape[0] < 2 or np.ptp(straight[:, 0]) < MIN_SPAN_MV:
+            raise MeasureError(f"mode {mode} needs two straight readings {MIN_SPAN_MV} mV apart in the ideal")
+        gain, offset = np.polyfit(straight[:, 0], straight[:, 1], 1)
+        if not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]:
+            raise MeasureError(f"the sensor's gain in mode {mode} is {gain:.3f}, outside {GAIN_LIMITS}")
+        gains[mode] = float(gain)
+        errors[(mode, 0)] = float(offset)
+        errors[(mode, 1)] = float(np.mean([real + gain * ideal for ideal, real in found[(mode, 1)]]))
+    return errors, gains
 
 
 class Replay:
@@ -175,8 +168,9 @@ class Replay:
     the output latch's state before the decision, which starts low.
     """
 
-    def __init__(self, plant, errors, thresholds):
+    def __init__(self, plant, errors, thresholds, gains=None):
         self.plant, self.errors, self.thresholds = plant, errors, thresholds
+        self.gains = gains or {mode: 1.0 for mode in range(4)}
         self.state = 0
         self.margins = []
 
@@ -185,6 +179,7 @@ class Replay:
         value = self.plant.loop_input_mv(loop, codes)
         if loop.mode is None:
             return 0, order, value
+        value *= self.gains[loop.mode]
         return 1, 0, (-value if order else value) + self.errors[(loop.mode, order)]
 
     def margin_mv(self, loop, codes, order, state):
@@ -207,5 +202,5 @@ class Replay:
         outputs' own, from its errors in the two settings."""
         if loop.mode is None:
             raise MeasureError("the write-clock loop does not read the sensor")
-        offset = (self.errors[(loop.mode, 1)] - self.errors[(loop.mode, 0)]) / 2
+        offset = (self.errors[(loop.mode, 1)] - self.errors[(loop.mode, 0)]) / 2 / self.gains[loop.mode]
         return offset / sensor_gain(loop.mode, self.plant.base[9], self.plant.vdd)

@@ -99,45 +99,45 @@ def test_plant_needs_a_window_either_side():
         plant().figures({"z": 3})
 
 
-def readings(errors, chain, share=0.0, drops=None):
-    """Window readings of a sensor with these errors, each setting read once at the chain's base,
-    and once more where drops gives the averager's lag (mV) for a setting: that reading sags by
-    share times its drop."""
-    figures = chain.figures({})
+def readings(errors, chain, gains=None, codes=({}, {"t180": -16, "c": -6, "t270": 16, "u180": -16})):
+    """Window readings of a sensor with these offsets and gains: straight at each of codes, swapped
+    at the first."""
+    gains = gains or {mode: 1.0 for mode in range(4)}
     found = []
     for (mode, swap), error in errors.items():
-        ideal = calibration.ideal_mv(mode, figures, VDD)
-        found.append((mode, swap, (-ideal if swap else ideal) + error, 0.0, figures))
-        for drop in (drops or {}).get((mode, swap), ()):
-            found.append((mode, swap, (-ideal if swap else ideal) + error - share * drop, drop, figures))
+        for at in codes if swap == 0 else codes[:1]:
+            figures = chain.figures(at)
+            ideal = gains[mode] * calibration.ideal_mv(mode, figures, VDD)
+            found.append((mode, swap, (-ideal if swap else ideal) + error, figures))
     return found
 
 
 SENSOR = {(0, 0): 1.1, (0, 1): 2.0, (1, 0): -0.6, (1, 1): 0.3, (2, 0): 0.2, (2, 1): 0.2, (3, 0): 3.5, (3, 1): 2.5}
-LAGS = {(0, 0): [30.0], (1, 0): [-20.0], (2, 0): [12.0]}
+GAINS = {0: 0.9, 1: 1.1, 2: 1.0, 3: 0.95}
 
 
-def test_sensor_errors_from_readings():
+def test_sensor_errors_and_gains_from_readings():
     chain = plant()
-    errors, share = calibration.sensor_errors(readings(SENSOR, chain, 0.06, LAGS), VDD)
+    errors, gains = calibration.sensor_errors(readings(SENSOR, chain, GAINS), VDD)
     assert errors == pytest.approx(SENSOR)
-    assert share == pytest.approx(0.06)
+    assert gains == pytest.approx(GAINS)
 
 
-def test_sensor_errors_must_agree_be_repeated_and_complete():
+def test_sensor_errors_need_every_setting_two_apart_and_a_sane_gain():
     chain = plant()
-    found = readings(SENSOR, chain, 0.06, LAGS)
+    found = readings(SENSOR, chain, GAINS)
     with pytest.raises(MeasureError, match="not read"):
         calibration.sensor_errors([entry for entry in found if entry[:2] != (3, 1)], VDD)
-    with pytest.raises(MeasureError, match="twice"):
-        calibration.sensor_errors(readings(SENSOR, chain), VDD)
-    mode, swap, real, drop, figures = found[0]
-    # a third reading 2 mV off with no lag can't be fitted away
-    with pytest.raises(MeasureError, match="differs"):
-        calibration.sensor_errors(found + [(mode, swap, real + 2.0, drop, figures)], VDD)
-    # a sag that rises with the lag is no load
-    with pytest.raises(MeasureError, match="load share"):
-        calibration.sensor_errors(readings(SENSOR, chain, -0.06, LAGS), VDD)
+    with pytest.raises(MeasureError, match="apart"):
+        calibration.sensor_errors(readings(SENSOR, chain, GAINS, codes=({}, {"k": 8})), VDD)
+    with pytest.raises(MeasureError, match="gain"):
+        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 1.5}), VDD)
+
+
+def test_sensor_error_in_time_takes_the_gain_out():
+    chain = plant()
+    replay = calibration.Replay(chain, SENSOR, {}, GAINS)
+    assert replay.sensor_error(trim.LOOPS[0]) == pytest.approx((2.0 - 1.1) / 2 / 0.9 / 4.55, rel=2e-3)
 
 
 # a comparator offset of -5 mV reads -5 mV straight and +5 mV swapped; 0.4 mV of it does not turn
