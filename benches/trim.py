@@ -598,7 +598,9 @@ def report(seed):
         loops.append(text)
     thresholds = " ".join(f"{sel}{chop}: {1e3 * seed.threshold_v[(sel, chop, 0)]:+.2f}/{1e3 * seed.threshold_v[(sel, chop, 1)]:+.2f}"
                           for sel, chop in READS)
-    print(f"seed {seed.seed}: thresholds (sel chop: latch low/high, mV) {thresholds}; " + "; ".join(loops))
+    gains = " ".join(f"{seed.gains[mode]:.2f}" for mode in range(4))
+    print(f"seed {seed.seed}: thresholds (sel chop: latch low/high, mV) {thresholds}; sensor gains {gains}; "
+          + "; ".join(loops))
     print(f"seed {seed.seed}: before spacings {' '.join(f'{value - 90:+.2f}' for value in before['spacing_deg'])}, "
           f"phase duties {' '.join(f'{value:.2f}' for value in before['phase_duty_pct'])}%; after spacings "
           f"{' '.join(f'{value - 90:+.2f}' for value in after['spacing_deg'])}, phase duties "
