@@ -52,7 +52,10 @@ RAMP = 100e-12
 EDGE = 20e-12
 GRID = 20e-12
 START = 0.7e-9
-STEP_PS = 4
+# A 5 ps largest step read spacings within 0.07 deg, duties within 0.03% and the write clock's
+# averaged difference within 0.5 mV of a 4 ps run (seed 1, typical, eleven windows), for 80%
+# of its CPU time.
+STEP_PS = 5
 # After a change of its setting the sensor's outputs are right from about one and a half ring
 # periods on, since a latch may wait a whole period for its first edge in the new setting; the
 # ring takes 0.35 ns to settle after its trim moves. The tap
