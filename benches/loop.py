@@ -53,6 +53,18 @@ TR_CYCLES = 10
 TR_PRE_NS = 25  # a feedback period after TR_START, and a nanosecond
 TR_START = 20e-9
 
+# The quick form (SLIQ_TR_FORM=quick) steps at the first full feedback period instead. The
+# start-up pulls about 8 mV out of vctrl (typical) over the first 6 ns, relaxing through R with
+# 7 ns (10 ns at slow), and its pre-run reads that relaxation over its last N ring periods and
+# the core ring's lock point over its last 2N.
+TR_QUICK_PRE_NS = 13
+TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
+# The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
+# come down by leakage alone, over about 20 ns at slow and still at 40 ns at typical, and the
+# ring slows by up to 0.4% meanwhile. Both quick runs start them near where they settle at
+# typical and slow (runs from above and below), and the switches' junctions lift them from below.
+BANK_START_V = -0.12
+
 # analog loop blocks whose final state starts the transistor run
 STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
 STATE_PORT_NETS = ["vctrl", "ibias", "vmid"]
@@ -121,18 +133,13 @@ def core_deck(corner, vdd, channel, band, vctrl, clear, first, pump_on, stop_ns,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) i(vcore)",
+        "save v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) v(xcore.xlf.c1top) i(vcore)",
         f"tran 1p {stop_ns}n 0 {STEP_PS}p uic",
-        "wrdata loop.txt v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) i(vcore)",
+        "wrdata loop.txt v(ref) v(fb) v(ph0) v(wck) v(xcore.vctrl) v(xcore.xlf.c1top) i(vcore)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def lock_mean(columns, begin, end):
-    """Mean of the core's vctrl between two times of a run."""
-    return quadrature.window_mean(columns["time"], columns["v(xcore.vctrl)"], begin, end)
 
 
 def settled_value(values):
@@ -146,6 +153,120 @@ def settled_value(values):
     return third
 
 
+def relaxation(starts, stops, means):
+    """Level, time constant and amplitude at time zero of v = level + amplitude * exp(-t / tau),
+    from its means over three windows of equal length and equal spacing.
+
+    Means that do not move towards a level in shrinking steps give the last mean, no time
+    constant (inf) and no amplitude.
+    """
+    starts, stops, means = (np.asarray(values, dtype=float) for values in (starts, stops, means))
+    if any(values.shape != (3,) for values in (starts, stops, means)) or not (
+            np.all(np.isfinite(starts)) and np.all(np.isfinite(stops)) and np.all(np.isfinite(means))):
+        raise MeasureError("three windows with finite ends and means are needed")
+    width = stops[0] - starts[0]
+    spacing = (starts[2] - starts[0]) / 2
+    if not (width > 0 and spacing > 0 and np.allclose(stops - starts, width, rtol=0.01, atol=0)
+            and abs(starts[1] - starts[0] - spacing) < 0.01 * spacing):
+        raise MeasureError("the windows must be of one length and equally spaced")
+    first, second, third = means
+    if not ((second - first) * (third - second) > 0 and abs(third - second) < abs(second - first)):
+        return float(third), math.inf, 0.0
+    level = (first * third - second * second) / (first + third - 2 * second)
+    tau = -spacing / math.log((third - second) / (second - first))
+    # the mean of exp(-t / tau) over [start, start + width]
+    shape = math.exp(-starts[0] / tau) * tau * (1 - math.exp(-width / tau)) / width
+    return float(level), tau, float((first - level) / shape)
+
+
+def ring_windows(t, ring_edges, periods, spacing, *waves):
+    """Three windows of a number of ring periods, spacing periods apart, the last ending at the
+    last ring edge: their starts and stops, and the mean of each wave over each window."""
+    edges = np.asarray(ring_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < periods + 2 * spacing + 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{periods + 2 * spacing + 1} ring edges are needed for three windows")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("ring edges must rise in time")
+    last = edges.size - 1
+    stops = edges[[last - spacing * (2 - index) for index in range(3)]]
+    starts = edges[[last - periods - spacing * (2 - index) for index in range(3)]]
+    means = [np.array([quadrature.window_mean(t, wave, a, b) for a, b in zip(starts, stops)]) for wave in waves]
+    return starts, stops, *means
+
+
+class LockStart:
+    """Initial vctrl and c1top of the main transistor run, and how far its edges lead the pre-run's.
+
+    The pre-run starts from the settling run's final state, and the ring's start-up pulls charge
+    out of vctrl. After that kick, d = c1top - vctrl relaxes as d_end + kick * exp(-t / tau) while
+    the charge-weighted mean (1 - beta) * c1top + beta * vctrl stays put, with beta = C2 / (C1 +
+    C2) = tau / (R * C1) and R * C1 read from c1top's slope against d. The filter is linear, so
+    starting vctrl higher than c1top by kick leaves d at d_end, and vctrl at that mean less
+    (1 - beta) * d_end. Both nodes then move by one offset to the lock point, which windows of N
+    ring periods (one feedback period, so the divider's load pattern averages out) give as
+    vctrl's mean less the ring's error over kvco. It is drawn as a line in time to the step,
+    since the ring drifts slowly at a fixed vctrl.
+    """
+
+    def __init__(self, lock_windows, relax_windows, step_means, kvco, step_time):
+        if not (math.isfinite(kvco) and kvco > 0 and math.isfinite(step_time)):
+            raise MeasureError("a positive kvco and a finite step time are needed")
+        self.kvco = kvco
+        starts, stops, differences, c1top_means = relax_windows
+        self.d_end, self.tau, self.kick = relaxation(starts, stops, differences)
+        self.beta = 0.0
+        if self.kick:
+            centres = (starts + stops) / 2
+            slope = (c1top_means[2] - c1top_means[0]) / (centres[2] - centres[0])
+            self.beta = self.tau * -slope / differences[1]
+            if not 0 < self.beta < 0.5:
+                raise MeasureError(f"C2 / (C1 + C2) reads {self.beta:.3g} from the relaxation; 0 to 0.5 expected")
+        c1top, vctrl = step_means
+        settles = (1 - self.beta) * c1top + self.beta * vctrl - (1 - self.beta) * self.d_end
+
+        starts, stops, vctrl_means = lock_windows
+        points = vctrl_means - (PERIOD / (stops - starts) - 1) / kvco
+        slope, intercept = np.polyfit((starts + stops) / 2, points, 1)
+        self.lock_vctrl = float(intercept + slope * step_time)
+        self.offset = self.lock_vctrl - settles
+        self.vctrl_shift = self.offset + (1 - self.beta) * self.kick
+        self.c1top_shift = self.offset - self.beta * self.kick
+
+    def advance(self, time):
+        """How much earlier a ring or feedback edge at this time of the pre-run comes in the main run."""
+        relaxed = 0.0 if self.kick == 0 else (1 - self.beta) * self.kick * self.tau * (1 - math.exp(-time / self.tau))
+        return self.kvco * (self.offset * time + relaxed)
+
+
+def step_edges(fb_edges, ring_edges, channel, after):
+    """The first feedback edge past after whose period holds N ring cycles, and the next one."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    fb_edges = fb_edges[fb_edges > after]
+    if fb_edges.size < 2:
+        raise MeasureError(f"fewer than two feedback edges after {after * 1e9:g} ns")
+    counts = divide_counts(ring_edges, fb_edges)
+    for index, count in enumerate(counts):
+        if count == channel:
+            return float(fb_edges[index]), float(fb_edges[index + 1])
+    raise MeasureError(f"no feedback period after {after * 1e9:g} ns holds {channel} ring cycles")
+
+
+def read_pre_run(columns, vdd, channel, kvco):
+    """The step's two feedback edges in the transistor pre-run and the main run's LockStart."""
+    t = columns["time"]
+    vctrl, c1top = columns["v(xcore.vctrl)"], columns["v(xcore.xlf.c1top)"]
+    ring_edges = crossings(t, columns["v(ph0)"], vdd / 2)
+    before, after = step_edges(crossings(t, columns["v(fb)"], vdd / 2), ring_edges, channel, TR_QUICK_START)
+    lock_windows = ring_windows(t, ring_edges, channel, channel // 2, vctrl)
+    relax_windows = ring_windows(t, ring_edges, channel // 3, channel // 3, c1top - vctrl, c1top)
+    first_edge = np.searchsorted(ring_edges, after) - channel // 2
+    if not 0 <= first_edge < ring_edges.size - channel:
+        raise MeasureError("the pre-run holds no N ring periods around the step")
+    around = ring_edges[[first_edge, first_edge + channel]]
+    step_means = [quadrature.window_mean(t, wave, *around) for wave in (c1top, vctrl)]
+    return before, after, LockStart(lock_windows, relax_windows, step_means, kvco, after)
+
+
 def state_nets():
     """Nets whose final values in the settling run start the transistor run, as named in the core."""
     nets = list(STATE_PORT_NETS)
@@ -157,6 +278,13 @@ def state_nets():
             inner = ngspice.subckt_nets(ROOT / "spice" / f"{child_cell}.sp")[child_cell][1]
             nets += [f"{instance}.{child}.{net}" for net in inner]
     return nets
+
+
+def bank_nets():
+    """The band banks' inner nets, as named in the core."""
+    children = ngspice.subckt_nets(ROOT / "spice" / "ring_vco.sp")["ring_vco"][2]
+    inner = ngspice.subckt_nets(ROOT / "spice" / "band_bank.sp")["band_bank"][1]
+    return [f"xring.{instance}.{net}" for instance, cell in children if cell == "band_bank" for net in inner]
 
 
 def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns):
@@ -264,6 +392,14 @@ def fit_oscillator(folder, vdd, band, target):
     return [level * vdd for level in FIT_LEVELS], run.frequency, run
 
 
+def transistor_form():
+    """True for SLIQ_TR_FORM=quick, False when it is settled or not set."""
+    form = os.environ.get("SLIQ_TR_FORM", "settled")
+    if form not in ("settled", "quick"):
+        raise SystemExit(f"SLIQ_TR_FORM is '{form}'; it must be settled or quick")
+    return form == "quick"
+
+
 def loop_channel():
     """SLIQ_LOOP_CHANNEL as a channel number, or None when it is not set."""
     chosen = os.environ.get("SLIQ_LOOP_CHANNEL", "")
@@ -339,6 +475,7 @@ def save_trace(folder, name, columns, vctrl_name, times, errors):
 
 
 def two_run(folder, corner, vdd):
+    quick = transistor_form()
     channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
     # settling run
@@ -359,13 +496,16 @@ def two_run(folder, corner, vdd):
     figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
                           "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
 
-    # transistor run, started in lock from the settling run's final state
-    def transistors(clear, first, pump_on, stop_ns, state):
-        return core_deck(corner, vdd, channel, band, state["vctrl"], clear, first, pump_on, stop_ns, ics=state)
+    figures |= transistor_run(folder, corner, vdd, channel, band, final, figures["kvco_rel_per_v"], quick)
+    settle_edges = math.floor((RUN_NS * 1e-9 - first_settle) / PERIOD) - 1
+    comparison = Comparison(channel, band, fit, preset, fit_run,
+                            [("settle", "settle.csv", settle_edges), ("transistor", "transistor.csv", TR_CYCLES)])
+    return figures, comparison
 
-    # The pre-run (pump off) shows where the whole core's ring runs at the settled vctrl; the
-    # main run starts with vctrl and the filter's integral node moved to its own lock point.
-    columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_PRE_NS, final))
+
+def settled_start(columns, vdd, kvco, final):
+    """Initial state, clearing edge, next feedback edge and figures of the main transistor run from
+    a pre-run whose last feedback period spans TR_START."""
     edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
     after = np.flatnonzero(edges > TR_START)
     if after.size == 0 or after[0] == 0 or edges[after[0] - 1] < TR_START - 2 * PERIOD:
@@ -378,19 +518,48 @@ def two_run(folder, corner, vdd):
     # settles (a geometric fit to its means over the last three feedback periods), not at
     # its mean over the period measured; what relaxation is left after the step then slows
     # the ring, against the correction.
-    means = [lock_mean(columns, begin, end) for begin, end in zip(edges[-4:-1], edges[-3:])]
+    means = [quadrature.window_mean(columns["time"], columns["v(xcore.vctrl)"], begin, end)
+             for begin, end in zip(edges[-4:-1], edges[-3:])]
     if not np.all(np.isfinite(means)) or not np.isfinite(error):
         raise SystemExit("transistor: the pre-run's vctrl or feedback period is not a finite number")
     settles = settled_value(means)
-    kvco = figures["kvco_rel_per_v"]
     shift = -error / kvco - (settles - means[-1])
     ics = dict(final) | {"vctrl": final["vctrl"] + shift, "xlf.c1top": final["xlf.c1top"] + shift}
     # With the ring's frequency moved by kvco times the shift from the start, each feedback edge
     # comes at its pre-run time scaled by 1 - kvco * shift, a reference period apart near lock.
     predicted = edges[-1] * (1 - kvco * shift)
-    clear, fb_next = predicted + 300e-12, predicted + PERIOD
-    figures |= {"tr_free_run_error_ppm": error * 1e6, "tr_vctrl_relax_mv": (settles - means[-1]) * 1e3,
-                "tr_vctrl_shift_mv": shift * 1e3}
+    figures = {"tr_free_run_error_ppm": error * 1e6, "tr_vctrl_relax_mv": (settles - means[-1]) * 1e3,
+               "tr_vctrl_shift_mv": shift * 1e3}
+    return ics, predicted + 300e-12, predicted + PERIOD, figures
+
+
+def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False):
+    """The whole core on transistors, started in lock from the settling run's final state, for
+    TR_CYCLES reference cycles after the feedback steps TR_PHASE late."""
+    def transistors(clear, first, pump_on, stop_ns, state):
+        return core_deck(corner, vdd, channel, band, state["vctrl"], clear, first, pump_on, stop_ns, ics=state)
+
+    if quick:
+        # The pre-run (pump off) shows where the whole core's ring runs and how vctrl relaxes
+        # after the start-up kick. The main run starts from the same state moved to the core
+        # ring's own lock point and with the kick taken out.
+        final = dict(final) | {net: BANK_START_V for net in bank_nets()}
+        columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_QUICK_PRE_NS, final))
+        try:
+            before, after, start = read_pre_run(columns, vdd, channel, kvco)
+        except MeasureError as error:
+            raise SystemExit(f"transistor pre-run: {error}") from None
+        ics = final | {"vctrl": final["vctrl"] + start.vctrl_shift, "xlf.c1top": final["xlf.c1top"] + start.c1top_shift}
+        clear = before - start.advance(before) + 300e-12
+        fb_next = after - start.advance(after)
+        figures = {"tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
+                   "tr_kick_mv": start.kick * 1e3, "tr_relax_tau_ns": start.tau * 1e9, "tr_c2_share": start.beta,
+                   "tr_vctrl_shift_mv": start.vctrl_shift * 1e3, "tr_c1top_shift_mv": start.c1top_shift * 1e3}
+    else:
+        # The pre-run (pump off) shows where the whole core's ring runs at the settled vctrl;
+        # the main run starts with vctrl and the filter's integral node moved to its own lock point.
+        columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_PRE_NS, final))
+        ics, clear, fb_next, figures = settled_start(columns, vdd, kvco, final)
     first = fb_next - TR_PHASE
     stop_ns = (first + (TR_CYCLES + 0.5) * PERIOD) * 1e9
     columns, _, cpu_main = simulate(folder, "transistor", transistors(clear, first, first - 1e-9, stop_ns, ics))
@@ -415,11 +584,8 @@ def two_run(folder, corner, vdd):
     }
     figures |= {f"tr_{name}": value for name, value in
                 lock.write_clock(t, columns["v(wck)"], vdd, ref_edges[1], ref_edges[-1]).items()}
-    figures["tr_cpu_s"] = cpu_pre + cpu_main
-    settle_edges = math.floor((RUN_NS * 1e-9 - first_settle) / PERIOD) - 1
-    comparison = Comparison(channel, band, fit, preset, fit_run,
-                            [("settle", "settle.csv", settle_edges), ("transistor", "transistor.csv", TR_CYCLES)])
-    return figures, comparison
+    figures |= {"tr_pre_cpu_s": cpu_pre, "tr_cpu_s": cpu_pre + cpu_main}
+    return figures
 
 
 def full_run(folder, corner, vdd, scaffold, after_step_ns):
