@@ -47,16 +47,19 @@ SETTLE_STEP_PS = 4
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
 TR_CYCLES = 10
+
+# settled form (SLIQ_TR_FORM=settled)
 # The ring's start-up pulls vctrl about 5 mV below the filter's integral node (slow, channel 13),
 # and that relaxes through R with about 8 ns; the step waits two of those, with the pump off.
 # The pre-run's last feedback period, before TR_PRE_NS, gives the core ring's frequency there.
 TR_PRE_NS = 25  # a feedback period after TR_START, and a nanosecond
 TR_START = 20e-9
 
-# The quick form (SLIQ_TR_FORM=quick) steps at the first full feedback period instead. The
-# start-up pulls about 8 mV out of vctrl (typical) over the first 6 ns, relaxing through R with
-# 7 ns (10 ns at slow), and its pre-run reads that relaxation over its last N ring periods and
-# the core ring's lock point over its last 2N.
+# quick form, the default
+# The step comes at the first full feedback period. The start-up pulls about 8 mV out of vctrl
+# (typical) over the first 6 ns, relaxing through R with 7 ns (12 ns at slow), and the pre-run
+# reads that relaxation over its last N ring periods and the core ring's lock point over its
+# last 2N.
 TR_QUICK_PRE_NS = 13
 TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
 # The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
@@ -393,8 +396,8 @@ def fit_oscillator(folder, vdd, band, target):
 
 
 def transistor_form():
-    """True for SLIQ_TR_FORM=quick, False when it is settled or not set."""
-    form = os.environ.get("SLIQ_TR_FORM", "settled")
+    """True for SLIQ_TR_FORM=quick or not set, False when it is settled."""
+    form = os.environ.get("SLIQ_TR_FORM", "quick")
     if form not in ("settled", "quick"):
         raise SystemExit(f"SLIQ_TR_FORM is '{form}'; it must be settled or quick")
     return form == "quick"

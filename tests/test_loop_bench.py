@@ -23,11 +23,11 @@ def test_samples_that_do_not_relax_give_the_last():
     assert loop.settled_value([0.30, 0.30, 0.30]) == 0.30
 
 
-def test_the_transistor_form_is_settled_unless_quick_is_asked(monkeypatch):
+def test_the_transistor_form_is_quick_unless_settled_is_asked(monkeypatch):
     monkeypatch.delenv("SLIQ_TR_FORM", raising=False)
-    assert loop.transistor_form() is False
-    monkeypatch.setenv("SLIQ_TR_FORM", "quick")
     assert loop.transistor_form() is True
+    monkeypatch.setenv("SLIQ_TR_FORM", "settled")
+    assert loop.transistor_form() is False
     for value in ("Quick", "fast", ""):
         monkeypatch.setenv("SLIQ_TR_FORM", value)
         with pytest.raises(SystemExit):
