@@ -269,8 +269,11 @@ SWEEP_TRIMS = ("t180", "u180")
 SWEEP_CODES = range(-32, 32)
 SWEEP_PULSES = 2
 SWEEP_GUARD = 60e-12
-# The sweeps need 2 ps: at 5 ps the steps read 0.06 to 0.14 ps where 2 ps gives 0.125 to 0.129 ps
-# (typical, hand runs), which would hide a step that does not rise.
+# The sweeps run at 2 ps, which costs about 1100 CPU seconds a corner for the two. At 5 ps four
+# neighbouring delay steps read 0.06 to 0.14 ps where 2 ps gave 0.125 to 0.129 ps (typical, hand
+# runs), too coarse to show a step that does not rise. Even at 2 ps ph180's rising edge moves by
+# up to 0.04 ps between codes of the duty sweep, where it should stay put, so the delay steps'
+# extremes carry about that much noise.
 SWEEP_STEP_PS = 2
 SWEEP_TARGET = 3.25e9
 

@@ -50,7 +50,7 @@ Ntd5 t5 d t5 vdd pmos_lvt l=80n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32
 
 * fall path: r1, then dd with the duty trim
 * dd is pulled up from r1 through 4 fins and loaded with the u gate loads, so u sets when it
-* rises. Its pull-down waits for late, so dd falls only after dr has raised out, and out's
+* rises. Its pull-down waits for late, so dd falls only after dr has switched y, and out's
 * rising edge never sees u.
 Nr1_p r1 d vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nr1_n r1 d vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
@@ -72,20 +72,26 @@ Nrr_p rr d vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*p
 Nrr_n rr d vss vss nmos_lvt l=20n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
 Nrr_on vdd rr vdd vdd pmos_lvt l=80n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 Nrr_off vss rr vss vdd pmos_lvt l=80n nfin=31 asej={31*ajunc} adej={31*ajunc} psej={31*pjunc} pdej={31*pjunc}
-Ndr_p dr rr vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Ndr_n dr rr vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Ndr_p dr rr vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+Ndr_n dr rr vss vss nmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
 Nlate_p late dr vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Nlate_n late dr vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-* output OAI21, out = not(dd and (d or dr))
-* out rises when dr falls, with d already low, and falls when dd rises, with d already high.
-* The later input sits next to out in each stack.
-Nout_pd out_pstack d vdd vdd pmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Nout_pr out dr out_pstack vdd pmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Nout_pdd out dd vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nout_ndd out dd out_nstack vss nmos_lvt l=20n nfin=20 asej={20*ajunc} adej={20*ajunc} psej={20*pjunc} pdej={20*pjunc}
-Nout_nd out_nstack d vss vss nmos_lvt l=20n nfin=20 asej={20*ajunc} adej={20*ajunc} psej={20*pjunc} pdej={20*pjunc}
-Nout_nr out_nstack dr vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+* output OAI21, y = not(dd and (d or dr)), and two inverters to out
+* y falls when dr falls, with d already low, and rises when dd rises, with d already high.
+* The OAI is kept small so it loads dd and dr lightly, and the 21p/18n driver gives out the
+* edges of the plain buffer. 11p/10n in the middle centres the duty at code 0 (49.9 to 50.1%
+* over corners). A fin either way there moves it by about 0.5%.
+Ny_pd y_pstack d vdd vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Ny_pr y dr y_pstack vdd pmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Ny_pdd y dd vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Ny_ndd y dd y_nstack vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Ny_nd y_nstack d vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Ny_nr y_nstack dr vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nyb_p yb y vdd vdd pmos_lvt l=20n nfin=11 asej={11*ajunc} adej={11*ajunc} psej={11*pjunc} pdej={11*pjunc}
+Nyb_n yb y vss vss nmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
+Nout_p out yb vdd vdd pmos_lvt l=20n nfin=21 asej={21*ajunc} adej={21*ajunc} psej={21*pjunc} pdej={21*pjunc}
+Nout_n out yb vss vss nmos_lvt l=20n nfin=18 asej={18*ajunc} adej={18*ajunc} psej={18*pjunc} pdej={18*pjunc}
 
 Cw_a a vss {cwire}
 Cw_b b vss {cwire}
@@ -97,8 +103,10 @@ Cw_dd_stack dd_stack vss {cwire}
 Cw_rr rr vss {cwire}
 Cw_dr dr vss {cwire}
 Cw_late late vss {cwire}
-Cw_out_pstack out_pstack vss {cwire}
-Cw_out_nstack out_nstack vss {cwire}
+Cw_y_pstack y_pstack vss {cwire}
+Cw_y_nstack y_nstack vss {cwire}
+Cw_y y vss {cwire}
+Cw_yb yb vss {cwire}
 * The output runs from the ring to the doubler, the divider and the phase outputs: two wire loads.
 Cw_out out vss {2*cwire}
 
