@@ -58,6 +58,14 @@ TRIM_SWEEP = build/signoff/sliq.trim-sweep.$(CORNER)
 trim-sweep: deps
 	SLIQ_TRIM_SEEDS=sweep signoff sim $(CONFIG) trim --corner $(CORNER) --out $(TRIM_SWEEP)
 
+# The ring bench with ph180's delay and duty trims stepped through all 64 codes, at each corner
+# into its own folder (about 20 CPU minutes a corner); CI steps them at the bits' carries only.
+.PHONY: tap-sweeps
+tap-sweeps: deps
+	for corner in typical slow fast; do \
+		SLIQ_TAP_CODES=all signoff sim $(CONFIG) ring --corner $$corner --out build/signoff/sliq.tap-sweeps.$$corner || exit 1; \
+	done
+
 # The pump bench on the 64 seeds of mismatch.SWEEP_SEEDS at one corner, about 20 CPU minutes.
 # Its figures and pump.csv in the output folder are the record, failures included.
 .PHONY: pump-sweep

@@ -266,10 +266,23 @@ class Run:
 # cells on the phase outputs divide by two and the loads alternate period by period. Edges
 # inside the guard are left out, because a bit's edge kicks the node its gate load sits on.
 SWEEP_TRIMS = ("t180", "u180")
-SWEEP_CODES = range(-32, 32)
+# CI steps each trim through the codes on both sides of every bit's carry (offset-binary words
+# 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32) and its top code, a fifth of the CPU time
+# of every code. A binary trim's step is the weight of the bit that turns on less those that turn
+# off, so a carry's step is that of every other code where the same bit turns on, and the trim is
+# monotonic when every carry rises. make tap-sweeps runs all 64 codes (SLIQ_TAP_CODES=all).
+CARRY_CODES = (-32, -31, -30, -29, -28, -25, -24, -17, -16, -1, 0, 31)
+ALL_CODES = tuple(range(-32, 32))
+
+
+def sweep_codes():
+    chosen = os.environ.get("SLIQ_TAP_CODES", "carries")
+    if chosen not in ("carries", "all"):
+        raise ValueError(f"SLIQ_TAP_CODES={chosen!r} is neither carries nor all")
+    return ALL_CODES if chosen == "all" else CARRY_CODES
 SWEEP_PULSES = 2
 SWEEP_GUARD = 60e-12
-# The sweeps run at 2 ps, which costs about 1100 CPU seconds a corner for the two. At 5 ps four
+# The sweeps run at 2 ps, which costs about 1100 CPU seconds a corner for the two over every code. At 5 ps four
 # neighbouring delay steps read 0.06 to 0.14 ps where 2 ps gave 0.125 to 0.129 ps (typical, hand
 # runs), too coarse to show a step that does not rise. Even at 2 ps ph180's rising edge moves by
 # up to 0.04 ps between codes of the duty sweep, where it should stay put, so the delay steps'
@@ -278,10 +291,10 @@ SWEEP_STEP_PS = 2
 SWEEP_TARGET = 3.25e9
 
 
-def sweep_sources(vdd, name, starts):
-    """Sources stepping one calibration word through SWEEP_CODES, a code from each start time."""
+def sweep_sources(vdd, name, starts, codes):
+    """Sources stepping one calibration word through codes, a code from each start time."""
     width = TRIM_WIDTHS[name]
-    words = [trim_bits(code, width) for code in SWEEP_CODES]
+    words = [trim_bits(code, width) for code in codes]
     lines = []
     for index, net in enumerate(trim_nets(name)):
         points = [(0.0, words[0][index])]
@@ -296,21 +309,22 @@ def sweep_sources(vdd, name, starts):
 class Sweep:
     """One trim stepped over every code on ph180's buffer, and ph180's edges at each code."""
 
-    def __init__(self, trim, band, level):
+    def __init__(self, trim, band, level, codes):
         self.trim, self.band, self.level, self.name = trim, band, level, f"sweep_{trim}"
+        self.codes = tuple(codes)
 
     def simulate(self, folder, vdd, lengths):
         length = GRID * np.ceil(lengths[0] / GRID)
-        text, windows = deck(self.name, vdd, self.band, 0, [self.level], [length * len(SWEEP_CODES)],
+        text, windows = deck(self.name, vdd, self.band, 0, [self.level], [length * len(self.codes)],
                              max_step_ps=SWEEP_STEP_PS)
         begin = windows[0][0]
-        starts = [begin + index * length for index in range(len(SWEEP_CODES))]
+        starts = [begin + index * length for index in range(len(self.codes))]
         own = {f"v{net}" for net in trim_nets(self.trim)}
         lines = [line for line in text.splitlines() if line.split(" ", 1)[0] not in own]
         at = lines.index(".options method=trap")
         # KLU gives the same waveforms here at three quarters of the CPU time.
         lines[at] = ".options method=trap klu"
-        lines[at:at] = sweep_sources(vdd, self.trim, starts)
+        lines[at:at] = sweep_sources(vdd, self.trim, starts, self.codes)
         ngspice.run("\n".join(lines) + "\n", folder, self.name)
         path = folder / f"{self.name}.txt"
         waves = ngspice.waves(path)
@@ -472,9 +486,10 @@ def main():
 
     # both trims of ph180's buffer over every code at channel 13's lock point
     sweeps = {sweep.trim: sweep for sweep in pool(
-        [(Sweep(trim, figures["lock_band_n13"], figures["lock_vctrl_n13"] / vdd), [sweep_length(SWEEP_TARGET)])
+        [(Sweep(trim, figures["lock_band_n13"], figures["lock_vctrl_n13"] / vdd, sweep_codes()),
+          [sweep_length(SWEEP_TARGET)])
          for trim in SWEEP_TRIMS])}
-    codes = list(SWEEP_CODES)
+    codes = list(sweep_codes())
     delay, duty = sweeps["t180"], sweeps["u180"]
     low, high, below, above, rising = tuning.trim_curve(codes, 1e12 * delay.rise)
     figures |= {"tap_delay_step_min_ps": low, "tap_delay_step_max_ps": high, "tap_delay_range_low_ps": below,

@@ -140,18 +140,22 @@ def code_edges(t, reference, output, level, windows, pulses=2):
 
 
 def trim_curve(codes, values):
-    """Step and range figures of a trim swept over consecutive codes that include 0.
+    """Step and range figures of a trim swept over rising codes that include 0 and its ends.
 
-    Returns (smallest step, largest step, value at the lowest code less value at 0, value at
-    the highest code less value at 0, True when every step rises). Steps are per code.
+    Steps are taken between neighbouring codes one apart (every code, or the pairs around each
+    bit's carry). Returns (smallest step, largest step, value at the lowest code less value at 0,
+    value at the highest code less value at 0, True when every step rises).
     """
     c = np.asarray(codes, dtype=float)
     v = np.asarray(values, dtype=float)
     if c.ndim != 1 or c.shape != v.shape or c.size < 2:
         raise MeasureError("two codes or more are needed, each with its value")
-    if not np.all(np.isfinite(v)) or np.any(np.diff(c) != 1) or 0 not in c:
-        raise MeasureError("codes must be consecutive and include 0, and every value finite")
-    steps = np.diff(v)
+    if not np.all(np.isfinite(v)) or np.any(np.diff(c) <= 0) or 0 not in c:
+        raise MeasureError("codes must rise and include 0, and every value finite")
+    pairs = np.flatnonzero(np.diff(c) == 1)
+    if pairs.size == 0:
+        raise MeasureError("no two codes one apart")
+    steps = v[pairs + 1] - v[pairs]
     zero = v[np.flatnonzero(c == 0)[0]]
     return float(steps.min()), float(steps.max()), float(v[0] - zero), float(v[-1] - zero), bool(np.all(steps > 0))
 

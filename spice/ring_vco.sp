@@ -20,7 +20,7 @@ Xband315 p315 b0 b1 b2 b3 vss band_bank
 
 * quadrature trim, qa on stages 1 and 2, qb on stages 3 and 4
 * A node's load mostly delays the stages that it drives. Raising qa takes load off
-* stages 1 and 2 and puts it on 3 and 4, which widens the 0-to-90 spacing.
+* stages 1 and 2 and puts it on 3 and 4, which narrows the 0-to-90 spacing.
 Xtrim45 p45 qa0 qa1 qa2 qa3 qa4 vss trim_load
 Xtrim225 p225 qa0 qa1 qa2 qa3 qa4 vss trim_load
 Xtrim90 p90 qa0 qa1 qa2 qa3 qa4 vss trim_load

@@ -178,8 +178,20 @@ def test_trim_curve_of_a_known_staircase():
     assert not tuning.trim_curve(codes, values)[4]
 
 
+def test_trim_curve_on_the_carries_only():
+    # a 3-bit trim whose middle bit is 0.05 light: the carry from word 3 to 4 is the smallest step
+    weights = [0.2, 0.4, 0.75]
+    codes = [-4, -3, -2, -1, 0, 3]
+    values = [sum(weight for bit, weight in enumerate(weights) if (code + 4) >> bit & 1) for code in codes]
+    low, high, below, above, rising = tuning.trim_curve(codes, values)
+    assert low == pytest.approx(0.15) and high == pytest.approx(0.2)
+    assert (below, above) == (pytest.approx(-0.75), pytest.approx(0.6))
+    assert rising
+
+
 @pytest.mark.parametrize("codes, values", [
-    ([0, 1, 3], [0.0, 0.2, 0.6]),
+    ([0, 2, 4], [0.0, 0.2, 0.6]),
+    ([0, 1, 1], [0.0, 0.2, 0.6]),
     ([1, 2, 3], [0.2, 0.4, 0.6]),
     ([-1, 0, 1], [-0.2, float("nan"), 0.2]),
     ([-1, 0], [0.0]),
