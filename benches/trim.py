@@ -56,13 +56,11 @@ START = 0.7e-9
 # averaged difference within 0.5 mV of a 4 ps run (seed 1, typical, eleven windows), for 80%
 # of its CPU time.
 STEP_PS = 5
-# After a change of its setting the sensor's outputs are right from about one and a half ring
-# periods on, since a latch may wait a whole period for its first edge in the new setting; the
-# ring takes 0.35 ns to settle after its trim moves. The tap
-# buffers and out_buffer hold no state, so their trims settle with their own edges.
-TRIM_SETTLE = 0.1e-9
-SENSOR_SETTLE = 0.5e-9
-RING_SETTLE = 0.35e-9
+# After any change the sensor's outputs are right from about one and a half ring periods on: a
+# latch may wait a whole period for its first edge in a new setting, and a code that moves a phase
+# edge reaches pa or pb some 100 to 135 ps later, past a window opened 0.1 ns after it, which read
+# mode 3 at half its gain (hand runs at typical). The ring settles in 0.35 ns after its trim moves.
+SETTLE = 0.5e-9
 # two ring periods are measured; the window allows for a ring up to 1% slow
 WINDOW_PERIODS = 2.02
 GUARD = 20e-12
@@ -324,17 +322,12 @@ def thresholds(log, vdd, keys):
 def window_plan(windows):
     """[(time, codes, sensor)] settings, the start of each measurement and the stop time, each
     window long enough to settle and hold two ring periods."""
-    settings, starts, now, before = [], [], 0.0, None
+    settings, starts, now = [], [], 0.0
     for index, (codes, mode, swap) in enumerate(windows):
-        if index == 0:
-            settle = START
-        else:
-            settle = max(TRIM_SETTLE, RING_SETTLE if codes.get("c", 0) != before[0].get("c", 0) else 0.0,
-                         SENSOR_SETTLE if (mode, swap) != before[1:] else 0.0)
+        settle = START if index == 0 else SETTLE
         settings.append((now, codes, (1, mode, swap)))
         starts.append(now + settle)
         now += GRID * math.ceil((settle + WINDOW_PERIODS * PERIOD + GUARD) / GRID)
-        before = (codes, mode, swap)
     return settings, starts, now
 
 

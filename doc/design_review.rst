@@ -237,3 +237,62 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Averagers start from initial conditions, duty and quadrature are read from waveforms, the
        trim is replayed on per-seed figures, and one closed trim transient runs at typical.
      - The CPU table in the design notes, from the CI run.
+   * - 20
+     - One trim cannot null both quadrature and the write clock's duty, and cannot reach a
+       0°-to-180° error: the write clock's averaged duty is D0 + D180 - (s0 + s180)/T, and the
+       single loop left 3.81°, 4.90° and 4.42° at typical, slow and fast.
+     - high
+     - Five loops through one comparator (Calibration in the design notes): ph180's delay trim on
+       0°-to-180°, the ring trim on 0°-to-90° against 90°-to-180° and ph270's delay trim on
+       90°-to-270°, all read by the rising-edge ``quad_sensor``; ph180's duty trim on averaged ph0
+       against ph180; the write clock's own duty trim on wck against wckb.
+     - Trim bench rows ``quadrature`` and ``duty_cycle`` at every corner over 16 seeds, from the
+       replay of the five loops (``sliq/trim.py``, ``sliq/calibration.py``) and a transistor run
+       at the picked codes; ``make trim-sweep`` on 64 seeds (``doc/sweeps.rst``).
+   * - 21
+     - The comparator's NAND output latch loaded its two outputs unequally by state: 3.7 mV of
+       hysteresis (seed 12, typical), which made the trim_replay miss.
+     - high
+     - Equal 2+2-fin inverters on both comparator outputs ahead of a NOR latch.
+     - Trim bench row ``comparator_latch_states``: the threshold with the latch held high and low
+       in every pair and order the loops read, every seed and corner.
+   * - 26
+     - The spec check's CPU left no room for the new loops.
+     - medium
+     - The loop bench's transistor run steps at the first full feedback period after a 13 ns
+       pre-run (38% less CPU at typical and slow, 32% at fast); the trim bench reads its windows
+       from the phase outputs' own edges at a 5 ps step and finds thresholds at a 5 ps step; the
+       tap trims are stepped at their bits' carries in CI and over every code in
+       ``make tap-sweeps``.
+     - The CPU table in the design notes, from the CI run.
+   * - 28
+     - With the write clock's duty trim alone each of its two cycles stays D0 - D180 off, 2.4% at
+       3.5σ.
+     - high
+     - Loop 4: ph180's duty trim (falling edge only) nulls ph0's duty against ph180's, read by the
+       sensor in its duty mode, ahead of the write clock's trim.
+     - Trim bench: every single write-clock cycle at the picked codes (row ``duty_cycle``), 16
+       seeds, and the 64-seed sweep.
+   * - 29
+     - What lies before the sensor's exchange is common to both orders, and the budget left it out.
+     - high
+     - The exchange is made of pass gates straight at the phase outputs, two on every channel
+       node, and every phase output drives two on-gates in every setting.
+     - Trim bench: each loop's sensor error (the spacing its two-order midpoint nulls against the
+       phase outputs' own) at every seed, in the log and ``trim.csv``.
+   * - 30
+     - The trim ranges held the spread but not the comparator's offset in each order.
+     - high
+     - A 192-fin comparator pair (1.6 mV σ, 5.7 mV at 3.5σ at typical over 16 seeds in hand runs
+       of the detector); 6-bit delay and duty trims and a 5-bit write-clock trim.
+     - Rows ``tap_delay_step``, ``tap_duty_step``, ``wck_trim_step``, ``wck_trim_range_low`` and
+       ``_high``, and ``trim_saturated`` (no loop at an end of its range in either order on any
+       seed).
+   * - 31
+     - The averager's time constant was not tied to the 32 ns wait and the ripple.
+     - medium
+     - Two 2 ns sections on each of wck, wckb, pa and pb, the selector after them where no current
+       flows, and a 1 ns filter at the comparator's gates for the kickback and the ripple of pa and
+       pb. Every first decision of a loop comes 60 ns after its code or selector changes.
+     - Hand runs of the detector (ripple 0.04 to 0.16 mV, a selector change settled to 0.03 mV in
+       31.5 ns); ``tests/test_trim.py`` for the decision timing; the closed transient at typical.

@@ -368,6 +368,37 @@ take an unresolved step as the threshold itself, to within its resolution, or re
 neither then. It now reads later (Crossings below), and the slow sweep of 2026-12-23 ran all 64
 seeds.
 
+**One trim could not null both quadrature and the write clock's duty.** The write clock's
+pulses run from a rising edge of ph90 or ph270 to a falling edge of ph0 or ph180, so its
+averaged duty is D0 + D180 - (s0 + s180)/T, and the single loop turned the phase outputs' duties
+into spacing error. It moved 0°-to-90° and 180°-to-270° together, so it could not reach a
+0°-to-180° error either. Replayed on the trim bench's per-seed figures (``.ci/run`` of
+2026-12-23), a perfect rising-edge detector on the ring trim alone still left 3.27°, 3.51° and
+3.10° at typical, slow and fast. The calibration now has five loops and a rising-edge sensor
+(Calibration in the design notes).
+
+**The comparator's output latch gave it 3.7 mV of hysteresis.** Its NAND set/reset latch loaded
+the StrongARM's two outputs unequally by state: seed 12 at typical needed 17.74 mV with dout held
+high and 21.40 mV held low, while the bisection, from a balanced latch, read 18.28 mV. The closed
+run's latch powered up low, and its first decision (18.44 mV in) latched low, which was the
+trim_replay miss with doubled wire loads. Equal 2+2-fin inverters now drive a NOR latch from both
+outputs, and the thresholds in both states were identical in every seed and order of the
+detector's hand runs (16 seeds at each corner).
+
+**The sensor's readings were off for a period after a change of setting.** With 0.28 ns of settle
+a latch could still wait for its first edge in the new setting, so the first period of a window
+read up to 110 mV off (mode 3 after a swap, hand run of the trim bench's windows at typical).
+Every change of the sensor's setting is now followed by 0.5 ns, a period and a half.
+
+**Two readings of one sensor setting disagreed by up to 1.7 mV.** We first took the sensor's
+error as a constant of each setting and blamed the pa and pb drivers' sag into the averagers
+while these lag a change of code; a fit of that sag did not bring the readings together, since
+readings with the same lag still differed. The sensor does not read the phase outputs' vdd/2
+crossings with a gain of one (0.9 to 1.2 in the spacing modes, and 0.4 to 0.5 in the duty mode,
+hand runs of the trim bench at typical, seeds 1 to 4), so the bench now fits a gain and an offset
+to each mode from two straight readings at codes that move it apart, and an offset to each
+swapped setting.
+
 Loop model and model bench
 --------------------------
 

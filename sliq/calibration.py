@@ -14,7 +14,7 @@ BEND_LIMIT = 0.25
 # The sensor's gain against the phase outputs' own crossings is fitted on two straight readings
 # this far apart (about two picoseconds of spacing), and must lie within these limits.
 MIN_SPAN_MV = 8.0
-GAIN_LIMITS = (0.3, 1.5)
+GAIN_LIMITS = (0.7, 1.3)
 
 
 def vector(figures):

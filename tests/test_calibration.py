@@ -131,7 +131,7 @@ def test_sensor_errors_need_every_setting_two_apart_and_a_sane_gain():
     with pytest.raises(MeasureError, match="apart"):
         calibration.sensor_errors(readings(SENSOR, chain, GAINS, codes=({}, {"k": 8})), VDD)
     with pytest.raises(MeasureError, match="gain"):
-        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 1.7}), VDD)
+        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 1.5}), VDD)
 
 
 def test_sensor_error_in_time_takes_the_gain_out():

@@ -20,8 +20,12 @@ def make_run(build, crossing="slow_cold", bench="doubler", table=None, values=No
     return folder
 
 
+# the doubler rows that the run in tests/cases/crossings was made with
+CASE_ROWS = ("doubler_cycle_duty_low", "doubler_cycle_duty_high", "doubler_skew", "doubler_complement_skew")
+
+
 def own_rows():
-    return crossings.bench_rows(crossings.rows(), "doubler")
+    return {name: row for name, row in crossings.bench_rows(crossings.rows(), "doubler").items() if name in CASE_ROWS}
 
 
 def test_rows_with_the_same_words_are_told_apart_by_their_limit(tmp_path):

@@ -65,7 +65,7 @@ def test_missing_steps_fail():
         trim.thresholds(bisection_log((0.01, 0.01, -0.01)), VDD, KEYS + [(1, 0, 1)])
 
 
-def test_window_plan_reads_every_sensor_setting_and_settles_the_ring():
+def test_window_plan_reads_every_sensor_setting_and_settles():
     settings, starts, stop = trim.window_plan(trim.WINDOWS)
     assert {(mode, swap) for _, _, (_, mode, swap) in settings} == {(m, s) for m in range(4) for s in (0, 1)}
     assert all(enable == 1 for _, _, (enable, _, _) in settings)
@@ -73,10 +73,7 @@ def test_window_plan_reads_every_sensor_setting_and_settles_the_ring():
         later = settings[index + 1][0] if index + 1 < len(settings) else stop
         # two periods and the guard fit between the settle and the next change
         assert later - start >= trim.WINDOW_PERIODS * trim.PERIOD + trim.GUARD - 1e-15
-        if index and settings[index][2] != settings[index - 1][2]:
-            assert start - time == pytest.approx(trim.SENSOR_SETTLE)
-        elif index and codes.get("c", 0) != settings[index - 1][1].get("c", 0):
-            assert start - time == pytest.approx(trim.RING_SETTLE)
+        assert start - time == pytest.approx(trim.SETTLE if index else trim.START)
     for word, point in (("t180", 16), ("c", 6), ("t270", 16), ("u180", 16), ("k", 8)):
         assert sorted(codes[word] for codes, _, _ in trim.WINDOWS if word in codes) == [-point, point]
 

@@ -7,16 +7,20 @@ taps feed three NAND2 gates that form their XNOR (with the 180° and 270° taps 
 complements), so the write clock for the serializers comes out at twice the ring frequency, 5.0
 to 6.5 GHz. Each tap buffer switches where a differential pair of ring nodes crosses, so the
 phases keep 50% duty although a single ring node does not. The 0°, 90°, 180° and 270° taps go out as the
-quadrature phases for strobe placement. The write clock's averaged duty follows the ring's
-0°-to-90° spacing, so one duty detector and one trim loop set both; it also follows the phase
-outputs' own duty, which the trim then turns into quadrature error (see Results).
+quadrature phases for strobe placement. A calibration of five loops trims them after lock: a
+quadrature sensor reads the phase outputs' rising-edge spacings (and ph0's duty against ph180's),
+and one duty detector reads either the sensor or the write clock. The loops set ph180's and
+ph270's delay trims, the ring's own trim, ph180's duty trim and the write clock's duty trim, each
+in two orders with its input exchanged, keeping the code midway so the detector's and the
+sensor's offsets cancel (`doc/design.rst`, Calibration).
 
 ```
-ref 250 MHz ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► ring_vco ─8 taps─► tap_buffer x8 (differential in) ─► ph0, ph90, ph180, ph270
-                ▲            (replica_amp)  (preset, en)         band[3:0]             │
-                │                                                qa[4:0] qb[4:0]       ├─ ph0, ph90 (ph180, ph270 as complements) ─► doubler ─► out_buffer ─► wck, wckb
-                └── fb ◄── divider /10../13 (div23_tspc, div23, div23) ◄── ph0 ────────┘                                                        │
-bias_gen ─► ibias, vmid                                         duty_detector ◄─ wck, wckb (RC average, swap, strongarm)
+ref 250 MHz ─► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─► ring_vco ─8 taps─► tap_buffer x8 (delay t, duty u) ─► ph0, ph90, ph180, ph270
+                ▲            (replica_amp)  (preset, en)         band[3:0]             │              │
+                │                                                qa[4:0] qb[4:0]       │              └─► quad_sensor (rising edges, swap) ─► pa, pb ─┐
+                └── fb ◄── divider /10../13 (div23_tspc, div23, div23) ◄── ph0 ────────┤                                                              │
+                                         ph0, ph90 (ph180, ph270 as complements) ─► doubler ─► out_buffer (duty k) ─► wck, wckb ──────────────────────┤
+bias_gen ─► ibias, vmid                                                                     duty_detector ◄─ averagers, selector (wck/wckb or pa/pb), chop ┘
 ```
 
 This is a pre-layout design on the kit's predictive models. Every block is a hand-written SPICE
