@@ -24,8 +24,14 @@ def make_run(build, crossing="slow_cold", bench="doubler", table=None, values=No
 CASE_ROWS = ("doubler_cycle_duty_low", "doubler_cycle_duty_high", "doubler_skew", "doubler_complement_skew")
 
 
+def case_rows():
+    """The configuration's rows, less the doubler rows added after the case's run."""
+    return {name: row for name, row in crossings.rows().items()
+            if row["figure"].split(".")[0] != "doubler" or name in CASE_ROWS}
+
+
 def own_rows():
-    return {name: row for name, row in crossings.bench_rows(crossings.rows(), "doubler").items() if name in CASE_ROWS}
+    return crossings.bench_rows(case_rows(), "doubler")
 
 
 def test_rows_with_the_same_words_are_told_apart_by_their_limit(tmp_path):
@@ -96,12 +102,12 @@ def test_missing_cpu_time_fails(tmp_path):
 def test_missing_run_needs_a_reason(tmp_path):
     make_run(tmp_path)
     with pytest.raises(crossings.CrossingError):
-        crossings.collect(tmp_path, {}, crossings.rows())
+        crossings.collect(tmp_path, {}, case_rows())
     declared = {(crossing, bench): "not run here" for crossing in crossings.CROSSINGS for bench in crossings.BENCHES
                 if (crossing, bench) != ("slow_cold", "doubler")}
-    results, not_run = crossings.collect(tmp_path, declared, crossings.rows())
+    results, not_run = crossings.collect(tmp_path, declared, case_rows())
     assert list(results) == [("slow_cold", "doubler")]
-    page = "\n".join(crossings.render(results, not_run, crossings.rows()))
+    page = "\n".join(crossings.render(results, not_run, case_rows()))
     assert "47.5 miss" in page and "50.02 pass" in page and "not measured" in page
     assert "Not run at slow_cold: not run here." in page
     assert "doubled wire loads" in page
@@ -110,7 +116,7 @@ def test_missing_run_needs_a_reason(tmp_path):
 def test_fo4_at_the_passive_crossings_is_not_run_by_rule(tmp_path):
     declared = {(crossing, bench): "not run here" for crossing in crossings.CROSSINGS for bench in crossings.BENCHES
                 if bench != "fo4" or crossing in ("slow_cold", "fast_hot_low")}
-    _, not_run = crossings.collect(tmp_path, declared, crossings.rows())
+    _, not_run = crossings.collect(tmp_path, declared, case_rows())
     assert "signoff refuses" in not_run[("slow_passive_low", "fo4")]
 
 
@@ -128,7 +134,7 @@ def test_a_bench_that_ended_on_its_figures_has_no_failure(tmp_path):
     result = crossings.read_run(folder, "slow_cold", own_rows())
     assert result.failure == ""
     assert result.verdicts["doubler_complement_skew"] == ("not measured", None)
-    page = "\n".join(crossings.render({("slow_cold", "doubler"): result}, {}, crossings.rows()))
+    page = "\n".join(crossings.render({("slow_cold", "doubler"): result}, {}, case_rows()))
     assert "printed no doubler_complement_skew at slow_cold" in page
 
 
