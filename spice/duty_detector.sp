@@ -11,14 +11,17 @@ Rwckb1 wckb avg_wckb1 {10k*rscale}
 Cwckb1 avg_wckb1 vss {200f*cscale}
 Rwckb2 avg_wckb1 avg_wckb {10k*rscale}
 Cwckb2 avg_wckb vss {200f*cscale}
-Rpa1 pa avg_pa1 {10k*rscale}
-Cpa1 avg_pa1 vss {200f*cscale}
-Rpa2 avg_pa1 avg_pa {10k*rscale}
-Cpa2 avg_pa vss {200f*cscale}
-Rpb1 pb avg_pb1 {10k*rscale}
-Cpb1 avg_pb1 vss {200f*cscale}
-Rpb2 avg_pb1 avg_pb {10k*rscale}
-Cpb2 avg_pb vss {200f*cscale}
+* The sensor's averagers have the same 2 ns sections at five times the resistance. Its pa and pb
+* drivers (about 600 ohm) sag into 10 kohm by 6% of the averager's lag behind a change of code,
+* which the trim bench's short windows would read as an offset; into 50 kohm the share is 1.2%.
+Rpa1 pa avg_pa1 {50k*rscale}
+Cpa1 avg_pa1 vss {40f*cscale}
+Rpa2 avg_pa1 avg_pa {50k*rscale}
+Cpa2 avg_pa vss {40f*cscale}
+Rpb1 pb avg_pb1 {50k*rscale}
+Cpb1 avg_pb1 vss {40f*cscale}
+Rpb2 avg_pb1 avg_pb {50k*rscale}
+Cpb2 avg_pb vss {40f*cscale}
 
 * selector, wck and wckb with sel low
 * It sits at the averagers' DC outputs, where no current flows and switch mismatch adds nothing.
