@@ -64,16 +64,21 @@ STAGE_DELAY_LIMIT = 60e-12
 # band bank), so their noise reaches the held ring nodes, and the outside loads' outputs.
 FREE_CELLS = ("ring_vco", "inverter_load")
 
-# Switching paths, each node with the direction of its edge. A write-clock rising edge comes
-# from ph90 through the true NAND or from ph270 through the complement NAND; the feedback edge
-# from ph0 through the first divider cell's modulus stage.
+# Switching paths, each node with the direction of its edge. A phase output rises through its
+# buffer's rise path (d, its replica rr and dr) and output stage (y, yb). A write-clock rising edge
+# comes from ph90 through the true NAND or from ph270 through the complement NAND, then
+# out_buffer's two trim nodes; the feedback edge from ph0 through the first divider cell's modulus
+# stage.
+TAP_RISE = [("b", 1), ("d", -1), ("rr", 1), ("dr", -1), ("y", 1), ("yb", -1)]
+OUT_RISE = [("xout.fall_trim", -1), ("xout.rise_trim", 1), ("xout.drive", -1), ("xout.wck_split", 1),
+            ("xout.wck_mid", -1), ("wck", 1)]
 WCK_PATHS = {
-    "ph90": [("xtap90.b", 1), ("xtap90.d", -1), ("ph90", 1), ("xdoubler.nand_true", -1), ("double", 1),
-             ("xout.drive", -1), ("xout.wck_split", 1), ("xout.wck_mid", -1), ("wck", 1)],
-    "ph270": [("xtap270.b", 1), ("xtap270.d", -1), ("ph270", 1), ("xdoubler.nand_comp", -1), ("double", 1),
-              ("xout.drive", -1), ("xout.wck_split", 1), ("xout.wck_mid", -1), ("wck", 1)],
+    "ph90": [*((f"xtap90.{net}", edge) for net, edge in TAP_RISE), ("ph90", 1), ("xdoubler.nand_true", -1),
+             ("double", 1), *OUT_RISE],
+    "ph270": [*((f"xtap270.{net}", edge) for net, edge in TAP_RISE), ("ph270", 1), ("xdoubler.nand_comp", -1),
+              ("double", 1), *OUT_RISE],
 }
-FB_PATH = [("xtap0.b", 1), ("xtap0.d", -1), ("ph0", 1), ("xdivider.xcell1.mb", -1), ("fb", 1)]
+FB_PATH = [*((f"xtap0.{net}", edge) for net, edge in TAP_RISE), ("ph0", 1), ("xdivider.xcell1.mb", -1), ("fb", 1)]
 # pump switches as in the reset overlap of a locked cycle: UP and DN both steered to vctrl
 BOTH_ON = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
 BOLTZMANN = 1.380649e-23

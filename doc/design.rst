@@ -390,24 +390,30 @@ runs the specification's two-run form:
    100 ppm of 4 ns (loop.held_cycles, the rows lock_typical and lock_corners).
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
-   settling run's final node voltages. A 25 ns pre-run with the pump off finds the feedback edges
-   once the ring and divider have started. The ring's start-up kicks vctrl about 5 mV below the
-   filter's integral node, and that relaxes through R in about 8 ns. The feedback period that
-   spans 20 ns shows how far the whole core's ring runs from N times 250 MHz there
-   (``tr_free_run_error_ppm``), since the behavioural ring of the settling run is fitted to the
-   ring bench's deck and not to the core. A geometric fit to vctrl's means over the last three
-   feedback periods gives where it settles (``tr_vctrl_relax_mv`` beyond the last mean). The main
-   run starts with vctrl and the filter's integral node moved so that the settled vctrl sits at
-   the core ring's own lock point (``tr_vctrl_shift_mv``), and with the pre-run's feedback edges
-   scaled to match. It puts the feedback 100 ps late at the first reference edge after 20 ns and
-   runs ten reference cycles; what is left of the relaxation then slows the ring, against the
-   correction. It gives the number of ring cycles in each feedback cycle
+   settling run's final node voltages, and the calibration's words sit at mid-code with the sensor
+   off. A 13 ns pre-run with the pump off shows two things. The ring's start-up pulls about 8 mV
+   out of vctrl (typical), which relaxes through R in about 7 ns (12 ns at slow); the pre-run reads
+   that relaxation (``tr_kick_mv``, ``tr_relax_tau_ns``). And ph0's periods over its last 2N ring
+   periods give where the whole core's ring runs against the vctrl it needs for N times 250 MHz
+   (``tr_free_run_error_ppm``), since the settling run's behavioural ring is fitted to the ring
+   bench's deck and not to the core. The main run starts with vctrl and the filter's integral node
+   moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
+   ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
+   period, about 6.4 ns in, and runs ten reference cycles. The band bank's capacitors hang on
+   floating nodes behind their off switches, and from 0 V these drift for 20 ns or more and slow
+   the ring by up to 0.4%, so both runs start them at -0.12 V, near where they settle at typical
+   and slow. The run gives the number of ring cycles in each feedback cycle
    (row loop_divide_count), whether vctrl rose and the error shrank (row loop_correction_sign),
    and the core's supply power over the last nine cycles (loop.power_mw, the row power). Over the
    same nine cycles it reads the write clock's single-cycle duty at wck, lowest and highest of
    every cycle so that both cycles of a ring period are in, and its period split
    (``tr_wck_duty_min_pct``, ``tr_wck_duty_max_pct``, ``tr_wck_split_ps``). These show what the
    doubler bench's rows hold, in the closed loop, and no row of this bench judges them.
+
+``SLIQ_TR_FORM=settled`` runs the transistor part as it was before, with a 25 ns pre-run and the
+step after 20 ns, at about 1.6 times the CPU time. On the blocks before the calibration's both
+forms met every row at the three corners, with model agreement 10.2, 11.6 and 5.9% in the settled
+form against 10.8, 6.9 and 5.9% in the quick one (loop bench runs of 2026-12-23).
 
 ``SLIQ_LOOP_FORM=full`` (``make lock-full``) runs the one-run form instead: after the fit, the whole
 ``sliq_core`` on transistors from the fitted preset, with the same 70 ns pre-run and 500 ps step,

@@ -250,10 +250,12 @@ def test_edge_events_follow_each_path_back_from_its_last_output_edge():
         t, frozen[net] = crossing_wave([when for when, _ in marks], [direction for _, direction in marks])
     frozen["time"] = t
     events = bench.edge_events(frozen, 0.7)
-    assert events["ph90"][-1]["time"] == pytest.approx(1.60e-9 + 80e-12, abs=1e-13)
-    assert events["ph90"][3]["net"] == "xdoubler.nand_true"
-    assert events["ph270"][3]["net"] == "xdoubler.nand_comp"
-    assert events["ph270"][-1]["time"] == pytest.approx(1.90e-9 + 80e-12, abs=1e-13)
+    last = 10e-12 * (len(bench.WCK_PATHS["ph90"]) - 1)
+    nand = [net for net, _ in bench.WCK_PATHS["ph90"]].index("xdoubler.nand_true")
+    assert events["ph90"][-1]["time"] == pytest.approx(1.60e-9 + last, abs=1e-13)
+    assert events["ph90"][nand]["net"] == "xdoubler.nand_true"
+    assert events["ph270"][nand]["net"] == "xdoubler.nand_comp"
+    assert events["ph270"][-1]["time"] == pytest.approx(1.90e-9 + last, abs=1e-13)
     assert events["fb"][0]["time"] == pytest.approx(1.10e-9, abs=1e-13)
     assert events["fb"][0]["slew"] == pytest.approx(0.7 / 20e-12, rel=0.02)
 
