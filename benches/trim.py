@@ -61,6 +61,8 @@ STEP_PS = 5
 # edge reaches pa or pb some 100 to 135 ps later, past a window opened 0.1 ns after it, which read
 # mode 3 at half its gain (hand runs at typical). The ring settles in 0.35 ns after its trim moves.
 SETTLE = 0.5e-9
+# At slow the sensor's first period after the supply ramp still read 190 mV off at 0.7 ns, so the
+# first window waits START and SETTLE.
 # two ring periods are measured; the window allows for a ring up to 1% slow
 WINDOW_PERIODS = 2.02
 GUARD = 20e-12
@@ -324,7 +326,7 @@ def window_plan(windows):
     window long enough to settle and hold two ring periods."""
     settings, starts, now = [], [], 0.0
     for index, (codes, mode, swap) in enumerate(windows):
-        settle = START if index == 0 else SETTLE
+        settle = START + SETTLE if index == 0 else SETTLE
         settings.append((now, codes, (1, mode, swap)))
         starts.append(now + settle)
         now += GRID * math.ceil((settle + WINDOW_PERIODS * PERIOD + GUARD) / GRID)

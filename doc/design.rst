@@ -122,12 +122,9 @@ into time directly, and an offset between the two halves moves the rising and fa
 edges in opposite directions, which is duty. Reaching the delay limit by size alone takes about
 4.5 times the fins in the first stage (45+45 per input inverter, 180 fins of gate on each ring
 node, roughly 9% off slow band 0 and over the power budget), and the duty limit about 29 times,
-which no ring node can carry. The buffers therefore need a per-phase trim of duty and delay,
-set from a per-phase measurement. From the figures above it needs about ±1.5% of duty and
-±1.2 ps of delay on each phase output, in steps of about 0.1% and 0.1 ps. The trim is not in
-the netlist yet: it adds control inputs to every buffer, and the detector can see only the
-0°-to-90° spacing today. Until it is, the trim bench's per-seed spacings carry these buffer
-terms in place of the budget's.
+which no ring node can carry. The buffers therefore carry a delay trim and a duty trim each, and
+the calibration sets them on ph180 and ph270 from the quadrature sensor's readings (Calibration
+below).
 
 The doubler forms XNOR(0°, 90°) as NAND(NAND(b, d), NAND(bbar, dbar)), with ph180 and ph270 as
 its complements bbar and dbar. The tap buffers switch where each differential pair crosses, so
@@ -164,7 +161,8 @@ fast       49.80 to 50.31           0.61        0.23           33
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
-root (8+8 fins and 10 fF on each output).
+root (8+8 fins and 10 fF on each output). Ahead of the split it carries the write clock's duty
+trim (Calibration below).
 
 Quadrature trim
 ---------------

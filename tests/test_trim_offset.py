@@ -73,7 +73,7 @@ def test_window_plan_reads_every_sensor_setting_and_settles():
         later = settings[index + 1][0] if index + 1 < len(settings) else stop
         # two periods and the guard fit between the settle and the next change
         assert later - start >= trim.WINDOW_PERIODS * trim.PERIOD + trim.GUARD - 1e-15
-        assert start - time == pytest.approx(trim.SETTLE if index else trim.START)
+        assert start - time == pytest.approx(trim.SETTLE if index else trim.START + trim.SETTLE)
     for word, point in (("t180", 16), ("c", 6), ("t270", 16), ("u180", 16), ("k", 8)):
         assert sorted(codes[word] for codes, _, _ in trim.WINDOWS if word in codes) == [-point, point]
 
