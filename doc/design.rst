@@ -164,105 +164,21 @@ it), with a cross-coupled pair aligning the complementary edges, and drives the 
 root (8+8 fins and 10 fF on each output). Ahead of the split it carries the write clock's duty
 trim (Calibration below).
 
-Quadrature trim
----------------
+Calibration
+-----------
 
-The write clock's averaged duty is a measure of the 0°-to-90° spacing, so one loop trims both.
-The duty detector averages wck and wckb, each through two RC sections of 10 kΩ and 200 fF, and a
-StrongARM comparator clocked at fref/16 (every 64 ns) compares the two averages. ``chop`` swaps
-the pair at the comparator's inputs, and an SR latch holds the decision (``dout``) for the logic.
-The averagers settle to a trim step's worth within about 25 ns, so each comparator edge sees the
-code set after the one before.
-
-The trim logic is described by ``sliq/trim.py``, a register-level model that the SystemVerilog
-must match move for move. The code c runs from -15 to +15, with qa = 15 + c and qb = 15 - c. A
-higher code takes load off stages 1 and 2, which shortens the 0°-to-90° spacing and raises the
-write clock's duty, so with the inputs straight (chop low) a high decision steps the code down
-and with the inputs swapped it steps the code up. The loop steps one count a comparator edge.
-An order ends at the first decision that reverses the previous step, and its settled value is
-the sum of the two codes around the reversal. A code at an end whose decision asks to go further
-ends the order with twice that code and sets trim saturated. The straight order runs first, from
-the start code, and the swapped order from where it stopped. The final code is
-(sum_straight + sum_swapped + 2) >> 2, the midpoint rounded half up, so the comparator's offset
-cancels. For example, seed 12 at typical has a comparator offset of about 18 mV, four codes: the
-straight order settles at +4.5, the swapped one at -3.5, and the loop keeps +1.
-
-Trim bench
-~~~~~~~~~~
-
-``benches/trim.py`` runs channel 13 (3.25 GHz, the tightest in picoseconds) on the ring bench's
-own blocks, loads and dummies, with the duty detector on wck and wckb, for the 16 seeds of
-``mismatch.SEEDS`` at each corner. Every device of the IP, the detector's included, carries
-delvtrand with σ = 15 mV/√nfin. The band is the ring bench's lock band for channel 13 (3 at
-typical, 0 at slow, 10 at fast), and vctrl comes from a short fit on the ring bench's deck. A
-closed trim loop on transistors costs a comparator period (64 ns) for each step, so the bench
-does not run one for every seed. For each seed it
-
-1. runs the chain at codes 0, -6 and +6 in one transient, two ring periods a code, and reads
-   the phase-output duties, all four spacings, every single write-clock cycle and the averaged
-   difference (the mean of wck minus wckb over whole ring periods, which is where the linear
-   averagers settle);
-2. finds the comparator's threshold in each input order by bisection, with the averagers held at
-   the write clock's common mode from step 1;
-3. replays ``sliq/trim.py`` on those figures, the difference taken piecewise linear in the code;
-4. runs the chain again at the code the replay picks and reads the same figures there.
-
-The averagers start from initial conditions in every run. Each phase's spacing is taken from its
-rising edge to the next phase's, and trim.quad_error_deg is the worst of the four over all seeds.
-trim.duty_pct is the single write-clock cycle (of wck or wckb) farthest from 50%. Runs use a 4 ps
-step: on one seed at typical it read single cycles within 0.08%, spacings within 0.02° and the
-averaged difference within 0.1 mV of a 1 ps run.
-
-One closed transient at typical checks the replay. It takes the seed with the largest comparator
-offset and clocks the comparator at fref/16 with the ring and detector on transistors. The trim
-logic is not built yet, so the code and chop are held for one comparator period at each point,
-not stepped by a model: first the code next to the straight order's reversal, then the code next
-to the swapped order's reversal, each the one nearer its threshold. The latched decisions must be
-those the replay took there (row trim_replay). ``SLIQ_TRIM_DECISIONS`` adds the other code of
-each reversal and the picked code in both orders, a comparator period each.
-
-Results
-~~~~~~~
-
-The trim bench in the whole ``.ci/run`` of 2026-12-22 (schematic, 16 seeds, band 3, 0 and 10,
-vctrl 0.318, 0.281 and 0.368 V from the fit). The closed run is at typical only.
-
-==============================================  =========  =========  =========
-Figure                                          Typical    Slow       Fast
-==============================================  =========  =========  =========
-trim.duty_pct, worst single cycle after trim    49.06%     48.86%     49.05%
-trim.quad_error_deg, worst spacing after trim   3.80°      4.85°      4.44°
-3σ estimate of the spacing after trim           4.59°      5.16°      4.59°
-worst spacing before trim (code 0)              3.58°      3.70°      3.37°
-largest comparator offset                       18.2 mV    19.1 mV    -17.0 mV
-picked codes                                    -3 to +4   -5 to +3   -2 to +4
-replay decisions matched in the closed run      2 of 2     (none)     (none)
-CPU time                                        705 s      392 s      500 s
-==============================================  =========  =========  =========
-
-Duty meets its row and quadrature does not. After trim the averaged write-clock duty sits within
-a few tenths of a percent of 50% on every seed, but the trim only nulls the mean of the 0°-to-90°
-spacing on the rising and falling edges, and the phase outputs add their own spread that no trim
-reaches. Phase-output spacing minus the ring's own crossing spacing has a σ of 1.0 to 1.4° (0.85
-to 1.2 ps) for each of the four spacings, against the 0.18 ps a buffer that the quadrature budget
-allows. The worst seed (3) lands at -3.80° on 180° to 270° where the ring's own crossings are
--0.57° off, with ph0 and ph90 at 50.53% and 49.57% duty. At slow and fast the trim makes the worst spacing
-worse than at code 0, because a second, systematic term adds to the random one. With its
-complements taken from ph180 and ph270, each of the doubler's two NAND terms starts at one
-phase's rising edge and ends at another's falling edge, so the write clock's averaged duty also
-moves with the duties D90 and D270 of ph90 and ph270, by (D90 + D270 - 1). The detector cannot
-tell that from spacing, and the trim sets the ring's 0°-to-90° spacing off by (D90 + D270 - 1)·T/2
-to null it: 0.8 ps (0.9°) for duties 0.25% over 50%, with the same sign on every seed. Larger
-input stages cut the random part by about 40% and met the row at typical, but not at slow, where
-this term grew (``doc/attempts``, three attempts). The fix needs the per-phase trim of the plan,
-or phase-output duty held within about 0.1% of 50% at every corner; the row stays in
-``signoff/pending``. The closed run costs about a third of the bench's CPU time at typical.
-
-The 64-seed sweeps (``make trim-sweep`` at each corner) are recorded, with their failures, in
-``doc/sweeps.rst``. Their last runs (2026-12-23, doubled wire loads) gave 49.00% and 3.81° at
-typical, 48.60% and 4.90° at slow and 49.01% and 4.42° at fast, the worst spacings from the same
-seeds as in CI. One closed-run decision at typical differed from the replay's
-(``trim_replay_sweep``).
+The single quadrature trim described in earlier notes is replaced by the calibration's five loops:
+ph180's delay trim on 0°-to-180°, the ring trim on 0°-to-90° against 90°-to-180°, ph270's delay
+trim on 90°-to-270° (all three read by the rising-edge ``quad_sensor``), ph180's duty trim on ph0's
+duty against ph180's (the sensor's duty mode), and the write clock's own duty trim on wck against
+wckb. ``sliq/trim.py`` holds their register-level model (``calibrate()``), ``sliq/calibration.py``
+the bench's model of the chain, and ``benches/trim.py`` measures each seed in twelve windows,
+fits the sensor's gain and offsets, finds the comparator's thresholds in both latch states,
+replays the five loops and measures the chain at the picked codes. In hand runs of the trim bench
+at typical on seeds 1 to 4 (2026-12-23, schematic, doubled wire loads) the worst spacing after the
+calibration was 0.61° and the worst single write-clock cycle 49.36%, and a delay loop ran into an
+end of its range in one order on three of the four seeds (``signoff/pending``). The whole-run
+figures at every corner are not yet recorded here.
 
 Divider
 -------
