@@ -190,7 +190,12 @@ def main():
                   f"{share:g} vdd; the lock points of this bench need a new fit", file=sys.stderr)
             return 1
         if switches:
-            trim = trim_figures(waves, vdd, switches)
+            # The trim rows are read on their own, so a write clock too broken for the sweep's
+            # windows still gives its cycle figures; the trim rows then have no value and fail.
+            try:
+                trim = trim_figures(waves, vdd, switches)
+            except measure.MeasureError as error:
+                print(f"write-clock duty trim not measured: {error}", file=sys.stderr)
 
     printed = dict(searched)
     for channel, found in runs.items():

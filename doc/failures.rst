@@ -390,7 +390,14 @@ a latch could still wait for its first edge in the new setting, so the first per
 read up to 110 mV off (mode 3 after a swap, hand run of the trim bench's windows at typical).
 Every change of the sensor's setting is now followed by 0.5 ns, a period and a half.
 
-**Two readings of one sensor setting disagreed by up to 1.7 mV.** We first took the sensor's
+**The trim bench failed at slow on the sensor's start-up.** Its first window opened 0.5 ns after
+the supply ramp, as every later one does after a change of setting, but at slow the sensor's first
+period after the ramp still read 190 mV off at 0.7 ns (whole ``signoff run`` of 2026-12-23, stopped
+part-way), so the bench's gain fit for that mode failed. The sensor's latches start from a defined
+state only once the phase outputs swing in full, which takes the ring's start-up as well. The first
+window now waits for the ring's start (START in the trim bench) and the setting's 0.5 ns after it.
+
+**Two readings of one sensor setting disagreed by up to 1.7 mV.** The bench first took the sensor's
 error as a constant of each setting and blamed the pa and pb drivers' sag into the averagers
 while these lag a change of code; a fit of that sag did not bring the readings together, since
 readings with the same lag still differed. The sensor does not read the phase outputs' vdd/2
@@ -476,6 +483,13 @@ not the cause. The threshold that the bisection finds with the averagers held an
 circuit shows in the closed run differ by more than 0.2 mV, and why is not found yet. The bench
 now takes its first closed decision at 40 ns; the row stays open in ``signoff/pending`` with its
 figure, after the three attempts in ``doc/attempts`` (trim_replay_1 to 3).
+
+**The doubler_complement_nand fault gave no figure once the write-clock duty trim was swept.**
+With the complement NAND's pull-down at 2 fins the doubled clock's pulses merge, so a window of
+the trim sweep held no rising edge, and the bench stopped before printing the cycle duties: the
+fault's row had no value and the fault was not caught (``.ci/run`` of 2026-12-23). The doubler
+bench now reads the trim rows on their own; with the fault the cycles read 41.12 to 62.65% at
+typical, and the trim rows have no value and fail (``signoff sim`` on a patched copy).
 
 Crossings
 ---------
