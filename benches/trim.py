@@ -63,8 +63,12 @@ STEP_PS = 5
 SETTLE = 0.5e-9
 # At slow the sensor's first period after the supply ramp still read 190 mV off at 0.7 ns, so the
 # first window waits START and SETTLE.
-# two ring periods are measured; the window allows for a ring up to 1% slow
-WINDOW_PERIODS = 2.02
+# Two ring periods are measured from an eighth of a period before an edge that comes at least an
+# eighth after the settle, which may lie up to a quarter period later (quadrature.window_figures);
+# the window allows for that and a ring up to 1% slow. With two periods from the settle alone, an
+# edge near the window's start was counted three times or once (seed 5 or later at typical, .ci/run
+# of 2026-12-23).
+WINDOW_PERIODS = 2.3
 GUARD = 20e-12
 # the picked codes' run also reads every single write-clock cycle, so it holds three periods
 PICKED_PERIODS = 3.2
@@ -334,17 +338,17 @@ def window_plan(windows):
 
 
 def read_window(waves, vdd, start, stop, cycles=False):
-    """Figures of two ring periods from start: spacings, duties, period, the averaged wck minus
+    """Figures of two ring periods from just after start: spacings, duties, period, the averaged wck minus
     wckb and pa minus pb in mV, and with cycles every single write-clock cycle after them."""
     t = waves["time"]
     phases = [waves[f"v(ph{phase})"] for phase in PHASES]
-    found, end = quadrature.window_figures(t, phases, vdd / 2, start, stop)
+    found, (begin, end) = quadrature.window_figures(t, phases, vdd / 2, start, stop)
     found["period_ps"] = 1e12 * found.pop("period_s")
-    found["difference_mv"] = 1e3 * quadrature.window_mean(t, waves["v(wck)"] - waves["v(wckb)"], start, end)
-    found["sensor_mv"] = 1e3 * quadrature.window_mean(t, waves["v(pa)"] - waves["v(pb)"], start, end)
-    found["common_v"] = quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, start, end)
-    found["sensor_common_v"] = quadrature.window_mean(t, (waves["v(pa)"] + waves["v(pb)"]) / 2, start, end)
-    found["power_mw"] = {supply: -1e3 * vdd * quadrature.window_mean(t, waves[f"i(v{supply})"], start, end)
+    found["difference_mv"] = 1e3 * quadrature.window_mean(t, waves["v(wck)"] - waves["v(wckb)"], begin, end)
+    found["sensor_mv"] = 1e3 * quadrature.window_mean(t, waves["v(pa)"] - waves["v(pb)"], begin, end)
+    found["common_v"] = quadrature.window_mean(t, (waves["v(wck)"] + waves["v(wckb)"]) / 2, begin, end)
+    found["sensor_common_v"] = quadrature.window_mean(t, (waves["v(pa)"] + waves["v(pb)"]) / 2, begin, end)
+    found["power_mw"] = {supply: -1e3 * vdd * quadrature.window_mean(t, waves[f"i(v{supply})"], begin, end)
                          for supply in SUPPLIES}
     if cycles:
         count = 4

@@ -12,9 +12,13 @@ SPACING_MODES = (0, 1, 2)
 # piecewise-linear reading of them is no longer trusted.
 BEND_LIMIT = 0.25
 # The sensor's gain against the phase outputs' own crossings is fitted on two straight readings
-# this far apart (about two picoseconds of spacing), and must lie within these limits.
+# this far apart (about two picoseconds of spacing), and must lie within these limits, which
+# catch a sensor that reads the wrong edges or none. In the duty mode every edge of ph0 comes
+# with one of ph180 (ph0 rises as ph180 falls), so the two latches' pulses fire together and
+# the one's path delay moves with the other's timing: there the gain read 1.36 to 1.44 at slow
+# (trim bench, seed 1, 2026-12-23), and the limits are wider.
 MIN_SPAN_MV = 8.0
-GAIN_LIMITS = (0.7, 1.3)
+GAIN_LIMITS = {0: (0.7, 1.3), 1: (0.7, 1.3), 2: (0.7, 1.3), 3: (0.5, 2.0)}
 
 
 def vector(figures):
@@ -139,7 +143,7 @@ def sensor_errors(readings, vdd):
     The sensor reads G times the ideal reading of the phase outputs' vdd/2 crossings, plus an
     offset of each setting: straight, real = G * ideal + e0; swapped, real = -G * ideal + e1. Each
     mode must be read straight at two codes whose ideal readings lie at least MIN_SPAN_MV apart,
-    which give G and e0, and swapped at least once, which gives e1. G must lie within GAIN_LIMITS.
+    which give G and e0, and swapped at least once, which gives e1. G must lie within the mode's GAIN_LIMITS.
     """
     found = {}
     for mode, swap, real, figures in readings:
@@ -153,8 +157,9 @@ def sensor_errors(readings, vdd):
         if straight.shape[0] < 2 or np.ptp(straight[:, 0]) < MIN_SPAN_MV:
             raise MeasureError(f"mode {mode} needs two straight readings {MIN_SPAN_MV} mV apart in the ideal")
         gain, offset = np.polyfit(straight[:, 0], straight[:, 1], 1)
-        if not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]:
-            raise MeasureError(f"the sensor's gain in mode {mode} is {gain:.3f}, outside {GAIN_LIMITS}")
+        low, high = GAIN_LIMITS[mode]
+        if not low <= gain <= high:
+            raise MeasureError(f"the sensor's gain in mode {mode} is {gain:.3f}, outside ({low}, {high})")
         gains[mode] = float(gain)
         errors[(mode, 0)] = float(offset)
         errors[(mode, 1)] = float(np.mean([real + gain * ideal for ideal, real in found[(mode, 1)]]))

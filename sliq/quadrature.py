@@ -81,13 +81,15 @@ def worst_from(values, centre):
 
 def window_figures(t, phases, level, start, stop):
     """Rising-edge spacings (deg), duties (%) and the period (s) of the four phase outputs from the
-    edges in exactly two periods from start, a time that need not sit on an edge.
+    edges in exactly two periods after start, a time that need not sit on an edge.
 
-    The period is the mean spacing of successive rising edges of every phase in [start, stop],
-    which must hold two periods from start. Each edge's place in the period is taken from ph0's
-    first rising edge, and every phase then has two rising and two falling edges in the window,
-    so the alternation of the phase loads from period to period averages out. Returns the
-    figures and the window's end.
+    The period is the mean spacing of successive rising edges of every phase in [start, stop].
+    Every edge of a quadrature clock sits near a multiple of a quarter period from the others, so
+    the window opens an eighth of a period before the first edge that comes at least that late
+    after start, and a boundary never falls near an edge: every phase then has exactly two rising
+    and two falling edges in it, and the alternation of the phase loads from period to period
+    averages out. Each edge's place in the period is taken from ph0's first rising edge. Returns
+    the figures and the window's (begin, end).
     """
     if len(phases) != 4:
         raise MeasureError("four phase outputs are needed")
@@ -97,14 +99,18 @@ def window_figures(t, phases, level, start, stop):
     if any(step.size < 1 for step in steps):
         raise MeasureError(f"a phase has no whole period in {start:.4g} to {stop:.4g} s")
     period = float(np.mean(np.concatenate(steps)))
-    end = start + 2 * period
+    later = [edges[edges >= start + period / 8] for edges in (*rising, *falling)]
+    if any(edges.size == 0 for edges in later):
+        raise MeasureError(f"a phase has no edge in {start:.4g} to {stop:.4g} s")
+    begin = min(float(edges[0]) for edges in later) - period / 8
+    end = begin + 2 * period
     if end > stop:
-        raise MeasureError(f"two periods from {start:.4g} s run past the window's end at {stop:.4g} s")
+        raise MeasureError(f"two periods from {begin:.4g} s run past the window's end at {stop:.4g} s")
 
     def inside(edges):
-        found = edges[(edges >= start) & (edges < end)]
+        found = edges[(edges >= begin) & (edges < end)]
         if found.size != 2:
-            raise MeasureError(f"{found.size} edges of a phase in two periods from {start:.4g} s")
+            raise MeasureError(f"{found.size} edges of a phase in two periods from {begin:.4g} s")
         return found
 
     reference = inside(rising[0])[0]
@@ -117,4 +123,4 @@ def window_figures(t, phases, level, start, stop):
     marks = [*rise, rise[0] + period]
     spacing = [360.0 * (later - earlier) / period for earlier, later in zip(marks[:-1], marks[1:])]
     duty = [100.0 * ((down - up) % period) / period for up, down in zip(rise, fall)]
-    return {"spacing_deg": spacing, "phase_duty_pct": duty, "period_s": period}, end
+    return {"spacing_deg": spacing, "phase_duty_pct": duty, "period_s": period}, (begin, end)

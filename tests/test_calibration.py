@@ -132,6 +132,10 @@ def test_sensor_errors_need_every_setting_two_apart_and_a_sane_gain():
         calibration.sensor_errors(readings(SENSOR, chain, GAINS, codes=({}, {"k": 8})), VDD)
     with pytest.raises(MeasureError, match="gain"):
         calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 1.5}), VDD)
+    # the duty mode's pulses fire together in both latches, and its gain may reach 1.44 (slow)
+    assert calibration.sensor_errors(readings(SENSOR, chain, GAINS | {3: 1.44}), VDD)[1][3] == pytest.approx(1.44)
+    with pytest.raises(MeasureError, match="gain"):
+        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {3: 2.2}), VDD)
 
 
 def test_sensor_error_in_time_takes_the_gain_out():

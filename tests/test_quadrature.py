@@ -128,8 +128,10 @@ def test_window_figures_from_a_window_off_the_edges():
     period = 307.7e-12
     delays = [20e-12, 20e-12 + 78e-12, 20e-12 + 152e-12, 20e-12 + 232e-12]
     t, waves = phase_waves(period, delays, [0.52, 0.49, 0.50, 0.47], 3e-9)
-    found, end = quadrature.window_figures(t, waves, 0.35, 0.513e-9, 1.3e-9)
-    assert end == pytest.approx(0.513e-9 + 2 * period, rel=1e-4)
+    found, (begin, end) = quadrature.window_figures(t, waves, 0.35, 0.513e-9, 1.3e-9)
+    # the first edge an eighth of a period after 0.513 ns is ph90's fall at 0.6535 ns
+    assert begin == pytest.approx(20e-12 + 78e-12 + 0.49 * period + period - period / 8, rel=1e-4)
+    assert end == pytest.approx(begin + 2 * period, rel=1e-4)
     assert found["period_s"] == pytest.approx(period, rel=1e-4)
     expected = [78, 74, 80, 307.7 - 232]
     assert found["spacing_deg"] == pytest.approx([360 * ps / 307.7 for ps in expected], abs=0.02)
@@ -153,9 +155,21 @@ def test_window_figures_fail_on_a_short_window_or_a_dead_phase():
     period = 307.7e-12
     t, waves = phase_waves(period, [0, 77e-12, 154e-12, 231e-12], [0.5] * 4, 2e-9)
     with pytest.raises(MeasureError):
-        quadrature.window_figures(t, waves, 0.35, 0.5e-9, 0.5e-9 + 1.5 * period)
+        quadrature.window_figures(t, waves, 0.35, 0.5e-9, 0.5e-9 + 2 * period)
     waves[2] = np.zeros_like(waves[2])
     with pytest.raises(MeasureError):
         quadrature.window_figures(t, waves, 0.35, 0.5e-9, 1.4e-9)
     with pytest.raises(MeasureError):
         quadrature.window_figures(t, waves[:3], 0.35, 0.5e-9, 1.4e-9)
+
+
+def test_window_figures_hold_two_edges_of_each_phase_from_any_start():
+    # a start a hair before or after an edge, with the local period shorter than the mean, gave a
+    # phase three edges or one in two periods from start
+    period = 307.7e-12
+    delays = [20e-12, 20e-12 + 77e-12, 20e-12 + 154e-12, 20e-12 + 231e-12]
+    t, waves = phase_waves(period, delays, [0.50, 0.49, 0.51, 0.50], 4e-9)
+    for start in np.arange(0.5e-9, 0.5e-9 + period, 3e-12):
+        found, (begin, end) = quadrature.window_figures(t, waves, 0.35, start, start + 2.3 * period)
+        assert start <= begin < start + period / 4 + 1e-12
+        assert found["phase_duty_pct"] == pytest.approx([50, 49, 51, 50], abs=0.02)
