@@ -204,7 +204,9 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         "* quadrature sensor, off unless a bench enables it",
         f"Xsensor ph0 ph90 ph180 ph270 {' '.join(SENSOR_NETS)} pa pb vdd 0 quad_sensor",
         "",
-        ".options method=trap",
+        # KLU gives the sparse solver's waveforms to ten digits at about 8% less CPU on these decks
+        # (band 8 at typical and the loop bench's transistor pre-run, 2026-12-23).
+        ".options method=trap klu",
         f".tran 1p {round(now / GRID) * 10}p 0 {max_step_ps}p",
         f".save {probes} i(vring) i(vtap)",
         ".control",
@@ -321,9 +323,7 @@ class Sweep:
         starts = [begin + index * length for index in range(len(self.codes))]
         own = {f"v{net}" for net in trim_nets(self.trim)}
         lines = [line for line in text.splitlines() if line.split(" ", 1)[0] not in own]
-        at = lines.index(".options method=trap")
-        # KLU gives the same waveforms here at three quarters of the CPU time.
-        lines[at] = ".options method=trap klu"
+        at = lines.index(".options method=trap klu")
         lines[at:at] = sweep_sources(vdd, self.trim, starts, self.codes)
         ngspice.run("\n".join(lines) + "\n", folder, self.name)
         path = folder / f"{self.name}.txt"

@@ -206,7 +206,7 @@ def chain_deck(name, folder, seed, vdd, band, vctrl, settings, stop, chop=(), cl
     probes = " ".join([*(f"v(ph{phase})" for phase in PHASES), "v(wck)", "v(wckb)", "v(pa)", "v(pb)",
                        *(f"i(v{supply})" for supply in SUPPLIES), *saves])
     lines += [
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran 1p {stop:.6g} 0 {STEP_PS}p",
         f".save {probes}",
         ".control",

@@ -139,6 +139,19 @@ The ISF read from the 20 kicks has an rms of 0.269 ps/fC, a mean of 0.074 ps/fC 
 +0.44 ps/fC near phase 0.5 and -0.47 ps/fC near phase 0.93. The kicks' shifts and phases are in
 ``isf.csv`` in the bench's run folder, and each edge's path node in ``edges.csv``.
 
+Rerun with the calibration's blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap buffers' delay and duty trims and the quadrature sensor changed the phase outputs' loads
+and the buffers' paths, so the whole ``.ci/run`` of 2026-12-23 on a clean clone of 607e228 reran
+the bench (schematic, doubled wire loads, nominal devices; its switching paths now run through
+the tap buffer's rise path and out_buffer's trim nodes). It printed a ring at 3.2530 GHz, an ISF
+of 0.269 ps/fC rms, the ring's L at 1 MHz -94.9 dBc/Hz (thermal part -96.0), and at wck ring
+0.674, pump 0.231, resistor 0.923, divider 0.064 and doubler 0.030 ps rms, 1.168 ps in all, in
+531 CPU seconds on a machine loaded with the rest of the run. The table below is the earlier run;
+only the divider (0.055 to 0.064 ps) and doubler (0.019 to 0.030 ps) terms moved, and the total
+is the same to three digits. The plot is redrawn from this rerun.
+
 Results
 -------
 
@@ -172,7 +185,7 @@ current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noi
 white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
 divider cell's ``mb`` node (162 fs, switching at 24 mV/ps).
 
-The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the CI run,
+The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the rerun above,
 ``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
 doubled wire loads). The resistor and the ring peak near 3 MHz, inside the loop's bandwidth, and
 the pump sets the floor below 300 kHz, where the ring and resistor terms are held down by the
