@@ -383,6 +383,16 @@ class Seed:
     def __init__(self, seed, folder, vdd, band, vctrl):
         self.seed, self.folder, self.vdd, self.band, self.vctrl = seed, folder, vdd, band, vctrl
         self.print = None
+        self.error = None
+
+    def attempt(self):
+        """run(), with a measurement that fails kept as this seed's error, so the other seeds
+        still run and the bench can list every seed that failed."""
+        try:
+            return self.run()
+        except (measure.MeasureError, ngspice.SimulationError) as error:
+            self.error = str(error)
+            return self
 
     def check(self, log, name):
         # the detector's draws must be the same in every deck of the seed
@@ -620,7 +630,16 @@ def main():
           f"{1e3 * mismatch.SIGMA_ONE_FIN_V:g} mV / sqrt(nfin), seeds {chosen[0]} to {chosen[-1]}")
 
     with ThreadPoolExecutor(WORKERS) as workers:
-        done = list(workers.map(Seed.run, [Seed(seed, folder, vdd, band, vctrl) for seed in chosen]))
+        ran = list(workers.map(Seed.attempt, [Seed(seed, folder, vdd, band, vctrl) for seed in chosen]))
+    # A seed that fails is listed and fails the bench; the figures of the others are still
+    # printed, for the record of a sweep.
+    failed = [seed for seed in ran if seed.error is not None]
+    done = [seed for seed in ran if seed.error is None]
+    for seed in failed:
+        print(f"seed {seed.seed} failed: {seed.error}")
+        print(f"trim bench: seed {seed.seed} failed: {seed.error}", file=sys.stderr)
+    if not done:
+        return 1
     write_table(folder, done)
     for seed in done:
         report(seed)
@@ -638,6 +657,7 @@ def main():
         "saturated": sum(any(seed.result.saturated.values()) for seed in done),
         "calibration_us": max(seed.result.time_ns for seed in done) / 1e3,
         "vctrl_v": vctrl,
+        "seeds_failed": len(failed),
     }
     for loop in trim.LOOPS:
         codes = [seed.result.codes[loop.word] for seed in done]
@@ -670,7 +690,7 @@ def main():
     figures["cpu_s"] = sum(use.ru_utime + use.ru_stime for use in usage)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -94,9 +94,13 @@ The eight buffers are identical, so every ring node carries the same load: two i
 buffers drive nothing, but they load the ring like the others. The buffered 0° phase drives the
 doubler, the divider and an outside phase load, and the buffered 90° phase drives the doubler and
 an outside load. Dummies give every quadrature phase the same load: a second doubler across ph180
-and ph270, and a copy of the first divider cell on ph90, ph180 and ph270. All eight buffers draw
-0.85 mW at typical (ring bench, the band nearest 3 GHz at mid-window), within the 1.2 mW of the
-power budget, 0.66 mW at slow and 1.09 mW at fast.
+and ph270, and a copy of the first divider cell on ph90, ph180 and ph270, and the quadrature sensor
+loads the four alike. With the delay and duty trims in every buffer, all eight draw 1.22 mW at
+typical (ring bench of the ``.ci/run`` of 2026-12-23 on 607e228, the band nearest 3 GHz at
+mid-window), 0.02 mW over the 1.2 mW of the power budget's line, 0.95 mW at slow and 1.57 mW at
+fast; they drew 0.85 mW before the trims. The odd taps' buffers drive nothing and are whole buffers
+only so that they load the ring like the others; dummies of their first stages would load it the
+same for less power and CPU, and are not built.
 
 Mismatch in the buffers is what the quadrature budget is most exposed to. The trim sets only the
 0°-to-90° spacing, so every phase output's own delay error and the difference of the ph0 and ph90
@@ -167,18 +171,94 @@ trim (Calibration below).
 Calibration
 -----------
 
-The single quadrature trim described in earlier notes is replaced by the calibration's five loops:
-ph180's delay trim on 0°-to-180°, the ring trim on 0°-to-90° against 90°-to-180°, ph270's delay
-trim on 90°-to-270° (all three read by the rising-edge ``quad_sensor``), ph180's duty trim on ph0's
-duty against ph180's (the sensor's duty mode), and the write clock's own duty trim on wck against
-wckb. ``sliq/trim.py`` holds their register-level model (``calibrate()``), ``sliq/calibration.py``
-the bench's model of the chain, and ``benches/trim.py`` measures each seed in twelve windows,
-fits the sensor's gain and offsets, finds the comparator's thresholds in both latch states,
-replays the five loops and measures the chain at the picked codes. In hand runs of the trim bench
-at typical on seeds 1 to 4 (2026-12-23, schematic, doubled wire loads) the worst spacing after the
-calibration was 0.61° and the worst single write-clock cycle 49.36%, and a delay loop ran into an
-end of its range in one order on three of the four seeds (``signoff/pending``). The whole-run
-figures at every corner are not yet recorded here.
+After lock the calibration runs five loops through one comparator, in the plan's order:
+
+=====  ==========  ====================================  ====================================
+Loop   Word        Input                                 Read by
+=====  ==========  ====================================  ====================================
+1      t180 (6 b)  ph0 to ph180 against half a period    quad_sensor mode 00, one latch and
+                                                         its complement
+2      c (ring)    ph0 to ph90 against ph90 to ph180     quad_sensor mode 01, two latches
+3      t270 (6 b)  ph90 to ph270 against half a period   quad_sensor mode 10
+4      u180 (6 b)  ph0's duty against ph180's            quad_sensor mode 11 (duty mode)
+5      k (5 b)     averaged wck against wckb             the detector's wck/wckb pair
+=====  ==========  ====================================  ====================================
+
+Each loop steps its word a count a comparator decision (fref/16) until the decision reverses,
+first in the straight order and then with its input exchanged (the sensor's ``swap`` for loops 1
+to 4, the comparator's ``chop`` for loop 5), and keeps the code midway between the two reversals,
+so what lies after the exchange cancels. A loop that reaches an end of its word in either order
+sets its saturated flag. The first decision of an order comes at least 32 ns after a code or
+selector change, for the averagers. ``sliq/trim.py`` (``calibrate()``) is the register-level model
+of this; the logic that runs it in the chip is not built yet (``calibration_logic`` in
+``signoff/pending``).
+
+``quad_sensor`` reads rising edges only, so its averages carry nothing of the phase outputs'
+duties (except in the duty mode, where that is what it reads). Pass gates straight at the phase
+outputs make the exchange: what lies before it is common to both orders and is not cancelled, so
+it is two 2+2-fin slvt gates on every channel node (0.12 ps σ at typical, 0.17 ps at slow, gate
+alone), and every phase output drives two on-gates in every setting, with off stubs so that all
+four carry eight. After the channels, each of two latches is set by a pulse from one channel's
+falling edge and reset by another's; latch b takes the opposite pair to latch a in every mode, so
+the latches' own set and reset delays cancel within each reading. The latches reach a defined
+state once ``en`` is high and the phase outputs switch, and pa and pb come from 16-fin drivers
+into the detector's 50 kΩ averagers. The sensor draws about 0.1 mW while on.
+
+The tap buffers carry the delay trim t (binary PMOS gate loads on both second-stage nodes, so both
+output edges move together) and the duty trim u (gate loads on the falling edge's own path), each
+a signed 6-bit word, in all eight buffers; the calibration drives ph180's t and u and ph270's t, and
+the rest sit at mid-code. out_buffer carries the write clock's duty trim k, a signed 5-bit word,
+ahead of the stage that aligns wck and wckb: a trim after the split would have to be matched on
+both outputs, and one before it moves wck and wckb together. The ring bench steps ph180's trims
+through the codes on both sides of every bit's carry (``make tap-sweeps`` every code), and the
+doubler bench every code of k, at channel 13's lock point (``.ci/run`` of 2026-12-23 on 607e228,
+schematic, doubled wire loads, nominal devices):
+
+===========================================  ==============  ==============  ==============
+Figure                                       Typical         Slow            Fast
+===========================================  ==============  ==============  ==============
+t step, smallest and largest (ps)            0.017, 0.148    0.143, 0.176    0.111, 0.153
+t range, code -32 and +31 (ps)               -4.50, +4.33    -5.16, +4.78    -4.40, +4.18
+u step, smallest and largest (%)             0.104, 0.130    0.124, 0.141    0.090, 0.135
+u range (%)                                  -3.84, +4.12    -4.44, +4.33    -3.57, +3.92
+ring period shift, worst a code (%)          0.012           0.066           0.016
+k step, smallest and largest (%)             0.090, 0.180    0.118, 0.192    0.112, 0.192
+k range (%)                                  -2.31, +2.20    -2.54, +2.36    -2.32, +2.23
+wck against wckb over the k sweep (ps)       0.20            0.35            0.24
+===========================================  ==============  ==============  ==============
+
+Every trim is monotonic at every corner. The smallest t step at typical, 0.017 ps at the carry
+into bit 3 (codes -25 to -24), is a differential error of 0.13 ps against the 0.14 ps of the
+others; the rows limit the largest step and ask only that every step rise.
+
+``duty_detector`` has two 2 ns averager sections on each of wck, wckb, pa and pb (10 kΩ and 200 fF
+on the write clock, 50 kΩ and 40 fF on the sensor, whose drivers would otherwise sag into the
+load), the selector ``sel`` after the averagers where no current flows, the ``chop`` exchange, a
+1 ns filter at the comparator's gates for the kickback and the ripple, and a StrongARM with a
+192-fin input pair (1.6 mV σ over 16 seeds at each corner, hand runs of the detector). Equal 2+2-fin
+inverters buffer both comparator outputs into a NOR latch, so the latch loads the comparator alike
+in both its states (row ``comparator_latch_states``).
+
+Trim bench
+~~~~~~~~~~
+
+``benches/trim.py`` runs the chain at channel 13 (ring on transistors at the vctrl that puts it at
+3.25 GHz, tap buffers, sensor, doubler, out_buffer and detector, with threshold mismatch of
+15 mV/√nfin on every device) for 16 seeds at each corner. One transient a seed holds twelve
+windows: the base codes, each word at two codes either side of zero, and every sensor mode read
+straight twice and swapped once. Each window waits 0.5 ns after its change and reads two ring
+periods from an edge on. From the windows the bench builds each seed's plant (every word's effect,
+piecewise linear through its three codes, with a check that it bends by less than a quarter of its
+half-span and moves the loop's input the right way), fits the sensor's gain and offset in each
+mode and its offset swapped, and finds the comparator's threshold by bisection (0.2 mV over
+±25 mV) in every pair and order the loops read, with the output latch held high and held low. It
+replays the five loops on that, runs the chain once more at the picked codes with the sensor off,
+and reads the four spacings and every single write-clock cycle there. At typical one closed
+transient takes the seed and two decisions the replay put nearest their thresholds, one through
+the sensor and one on the write clock, and checks that the circuit latches what the replay
+decided (row ``trim_replay``).
+
+RESULTS_PLACEHOLDER
 
 Divider
 -------

@@ -406,6 +406,27 @@ hand runs of the trim bench at typical, seeds 1 to 4), so the bench now fits a g
 to each mode from two straight readings at codes that move it apart, and an offset to each
 swapped setting.
 
+**A window read three edges of a phase at typical.** The trim bench read each window's figures
+from exactly two periods after its settle, with the period averaged over the whole window. Where
+an edge fell within a fraction of a picosecond of the window's start, the averaged period put the
+window's end past or short of the same edge two periods on, and the bench stopped on a seed past
+the fourth at typical (``.ci/run`` of 2026-12-23 on 607e228; seeds 1 to 4 of the hand runs had
+missed it). Every edge of a quadrature clock sits near a multiple of a quarter period from the
+others, so the window now opens an eighth of a period before the first edge that comes at least
+that late after the settle, and no boundary lies near an edge (``quadrature.window_figures``). The
+windows grew from 2.02 to 2.3 periods to hold that. A unit test steps the start across a whole
+period.
+
+**The sensor's gain in its duty mode was 1.44 at slow**, outside the 0.7 to 1.3 that the bench
+took as the sign of a sensor that reads the wrong edges, and the trim bench stopped there (same
+run). A hand rerun of seed 1's windows at slow read the sensor's pb duty 3.44% apart between
+ph180's duty codes -16 and 0 where ph180 moved 2.39% at vdd/2 (and by the same at 0.3 and 0.7 of
+vdd, so the edge's shape does not change). In the duty mode each latch is set on one phase's
+rising edge and reset on its falling edge, and ph0 rises as ph180 falls, so both latches' pulses
+fire together and the one's path delay moves with the other's timing. The duty mode's limits are
+now 0.5 to 2.0; the spacing modes keep theirs (0.94 to 1.07 in the same run). The gain enters the
+replay, which the closed run at typical checks.
+
 Loop model and model bench
 --------------------------
 

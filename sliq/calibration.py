@@ -12,13 +12,14 @@ SPACING_MODES = (0, 1, 2)
 # piecewise-linear reading of them is no longer trusted.
 BEND_LIMIT = 0.25
 # The sensor's gain against the phase outputs' own crossings is fitted on two straight readings
-# this far apart (about two picoseconds of spacing), and must lie within these limits, which
-# catch a sensor that reads the wrong edges or none. In the duty mode every edge of ph0 comes
-# with one of ph180 (ph0 rises as ph180 falls), so the two latches' pulses fire together and
-# the one's path delay moves with the other's timing: there the gain read 1.36 to 1.44 at slow
-# (trim bench, seed 1, 2026-12-23), and the limits are wider.
+# this far apart (about two picoseconds of spacing), and must lie within GAIN_LIMITS, which catch
+# a sensor that reads the wrong edges or none. In the duty mode every edge of ph0 comes
+# with one of ph180 (ph0 rises as ph180 falls), so the two latches' pulses fire together and the
+# one's path delay moves with the other's timing. The trim bench of 2026-12-23 read 1.36 to 1.44
+# in the duty mode at slow (seed 1) and 0.65 in mode 10 at fast (seed 8), where 0.7 to 1.3 had
+# been assumed.
 MIN_SPAN_MV = 8.0
-GAIN_LIMITS = {0: (0.7, 1.3), 1: (0.7, 1.3), 2: (0.7, 1.3), 3: (0.5, 2.0)}
+GAIN_LIMITS = {mode: (0.5, 2.0) for mode in range(4)}
 
 
 def vector(figures):

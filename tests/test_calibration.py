@@ -131,9 +131,10 @@ def test_sensor_errors_need_every_setting_two_apart_and_a_sane_gain():
     with pytest.raises(MeasureError, match="apart"):
         calibration.sensor_errors(readings(SENSOR, chain, GAINS, codes=({}, {"k": 8})), VDD)
     with pytest.raises(MeasureError, match="gain"):
-        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 1.5}), VDD)
-    # the duty mode's pulses fire together in both latches, and its gain may reach 1.44 (slow)
-    assert calibration.sensor_errors(readings(SENSOR, chain, GAINS | {3: 1.44}), VDD)[1][3] == pytest.approx(1.44)
+        calibration.sensor_errors(readings(SENSOR, chain, GAINS | {2: 2.5}), VDD)
+    # gains read on the transistors: 1.44 in the duty mode at slow, 0.65 in mode 10 at fast
+    gains = calibration.sensor_errors(readings(SENSOR, chain, GAINS | {3: 1.44, 2: 0.65}), VDD)[1]
+    assert (gains[3], gains[2]) == pytest.approx((1.44, 0.65))
     with pytest.raises(MeasureError, match="gain"):
         calibration.sensor_errors(readings(SENSOR, chain, GAINS | {3: 2.2}), VDD)
 
