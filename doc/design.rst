@@ -102,8 +102,8 @@ fast; they drew 0.85 mW before the trims. The odd taps' buffers drive nothing an
 only so that they load the ring like the others; dummies of their first stages would load it the
 same for less power and CPU, and are not built.
 
-Mismatch in the buffers is what the quadrature budget is most exposed to. The trim sets only the
-0°-to-90° spacing, so every phase output's own delay error and the difference of the ph0 and ph90
+Mismatch in the buffers is what the quadrature budget is most exposed to. The first design's
+single trim set only the 0°-to-90° spacing, so every phase output's own delay error and the difference of the ph0 and ph90
 duties land in the other spacings. The budget asks for a delay sigma of at most 0.18 ps on each
 phase output and abs(D0 - D90) at most 0.26% at 3 sigma. We estimated both from a sensitivity run:
 each device of a buffer in turn shifted by +3 and -3 sigma of delvtrand (15 mV/sqrt(nfin)), on
@@ -258,7 +258,57 @@ transient takes the seed and two decisions the replay put nearest their threshol
 the sensor and one on the write clock, and checks that the circuit latches what the replay
 decided (row ``trim_replay``).
 
-RESULTS_PLACEHOLDER
+Results of the trim bench (``signoff sim`` of 2026-12-23, schematic, doubled wire loads, 16 seeds:
+c94e61d at typical and slow, 1888212 at fast, the same circuits; worst over the seeds):
+
+==================================================  =========  =========  =========
+Figure                                              Typical    Slow       Fast
+==================================================  =========  =========  =========
+worst spacing before the calibration, codes 0 (°)   5.01       5.75       4.27
+worst spacing after (°), row quadrature             1.08       2.21       1.25
+3σ estimate of the spacing after (°)                1.35       2.81       1.34
+worst single write-clock cycle after (%), duty      48.95      48.19      51.04
+3σ estimate of a cycle's error (%)                  1.11       1.94       1.10
+comparator threshold, latch high against low (mV)   0          0          0
+largest comparator offset (mV)                      -4.98      -5.18      -4.98
+seeds with a loop at an end of its range            4          12         1
+largest residual: delay180, ring, delay270 (ps)     0.84,      1.61,      0.58,
+                                                    -0.47,     -1.09,     -0.54,
+                                                    -0.64      0.99       -0.79
+largest residual: duty180, wck (%)                  -0.12,     -0.48,     -0.27,
+                                                    0.41       0.61       -0.41
+largest sensor error: delay180, ring, delay270      -0.57,     2.04,      -0.26,
+(ps)                                                -0.20,     -0.75,     -0.38,
+                                                    -0.44      -1.81      -0.43
+calibration time, longest seed (µs)                 16.1       17.1       14.3
+closed-run decisions unlike the replay's            0 of 2
+CPU (s)                                             2398       1879       1703
+==================================================  =========  =========  =========
+
+The sensor error is the spacing that a loop's two-order midpoint nulls less the spacing at the
+phase outputs' own vdd/2 crossings. Where neither order saturates it is what lies before the
+sensor's exchange (a few tenths of a picosecond); at slow, where 12 seeds saturated, it carries
+the saturated orders' share too. The sensor's gain against the phase outputs' crossings, fitted
+in each mode, ran from 0.65 to 1.44 (``doc/failures.rst``).
+
+The loops saturate because the sensor's offsets after its exchange, common to both orders, are
+larger than the budget, which held the tap buffers' spread and the comparator's offset only: 11 to
+20 mV (2.4 to 4.4 ps) on seeds 1 to 4 at typical and 29 mV (6.7 ps) in mode 10 on seed 1 at slow,
+in hand reruns of the windows. The latches' set and reset paths run through 1- and 2-fin channel
+inverters, selectors and pulse generators, whose mismatch gives 2 to 3 ps σ at slow by a hand
+estimate, against the ±4.4 ps of a delay trim that must also take up the buffers' spread. Either
+the paths after the exchange are matched (about ten times the fins for a third of the σ, with the
+phase outputs' load) or the loops read the sensor without its offset, for example with the
+exchange also made at pa and pb and both exchanges chopped faster than the averagers; neither is
+built (``sliq:spec:trim_saturated`` in ``signoff/pending``).
+
+Power at typical, channel 13 (trim bench, picked codes, mean of 16 seeds): ring 1.43 mW, the
+eight tap buffers 1.29 mW, doubler, out_buffer and divider 0.25 mW, the outside loads, the dummy
+doubler and the dummy divider cells 0.07 mW, the detector under 0.001 mW between decisions, and
+the sensor 0.11 mW while it is on (0.09 at slow, 0.12 at fast). The PFD, pump, filter and bias
+are not in this bench; the loop bench's whole core at channel 12 draws 3.10 mW (row power).
+
+The 64-seed sweeps (``make trim-sweep``) are in ``doc/sweeps.rst``.
 
 Divider
 -------

@@ -6,7 +6,12 @@ plan. A second reading of the plan added the cases marked R2. After the first tr
 changed the plan (pump enable, refit loop, doubler pass gates), one more reader who had only the
 specification and the changed plan worked cases through it, and added the cases marked R3. The
 review of the first loop read the landed netlists, benches and waveforms, with short runs of
-single blocks, and added cases 11 to 19. The
+single blocks, and added cases 11 to 19. The review of the corners, the logic and the wire-load
+work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
+holds those the calibration's circuits and trim bench answer (20, 21, 26 and 28 to 31), and cases
+22 to 25, 27, 32 and 33, on the logic, the lock detector, the band search, the model's ring and
+the jitter estimate, are not answered yet (``calibration_logic``, ``core_ring_offset`` and
+``model_lock_full_slow`` in ``signoff/pending``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -263,8 +268,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        pre-run (38% less CPU at typical and slow, 32% at fast); the trim bench reads its windows
        from the phase outputs' own edges at a 5 ps step and finds thresholds at a 5 ps step; the
        tap trims are stepped at their bits' carries in CI and over every code in
-       ``make tap-sweeps``.
-     - The CPU table in the design notes, from the CI run.
+       ``make tap-sweeps``; KLU on the chain's decks.
+     - The CPU table in the design notes, from the CI run. Not fixed: the spec check costs about
+       270 CPU minutes with the calibration's blocks (``ci_time`` in ``signoff/pending``).
    * - 28
      - With the write clock's duty trim alone each of its two cycles stays D0 - D180 off, 2.4% at
        3.5σ.
@@ -287,7 +293,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        of the detector); 6-bit delay and duty trims and a 5-bit write-clock trim.
      - Rows ``tap_delay_step``, ``tap_duty_step``, ``wck_trim_step``, ``wck_trim_range_low`` and
        ``_high``, and ``trim_saturated`` (no loop at an end of its range in either order on any
-       seed).
+       seed). trim_saturated is still missed (4 of 16 seeds at typical, 12 at slow, trim bench of
+       2026-12-23): the sensor's own offsets after its exchange, which the budget left out, need
+       range in each order too. It stands in ``signoff/pending``.
    * - 31
      - The averager's time constant was not tied to the 32 ns wait and the ripple.
      - medium

@@ -33,19 +33,24 @@ bring-up driver comes later and is listed in `signoff/pending`.
 
 ## Results
 
-Figures from one whole run of `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a
-clean clone of b6682ea on 2026-12-23, held to two cores. Every net carries the doubled wire load
-that stands in for layout (0.30 fF, and two or three on the nets that run between blocks), and
-`doc/margins.rst` gives every row with single and doubled loads. The rows marked model come from the loop model, with
-its parameters measured by the model bench on the schematic at the corner; logic_bench and
-logic_reset come from RTL simulation in Icarus; jitter is an estimate from the ring's impulse sensitivity and
-device noise from `.noise`, fed through the loop model (`doc/jitter.rst`); every other figure is
-from schematic simulation in ngspice with the kit's BSIM-CMG models, and none is from an
-extracted layout. The lock rows come
-from the loop bench's settling run, whose ring and divider are behavioural (fitted to the ring
-bench's deck at the corner); the other schematic figures are from transistors alone. The pump and trim figures are the
-worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). That run ended
-`SIGNOFF OPEN`: every row it could not meet stands in `signoff/pending`.
+Figures from the whole `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a clean
+clone of 607e228 on 2026-12-23, on eight cores of this machine, except the trim bench's rows:
+that run stopped the trim bench at typical and slow on a window that counted an edge twice and on
+a sensor gain outside a guessed limit (`doc/failures.rst`), and its rows here come from `signoff
+sim` of the trim bench at each corner the same day, on c94e61d at typical and slow and 1888212 at
+fast, which have both fixes and the same circuits (1888212 only widens the spacing modes' gain
+limit, lists a failing seed and takes the KLU solver).
+Every net carries the doubled wire load that stands in for layout (0.30 fF, and two or three on
+the nets that run between blocks). The rows marked model come from the loop model, with its
+parameters measured by the model bench on the schematic at the corner; logic_bench and
+logic_reset come from RTL simulation in Icarus; jitter is an estimate from the ring's impulse
+sensitivity and device noise from `.noise`, fed through the loop model (`doc/jitter.rst`); every
+other figure is from schematic simulation in ngspice with the kit's BSIM-CMG models, and none is
+from an extracted layout. The lock rows come from the loop bench's settling run, whose ring and
+divider are behavioural (fitted to the ring bench's deck at the corner); the other schematic
+figures are from transistors alone. The pump and trim figures are the worst over 16 mismatch
+seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). Every row that is not met stands in
+`signoff/pending`, so the verdict is `SIGNOFF OPEN` at best.
 
 | Row | Limit | Typical | Slow | Fast | Bench (run) |
 |---|---|---|---|---|---|
@@ -57,74 +62,81 @@ worst over 16 mismatch seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). 
 | phase_margin, lowest channel (model) | at least 50° | 64.6 | 64.9 | 62.2 | model |
 | jitter, wck, 10 kHz to 125 MHz (estimate) | at most 5 ps | 1.17 | | | jitter |
 | lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 29 | 54 | loop (settling run) |
-| power of the locked core | at most 16 mW | 2.71 | (1.98) | (3.76) | loop (transistor run) |
+| power of the locked core | at most 16 mW | 3.10 | (2.33) | (4.18) | loop (transistor run) |
 | static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 17.5 | 25.7 | 15.9 | pump |
-| duty_cycle, worst single write-clock cycle after trim | 48 to 52% | 49.04 | 48.69 | 49.01 | trim |
-| quadrature, worst spacing after trim (pending) | at most 3° | 3.81 | 4.90 | 4.42 | trim |
+| duty_cycle, worst single write-clock cycle after the calibration | 48 to 52% | 48.95 | 48.19 | 51.04 | trim |
+| quadrature, worst spacing after the calibration | at most 3° | 1.08 | 2.21 | 1.25 | trim |
 | reference_spur (stretch) | at most -40 dBc | -73.5 | -73.6 | -65.0 | pump |
 | jitter_stretch (stretch) | at most 4 ps | 1.17 | | | jitter |
-| model_agreement, model against the loop runs' phase-step response | at most 20% | 10.2 | 11.6 | 5.9 | loop (model against both runs) |
+| model_agreement, model against the loop runs' phase-step response | at most 20% | 5.7 | 15.0 | 5.3 | loop (model against both runs) |
 | logic_bench, failed cases of 50 | 0 | 0 | | | logic (Icarus, cocotb) |
 | logic_reset, output ports ever unknown | 0 | 0 | | | logic (Icarus, cocotb) |
 | loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
-| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 (to 28 ps) | 1 (to 20 ps) | 1 (to -1.3 ps) | loop (transistor run) |
+| loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 | 1 | 1 | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per trim code | at most 0.1% | 0.009 | 0.006 | 0.014 | ring |
-| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.15 | 0.30 | 0.23 | ring |
-| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.85 to 50.29 | 50.13 to 50.77 | 49.53 to 50.12 | ring |
+| trim_frequency_shift, per ring trim code | at most 0.1% | 0.008 | 0.006 | 0.014 | ring |
+| tap_trim_frequency_shift, per tap trim code | at most 0.1% | 0.012 | 0.066 | 0.016 | ring |
+| tap_delay_step, largest step of ph180's delay trim (monotonic at every corner) | at most 0.2 ps | 0.148 | 0.176 | 0.153 | ring |
+| tap_duty_step, largest step of ph180's duty trim (monotonic at every corner) | at most 0.2% | 0.130 | 0.141 | 0.135 | ring |
+| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.13 | 0.18 | 0.18 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.80 to 50.41 | 49.97 to 51.63 | 49.56 to 50.33 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.86 to 50.10 | 49.29 to 50.49 | 49.84 to 50.24 | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.21 | 0.39 | 0.53 | doubler |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.03 | 49.65 to 50.15 | 49.80 to 50.28 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.13 | 0.28 | 0.34 | doubler |
 | doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.24 | doubler |
+| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.180 | 0.192 | 0.192 | doubler |
+| wck_trim_range_low and _high | beyond -2 and +2% | -2.31, +2.20 | -2.54, +2.36 | -2.32, +2.23 | doubler |
 | pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.11 | 1.15 | 1.08 | pump |
-| trim_replay, closed-run decisions unlike the replay's (pending) | 0 | 1 | | | trim (typical only) |
+| comparator_latch_states, threshold with the latch high against low | at most 0.2 mV | 0 | 0 | 0 | trim |
+| trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 4 | 12 | 1 | trim |
+| trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 5.8 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
 parentheses and judged by no row. The first seventeen lines hold the specification's rows, the rest
 are the project's own. The logic rows are judged once, since RTL simulation has no corner; the
-logic bench runs the cold starts with every corner's model parameters. quadrature is missed at every corner after three recorded attempts
-(`doc/attempts`, `doc/failures.rst`): the buffers' random delay error and the phase outputs' mean
-duty, which the doubler's complements from ph180 and ph270 bring into the trim, both exceed the
-budget, and the plan's per-phase trim is not built. trim_replay, met with single wire loads, is
-missed with doubled loads: one of the closed trim run's two decisions, 0.2 mV past the
-comparator's threshold found with steady inputs, latched the other way, after three recorded
-attempts (`doc/attempts/trim_replay_1..3.rst`, `doc/failures.rst`). The
-rows setup_slack, hold_slack and route_violations have no bench yet and stand in
-`signoff/pending`, with every part of the specification not built yet.
+logic bench runs the cold starts with every corner's model parameters. quadrature and duty_cycle
+are met at every corner by the calibration's five loops, replayed on each seed's transistor
+figures and measured on transistors at the codes they pick (`doc/design.rst`, Calibration), and
+the closed transient at typical latched both of its decisions as the replay did. trim_saturated is
+missed: the quadrature sensor's own offsets after its exchange, common to both orders, take one
+order of a delay loop past the end of its trim on 4 of 16 seeds at typical and 12 at slow, and
+where that happens the kept midpoint misses the null (residuals up to 1.6 ps at slow, still
+inside the quadrature row). On 64 seeds (`make trim-sweep`, `doc/sweeps.rst`) quadrature holds at
+every corner (1.46°, 2.75° and 1.25°), but the worst single write-clock cycle at slow is 52.32%,
+over duty_cycle's 52%, on a seed where the write clock's own loop saturated. The rows setup_slack, hold_slack and route_violations have no bench
+yet and stand in `signoff/pending`, with every part of the specification not built yet.
 
 The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
 of the control window at each corner (12 at typical, 13 at slow, 10 at fast), because the whole
 loop on transistors costs about an hour of CPU a corner (`make lock-full`, in `doc/design.rst`):
 a 550 ns settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring
 and divider behavioural), then ten reference cycles with every block on transistors, started in
-lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40 ps for good 200 ns after the step and ended 6.3 ps off, with 42 cycles held (252 ns, 13.3 ps and 29 cycles at slow; 164 ns, 5.5 ps and 54 cycles at fast). The transient is in
+lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40
+ps for good 200 ns after the step and ended 6.3 ps off, with 42 cycles held. The transient is in
 `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_typical.png` and the phase
-noise by source in `doc/plots/phase_noise_typical.png`, all drawn from the run above.
+noise by source in `doc/plots/phase_noise_typical.png` (redrawn from the run above).
 
 The model bench measures the ring on all 16 bands and on each channel's band, the pump's currents,
 the filter, the divider's delay, the PFD's overlap and the preset at the corner, and runs the
 model: every channel starts cold through the register-level logic model and locks in 1.9 to 2.2
 µs, most of it the logic's own counts (preset, band search and four lock windows). The loop bench
 compares the model's phase-step response with its two runs (the row model_agreement, defined in
-`doc/design.rst`). Against the one-run transistor loop of `make lock-full` (schematic, 2026-12-22), compared once, the
-model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: the whole core's ring runs 0.32%
-slower at slow than the ring bench's deck the model is fitted to (`core_ring_offset` in
-`signoff/pending`), which the two-run form's transistor run removes by starting at the core's own
-lock point. The logic bench closes the SystemVerilog around the model's plant in 50 cases (cold
-starts, band-search targets across a band step, calibration that can't succeed, trim saturation,
-a 14 mV comparator offset, loss of lock, feedback 50 ps either side of the reference, channel
-changes, resets in every state) and compares it with the register-level model in every cycle.
+`doc/design.rst`). Against the one-run transistor loop of `make lock-full` (schematic, 2026-12-22),
+compared once, the model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: the whole core's
+ring runs 0.32% slower at slow than the ring bench's deck the model is fitted to
+(`core_ring_offset` in `signoff/pending`), which the two-run form's transistor run removes by
+starting at the core's own lock point. The logic bench closes the SystemVerilog around the model's
+plant in 50 cases and compares it with the register-level model in every cycle; the logic still
+runs the first design's single trim loop, and the calibration's five loops in the logic come next
+(`calibration_logic` in `signoff/pending`).
 
-The spec check cost 103 CPU minutes (the sum of the benches' own CPU seconds, priced bench by
-bench in `doc/design.rst`) and 55 minutes of wall time, and the whole `.ci/run` 114 CPU minutes
-and 60.5 minutes of wall time, held to two cores of this machine as CI may be, against the
-specification's aim of 30 minutes for CI (`ci_time` in `signoff/pending`). The CPU cost moves with
-the load on the host: two later whole `.ci/run`s of the same benches on all eight cores, with
-nothing else running in this machine and the same figures, read 108 and 121.5 CPU minutes for the
-spec check (every bench 10 to 15% dearer in the second), and a whole signoff run beside six other
-busy processes read 119. The margin under 120 is thin, and on eight cores it was once gone.
+The spec check cost about 270 CPU minutes in that run (the sum of the benches' own CPU seconds,
+priced bench by bench in `doc/design.rst`), on eight cores loaded with the rest of the run,
+against the 120 that it may use (`ci_time` in `signoff/pending`): the trim bench runs twelve
+windows on the whole chain for each of 16 seeds at every corner, and the tap buffers' trims and
+the quadrature sensor add about 500 devices to every deck of the chain.
 
 ## Running it
 
@@ -146,7 +158,8 @@ ngspice and Icarus Verilog where they are missing). `make lock` prints each row 
 as signoff judges it, model_agreement among them, and fails when one is missed. While designing, `make ring`,
 `make divider` and `make doubler` run one bench at `CORNER=typical` (or `slow`, `fast`),
 `make lock-full` runs the whole settling on transistors in one run (about an hour of CPU a
-corner), `make trial` prices 50 ns of it, `make scaffold` runs it with the behavioural blocks
+corner), `make trial` prices 50 ns of it, `make tap-sweeps` steps ph180's delay and duty trims through
+every code on the ring bench at each corner (CI steps them at their bits' carries), `make scaffold` runs it with the behavioural blocks
 of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which), and `make pump-sweep`
 and `make trim-sweep` run the pump and trim benches on 64 mismatch seeds. `make logic` runs the
 logic bench, and `make model-params` runs the model bench at the three corners and refreshes the
@@ -166,7 +179,7 @@ in `doc/sweeps.rst`.
 | `benches/` | command benches for signoff (`ring`, `divider`, `doubler`, `pump`, `trim`, `loop`, `model`, `jitter`, `logic`), the FO4 deck, and the behavioural scaffold |
 | `rtl/` | the logic in SystemVerilog, one module a file (`doc/logic.rst`) |
 | `verif/` | the cocotb logic bench and its parameter files from the model bench (`verif/params`, generated by `make model-params`) |
-| `sliq/` | measurements, the ngspice runner of the benches, mismatch, the jitter estimate (`jitter.py`), the margins and crossings tables (`margins.py`, `crossings.py`), the register-level model of the logic (`logic.py`) and its trim loop (`trim.py`), the sampled loop model and its plant (`model.py`, `plant.py`), the continuous-time loop sizing, plots |
+| `sliq/` | measurements, the ngspice runner of the benches, mismatch, the jitter estimate (`jitter.py`), the margins and crossings tables (`margins.py`, `crossings.py`), the register-level model of the logic (`logic.py`), the calibration's five loops (`trim.py`) and the trim bench's model of the chain (`calibration.py`), the sampled loop model and its plant (`model.py`, `plant.py`), the continuous-time loop sizing, plots |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
 | `doc/` | design notes, the jitter estimate, the margins with single and doubled wire loads, the crossings and the long sweeps, the review table, design failures and the records of attempts at a missed row (`attempts/`), the parasitic check, plots |
 | `tests/` | unit tests of the measurements, the logic model, the loop model and the benches' helpers; `cases/` holds test inputs and the planted faults |
