@@ -427,6 +427,13 @@ fire together and the one's path delay moves with the other's timing. The duty m
 now 0.5 to 2.0; the spacing modes keep theirs (0.94 to 1.07 in the same run). The gain enters the
 replay, which the closed run at typical checks.
 
+**On 64 seeds at slow a write-clock cycle came out at 52.32%** (seed 35, ``make trim-sweep`` of
+2026-12-23), over duty_cycle's 52%. The write clock's own loop ran into the end of k there, and on
+13 of the 64 seeds at slow: its ±2.4% holds the doubler's and out_buffer's spread, but not that
+plus what the delay loops leave where one of their orders saturated. The fix is the delay loops'
+(the sensor's offsets after its exchange, Calibration in the design notes); it is not made, and
+the miss stands in ``signoff/pending`` (``duty_cycle_sweep_slow``).
+
 Loop model and model bench
 --------------------------
 

@@ -11,10 +11,10 @@ failed run, so every run leaves its record and the target fails at the end.
 Target                         Runs                                          Output folder                          CPU (2026-12-23)
 =============================  ============================================  =====================================  ====================================
 ``make pump-sweep CORNER=c``   pump bench, seeds 1 to 64, two processes      ``build/signoff/sliq.pump-sweep.c``    963 to 1149 s
-``make trim-sweep CORNER=c``   trim bench, seeds 1 to 64, two processes      ``build/signoff/sliq.trim-sweep.c``    1451 to 1834 s (first slow run stopped at 870)
+``make trim-sweep CORNER=c``   trim bench, seeds 1 to 64, two processes      ``build/signoff/sliq.trim-sweep.c``    5331 to 6506 s (five loops)
 ``make loop-ends``             loop bench, two-run form, channels 10 and 13  ``build/signoff/sliq.loop-ends.c.N``   792 to 919 s a run
                                at each corner, one process a run
-``make sweeps``                all of the above, one after another                                                  about 4 CPU hours
+``make sweeps``                all of the above, one after another                                                  about 7 CPU hours
 =============================  ============================================  =====================================  ====================================
 
 The seeds are ``mismatch.SWEEP_SEEDS`` (1 to 64), with the same threshold mismatch as CI's 16
@@ -79,8 +79,48 @@ sweeps ran before commit 8743034 took that run from 5 ps and reltol 3e-3 to 2 ps
 of this sweep does not stand for the circuit. The offsets, mismatch and spur come from the seed
 runs, which that commit did not change.
 
-Trim sweep
-~~~~~~~~~~
+Trim sweep of the five-loop calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-sweep CORNER=typical`` (then ``slow`` and ``fast``) on a clone of
+1888212, 2026-12-23, the three corners side by side with one more trim bench run, on
+eight cores: schematic, doubled wire loads, channel 13 on band 3 at typical (vctrl 0.324 V from
+the fit), band 0 at slow (0.297 V) and band 10 at fast (0.372 V). Every seed ran (seeds_failed 0).
+The worst seed is in parentheses.
+
+====================================================  ================  ==========  =============  =============  =============
+Figure                                                Row               Limit       Typical        Slow           Fast
+====================================================  ================  ==========  =============  =============  =============
+worst spacing after the calibration (°)               quadrature        at most 3   1.46 (35)      2.75 (40)      1.25 (12)
+seeds over 2° after                                                                 0              6              0
+3σ estimate of the spacing after (°)                                                1.41           2.89           1.23
+worst single write-clock cycle after (%)              duty_cycle        48 to 52    51.60 (35)     52.32 (35)     51.04 (12)
+3σ estimate of a cycle's error (%)                                                  1.20           2.19           1.06
+comparator threshold, latch high against low (mV)     latch_states      0.2         0              0              0
+seeds with a loop at an end of its range              trim_saturated    0           24             45             9
+of which delay180, delay270, duty180, wck                                           18, 5, 0, 6    28, 15, 5, 13  5, 3, 0, 2
+closed-run decisions unlike the replay's              trim_replay       0           1 of 2 (50)
+longest calibration (µs)                                                            16.1           19.2           14.3
+CPU (s)                                                                             6143           5331           6506
+====================================================  ================  ==========  =============  =============  =============
+
+quadrature is met on all 64 seeds at every corner. duty_cycle is missed at slow by seed 35
+(52.32%, and 51.92% on seed 29), where the write clock's own loop ran into the end of k after the
+delay loops had saturated; the 16 seeds of CI give 48.19% there. trim_saturated is missed at every
+corner, as in CI, for the sensor's offsets after its exchange (Calibration in the design notes).
+The closed run at typical took seed 50, the seed whose replayed decision lay nearest a threshold:
+its first decision, ph180's delay loop in the straight order at code -16, lay 0.197 mV short of
+the threshold in the replay, within the bisection's 0.2 mV, and the circuit latched high (the
+comparator's input 20 ps before the clock read -0.029 mV against the replay's -0.294 mV); the
+second decision, on the write clock, matched. These stand in ``signoff/pending``
+(``duty_cycle_sweep_slow``, ``trim_replay_sweep`` and ``sliq:spec:trim_saturated``). The trim
+target fails at every corner while trim_saturated is missed, and at slow and fast it also reports
+trim_replay as not measured, since the closed run is made at typical only.
+
+Trim sweep of the single trim (superseded)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are of the first design's single quadrature trim, which the five loops replace.
 
 ``make trim-sweep CORNER=typical`` (then ``slow`` and ``fast``), channel 13 on band 3 at typical
 (vctrl 0.324 V from the fit), band 0 at slow (0.297 V) and band 10 at fast (0.372 V). The worst
