@@ -428,11 +428,14 @@ now 0.5 to 2.0; the spacing modes keep theirs (0.94 to 1.07 in the same run). Th
 replay, which the closed run at typical checks.
 
 **On 64 seeds at slow a write-clock cycle came out at 52.32%** (seed 35, ``make trim-sweep`` of
-2026-12-23), over duty_cycle's 52%. The write clock's own loop ran into the end of k there, and on
-13 of the 64 seeds at slow: its ±2.4% holds the doubler's and out_buffer's spread, but not that
-plus what the delay loops leave where one of their orders saturated. The fix is the delay loops'
-(the sensor's offsets after its exchange, Calibration in the design notes); it is not made, and
-the miss stands in ``signoff/pending`` (``duty_cycle_sweep_slow``).
+2026-12-23), over duty_cycle's 52%. The write clock's own loop ran into the end of k there (-16,
+1.56% left), as on 13 of the 64 seeds at slow. ph0's duty on that seed is 51.84%, and the duty
+loop matches ph180's to ph0's (51.85% after), not to 50%, so the two add about 3.7% to the write
+clock's averaged duty (D0 + D180 - (s0 + s180)/T) before the spacing terms, past k's -2.54% at
+slow; ph180's delay loop had saturated on that seed too. ph0's own duty has no trim, since the
+sensor compares ph0's duty with ph180's and reads no absolute duty. A wider k, or a duty
+reference for ph0, would take it; neither is made, and the miss stands in ``signoff/pending``
+(``duty_cycle_sweep_slow``).
 
 Loop model and model bench
 --------------------------

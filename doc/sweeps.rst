@@ -105,8 +105,9 @@ CPU (s)                                                                         
 ====================================================  ================  ==========  =============  =============  =============
 
 quadrature is met on all 64 seeds at every corner. duty_cycle is missed at slow by seed 35
-(52.32%, and 51.92% on seed 29), where the write clock's own loop ran into the end of k after the
-delay loops had saturated; the 16 seeds of CI give 48.19% there. trim_saturated is missed at every
+(52.32%, and 51.92% on seed 29), where the write clock's own loop ran into the end of k: ph0's
+duty on seed 35 is 51.84% and ph180's duty loop matches it, which together push the write clock's
+averaged duty past k's range (``doc/failures.rst``); the 16 seeds of CI give 48.19% there. trim_saturated is missed at every
 corner, as in CI, for the sensor's offsets after its exchange (Calibration in the design notes).
 The closed run at typical took seed 50, the seed whose replayed decision lay nearest a threshold:
 its first decision, ph180's delay loop in the straight order at code -16, lay 0.197 mV short of
