@@ -736,46 +736,36 @@ CPU cost
 --------
 
 CPU seconds of each bench, as each printed it, in the whole ``.ci/run`` of 2026-12-23 on a clean
-clone of b6682ea with the locked files beside it, held to two cores of this machine (``taskset -c
-0,1``), as CI may have (the ring, pump, trim and model benches run two ngspice processes each, the
-jitter bench two side by side, the others one):
+clone of bcb4b85 with the locked files beside it, on the eight cores of this machine with nothing
+else running (the ring, pump, trim and model benches run two ngspice processes each, the jitter
+bench two side by side, the others one):
 
 =========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
 Corner     ring   pump   trim   loop (fit + settling + transistor + model)      model  jitter  divider  doubler  logic  sum
 =========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
-typical    297    271    695    682 (30 + 226 + 418 + 7)                        208    170     51       29       13     2416
-slow       286    273    372    648 (23 + 228 + 390 + 7)                        137            53       52              1821
-fast       262    317    433    706 (36 + 238 + 424 + 8)                        154            47       27              1946
+typical    826    286    2126   953 (69 + 244 + 628 + 12)                       335    443     54       155      14     5192
+slow       782    266    1481   929 (55 + 248 + 618 + 8)                        280            53       133             3924
+fast       778    308    1971   1020 (94 + 242 + 676 + 8)                       338            51       158             4624
 =========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
 
-The sum is 6183 CPU seconds, 103 CPU minutes, against the 120 that the spec check may use; the
-FO4 deck, which signoff runs itself, adds a few seconds and prints no time. The spec check took 55
-minutes of wall time on the two cores, against the specification's aim of 30 minutes for CI, and
-the whole ``.ci/run`` (the unit tests, the spec check and the three planted faults) 114 CPU
-minutes and 60.5 minutes of wall time. Against the run of 2026-12-22 (105 CPU minutes, single
-wire loads) the jitter bench adds 170 s and the pump's gain run at 2 ps about 20 s a corner (its
-``gain_cpu_s`` went from 20 to 41 s). The ring bench came out 24 to 35 s a corner dearer and the
-model bench 49 s at typical, and the trim and loop benches 44 to 96 s a corner cheaper, in spite of the
-trim bench's later comparator read and longer closed run. The cost moves with the load
-on the host: the first whole signoff run with doubled loads, made that morning beside six
-other busy processes with nearly the same benches, read 119 CPU minutes (ring 361, 339 and 332 s,
-model 247, 186 and 196 s), and two later whole ``.ci/run`` runs on all eight cores with nothing
-else running in the machine (clean clones of 14fa1fb and ff074c2, the same figures) read 108 and
-121.5 CPU minutes, every bench 10 to 15% dearer in the second. The margin under 120 is thin, and
-on eight cores it was once gone (``ci_time`` in ``signoff/pending``). The jitter bench spends 127 s on its
-two impulse-sensitivity transients, 22 s on ``.noise`` and 19 s on the loop's block figures. The
-model bench costs most in its ring runs at vmid and on the channels' curves, and the logic bench's
-50 cases take 13 s.
-The trim bench's closed run, now 106 ns long, took about 300 s at typical before it grew by 20 ns; the pump bench at fast reruns some of
-its runs at a 5 ps step after "timestep too small" at 10 ps. The doubler and divider benches take
-a 2 ps largest step (the divider's rows count edges) and the loop's settling run 4 ps, since its
-ring is behavioural and its fastest edges are the PFD's; the transistor run keeps 3 ps for the
-write clock. The ring bench takes a largest step of 5 ps (in runs made by hand, the ring
-frequency read 0.1% below the 1 ps figure on band 4 at typical, for 30% of the CPU time), three
-vctrl levels (0.3, 0.5 and 0.7 vdd) and three counted periods a level (every frequency within 0.01%
-of four periods in a typical run of 2026-12-22); its relative gain figure is
-the slope over the whole window (kvco_span_rel_per_v), and the loop bench gives the gain at the
-lock point. The long sweeps are make targets outside CI, priced in ``doc/sweeps.rst``.
+The sum is 13740 CPU seconds, 229 CPU minutes, against the 120 that the spec check may use
+(``ci_time`` in ``signoff/pending``); the FO4 deck, which signoff runs itself, adds a few seconds
+and prints no time. The spec check took 33 minutes of wall time on the eight cores and the whole
+``.ci/run`` about 40. Held to two cores, as CI may be, it would take about two hours. Against the
+run of b6682ea (103 CPU minutes, held to two cores, before the calibration's blocks) the trim
+bench is three to five times dearer: it now runs twelve windows of the whole chain, sensor
+included, for each of 16 seeds at every corner (1.2 ns of settle and read a window), and one
+picked-code run a seed. The ring bench is 2.7 to 3 times dearer: the tap buffers grew from 20 to
+57 devices each with their trims, the sensor adds 262 devices to every deck of the chain, and the
+tap-trim sweeps of ph180's two trims at a 2 ps step cost about 100 to 150 s a corner each. The
+loop bench's transistor run went from 390 to 424 s a corner to 618 to 676 s with the new blocks,
+in spite of its shorter pre-run (13 ns, the quick form). KLU, on the chain's decks, gives the sparse solver's waveforms to ten digits
+for about 8% less CPU. The doubler bench, with the write clock's trim sweep, went from 27 to 52 s
+a corner to 133 to 158 s. Two things would cut most: dummies of only the first stages on the odd taps (about a
+seventh of the devices of the ring's decks) and a sensor with fewer, larger devices after its exchange, which
+the calibration needs anyway (Calibration above); the trim bench's twelve windows a seed are what
+the replay needs. The jitter bench spends most of its time on its two impulse-sensitivity
+transients, and the logic bench's 50 cases take 14 s.
 
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast

@@ -34,12 +34,7 @@ bring-up driver comes later and is listed in `signoff/pending`.
 ## Results
 
 Figures from the whole `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a clean
-clone of 607e228 on 2026-12-23, on eight cores of this machine, except the trim bench's rows:
-that run stopped the trim bench at typical and slow on a window that counted an edge twice and on
-a sensor gain outside a guessed limit (`doc/failures.rst`), and its rows here come from `signoff
-sim` of the trim bench at each corner the same day, on c94e61d at typical and slow and 1888212 at
-fast, which have both fixes and the same circuits (1888212 only widens the spacing modes' gain
-limit, lists a failing seed and takes the KLU solver).
+clone of bcb4b85 on 2026-12-23, on the eight cores of this machine, which ended `SIGNOFF OPEN`.
 Every net carries the doubled wire load that stands in for layout (0.30 fF, and two or three on
 the nets that run between blocks). The rows marked model come from the loop model, with its
 parameters measured by the model bench on the schematic at the corner; logic_bench and
@@ -132,11 +127,12 @@ plant in 50 cases and compares it with the register-level model in every cycle; 
 runs the first design's single trim loop, and the calibration's five loops in the logic come next
 (`calibration_logic` in `signoff/pending`).
 
-The spec check cost about 270 CPU minutes in that run (the sum of the benches' own CPU seconds,
-priced bench by bench in `doc/design.rst`), on eight cores loaded with the rest of the run,
-against the 120 that it may use (`ci_time` in `signoff/pending`): the trim bench runs twelve
-windows on the whole chain for each of 16 seeds at every corner, and the tap buffers' trims and
-the quadrature sensor add about 500 devices to every deck of the chain.
+The spec check cost 229 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
+bench by bench in `doc/design.rst`) and 33 minutes of wall time on eight cores, the whole
+`.ci/run` about 40, against the 120 CPU minutes that it may use (`ci_time` in `signoff/pending`):
+the trim bench runs twelve windows on the whole chain for each of 16 seeds at every corner, and
+the tap buffers' trims and the quadrature sensor add about 560 devices to every deck of the chain.
+On two cores, as CI may have, the check would take about two hours.
 
 ## Running it
 
