@@ -296,11 +296,14 @@ larger than the budget, which held the tap buffers' spread and the comparator's 
 20 mV (2.4 to 4.4 ps) on seeds 1 to 4 at typical and 29 mV (6.7 ps) in mode 10 on seed 1 at slow,
 in hand reruns of the windows. The latches' set and reset paths run through 1- and 2-fin channel
 inverters, selectors and pulse generators, whose mismatch gives 2 to 3 ps σ at slow by a hand
-estimate, against the ±4.4 ps of a delay trim that must also take up the buffers' spread. Either
-the paths after the exchange are matched (about ten times the fins for a third of the σ, with the
-phase outputs' load) or the loops read the sensor without its offset, for example with the
-exchange also made at pa and pb and both exchanges chopped faster than the averagers; neither is
-built (``sliq:spec:trim_saturated`` in ``signoff/pending``).
+estimate, against the ±4.4 ps of a delay trim that must also take up the buffers' spread. Sizing
+does not reach it: three attempts with the paths after the exchange at twice, four and eight
+times their fins (seeds 1 to 8 at slow) cut the offsets by the root of two at first, then stopped
+near 5 to 10 mV, while the larger gates against the 2+2-fin pass gates cost the sensor its reading
+on some seeds (``doc/attempts``, trim_saturated_1 to 3). What is left is a reading without the
+offset, for example with the exchange also made at pa and pb and both exchanges chopped faster
+than the averagers, a sensor offset trim as a sixth loop, or delay trims with more range at the
+same step; each changes the plan's calibration, and none is built (``sliq:spec:trim_saturated`` in ``signoff/pending``).
 
 Power at typical, channel 13 (trim bench, picked codes, mean of 16 seeds): ring 1.43 mW, the
 eight tap buffers 1.29 mW, doubler, out_buffer and divider 0.25 mW, the outside loads, the dummy

@@ -100,7 +100,9 @@ order of a delay loop past the end of its trim on 4 of 16 seeds at typical and 1
 where that happens the kept midpoint misses the null (residuals up to 1.6 ps at slow, still
 inside the quadrature row). On 64 seeds (`make trim-sweep`, `doc/sweeps.rst`) quadrature holds at
 every corner (1.46°, 2.75° and 1.25°), but the worst single write-clock cycle at slow is 52.32%,
-over duty_cycle's 52%, on a seed where the write clock's own loop saturated. The rows setup_slack, hold_slack and route_violations have no bench
+over duty_cycle's 52%, on a seed where the write clock's own loop saturated. Three recorded
+attempts at sizing the sensor's paths after its exchange did not end the saturation
+(`doc/attempts/trim_saturated_1..3.rst`). The rows setup_slack, hold_slack and route_violations have no bench
 yet and stand in `signoff/pending`, with every part of the specification not built yet.
 
 The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
