@@ -305,7 +305,7 @@ offset, for example with the exchange also made at pa and pb and both exchanges 
 than the averagers, a sensor offset trim as a sixth loop, or delay trims with more range at the
 same step; each changes the plan's calibration, and none is built (``sliq:spec:trim_saturated`` in ``signoff/pending``).
 
-Power at typical, channel 13 (trim bench, picked codes, mean of 16 seeds): ring 1.43 mW, the
+Power at typical, channel 13 (trim bench in the ``.ci/run`` of bcb4b85, schematic, picked codes, mean of 16 seeds): ring 1.43 mW, the
 eight tap buffers 1.29 mW, doubler, out_buffer and divider 0.25 mW, the outside loads, the dummy
 doubler and the dummy divider cells 0.07 mW, the detector under 0.001 mW between decisions, and
 the sensor 0.11 mW while it is on (0.09 at slow, 0.12 at fast). The PFD, pump, filter and bias

@@ -437,6 +437,15 @@ sensor compares ph0's duty with ph180's and reads no absolute duty. A wider k, o
 reference for ph0, would take it; neither is made, and the miss stands in ``signoff/pending``
 (``duty_cycle_sweep_slow``).
 
+**The 64-seed sweep's closed run at typical latched one decision of two the other way** (seed 50,
+``make trim-sweep`` of 2026-12-23). The replay put ph180's delay loop, straight order at code -16,
+0.197 mV short of the threshold that the bisection found, which resolves 0.2 mV, and the circuit
+latched high; the comparator's input 20 ps before the clock read -0.029 mV against the replay's
+-0.294 mV. The bench picks the decision nearest its threshold on purpose, and on 64 seeds that one
+lies inside the bisection's resolution and the plant's piecewise-linear reading (0.27 mV off here).
+No fix is made; the miss stands in ``signoff/pending`` (``trim_replay_sweep``), and CI's seeds give
+0 of 2.
+
 Loop model and model bench
 --------------------------
 

@@ -164,12 +164,17 @@ def test_window_figures_fail_on_a_short_window_or_a_dead_phase():
 
 
 def test_window_figures_hold_two_edges_of_each_phase_from_any_start():
-    # a start a hair before or after an edge, with the local period shorter than the mean, gave a
-    # phase three edges or one in two periods from start
-    period = 307.7e-12
-    delays = [20e-12, 20e-12 + 77e-12, 20e-12 + 154e-12, 20e-12 + 231e-12]
-    t, waves = phase_waves(period, delays, [0.50, 0.49, 0.51, 0.50], 4e-9)
-    for start in np.arange(0.5e-9, 0.5e-9 + period, 3e-12):
-        found, (begin, end) = quadrature.window_figures(t, waves, 0.35, start, start + 2.3 * period)
+    # ph90 alternates 2 ps either side of its place, as the dividers' loads make it; counted in two
+    # periods straight from start, a start near one of its edges gave it three edges or one (the
+    # window of before 2026-12-23 failed at 11 of these starts)
+    period = 300e-12
+    t, waves = phase_waves(2 * period, [0, 75e-12 - 2e-12, 150e-12, 225e-12], [0.25] * 4, 3e-9)
+    _, second = phase_waves(2 * period, [period, period + 75e-12 + 2e-12, period + 150e-12, period + 225e-12],
+                            [0.25] * 4, 3e-9)
+    both = [np.maximum(one, two) for one, two in zip(waves, second)]
+    for start in np.arange(0.5e-9, 0.5e-9 + 2 * period, 1e-12):
+        found, (begin, end) = quadrature.window_figures(t, both, 0.35, start, start + 2.3 * period)
         assert start <= begin < start + period / 4 + 1e-12
-        assert found["phase_duty_pct"] == pytest.approx([50, 49, 51, 50], abs=0.02)
+        # window_figures raises unless every phase has exactly two rising and two falling edges in
+        # [begin, end); the spacings themselves are checked in the tests above
+        assert end == pytest.approx(begin + 2 * found["period_s"])
