@@ -15,10 +15,16 @@ module sliq_fb_counter (
   logic [6:0] gray_sync;
   logic [6:0] sync_binary;
   logic [6:0] last;
+  logic       clear;
+
+  // The counter and its samples are reset from clear, not rst_n. always_comb runs once at time
+  // zero after every flop's process has started, so a reset held low from time zero still
+  // reaches them as an edge, with no fb or clk edge needed (fb is still while en is low).
+  always_comb clear = !rst_n;
 
   // fb domain
-  always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb or posedge clear) begin
+    if (clear) begin
       count <= '0;
       gray  <= '0;
     end else begin
@@ -28,16 +34,16 @@ module sliq_fb_counter (
   end
 
   // falling-edge sample
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(negedge clk or posedge clear) begin
+    if (clear)
       gray_fall <= '0;
     else
       gray_fall <= gray;
   end
 
   // rising-edge sample and count of the cycle
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or posedge clear) begin
+    if (clear) begin
       gray_sync <= '0;
       last      <= '0;
     end else begin

@@ -1,8 +1,9 @@
 // The sequencer takes the loop on ENABLE from OFF through PRESET (100 cycles with vctrl at
 // vmid), the band search and ACQUIRE, where the pump runs until the lock detector qualifies,
 // then through the trim loop to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
-// stops in FAIL. A CHANNEL write restarts at PRESET from any state but OFF, and a loss of lock
-// restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify.
+// stops in FAIL. A CHANNEL write restarts at PRESET from any state but OFF. The first loss of lock
+// restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify, the second
+// retries the alternate band and the third stops in FAIL, counted from the last fresh start.
 module sliq_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -60,10 +61,12 @@ module sliq_sequencer (
 
   logic [8:0] timer;
   logic       retry;
+  logic [1:0] losses;
 
   logic       restarting;
   logic       running;
   logic       fresh;
+  logic       relock;
   logic       entered;
   logic [2:0] state_next;
   logic       locked_next;
@@ -71,6 +74,7 @@ module sliq_sequencer (
   logic       trim_sat_next;
   logic       trim_finished_next;
   logic       retry_next;
+  logic [1:0] losses_next;
 
   // control fields
   assign enable        = ctrl[0];
@@ -94,11 +98,13 @@ module sliq_sequencer (
     state_next         = state;
     entered            = 1'b1;
     fresh              = 1'b0;
+    relock             = 1'b0;
     locked_next        = locked;
     band_fail_next     = band_fail;
     trim_sat_next      = trim_sat;
     trim_finished_next = trim_finished;
     retry_next         = retry;
+    losses_next        = losses;
     search_clear       = 1'b0;
     search_load        = 1'b0;
     search_load_band   = '0;
@@ -160,13 +166,29 @@ module sliq_sequencer (
             search_load_band = search_alternate;
           end
 
+        // losses are counted across relocks and retries, and the alternate is tried once
         TRIM, LOCKED:
           if (lost) begin
             locked_next = 1'b0;
-            if (auto_relock)
-              fresh = 1'b1;
-            else
-              state_next = LOST;
+            losses_next = losses + 2'd1;
+            if (losses == 2'd0) begin
+              if (auto_relock)
+                relock = 1'b1;
+              else
+                state_next = LOST;
+            end else begin
+              trim_sat_next      = 1'b0;
+              trim_finished_next = 1'b0;
+              if (losses == 2'd1 && !retry && !band_override) begin
+                state_next       = PRESET;
+                retry_next       = 1'b1;
+                search_load      = 1'b1;
+                search_load_band = search_alternate;
+              end else begin
+                state_next     = FAIL;
+                band_fail_next = 1'b1;
+              end
+            end
           end else if (state == TRIM && trim_done) begin
             state_next         = LOCKED;
             trim_finished_next = 1'b1;
@@ -190,8 +212,8 @@ module sliq_sequencer (
       endcase
     end
 
-    // a fresh start clears the last run's flags
-    if (fresh) begin
+    // a fresh start clears the last run's flags, and a relock all but the loss count
+    if (fresh || relock) begin
       state_next         = PRESET;
       locked_next        = 1'b0;
       band_fail_next     = 1'b0;
@@ -199,6 +221,8 @@ module sliq_sequencer (
       trim_finished_next = 1'b0;
       retry_next         = 1'b0;
     end
+    if (fresh)
+      losses_next = '0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -206,6 +230,7 @@ module sliq_sequencer (
       state         <= OFF;
       timer         <= '0;
       retry         <= 1'b0;
+      losses        <= '0;
       locked        <= 1'b0;
       band_fail     <= 1'b0;
       trim_sat      <= 1'b0;
@@ -217,6 +242,7 @@ module sliq_sequencer (
     end else begin
       state         <= state_next;
       retry         <= retry_next;
+      losses        <= losses_next;
       locked        <= locked_next;
       band_fail     <= band_fail_next;
       trim_sat      <= trim_sat_next;
@@ -227,7 +253,7 @@ module sliq_sequencer (
       else if (timer != ACQUIRE_LAST)
         timer <= timer + 9'd1;
 
-      if (state_next == OFF || fresh)
+      if (state_next == OFF || fresh || relock)
         ndiv <= 3'(channel - 4'd8);
 
       en      <= state_next != OFF;

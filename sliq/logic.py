@@ -36,7 +36,6 @@ T_SETTLE = 5
 T_ACQUIRE = 500
 WINDOW = 32
 LOCK_WINDOWS = 4
-DRIFT_LIMIT = 2
 FRAME = 16
 GRAY_BITS = 7
 
@@ -132,7 +131,7 @@ class FbCounter:
 
 
 class BandSearch:
-    """Band register and the binary search with its final nearer-count trial."""
+    """Band register and the binary search, ending on the pair c and c+1 with 64-cycle counts."""
 
     FINAL = -1
 
@@ -141,7 +140,7 @@ class BandSearch:
         self.alternate = 0
         self.bit = 3
         self.kept = 0
-        self.kept_count = 0
+        self.pair_count = 0
         self.other_count = 0
         self.timer = 0
         self.total = 0
@@ -150,7 +149,7 @@ class BandSearch:
         self.band = 1 << 3
         self.bit = 3
         self.kept = 0
-        self.kept_count = 0
+        self.pair_count = 0
         self.other_count = 0
         self.timer = 0
         self.total = 0
@@ -176,45 +175,53 @@ class BandSearch:
         self.total = 0
         scaled = 2 * count if width == WINDOW else count
 
-        if self.bit != self.FINAL:
-            bit = self.bit
-            if scaled > 2 * WINDOW:
-                self.kept |= 1 << bit
-                self.kept_count = scaled
-            self.other_count = scaled
-            if bit > 0:
-                self.bit = bit - 1
-                self.band = self.kept | 1 << (bit - 1)
-                return count, False
-            if self.kept == 15:
-                self.band = 15
-                self.alternate = 14
-                return count, True
-            self.bit = self.FINAL
-            if self.kept == 0:
-                self.band = 0
+        if self.bit == self.FINAL:
+            # the final trial counted c (c ends in 00) or c + 1 (c ends in 11)
+            if self.kept & 1:
+                self._choose(self.other_count, scaled)
             else:
-                self.band = self.kept + 1
-                self.other_count = self.kept_count
-            return count, False
+                self._choose(scaled, self.other_count)
+            return count, True
 
-        # final trial: the lower band of the pair wins a tie
-        if self.kept == 0:
-            lower, upper = 0, 1
-            lower_count, upper_count = scaled, self.other_count
-        else:
-            lower, upper = self.kept, self.kept + 1
-            lower_count, upper_count = self.other_count, scaled
+        bit = self.bit
+        if scaled > 2 * WINDOW:
+            self.kept |= 1 << bit
+        self.other_count = scaled
+        if bit == 1:
+            self.pair_count = scaled
+        if bit > 0:
+            self.bit = bit - 1
+            self.band = self.kept | 1 << (bit - 1)
+            return count, False
+        if self.kept == 15:
+            self.band = 15
+            self.alternate = 14
+            return count, True
+
+        # c ending in 01 or 10: the bit 1 and bit 0 trials counted both bands of the pair
+        low_bits = self.kept & 3
+        if low_bits == 1:
+            self._choose(scaled, self.pair_count)
+            return count, True
+        if low_bits == 2:
+            self._choose(self.pair_count, scaled)
+            return count, True
+        self.bit = self.FINAL
+        self.band = self.kept + 1 if low_bits == 3 else self.kept
+        return count, False
+
+    def _choose(self, lower_count, upper_count):
+        """Band c or c + 1, whichever count is nearer the target; c on a tie."""
         target = 2 * WINDOW
+        lower, upper = self.kept, self.kept + 1
         if abs(lower_count - target) <= abs(upper_count - target):
             self.band, self.alternate = lower, upper
         else:
             self.band, self.alternate = upper, lower
-        return count, True
 
 
 class LockDetector:
-    """Four exact 32-cycle windows qualify lock, then a two-cycle count drift loses it."""
+    """Four exact 32-cycle windows qualify lock, then any cycle that counts other than one edge loses it."""
 
     def __init__(self):
         self.clear()
@@ -224,15 +231,17 @@ class LockDetector:
         self.cycle = 0
         self.total = 0
         self.good = 0
-        self.drift = 0
 
     def advance(self, delta):
         """One cycle. Returns (finished window's count or None, qualified, lost)."""
-        qualified = lost = False
-        count = None
         total = min(self.total + delta, 255)
-        if self.cycle == WINDOW - 1:
-            count = total
+        count = total if self.cycle == WINDOW - 1 else None
+        if self.tracking and delta != 1:
+            self.clear()
+            return count, False, True
+
+        qualified = False
+        if count is not None:
             self.cycle = 0
             self.total = 0
             if not self.tracking:
@@ -242,21 +251,12 @@ class LockDetector:
                     qualified = True
                     self.tracking = True
                     self.good = 0
-                    self.drift = 0
                 else:
                     self.good += 1
         else:
             self.cycle += 1
             self.total = total
-
-        if self.tracking and not qualified:
-            drift = self.drift + delta - 1
-            if abs(drift) >= DRIFT_LIMIT:
-                lost = True
-                self.clear()
-            else:
-                self.drift = drift
-        return count, qualified, lost
+        return count, qualified, False
 
 
 class TrimLoop:
@@ -334,6 +334,7 @@ class Logic:
         self.state = State.OFF
         self.timer = 0
         self.retry = 0
+        self.losses = 0
         self.locked = 0
         self.band_fail = 0
         self.trim_sat = 0
@@ -524,10 +525,24 @@ class Logic:
                 self.retry = 1
                 self.search.load(self.search.alternate)
         elif state in (State.TRIM, State.LOCKED) and lost:
+            # losses are counted across relocks and retries, and the alternate is tried once
             self.locked = 0
             if state == State.TRIM:
                 self.trim.stop()
-            following = self._preset() if ctrl & AUTO_RELOCK else State.LOST
+            losses = self.losses
+            if losses == 0:
+                following = self._preset(keep_losses=True) if ctrl & AUTO_RELOCK else State.LOST
+            else:
+                self.trim_sat = 0
+                self.trim_done = 0
+                if losses == 1 and not self.retry and not ctrl & BAND_OVR:
+                    following = State.PRESET
+                    self.retry = 1
+                    self.search.load(self.search.alternate)
+                else:
+                    following = State.FAIL
+                    self.band_fail = 1
+            self.losses = losses + 1
         elif state == State.TRIM and trim_result is not None:
             following = State.LOCKED
             self.trim_done = 1
@@ -551,8 +566,11 @@ class Logic:
         self.preset = int(following in PRESET_STATES)
         self.state = following
 
-    def _preset(self):
-        """A fresh start at PRESET: flags of the last run cleared, ndiv from CHANNEL."""
+    def _preset(self, keep_losses=False):
+        """A start at PRESET: flags of the last run cleared, ndiv from CHANNEL, and the loss
+        count cleared unless the start is a relock."""
+        if not keep_losses:
+            self.losses = 0
         self.locked = 0
         self.band_fail = 0
         self.trim_sat = 0

@@ -120,9 +120,14 @@ def through(band, slope=0.05):
     return [1 + slope * (band - b) for b in range(16)]
 
 
-# Cold start with the ENABLE write at step 1: PRESET after step 2, SEARCH after 102, ACQUIRE
-# after 102 + 281 = 383, four windows of 32 from step 384 qualify lock at step 511.
-PRESET_AT, SEARCH_AT, ACQUIRE_AT, LOCKED_AT = 2, 102, 383, 511
+# Cold start with the ENABLE write at step 1: PRESET after step 2, SEARCH after 102. The search
+# takes 281 cycles with a final trial and 212 without. through(6) ends on the pair 5 and 6, which
+# needs none, so ACQUIRE comes after 102 + 212 = 314 and four windows of 32 from step 315 qualify
+# lock at step 442.
+PRESET_AT, SEARCH_AT = 2, 102
+LONG_SEARCH, SHORT_SEARCH = 281, 212
+ACQUIRE_AT = SEARCH_AT + SHORT_SEARCH
+LOCKED_AT = ACQUIRE_AT + 128
 
 
 def cold(plant, ctrl=logic.ENABLE):
@@ -134,11 +139,14 @@ def cold(plant, ctrl=logic.ENABLE):
 # band search
 
 
-@pytest.mark.parametrize("band", [1, 6, 9, 14, 15])
-def test_search_finds_the_band_on_target(band):
+# through(band) counts exactly 64 on band, so c is band - 1: a final trial counts c when c ends
+# in binary 00 (bands 1 and 9); the pair 5 and 6 and the pairs 13 and 14, 14 and 15 need none
+@pytest.mark.parametrize("band, search", [(1, LONG_SEARCH), (6, SHORT_SEARCH), (9, LONG_SEARCH),
+                                          (14, SHORT_SEARCH), (15, SHORT_SEARCH)])
+def test_search_finds_the_band_on_target(band, search):
     bench = cold(StandIn(through(band)))
     bench.until(lambda x: x.state == State.ACQUIRE, 600)
-    assert bench.logic.cycle == ACQUIRE_AT
+    assert bench.logic.cycle == SEARCH_AT + search
     assert bench.logic.outputs.band == band
     assert bench.entered(State.PRESET) == [PRESET_AT]
     assert bench.entered(State.SEARCH) == [SEARCH_AT]
@@ -148,8 +156,8 @@ def test_search_ends_on_band_0_and_counts_it():
     # every band slow of the target: bits all dropped, then band 0 itself is counted
     bench = cold(StandIn([58 / 64 - 0.02 * b for b in range(16)]))
     bench.until(lambda x: x.state == State.ACQUIRE, 600)
-    assert bench.logic.cycle == ACQUIRE_AT
-    trials = bench.bands[SEARCH_AT - 1:ACQUIRE_AT - 1]
+    assert bench.logic.cycle == SEARCH_AT + LONG_SEARCH
+    trials = bench.bands[SEARCH_AT - 1:SEARCH_AT + LONG_SEARCH - 1]
     assert trials == [8] * 37 + [4] * 37 + [2] * 69 + [1] * 69 + [0] * 69
     assert bench.logic.outputs.band == 0
     assert bench.logic.search.alternate == 1
@@ -170,30 +178,52 @@ def test_search_final_trial_keeps_band_1_over_band_0():
     ratios = [1.06] + [0.99 - 0.03 * (b - 1) for b in range(1, 16)]
     bench = cold(StandIn(ratios))
     bench.until(lambda x: x.state == State.ACQUIRE, 600)
-    assert bench.bands[ACQUIRE_AT - 2] == 0
+    assert bench.bands[SEARCH_AT + LONG_SEARCH - 2] == 0
     assert bench.logic.outputs.band == 1
     assert bench.logic.search.alternate == 0
 
 
 @pytest.mark.parametrize("upper, band, alternate", [(62 / 64, 6, 7), (63 / 64, 7, 6)])
-def test_search_final_comparison_and_its_tie(upper, band, alternate):
-    # band 6 counts 66 of 64, band 7 counts 62 (a tie, which keeps c) or 63
+def test_search_compares_the_bit_1_and_bit_0_counts(upper, band, alternate):
+    # c = 6 ends in binary 10: band 6 counted 66 of 64 in the bit 1 trial and band 7 counts 62 (a
+    # tie, which keeps c) or 63 in the bit 0 trial, so there is no final trial
     ratios = through(5, slope=0.04)
     ratios[6], ratios[7] = 66 / 64, upper
     bench = cold(StandIn(ratios))
     bench.until(lambda x: x.state == State.ACQUIRE, 600)
-    assert bench.bands[ACQUIRE_AT - 71:ACQUIRE_AT - 1] == [7] * 70
+    assert bench.logic.cycle == SEARCH_AT + SHORT_SEARCH
+    trials = bench.bands[SEARCH_AT - 1:SEARCH_AT + SHORT_SEARCH - 1]
+    assert trials == [8] * 37 + [4] * 37 + [6] * 69 + [7] * 69
     assert bench.logic.outputs.band == band
     assert bench.logic.search.alternate == alternate
 
 
-def test_search_compares_a_32_cycle_count_doubled():
-    # c = 4 kept on a 32-cycle count of 33 (66 of 64), band 5 counts 62 on 64: a tie, so 4
-    ratios = [1.3 - 0.05 * b for b in range(4)] + [33 / 32, 62 / 64] + [0.9 - 0.02 * b for b in range(10)]
+@pytest.mark.parametrize("upper, band, alternate", [(62 / 64, 5, 4), (61 / 64, 4, 5)])
+def test_search_final_trial_counts_c_when_c_ends_in_00(upper, band, alternate):
+    # c = 4 was kept on a 32-cycle count of 33 (66 doubled), but its final 64-cycle count is 67.
+    # Against band 5's 62 band 5 is nearer (the 32-cycle count alone gave a tie and kept band 4,
+    # 5% fast, over band 5, 3% slow); against 61 band 4 stays nearer.
+    ratios = [1.3 - 0.05 * b for b in range(4)] + [1.05, upper] + [0.9 - 0.02 * b for b in range(10)]
     bench = cold(StandIn(ratios))
     bench.until(lambda x: x.state == State.ACQUIRE, 600)
-    assert bench.logic.outputs.band == 4
-    assert bench.logic.search.alternate == 5
+    assert bench.logic.cycle == SEARCH_AT + LONG_SEARCH
+    trials = bench.bands[SEARCH_AT - 1:SEARCH_AT + LONG_SEARCH - 1]
+    assert trials == [8] * 37 + [4] * 37 + [6] * 69 + [5] * 69 + [4] * 69
+    assert bench.logic.read(Address.COUNT) == 67
+    assert bench.logic.outputs.band == band
+    assert bench.logic.search.alternate == alternate
+
+
+@pytest.mark.parametrize("upper, band, alternate", [(63 / 64, 4, 3), (60 / 64, 3, 4)])
+def test_search_final_trial_counts_c_plus_1_when_c_ends_in_11(upper, band, alternate):
+    # band 4 was dropped on a 32-cycle count and c = 3 kept at 67 of 64; the final trial counts 4
+    ratios = [1.3 - 0.05 * b for b in range(3)] + [67 / 64, upper] + [0.9 - 0.02 * b for b in range(11)]
+    bench = cold(StandIn(ratios))
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    trials = bench.bands[SEARCH_AT - 1:SEARCH_AT + LONG_SEARCH - 1]
+    assert trials == [8] * 37 + [4] * 37 + [2] * 69 + [3] * 69 + [4] * 69
+    assert bench.logic.outputs.band == band
+    assert bench.logic.search.alternate == alternate
 
 
 # acquisition, retry and band fail
@@ -212,10 +242,11 @@ def test_lock_after_four_exact_windows():
 
 
 def test_one_short_window_restarts_the_four():
-    # with the pump off the ring on band 6 is 0.5% fast, so the first window of ACQUIRE, which
-    # counts edges from before the pump came on, reads 33; lock waits one window more
-    ratios = through(6)
-    ratios[6] = 1.005
+    # with the pump off the ring on band 7, the bit 0 trial's band, is 0.5% fast, so the first
+    # window of ACQUIRE, which counts edges from before the pump came on, reads 33; lock waits one
+    # window more
+    ratios = through(7)
+    ratios[7] = 1.005
     bench = cold(StandIn(ratios, offset_ps=1900))
     bench.until(lambda x: x.locked, 800)
     assert bench.logic.cycle == LOCKED_AT + 32
@@ -225,11 +256,12 @@ def test_neighbour_retry_then_band_fail():
     # the ring at half speed: every band is slow, the search ends on band 0 and nothing locks
     bench = cold(StandIn([0.5 * (1.6 - 0.05 * b) for b in range(16)]))
     bench.until(lambda x: x.state == State.FAIL, 2000)
-    assert bench.entered(State.ACQUIRE) == [ACQUIRE_AT, ACQUIRE_AT + 600]
-    assert bench.entered(State.PRESET) == [PRESET_AT, ACQUIRE_AT + 500]
-    assert bench.logic.cycle == ACQUIRE_AT + 1100
-    assert bench.bands[ACQUIRE_AT - 1] == 0
-    assert bench.bands[ACQUIRE_AT + 499] == 1
+    acquire_at = SEARCH_AT + LONG_SEARCH
+    assert bench.entered(State.ACQUIRE) == [acquire_at, acquire_at + 600]
+    assert bench.entered(State.PRESET) == [PRESET_AT, acquire_at + 500]
+    assert bench.logic.cycle == acquire_at + 1100
+    assert bench.bands[acquire_at - 1] == 0
+    assert bench.bands[acquire_at + 499] == 1
     outputs = bench.logic.outputs
     assert (outputs.en, outputs.preset, outputs.pump_en, outputs.band) == (1, 1, 0, 1)
     assert bench.logic.read(Address.STATUS) == logic.BAND_FAIL | State.FAIL << 8
@@ -285,25 +317,26 @@ def test_band_override_that_cannot_lock_fails_without_a_retry():
 # loss of lock
 
 
-def locked_bench(ctrl=logic.ENABLE | logic.TRIM_BYPASS, offset_ps=50):
+def locked_bench(ctrl=logic.ENABLE | logic.TRIM_BYPASS, offset_ps=50, locked_at=LOCKED_AT):
     bench = cold(StandIn(through(6), offset_ps=offset_ps), ctrl)
     bench.until(lambda x: x.locked, 600)
-    assert bench.logic.cycle == LOCKED_AT
+    assert bench.logic.cycle == locked_at
     return bench
 
 
-@pytest.mark.parametrize("share, lost_after", [(-0.018, 84), (0.018, 85)])
-def test_loss_of_lock_on_a_two_cycle_drift(share, lost_after):
-    # fb edges at 50 ps: 1.8% slow, the 27th edge passes the falling-edge sample and the 82nd
-    # the next one, so the window counted at step pin + 85 reads none; 1.8% fast, the 29th and
-    # 86th edges cross back, and a window reads two at step pin + 86
+@pytest.mark.parametrize("share, lost_after", [(-0.018, 28), (0.018, 29), (-0.005, 98), (0.005, 104),
+                                              (-0.03, 17), (0.03, 18)])
+def test_loss_of_lock_on_a_one_cycle_drift(share, lost_after):
+    # fb edges at 50 ps: 1.8% slow, the 27th edge passes the falling-edge sample, so the cycle
+    # counted at step pin + 29 reads none; 1.8% fast, the 29th edge crosses back into the cycle
+    # before and step pin + 30 reads two. Either way lock drops once fb has moved half a period.
     bench = locked_bench()
     bench.step(200)
     pin = bench.plant.k
     bench.plant.pin_ring(pin, share)
     lost_at = bench.until(lambda x: not x.locked, 200)
     assert lost_at == pin + 1 + lost_after
-    assert lost_at - (pin + 1) <= 2 / 0.018
+    assert lost_at - (pin + 1) <= (0.5 + 50 / T_PS) / abs(share) + 2
     assert bench.logic.read(Address.STATUS) == logic.LOSS_OF_LOCK | State.LOST << 8
     assert bench.logic.outputs.pump_en
 
@@ -334,9 +367,135 @@ def test_auto_relock_searches_again():
     assert bench.logic.read(Address.STATUS) & logic.LOSS_OF_LOCK
 
 
-@pytest.mark.parametrize("offset_ps", [50, -50])
-def test_fb_beside_the_reference_edge_counts_exactly(offset_ps):
-    bench = locked_bench(offset_ps=offset_ps)
+def slip(bench, share=0.03, limit=100):
+    """Pins the ring until lock drops, then lets it go; the step of the loss."""
+    bench.plant.pin_ring(bench.plant.k, share)
+    lost_at = bench.until(lambda x: not x.locked, limit)
+    bench.plant.pin = None
+    return lost_at
+
+
+def test_second_loss_retries_the_alternate_and_the_third_fails():
+    bench = locked_bench()
+    assert (bench.logic.outputs.band, bench.logic.search.alternate) == (6, 5)
+    slip(bench)
+    assert bench.logic.state == State.LOST
+    bench.until(lambda x: x.locked, 300)
+
+    second = slip(bench)
+    assert bench.logic.state == State.PRESET and bench.logic.retry
+    assert bench.logic.outputs.band == 5 and not bench.logic.outputs.pump_en
+    # the first window of ACQUIRE counts band 5's edges from before the pump came on
+    assert bench.until(lambda x: x.locked, 400) == second + 100 + 128 + 32
+    assert bench.entered(State.SEARCH) == [SEARCH_AT]
+
+    slip(bench)
+    assert bench.logic.state == State.FAIL
+    assert bench.logic.read(Address.STATUS) == logic.LOSS_OF_LOCK | logic.BAND_FAIL | State.FAIL << 8
+    outputs = bench.logic.outputs
+    assert (outputs.en, outputs.preset, outputs.pump_en, outputs.band) == (1, 1, 0, 5)
+
+
+def test_losses_count_across_auto_relock_restarts():
+    bench = locked_bench(logic.ENABLE | logic.AUTO_RELOCK | logic.TRIM_BYPASS)
+    slip(bench)
+    assert bench.logic.state == State.PRESET and not bench.logic.retry
+    bench.until(lambda x: x.locked, 700)
+    assert len(bench.entered(State.SEARCH)) == 2
+
+    slip(bench)
+    assert bench.logic.state == State.PRESET and bench.logic.retry
+    assert bench.logic.outputs.band == 5
+    bench.until(lambda x: x.locked, 400)
+    assert len(bench.entered(State.SEARCH)) == 2
+
+    slip(bench)
+    assert bench.logic.state == State.FAIL and bench.logic.band_fail
+
+
+def test_second_loss_clears_the_trim_and_trims_again():
+    bench = cold(StandIn(through(6), offset_ps=50, null_code=-4.4))
+    bench.until(lambda x: x.trim_done, 1500)
+    slip(bench)
+    bench.until(lambda x: x.locked, 300)
+    slip(bench)
+    assert not bench.logic.read(Address.STATUS) & (logic.TRIM_DONE | logic.TRIM_SAT)
+    bench.until(lambda x: x.state == State.TRIM, 400)
+    bench.until(lambda x: x.trim_done, 1200)
+    assert bench.logic.outputs.code == -4 and bench.logic.outputs.band == 5
+
+
+@pytest.mark.parametrize("restart", ["channel", "enable"])
+def test_channel_write_or_enable_starts_the_count_again(restart):
+    bench = locked_bench()
+    slip(bench)
+    bench.until(lambda x: x.locked, 300)
+    if restart == "channel":
+        bench.write(Address.CHANNEL, 10)
+        bench.step()
+    else:
+        bench.write(Address.CTRL, 0)
+        bench.step(2)
+        bench.enable(logic.ENABLE | logic.TRIM_BYPASS)
+    bench.until(lambda x: x.locked, 700)
+    slip(bench)
+    assert bench.logic.state == State.LOST
+
+
+def test_band_override_fails_on_the_second_loss():
+    bench = Bench(StandIn(through(6), offset_ps=50))
+    bench.write(Address.OVERRIDE, 6)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.BAND_OVR | logic.TRIM_BYPASS)
+    bench.until(lambda x: x.locked, 300)
+    slip(bench)
+    bench.until(lambda x: x.locked, 300)
+    slip(bench)
+    assert bench.logic.state == State.FAIL and bench.logic.band_fail
+    assert bench.logic.outputs.band == 6
+
+
+def test_second_loss_after_a_timeout_retry_fails():
+    # the search keeps band 6, which cannot lock, and the retry locks on band 7, so there is no
+    # neighbour left for the second loss
+    ratios = through(6)
+    ratios[6], ratios[7] = 66 / 64, 60 / 64
+    bench = cold(StandIn(ratios, offset_ps=50, lock_bands={7}), logic.ENABLE | logic.TRIM_BYPASS)
+    bench.until(lambda x: x.locked, 1200)
+    assert bench.logic.outputs.band == 7 and bench.logic.retry
+    slip(bench)
+    assert bench.logic.state == State.LOST
+    bench.until(lambda x: x.locked, 300)
+    slip(bench)
+    assert bench.logic.state == State.FAIL and bench.logic.band_fail
+
+
+@pytest.mark.parametrize("auto", [False, True])
+@pytest.mark.parametrize("share", [-0.001, -0.003])
+def test_ring_short_at_the_rail_ends_in_band_fail(share, auto):
+    # every band's ring held short of the target from ACQUIRE on, whatever the pump does
+    ctrl = logic.ENABLE | logic.TRIM_BYPASS | (logic.AUTO_RELOCK if auto else 0)
+    bench = cold(StandIn(through(6), offset_ps=50), ctrl)
+    bench.until(lambda x: x.state == State.ACQUIRE, 600)
+    bench.plant.pin_ring(bench.plant.k, share)
+    locked = []
+    for _ in range(8000):
+        bench.step()
+        locked.append(bench.logic.locked)
+        if bench.logic.state == State.FAIL:
+            break
+    assert bench.logic.state == State.FAIL and bench.logic.band_fail
+    losses = sum(1 for before, after in zip(locked, locked[1:]) if before and not after)
+    assert losses == 3
+    bench.step(2000)
+    assert bench.logic.state == State.FAIL and not bench.logic.locked
+
+
+# fb 50 ps ahead of the reference edge is counted a cycle later than the edges of band 5's bit 0
+# trial, so the first window of ACQUIRE reads 33 and lock waits one window more
+@pytest.mark.parametrize("offset_ps, locked_at", [(50, LOCKED_AT), (-50, LOCKED_AT + 32)])
+def test_fb_beside_the_reference_edge_counts_exactly(offset_ps, locked_at):
+    bench = locked_bench(offset_ps=offset_ps, locked_at=locked_at)
     for _ in range(100):
         bench.step(32)
         assert bench.logic.locked
