@@ -55,6 +55,19 @@ def _pins():
         yield Case(f"ring_pinned_{label}_{mode}", "pinned", options={"share": share, "auto": auto})
 
 
+def _slips():
+    # band 0 short of the channel by this share with vctrl at the rail
+    for short, label in ((0.001, "0p1pct"), (0.003, "0p3pct")):
+        for auto in (False, True):
+            mode = "relock" if auto else "lost"
+            yield Case(f"rail_short_{label}_{mode}", "rail_short", options={"short": short, "auto": auto})
+    for cycles in (30, 40):
+        yield Case(f"ring_pinned_plus_3pct_for_{cycles}", "pinned_for", options={"share": 0.03, "cycles": cycles})
+    for auto in (False, True):
+        mode = "relock" if auto else "lost"
+        yield Case(f"three_slips_{mode}", "three_slips", options={"auto": auto})
+
+
 def _cases():
     yield Case("reset_at_time_zero", "time_zero", channel=10)
     yield from _cold_starts()
@@ -68,6 +81,7 @@ def _cases():
     yield Case("trim_offset_plus_14mv", "trim_offset", options={"offset_v": 0.014, "null_code": 5})
     yield Case("trim_offset_minus_14mv", "trim_offset", options={"offset_v": -0.014, "null_code": -4})
     yield from _pins()
+    yield from _slips()
     yield Case("fb_ref_plus_50ps", "fb_near_ref", options={"offset_s": 50e-12})
     yield Case("fb_ref_minus_50ps", "fb_near_ref", options={"offset_s": -50e-12})
     yield Case("channel_change_10_to_13", "channel_change", channel=10, options={"to": 13})

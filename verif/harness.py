@@ -3,6 +3,7 @@
 from collections import deque, namedtuple
 from dataclasses import dataclass
 
+from cocotb.handle import Immediate
 from cocotb.triggers import ReadOnly, Timer
 
 from sliq.logic import Address, Controls, Logic, State
@@ -82,12 +83,17 @@ class Bench:
         self.errors, self.error_count = [], 0
         return errors, count
 
-    # inputs at time zero, reset low
-    def drive_idle(self):
+    # inputs at time zero, reset low; an immediate write lands before any process of the
+    # design has started, so no flop sees an edge on rst_n
+    def drive_idle(self, immediate=False):
         dut = self.dut
         for name, value in (("clk", 0), ("rst_n", 0), ("fb", 0), ("dout", 0), ("psel", 0),
                             ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
-            getattr(dut, name).value = value
+            handle = getattr(dut, name)
+            if immediate:
+                handle.set(Immediate(value))
+            else:
+                handle.value = value
 
     def sample(self):
         values = {}

@@ -31,6 +31,13 @@ CHANNEL_EFFECT = 2         # a CHANNEL write restarts the sequence one edge afte
 
 VCTRL_WINDOW = (0.30, 0.70)
 
+# registers of the fb counter, which must be known with no edge at all
+FB_COUNTER = ("count", "gray", "gray_fall", "gray_sync", "last")
+
+# Two starts of at most 1881 cycles each (preset, search, a whole acquisition and a slip within
+# 1000 cycles at 0.1% short) and the retry's 600
+RAIL_LIMIT = 6000
+
 _params = {}
 _bench = None
 _record = {"cases": {}, "unknown": {}, "cycles": 0}
@@ -150,16 +157,28 @@ async def lock_fully(bench, case, note, ctrl=ENABLE):
 
 
 # cases
+def fb_counter_at_reset(bench, when):
+    for name in FB_COUNTER:
+        value = getattr(bench.dut.fb_counter, name).value
+        if not value.is_resolvable:
+            bench.fail(f"fb counter {name} is unknown ({value}) {when}")
+        elif int(value) != 0:
+            bench.fail(f"fb counter {name} = {int(value)} {when}, reset value 0")
+
+
 async def time_zero(dut, case, note):
     bench = _bench
-    bench.drive_idle()
+    bench.drive_idle(immediate=True)
     await ReadOnly()
-    now = bench.sample()
-    bench.check_reset_values(now, "at time zero")
-    await Timer(1, unit="ps")
+    fb_counter_at_reset(bench, "at time zero")
+    await Timer(10, unit="ns")
+    fb_counter_at_reset(bench, "10 ns from time zero with no edge")
+
+    # the clock runs with rst_n still low, never having had an edge
     bench.plant = Plant(params(case.corner))
     bench.reset_change = 0
     await bench.run(4)
+    fb_counter_at_reset(bench, "after four clock cycles in reset")
     bench.reset_change = 1
     await bench.tick()
     bench.previous = None
@@ -191,14 +210,47 @@ def band_step_scale(case):
     return band, target / (vmid[band] + share * (vmid[band + 1] - vmid[band]))
 
 
+def kept_bands(bench, case, pair):
+    """Bands of the pair that the search may keep on 64-cycle counts at vmid.
+
+    A count is the exact count rounded either way, and the lower band wins a tie, so where the
+    two bands are about equally near the target both can come out.
+    """
+    corner_params = params(case.corner)
+    window = 64
+    exact = [window * bench.plant.tunings[band].value(corner_params.preset_vmid)
+             / (case.channel * corner_params.f_ref) for band in pair]
+    kept = set()
+    for lower in {math.floor(exact[0]), math.ceil(exact[0])}:
+        for upper in {math.floor(exact[1]), math.ceil(exact[1])}:
+            kept.add(pair[0] if abs(lower - window) <= abs(upper - window) else pair[1])
+    return sorted(kept), [round(count, 2) for count in exact]
+
+
+def search_result(found):
+    def monitor(bench, now):
+        if "band" not in found and bench.seen.state == State.ACQUIRE:
+            found["band"] = bench.seen.band
+    return monitor
+
+
 async def band_step(dut, case, note):
     band, scale = band_step_scale(case)
-    note["pair"] = [band, band + 1]
+    pair = [band, band + 1]
+    note["pair"] = pair
     note["scale"] = round(scale, 5)
     bench = await new_case(case, frequency_scale=scale)
-    bench.monitors.append(never_band_fail)
+    kept, exact = kept_bands(bench, case, pair)
+    note["counts_64"] = exact
+    found = {}
+    bench.monitors += [never_band_fail, search_result(found)]
     await start(bench, case.channel, ENABLE | TRIM_BYPASS)
     await lock_and_check(bench, case, note)
+    if "band" not in found:
+        bench.fail("the search did not end")
+    elif found["band"] not in kept:
+        bench.fail(f"search kept band {found['band']}, the band nearer the target is {kept[0]} "
+                   f"(64-cycle counts {exact[0]} and {exact[1]})")
 
 
 def missing_scale(case, side):
@@ -282,8 +334,9 @@ async def pinned(dut, case, note):
     code = bench.seen.code
     await bench.run(64)
 
+    # a drift of one cycle drops lock, so the loss comes before the ring has gained or lost one
     pin(bench.plant, share)
-    limit = math.ceil(2 / abs(share))
+    limit = math.ceil(1 / abs(share))
     count = await bench.until(lambda b: b.now["locked"] == 0, limit)
     if count is None:
         bench.fail(f"LOCKED held {limit} cycles after the ring was pinned {share:+.1%} off")
@@ -314,6 +367,125 @@ async def pinned(dut, case, note):
     await bench.write(Address.STATUS, LOSS_OF_LOCK)
     await bench.run(1)
     expect_status(bench, LOSS_OF_LOCK, False, "after a write of 1")
+
+
+async def pinned_for(dut, case, note):
+    share, cycles = case.options["share"], case.options["cycles"]
+    bench = await new_case(case)
+    if not await lock_fully(bench, case, note):
+        return
+    code = bench.seen.code
+    await bench.run(64)
+
+    # the ring is held for exactly `cycles` periods and then left to the loop
+    pin(bench.plant, share)
+    release = bench.plant.cycles + cycles
+
+    def unpin(bench, now):
+        if bench.plant.pinned_share is not None and bench.plant.cycles >= release:
+            pin(bench.plant, None)
+    bench.monitors.append(unpin)
+    count = await bench.until(lambda b: b.now["locked"] == 0, math.ceil(1 / abs(share)))
+    if count is None:
+        bench.fail(f"LOCKED held through a pin of {cycles} cycles {share:+.0%} off")
+        return
+    note["loss_cycles"] = count
+    expect_status(bench, LOSS_OF_LOCK, True, "at the loss of lock")
+    if bench.seen.state != State.LOST:
+        bench.fail(f"state {bench.seen.state.name} after the loss, not LOST")
+    relock = await wait_locked(bench, REQUALIFY_LIMIT, "after the pin")
+    if relock is None:
+        return
+    note["relock_cycles"] = relock
+    if bench.seen.state != State.LOCKED or bench.seen.code != code:
+        bench.fail(f"requalified to {bench.seen.state.name} with code {bench.seen.code}, "
+                   f"not LOCKED with code {code}")
+    bench.monitors.append(holds_locked)
+    await bench.run(HOLD)
+
+
+def rail_scale(case, short):
+    """Frequency scale that leaves band 0 short of the channel by `short` with vctrl at vdd."""
+    corner_params = params(case.corner)
+    target = case.channel * corner_params.f_ref
+    return (1 - short) * target / corner_params.tuning(0).value(corner_params.vdd)
+
+
+def never_locked(bench, now):
+    if now["locked"]:
+        bench.fail("LOCKED set in FAIL")
+
+
+async def rail_short(dut, case, note):
+    short, auto = case.options["short"], case.options["auto"]
+    scale = rail_scale(case, short)
+    note["scale"] = round(scale, 5)
+    bench = await new_case(case, frequency_scale=scale)
+    tally = {"locked": 0, "losses": 0, "bands": []}
+
+    def watch(bench, now):
+        tally["locked"] += bool(now["locked"])
+        before = bench.previous
+        if before is not None and before["locked"] and not now["locked"]:
+            tally["losses"] += 1
+        if bench.seen.state == State.ACQUIRE and bench.seen.band not in tally["bands"][-1:]:
+            tally["bands"].append(bench.seen.band)
+    bench.monitors.append(watch)
+    await start(bench, case.channel, ENABLE | (AUTO_RELOCK if auto else 0))
+    count = await wait_state(bench, State.FAIL, RAIL_LIMIT, f"with band 0 {short:.1%} short at the rail")
+    note.update(fail_cycles=count, locked_cycles=tally["locked"], losses=tally["losses"],
+                bands=tally["bands"])
+    if count is None:
+        return
+    expect_status(bench, BAND_FAIL | LOSS_OF_LOCK, True, "in FAIL")
+    expect_status(bench, LOCKED, False, "in FAIL")
+    bench.monitors.append(never_locked)
+    await bench.run(HOLD)
+
+
+async def three_slips(dut, case, note):
+    auto = case.options["auto"]
+    bench = await new_case(case)
+    if not await lock_fully(bench, case, note, ENABLE | (AUTO_RELOCK if auto else 0)):
+        return
+    searches = []
+
+    def count_searches(bench, now):
+        if bench.seen.state == State.SEARCH and bench.state != State.SEARCH:
+            searches.append(bench.cycle)
+    bench.monitors.append(count_searches)
+    limit = math.ceil(1 / 0.03)
+    after = (State.PRESET if auto else State.LOST, State.PRESET, State.FAIL)
+    bands = []
+    for slip, state in enumerate(after, 1):
+        await bench.run(64)
+        alternate = bench.logic.search.alternate
+        pin(bench.plant, 0.03)
+        count = await bench.until(lambda b: b.now["locked"] == 0, limit)
+        pin(bench.plant, None)
+        if count is None:
+            bench.fail(f"LOCKED held {limit} cycles into slip {slip}")
+            return
+        if bench.seen.state != state:
+            bench.fail(f"state {bench.seen.state.name} after slip {slip}, not {state.name}")
+            return
+        if slip == 2 and bench.seen.band != alternate:
+            bench.fail(f"band {bench.seen.band} after slip 2, not the alternate {alternate}")
+        if state == State.FAIL:
+            break
+        if not await lock_and_check(bench, case, {}, REQUALIFY_LIMIT):
+            return
+        if await wait_state(bench, State.LOCKED, TRIM_LIMIT, f"after slip {slip}") is None:
+            return
+        bands.append(bench.seen.band)
+    note["bands_after_slips"] = bands
+    note["searches_after_lock"] = len(searches)
+    if len(searches) != int(auto):
+        bench.fail(f"{len(searches)} band searches after the first lock, not {int(auto)}")
+    expect_status(bench, BAND_FAIL | LOSS_OF_LOCK, True, "after the third slip")
+    expect_status(bench, LOCKED | TRIM_DONE, False, "after the third slip")
+    bench.monitors.append(never_locked)
+    await bench.run(HOLD)
 
 
 async def fb_near_ref(dut, case, note):
@@ -435,7 +607,8 @@ async def mixed(dut, case, note):
 PROCEDURES = {
     "time_zero": time_zero, "cold_start": cold_start, "band_step": band_step,
     "calibration_fail": calibration_fail, "trim_saturates": trim_saturates,
-    "trim_offset": trim_offset, "pinned": pinned, "fb_near_ref": fb_near_ref,
+    "trim_offset": trim_offset, "pinned": pinned, "pinned_for": pinned_for, "rail_short": rail_short,
+    "three_slips": three_slips, "fb_near_ref": fb_near_ref,
     "channel_change": channel_change, "reset_in_state": reset_in_state, "mixed": mixed,
 }
 
