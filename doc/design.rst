@@ -652,10 +652,13 @@ CPU (s)                                148            115            145
 =====================================  =============  =============  =============
 
 The bands are the ones the model's band search kept, and every channel locks without a retry. The
-lock time is set by the logic's own counts (100 cycles of preset, 281 of search, then four 32-cycle
-windows): 510 or 542 cycles, and 473 at fast channel 10, whose search ends on band 15 with no final
-trial. The loop pulls in from the band search's residual within the first lock window or the
-second. Slow channel 13 ends on band 0 and fast
+lock time is set by the logic's own counts (100 cycles of preset, 212 or 281 of search, then four
+32-cycle windows). The table comes from the model bench run before the band search's last trial
+was changed to count only the band of the pair that lacks a 64-cycle count. ``cold_start`` of
+``sliq/model.py`` rerun by hand on the same parameter files (``verif/params``, 2026-12-23) keeps
+the same bands and the same worst channel, 542 cycles (2.17 µs) at every corner, and 441 cycles
+on the channels whose search needs no final trial. The loop pulls in from the band search's
+residual within the first lock window or the second. Slow channel 13 ends on band 0 and fast
 channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.3 MHz
 with Kvco at the top of the window at slow, is near the 4 MHz limit, but the loop never sits there:
 the lock points put every channel at 5.7 MHz or more.
@@ -714,25 +717,36 @@ cold start, channels 10 to 13, every        LOCKED within 5 µs of the ENABLE wr
 corner's parameters (12)                    in 0.30 to 0.70 vdd, no band fail; slow 13 and fast 10
                                             on their end bands
 band step (9)                               ring scaled so the target crosses from band 4's vmid
-                                            frequency to band 5's at typical, vctrl in the window
+                                            frequency to band 5's at typical, vctrl in the window,
+                                            the search keeps the band whose 64-cycle count is
+                                            nearer the target (either where a count rounded
+                                            either way can tie)
 calibration that can't succeed (2)          ring too slow or too fast for any band: BAND_FAIL, FAIL,
                                             pump off, then a restart that locks
 trim saturation (2)                         null code at +18 and -18: TRIM_SAT and TRIM_DONE, lock
                                             held, vctrl in the window
 comparator offset ±14 mV (2)                final code equal to the null code
-ring pinned 0.5%, ±1.8%, ±3% off (8)        loss of lock within 2/ε cycles, relock with
+ring pinned 0.5%, ±1.8%, ±3% off (8)        loss of lock within 1/ε cycles, relock with
                                             AUTO_RELOCK, LOST and requalification without it
+ring pinned 3% fast for 30 and 40 cycles    loss of lock, LOST, requalification with the trim code
+(2)                                         kept
+band 0 short of channel 12 at the rail by   BAND_FAIL and FAIL within 6000 cycles, LOCKED low for
+0.1% and 0.3%, with and without             400 cycles after
+AUTO_RELOCK (4)
+three slips, with and without AUTO_RELOCK   first slip LOST or a new search, second the alternate
+(2)                                         band with no search, third BAND_FAIL and FAIL
 fb 50 ps after and before ref (2)           LOCKED after four windows and held
 channel change while locked (3)             LOCKED and TRIM_DONE clear, pump off, relock on the new
                                             channel (10 to 13, 13 to 10, 12 to 12)
-reset in every state (8), reset at time     outputs known and at reset values, then a full start
-zero (1)
+reset in every state (8), reset at time     outputs known and at reset values, then a full start;
+zero (1)                                    from time zero ``rst_n`` is low with no edge and the fb
+                                            counter must be known before any edge of clk or fb
 mixed sequence (1)                          every register and flag against the model
 ==========================================  ========================================================
 
-In the logic bench of the whole ``.ci/run`` on two cores (2026-12-22; RTL in Icarus around the
-model, with the model bench's parameters from the schematic) every one of the 50 cases passed, with
-no unknown output, for 14 CPU seconds. Only the cold starts use the slow
+In the logic bench run of 2026-12-23 (``signoff sim signoff/sliq.toml logic``; RTL in Icarus around
+the model, with the model bench's parameters from the schematic) every one of the 58 cases passed,
+with no unknown output, for 16 CPU seconds. Only the cold starts use the slow
 and fast parameters; the other cases run at typical.
 
 CPU cost

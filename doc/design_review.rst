@@ -8,10 +8,10 @@ specification and the changed plan worked cases through it, and added the cases 
 review of the first loop read the landed netlists, benches and waveforms, with short runs of
 single blocks, and added cases 11 to 19. The review of the corners, the logic and the wire-load
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
-holds those the calibration's circuits and trim bench answer (20, 21, 26 and 28 to 31), and cases
-22 to 25, 27, 32 and 33, on the logic, the lock detector, the band search, the model's ring and
-the jitter estimate, are not answered yet (``calibration_logic``, ``core_ring_offset`` and
-``model_lock_full_slow`` in ``signoff/pending``). The
+holds those the calibration's circuits, the trim bench and the logic answer (20, 21, 23, 24, 26,
+28 to 32, and the fb counter's half of 25), and cases 22, 27 and 33 and dout's half of 25, on the
+logic's trim, the model's ring, the jitter estimate and dout's synchroniser, are not answered yet
+(``calibration_logic``, ``core_ring_offset`` and ``model_lock_full_slow`` in ``signoff/pending``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -261,6 +261,37 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Equal 2+2-fin inverters on both comparator outputs ahead of a NOR latch.
      - Trim bench row ``comparator_latch_states``: the threshold with the latch held high and low
        in every pair and order the loops read, every seed and corner.
+   * - 23
+     - The lock detector checked frequency only. Band 0 at the rail 0.3% short of channel 12 read
+       LOCKED 2385 of 4000 cycles with trim done and no band fail, and a ring pinned 3% fast for 40
+       cycles after lock relocked one cycle ahead with LOCKED never dropping.
+     - high
+     - A drift of one cycle either way drops LOCKED and raises LOSS_OF_LOCK. Losses are counted
+       from the last fresh start (case 32).
+     - Logic bench cases ``rail_short_*`` (band 0 0.1% and 0.3% short at the rail, with and
+       without AUTO_RELOCK, must end in BAND_FAIL), ``ring_pinned_plus_3pct_for_30`` and
+       ``_for_40`` (loss of lock), and ``ring_pinned_*`` (loss within 1/ε cycles). On a copy with
+       the old detector, sequencer and band search 17 cases fail (hand run of the bench,
+       2026-12-23).
+   * - 24
+     - The band search's final trial counted band c+1 again when c had only a 32-cycle count.
+       Band step 5: band 4 counted 33 in 32 cycles (66 doubled) and band 5 62 twice, and the tie
+       kept band 4, 5.0% fast, over band 5, 3.0% slow.
+     - medium
+     - The final trial counts whichever band of the pair has no 64-cycle count yet, and none is
+       run when the bit 1 and bit 0 trials counted both.
+     - The band-step cases assert the band nearer the target from the plant's own frequencies.
+       With the lower band forced in a patched copy of RTL and model, band steps 0, 1 and 5 to 8
+       fail (hand run, 2026-12-23).
+   * - 25
+     - The fb counter stayed unknown with ``rst_n`` held low from time zero and no edge: an
+       Icarus bench read band xxxx after 500 cycles.
+     - low
+     - The counter and its samples are reset from an ``always_comb`` copy of ``rst_n``, which
+       reaches them with no edge. dout's synchroniser is not built yet.
+     - Logic bench case ``reset_at_time_zero``: ``rst_n`` low from time zero with no edge, the fb
+       counter known before any edge, every output known from the first clock edge. The old
+       counter fails it with band unknown (hand run, 2026-12-23).
    * - 26
      - The spec check's CPU left no room for the new loops.
      - medium
@@ -304,3 +335,14 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        pb. Every first decision of a loop comes 60 ns after its code or selector changes.
      - Hand runs of the detector (ripple 0.04 to 0.16 mV, a selector change settled to 0.03 mV in
        31.5 ns); ``tests/test_trim.py`` for the decision timing; the closed transient at typical.
+   * - 32
+     - Three losses within 2 µs could never happen, since requalifying takes 512 ns and an
+       auto-relock restart about 2.4 µs. A band 0.1% short at the rail slipped every 4 µs and read
+       locked 87% of the time, never band fail, and with auto-relock the search picked the same
+       band forever.
+     - medium
+     - Losses are counted from the last fresh start (ENABLE set in OFF or a CHANNEL write) with no
+       time window and across auto-relock restarts and their searches. The second retries the
+       alternate band, the third sets band fail.
+     - Logic bench cases ``rail_short_*`` and ``three_slips_lost`` and ``_relock``;
+       ``tests/test_logic.py`` for the count across CHANNEL, ENABLE, BAND_OVR and a timeout's retry.

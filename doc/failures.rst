@@ -484,13 +484,29 @@ and lock came one window late. It is now loaded in every PRESET cycle.
 
 **The Gray counter stayed unknown in a first Icarus testbench.** The flops on ``fb`` take their
 reset only on an edge of ``rst_n`` or ``fb``, and a testbench that declared ``rst_n`` low from time
-zero gave no edge. The logic bench drives ``rst_n`` low at time zero from its unknown start, which
-Icarus takes as a falling edge, and counts any unknown output.
+zero gave no edge. The logic bench first drove ``rst_n`` low at time zero from its unknown start,
+which Icarus takes as a falling edge, and so never met the case. The counter and its samples are
+now reset from an ``always_comb`` copy of ``rst_n``, which Icarus evaluates once at time zero
+after the flops' processes have started, and the bench's ``reset_at_time_zero`` writes ``rst_n``
+low before any process runs and checks the counter before any edge. With the old counter that case
+fails and band reads X100 in the next start (logic bench on a patched copy, 2026-12-23).
 
 **A ring scaled by 2 still locked.** The logic bench's first calibration case doubled the ring's
 frequency to make every band miss channel 12, but the bands cover about 3:1 and band 15 still
 locked at 0.31 V. The bench now takes each scale from the corner's own range, at least a factor of
 2 and enough that the ring misses the target by 10% at both ends of the window.
+
+**The band search kept a band 5% fast over one 3% slow.** Its final trial always counted band c+1.
+When c ends in binary 00, c had only a 32-cycle count and c+1 already had a 64-cycle one, so the
+trial counted band 5 a second time and compared it with band 4's doubled 32-cycle count, 66 against
+62, a tie that kept band 4. The final trial now counts whichever band of the pair has no 64-cycle
+count yet, and is left out when the bit 1 and bit 0 trials counted both.
+
+**A slipping loop read as locked.** A drift of two cycles let a 3% pin of 40 cycles relock one
+cycle ahead with LOCKED never dropping, and a band just short at the rail requalified after every
+loss, since losses were never counted. The detector now drops lock on a drift of one cycle, and the
+sequencer counts losses from the last fresh start. The second retries the alternate band and the
+third sets BAND_FAIL.
 
 Doubled wire loads
 ------------------

@@ -40,20 +40,35 @@ cycles for bits 1 and 0. A count above the window length means the ring is still
 vmid, so the bit is kept and the band gets more capacitance.
 
 The binary search alone leaves c, the slowest band that is still fast, which can put vctrl outside
-the window. A final 64-cycle trial therefore counts band c+1, and the band whose count is nearer
-64 is kept, c on a tie. A 32-cycle count is doubled for this comparison. When the search ends on
-band 0 the final trial counts band 0 itself against band 1's count from the bit-0 trial, and when
-it ends on band 15 there is no final trial. The band that lost the comparison is kept as the
-alternate for a retry (14 after a search that ended on 15).
+the window. We therefore keep whichever band of the pair c and c+1 has the 64-cycle count nearer
+64, c on a tie, and keep the other as the alternate for a retry. A 32-cycle count moves in steps
+of 3% and is never used for this. The bit 1 and bit 0 trials have already counted both bands of
+the pair over 64 cycles when c ends in binary 01 or 10, and the choice is made at the end of the
+bit 0 trial. Otherwise a final 64-cycle trial counts the band that has no such count yet:
 
-An example on channel 12: band 8 counts 29 of 32 (slow, bit dropped), band 4 counts 35 (fast,
-kept), band 6 counts 65 of 64 (kept) and band 7 counts 62 (dropped), so c is 6. The final trial
-counts band 7 again at 62, which is 2 from 64 against band 6's 1, so the search keeps band 6 with
-7 as the alternate.
+==========  ===========================  ===========================  ==========
+c ends in   64-cycle count of c          64-cycle count of c+1        Search
+==========  ===========================  ===========================  ==========
+00          final trial (band 0 itself)  bit 0 trial                  281 cycles
+01          bit 0 trial                  bit 1 trial                  212 cycles
+10          bit 1 trial                  bit 0 trial                  212 cycles
+11          bit 0 trial                  final trial                  281 cycles
+==========  ===========================  ===========================  ==========
 
-A trial lasts 5 + 32 or 5 + 64 cycles, so the whole search takes 281 cycles, or 212 when it ends
-on band 15. Because of the two samples on the way into the ``clk`` domain (see below), the edges a
-trial counts start 3.5 cycles (14 ns) after the band changes.
+When the search ends on band 15 there is no band c+1, so band 15 is kept with 14 as the alternate
+after 212 cycles.
+
+Two examples on channel 12. Band 8 counts 29 of 32 (slow, bit dropped), band 4 counts 35 (fast,
+kept), band 6 counts 65 of 64 (kept) and band 7 counts 62 (dropped), so c is 6. Both bands of the
+pair have 64-cycle counts, and band 6, 1 from 64 against band 7's 2, is kept with 7 as the
+alternate. The second is the logic bench's ``band_step_5``, where band 4 runs 5% fast at vmid and
+band 5 3% slow (register-level model on the bench's plant at typical). Band 8 counts 25 of 32, band
+4 counts 33, and bands 6 and 5 count 58 and 62 of 64, so c is 4 and the final trial counts band 4,
+at 68. Band 5 is nearer, and the search keeps it. Doubled, the 32-cycle count of band 4 would have
+tied with band 5's 62 and kept band 4.
+
+A trial lasts 5 + 32 or 5 + 64 cycles. Because of the two samples on the way into the ``clk``
+domain (see below), the edges a trial counts start 3.5 cycles (14 ns) after the band changes.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -74,11 +89,14 @@ An edge exactly at T/2 races the falling-edge sample, so testbenches keep ``fb``
 lock every cycle counts exactly one edge, even with ``fb`` 50 ps either side of the reference edge.
 
 Four back-to-back windows of 32 cycles, each with a count of exactly 32, assert LOCKED. From the
-next cycle on we accumulate the drift, fb edges minus reference cycles, and a drift of two either
-way clears LOCKED and sets LOSS_OF_LOCK. A ring 1.8% slow therefore drops lock within
-2/0.018 = 111 cycles, and in 85 cycles when ``fb`` sat 50 ps late as the slip began (register-level
-model, ``tests/test_logic.py``).
-The windows keep running while lock holds, so COUNT reads 32 every 32 cycles in a healthy loop.
+next cycle on every cycle must count exactly one edge. In lock ``fb`` sits within picoseconds of
+the reference edge, half a period from the sample, so a cycle that counts none or two means that
+``fb`` has drifted a whole cycle against the reference. That clears LOCKED, sets LOSS_OF_LOCK and
+starts the four windows again. A slip is seen once ``fb`` has moved half a period, so a ring pinned
+1.8% slow drops lock 28 cycles after the pin when ``fb`` sat 50 ps late, and one pinned 1.8% fast in
+29 cycles. At 0.5% it takes 98 and 104 cycles and at 3% 17 and 18 (register-level model,
+``test_loss_of_lock_on_a_one_cycle_drift`` in ``tests/test_logic.py``). The windows keep running
+while lock holds, so COUNT reads 32 every 32 cycles in a healthy loop.
 
 Trim loop
 ~~~~~~~~~
@@ -105,16 +123,16 @@ Step                              Cycles      Time
 ================================  ==========  ==========
 CTRL write seen by the sequencer  1           0.004 µs
 Preset                            100         0.40 µs
-Band search                       281         1.12 µs
+Band search                       212 or 281  0.85 or 1.12 µs
 Acquisition                       0 to 372    0 to 1.49 µs
 Lock detection                    128         0.51 µs
-Total                             510 to 882  2.04 to 3.53 µs
+Total                             441 to 882  1.76 to 3.53 µs
 ================================  ==========  ==========
 
 Acquisition and detection together must fit the 500-cycle (2 µs) timeout, which bounds the total
-at 3.53 µs against the specification's 5 µs. A start that needs the retry takes at least 1110
-cycles (4.44 µs), which leaves 0.56 µs for acquisition on the alternate band. The trim runs after
-LOCKED and is not part of the lock time.
+at 3.53 µs against the specification's 5 µs. A start that needs the retry takes at least 1041 or
+1110 cycles (4.16 or 4.44 µs) by the length of the search, which leaves at least 0.56 µs for
+acquisition on the alternate band. The trim runs after LOCKED and is not part of the lock time.
 
 Special cases
 -------------
@@ -126,10 +144,31 @@ Retry and FAIL
   or by a CHANNEL write.
 
 Loss of lock
-  With AUTO_RELOCK set the sequence restarts at PRESET and searches and trims again. Without it
-  the logic waits in LOST with the pump on, and the detector qualifies again over four windows.
-  LOCKED then returns and the state goes back to LOCKED with the trim code kept, or to TRIM if the
-  loss had interrupted the trim.
+  The sequencer counts losses of lock from the last fresh start, which is ENABLE set in OFF or a
+  CHANNEL write. The count has no time window, and it is kept through auto-relock restarts and
+  their band searches, through LOST and through a timeout's retry, so that a band that reaches
+  the channel only at the rail and slips every few microseconds cannot pass as locked.
+
+  At the first loss, with AUTO_RELOCK set, the sequence restarts at PRESET and searches and trims
+  again. Without it the logic waits in LOST with the pump on, and the detector qualifies again over
+  four windows. LOCKED then returns and the state goes back to LOCKED with the trim code kept, or to
+  TRIM if the loss had interrupted the trim.
+
+  The second loss retries the search's alternate band whatever AUTO_RELOCK says. It goes through
+  PRESET to ACQUIRE with the alternate, as a timeout does, with TRIM_DONE and TRIM_SAT cleared, and
+  the trim runs again after lock. The third loss sets BAND_FAIL and stops in FAIL. Two runs have no
+  neighbour left to retry, so their second loss sets BAND_FAIL at once: one with BAND_OVR, and one
+  that already moved to the alternate after a timeout.
+
+Band at the rail
+  A band that is just short of the channel with vctrl at the rail still qualifies lock, because
+  four windows of 32 cycles can count exactly while the ring loses a cycle only every few hundred.
+  The loss count ends it. In the logic bench (RTL in Icarus on the loop model's plant at typical,
+  ``signoff sim signoff/sliq.toml logic``, 2026-12-23), with band 0 scaled 0.1% short of channel 12
+  at the rail, the search keeps band 0, LOCKED is high for 432 cycles in two spells, and the retry
+  on band 1 times out into FAIL 1927 cycles after the ENABLE write. With AUTO_RELOCK the first loss
+  searches again, and FAIL comes after 2221 cycles with LOCKED high for 121. At 0.3% short FAIL
+  comes after 1672 and 2259 cycles.
 
 Channel change
   A valid CHANNEL write in any state but OFF clears LOCKED, TRIM_DONE, TRIM_SAT and BAND_FAIL and
@@ -144,7 +183,8 @@ Overrides
 
 ENABLE cleared
   The logic goes to OFF at the next edge from any state, with LOCKED cleared and band, code and
-  ``chop`` at 0. The other flags keep the last run's result until ENABLE is set again.
+  ``chop`` at 0. The other flags keep the last run's result until ENABLE is set again, and the
+  start that follows counts losses of lock from zero.
 
 Ports
 -----
@@ -174,9 +214,11 @@ locked                         out        1      STATUS.LOCKED
 =============================  =========  =====  ==========================================
 
 Every output but prdata, pready and pslverr comes straight from a flop, and every flop holds its
-reset value while ``rst_n`` is low. In simulation the Gray counter on ``fb`` only takes its reset on an edge of
-``rst_n`` or ``fb``, so a testbench must drive ``rst_n`` low from an unknown or high level rather
-than start it at 0.
+reset value while ``rst_n`` is low. The fb counter's flops are reset from an ``always_comb`` copy of
+``rst_n``. SystemVerilog evaluates an ``always_comb`` once at time zero, after the flops' processes
+have started, so the counter and its samples are reset with no edge at all, also when ``rst_n`` is
+low from time zero and ``fb`` is still (as it is while ``en`` is low). The other flops then take
+their reset at the first edge of ``clk``.
 
 Registers
 ---------
@@ -230,7 +272,8 @@ Preset                              100 cycles (400 ns)
 Wait after each band change         5 cycles (20 ns)
 Band trial windows                  32 cycles (bits 3, 2), 64 cycles (bits 1, 0, final)
 Lock windows                        4 of 32 cycles, count exactly 32
-Loss of lock                        drift of 2 fb edges from lock
+Loss of lock                        drift of 1 fb edge from lock
+Losses of lock                      the second retries the alternate band, the third sets BAND_FAIL
 Acquisition timeout                 500 cycles (2 µs), one retry
 Trim frame                          16 cycles, dclk high for 8
 ==================================  ============================
@@ -240,8 +283,11 @@ Checks
 
 ``tests/test_logic.py`` runs the model against a stand-in plant that gives fb edges from a fixed
 ratio for each band, and checks exact bands and exact cycles: the search on and between bands and
-at both ends, the retry and FAIL, lock after four windows, loss on a 1.8% drift either way, fb 50 ps
-either side of the reference edge, channel changes, the trim against ``sliq.trim.run`` and its
-saturation, and every register. The RTL synthesises in Yosys (``read_slang``, ``synth``) with no
-latch. The cycle-for-cycle comparison of the RTL with the model is the logic bench's job
+at both ends, with the final trial for each ending of c, the retry and FAIL, lock after four
+windows, loss on a one-cycle drift at 0.5%, 1.8% and 3% either way, the loss count (the retry on
+the second loss and FAIL on the third, with and without AUTO_RELOCK, started again by a CHANNEL
+write or ENABLE, and the second loss with BAND_OVR or after a timeout's retry), a ring 0.1% and
+0.3% short whatever the band, fb 50 ps either side of the reference edge, channel changes, the trim
+against ``sliq.trim.run`` and its saturation, and every register. The RTL synthesises in Yosys
+(``read_slang``, ``synth``) with no latch. The cycle-for-cycle comparison of the RTL with the model is the logic bench's job
 (``verif/``).

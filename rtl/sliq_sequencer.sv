@@ -3,7 +3,7 @@
 // then through the trim loop to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
 // stops in FAIL. A CHANNEL write restarts at PRESET from any state but OFF. The first loss of lock
 // restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify, the second
-// retries the alternate band and the third stops in FAIL, counted from the last fresh start.
+// retries the alternate band and the third stops in FAIL, counted from ENABLE or a CHANNEL write.
 module sliq_sequencer (
   input  logic       clk,
   input  logic       rst_n,
