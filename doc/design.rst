@@ -733,8 +733,9 @@ ring pinned 3% fast for 30 and 40 cycles    loss of lock, LOST, requalification 
 band 0 short of channel 12 at the rail by   BAND_FAIL and FAIL within 6000 cycles, LOCKED low for
 0.1% and 0.3%, with and without             400 cycles after
 AUTO_RELOCK (4)
-three slips, with and without AUTO_RELOCK   first slip LOST or a new search, second the alternate
-(2)                                         band with no search, third BAND_FAIL and FAIL
+three slips, with and without AUTO_RELOCK   first slip LOST or a new search, second (during the
+(2)                                         relock's trim with AUTO_RELOCK) the alternate band with
+                                            no search, third BAND_FAIL and FAIL
 fb 50 ps after and before ref (2)           LOCKED after four windows and held
 channel change while locked (3)             LOCKED and TRIM_DONE clear, pump off, relock on the new
                                             channel (10 to 13, 13 to 10, 12 to 12)
@@ -746,7 +747,7 @@ mixed sequence (1)                          every register and flag against the 
 
 In the logic bench run of 2026-12-23 (``signoff sim signoff/sliq.toml logic``; RTL in Icarus around
 the model, with the model bench's parameters from the schematic) every one of the 58 cases passed,
-with no unknown output, for 16 CPU seconds. Only the cold starts use the slow
+with no unknown output, for 15 CPU seconds. Only the cold starts use the slow
 and fast parameters; the other cases run at typical.
 
 CPU cost

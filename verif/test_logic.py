@@ -454,11 +454,15 @@ async def three_slips(dut, case, note):
         if bench.seen.state == State.SEARCH and bench.state != State.SEARCH:
             searches.append(bench.cycle)
     bench.monitors.append(count_searches)
+    # with AUTO_RELOCK the second slip comes while the relock's trim runs
     limit = math.ceil(1 / 0.03)
     after = (State.PRESET if auto else State.LOST, State.PRESET, State.FAIL)
     bands = []
     for slip, state in enumerate(after, 1):
-        await bench.run(64)
+        if not (auto and slip == 2):
+            await bench.run(64)
+        elif bench.seen.state != State.TRIM:
+            bench.fail(f"state {bench.seen.state.name} at slip 2, not TRIM")
         alternate = bench.logic.search.alternate
         pin(bench.plant, 0.03)
         count = await bench.until(lambda b: b.now["locked"] == 0, limit)
@@ -475,9 +479,11 @@ async def three_slips(dut, case, note):
             break
         if not await lock_and_check(bench, case, {}, REQUALIFY_LIMIT):
             return
+        bands.append(bench.seen.band)
+        if auto and slip == 1:
+            continue
         if await wait_state(bench, State.LOCKED, TRIM_LIMIT, f"after slip {slip}") is None:
             return
-        bands.append(bench.seen.band)
     note["bands_after_slips"] = bands
     note["searches_after_lock"] = len(searches)
     if len(searches) != int(auto):
