@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import pump, ring
 from sliq import model as loop_model
-from sliq import ngspice
+from sliq import ngspice, plant
 from sliq.measure import MeasureError, as_trace, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -539,7 +539,7 @@ def model_figures(params_path, vdd, bands):
     params = loop_model.Params.load(params_path)
     figures = {}
     for channel in CHANNELS:
-        start = loop_model.cold_start(params, channel)
+        start = plant.cold_start(params, channel)
         if not start.locked or start.band_fail or not math.isfinite(start.lock_time_s):
             raise MeasureError(f"channel {channel}: the model does not lock from a cold start")
         vctrl = loop_model.lock_point(params, channel, start.band)

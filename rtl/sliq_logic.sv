@@ -1,4 +1,4 @@
-// SLIQ logic: sequencer, band search, lock detector, trim loop and APB registers on clk.
+// SLIQ logic: sequencer, band search, lock detector, calibration trim and APB registers on clk.
 // Only the Gray counter in sliq_fb_counter runs on fb.
 module sliq_logic (
   input  logic        clk,
@@ -20,6 +20,14 @@ module sliq_logic (
   output logic [2:0]  ndiv,
   output logic [4:0]  qa,
   output logic [4:0]  qb,
+  output logic [5:0]  t180,
+  output logic [5:0]  t270,
+  output logic [5:0]  u180,
+  output logic [4:0]  k,
+  output logic        qs_en,
+  output logic [1:0]  qs_mode,
+  output logic        qs_swap,
+  output logic        det_sel,
   output logic        chop,
   output logic        dclk,
   output logic        locked
@@ -29,11 +37,17 @@ module sliq_logic (
   logic [4:0] ctrl;
   logic [3:0] channel;
   logic       channel_written;
+  logic       rerun_written;
+  logic [2:0] rerun_loop;
   logic [3:0] override_band;
   logic [4:0] override_code;
+  logic [5:0] override_t180;
+  logic [5:0] override_t270;
+  logic [5:0] override_u180;
+  logic [4:0] override_k;
   logic [2:0] state;
   logic       band_fail;
-  logic       trim_sat;
+  logic [4:0] trim_sat;
   logic       trim_finished;
 
   logic       search_clear;
@@ -53,12 +67,15 @@ module sliq_logic (
   logic [7:0] window_count;
 
   logic       trim_load;
-  logic [4:0] trim_load_code;
+  logic       trim_override;
   logic       trim_start;
+  logic       trim_rerun;
   logic       trim_stop;
   logic       trim_run;
   logic       trim_done;
-  logic       trim_saturated;
+  logic [2:0] trim_loop;
+  logic       trim_loop_done;
+  logic       trim_loop_saturated;
   logic [4:0] code;
 
   sliq_fb_counter fb_counter (
@@ -74,14 +91,17 @@ module sliq_logic (
     .ctrl             (ctrl),
     .channel          (channel),
     .restart          (channel_written),
+    .rerun            (rerun_written),
+    .rerun_loop       (rerun_loop),
     .override_band    (override_band),
-    .override_code    (override_code),
     .search_done      (search_done),
     .search_alternate (search_alternate),
     .qualified        (qualified),
     .lost             (lost),
     .trim_done        (trim_done),
-    .trim_saturated   (trim_saturated),
+    .trim_loop        (trim_loop),
+    .trim_loop_done   (trim_loop_done),
+    .trim_loop_saturated (trim_loop_saturated),
     .state            (state),
     .en               (en),
     .preset           (preset),
@@ -98,8 +118,9 @@ module sliq_logic (
     .search_run       (search_run),
     .detect_run       (detect_run),
     .trim_load        (trim_load),
-    .trim_load_code   (trim_load_code),
+    .trim_override    (trim_override),
     .trim_start       (trim_start),
+    .trim_rerun       (trim_rerun),
     .trim_stop        (trim_stop),
     .trim_run         (trim_run)
   );
@@ -132,21 +153,38 @@ module sliq_logic (
   );
 
   sliq_trim trim (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .load      (trim_load),
-    .load_code (trim_load_code),
-    .start     (trim_start),
-    .stop      (trim_stop),
-    .run       (trim_run),
-    .dout      (dout),
-    .code      (code),
-    .qa        (qa),
-    .qb        (qb),
-    .chop      (chop),
-    .dclk      (dclk),
-    .done      (trim_done),
-    .saturated (trim_saturated)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .load           (trim_load),
+    .override       (trim_override),
+    .override_c     (override_code),
+    .override_t180  (override_t180),
+    .override_t270  (override_t270),
+    .override_u180  (override_u180),
+    .override_k     (override_k),
+    .start          (trim_start),
+    .rerun          (trim_rerun),
+    .rerun_loop     (rerun_loop),
+    .stop           (trim_stop),
+    .run            (trim_run),
+    .dout           (dout),
+    .c              (code),
+    .qa             (qa),
+    .qb             (qb),
+    .t180           (t180),
+    .t270           (t270),
+    .u180           (u180),
+    .k              (k),
+    .qs_en          (qs_en),
+    .qs_mode        (qs_mode),
+    .qs_swap        (qs_swap),
+    .det_sel        (det_sel),
+    .chop           (chop),
+    .dclk           (dclk),
+    .loop           (trim_loop),
+    .loop_done      (trim_loop_done),
+    .loop_saturated (trim_loop_saturated),
+    .done           (trim_done)
   );
 
   sliq_apb_regs registers (
@@ -170,13 +208,23 @@ module sliq_logic (
     .code            (code),
     .qa              (qa),
     .qb              (qb),
+    .t180_code       ({~t180[5], t180[4:0]}),
+    .t270_code       ({~t270[5], t270[4:0]}),
+    .u180_code       ({~u180[5], u180[4:0]}),
+    .k_code          ({~k[4], k[3:0]}),
     .count_load      (trial_end || window_end),
     .count_value     (trial_end ? trial_count : window_count),
     .ctrl            (ctrl),
     .channel         (channel),
     .channel_written (channel_written),
     .override_band   (override_band),
-    .override_code   (override_code)
+    .override_code   (override_code),
+    .override_t180   (override_t180),
+    .override_t270   (override_t270),
+    .override_u180   (override_u180),
+    .override_k      (override_k),
+    .rerun_written   (rerun_written),
+    .rerun_loop      (rerun_loop)
   );
 
 endmodule

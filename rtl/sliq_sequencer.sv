@@ -1,22 +1,26 @@
 // The sequencer takes the loop on ENABLE from OFF through PRESET (100 cycles with vctrl at
 // vmid), the band search and ACQUIRE, where the pump runs until the lock detector qualifies,
-// then through the trim loop to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
+// then through the trim's five loops to LOCKED. No lock within 500 cycles retries the search's alternate band once, then
 // stops in FAIL. A CHANNEL write restarts at PRESET from any state but OFF, and a loss of lock
-// restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify.
+// restarts there with AUTO_RELOCK or waits in LOST for the detector to requalify. A RERUN
+// write taken in LOCKED runs one trim loop in TRIM and returns to LOCKED.
 module sliq_sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [4:0] ctrl,
   input  logic [3:0] channel,
   input  logic       restart,
+  input  logic       rerun,
+  input  logic [2:0] rerun_loop,
   input  logic [3:0] override_band,
-  input  logic [4:0] override_code,
   input  logic       search_done,
   input  logic [3:0] search_alternate,
   input  logic       qualified,
   input  logic       lost,
   input  logic       trim_done,
-  input  logic       trim_saturated,
+  input  logic [2:0] trim_loop,
+  input  logic       trim_loop_done,
+  input  logic       trim_loop_saturated,
   output logic [2:0] state,
   output logic       en,
   output logic       preset,
@@ -24,7 +28,7 @@ module sliq_sequencer (
   output logic [2:0] ndiv,
   output logic       locked,
   output logic       band_fail,
-  output logic       trim_sat,
+  output logic [4:0] trim_sat,
   output logic       trim_finished,
   output logic       search_clear,
   output logic       search_load,
@@ -33,8 +37,9 @@ module sliq_sequencer (
   output logic       search_run,
   output logic       detect_run,
   output logic       trim_load,
-  output logic [4:0] trim_load_code,
+  output logic       trim_override,
   output logic       trim_start,
+  output logic       trim_rerun,
   output logic       trim_stop,
   output logic       trim_run
 );
@@ -56,7 +61,6 @@ module sliq_sequencer (
   logic       trim_wanted;
   logic       band_override;
   logic       code_override;
-  logic [4:0] override_code_clamped;
 
   logic [8:0] timer;
   logic       retry;
@@ -68,7 +72,7 @@ module sliq_sequencer (
   logic [2:0] state_next;
   logic       locked_next;
   logic       band_fail_next;
-  logic       trim_sat_next;
+  logic [4:0] trim_sat_next;
   logic       trim_finished_next;
   logic       retry_next;
 
@@ -78,9 +82,6 @@ module sliq_sequencer (
   assign band_override = ctrl[3];
   assign code_override = ctrl[4];
   assign trim_wanted   = !ctrl[2] && !ctrl[4];
-
-  // code -16 has no trim words, so it is taken as -15
-  assign override_code_clamped = override_code == 5'b10000 ? 5'b10001 : override_code;
 
   // blocks run only while the sequencer stays with them
   assign restarting = restart && state != OFF;
@@ -104,8 +105,9 @@ module sliq_sequencer (
     search_load_band   = '0;
     search_start       = 1'b0;
     trim_load          = 1'b0;
-    trim_load_code     = '0;
+    trim_override      = 1'b0;
     trim_start         = 1'b0;
+    trim_rerun         = 1'b0;
 
     if (!enable) begin
       state_next   = OFF;
@@ -141,12 +143,13 @@ module sliq_sequencer (
           if (qualified) begin
             locked_next = 1'b1;
             if (trim_wanted) begin
-              state_next = TRIM;
-              trim_start = 1'b1;
+              state_next    = TRIM;
+              trim_start    = 1'b1;
+              trim_sat_next = '0;
             end else begin
-              state_next     = LOCKED;
-              trim_load      = 1'b1;
-              trim_load_code = code_override ? override_code_clamped : 5'd0;
+              state_next    = LOCKED;
+              trim_load     = 1'b1;
+              trim_override = code_override;
             end
           end else if (timer != ACQUIRE_LAST)
             entered = 1'b0;
@@ -167,10 +170,18 @@ module sliq_sequencer (
               fresh = 1'b1;
             else
               state_next = LOST;
-          end else if (state == TRIM && trim_done) begin
-            state_next         = LOCKED;
-            trim_finished_next = 1'b1;
-            trim_sat_next      = trim_saturated;
+          end else if (state == TRIM && trim_loop_done) begin
+            trim_sat_next[trim_loop] = trim_loop_saturated;
+            if (trim_done) begin
+              state_next         = LOCKED;
+              trim_finished_next = 1'b1;
+            end else
+              entered = 1'b0;
+          end else if (state == LOCKED && rerun) begin
+            state_next                = TRIM;
+            trim_rerun                = 1'b1;
+            trim_finished_next        = 1'b0;
+            trim_sat_next[rerun_loop] = 1'b0;
           end else
             entered = 1'b0;
 
@@ -178,8 +189,9 @@ module sliq_sequencer (
           if (qualified) begin
             locked_next = 1'b1;
             if (trim_wanted && !trim_finished) begin
-              state_next = TRIM;
-              trim_start = 1'b1;
+              state_next    = TRIM;
+              trim_start    = 1'b1;
+              trim_sat_next = '0;
             end else
               state_next = LOCKED;
           end else
@@ -195,7 +207,7 @@ module sliq_sequencer (
       state_next         = PRESET;
       locked_next        = 1'b0;
       band_fail_next     = 1'b0;
-      trim_sat_next      = 1'b0;
+      trim_sat_next      = '0;
       trim_finished_next = 1'b0;
       retry_next         = 1'b0;
     end
@@ -208,7 +220,7 @@ module sliq_sequencer (
       retry         <= 1'b0;
       locked        <= 1'b0;
       band_fail     <= 1'b0;
-      trim_sat      <= 1'b0;
+      trim_sat      <= '0;
       trim_finished <= 1'b0;
       ndiv          <= 3'd2;
       en            <= 1'b0;

@@ -14,9 +14,11 @@ T/2 meets the falling-edge sample, which is a race in the RTL, so a testbench mu
 off it. In lock the fb edges sit near t = 0 (or just below T), half a period from the sample,
 and every cycle counts exactly one.
 
-dout. step(fb_times, dout) takes dout's level at this rising edge. The trim loop samples it at
-the first rising edge after dclk rises (the edge that starts frame cycle 1), and the code and
-chop it decides are output after that same edge.
+dout. step(fb_times, dout) takes dout's level at this rising edge, where the first of two
+synchroniser flops takes it. dclk rises after the edge that starts a frame (frame 0) and stays
+high for DCLK_CYCLES, and the trim uses the second flop at the edge that ends frame cycle 2, so
+the codes and the selector a decision gives are output after the third edge from dclk's rise. A
+start or rerun sets frame cycle 3 as a decision does, so the first strobe comes 13 cycles later.
 
 APB. write() and read() stand for the access phase of a transfer that ends at the next step().
 read() returns prdata as it is before that edge, and write() returns pslverr and takes effect at
@@ -25,10 +27,10 @@ lands at edge k restarts the sequence at edge k + 1, where ndiv also changes.
 """
 
 import math
+from dataclasses import dataclass
 from enum import IntEnum
 
 from sliq import trim
-from sliq.model import Controls
 
 T_REF = 4e-9
 T_PRESET = 100
@@ -37,7 +39,9 @@ T_ACQUIRE = 500
 WINDOW = 32
 LOCK_WINDOWS = 4
 DRIFT_LIMIT = 2
-FRAME = 16
+FRAME = trim.FRAME_CYCLES
+DCLK_CYCLES = 4
+DECIDE_FRAME = trim.ACT_CYCLES - 1
 GRAY_BITS = 7
 
 ID = 0x534C4951
@@ -67,6 +71,9 @@ class Address(IntEnum):
     COUNT = 0x14
     OVERRIDE = 0x18
     ID = 0x1C
+    CODES = 0x20
+    OVERRIDE_CODES = 0x24
+    RERUN = 0x28
 
 
 # CTRL bits
@@ -82,8 +89,38 @@ LOSS_OF_LOCK = 1 << 1
 BAND_FAIL = 1 << 2
 TRIM_SAT = 1 << 3
 TRIM_DONE = 1 << 4
+SATURATED_SHIFT = 16
 
 CHANNELS = range(10, 14)
+
+# fields of CODES and OVERRIDE_CODES: word, lowest bit, width
+CODE_FIELDS = (("t180", 0, 6), ("t270", 8, 6), ("u180", 16, 6), ("k", 24, 5))
+CODE_MASK = sum(((1 << width) - 1) << shift for _, shift, width in CODE_FIELDS)
+
+
+@dataclass(frozen=True)
+class Controls:
+    """The logic's outputs to the analog side, the calibration words as signed codes."""
+    en: int
+    pump_en: int
+    preset: int
+    band: int
+    ndiv: int       # N - 8
+    t180: int
+    c: int
+    t270: int
+    u180: int
+    k: int
+    qs_en: int
+    qs_mode: int
+    qs_swap: int
+    det_sel: int
+    chop: int
+    dclk: int
+
+    @property
+    def codes(self):
+        return {word: getattr(self, word) for word in trim.WORDS}
 
 
 class LogicError(ValueError):
@@ -106,8 +143,17 @@ def _word(value, bits, what):
     return value
 
 
-def _signed5(field):
-    return field - 32 if field & 0x10 else field
+def _signed(field, width):
+    return field - (1 << width) if field >> (width - 1) & 1 else field
+
+
+def pack_codes(codes):
+    """The CODES word of {word: code}."""
+    return sum((codes[word] & ((1 << width) - 1)) << shift for word, shift, width in CODE_FIELDS)
+
+
+def unpack_codes(data):
+    return {word: _signed(data >> shift & ((1 << width) - 1), width) for word, shift, width in CODE_FIELDS}
 
 
 class FbCounter:
@@ -260,48 +306,58 @@ class LockDetector:
 
 
 class TrimLoop:
-    """Comparator frame counter and the trim code, chop and dclk registers around trim.Stepper."""
+    """dout's synchroniser, the comparator frame and the trim words, chop and sensor registers
+    around trim.Calibrator."""
 
     def __init__(self):
-        self.code = 0
-        self.chop = 0
+        self.codes = {word: 0 for word in trim.WORDS}
+        self.selector = trim.IDLE
         self.dclk = 0
         self.frame = 0
-        self.stepper = None
+        self.sync = (0, 0)
+        self.calibrator = None
 
-    def start(self):
-        self.stepper = trim.Stepper(0)
-        self.code = 0
-        self.chop = 0
-        self.frame = 0
-        self.dclk = 1
+    def start(self, only=None):
+        """A full calibration from code 0, or a rerun of loop only from its present code."""
+        self.calibrator = trim.Calibrator(None if only is None else self.codes, only)
+        self.codes = dict(self.calibrator.codes)
+        self.selector = self.calibrator.selector
+        self.frame = DECIDE_FRAME + 1
+        self.dclk = 0
 
-    def load(self, code):
-        self.stepper = None
-        self.code = code
-        self.chop = 0
+    def load(self, codes):
+        self.calibrator = None
+        self.codes = dict(codes)
+        self.selector = trim.IDLE
         self.dclk = 0
 
     def stop(self):
-        self.stepper = None
-        self.chop = 0
+        self.calibrator = None
+        self.selector = trim.IDLE
         self.dclk = 0
 
-    def advance(self, dout):
-        """One cycle of a frame. Returns the stepper's result when the loop finished here."""
-        decide = self.frame == 0
+    def clock(self, dout):
+        self.sync = (dout, self.sync[0])
+
+    def advance(self):
+        """One cycle of a frame. Returns (loop number, Result) when a loop finished here."""
+        decide = self.frame == DECIDE_FRAME
         self.frame = (self.frame + 1) % FRAME
-        self.dclk = int(self.frame < FRAME // 2)
+        self.dclk = int(self.frame < DCLK_CYCLES)
         if not decide:
             return None
-        self.stepper.decide(dout)
-        self.code = self.stepper.code
-        self.chop = self.stepper.chop
-        if not self.stepper.done:
-            return None
-        result = self.stepper.result()
-        self.stop()
-        return result
+        calibrator = self.calibrator
+        index = calibrator.index
+        result = calibrator.decide(self.sync[1])
+        self.codes = dict(calibrator.codes)
+        self.selector = calibrator.selector
+        if calibrator.done:
+            self.stop()
+        return None if result is None else (index, result)
+
+    @property
+    def done(self):
+        return self.calibrator is None
 
 
 class Logic:
@@ -326,9 +382,12 @@ class Logic:
         self.ctrl = 0
         self.channel = 10
         self.override = 0
+        self.override_codes = 0
         self.count = 0
         self.loss_of_lock = 0
         self.channel_written = 0
+        self.rerun_written = 0
+        self.rerun_loop = 0
 
         # sequencer
         self.state = State.OFF
@@ -346,7 +405,7 @@ class Logic:
     # APB
 
     def _mapped(self, addr):
-        return addr & 3 == 0 and addr <= Address.ID
+        return addr & 3 == 0 and addr <= Address.RERUN
 
     def pslverr(self, addr, data=None):
         """pslverr of an access to addr, a write of data or a read when data is None."""
@@ -356,7 +415,16 @@ class Logic:
         if data is None:
             return False
         _word(data, 32, "write data")
-        return addr == Address.CHANNEL and data not in CHANNELS
+        if addr == Address.CHANNEL:
+            return data not in CHANNELS
+        if addr == Address.RERUN:
+            return not self.rerun_allowed(data)
+        return False
+
+    def rerun_allowed(self, data):
+        """A RERUN write is taken only in LOCKED with neither trim override set."""
+        return (data < len(trim.LOOPS) and self.state == State.LOCKED
+                and not self.ctrl & (TRIM_BYPASS | TRIM_OVR))
 
     def read(self, addr):
         """prdata of a read of addr before the next edge (0 where unmapped)."""
@@ -371,13 +439,19 @@ class Logic:
         if addr == Address.BAND:
             return self.search.band
         if addr == Address.TRIM:
-            code = self.trim.code
+            code = self.trim.codes["c"]
             return (code & 0x1F) | (15 + code) << 8 | (15 - code) << 16
         if addr == Address.COUNT:
             return self.count
         if addr == Address.OVERRIDE:
             return self.override
-        return ID
+        if addr == Address.ID:
+            return ID
+        if addr == Address.CODES:
+            return pack_codes(self.trim.codes)
+        if addr == Address.OVERRIDE_CODES:
+            return self.override_codes
+        return 0
 
     def write(self, addr, data):
         """A write whose access phase ends at the next step(). Returns pslverr."""
@@ -389,12 +463,15 @@ class Logic:
 
     def status(self):
         return (self.locked * LOCKED | self.loss_of_lock * LOSS_OF_LOCK | self.band_fail * BAND_FAIL
-                | self.trim_sat * TRIM_SAT | self.trim_done * TRIM_DONE | int(self.state) << 8)
+                | bool(self.trim_sat) * TRIM_SAT | self.trim_done * TRIM_DONE | int(self.state) << 8
+                | self.trim_sat << SATURATED_SHIFT)
 
     @property
     def outputs(self):
+        selector = self.trim.selector
         return Controls(en=self.en, pump_en=self.pump_en, preset=self.preset, band=self.search.band,
-                        ndiv=self.ndiv, code=self.trim.code, chop=self.trim.chop,
+                        ndiv=self.ndiv, **self.trim.codes, qs_en=selector.qs_en, qs_mode=selector.qs_mode,
+                        qs_swap=selector.qs_swap, det_sel=selector.det_sel, chop=selector.chop,
                         dclk=self.trim.dclk)
 
     # one rising edge
@@ -421,6 +498,7 @@ class Logic:
         state = self.state
         enable = bool(self.ctrl & ENABLE)
         restart = bool(self.channel_written) and state != State.OFF
+        rerun = self.rerun_loop if self.rerun_written else None
         running = enable and not restart
 
         # fb count of the cycle, then the falling and rising samples of this period
@@ -439,16 +517,18 @@ class Logic:
         else:
             self.detector.clear()
 
-        # trim loop
+        # trim loop, then dout's synchroniser
         trim_result = None
         if running and state == State.TRIM and not lost:
-            trim_result = self.trim.advance(dout)
+            trim_result = self.trim.advance()
+        self.trim.clock(dout)
 
         # sequencer
-        self._sequence(state, enable, restart, search_done, qualified, lost, trim_result)
+        self._sequence(state, enable, restart, search_done, qualified, lost, trim_result, rerun)
 
         # APB registers
         self.channel_written = 0
+        self.rerun_written = 0
         if self._pending is not None:
             addr, data, error = self._pending
             self._pending = None
@@ -471,12 +551,23 @@ class Logic:
             self.loss_of_lock = 0
         elif addr == Address.OVERRIDE:
             self.override = data & 0x1F0F
+        elif addr == Address.OVERRIDE_CODES:
+            self.override_codes = data & CODE_MASK
+        elif addr == Address.RERUN:
+            self.rerun_loop = data
+            self.rerun_written = 1
 
-    def _sequence(self, state, enable, restart, search_done, qualified, lost, trim_result):
+    def override_codes_now(self):
+        """The five codes TRIM_OVR loads; a ring code of -16 is taken as -15."""
+        codes = unpack_codes(self.override_codes)
+        codes["c"] = max(_signed(self.override >> 8 & 0x1F, 5), trim.LOWEST)
+        return codes
+
+    def _sequence(self, state, enable, restart, search_done, qualified, lost, trim_result, rerun=None):
         ctrl = self.ctrl
         trim_wanted = not ctrl & (TRIM_BYPASS | TRIM_OVR)
         override_band = self.override & 0xF
-        override_code = max(_signed5(self.override >> 8 & 0x1F), trim.LOWEST)
+        zeros = {word: 0 for word in trim.WORDS}
         following = state
         entered = True
 
@@ -485,7 +576,7 @@ class Logic:
             self.locked = 0
             self.search.load(0)
             self.search.alternate = 0
-            self.trim.load(0)
+            self.trim.load(zeros)
         elif restart or state == State.OFF:
             following = self._preset()
             if state == State.TRIM:
@@ -511,9 +602,10 @@ class Logic:
                 if trim_wanted:
                     following = State.TRIM
                     self.trim.start()
+                    self.trim_sat = 0
                 else:
                     following = State.LOCKED
-                    self.trim.load(override_code if ctrl & TRIM_OVR else 0)
+                    self.trim.load(self.override_codes_now() if ctrl & TRIM_OVR else zeros)
             elif self.timer < T_ACQUIRE - 1:
                 entered = False
             elif self.retry or ctrl & BAND_OVR:
@@ -529,14 +621,24 @@ class Logic:
                 self.trim.stop()
             following = self._preset() if ctrl & AUTO_RELOCK else State.LOST
         elif state == State.TRIM and trim_result is not None:
-            following = State.LOCKED
-            self.trim_done = 1
-            self.trim_sat = int(trim_result.saturated)
+            index, result = trim_result
+            self.trim_sat = self.trim_sat & ~(1 << index) | int(result.saturated) << index
+            if self.trim.done:
+                following = State.LOCKED
+                self.trim_done = 1
+            else:
+                entered = False
+        elif state == State.LOCKED and rerun is not None:
+            following = State.TRIM
+            self.trim.start(rerun)
+            self.trim_done = 0
+            self.trim_sat &= ~(1 << rerun)
         elif state == State.LOST and qualified:
             self.locked = 1
             if trim_wanted and not self.trim_done:
                 following = State.TRIM
                 self.trim.start()
+                self.trim_sat = 0
             else:
                 following = State.LOCKED
         else:

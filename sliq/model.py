@@ -32,27 +32,9 @@ CYCLE_LIMIT = 2500
 # into steps; over 100 ps vctrl moves a few mV and the current a part in a thousand.
 PUMP_STEP_S = 100e-12
 
-# APB map of the logic
-CTRL, CHANNEL, STATUS, BAND = 0x00, 0x04, 0x08, 0x0C
-ENABLE = 1
-LOCKED, BAND_FAIL = 1 << 0, 1 << 2
-PRESET_STATE, ACQUIRE_STATE = 1, 3
-
 
 class ModelError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Controls:
-    en: int
-    pump_en: int
-    preset: int
-    band: int
-    ndiv: int       # N - 8
-    code: int
-    chop: int
-    dclk: int
 
 
 # Parameter file
@@ -718,51 +700,3 @@ def model_error_pct(model_errors, measured_errors, step_s):
     if step_s == 0:
         raise ModelError("the step is zero")
     return float(100 * np.max(np.abs(model[1:] - measured[1:])) / abs(step_s))
-
-
-# Cold start
-
-@dataclass(frozen=True)
-class ColdStart:
-    locked: bool
-    lock_time_s: float      # CTRL.ENABLE write to LOCKED; inf when it never came
-    band: int
-    vctrl_at_lock: float
-    retried: bool
-    band_fail: bool
-    cycles: int             # reference cycles from the write to the stop
-
-
-def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, **plant_hooks):
-    """Logic and plant from reset: CHANNEL, then CTRL.ENABLE, then cycle by cycle to LOCKED.
-
-    A stop at BAND_FAIL or after cycle_limit reference cycles is a failed start.
-    """
-    from sliq.logic import Logic
-    from sliq.plant import Plant
-
-    _modulus(channel)
-    plant = Plant(params, **plant_hooks)
-    logic = Logic(params.t_ref)
-    for address, data in ((CHANNEL, channel), (CTRL, ENABLE)):
-        fb_times, dout = plant.cycle(logic.outputs)
-        if logic.write(address, data):
-            raise ModelError(f"the logic refused the write of {data} to 0x{address:02X}")
-        logic.step(fb_times, dout)
-
-    # cycles count from the clock edge that took CTRL.ENABLE
-    acquired = retried = False
-    cycles = 0
-    while True:
-        status = logic.read(STATUS)
-        state = (status >> 8) & 0xF
-        retried |= acquired and state == PRESET_STATE
-        acquired |= state == ACQUIRE_STATE
-        if status & (LOCKED | BAND_FAIL) or cycles >= cycle_limit:
-            locked = bool(status & LOCKED)
-            return ColdStart(locked=locked, lock_time_s=cycles * params.t_ref if locked else math.inf,
-                             band=logic.read(BAND) & 0xF, vctrl_at_lock=plant.vctrl if locked else math.nan,
-                             retried=retried, band_fail=bool(status & BAND_FAIL), cycles=cycles)
-        fb_times, dout = plant.cycle(logic.outputs)
-        logic.step(fb_times, dout)
-        cycles += 1

@@ -1,9 +1,45 @@
 """Analog side of SLIQ at one corner, one reference period a call, for the logic to close its loops around."""
 
-from .model import BANDS, Engine, ModelError, Tuning, _number
+import math
+from dataclasses import dataclass
 
-TRIM_CODES = range(-15, 16)
+from . import trim
+from .logic import BAND_FAIL, ENABLE, LOCKED, Address, Logic, State
+from .model import BANDS, CYCLE_LIMIT, Engine, ModelError, Tuning, _modulus, _number
+
 NDIV_CODES = range(8)
+
+# Each loop's comparator input a code of its own word, straight order, in mV: the design's
+# figures at 3.25 GHz (delay trims 0.17 ps a code at 4.5 mV/ps, the ring trim 0.57 deg a code
+# read on both of its spacings, the duty trims 0.12% and 0.13% a code at 7 and 14 mV per %).
+GAINS_MV = {"delay180": 0.8, "ring": 2.2, "delay270": 0.8, "duty180": 0.8, "wck": 1.8}
+AVERAGER_TAU_S = 2e-9
+LOOPS_BY_WORD = {loop.word: loop for loop in trim.LOOPS}
+SENSOR_LOOPS = {loop.mode: loop for loop in trim.LOOPS if loop.mode is not None}
+WCK_LOOP = next(loop for loop in trim.LOOPS if loop.mode is None)
+
+
+class Averagers:
+    """Two RC sections of time constant tau on each side's difference, the input held over a step."""
+
+    def __init__(self, tau_s):
+        self.tau_s = tau_s
+        self.first = 0.0
+        self.second = 0.0
+
+    def advance(self, target, seconds):
+        if self.tau_s == 0:
+            self.first = self.second = target
+            return
+        ratio = seconds / self.tau_s
+        decay = math.exp(-ratio)
+        first, second = self.first - target, self.second - target
+        self.first = target + first * decay
+        self.second = target + (second + ratio * first) * decay
+
+    @property
+    def value(self):
+        return self.second
 
 
 class Plant:
@@ -12,12 +48,21 @@ class Plant:
     frequency_scale multiplies every band's frequency. From cycle pinned_from on, a pinned_share
     other than None holds the ring at (1 + pinned_share) N f_ref whatever vctrl does. From cycle
     fb_offset_from on, an fb_offset_s other than None puts every fb edge that far after the
-    reference edge (negative before it). The detector's averaged difference is zero at null_code,
-    and the comparator adds comparator_offset_v.
+    reference edge (negative before it).
+
+    The calibration's detector: each loop's input moves gains_mv a code of its own word and is
+    zero at nulls[word] (a fraction of a code allowed), with the sign that makes the loop step
+    towards it. The sensor adds sensor_offsets_mv[(mode, swap)] to the pair pa, pb, which carries
+    the input of the loop of its mode, turned over when swapped, and 0 with the sensor off. The
+    write-clock pair carries the wck loop's input. Each pair's difference passes two RC sections
+    of averager_tau_s each, stepped exactly over a reference period. det_sel picks the pair, chop
+    turns it over at the comparator, and the comparator adds comparator_offset_mv and latches on
+    dclk's rising edge what the averagers hold at that edge.
     """
 
     def __init__(self, params, frequency_scale=1.0, pinned_share=None, pinned_from=0, fb_offset_s=None,
-                 fb_offset_from=0, null_code=0.0, comparator_offset_v=0.0):
+                 fb_offset_from=0, nulls=None, gains_mv=None, sensor_offsets_mv=None, comparator_offset_mv=0.0,
+                 averager_tau_s=AVERAGER_TAU_S):
         params.check_bands()
         self.params = params
         self.frequency_scale = _number(frequency_scale, "frequency_scale")
@@ -27,8 +72,28 @@ class Plant:
         self.fb_offset_from = _cycle(fb_offset_from, "fb_offset_from")
         if self.pinned_share is not None and not self.pinned_share > -1:
             raise ModelError(f"pinned_share {self.pinned_share:g} stops the ring")
-        self.null_code = _number(null_code, "null_code", positive=False)
-        self.comparator_offset_v = _number(comparator_offset_v, "comparator_offset_v", positive=False)
+        self.nulls = {word: 0.0 for word in trim.WORDS}
+        for word, value in (nulls or {}).items():
+            if word not in self.nulls:
+                raise ModelError(f"no calibration word {word!r}")
+            self.nulls[word] = _number(value, f"null of {word}", positive=False)
+        self.gains_mv = dict(GAINS_MV)
+        for name, value in (gains_mv or {}).items():
+            if name not in self.gains_mv:
+                raise ModelError(f"no calibration loop {name!r}")
+            self.gains_mv[name] = _number(value, f"gain of {name}")
+        self.sensor_offsets_mv = {(mode, swap): 0.0 for mode in SENSOR_LOOPS for swap in trim.ORDERS}
+        for key, value in (sensor_offsets_mv or {}).items():
+            if key not in self.sensor_offsets_mv:
+                raise ModelError(f"the sensor has no setting {key!r} (mode, swap)")
+            self.sensor_offsets_mv[key] = _number(value, f"sensor offset {key}", positive=False)
+        self.comparator_offset_mv = _number(comparator_offset_mv, "comparator_offset_mv", positive=False)
+        tau = float(averager_tau_s) if isinstance(averager_tau_s, (int, float)) else math.nan
+        if not (math.isfinite(tau) and tau >= 0):
+            raise ModelError(f"averager_tau_s {averager_tau_s!r} is not a time of 0 or more")
+        self.sensor_pair = Averagers(tau)
+        self.wck_pair = Averagers(tau)
+        self.decisions = []
 
         self.engine = Engine(params)
         self.set_frequency_scale(self.frequency_scale)
@@ -57,13 +122,23 @@ class Plant:
             raise ModelError("no band has been set yet")
         return tuning.value(self.vctrl)
 
-    def decision(self, code, chop):
-        """Comparator decision with the inputs straight (chop 0) or swapped."""
-        slope = 2 * self.params.vdd * self.params.trim_step_deg / 180
-        difference = slope * (code - self.null_code)
-        if chop:
-            difference = -difference
-        return int(difference + self.comparator_offset_v > 0)
+    def loop_input_mv(self, loop, code):
+        """loop's input in the straight order at its word's code, in mV."""
+        return -loop.straight_high_step * self.gains_mv[loop.name] * (code - self.nulls[loop.word])
+
+    def sensor_mv(self, controls):
+        """The sensor's output difference, pa minus pb, under controls."""
+        if not controls.qs_en:
+            return 0.0
+        loop = SENSOR_LOOPS[controls.qs_mode]
+        value = self.loop_input_mv(loop, getattr(controls, loop.word))
+        return (-value if controls.qs_swap else value) + self.sensor_offsets_mv[(controls.qs_mode, controls.qs_swap)]
+
+    def comparator_input_mv(self, controls):
+        """What the comparator compares with zero: the selected pair's averaged difference, turned
+        over by chop, plus the comparator's offset."""
+        pair = self.sensor_pair if controls.det_sel else self.wck_pair
+        return (-pair.value if controls.chop else pair.value) + self.comparator_offset_mv
 
     def cycle(self, controls):
         """Advances one reference period under controls: (fb edge times in it, dout after it)."""
@@ -79,8 +154,18 @@ class Plant:
         self.engine.set(controls.en, controls.pump_en, controls.preset, tuning, n, forced)
         fb_times = self.engine.run(period)
 
+        # the comparator latches what the averagers held at the edge; the new codes move them after
+        sensor = self.sensor_mv(controls)
+        wck = self.loop_input_mv(WCK_LOOP, controls.k)
+        if self.sensor_pair.tau_s == 0:
+            self.sensor_pair.advance(sensor, period)
+            self.wck_pair.advance(wck, period)
         if controls.dclk and not self.dclk:
-            self.dout = self.decision(controls.code, controls.chop)
+            value = self.comparator_input_mv(controls)
+            self.dout = int(value > 0)
+            self.decisions.append((self.cycles, value, self.dout))
+        self.sensor_pair.advance(sensor, period)
+        self.wck_pair.advance(wck, period)
         self.dclk = controls.dclk
         self.cycles += 1
         return fb_times, self.dout
@@ -94,9 +179,55 @@ def _cycle(value, where):
 
 def _check(controls):
     ranges = {"en": (0, 1), "pump_en": (0, 1), "preset": (0, 1), "band": (0, BANDS - 1),
-              "ndiv": (NDIV_CODES[0], NDIV_CODES[-1]), "code": (TRIM_CODES[0], TRIM_CODES[-1]),
-              "chop": (0, 1), "dclk": (0, 1)}
+              "ndiv": (NDIV_CODES[0], NDIV_CODES[-1]), "qs_en": (0, 1), "qs_mode": (0, 3), "qs_swap": (0, 1),
+              "det_sel": (0, 1), "chop": (0, 1), "dclk": (0, 1)}
+    ranges |= {word: (loop.lowest, loop.highest) for word, loop in LOOPS_BY_WORD.items()}
     for name, (low, high) in ranges.items():
         value = getattr(controls, name)
         if not isinstance(value, int) or not low <= value <= high:
             raise ModelError(f"control {name} is {value!r}, not a whole number from {low} to {high}")
+
+
+# Cold start
+
+@dataclass(frozen=True)
+class ColdStart:
+    locked: bool
+    lock_time_s: float      # CTRL.ENABLE write to LOCKED; inf when it never came
+    band: int
+    vctrl_at_lock: float
+    retried: bool
+    band_fail: bool
+    cycles: int             # reference cycles from the write to the stop
+
+
+def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, **plant_hooks):
+    """Logic and plant from reset: CHANNEL, then CTRL.ENABLE, then cycle by cycle to LOCKED.
+
+    A stop at BAND_FAIL or after cycle_limit reference cycles is a failed start.
+    """
+    _modulus(channel)
+    plant = Plant(params, **plant_hooks)
+    logic = Logic(params.t_ref)
+    for address, data in ((Address.CHANNEL, channel), (Address.CTRL, ENABLE)):
+        fb_times, dout = plant.cycle(logic.outputs)
+        if logic.write(address, data):
+            raise ModelError(f"the logic refused the write of {data} to 0x{address:02X}")
+        logic.step(fb_times, dout)
+
+    # cycles count from the clock edge that took CTRL.ENABLE
+    acquired = retried = False
+    cycles = 0
+    while True:
+        status = logic.read(Address.STATUS)
+        state = (status >> 8) & 0xF
+        retried |= acquired and state == State.PRESET
+        acquired |= state == State.ACQUIRE
+        if status & (LOCKED | BAND_FAIL) or cycles >= cycle_limit:
+            locked = bool(status & LOCKED)
+            return ColdStart(locked=locked, lock_time_s=cycles * params.t_ref if locked else math.inf,
+                             band=logic.read(Address.BAND) & 0xF, vctrl_at_lock=plant.vctrl if locked else math.nan,
+                             retried=retried, band_fail=bool(status & BAND_FAIL), cycles=cycles)
+        fb_times, dout = plant.cycle(logic.outputs)
+        logic.step(fb_times, dout)
+        cycles += 1

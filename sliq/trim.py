@@ -3,8 +3,9 @@
 Each loop steps its code one count a comparator decision until the decision reverses, first with
 its input in the straight order and then exchanged, and keeps the code midway between the two
 reversals, so the comparator's offset (and, for the sensor's loops, the sensor's own mismatch)
-cancels. Stepper makes one decision a call; run(), calibrate() and the logic model (sliq.logic)
-drive it, and the SystemVerilog trim logic must make the same moves on the same decisions.
+cancels. Stepper is one loop and Calibrator the five in order, one decision a call. calibrate()
+and the logic model (sliq.logic) both drive Calibrator, and the SystemVerilog trim logic must
+make the same moves on the same decisions.
 """
 
 from dataclasses import dataclass
@@ -12,11 +13,17 @@ from dataclasses import dataclass
 LOWEST = -15
 HIGHEST = 15
 ORDERS = (0, 1)
-COMPARATOR_PERIOD_NS = 64.0
+REFERENCE_NS = 4.0
+FRAME_CYCLES = 16
+COMPARATOR_PERIOD_NS = FRAME_CYCLES * REFERENCE_NS
 # The averagers need this long after a code or selector change before a decision reads them.
 SETTLE_NS = 32.0
-# A decision is synchronised and acted on one reference cycle after its comparator edge.
-ACT_NS = 4.0
+# dout passes two synchroniser flops, so a decision moves the codes and the selector three
+# reference cycles after its comparator edge. A start moves them as a decision would, so every
+# comparator edge comes 52 ns after the change before it.
+ACT_CYCLES = 3
+ACT_NS = ACT_CYCLES * REFERENCE_NS
+FIRST_EDGE_NS = COMPARATOR_PERIOD_NS - ACT_NS
 
 # A high decision with the inputs straight means the averaged wck sits above wckb, so the write
 # clock's duty is high and the 0-to-90 spacing short. A higher code takes load off stages 1 and 2
@@ -177,6 +184,115 @@ def run(decide, start=0):
 
 
 @dataclass(frozen=True)
+class Selector:
+    """The sensor and comparator settings that one loop reads its input with, in one order."""
+    qs_en: int
+    qs_mode: int
+    qs_swap: int
+    det_sel: int
+    chop: int
+
+
+IDLE = Selector(qs_en=0, qs_mode=0, qs_swap=0, det_sel=0, chop=0)
+
+
+def selector(loop, order):
+    """The settings of loop in order 0 (straight) or 1 (exchanged)."""
+    if order not in ORDERS:
+        raise TrimError(f"order {order!r} is neither 0 nor 1")
+    if loop.mode is None:
+        return Selector(qs_en=0, qs_mode=0, qs_swap=0, det_sel=0, chop=order)
+    return Selector(qs_en=1, qs_mode=loop.mode, qs_swap=order, det_sel=1, chop=0)
+
+
+def check_codes(codes):
+    """Every word's code within its loop's range; returns a full {word: code} dictionary."""
+    unknown = set(codes) - set(WORDS)
+    if unknown:
+        raise TrimError(f"no calibration word {sorted(unknown)[0]!r}")
+    found = {word: 0 for word in WORDS} | dict(codes)
+    for loop in LOOPS:
+        check_code(found[loop.word], loop.lowest, loop.highest)
+    return found
+
+
+class Calibrator:
+    """The calibration's loops one comparator decision at a time, as the logic runs them.
+
+    All five run in order, or only the loop numbered only (a rerun). Every loop starts from its
+    word's code in codes, which a full calibration takes as 0 everywhere, and the words of the
+    loops that do not run keep their codes. codes always holds what the logic drives: the running
+    loop's word at the code of the next decision, the loops before at their results.
+    """
+
+    def __init__(self, codes=None, only=None):
+        self.codes = check_codes(codes or {})
+        if only is None:
+            self.order_of_loops = tuple(range(len(LOOPS)))
+        elif isinstance(only, bool) or only not in range(len(LOOPS)):
+            raise TrimError(f"loop {only!r} is not a loop number from 0 to {len(LOOPS) - 1}")
+        else:
+            self.order_of_loops = (only,)
+        self.position = 0
+        self.results = {}
+        self.stepper = None
+        self.last_decision = None
+        self._begin()
+
+    def _begin(self):
+        loop = self.loop
+        self.stepper = Stepper(self.codes[loop.word], loop.lowest, loop.highest, loop.straight_high_step)
+
+    @property
+    def done(self):
+        return self.position == len(self.order_of_loops)
+
+    @property
+    def index(self):
+        """Number of the running loop, or of the last one once done."""
+        return self.order_of_loops[min(self.position, len(self.order_of_loops) - 1)]
+
+    @property
+    def loop(self):
+        return LOOPS[self.index]
+
+    @property
+    def order(self):
+        return self.stepper.chop
+
+    @property
+    def selector(self):
+        return IDLE if self.done else selector(self.loop, self.order)
+
+    def decide(self, value):
+        """Takes one latched decision of the running loop. Returns that loop's Result when the
+        decision finished it, else None."""
+        if self.done:
+            raise TrimError("the calibration has already finished")
+        loop = self.loop
+        self.stepper.decide(value)
+        self.last_decision = self.stepper.trace[-1][2]
+        self.codes[loop.word] = self.stepper.code
+        if not self.stepper.done:
+            return None
+        result = self.stepper.result()
+        self.results[loop.name] = result
+        self.position += 1
+        if not self.done:
+            self._begin()
+        return result
+
+    @property
+    def saturated(self):
+        return {name: result.saturated for name, result in self.results.items()}
+
+
+def edge_time_ns(edge):
+    """Time of comparator edge number edge from the start of a calibration."""
+    return FIRST_EDGE_NS + edge * COMPARATOR_PERIOD_NS
+
+
+@dataclass(frozen=True)
 class Decision:
     """One comparator decision of the calibration, at the comparator edge numbered edge."""
     edge: int
@@ -190,10 +306,15 @@ class Decision:
     def code(self):
         return dict(self.codes)[self.word]
 
+    @property
+    def time_ns(self):
+        return edge_time_ns(self.edge)
+
 
 @dataclass(frozen=True)
 class Calibration:
-    """The five loops' results in order, every decision, and the final codes."""
+    """The loops' results in order, every decision, the final codes and the times in ns at which
+    the codes or the selector changed."""
     results: tuple
     decisions: tuple
     codes: dict
@@ -209,13 +330,13 @@ class Calibration:
 
     @property
     def time_ns(self):
-        return self.edges * COMPARATOR_PERIOD_NS
+        """Start to the last change, which the last decision makes."""
+        return self.changes[-1] if self.decisions else 0.0
 
     def settle_ok(self):
-        """Every decision comes at least SETTLE_NS after the last change of a code, the selector or
-        the exchange before it (changes are times in ns, decisions at their edges)."""
+        """Every decision comes at least SETTLE_NS after the last change before it."""
         for decision in self.decisions:
-            time = decision.edge * COMPARATOR_PERIOD_NS
+            time = decision.time_ns
             before = [change for change in self.changes if change <= time]
             if before and time - max(before) < SETTLE_NS:
                 return False
@@ -226,30 +347,22 @@ def calibrate(decide, start=None):
     """Runs the five loops in order on decide(loop, codes, order) -> 0 or 1.
 
     codes holds every word's code at the decision (the loops before at their results, the ones
-    after at mid-code) and order is 0 straight, 1 exchanged. Codes and the selector change one
-    reference cycle after a comparator edge's decision, so the next decision reads the averagers
-    60 ns later, and the first edge after a loop starts decides nothing: the logic gives the
-    selector and the code a whole period before the first decision of a loop.
+    after at their start codes, 0 unless start gives one) and order is 0 straight, 1 exchanged.
+    The codes and the selector change at the start and ACT_NS after every decision that moves
+    them, and the comparator edges follow every FRAME_CYCLES reference cycles, the first
+    FIRST_EDGE_NS after the start, as the logic runs them.
     """
-    codes = {word: 0 for word in WORDS} | dict(start or {})
-    results, decisions, changes = [], [], []
+    calibrator = Calibrator(start)
+    decisions, changes = [], [0.0]
     edge = 0
-    for loop in LOOPS:
-        stepper = Stepper(codes[loop.word], loop.lowest, loop.highest, loop.straight_high_step)
-        changes.append(edge * COMPARATOR_PERIOD_NS + ACT_NS)
+    while not calibrator.done:
+        loop, order, codes = calibrator.loop, calibrator.order, dict(calibrator.codes)
+        calibrator.decide(decide(loop, dict(codes), order))
+        decisions.append(Decision(edge, loop.name, loop.word, order, tuple(sorted(codes.items())),
+                                  calibrator.last_decision))
+        if calibrator.done or calibrator.codes != codes or calibrator.selector != selector(loop, order):
+            changes.append(edge_time_ns(edge) + ACT_NS)
         edge += 1
-        while not stepper.done:
-            codes[loop.word] = stepper.code
-            order = stepper.chop
-            value = decide(loop, dict(codes), order)
-            stepper.decide(value)
-            decisions.append(Decision(edge, loop.name, loop.word, order, tuple(sorted(codes.items())),
-                                       stepper.trace[-1][2]))
-            if stepper.done or stepper.code != codes[loop.word] or stepper.chop != order:
-                changes.append(edge * COMPARATOR_PERIOD_NS + ACT_NS)
-            edge += 1
-        result = stepper.result()
-        codes[loop.word] = result.code
-        results.append(result)
-    return Calibration(results=tuple(results), decisions=tuple(decisions), codes=dict(codes),
+    results = tuple(calibrator.results[loop.name] for loop in LOOPS)
+    return Calibration(results=results, decisions=tuple(decisions), codes=dict(calibrator.codes),
                        changes=tuple(changes))

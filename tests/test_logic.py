@@ -1,3 +1,4 @@
+import copy
 import math
 
 import pytest
@@ -8,20 +9,24 @@ from sliq.logic import Address, Logic, LogicError, State
 T_PS = 4000
 HALF_PS = T_PS // 2
 STEP_MV = 4.0
+SENSOR_LOOPS = {loop.mode: loop for loop in trim.LOOPS if loop.mode is not None}
+WCK_LOOP = trim.LOOPS[-1]
+ZEROS = {word: 0 for word in trim.WORDS}
 
 
 class StandIn:
     """Plant by edge counts. Each band's ring runs at a fixed ratio to channel 10's target, so
     fb edges fall at anchor + m * T / ratio on an absolute time grid. With the pump on and a
     band that can reach the target, fb sits on the reference grid at offset_ps. The comparator
-    sees STEP_MV a code from null_code plus its offset."""
+    sees the loop the selector picks, STEP_MV a code of its word from nulls[word], with no lag,
+    plus its offset."""
 
-    def __init__(self, ratios, offset_ps=0, lock_bands=None, null_code=0.0, offset_mv=0.0):
+    def __init__(self, ratios, offset_ps=0, lock_bands=None, nulls=None, offset_mv=0.0):
         assert len(ratios) == 16
         self.ratios = list(ratios)
         self.offset_ps = offset_ps
         self.lock_bands = lock_bands
-        self.null_code = null_code
+        self.nulls = {word: 0.0 for word in trim.WORDS} | dict(nulls or {})
         self.offset_mv = offset_mv
         self.k = 0
         self.last_edge = None
@@ -61,15 +66,21 @@ class StandIn:
             m += 1
         return times
 
+    def decide(self, loop, codes, order):
+        signal = -loop.straight_high_step * STEP_MV * (codes[loop.word] - self.nulls[loop.word])
+        return int((-signal if order else signal) + self.offset_mv > 0)
+
     def cycle(self, controls):
         times = self.edges(controls)
         if controls.dclk and not self.dclk:
-            difference = STEP_MV * (controls.code - self.null_code)
-            if controls.chop:
-                self.latch = int(-difference + self.offset_mv > 0)
+            if controls.det_sel:
+                assert controls.qs_en and not controls.chop
+                loop, order = SENSOR_LOOPS[controls.qs_mode], controls.qs_swap
             else:
-                self.latch = int(difference + self.offset_mv > 0)
-            self.decisions.append((controls.chop, controls.code, self.latch))
+                assert not (controls.qs_en or controls.qs_swap)
+                loop, order = WCK_LOOP, controls.chop
+            self.latch = self.decide(loop, controls.codes, order)
+            self.decisions.append((loop.name, order, controls.codes[loop.word], self.latch))
         self.dclk = controls.dclk
         start = self.k * T_PS
         self.k += 1
@@ -269,7 +280,7 @@ def test_band_override_skips_the_search():
     bench.until(lambda x: x.locked, 200)
     assert bench.logic.cycle == SEARCH_AT + 1 + 128
     assert bench.logic.state == State.LOCKED
-    assert bench.logic.outputs.code == 0 and not bench.logic.trim_done
+    assert bench.logic.outputs.codes == ZEROS and not bench.logic.trim_done
 
 
 def test_band_override_that_cannot_lock_fails_without_a_retry():
@@ -309,17 +320,17 @@ def test_loss_of_lock_on_a_two_cycle_drift(share, lost_after):
 
 
 def test_loss_then_requalify_keeps_the_trim():
-    bench = cold(StandIn(through(6), offset_ps=50, null_code=-4.4))
+    bench = cold(StandIn(through(6), offset_ps=50, nulls={"c": -4.4, "k": 2.3}))
     bench.until(lambda x: x.trim_done, 1500)
-    code = bench.logic.outputs.code
-    assert code == -4
+    code = bench.logic.outputs.codes
+    assert code["c"] == -4 and abs(code["k"] - 2.3) <= 1
     bench.plant.pin_ring(bench.plant.k, 0.03)
     bench.until(lambda x: not x.locked, 100)
     assert bench.logic.state == State.LOST
     bench.plant.pin = None
     relocked = bench.until(lambda x: x.locked, 300)
     assert bench.logic.state == State.LOCKED
-    assert bench.logic.outputs.code == code and bench.logic.trim_done
+    assert bench.logic.outputs.codes == code and bench.logic.trim_done
     assert bench.states[relocked - 2] == State.LOST
 
 
@@ -401,85 +412,110 @@ def test_enable_low_turns_everything_off():
     bench.write(Address.CTRL, 0)
     bench.step(2)
     assert bench.logic.state == State.OFF
-    assert bench.logic.outputs == logic.Controls(en=0, pump_en=0, preset=0, band=0, ndiv=2, code=0,
-                                                 chop=0, dclk=0)
+    assert bench.logic.outputs == IDLE_OUTPUTS
     assert not bench.logic.locked
 
 
 # trim
 
 
+IDLE_OUTPUTS = logic.Controls(en=0, pump_en=0, preset=0, band=0, ndiv=2, **ZEROS, qs_en=0, qs_mode=0,
+                              qs_swap=0, det_sel=0, chop=0, dclk=0)
+NULLS = {"t180": 7.3, "c": -2.6, "t270": -11.2, "u180": 4.6, "k": -3.4}
+
+
 def trim_run(bench):
     bench.until(lambda x: x.state == State.TRIM, 600)
     start = bench.logic.cycle
-    bench.until(lambda x: x.trim_done, 1200)
+    bench.until(lambda x: x.trim_done, 6000)
     return start, bench.logic.cycle
 
 
-@pytest.mark.parametrize("null_code, offset_mv", [(2.2, 14.0), (2.2, -14.0), (-6.2, 0.0)])
-def test_trim_makes_the_replay_moves(null_code, offset_mv):
-    plant = StandIn(through(6), null_code=null_code, offset_mv=offset_mv)
+def replayed(plant, start=None):
+    return trim.calibrate(plant.decide, start)
+
+
+@pytest.mark.parametrize("nulls, offset_mv", [(NULLS, 0.0), (NULLS, 14.0), (NULLS, -14.0), ({}, 0.0)])
+def test_trim_makes_the_calibration_moves(nulls, offset_mv):
+    plant = StandIn(through(6), nulls=nulls, offset_mv=offset_mv)
     bench = cold(plant)
     start, done = trim_run(bench)
-
-    def decide(code, chop):
-        difference = STEP_MV * (code - null_code)
-        return int((-difference if chop else difference) + offset_mv > 0)
-
-    replay = trim.run(decide)
-    assert plant.decisions == list(replay.trace)
-    assert done == start + 1 + 16 * (replay.cycles - 1)
-    assert bench.logic.outputs.code == replay.code == round(null_code)
+    replay = replayed(StandIn(through(6), nulls=nulls, offset_mv=offset_mv))
+    assert plant.decisions == [(d.loop, d.order, d.code, d.decision) for d in replay.decisions]
+    assert done == start + round(replay.time_ns / 4)
+    assert done == start + 16 * replay.edges
+    assert bench.logic.outputs.codes == replay.codes
+    assert all(abs(replay.codes[word] - null) <= 1 for word, null in nulls.items())
     assert bench.logic.state == State.LOCKED
     outputs = bench.logic.outputs
-    assert (outputs.chop, outputs.dclk) == (0, 0)
-    assert bench.logic.read(Address.STATUS) & (logic.TRIM_DONE | logic.TRIM_SAT) == logic.TRIM_DONE
-
-
-def test_trim_with_an_offset_lands_midway():
-    plant = StandIn(through(6), null_code=2.2, offset_mv=14.0)
-    bench = cold(plant)
-    start, done = trim_run(bench)
-    assert done == start + 1 + 16 * 11
-    assert bench.logic.outputs.code == 2
-    qa, qb = trim.qa_qb(2)
-    assert bench.logic.read(Address.TRIM) == 2 | qa << 8 | qb << 16
+    assert (outputs.qs_en, outputs.det_sel, outputs.qs_swap, outputs.chop, outputs.dclk) == (0, 0, 0, 0, 0)
+    assert bench.logic.read(Address.STATUS) & (logic.TRIM_DONE | logic.TRIM_SAT | 0x1F << 16) == logic.TRIM_DONE
+    assert bench.logic.read(Address.CODES) == logic.pack_codes(replay.codes)
 
 
 def test_trim_dclk_and_decision_timing():
-    bench = cold(StandIn(through(6), null_code=1.5))
+    bench = cold(StandIn(through(6), nulls={"t180": 1.5}))
     bench.until(lambda x: x.state == State.TRIM, 600)
-    dclk, codes = [], []
-    for _ in range(33):
-        dclk.append(bench.logic.outputs.dclk)
-        codes.append(bench.logic.outputs.code)
+    dclk, codes, selectors = [], [], []
+    for _ in range(34):
+        outputs = bench.logic.outputs
+        dclk.append(outputs.dclk)
+        codes.append(outputs.t180)
+        selectors.append((outputs.qs_en, outputs.qs_mode, outputs.det_sel))
         bench.step()
-    assert dclk == ([1] * 8 + [0] * 8) * 2 + [1]
-    # decisions at the first edge of frame cycle 1: the code moves after steps 1 and 17
-    assert codes == [0] + [1] * 16 + [2] * 16
+    # the start sets frame cycle 3: the strobe 13 edges later, the code moving 3 edges after it
+    assert dclk == [0] * 13 + [1] * 4 + [0] * 12 + [1] * 4 + [0]
+    assert codes == [0] * 16 + [1] * 16 + [2] * 2
+    assert set(selectors) == {(1, 0, 1)}
 
 
-@pytest.mark.parametrize("null_code, code", [(20.0, 15), (-40.0, -15)])
-def test_trim_saturates_and_lock_holds(null_code, code):
-    bench = cold(StandIn(through(6), null_code=null_code, offset_mv=3.0))
+def test_every_strobe_waits_after_a_change():
+    bench = cold(StandIn(through(6), nulls=NULLS, offset_mv=6.0))
+    bench.until(lambda x: x.state == State.TRIM, 600)
+    steady, waits, before = 0, [], bench.logic.outputs
+    while not bench.logic.trim_done:
+        bench.step()
+        now = bench.logic.outputs
+        moved = now.codes != before.codes or (now.qs_en, now.qs_mode, now.qs_swap, now.det_sel, now.chop) != (
+            before.qs_en, before.qs_mode, before.qs_swap, before.det_sel, before.chop)
+        steady = 0 if moved else steady + 1
+        if now.dclk and not before.dclk:
+            waits.append(steady)
+        before = now
+    assert min(waits) == 13 and max(waits) <= 13 + 16
+    assert len(waits) == len(bench.plant.decisions)
+
+
+@pytest.mark.parametrize("index, null", [(0, 40.0), (1, -19.0), (2, -37.0), (3, 36.0), (4, 20.0)])
+def test_each_loop_saturates_on_its_own(index, null):
+    loop = trim.LOOPS[index]
+    nulls = NULLS | {loop.word: null}
+    bench = cold(StandIn(through(6), nulls=nulls, offset_mv=3.0))
     trim_run(bench)
     status = bench.logic.read(Address.STATUS)
     assert status & (logic.LOCKED | logic.TRIM_DONE | logic.TRIM_SAT) == (
         logic.LOCKED | logic.TRIM_DONE | logic.TRIM_SAT)
-    assert bench.logic.outputs.code == code
-    qa, qb = trim.qa_qb(code)
-    assert bench.logic.read(Address.TRIM) == (code & 0x1F) | qa << 8 | qb << 16
+    assert status >> logic.SATURATED_SHIFT == 1 << index
+    codes = bench.logic.outputs.codes
+    assert codes[loop.word] == (loop.highest if null > 0 else loop.lowest)
+    assert all(abs(codes[word] - nulls[word]) <= 1 for word in trim.WORDS if word != loop.word)
 
 
-def test_trim_override_loads_the_code():
+def test_trim_override_loads_five_codes():
     bench = Bench(StandIn(through(6)))
+    wanted = {"t180": -32, "c": -5, "t270": 31, "u180": 9, "k": -16}
     bench.write(Address.OVERRIDE, 0x1B00)
     bench.step()
+    bench.write(Address.OVERRIDE_CODES, logic.pack_codes(wanted))
+    bench.step()
+    assert bench.logic.read(Address.OVERRIDE_CODES) == 0x10091F20
     bench.enable(logic.ENABLE | logic.TRIM_OVR)
     bench.until(lambda x: x.locked, 600)
     assert bench.logic.state == State.LOCKED
-    assert bench.logic.outputs.code == -5
+    assert bench.logic.outputs.codes == wanted
     assert bench.logic.read(Address.TRIM) == 0x1B | 10 << 8 | 20 << 16
+    assert bench.logic.read(Address.CODES) == 0x10091F20
+    assert not bench.plant.decisions and not bench.logic.trim_done
 
 
 def test_trim_override_of_minus_16_is_taken_as_minus_15():
@@ -488,8 +524,124 @@ def test_trim_override_of_minus_16_is_taken_as_minus_15():
     bench.step()
     bench.enable(logic.ENABLE | logic.TRIM_OVR)
     bench.until(lambda x: x.locked, 600)
-    assert bench.logic.outputs.code == -15
+    assert bench.logic.outputs.codes == ZEROS | {"c": -15}
     assert bench.logic.read(Address.OVERRIDE) == 0x1000
+
+
+def test_bypass_loads_every_code_0_even_with_override_codes_written():
+    bench = Bench(StandIn(through(6), nulls=NULLS))
+    bench.write(Address.OVERRIDE_CODES, 0x0F0F0F0F)
+    bench.step()
+    bench.enable(logic.ENABLE | logic.TRIM_OVR)
+    bench.until(lambda x: x.locked, 600)
+    assert bench.logic.outputs.codes == ZEROS | {"t180": 15, "t270": 15, "u180": 15, "k": 15}
+    bench.write(Address.CTRL, logic.ENABLE | logic.TRIM_BYPASS)
+    bench.step()
+    bench.write(Address.CHANNEL, 10)
+    bench.step()
+    bench.until(lambda x: x.locked, 700)
+    assert bench.logic.outputs.codes == ZEROS
+    assert not bench.plant.decisions
+
+
+def locked_and_trimmed(nulls=NULLS):
+    bench = cold(StandIn(through(6), nulls=nulls))
+    trim_run(bench)
+    return bench
+
+
+@pytest.mark.parametrize("index", range(5))
+def test_rerun_of_one_loop_starts_from_its_code(index):
+    bench = locked_and_trimmed()
+    loop = trim.LOOPS[index]
+    before = bench.logic.outputs.codes
+    bench.plant.nulls[loop.word] += 2.6
+    bench.plant.decisions.clear()
+    bench.write(Address.RERUN, index)
+    bench.step()
+    assert bench.logic.state == State.LOCKED
+    bench.step()
+    start = bench.logic.cycle
+    assert bench.logic.state == State.TRIM
+    assert not bench.logic.read(Address.STATUS) & logic.TRIM_DONE
+    bench.until(lambda x: x.trim_done, 2000)
+    rerun = trim.Calibrator(before, index)
+    while not rerun.done:
+        rerun.decide(bench.plant.decide(rerun.loop, dict(rerun.codes), rerun.order))
+    assert bench.plant.decisions[0][2] == before[loop.word]
+    assert {name for name, *_ in bench.plant.decisions} == {loop.name}
+    assert bench.logic.outputs.codes == rerun.codes
+    assert bench.logic.cycle == start + 16 * len(bench.plant.decisions)
+    assert all(bench.logic.outputs.codes[word] == before[word] for word in trim.WORDS if word != loop.word)
+    assert abs(bench.logic.outputs.codes[loop.word] - bench.plant.nulls[loop.word]) <= 1
+    assert bench.logic.state == State.LOCKED
+
+
+def test_rerun_clears_only_its_own_saturated_flag():
+    bench = locked_and_trimmed(NULLS | {"t180": 40.0, "k": -30.0})
+    assert bench.logic.read(Address.STATUS) >> logic.SATURATED_SHIFT == 0b10001
+    bench.plant.nulls["k"] = 1.2
+    bench.write(Address.RERUN, 4)
+    bench.step(2)
+    assert bench.logic.read(Address.STATUS) >> logic.SATURATED_SHIFT == 0b00001
+    bench.until(lambda x: x.trim_done, 2000)
+    status = bench.logic.read(Address.STATUS)
+    assert status >> logic.SATURATED_SHIFT == 0b00001 and status & logic.TRIM_SAT
+    assert abs(bench.logic.outputs.k - 1.2) <= 1
+
+
+def test_rerun_refused_outside_locked_or_with_an_override():
+    bench = Bench(StandIn(through(6)))
+    assert bench.logic.write(Address.RERUN, 0)
+    bench.logic.step([], 0)
+    assert bench.logic.state == State.OFF and bench.logic.rerun_written == 0
+    bench = cold(StandIn(through(6), nulls=NULLS))
+    bench.until(lambda x: x.state == State.TRIM, 600)
+    assert bench.logic.write(Address.RERUN, 1)
+    bench.step()
+    trim_run(bench)
+    for data in (5, 7, 0x100):
+        assert bench.logic.write(Address.RERUN, data)
+        bench.step()
+    bench.write(Address.CTRL, logic.ENABLE | logic.TRIM_BYPASS)
+    bench.step()
+    assert bench.logic.write(Address.RERUN, 0)
+    bench.step(3)
+    assert bench.logic.state == State.LOCKED
+
+
+def test_rerun_taken_as_the_lock_drops_is_dropped():
+    # a RERUN write accepted at the edge where lock drops reaches the sequencer in LOST
+    bench = locked_and_trimmed()
+    bench.plant.pin_ring(bench.plant.k, 0.03)
+    bench.plant.decisions.clear()
+    probe = copy.deepcopy(bench)
+    steps = 0
+    while probe.logic.state == State.LOCKED:
+        probe.step()
+        steps += 1
+    bench.step(steps - 1)
+    assert not bench.logic.write(Address.RERUN, 2)
+    bench.step()
+    assert bench.logic.state == State.LOST and bench.logic.rerun_written
+    bench.step(20)
+    assert bench.logic.state == State.LOST and not bench.plant.decisions
+
+
+def test_channel_write_restarts_every_word_from_0():
+    bench = locked_and_trimmed()
+    assert bench.logic.outputs.codes != ZEROS
+    bench.write(Address.CHANNEL, 10)
+    bench.step()
+    kept = bench.logic.outputs.codes
+    bench.until(lambda x: x.state == State.TRIM, 700)
+    assert bench.logic.outputs.codes == ZEROS
+    assert bench.states[-2] == State.ACQUIRE
+    # the codes are held through the relock and jump to 0 only at the trim's start
+    assert kept != ZEROS
+    bench.plant.decisions.clear()
+    trim_run(bench)
+    assert bench.logic.outputs.codes == replayed(StandIn(through(6), nulls=NULLS)).codes
 
 
 # APB
@@ -498,14 +650,14 @@ def test_trim_override_of_minus_16_is_taken_as_minus_15():
 RESET_VALUES = {
     Address.CTRL: 0, Address.CHANNEL: 10, Address.STATUS: 0, Address.BAND: 0,
     Address.TRIM: 0x000F0F00, Address.COUNT: 0, Address.OVERRIDE: 0, Address.ID: 0x534C4951,
+    Address.CODES: 0, Address.OVERRIDE_CODES: 0, Address.RERUN: 0,
 }
 
 
 def test_reset_values():
     unit = Logic()
     assert {addr: unit.read(addr) for addr in Address} == RESET_VALUES
-    assert unit.outputs == logic.Controls(en=0, pump_en=0, preset=0, band=0, ndiv=2, code=0, chop=0,
-                                          dclk=0)
+    assert unit.outputs == IDLE_OUTPUTS
     unit.write(Address.CTRL, 0x1F)
     unit.step([], 0)
     unit.write(Address.CHANNEL, 12)
@@ -516,22 +668,26 @@ def test_reset_values():
 
 def test_read_back_of_every_register():
     unit = Logic()
-    for addr, data in ((Address.CTRL, 0xFFFFFFFE), (Address.CHANNEL, 13), (Address.OVERRIDE, 0xFFFFFFFF)):
+    for addr, data in ((Address.CTRL, 0xFFFFFFFE), (Address.CHANNEL, 13), (Address.OVERRIDE, 0xFFFFFFFF),
+                       (Address.OVERRIDE_CODES, 0xFFFFFFFF)):
         assert not unit.write(addr, data)
         unit.step([], 0)
     assert unit.read(Address.CTRL) == 0x1E
     assert unit.read(Address.CHANNEL) == 13
     assert unit.read(Address.OVERRIDE) == 0x1F0F
+    assert unit.read(Address.OVERRIDE_CODES) == 0x1F3F3F3F
+    assert logic.unpack_codes(unit.read(Address.OVERRIDE_CODES)) == {"t180": -1, "t270": -1, "u180": -1, "k": -1}
     assert unit.read(Address.ID) == 0x534C4951
 
     # read-only registers ignore writes
-    for addr in (Address.BAND, Address.TRIM, Address.COUNT, Address.ID):
+    for addr in (Address.BAND, Address.TRIM, Address.COUNT, Address.ID, Address.CODES):
         assert not unit.write(addr, 0x5A5A5A5A)
         unit.step([], 0)
     assert unit.read(Address.BAND) == 0
     assert unit.read(Address.TRIM) == 0x000F0F00
     assert unit.read(Address.COUNT) == 0
     assert unit.read(Address.ID) == 0x534C4951
+    assert unit.read(Address.CODES) == 0
 
 
 def test_status_and_band_read_while_searching():
@@ -546,7 +702,7 @@ def test_status_and_band_read_while_searching():
     assert bench.logic.read(Address.COUNT) == 30
 
 
-@pytest.mark.parametrize("addr", [0x01, 0x02, 0x03, 0x20, 0x24, 0x80, 0xFC, 0xFF])
+@pytest.mark.parametrize("addr", [0x01, 0x02, 0x03, 0x22, 0x2C, 0x30, 0x80, 0xFC, 0xFF])
 def test_pslverr_on_unmapped_addresses(addr):
     unit = Logic()
     assert unit.pslverr(addr)

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sliq import loop, model, trim
-from sliq.model import Controls, Engine, LinearLoop, ModelError, Params, Tuning
+from sliq import loop, model
+from sliq.logic import Controls
+from sliq.model import Engine, LinearLoop, ModelError, Params, Tuning
 from sliq.plant import Plant
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_params_example.json"
@@ -28,8 +29,9 @@ def flat(up=20e-6, dn=20e-6, curve_gain=0.9):
     return Params.from_dict(found)
 
 
-def running(band=4, ndiv=4, pump_en=1, preset=0, en=1, code=0, chop=0, dclk=0):
-    return Controls(en=en, pump_en=pump_en, preset=preset, band=band, ndiv=ndiv, code=code, chop=chop, dclk=dclk)
+def running(band=4, ndiv=4, pump_en=1, preset=0, en=1):
+    return Controls(en=en, pump_en=pump_en, preset=preset, band=band, ndiv=ndiv, t180=0, c=0, t270=0, u180=0, k=0,
+                    qs_en=0, qs_mode=0, qs_swap=0, det_sel=0, chop=0, dclk=0)
 
 
 def phase_error(fb_times):
@@ -405,75 +407,6 @@ def test_pinned_ring_and_forced_feedback():
     found = [forced.cycle(running(en=0 if k < 2 else 1))[0] for k in range(6)]
     assert found[:3] == [[], [], []]
     assert all(times == [pytest.approx(T - 150e-12)] for times in found[3:])
-
-
-def test_comparator_latches_on_the_rising_edge_of_dclk():
-    params = Params.load(EXAMPLE)
-    plant = Plant(params, null_code=2)
-    plant.cycle(running(code=5))
-    assert plant.dout == 0
-    assert plant.cycle(running(code=5, dclk=1))[1] == 1
-    assert plant.cycle(running(code=-5, dclk=1))[1] == 1
-    assert plant.cycle(running(code=-5, dclk=0))[1] == 1
-    assert plant.cycle(running(code=-5, dclk=1))[1] == 0
-    plant.cycle(running(code=-5, chop=1))
-    assert plant.cycle(running(code=-5, chop=1, dclk=1))[1] == 1
-
-
-def test_detector_slope_in_volts_a_code():
-    params = Params.load(EXAMPLE)
-    slope = 2 * 0.7 * 0.6 / 180
-    # an offset of 1.5 codes moves the straight trip point from the null to 1.5 codes below it
-    plant = Plant(params, comparator_offset_v=1.5 * slope)
-    assert [plant.decision(code, 0) for code in (-2, -1)] == [0, 1]
-    assert [plant.decision(code, 1) for code in (1, 2)] == [1, 0]
-
-
-@pytest.mark.parametrize("null, offset_codes", [(0, 0.0), (6, 3.4), (6, -3.4), (-9, 2.2), (-9, -2.2), (4, 7.6)])
-def test_trim_loop_settles_on_the_null_code(null, offset_codes):
-    params = Params.load(EXAMPLE)
-    slope = 2 * params.vdd * params.trim_step_deg / 180
-    plant = Plant(params, null_code=null, comparator_offset_v=offset_codes * slope)
-    result = trim.run(plant.decision)
-    assert result.code == null
-    assert not result.saturated
-
-
-# cold start
-
-@pytest.mark.parametrize("channel, band", [(10, 7), (11, 5), (12, 4), (13, 3)])
-def test_cold_start_locks_every_channel(channel, band):
-    params = Params.load(EXAMPLE)
-    found = model.cold_start(params, channel)
-    assert found.locked and not found.band_fail and not found.retried
-    assert found.band == band
-    assert found.lock_time_s < 5e-6
-    assert found.cycles == round(found.lock_time_s / T)
-    assert 0.3 * 0.7 <= found.vctrl_at_lock <= 0.7 * 0.7
-    assert found.vctrl_at_lock == pytest.approx(model.lock_point(params, channel, band), abs=5e-3)
-
-
-def test_cold_start_that_cannot_lock_fails():
-    params = Params.load(EXAMPLE)
-    found = model.cold_start(params, 12, frequency_scale=0.5)
-    assert not found.locked and found.band_fail
-    assert math.isinf(found.lock_time_s)
-
-
-def test_cold_start_stops_at_the_cycle_limit_as_a_failure():
-    found = model.cold_start(Params.load(EXAMPLE), 12, cycle_limit=300)
-    assert not found.locked and not found.band_fail
-    assert found.cycles == 300
-    assert not found.lock_time_s < 5e-6
-
-
-def test_cold_start_cost():
-    """1000 cycles with the pump on for most of every period, the dearest case for the engine."""
-    params = Params.load(EXAMPLE)
-    before = time.process_time()
-    found = model.cold_start(params, 12, cycle_limit=1000, frequency_scale=0.5)
-    assert found.cycles == 1000
-    assert time.process_time() - before < 1.0
 
 
 # agreement figure

@@ -164,17 +164,24 @@ def test_calibration_holds_later_words_at_mid_code_and_earlier_at_their_results(
         assert all(codes[word] == found.codes[word] for word in trim.WORDS[:index])
 
 
-def test_each_order_has_its_first_decision_a_period_after_a_change():
+def test_each_order_has_its_first_decision_52_ns_after_a_change():
     found = trim.calibrate(linear_loops(NULLS, offset_mv=5.0))
     assert found.settle_ok()
+    assert found.changes[0] == 0.0
+    assert [decision.edge for decision in found.decisions] == list(range(found.edges))
+    for decision in found.decisions:
+        time = decision.time_ns
+        assert time == 52.0 + 64.0 * decision.edge
+        assert time - max(change for change in found.changes if change < time) in (52.0, 116.0)
     for loop in trim.LOOPS:
-        first = next(decision for decision in found.decisions if decision.loop == loop.name)
-        time = first.edge * 64.0
-        assert time - max(change for change in found.changes if change < time) == 60.0
+        for order in trim.ORDERS:
+            first = next(decision for decision in found.decisions
+                         if decision.loop == loop.name and decision.order == order)
+            assert first.time_ns - max(change for change in found.changes if change < first.time_ns) == 52.0
     assert found.time_ns == found.edges * 64.0
     # a restart that moves the code 10 ns before a decision is what the rule forbids
     late = trim.Calibration(found.results, found.decisions, found.codes,
-                            found.changes + (found.decisions[3].edge * 64.0 - 10.0,))
+                            found.changes + (found.decisions[3].time_ns - 10.0,))
     assert not late.settle_ok()
 
 

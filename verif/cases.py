@@ -13,6 +13,11 @@ BAND_STEP_CHANNEL = 12
 
 STATES = ("off", "preset", "search", "acquire", "trim", "locked", "lost", "fail")
 
+# nulls of the calibration words in codes, off every code so that no decision sits on a tie
+NULLS = {"t180": 3.4, "c": -2.3, "t270": 5.6, "u180": -4.2, "k": 2.7}
+# the restarts' nulls: the ring's as in the stale-average example, the rest well off code 0
+RESTART_NULLS = {"t180": 12.3, "c": 5.2, "t270": -6.4, "u180": 3.6, "k": -4.3}
+
 
 @dataclass(frozen=True)
 class Case:
@@ -55,6 +60,37 @@ def _pins():
         yield Case(f"ring_pinned_{label}_{mode}", "pinned", options={"share": share, "auto": auto})
 
 
+def _trims():
+    # one loop saturating, by a null past its word's range or a sensor offset past it
+    for name, word, null, end in (("delay180", "t180", 40.0, "high"), ("ring", "c", -19.4, "low"),
+                                  ("delay270", "t270", -37.5, "low"), ("duty180", "u180", 36.2, "high"),
+                                  ("wck", "k", -21.6, "low")):
+        yield Case(f"trim_saturates_{name}_{end}", "trim_saturates",
+                   options={"loop": name, "nulls": NULLS | {word: null}, "end": end})
+    yield Case("trim_saturates_ring_by_sensor_offset", "trim_saturates",
+               options={"loop": "ring", "nulls": NULLS, "end": "both",
+                        "sensor_offsets_mv": {(1, 0): 40.0, (1, 1): 40.0}})
+
+    # offsets that the two orders cancel
+    yield Case("trim_sensor_offset_plus_ring", "trim_offset",
+               options={"nulls": NULLS, "sensor_offsets_mv": {(1, 0): 9.0, (1, 1): 9.0}})
+    yield Case("trim_sensor_offset_minus_delay270", "trim_offset",
+               options={"nulls": NULLS, "sensor_offsets_mv": {(2, 0): -6.0, (2, 1): -6.0}})
+    yield Case("trim_comparator_offset_plus_9mv", "trim_offset",
+               options={"nulls": NULLS, "comparator_offset_mv": 9.0})
+    yield Case("trim_comparator_offset_minus_9mv", "trim_offset",
+               options={"nulls": NULLS, "comparator_offset_mv": -9.0})
+
+    # restarts with the codes near the nulls and the averagers' lag
+    for restart in ("channel", "relock"):
+        yield Case(f"trim_restart_after_{restart}", "trim_restart",
+                   options={"nulls": RESTART_NULLS, "comparator_offset_mv": 2.0, "restart": restart})
+
+    yield Case("trim_rerun_duty180", "trim_rerun", options={"nulls": NULLS, "loop": 3, "drift": 4.6})
+    yield Case("trim_rerun_wck", "trim_rerun", options={"nulls": NULLS, "loop": 4, "drift": -3.5})
+    yield Case("trim_override_and_bypass", "trim_override", options={"nulls": NULLS})
+
+
 def _cases():
     yield Case("reset_at_time_zero", "time_zero", channel=10)
     yield from _cold_starts()
@@ -63,10 +99,7 @@ def _cases():
                options={"side": "slow", "restart": "channel"})
     yield Case("calibration_fail_fast_ring", "calibration_fail",
                options={"side": "fast", "restart": "enable"})
-    yield Case("trim_saturates_high", "trim_saturates", options={"null_code": 18})
-    yield Case("trim_saturates_low", "trim_saturates", options={"null_code": -18})
-    yield Case("trim_offset_plus_14mv", "trim_offset", options={"offset_v": 0.014, "null_code": 5})
-    yield Case("trim_offset_minus_14mv", "trim_offset", options={"offset_v": -0.014, "null_code": -4})
+    yield from _trims()
     yield from _pins()
     yield Case("fb_ref_plus_50ps", "fb_near_ref", options={"offset_s": 50e-12})
     yield Case("fb_ref_minus_50ps", "fb_near_ref", options={"offset_s": -50e-12})

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from cocotb.triggers import ReadOnly, Timer
 
+from sliq import trim
 from sliq.logic import Address, Controls, Logic, State
 
 PERIOD_PS = 4000
@@ -13,19 +14,32 @@ DRIVE_PS = 500
 PERIOD_S = PERIOD_PS * 1e-12
 
 # the model's registers at the edge last sampled, one edge behind the stepped model
-Seen = namedtuple("Seen", "state status band code")
+Seen = namedtuple("Seen", "state status band codes")
+
+# offset-binary widths of the calibration words on the ports; the ring's c goes out as qa and qb
+WORD_WIDTHS = {"t180": 6, "t270": 6, "u180": 6, "k": 5}
+SELECTOR = ("qs_en", "qs_mode", "qs_swap", "det_sel", "chop")
 
 OUTPUTS = (
     "prdata", "pready", "pslverr", "en", "pump_en", "preset", "band", "ndiv",
-    "qa", "qb", "chop", "dclk", "locked",
+    "qa", "qb", *WORD_WIDTHS, *SELECTOR, "dclk", "locked",
 )
 RESET_VALUES = {
-    "pready": 1, "en": 0, "pump_en": 0, "preset": 0, "band": 0, "ndiv": 2,
-    "qa": 15, "qb": 15, "chop": 0, "dclk": 0, "locked": 0,
+    "pready": 1, "en": 0, "pump_en": 0, "preset": 0, "band": 0, "ndiv": 2, "qa": 15, "qb": 15,
+    **{word: 1 << (width - 1) for word, width in WORD_WIDTHS.items()}, **{name: 0 for name in SELECTOR},
+    "dclk": 0, "locked": 0,
 }
+
+
+def port_words(codes):
+    """{port: level} of the calibration words at {word: code}."""
+    words = {word: codes[word] + (1 << (width - 1)) for word, width in WORD_WIDTHS.items()}
+    return words | {"qa": 15 + codes["c"], "qb": 15 - codes["c"]}
 
 # errors kept a case, past which only the count grows
 KEPT_ERRORS = 12
+# the averagers' wait before a strobe, in cycles after a code or selector change
+SETTLE_CYCLES = 8
 
 
 class BenchError(RuntimeError):
@@ -63,13 +77,14 @@ class Bench:
         self.access = None
         self.sweep_waiting = False
         self.state = State.OFF
-        self.seen = Seen(State.OFF, 0, 0, 0)
+        self.seen = Seen(State.OFF, 0, 0, {word: 0 for word in trim.WORDS})
 
         self.rst_n = 0
         self.reset_change = None
 
         self.fb_fall = None
         self.last_rise = None
+        self.steady = 0
 
     # failures of the case
     def fail(self, message):
@@ -103,25 +118,33 @@ class Bench:
         return values
 
     def controls(self, now):
-        names = ("en", "pump_en", "preset", "band", "ndiv", "qa", "chop", "dclk")
+        names = ("en", "pump_en", "preset", "band", "ndiv", "qa", *WORD_WIDTHS, *SELECTOR, "dclk")
         if any(now[name] is None for name in names):
             raise BenchError(f"cycle {self.cycle}: unknown outputs leave the plant without controls")
+        codes = {word: now[word] - (1 << (width - 1)) for word, width in WORD_WIDTHS.items()}
         return Controls(en=now["en"], pump_en=now["pump_en"], preset=now["preset"], band=now["band"],
-                        ndiv=now["ndiv"], code=now["qa"] - 15, chop=now["chop"], dclk=now["dclk"])
+                        ndiv=now["ndiv"], c=now["qa"] - 15, **codes,
+                        **{name: now[name] for name in SELECTOR}, dclk=now["dclk"])
 
     def compare(self, now):
         model = self.logic.outputs
         expected = {
             "en": model.en, "pump_en": model.pump_en, "preset": model.preset, "band": model.band,
-            "ndiv": model.ndiv, "qa": 15 + model.code, "qb": 15 - model.code, "chop": model.chop,
+            "ndiv": model.ndiv, **port_words(model.codes), **{name: getattr(model, name) for name in SELECTOR},
             "dclk": model.dclk, "locked": self.logic.locked, "pready": 1,
         }
         for name, value in expected.items():
             if now[name] is not None and now[name] != value:
                 self.fail(f"{name} = {now[name]}, model {value}")
 
-        # pump off under preset and for a cycle after a band or divider change
+        # every strobe comes SETTLE_CYCLES or more after the codes and the selector last moved
         before = self.previous or now
+        settings = ("qa", "qb", *WORD_WIDTHS, *SELECTOR)
+        self.steady = self.steady + 1 if all(now[name] == before[name] for name in settings) else 0
+        if now["dclk"] and not before["dclk"] and self.steady < SETTLE_CYCLES:
+            self.fail(f"comparator strobed {4 * self.steady} ns after a code or selector change")
+
+        # pump off under preset and for a cycle after a band or divider change
         if now["pump_en"] and (now["preset"] or now["band"] != before["band"] or now["ndiv"] != before["ndiv"]):
             self.fail(f"pump_en high with preset {now['preset']}, band {before['band']} to "
                       f"{now['band']}, ndiv {before['ndiv']} to {now['ndiv']}")
@@ -220,7 +243,7 @@ class Bench:
         else:
             self.check_reset_values(now, "in reset")
         logic = self.logic
-        self.seen = Seen(State(logic.state), logic.status(), logic.search.band, logic.trim.code)
+        self.seen = Seen(State(logic.state), logic.status(), logic.search.band, dict(logic.trim.codes))
         for monitor in self.monitors:
             monitor(self, now)
 

@@ -8,9 +8,10 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
+from sliq import trim
 from sliq.logic import (
-    AUTO_RELOCK, BAND_FAIL, BAND_OVR, ENABLE, LOCKED, LOSS_OF_LOCK, TRIM_BYPASS, TRIM_DONE,
-    TRIM_OVR, TRIM_SAT, Address, State,
+    AUTO_RELOCK, BAND_FAIL, BAND_OVR, ENABLE, LOCKED, LOSS_OF_LOCK, SATURATED_SHIFT, TRIM_BYPASS,
+    TRIM_DONE, TRIM_OVR, TRIM_SAT, Address, State, pack_codes,
 )
 from sliq.model import Params
 from sliq.plant import Plant
@@ -22,7 +23,7 @@ RECORD = Path(os.environ.get("SLIQ_LOGIC_RECORD", "logic_record.json"))
 
 # cycle limits, 4 ns each
 LOCK_LIMIT = 1250          # 5 us from the ENABLE write
-TRIM_LIMIT = 1200          # two settled orders from the farthest code, 16 cycles a decision
+TRIM_LIMIT = 5200          # five loops, each two orders across its range, 16 cycles a decision
 FAIL_LIMIT = 1600          # preset, search, two acquisitions and the retry's preset
 REQUALIFY_LIMIT = 2500
 WINDOW_LIMIT = 4 * 32 + 4  # four lock windows from ACQUIRE and the count's pipeline
@@ -145,7 +146,7 @@ async def lock_fully(bench, case, note, ctrl=ENABLE):
         return False
     if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "after lock") is None:
         return False
-    note["code"] = bench.seen.code
+    note["codes"] = dict(bench.seen.codes)
     return True
 
 
@@ -247,30 +248,146 @@ async def calibration_fail(dut, case, note):
         expect_status(bench, BAND_FAIL, False, "after the restart")
 
 
+def calibration_hooks(case):
+    return {name: case.options[name] for name in ("nulls", "sensor_offsets_mv", "comparator_offset_mv")
+            if name in case.options}
+
+
+def saturated_loops(bench):
+    return bench.seen.status >> SATURATED_SHIFT & 0x1F
+
+
+def near_nulls(bench, nulls, words, what):
+    codes = bench.seen.codes
+    for word in words:
+        if abs(codes[word] - nulls[word]) > 1:
+            bench.fail(f"{word} = {codes[word]} {what}, null {nulls[word]}")
+
+
 async def trim_saturates(dut, case, note):
     corner_params = params(case.corner)
-    bench = await new_case(case, null_code=case.options["null_code"])
+    options = case.options
+    index = [loop.name for loop in trim.LOOPS].index(options["loop"])
+    loop = trim.LOOPS[index]
+    bench = await new_case(case, **calibration_hooks(case))
     await start(bench, case.channel)
     if not await lock_and_check(bench, case, note):
         return
     bench.monitors += [holds_locked, window_while_locked(corner_params)]
     if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "in trim") is None:
         return
-    note["code"] = bench.seen.code
+    codes = bench.seen.codes
+    note["codes"] = codes
     expect_status(bench, TRIM_SAT | TRIM_DONE | LOCKED, True, "after a saturating trim")
+    if saturated_loops(bench) != 1 << index:
+        bench.fail(f"saturated flags {saturated_loops(bench):05b}, only loop {index} expected")
+    end = {"high": loop.highest, "low": loop.lowest}.get(options["end"])
+    if end is not None and codes[loop.word] != end:
+        bench.fail(f"{loop.word} = {codes[loop.word]}, not its end code {end}")
+    near_nulls(bench, options["nulls"], [word for word in trim.WORDS if word != loop.word], "after the trim")
     await bench.run(HOLD)
 
 
 async def trim_offset(dut, case, note):
-    null_code = case.options["null_code"]
-    bench = await new_case(case, null_code=null_code, comparator_offset_v=case.options["offset_v"])
+    bench = await new_case(case, **calibration_hooks(case))
     if not await lock_fully(bench, case, note):
         return
-    code = bench.seen.code
-    if abs(code - null_code) > 1:
-        bench.fail(f"trim code {code}, null code {null_code}")
+    near_nulls(bench, case.options["nulls"], trim.WORDS, "after the trim")
     expect_status(bench, TRIM_DONE, True, "after trim")
     expect_status(bench, TRIM_SAT, False, "after trim")
+
+
+async def trim_restart(dut, case, note):
+    nulls, restart = case.options["nulls"], case.options["restart"]
+    bench = await new_case(case, **calibration_hooks(case))
+    if not await lock_fully(bench, case, note, ENABLE | AUTO_RELOCK):
+        return
+    near_nulls(bench, nulls, trim.WORDS, "after the first trim")
+    if restart == "channel":
+        await bench.write(Address.CHANNEL, case.channel)
+    else:
+        pin(bench.plant, 0.03)
+        await wait_state(bench, State.PRESET, 100, "after the pin")
+        pin(bench.plant, None)
+    if await wait_state(bench, State.TRIM, LOCK_LIMIT, f"after the {restart}") is None:
+        return
+    if await wait_state(bench, State.LOCKED, TRIM_LIMIT, f"in the trim after the {restart}") is None:
+        return
+    note["codes"] = bench.seen.codes
+    near_nulls(bench, nulls, trim.WORDS, f"after the trim that followed the {restart}")
+    expect_status(bench, TRIM_DONE, True, "after the restarted trim")
+    expect_status(bench, TRIM_SAT, False, "after the restarted trim")
+
+
+async def trim_rerun(dut, case, note):
+    nulls, index = case.options["nulls"], case.options["loop"]
+    loop = trim.LOOPS[index]
+    bench = await new_case(case, **calibration_hooks(case))
+    if not await bench.write(Address.RERUN, index):
+        bench.fail("no pslverr on a RERUN write in OFF")
+    if not await lock_fully(bench, case, note):
+        return
+    before = dict(bench.seen.codes)
+    if not await bench.write(Address.RERUN, len(trim.LOOPS)):
+        bench.fail(f"no pslverr on a RERUN write of loop {len(trim.LOOPS)}")
+
+    # the loop's null drifts, and only that loop runs again
+    moved = nulls | {loop.word: nulls[loop.word] + case.options["drift"]}
+    bench.plant.nulls[loop.word] = moved[loop.word]
+    if await bench.write(Address.RERUN, index):
+        bench.fail(f"pslverr on a RERUN write of loop {index} in LOCKED")
+        return
+    if await wait_state(bench, State.TRIM, 2, "after the RERUN write") is None:
+        return
+    expect_status(bench, TRIM_DONE, False, "while the rerun runs")
+    if not await bench.write(Address.RERUN, index):
+        bench.fail("no pslverr on a RERUN write in TRIM")
+    if await wait_state(bench, State.LOCKED, TRIM_LIMIT, "in the rerun") is None:
+        return
+    codes = bench.seen.codes
+    note["code"] = codes[loop.word]
+    for word in trim.WORDS:
+        if word != loop.word and codes[word] != before[word]:
+            bench.fail(f"{word} moved from {before[word]} to {codes[word]} in a rerun of loop {index}")
+    near_nulls(bench, moved, [loop.word], "after the rerun")
+    expect_status(bench, TRIM_DONE | LOCKED, True, "after the rerun")
+    expect_status(bench, TRIM_SAT, False, "after the rerun")
+
+
+async def trim_override(dut, case, note):
+    bench = await new_case(case, **calibration_hooks(case))
+    wanted = {"t180": -32, "c": -15, "t270": 31, "u180": -7, "k": 15}
+
+    def no_strobe(bench, now):
+        if now["dclk"] or now["qs_en"]:
+            bench.fail(f"dclk {now['dclk']}, qs_en {now['qs_en']} with the trim overridden")
+    bench.monitors.append(no_strobe)
+
+    # the ring's -16 is taken as -15
+    await bench.write(Address.OVERRIDE, 0x10 << 8)
+    await bench.write(Address.OVERRIDE_CODES, pack_codes(wanted))
+    await start(bench, case.channel, ENABLE | TRIM_OVR)
+    if await wait_state(bench, State.LOCKED, LOCK_LIMIT, "with TRIM_OVR") is None:
+        return
+    await bench.run(2)
+    if bench.seen.codes != wanted:
+        bench.fail(f"TRIM_OVR gave codes {bench.seen.codes}, not {wanted}")
+    expect_status(bench, TRIM_DONE, False, "with TRIM_OVR")
+    if not await bench.write(Address.RERUN, 0):
+        bench.fail("no pslverr on a RERUN write with TRIM_OVR")
+
+    # bypass from the overridden codes: a restart loads every code 0
+    await bench.write(Address.CTRL, ENABLE | TRIM_BYPASS)
+    await bench.write(Address.CHANNEL, case.channel)
+    await wait_state(bench, State.PRESET, CHANNEL_EFFECT, "after the CHANNEL write")
+    if await wait_state(bench, State.LOCKED, LOCK_LIMIT, "with TRIM_BYPASS") is None:
+        return
+    await bench.run(2)
+    if any(bench.seen.codes.values()):
+        bench.fail(f"TRIM_BYPASS gave codes {bench.seen.codes}")
+    expect_status(bench, TRIM_DONE, False, "with TRIM_BYPASS")
+    if not await bench.write(Address.RERUN, 0):
+        bench.fail("no pslverr on a RERUN write with TRIM_BYPASS")
 
 
 async def pinned(dut, case, note):
@@ -279,7 +396,7 @@ async def pinned(dut, case, note):
     ctrl = ENABLE | (AUTO_RELOCK if auto else 0)
     if not await lock_fully(bench, case, note, ctrl):
         return
-    code = bench.seen.code
+    codes = dict(bench.seen.codes)
     await bench.run(64)
 
     pin(bench.plant, share)
@@ -303,9 +420,9 @@ async def pinned(dut, case, note):
             bench.fail(f"state {bench.seen.state.name} after the loss, not LOST")
         if await wait_locked(bench, REQUALIFY_LIMIT, "after the ring came back") is None:
             return
-        if bench.seen.state != State.LOCKED or bench.seen.code != code:
-            bench.fail(f"requalified to {bench.seen.state.name} with code {bench.seen.code}, "
-                       f"not LOCKED with code {code}")
+        if bench.seen.state != State.LOCKED or bench.seen.codes != codes:
+            bench.fail(f"requalified to {bench.seen.state.name} with codes {bench.seen.codes}, "
+                       f"not LOCKED with codes {codes}")
 
     # LOSS_OF_LOCK is sticky until written 1
     await bench.write(Address.STATUS, 0)
@@ -387,21 +504,21 @@ async def reset_in_state(dut, case, note):
 
 async def mixed(dut, case, note):
     bench = await new_case(case)
-    for address, data in ((0x20, 5), (0x03, 1), (Address.CHANNEL, 9), (Address.CHANNEL, 14)):
+    for address, data in ((0x2C, 5), (0x03, 1), (Address.CHANNEL, 9), (Address.CHANNEL, 14)):
         if not await bench.write(address, data):
             bench.fail(f"no pslverr on the write of {data} to {address:#04x}")
-    if not (await bench.transfer(Transfer(0x24))).pslverr:
-        bench.fail("no pslverr on the read of 0x24")
+    if not (await bench.transfer(Transfer(0x30))).pslverr:
+        bench.fail("no pslverr on the read of 0x30")
     if await bench.read(Address.ID) != 0x534C4951:
         bench.fail("ID is not SLIQ")
-    for address in (Address.STATUS, Address.BAND, Address.TRIM, Address.COUNT, Address.ID):
+    for address in (Address.STATUS, Address.BAND, Address.TRIM, Address.COUNT, Address.ID, Address.CODES):
         await bench.write(address, 0xFFFFFFFF)
     await bench.sweep()
 
     # lock with auto-relock and trim, then loss of lock
     if not await lock_fully(bench, case, note, ENABLE | AUTO_RELOCK):
         return
-    band, code = bench.seen.band, bench.seen.code
+    band, code = bench.seen.band, bench.seen.codes["c"]
     pin(bench.plant, 0.03)
     await wait_state(bench, State.PRESET, 100, "after the pin")
     pin(bench.plant, None)
@@ -413,8 +530,8 @@ async def mixed(dut, case, note):
     await bench.write(Address.OVERRIDE, band | ((code + 2) & 0x1F) << 8)
     await bench.write(Address.CTRL, ENABLE | BAND_OVR | TRIM_OVR)
     await wait_state(bench, State.LOCKED, LOCK_LIMIT, "with both overrides")
-    if bench.seen.code != code + 2:
-        bench.fail(f"TRIM_OVR gave code {bench.seen.code}, not {code + 2}")
+    if bench.seen.codes != {word: 0 for word in trim.WORDS} | {"c": code + 2}:
+        bench.fail(f"TRIM_OVR gave codes {bench.seen.codes}, not c = {code + 2} and 0 elsewhere")
     await bench.sweep()
 
     # trim bypass with a channel change, then ENABLE low in the middle of the search
@@ -435,7 +552,8 @@ async def mixed(dut, case, note):
 PROCEDURES = {
     "time_zero": time_zero, "cold_start": cold_start, "band_step": band_step,
     "calibration_fail": calibration_fail, "trim_saturates": trim_saturates,
-    "trim_offset": trim_offset, "pinned": pinned, "fb_near_ref": fb_near_ref,
+    "trim_offset": trim_offset, "trim_restart": trim_restart, "trim_rerun": trim_rerun,
+    "trim_override": trim_override, "pinned": pinned, "fb_near_ref": fb_near_ref,
     "channel_change": channel_change, "reset_in_state": reset_in_state, "mixed": mixed,
 }
 
