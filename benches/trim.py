@@ -516,9 +516,9 @@ def closed(seed, folder, first, second):
     """The chain with the comparator clocked at two decisions, the first through the sensor and the
     second on the write clock, each against the replay's decision there.
 
-    The trim logic is not built yet, so the codes, sensor, selector and chop are held at each
-    decision's state; where the latched decisions agree with the replay's, the circuit decides as
-    the replay does where the replay is least sure.
+    The codes, sensor, selector and chop are held at each decision's state rather than stepped by
+    the trim logic's sequence; where the latched decisions agree with the replay's, the circuit
+    decides as the replay does where the replay is least sure.
     """
     loops = {loop.name: loop for loop in trim.LOOPS}
     decisions = []

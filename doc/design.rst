@@ -189,9 +189,10 @@ first in the straight order and then with its input exchanged (the sensor's ``sw
 to 4, the comparator's ``chop`` for loop 5), and keeps the code midway between the two reversals,
 so what lies after the exchange cancels. A loop that reaches an end of its word in either order
 sets its saturated flag. The first decision of an order comes at least 32 ns after a code or
-selector change, for the averagers. ``sliq/trim.py`` (``calibrate()``) is the register-level model
-of this; the logic that runs it in the chip is not built yet (``calibration_logic`` in
-``signoff/pending``).
+selector change, for the averagers, and the logic gives it 52 ns. The logic (``sliq_trim``,
+``doc/logic.rst``, Trim loops) runs the five loops, and ``trim.Calibrator`` in ``sliq/trim.py``
+is the register-level model that both its model (``sliq/logic.py``) and the trim bench's replay
+(``calibrate()``) step, with the logic's timing.
 
 ``quad_sensor`` reads rising edges only, so its averages carry nothing of the phase outputs'
 duties (except in the duty mode, where that is what it reads). Pass gates straight at the phase
@@ -602,11 +603,17 @@ tristate PFD sets UP at the reference edge and DN at the feedback edge and clear
 time after both are set, the filter is solved exactly between events, and the ring's cycle count
 integrates f(band, vctrl(t)) to about 0.1 ps a period, with fb rising the divider delay after every
 N-th ring cycle. Preset pulls vctrl and the C1 node to vmid with the measured time constant, and en
-low holds vctrl at zero and stops the ring. ``sliq/plant.py`` wraps it with the duty detector
-(averaged difference 2·vdd·trim step/180 volts a code, plus a comparator offset) and the hooks the
-logic bench needs. A cold start steps the register-level logic model (``sliq/logic.py``) and the
-plant together from the ENABLE write until LOCKED, with a limit of 2500 reference cycles that
-counts as a failed start.
+low holds vctrl at zero and stops the ring. ``sliq/plant.py`` wraps it with the calibration's
+detector and the hooks the logic bench needs. For the loop that the selector, mode, swap and chop
+pick, the comparator's input is linear in that loop's word around a null of its own (0.8 to 2.2
+mV a code, the design's figures at 3.25 GHz), with an offset of the sensor for each mode and swap
+and one of the comparator. Each pair's difference passes two RC sections of 2 ns each (the
+averagers' 50 kΩ and 40 fF), stepped exactly over each reference period, and the comparator
+latches what they hold at the edge that raises ``dclk``. A cold start (``plant.cold_start()``)
+steps the register-level logic model (``sliq/logic.py``) and the plant together from the ENABLE
+write until LOCKED, with a limit of 2500 reference cycles that counts as a failed start. The
+imports run one way: ``sliq/logic.py`` and ``sliq/model.py`` import nothing from each other or
+from ``sliq/plant.py``, which uses both.
 
 Model bench
 ~~~~~~~~~~~
@@ -717,9 +724,21 @@ band step (9)                               ring scaled so the target crosses fr
                                             frequency to band 5's at typical, vctrl in the window
 calibration that can't succeed (2)          ring too slow or too fast for any band: BAND_FAIL, FAIL,
                                             pump off, then a restart that locks
-trim saturation (2)                         null code at +18 and -18: TRIM_SAT and TRIM_DONE, lock
-                                            held, vctrl in the window
-comparator offset ±14 mV (2)                final code equal to the null code
+trim saturation (6)                         each loop once, a null past the top or bottom of its
+                                            word, and the ring loop by a 40 mV sensor offset: only
+                                            its flag, TRIM_SAT and TRIM_DONE, the end code, the
+                                            other codes within one of their nulls, lock held
+sensor offset ±, comparator offset ±9 mV    every code within one of its null
+(4)
+restart after a channel write and after a   nonzero nulls, 2 mV comparator offset, 2 ns
+relock (2)                                  averagers: every code within one of its null after
+                                            both trims
+rerun of one loop while locked (2)          duty180 and wck after their nulls move: TRIM, then
+                                            LOCKED with only that word moved and within one of the
+                                            new null; pslverr in OFF, in TRIM and for loop 5
+overrides and bypass (1)                    TRIM_OVR loads five codes (c −16 as −15), then
+                                            TRIM_BYPASS with a restart gives every code 0; no
+                                            strobe, pslverr on RERUN
 ring pinned 0.5%, ±1.8%, ±3% off (8)        loss of lock within 2/ε cycles, relock with
                                             AUTO_RELOCK, LOST and requalification without it
 fb 50 ps after and before ref (2)           LOCKED after four windows and held
@@ -728,12 +747,15 @@ channel change while locked (3)             LOCKED and TRIM_DONE clear, pump off
 reset in every state (8), reset at time     outputs known and at reset values, then a full start
 zero (1)
 mixed sequence (1)                          every register and flag against the model
+every case                                  every strobe at least 8 cycles (32 ns) after the last
+                                            change of a code or the selector
 ==========================================  ========================================================
 
-In the logic bench of the whole ``.ci/run`` on two cores (2026-12-22; RTL in Icarus around the
-model, with the model bench's parameters from the schematic) every one of the 50 cases passed, with
-no unknown output, for 14 CPU seconds. Only the cold starts use the slow
-and fast parameters; the other cases run at typical.
+With the five trim loops (``signoff sim signoff/sliq.toml logic``, 2026-12-23; RTL in Icarus
+around the model, with the model bench's parameters from the schematic) every one of the 61 cases
+passed, with no unknown output, in 85130 cycles for 24.7 CPU seconds. The CPU table below is from
+the earlier ``.ci/run`` with the single trim loop (50 cases, 14 CPU seconds). Only the cold starts
+use the slow and fast parameters; the other cases run at typical.
 
 CPU cost
 --------

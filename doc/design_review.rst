@@ -8,10 +8,11 @@ specification and the changed plan worked cases through it, and added the cases 
 review of the first loop read the landed netlists, benches and waveforms, with short runs of
 single blocks, and added cases 11 to 19. The review of the corners, the logic and the wire-load
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
-holds those the calibration's circuits and trim bench answer (20, 21, 26 and 28 to 31), and cases
-22 to 25, 27, 32 and 33, on the logic, the lock detector, the band search, the model's ring and
-the jitter estimate, are not answered yet (``calibration_logic``, ``core_ring_offset`` and
-``model_lock_full_slow`` in ``signoff/pending``). The
+holds those the calibration's circuits, its logic and the trim bench answer (20 to 22, 26 and 28
+to 31), and cases 23 to 25, 27, 32 and 33, on the lock detector, the band search, the fb counter's
+reset, the model's ring and the jitter estimate, are not answered yet (``review_open``,
+``core_ring_offset`` and ``model_lock_full_slow`` in ``signoff/pending``). Of case 25, the
+synchroniser on dout is built (``doc/logic.rst``, Trim loops). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -261,6 +262,14 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Equal 2+2-fin inverters on both comparator outputs ahead of a NOR latch.
      - Trim bench row ``comparator_latch_states``: the threshold with the latch held high and low
        in every pair and order the loops read, every seed and corner.
+   * - 22
+     - A restarted trim decided on stale averages: the code jumped to 0 and the comparator
+       strobed on the same edge, while the averagers still held the old code.
+     - high
+     - Every start, rerun and decision leaves ``dclk`` low for 13 cycles (52 ns) before the next
+       strobe; the plant's averagers have two 2 ns sections.
+     - Logic bench: restarts after a channel write and a relock with nonzero nulls, and a check
+       in every case that each strobe comes 32 ns or more after a change.
    * - 26
      - The spec check's CPU left no room for the new loops.
      - medium

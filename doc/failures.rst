@@ -492,6 +492,21 @@ frequency to make every band miss channel 12, but the bands cover about 3:1 and 
 locked at 0.31 V. The bench now takes each scale from the corner's own range, at least a factor of
 2 and enough that the ring misses the target by 10% at both ends of the window.
 
+**A restarted trim decided on stale averages.** The single trim loop of the first design set its
+code to 0 and raised ``dclk`` on the same edge, so after a channel write or a relock the first
+decision read the averagers still settled on the old code, and with them the comparator's offset
+alone. The five-loop trim now starts in frame cycle 3, as if a decision had just been made, so
+``dclk`` stays low for 13 cycles (52 ns) after every start, and the plant's averagers have a lag
+(two sections of 2 ns) that makes a strobe on the edge of a change read the old code. A hand run
+of the logic bench (2026-12-23) on a copy of the RTL and the model patched to strobe on the
+start's own edge failed both restart cases: t180 settled at 7 against a null of 12.3, and the
+bench's check that every strobe comes 32 ns or more after a change failed at each start.
+
+**dout entered the logic unsynchronised.** The comparator's latch changes a fraction of a
+nanosecond after ``dclk`` rises, asynchronous to ``clk``, and the first trim took it straight into
+its code logic. It now passes two flops, and the decision is acted on three cycles after the
+strobe in the RTL, the model and ``calibrate()`` alike.
+
 Doubled wire loads
 ------------------
 

@@ -1,15 +1,16 @@
 SLIQ logic
 ==========
 
-The logic starts the loop, keeps it locked and trims quadrature. It runs on the 250 MHz reference
-(``clk``), with the APB port on the same clock, and only a 7-bit Gray counter runs on ``fb``. The
-SystemVerilog is in ``rtl/``, one module a file. The top ``sliq_logic`` holds the sequencer
-(``sliq_sequencer``), the band search (``sliq_band_search``), the fb counter
-(``sliq_fb_counter``), the lock detector (``sliq_lock_detect``), the trim loop (``sliq_trim``)
-and the APB registers (``sliq_apb_regs``). Every flop has an asynchronous active-low reset.
-``sliq/logic.py`` is the register-level model of the same logic, one ``step()`` a rising edge of
-``clk``, and the RTL must match it cycle for cycle on every output and register. The model's trim
-part is ``sliq/trim.py``, the same stepper that the trim bench replays.
+The logic starts the loop, keeps it locked and runs the calibration's five trim loops. It runs on
+the 250 MHz reference (``clk``), with the APB port on the same clock, and only a 7-bit Gray
+counter runs on ``fb``. The SystemVerilog is in ``rtl/``, one module a file. The top
+``sliq_logic`` holds the sequencer (``sliq_sequencer``), the band search (``sliq_band_search``),
+the fb counter (``sliq_fb_counter``), the lock detector (``sliq_lock_detect``), the trim loops
+(``sliq_trim``) and the APB registers (``sliq_apb_regs``). Every flop has an asynchronous
+active-low reset. ``sliq/logic.py`` is the register-level model of the same logic, one ``step()``
+a rising edge of ``clk``, and the RTL must match it cycle for cycle on every output and register.
+The model's trim part is ``trim.Calibrator`` in ``sliq/trim.py``, the same five-loop stepper that
+the trim bench replays through ``calibrate()``, with the same timing.
 
 Operation
 ---------
@@ -23,8 +24,8 @@ sequence below. Times are in reference cycles of 4 ns.
    target at vmid.
 #. ACQUIRE. ``preset`` drops, the pump comes on one cycle later and the PFD pulls the loop in.
    The lock detector starts from scratch here and asserts LOCKED after four exact windows.
-#. TRIM. The trim loop runs with the loop locked and leaves the code midway between its two
-   chop orders.
+#. TRIM. The five trim loops run one after another with the loop locked, each leaving its word
+   midway between its two orders.
 #. LOCKED. TRIM_DONE is set and the lock detector watches for drift.
 
 ``pump_en`` is low in every cycle in which ``preset`` is high or ``band`` or ``ndiv`` differs from
@@ -80,19 +81,68 @@ way clears LOCKED and sets LOSS_OF_LOCK. A ring 1.8% slow therefore drops lock w
 model, ``tests/test_logic.py``).
 The windows keep running while lock holds, so COUNT reads 32 every 32 cycles in a healthy loop.
 
-Trim loop
-~~~~~~~~~
+Trim loops
+~~~~~~~~~~
 
-While trimming, ``dclk`` runs at fref/16, high for the first 8 cycles of each 16-cycle frame, and
-it is low in every other state. ``dout`` is taken at the first rising edge of ``clk`` after
-``dclk`` rises, and the new code and ``chop`` appear after that same edge, so the averagers have
-15 cycles to settle before the next decision. The loop starts at code 0 with ``chop`` 0, steps the
-code one count a decision until a decision reverses the last step, then does the same with the
-comparator inputs swapped, starting where the first order stopped. An order that asks past code
-−15 or +15 stops there and sets TRIM_SAT. The final code is (s0 + s1 + 2) >> 2, with s0 and s1
-twice the codes the two orders settled on, which is their midpoint rounded half up. TRIM_DONE is
-set and the state moves to LOCKED at the last decision. With n decisions the trim takes
-16(n − 1) + 1 cycles.
+The five loops run in the order of the architecture, each on its own word and through the same
+comparator. A loop steps its word one code a decision until a decision reverses the last step,
+then does the same in the exchanged order, starting where the first order stopped, and keeps
+(s0 + s1 + 2) >> 2, with s0 and s1 twice the codes the two orders settled on. This is their
+midpoint rounded half up, and it cancels what lies after the exchange (the comparator's offset,
+and for the sensor's loops the sensor's own mismatch). An order that asks past an end of its word
+stops there and sets the loop's saturated flag. Loops are numbered from 0, as in RERUN and
+STATUS.SATURATED.
+
+====  ========  ====  ========  ====================  ====================  ===============
+Loop  Name      Word  Codes     Sensor mode, order 1  det_sel, chop         Step after high
+====  ========  ====  ========  ====================  ====================  ===============
+0     delay180  t180  −32..31   0, qs_swap 1          1, 0                  −1
+1     ring      c     −15..15   1, qs_swap 1          1, 0                  +1
+2     delay270  t270  −32..31   2, qs_swap 1          1, 0                  −1
+3     duty180   u180  −32..31   3, qs_swap 1          1, 0                  +1
+4     wck       k     −16..15   sensor off            0, chop 1 in order 1  −1
+====  ========  ====  ========  ====================  ====================  ===============
+
+"Step after high" is the code step after a high decision in the straight order; the exchanged
+order steps the other way. While a sensor loop runs, ``qs_en`` and ``det_sel`` are high,
+``qs_mode`` is the loop's mode and ``qs_swap`` is the order. The write-clock loop turns the
+sensor off and reads wck against wckb with ``chop`` as its order. Outside TRIM the sensor is off
+and ``det_sel``, ``chop`` and ``dclk`` are low.
+
+``dout`` comes from the comparator's latch, which is asynchronous to ``clk``, so it passes two
+synchroniser flops before the trim uses it. A frame is 16 cycles and ``dclk`` is high for its
+first 4. The comparator strobes as ``dclk`` rises after the edge that starts the frame (frame
+cycle 0), ``dout`` is taken by the first flop at the next edge, and the decision moves the code
+and the selector at the edge that ends frame cycle 2, three cycles (12 ns) after the strobe. The
+next strobe comes 13 cycles (52 ns) later. A start or a rerun sets frame cycle 3 as a decision
+does and keeps ``dclk`` low, so the first strobe of every loop and every order also comes 52 ns
+after the change before it, where the averagers need 32 ns. The same holds at a restart after a
+channel write or a relock, where every word jumps to 0 at the start while the averagers still
+hold the old codes. Each loop starts at the edge of the previous loop's last decision, with no
+idle frame.
+
+Every decision therefore takes exactly 16 cycles, and a loop with n decisions takes 16n cycles
+(64n ns). A full calibration of N decisions sets TRIM_DONE 16N cycles after the edge that entered
+TRIM. Each order needs one decision a code it moves plus the reversing one. The counts below come
+from ``trim.calibrate()`` on a linear detector (no lag, one unit a code), as the logic runs them:
+
+==========================================  ==========================  ========================
+Loop's input                                Decisions (6-bit, 5-bit)    Cycles (6-bit, 5-bit)
+==========================================  ==========================  ========================
+null at the start code, no offset           4, 4                        64, 64
+null 10 codes from the start, no offset     13, 13                      208, 208
+null past an end of the word                33 to 34, 17 to 18          528 to 544, 272 to 288
+offset past both ends (longest)             96 to 97, 47 to 49          1536 to 1552, 752 to 784
+==========================================  ==========================  ========================
+
+A full calibration with every null at code 0 takes 20 decisions (320 cycles, 1.28 µs), and the
+longest, with every order running to the far end, 386 decisions (6176 cycles, 24.7 µs).
+
+A full calibration, after lock and after every channel write or relock, starts every word at
+code 0, so its result does not depend on the codes of a channel it has left. A rerun of one loop
+(RERUN) starts that loop from its present code and holds the other four words. Its null has
+usually moved little since the last calibration (with temperature or supply), so it settles in a
+few decisions, and the word never swings through its range while the write clock is in use.
 
 Cold start
 ~~~~~~~~~~
@@ -113,8 +163,9 @@ Total                             510 to 882  2.04 to 3.53 µs
 
 Acquisition and detection together must fit the 500-cycle (2 µs) timeout, which bounds the total
 at 3.53 µs against the specification's 5 µs. A start that needs the retry takes at least 1110
-cycles (4.44 µs), which leaves 0.56 µs for acquisition on the alternate band. The trim runs after
-LOCKED and is not part of the lock time.
+cycles (4.44 µs), which leaves 0.56 µs for acquisition on the alternate band. The calibration
+runs after LOCKED and is not part of the lock time. It adds 1.28 to 24.7 µs before TRIM_DONE (see
+Trim loops).
 
 Special cases
 -------------
@@ -128,7 +179,7 @@ Retry and FAIL
 Loss of lock
   With AUTO_RELOCK set the sequence restarts at PRESET and searches and trims again. Without it
   the logic waits in LOST with the pump on, and the detector qualifies again over four windows.
-  LOCKED then returns and the state goes back to LOCKED with the trim code kept, or to TRIM if the
+  LOCKED then returns and the state goes back to LOCKED with the trim codes kept, or to TRIM if the
   loss had interrupted the trim.
 
 Channel change
@@ -139,42 +190,69 @@ Channel change
 Overrides
   BAND_OVR skips the search. The OVERRIDE band is loaded during PRESET and the logic goes straight
   to ACQUIRE, and a timeout there goes to FAIL with no retry, since there is no alternate. TRIM_OVR
-  loads the OVERRIDE code at lock and skips the trim loop (code −16 is taken as −15), and
-  TRIM_BYPASS skips it with code 0. TRIM_DONE stays low in both cases.
+  loads all five codes at lock (c from OVERRIDE, where −16 is taken as −15, and the other four
+  from OVERRIDE_CODES) and skips the trim loops, and TRIM_BYPASS skips them with every code 0.
+  TRIM_OVR wins when both are set. TRIM_DONE stays low in both cases, and the sensor and ``dclk``
+  stay off.
+
+Rerun of one loop
+  A RERUN write of a loop number 0 to 4 is taken only in LOCKED with TRIM_BYPASS and TRIM_OVR
+  clear. The sequencer sees it one edge after the write lands, goes to TRIM, clears TRIM_DONE and
+  that loop's saturated flag, runs the loop alone from its present code and returns to LOCKED with
+  TRIM_DONE set. A RERUN write in any other state (a trim running, not locked, OFF), with an
+  override set or of a number above 4 raises pslverr and changes nothing. A write that was taken
+  but meets a loss of lock, a CHANNEL write or ENABLE cleared at the sequencer's edge is dropped,
+  since the sequencer leaves LOCKED there. A loss of lock during a rerun is handled as in a full
+  trim, and without AUTO_RELOCK the requalification then runs the full calibration, since
+  TRIM_DONE is clear.
 
 ENABLE cleared
-  The logic goes to OFF at the next edge from any state, with LOCKED cleared and band, code and
-  ``chop`` at 0. The other flags keep the last run's result until ENABLE is set again.
+  The logic goes to OFF at the next edge from any state, with LOCKED cleared, band and every code
+  at 0 and the sensor, ``det_sel``, ``chop`` and ``dclk`` low. The other flags keep the last run's
+  result until ENABLE is set again.
 
 Ports
 -----
 
-=============================  =========  =====  ==========================================
-Port                           Direction  Width  Function
-=============================  =========  =====  ==========================================
-clk                            in         1      reference, 250 MHz, rising edge active
-rst_n                          in         1      asynchronous reset, active low
-fb                             in         1      feedback clock from the divider
-dout                           in         1      duty detector's latched decision
-psel, penable, pwrite          in         1      APB
-paddr                          in         8      APB byte address
-pwdata                         in         32     APB write data
-prdata                         out        32     APB read data, 0 outside reads
-pready                         out        1      always 1
-pslverr                        out        1      unmapped address or invalid CHANNEL write
-en                             out        1      bias, ring, divider and detector on
-pump_en                        out        1      charge pump on
-preset                         out        1      vctrl held at vmid
-band                           out        4      band code
-ndiv                           out        3      divider code, channel − 8
-qa, qb                         out        5      trim words, 15 + c and 15 − c
-chop                           out        1      comparator input order, 0 straight
-dclk                           out        1      comparator clock, fref/16 while trimming
-locked                         out        1      STATUS.LOCKED
-=============================  =========  =====  ==========================================
+The calibration words leave the logic as the analog core takes them (``spice/sliq_core.sp``):
+offset binary with code 0 at the word's middle (100000 for a 6-bit word, 10000 for ``k``), bit 0
+of a port on the core's ``_0`` pin. The ring's code c goes out as the two 5-bit words qa and qb.
+
+=====================  =========  =====  ===============================================  ======================
+Port                   Direction  Width  Function                                         sliq_core pins
+=====================  =========  =====  ===============================================  ======================
+clk                    in         1      reference, 250 MHz, rising edge active           ref
+rst_n                  in         1      asynchronous reset, active low
+fb                     in         1      feedback clock from the divider                  fb
+dout                   in         1      comparator's latched decision, asynchronous      dout
+psel, penable, pwrite  in         1      APB
+paddr                  in         8      APB byte address
+pwdata                 in         32     APB write data
+prdata                 out        32     APB read data, 0 outside reads
+pready                 out        1      always 1
+pslverr                out        1      unmapped address or refused write
+en                     out        1      bias, ring, divider and detector on              en
+pump_en                out        1      charge pump on                                   pump_en
+preset                 out        1      vctrl held at vmid                               preset
+band                   out        4      band code                                        b0 to b3
+ndiv                   out        3      divider code, channel − 8                        n0 to n2
+qa, qb                 out        5      ring trim words, 15 + c and 15 − c               qa0 to qa4, qb0 to qb4
+t180                   out        6      ph180 delay trim, offset binary                  t180_0 to t180_5
+t270                   out        6      ph270 delay trim, offset binary                  t270_0 to t270_5
+u180                   out        6      ph180 duty trim, offset binary                   u180_0 to u180_5
+k                      out        5      write-clock duty trim, offset binary             k_0 to k_4
+qs_en                  out        1      quadrature sensor on                             qs_en
+qs_mode                out        2      sensor mode 0 to 3                               qs_m0 (bit 0), qs_m1
+qs_swap                out        1      sensor inputs exchanged                          qs_swap
+det_sel                out        1      comparator reads pa, pb (1) or wck, wckb (0)     det_sel
+chop                   out        1      comparator inputs exchanged                      chop
+dclk                   out        1      comparator clock, fref/16 while trimming         dclk
+locked                 out        1      STATUS.LOCKED
+=====================  =========  =====  ===============================================  ======================
 
 Every output but prdata, pready and pslverr comes straight from a flop, and every flop holds its
-reset value while ``rst_n`` is low. In simulation the Gray counter on ``fb`` only takes its reset on an edge of
+reset value while ``rst_n`` is low. At reset every word is at code 0 (qa and qb 15, t180, t270
+and u180 32, k 16). In simulation the Gray counter on ``fb`` only takes its reset on an edge of
 ``rst_n`` or ``fb``, so a testbench must drive ``rst_n`` low from an unknown or high level rather
 than start it at 0.
 
@@ -183,38 +261,59 @@ Registers
 
 Registers are 32 bits at byte addresses, and unused bits read 0. A write takes effect at the
 rising edge of its access phase, and prdata and pslverr are valid during that phase. An unmapped
-address (including one that is not a multiple of 4) raises pslverr, reads 0 and writes nothing. A
-CHANNEL write of any word but 10 to 13 raises pslverr and is ignored. Writes to read-only registers
-are ignored without an error.
+address (including one that is not a multiple of 4, or one above 0x28) raises pslverr, reads 0
+and writes nothing. A CHANNEL write of any word but 10 to 13 raises pslverr and is ignored, and so
+is a RERUN write that is refused (see Rerun of one loop). Writes to read-only registers are
+ignored without an error. Codes are two's complement.
 
-=======  =========  ==================  ===========  ============================================
-Address  Name       Access              Reset        Fields
-=======  =========  ==================  ===========  ============================================
-0x00     CTRL       RW                  0x0000_0000  [0] ENABLE, [1] AUTO_RELOCK, [2] TRIM_BYPASS,
-                                                     [3] BAND_OVR, [4] TRIM_OVR
-0x04     CHANNEL    RW                  0x0000_000A  [3:0] N, 10 to 13
-0x08     STATUS     RO, bit 1 W1C       0x0000_0000  [0] LOCKED, [1] LOSS_OF_LOCK, [2] BAND_FAIL,
-                                                     [3] TRIM_SAT, [4] TRIM_DONE, [11:8] STATE
-0x0C     BAND       RO                  0x0000_0000  [3:0] band in use
-0x10     TRIM       RO                  0x000F_0F00  [4:0] code c (two's complement), [12:8] qa,
-                                                     [20:16] qb
-0x14     COUNT      RO                  0x0000_0000  [7:0] fb count of the last finished band
-                                                     trial or lock window, saturating at 255
-0x18     OVERRIDE   RW                  0x0000_0000  [3:0] band, [12:8] trim code (two's complement)
-0x1C     ID         RO                  0x534C_4951  "SLIQ"
-=======  =========  ==================  ===========  ============================================
+=======  ==============  ============  =======  ===========  ==========================================
+Address  Register        Field         Bits     Reset        Access
+=======  ==============  ============  =======  ===========  ==========================================
+0x00     CTRL            ENABLE        0        0            RW
+0x00     CTRL            AUTO_RELOCK   1        0            RW
+0x00     CTRL            TRIM_BYPASS   2        0            RW
+0x00     CTRL            BAND_OVR      3        0            RW
+0x00     CTRL            TRIM_OVR      4        0            RW
+0x04     CHANNEL         N             3:0      10           RW, 10 to 13
+0x08     STATUS          LOCKED        0        0            RO
+0x08     STATUS          LOSS_OF_LOCK  1        0            RO, write 1 to clear
+0x08     STATUS          BAND_FAIL     2        0            RO
+0x08     STATUS          TRIM_SAT      3        0            RO, any loop saturated
+0x08     STATUS          TRIM_DONE     4        0            RO
+0x08     STATUS          STATE         10:8     0            RO
+0x08     STATUS          SATURATED     20:16    0            RO, bit 16 + loop number
+0x0C     BAND            BAND          3:0      0            RO, band in use
+0x10     TRIM            C             4:0      0            RO, ring code
+0x10     TRIM            QA            12:8     15           RO
+0x10     TRIM            QB            20:16    15           RO
+0x14     COUNT           COUNT         7:0      0            RO, last band trial or lock window
+0x18     OVERRIDE        BAND          3:0      0            RW
+0x18     OVERRIDE        C             12:8     0            RW, ring code for TRIM_OVR
+0x1C     ID              ID            31:0     0x534C4951   RO, "SLIQ"
+0x20     CODES           T180          5:0      0            RO
+0x20     CODES           T270          13:8     0            RO
+0x20     CODES           U180          21:16    0            RO
+0x20     CODES           K             28:24    0            RO
+0x24     OVERRIDE_CODES  T180          5:0      0            RW, codes for TRIM_OVR
+0x24     OVERRIDE_CODES  T270          13:8     0            RW
+0x24     OVERRIDE_CODES  U180          21:16    0            RW
+0x24     OVERRIDE_CODES  K             28:24    0            RW
+0x28     RERUN           LOOP          2:0      0            WO, reads 0, loop 0 to 4 in LOCKED
+=======  ==============  ============  =======  ===========  ==========================================
 
 LOSS_OF_LOCK is sticky and is cleared by writing 1 to it. A loss in the same cycle as the clear
-wins. COUNT holds the raw count, so a 32-cycle trial reads about 32 near the target.
+wins. COUNT holds the raw count, so a 32-cycle trial reads about 32 near the target. The codes
+read back the words on the ports, which move while a trim runs. For example, after a calibration
+that left t180 at 7, t270 at −11, u180 at 5 and k at −3, CODES reads 0x1D05_3507.
 
 ========  =======  ===============================================
 STATE     Name     Outputs
 ========  =======  ===============================================
-0         OFF      en 0, pump off, band 0, code 0
+0         OFF      en 0, pump off, band 0, every code 0
 1         PRESET   en 1, preset 1, pump off
 2         SEARCH   en 1, preset 1, pump off, band stepping
 3         ACQUIRE  en 1, preset 0, pump on from the second cycle
-4         TRIM     pump on, dclk running
+4         TRIM     pump on, dclk running, sensor on in loops 0 to 3
 5         LOCKED   pump on
 6         LOST     pump on, lock detector qualifying
 7         FAIL     en 1, preset 1, pump off, band held
@@ -232,16 +331,25 @@ Band trial windows                  32 cycles (bits 3, 2), 64 cycles (bits 1, 0,
 Lock windows                        4 of 32 cycles, count exactly 32
 Loss of lock                        drift of 2 fb edges from lock
 Acquisition timeout                 500 cycles (2 µs), one retry
-Trim frame                          16 cycles, dclk high for 8
+Trim frame                          16 cycles, dclk high for 4
+dout synchroniser                   2 flops, decision acted on 3 cycles after the strobe
+Wait before every strobe            13 cycles (52 ns) after a code or selector change
 ==================================  ============================
 
 Checks
 ------
 
 ``tests/test_logic.py`` runs the model against a stand-in plant that gives fb edges from a fixed
-ratio for each band, and checks exact bands and exact cycles: the search on and between bands and
-at both ends, the retry and FAIL, lock after four windows, loss on a 1.8% drift either way, fb 50 ps
-either side of the reference edge, channel changes, the trim against ``sliq.trim.run`` and its
-saturation, and every register. The RTL synthesises in Yosys (``read_slang``, ``synth``) with no
-latch. The cycle-for-cycle comparison of the RTL with the model is the logic bench's job
-(``verif/``).
+ratio for each band and a lag-free linear comparator for each loop, and checks exact bands and
+exact cycles: the search on and between bands and at both ends, the retry and FAIL, lock after
+four windows, loss on a 1.8% drift either way, fb 50 ps either side of the reference edge, channel
+changes, the five loops against ``sliq.trim.calibrate()`` decision by decision and cycle by cycle,
+the 52 ns wait before every strobe, each loop's saturation, reruns and their refusals, the
+overrides, and every register. ``tests/test_plant.py`` checks the plant's comparator: the
+averagers' two sections, each loop's sense, the offsets that cancel and the one that does not, and
+a strobe on the edge of a code change reading the old code.
+
+The RTL synthesises in Yosys (``read_slang``, ``synth``) with no latch, 1786 cells in a run of
+2026-12-23, and passes ``verilator --lint-only -Wall``. The cycle-for-cycle comparison of the RTL
+with the model is the logic bench's job (``verif/``), and its cases are listed in
+``doc/design.rst``.

@@ -23,7 +23,7 @@ RECORD = Path(os.environ.get("SLIQ_LOGIC_RECORD", "logic_record.json"))
 
 # cycle limits, 4 ns each
 LOCK_LIMIT = 1250          # 5 us from the ENABLE write
-TRIM_LIMIT = 5200          # five loops, each two orders across its range, 16 cycles a decision
+TRIM_LIMIT = 6240          # the longest calibration, 386 decisions of 16 cycles, and a margin
 FAIL_LIMIT = 1600          # preset, search, two acquisitions and the retry's preset
 REQUALIFY_LIMIT = 2500
 WINDOW_LIMIT = 4 * 32 + 4  # four lock windows from ACQUIRE and the count's pipeline
