@@ -44,18 +44,18 @@ module sliq_apb_regs (
   output logic [2:0]  rerun_loop
 );
 
-  localparam logic [7:0] CTRL     = 8'h00;
-  localparam logic [7:0] CHANNEL  = 8'h04;
-  localparam logic [7:0] STATUS   = 8'h08;
-  localparam logic [7:0] BAND     = 8'h0C;
-  localparam logic [7:0] TRIM     = 8'h10;
-  localparam logic [7:0] COUNT    = 8'h14;
-  localparam logic [7:0] OVERRIDE = 8'h18;
-  localparam logic [7:0] ID       = 8'h1C;
-  localparam logic [7:0] CODES    = 8'h20;
+  localparam logic [7:0] CTRL           = 8'h00;
+  localparam logic [7:0] CHANNEL        = 8'h04;
+  localparam logic [7:0] STATUS         = 8'h08;
+  localparam logic [7:0] BAND           = 8'h0C;
+  localparam logic [7:0] TRIM           = 8'h10;
+  localparam logic [7:0] COUNT          = 8'h14;
+  localparam logic [7:0] OVERRIDE       = 8'h18;
+  localparam logic [7:0] ID             = 8'h1C;
+  localparam logic [7:0] CODES          = 8'h20;
   localparam logic [7:0] OVERRIDE_CODES = 8'h24;
-  localparam logic [7:0] RERUN    = 8'h28;
-  localparam logic [2:0] LOCKED   = 3'd5;
+  localparam logic [7:0] RERUN          = 8'h28;
+  localparam logic [2:0] LOCKED         = 3'd5;
 
   logic        loss_of_lock;
   logic [7:0]  count;

@@ -1,9 +1,9 @@
-// Calibration trim: the five loops in order on one comparator, each settled in two orders.
-// dclk runs at fref/16, high for the first 4 cycles of a frame. dout passes two synchroniser
-// flops, and at the end of frame cycle 2 the decision steps the running loop's code by one. An
-// order ends where a decision reverses the last step or asks past an end code. The second order
-// exchanges the sensor's inputs (qs_swap), or the comparator's (chop) in the write-clock loop, and
-// the loop then keeps (s0 + s1 + 2) >>> 2, s the doubled codes the two orders settled on.
+// Calibration trim: the five loops in order through one comparator, each settled in two orders.
+// Every 16-cycle frame raises dclk for 4 cycles, and the decision, taken through two synchroniser
+// flops on dout, steps the running loop's code at the end of frame cycle 2. An order ends where a
+// decision reverses the last step or asks past an end code, the second exchanges the sensor's
+// inputs (or the comparator's, with chop, in the write-clock loop), and the loop then keeps
+// (s0 + s1 + 2) >>> 2 of the doubled codes the two orders settled on.
 module sliq_trim (
   input  logic       clk,
   input  logic       rst_n,

@@ -1,4 +1,5 @@
 import math
+import random
 
 import pytest
 
@@ -210,3 +211,82 @@ def test_the_ring_loop_keeps_the_old_single_loop_sense():
 def test_calibration_refuses_a_garbled_decision():
     with pytest.raises(trim.TrimError):
         trim.calibrate(lambda loop, codes, order: 0.5)
+
+
+def chained(decide, start=None):
+    """The five loops as five Steppers chained by hand, each from its word's code."""
+    codes = {word: 0 for word in trim.WORDS} | dict(start or {})
+    trace = []
+    for loop in trim.LOOPS:
+        stepper = trim.Stepper(codes[loop.word], loop.lowest, loop.highest, loop.straight_high_step)
+        while not stepper.done:
+            codes[loop.word] = stepper.code
+            order = stepper.chop
+            stepper.decide(decide(loop, dict(codes), order))
+            trace.append((loop.name, order, stepper.trace[-1][1], stepper.trace[-1][2]))
+        codes[loop.word] = stepper.result().code
+    return codes, trace
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_calibrate_makes_the_moves_of_five_chained_steppers(seed):
+    # a latch that remembers its last decision, as the trim bench's replay has it
+    generator = random.Random(seed)
+    nulls = {loop.name: generator.uniform(loop.lowest - 6, loop.highest + 6) for loop in trim.LOOPS}
+    offsets = {(loop.name, order): generator.uniform(-8, 8) for loop in trim.LOOPS for order in (0, 1)}
+    start = None if seed % 2 else {loop.word: generator.randint(loop.lowest, loop.highest) for loop in trim.LOOPS}
+
+    def latch():
+        state = [0]
+
+        def decide(loop, codes, order):
+            signal = -loop.straight_high_step * (codes[loop.word] - nulls[loop.name])
+            value = (-signal if order else signal) + offsets[(loop.name, order)] + (0.7 if state[0] else -0.7)
+            state[0] = int(value > 0)
+            return state[0]
+        return decide
+
+    found = trim.calibrate(latch(), start)
+    codes, trace = chained(latch(), start)
+    assert found.codes == codes
+    assert [(d.loop, d.order, d.code, d.decision) for d in found.decisions] == trace
+    assert found.settle_ok()
+
+
+def test_calibrator_reruns_one_loop_from_its_code():
+    nulls = NULLS | {"duty180": -9.2}
+    decide = linear_loops(nulls)
+    before = {"t180": 7, "c": -3, "t270": -11, "u180": 5, "k": -3}
+    rerun = trim.Calibrator(before, 3)
+    assert rerun.loop.name == "duty180" and rerun.codes["u180"] == 5
+    assert rerun.selector == trim.Selector(qs_en=1, qs_mode=3, qs_swap=0, det_sel=1, chop=0)
+    while not rerun.done:
+        rerun.decide(decide(rerun.loop, dict(rerun.codes), rerun.order))
+    assert rerun.codes == before | {"u180": -9}
+    assert list(rerun.results) == ["duty180"]
+    assert rerun.selector == trim.IDLE
+    assert decide.seen[0] == ("duty180", 0, 5)
+
+
+def test_selectors_of_the_loops():
+    wck = trim.LOOPS[4]
+    assert trim.selector(wck, 1) == trim.Selector(qs_en=0, qs_mode=0, qs_swap=0, det_sel=0, chop=1)
+    assert trim.selector(trim.LOOPS[2], 1) == trim.Selector(qs_en=1, qs_mode=2, qs_swap=1, det_sel=1, chop=0)
+    with pytest.raises(trim.TrimError):
+        trim.selector(wck, 2)
+
+
+@pytest.mark.parametrize("codes, only", [({"t180": 32}, None), ({"c": -16}, None), ({"q": 1}, None),
+                                         ({}, 5), ({}, True), ({}, -1)])
+def test_calibrator_refuses_bad_codes_and_loops(codes, only):
+    with pytest.raises(trim.TrimError):
+        trim.Calibrator(codes, only)
+
+
+def test_calibrator_refuses_a_decision_after_it_finished():
+    calibrator = trim.Calibrator(only=4)
+    while not calibrator.done:
+        calibrator.decide(1)
+    assert calibrator.saturated == {"wck": True}
+    with pytest.raises(trim.TrimError):
+        calibrator.decide(0)
