@@ -26,7 +26,6 @@ BANDS = 16
 CHANNELS = range(10, 14)
 CURVE_POINTS = 5
 FLOOR_HZ = 10e6
-CYCLE_LIMIT = 2500
 
 # Pump current is taken at vctrl at the start of each step, so a pulse longer than this is cut
 # into steps; over 100 ps vctrl moves a few mV and the current a part in a thousand.

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 
 from . import trim
 from .logic import BAND_FAIL, ENABLE, LOCKED, Address, Logic, State
-from .model import BANDS, CYCLE_LIMIT, Engine, ModelError, Tuning, _modulus, _number
+from .model import BANDS, Engine, ModelError, Tuning, _modulus, _number
 
 NDIV_CODES = range(8)
+CYCLE_LIMIT = 2500
 
 # Each loop's comparator input a code of its own word, straight order, in mV: the design's
 # figures at 3.25 GHz (delay trims 0.17 ps a code at 4.5 mV/ps, the ring trim 0.57 deg a code
