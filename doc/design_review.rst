@@ -8,10 +8,10 @@ specification and the changed plan worked cases through it, and added the cases 
 review of the first loop read the landed netlists, benches and waveforms, with short runs of
 single blocks, and added cases 11 to 19. The review of the corners, the logic and the wire-load
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
-holds those the calibration's circuits, the trim bench and the logic answer (20, 21, 23, 24, 26,
-28 to 32, and the fb counter's half of 25), and cases 22, 27 and 33 and dout's half of 25, on the
-logic's trim, the model's ring, the jitter estimate and dout's synchroniser, are not answered yet
-(``calibration_logic``, ``core_ring_offset`` and ``model_lock_full_slow`` in ``signoff/pending``). The
+holds those the calibration's circuits, its logic, the lock detector, the band search and the trim
+bench answer (20 to 26 and 28 to 32), and cases 27 and 33, on the model's ring and the jitter
+estimate, are not answered yet (``review_open``, ``core_ring_offset`` and ``model_lock_full_slow``
+in ``signoff/pending``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -261,6 +261,14 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Equal 2+2-fin inverters on both comparator outputs ahead of a NOR latch.
      - Trim bench row ``comparator_latch_states``: the threshold with the latch held high and low
        in every pair and order the loops read, every seed and corner.
+   * - 22
+     - A restarted trim decided on stale averages: the code jumped to 0 and the comparator
+       strobed on the same edge, while the averagers still held the old code.
+     - high
+     - Every start, rerun and decision leaves ``dclk`` low for 13 cycles (52 ns) before the next
+       strobe; the plant's averagers have two 2 ns sections.
+     - Logic bench: restarts after a channel write and a relock with nonzero nulls, and a check
+       in every case that each strobe comes 32 ns or more after a change.
    * - 23
      - The lock detector checked frequency only. Band 0 at the rail 0.3% short of channel 12 read
        LOCKED 2385 of 4000 cycles with trim done and no band fail, and a ring pinned 3% fast for 40
@@ -288,7 +296,7 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        Icarus bench read band xxxx after 500 cycles.
      - low
      - The counter and its samples are reset from an ``always_comb`` copy of ``rst_n``, which
-       reaches them with no edge. dout's synchroniser is not built yet.
+       reaches them with no edge. dout passes two flops on ``clk`` before the trim takes it.
      - Logic bench case ``reset_at_time_zero``: ``rst_n`` low from time zero with no edge, the fb
        counter known before any edge, every output known from the first clock edge. The old
        counter fails it with band unknown (hand run, 2026-12-23).
