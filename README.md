@@ -125,7 +125,7 @@ compared once, the model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: 
 ring runs 0.32% slower at slow than the ring bench's deck the model is fitted to
 (`core_ring_offset` in `signoff/pending`), which the two-run form's transistor run removes by
 starting at the core's own lock point. The logic bench closes the SystemVerilog around the model's
-plant in 61 cases and compares it with the register-level model in every cycle, the calibration's
+plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
 five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23: no failed case,
 24.7 CPU seconds).
 
