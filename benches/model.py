@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import pump, ring
 from sliq import model as loop_model
-from sliq import ngspice, plant
+from sliq import ngspice, plant, trim
 from sliq.measure import MeasureError, as_trace, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,11 @@ PUMP_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 TRIM_CODES = (-15, 15)
 TRIM_CHANNEL = 13
 BANDWIDTH_LIMITS_HZ = (4e6, 16e6)
+# The longest calibration of a part that still calibrates: the comparator's offset at its 9 mV
+# limit (3.5 sigma), either sign, and every null placed so that one order settles a code inside the
+# end of its word's range.
+EDGE_OFFSET_MV = 9.0
+EDGE_SIDES = {"t180": 1, "c": -1, "t270": -1, "u180": 1, "k": -1}
 PARAMS_FILE = "model_params.json"
 GENERATED_BY = "benches/model.py (signoff sim signoff/sliq.toml model --corner {corner})"
 
@@ -544,6 +549,7 @@ def model_figures(params_path, vdd, bands):
             raise MeasureError(f"channel {channel}: the model does not lock from a cold start")
         vctrl = loop_model.lock_point(params, channel, start.band)
         loop = loop_model.linear_loop(params, channel, start.band, vctrl)
+        figures |= calibration_figures(params, channel)
         figures |= {
             f"lock_time_us_n{channel}": start.lock_time_s * 1e6,
             f"band_n{channel}": start.band,
@@ -559,7 +565,37 @@ def model_figures(params_path, vdd, bands):
             tag = f"n{channel}_w{round(100 * level)}"
             figures[f"bandwidth_mhz_{tag}"] = edge.bandwidth_hz() / 1e6
             figures[f"phase_margin_deg_{tag}"] = edge.phase_margin_deg()
-    return summary(figures) | figures
+    longest = {f"calibration_us_{tag}": max(figures[f"calibration_us_{tag}_n{channel}"] for channel in CHANNELS)
+               for tag in ("zero", "edge")}
+    return summary(figures) | longest | figures
+
+
+def edge_nulls(offset_mv):
+    nulls = {}
+    for loop in trim.LOOPS:
+        reach = min(-loop.lowest, loop.highest) - abs(offset_mv) / plant.GAINS_MV[loop.name] - 1
+        nulls[loop.word] = EDGE_SIDES[loop.word] * reach
+    return nulls
+
+
+def calibration_figures(params, channel):
+    """Cold start to TRIM_DONE with every null at 0 and no offset, and the longest over the two
+    signs of the offset with the nulls at the edge (edge_nulls)."""
+    parts = {"zero": [{}]}
+    parts["edge"] = [{"nulls": edge_nulls(EDGE_OFFSET_MV), "comparator_offset_mv": sign * EDGE_OFFSET_MV}
+                     for sign in (1, -1)]
+    figures = {}
+    for tag, hook_sets in parts.items():
+        times = []
+        for hooks in hook_sets:
+            start = plant.cold_start(params, channel, plant.TRIM_CYCLE_LIMIT, trimmed=True, **hooks)
+            if not start.locked or not math.isfinite(start.trim_time_s):
+                raise MeasureError(f"channel {channel}: the model does not reach TRIM_DONE from a cold start ({tag})")
+            if start.trim_saturated:
+                raise MeasureError(f"channel {channel}: a trim loop saturated on the {tag} part")
+            times.append(start.trim_time_s)
+        figures[f"calibration_us_{tag}_n{channel}"] = max(times) * 1e6
+    return figures
 
 
 def summary(figures, channels=CHANNELS):

@@ -4,11 +4,13 @@ import math
 from dataclasses import dataclass
 
 from . import trim
-from .logic import BAND_FAIL, ENABLE, LOCKED, Address, Logic, State
+from .logic import BAND_FAIL, ENABLE, LOCKED, TRIM_DONE, TRIM_SAT, Address, Logic, State
 from .model import BANDS, Engine, ModelError, Tuning, _modulus, _number
 
 NDIV_CODES = range(8)
 CYCLE_LIMIT = 2500
+# lock plus the longest calibration, five loops each crossing its whole range in both orders
+TRIM_CYCLE_LIMIT = CYCLE_LIMIT + 5 * 2 * 64 * 16
 
 # Each loop's comparator input a code of its own word, straight order, in mV: the design's
 # figures at 3.25 GHz (delay trims 0.17 ps a code at 4.5 mV/ps, the ring trim 0.57 deg a code
@@ -200,10 +202,14 @@ class ColdStart:
     retried: bool
     band_fail: bool
     cycles: int             # reference cycles from the write to the stop
+    trim_time_s: float = math.nan   # CTRL.ENABLE write to TRIM_DONE, when the start ran to it
+    trim_saturated: bool = False
+    codes: tuple = ()
 
 
-def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, **plant_hooks):
-    """Logic and plant from reset: CHANNEL, then CTRL.ENABLE, then cycle by cycle to LOCKED.
+def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, trimmed=False, **plant_hooks):
+    """Logic and plant from reset: CHANNEL, then CTRL.ENABLE, then cycle by cycle to LOCKED, or on
+    to TRIM_DONE when trimmed is set.
 
     A stop at BAND_FAIL or after cycle_limit reference cycles is a failed start.
     """
@@ -219,16 +225,24 @@ def cold_start(params, channel, cycle_limit=CYCLE_LIMIT, **plant_hooks):
     # cycles count from the clock edge that took CTRL.ENABLE
     acquired = retried = False
     cycles = 0
+    lock = None
     while True:
         status = logic.read(Address.STATUS)
         state = (status >> 8) & 0xF
         retried |= acquired and state == State.PRESET
         acquired |= state == State.ACQUIRE
-        if status & (LOCKED | BAND_FAIL) or cycles >= cycle_limit:
-            locked = bool(status & LOCKED)
-            return ColdStart(locked=locked, lock_time_s=cycles * params.t_ref if locked else math.inf,
-                             band=logic.read(Address.BAND) & 0xF, vctrl_at_lock=plant.vctrl if locked else math.nan,
-                             retried=retried, band_fail=bool(status & BAND_FAIL), cycles=cycles)
+        if lock is None and status & LOCKED:
+            lock = (cycles, plant.vctrl)
+        finished = status & TRIM_DONE if trimmed else lock is not None
+        if finished or status & BAND_FAIL or cycles >= cycle_limit:
+            locked = lock is not None and bool(status & LOCKED)
+            outputs = logic.outputs
+            return ColdStart(locked=locked, lock_time_s=lock[0] * params.t_ref if locked else math.inf,
+                             band=logic.read(Address.BAND) & 0xF, vctrl_at_lock=lock[1] if locked else math.nan,
+                             retried=retried, band_fail=bool(status & BAND_FAIL), cycles=cycles,
+                             trim_time_s=cycles * params.t_ref if trimmed and finished else math.nan,
+                             trim_saturated=bool(status & TRIM_SAT),
+                             codes=tuple((word, getattr(outputs, word)) for word in trim.WORDS))
         fb_times, dout = plant.cycle(logic.outputs)
         logic.step(fb_times, dout)
         cycles += 1

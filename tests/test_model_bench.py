@@ -242,3 +242,23 @@ def test_read_trace_fails_on_a_missing_short_or_garbled_trace(tmp_path):
         path.write_text("\n".join(broken) + "\n")
         with pytest.raises(MeasureError):
             loop.read_trace(path, 3)
+
+
+def test_edge_nulls_leave_each_order_a_code_inside_its_range():
+    for loop in model.trim.LOOPS:
+        reach = abs(model.edge_nulls(9.0)[loop.word]) + 9.0 / model.plant.GAINS_MV[loop.name]
+        assert reach == pytest.approx(min(-loop.lowest, loop.highest) - 1)
+
+
+def test_calibration_time_from_a_cold_start_at_typical():
+    params = loop_model.Params.load(model.ROOT / "verif" / "params" / "typical.json")
+    figures = model.calibration_figures(params, 12)
+    start = model.plant.cold_start(params, 12)
+    assert start.lock_time_s * 1e6 < figures["calibration_us_zero_n12"] < figures["calibration_us_edge_n12"]
+    assert figures["calibration_us_edge_n12"] < model.plant.TRIM_CYCLE_LIMIT * 4e-3
+
+
+def test_a_cold_start_that_saturates_a_loop_is_not_a_calibration_time():
+    params = loop_model.Params.load(model.ROOT / "verif" / "params" / "typical.json")
+    start = model.plant.cold_start(params, 12, model.plant.TRIM_CYCLE_LIMIT, trimmed=True, nulls={"k": 40.0})
+    assert start.trim_saturated and math.isfinite(start.trim_time_s)

@@ -127,7 +127,7 @@ ring runs 0.32% slower at slow than the ring bench's deck the model is fitted to
 starting at the core's own lock point. The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
 five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23: no failed case,
-24.7 CPU seconds).
+25.9 CPU seconds).
 
 The spec check cost 229 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
 bench by bench in `doc/design.rst`) and 33 minutes of wall time on eight cores, the whole
