@@ -611,7 +611,8 @@ and one of the comparator. Each pair's difference passes two RC sections of 2 ns
 averagers' 50 kΩ and 40 fF), stepped exactly over each reference period, and the comparator
 latches what they hold at the edge that raises ``dclk``. A cold start (``plant.cold_start()``)
 steps the register-level logic model (``sliq/logic.py``) and the plant together from the ENABLE
-write until LOCKED, with a limit of 2500 reference cycles that counts as a failed start. The
+write until LOCKED, with a limit of 2500 reference cycles that counts as a failed start, or on to
+TRIM_DONE for the calibration time. The
 imports run one way: ``sliq/logic.py`` and ``sliq/model.py`` import nothing from each other or
 from ``sliq/plant.py``, which uses both.
 
@@ -631,7 +632,15 @@ which is enough for the band search (one count in 64 is 1.6%) and costs 150 CPU 
 against 215 with the ring bench's four periods. It then runs the model on every channel: a cold start through the
 band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
 window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
-lowest phase margin.
+lowest phase margin. Beside the lock time it prints the calibration time, from the ENABLE write to
+TRIM_DONE, for two parts: every null at code 0 with no offset (``calibration_us_zero``), and the
+longest calibration of a part that still calibrates (``calibration_us_edge``), with the comparator's
+offset at its 9 mV limit of either sign and every null placed so that one order settles a code
+inside the end of its word's range. The model bench at typical (``signoff sim signoff/sliq.toml
+model --corner typical``, 2026-12-23, model on schematic blocks) gave 2.17 µs to lock and 3.77
+and 14.52 µs to TRIM_DONE on the worst channel (13). The same cold starts on the committed
+parameter files of slow and fast give 3.77 and 14.52 µs there too, because the calibration runs in
+reference cycles and the lock times match (2.17 µs on the worst channel at every corner).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
