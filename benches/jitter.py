@@ -545,7 +545,13 @@ def sensitivity(folder, vdd, band, share, carrier, nets):
     instants = late[-2] + (late[-1] - late[-2]) * np.arange(NOISE_INSTANTS) / NOISE_INSTANTS
     ring_values = [{f"p{tap}": float(np.interp(when, quiet["time"], quiet[f"v(p{tap})"])) for tap in ring.TAPS}
                    for when in instants]
-    return {"phase": isf_phase, "isf": isf, "delay": delay, "ring_values": ring_values, "frozen": frozen}, figures
+    # ring supply over the whole periods after the first kick, for the figure of merit
+    whole = origin[origin > kicks[0]]
+    inside = (quiet["time"] >= whole[0]) & (quiet["time"] <= whole[-1])
+    supply = abs(np.trapezoid(quiet["i(vring)"][inside], quiet["time"][inside])) / (whole[-1] - whole[0])
+    figures["ring_supply_mw"] = supply * vdd * 1e3
+    return {"phase": isf_phase, "isf": isf, "delay": delay, "ring_values": ring_values, "frozen": frozen,
+            "instants": instants, "origin": origin, "first_kick": float(kicks[0])}, figures
 
 
 def write_edges(path, events):
@@ -570,6 +576,10 @@ def write_phase_noise(path, frequency, sources, carrier):
 
 
 def main():
+    if os.environ.get("SLIQ_JITTER_FORM", "estimate") == "td":
+        from benches import jitter_td
+        jitter_td.main()
+        return
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -649,6 +659,9 @@ def main():
     figures |= {
         "ring_l_1mhz_dbc": at_1mhz(free_ring),
         "ring_l_1mhz_thermal_dbc": at_1mhz(jitter.timing(f, np.full(f.size, white))),
+        "ring_fom_db": jitter.figure_of_merit(at_1mhz(jitter.timing(f, np.full(f.size, white))), 1e6, carrier,
+                                              figures["ring_supply_mw"] * 1e-3),
+        "ring_fom_bound_db": jitter.ring_bound(float(os.environ["SIGNOFF_TEMP"])),
         "pump_duty": duty,
         "pump_noise_1mhz_pa_rthz": math.sqrt(jitter.loglog(loop_f, pump_thermal + pump_flicker, [1e6])[0]) * 1e12,
         "resistor_noise_over_4ktr": float(resistor[-1] / (4 * BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)

@@ -286,3 +286,58 @@ def white_edges(sigma, rate):
     if not math.isfinite(sigma) or sigma < 0:
         raise MeasureError(f"edge jitter {sigma!r} is not a finite number of at least zero")
     return 2 * sigma ** 2 / _positive(rate, "edge rate")
+
+
+# Time-domain check
+
+BOLTZMANN = 1.380649e-23
+# Ideal ring's phase noise, L(df) = RING_BOUND kT/P (f0/df)^2 (Abidi, "Phase noise and jitter
+# in CMOS ring oscillators", IEEE JSSC, 2006)
+RING_BOUND = 7.33
+
+
+def period_jitter(white, period):
+    """rms period jitter of a free-running ring whose timing drift rate has the one-sided white
+    density white (1/Hz): the drift accumulates white/2 of timing variance a second."""
+    if not math.isfinite(white) or white < 0:
+        raise MeasureError(f"drift density {white!r} is not a finite number of at least zero")
+    return math.sqrt(white / 2 * _positive(period, "period"))
+
+
+def held_sigma(density, hold):
+    """rms of the held samples of a current that is white with the one-sided density (A^2/Hz) well
+    below 1/hold."""
+    density = np.asarray(density, dtype=float)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("a noise density is negative or not finite")
+    return np.sqrt(density / (2 * _positive(hold, "hold time")))
+
+
+def periods(edges, start, least=20):
+    """Periods between the edges after start, less their straight-line drift over the run."""
+    edges = _vector(edges, "edges", 0)
+    edges = edges[edges >= start]
+    if edges.size < least + 1 or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{edges.size} rising edges after {start * 1e9:.3f} ns, {least + 1} needed")
+    found = np.diff(edges)
+    count = np.arange(found.size)
+    return found - np.polyval(np.polyfit(count, found, 1), count) + np.mean(found)
+
+
+def accumulated_jitter(edges, start, spans):
+    """rms spread of the time over each span of whole cycles, after the run's straight-line drift
+    in period, for each count in spans."""
+    found = periods(edges, start, least=2 * max(spans))
+    walk = np.concatenate([[0.0], np.cumsum(found - np.mean(found))])
+    return [float(np.std(walk[span:] - walk[:-span])) for span in spans]
+
+
+def figure_of_merit(l_dbc, offset, carrier, power):
+    """Oscillator figure of merit (dB): -L + 20 log(f0/df) - 10 log(P/1 mW)."""
+    return -l_dbc + 20 * math.log10(_positive(carrier, "carrier") / _positive(offset, "offset")) \
+        - 10 * math.log10(_positive(power, "power") / 1e-3)
+
+
+def ring_bound(temp_c):
+    """The ideal ring's figure of merit (dB) at temp_c."""
+    return -10 * math.log10(RING_BOUND * BOLTZMANN * (float(temp_c) + 273.15) / 1e-3)

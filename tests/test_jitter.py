@@ -285,3 +285,133 @@ def test_noise_columns_read_flicker_by_device_and_refuse_bad_files(tmp_path):
     path.write_text("frequency inoise_spectrum onoise_spectrum\n1e4 1 1\n1e5 1 1\n")
     with pytest.raises(MeasureError):
         bench.noise_columns(path)
+
+
+# Time-domain check
+
+def test_period_jitter_of_a_sinusoidal_isf_is_hajimiri_jitter():
+    gamma_rms, swing, density = 0.8 / math.sqrt(2), 50e-15, 1e-22
+    phase, h = isf_points(lambda x: 0.8 * np.cos(2 * np.pi * x))
+    white, _ = jitter.ring_drift(phase, h, phase[:8] * 5, np.full(8, density), np.zeros((1, 8, 1)), nodes=1)
+    period = 1 / CARRIER
+    expected = math.sqrt(gamma_rms ** 2 * density / 2 * period / (swing ** 2 * OMEGA ** 2))
+    assert jitter.period_jitter(white, period) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasureError):
+        jitter.period_jitter(-1.0, period)
+
+
+def test_held_samples_carry_the_density_below_the_hold_rate():
+    density, hold = 4e-22, 6e-12
+    sigma = float(jitter.held_sigma(density, hold))
+    rng = np.random.default_rng(3)
+    windows, per_window = 4000, 50
+    charge = hold * rng.normal(0, sigma, (windows, per_window)).sum(axis=1)
+    # a white current of one-sided density S gives a charge variance of S/2 per second
+    assert np.var(charge) == pytest.approx(density / 2 * hold * per_window, rel=0.06)
+    with pytest.raises(MeasureError):
+        jitter.held_sigma([1e-22, -1e-22], hold)
+
+
+def test_periods_and_accumulated_jitter_of_a_random_walk_with_a_drifting_period():
+    rng = np.random.default_rng(5)
+    count, period, sigma = 4000, 300e-12, 80e-15
+    drift = 1e-16 * np.arange(count) / count
+    edges = 1e-9 + np.concatenate([[0.0], np.cumsum(period + drift[1:] + rng.normal(0, sigma, count - 1))])
+    found = jitter.periods(edges, 0.0)
+    assert found.size == count - 1
+    assert np.std(found) == pytest.approx(sigma, rel=0.05)
+    spans = (1, 4, 16)
+    for span, value in zip(spans, jitter.accumulated_jitter(edges, 0.0, spans)):
+        assert value == pytest.approx(sigma * math.sqrt(span), rel=0.1)
+    with pytest.raises(MeasureError):
+        jitter.periods(edges[:10], 0.0)
+
+
+def test_figure_of_merit_and_the_ideal_ring():
+    assert jitter.figure_of_merit(-96.0, 1e6, 3.25e9, 1.42e-3) == pytest.approx(164.71, abs=0.01)
+    assert jitter.ring_bound(25) == pytest.approx(165.20, abs=0.01)
+    # a ring at the bound has L = 7.33 kT/P (f0/df)^2
+    power, carrier, offset = 1e-3, 3e9, 1e6
+    at_bound = 10 * math.log10(7.33 * 1.380649e-23 * 298.15 / power * (carrier / offset) ** 2)
+    assert jitter.figure_of_merit(at_bound, offset, carrier, power) == pytest.approx(jitter.ring_bound(25))
+
+
+def test_ring_devices_follow_the_ports_into_every_cell():
+    from benches import jitter_td
+
+    devices = jitter_td.ring_devices("vdd_ring")
+    by_name = {name: (drain, gate, source) for name, drain, gate, source in devices}
+    assert len(devices) == 4 * 17 + 8 * 4 + 8 * 5
+    # stage 4 drives p0 from its outn side; its tail and headers are its own
+    assert by_name["n.xring.xstage4.ndown_n"] == ("p0", "p135", "xring.xstage4.tail")
+    assert by_name["n.xring.xstage1.nhead_p"] == ("xring.xstage1.top_p", "xring.xstage1.enb", "vdd_ring")
+    assert by_name["n.xring.xband90.nsw3"] == ("xring.xband90.x3", "b3", "0")
+    nets = jitter_td.ring_nets(devices)
+    assert nets[:8] == [f"p{tap}" for tap in (0, 45, 90, 135, 180, 225, 270, 315)]
+    assert len(nets) == 8 + 4 * 5 + 8 * 4
+    assert "vdd_ring" not in nets and "qa0" not in nets
+
+
+def test_modulation_interpolates_density_and_sizes_the_held_samples():
+    from benches import jitter_td
+
+    density = np.array([[1e-22, 3e-22, 1e-22, 3e-22]])
+    grid, rms = jitter_td.modulation(density, 5e-12, points=8)
+    assert grid[0] == 0 and grid[-1] == 1
+    expected = np.interp(grid, [0, 0.25, 0.5, 0.75, 1], [1e-22, 3e-22, 1e-22, 3e-22, 1e-22])
+    assert rms[0] ** 2 * 2 * 5e-12 == pytest.approx(expected, rel=1e-12)
+
+
+def test_noisy_deck_puts_its_seed_first_and_one_source_a_device(monkeypatch):
+    from benches import jitter_td
+
+    def deck(name, *args, **kwargs):
+        return f"* ring bench\n.include header\nXring\n.options method=trap klu\n.tran 1p 1n\n", [(0.8e-9, 1e-9)]
+
+    monkeypatch.setattr(jitter_td.ring, "deck", deck)
+    grid = np.linspace(0, 1, 5)
+    sources = [("p0", "xring.xstage4.tail", grid, np.full(5, 1e-6)), ("xring.xstage1.tail", "0", grid, np.zeros(5))]
+    text, _ = jitter_td.noisy_deck("td", 0.7, 3, 0.46, 1e-9, 1.5, 12, 2.0, sources, 9e-9, 307e-12, 0.85e-9, 6e-12)
+    lines = text.splitlines()
+    assert lines[1] == ".option seed=12"
+    assert text.count("trrandom(2 6.000000e-12 8.500000e-10 1 0)") == 2
+    assert "bnoise0 p0 xring.xstage4.tail i = v(rnd0) * pwl(" in text
+    assert "2.000000e-06" in text
+    assert text.index("bnoise1") < text.index(".options method=trap")
+
+
+def test_report_needs_every_figure(tmp_path, capsys):
+    from benches import jitter_td
+
+    log = tmp_path / "command.log"
+    log.write_text("td_period_jitter_fs = 90\ntd_predicted_fs = 85\ntd_ratio = 1.06\ntd_ratio_error = 0.03\n"
+                   "td_scaled_over_seed11 = 2.0\ntd_floor_fs = 0.5\ncpu_s = 4000\n")
+    jitter_td.report(log)
+    assert "1.060" in capsys.readouterr().out
+    log.write_text("td_period_jitter_fs = 90\n")
+    with pytest.raises(MeasureError):
+        jitter_td.report(log)
+    with pytest.raises(MeasureError):
+        jitter_td.report(tmp_path / "none.log")
+
+
+def test_summary_reads_each_run_and_refuses_samples_that_ignore_their_seed():
+    from benches import jitter_td
+
+    period, start, rng = 300e-12, 1e-9, np.random.default_rng(8)
+
+    def run(sigma, seed):
+        steps = period + rng.normal(0, sigma, 400) if sigma else np.full(400, period)
+        return {"edges": start + np.concatenate([[0.0], np.cumsum(steps)]),
+                "rnd0": np.random.default_rng(seed).normal(0, 1, 1000)}
+
+    runs = {"seed11": run(80e-15, 11), "seed12": run(80e-15, 12), "scaled": run(160e-15, 11), "floor": run(0, 11)}
+    figures = jitter_td.summary(runs, start, period, start, 80e-15)
+    assert figures["td_ratio"] == pytest.approx(1, abs=0.15)
+    assert figures["td_scaled_over_seed11"] == pytest.approx(2, abs=0.3)
+    assert figures["td_floor_fs"] == pytest.approx(0, abs=1e-6)
+    assert figures["td_floor_phase_slip_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["td_accumulated_16_fs"] == pytest.approx(320, rel=0.25)
+    runs["seed12"]["rnd0"] = runs["seed11"]["rnd0"]
+    with pytest.raises(MeasureError):
+        jitter_td.summary(runs, start, period, start, 80e-15)
