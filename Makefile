@@ -179,10 +179,11 @@ $(CROSSING_RUNS): crossing.%: deps
 		$(CROSSING_OPTIONS.$(firstword $(subst ., ,$*))) -j 2 --out build/signoff/crossings.$*
 
 # The jitter bench's time-domain check at typical (doc/jitter.rst): seeded channel noise in the
-# kick-free ring, four 200-cycle runs two at a time, about 75 CPU minutes. signoff's status is
-# not taken, since this form prints no jitter row. The report fails if a figure is missing.
+# kick-free ring, four 150-cycle runs two at a time, about 80 CPU minutes. Its configuration
+# lengthens signoff's time-outs. signoff's status is not taken, since this form prints no jitter
+# row, and the report fails if a figure is missing.
 .PHONY: jitter-td
 JITTER_TD = build/signoff/sliq.jitter-td
 jitter-td: deps
-	-SLIQ_JITTER_FORM=td signoff sim $(CONFIG) jitter --corner typical --out $(JITTER_TD)
-	$(PYTHON) -m benches.jitter_td $(JITTER_TD)/spec/jitter/typical/command.log
+	-SLIQ_JITTER_FORM=td signoff sim signoff/sliq.jitter-td.toml jitter --corner typical --out $(JITTER_TD)
+	$(PYTHON) -m benches.jitter_td $(JITTER_TD)/spec/jitter/typical

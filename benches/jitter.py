@@ -83,6 +83,12 @@ FB_PATH = [*((f"xtap0.{net}", edge) for net, edge in TAP_RISE), ("ph0", 1), ("xd
 BOTH_ON = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
 BOLTZMANN = 1.380649e-23
 
+# The time-domain check of the ring's white noise (make jitter-td): its measured over predicted
+# period jitter and the standard error from its count of periods. Outside twice that error of 1,
+# the ring's white density is scaled by the ratio's square.
+TD_RATIO = (1.040, 0.120)
+TD_ORIGIN = "make jitter-td, typical, 2026-12-23, schematic, doubled wire loads"
+
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so these "
             "figures come from the ring's impulse sensitivity (charge kicks in a transient), device noise from "
             ".noise at frozen instants (BSIM-CMG default noise parameters) and the loop model; no noiseless "
@@ -633,6 +639,15 @@ def main():
     white_current = np.array([jitter.semilog(noise_f, row, [carrier])[0] for row in thermal])
     white, slow = jitter.ring_drift(ring_found["phase"], ring_found["isf"], np.arange(NOISE_INSTANTS) / NOISE_INSTANTS,
                                     white_current, flicker, nodes=len(ring.TAPS))
+    ratio, spread = TD_RATIO
+    white_scale = jitter.measured_scale(ratio, spread)
+    if white_scale == 1.0:
+        print(f"ring white noise: as estimated; the time-domain check ({TD_ORIGIN}) measured {ratio:.3f} +- "
+              f"{spread:.3f} times the estimate's period jitter")
+    else:
+        print(f"ring white noise: the estimate's times {white_scale:.3f}, the square of the time-domain check's "
+              f"measured over predicted period jitter, {ratio:.3f} +- {spread:.3f} ({TD_ORIGIN})")
+    white *= white_scale
     free_ring = jitter.timing(f, white + jitter.loglog(noise_f, slow, f))
     duty = params.overlap / T_REF
     pump_current = jitter.gated(jitter.semilog(loop_f, pump_thermal, f), jitter.loglog(loop_f, pump_flicker, f), duty)
@@ -657,6 +672,8 @@ def main():
         return float(jitter.ssb_dbc(jitter.loglog(f, psd, [1e6]), carrier)[0])
 
     figures |= {
+        "ring_td_ratio": ratio,
+        "ring_white_scale": white_scale,
         "ring_l_1mhz_dbc": at_1mhz(free_ring),
         "ring_l_1mhz_thermal_dbc": at_1mhz(jitter.timing(f, np.full(f.size, white))),
         "ring_fom_db": jitter.figure_of_merit(at_1mhz(jitter.timing(f, np.full(f.size, white))), 1e6, carrier,

@@ -24,7 +24,7 @@ RING_PORTS = ["vctrl", "en", "b0", "b1", "b2", "b3", *(f"qa{index}" for index in
 SEEDS = (11, 12)
 SCALE = 2
 RUNS = [("seed11", 11, 1.0), ("seed12", 12, 1.0), ("scaled", 11, float(SCALE)), ("floor", 11, 0.0)]
-CYCLES = 200
+CYCLES = 150
 STEPS_A_CYCLE = bench.STEPS_A_CYCLE
 # Each random source holds its value for HOLD_STEPS largest steps. ngspice restarts its step at a
 # tenth after every breakpoint, and trrandom sets one at each new value, so a hold of one step
@@ -34,7 +34,8 @@ MODULATION_POINTS = 64
 # Devices whose largest density over the cycle is below this share of the noisiest device's
 # are left out; their part of the summed density is printed.
 QUIET_SHARE = 1e-4
-SPANS = (1, 4, 16, 64)
+SPANS = (1, 2, 4, 8, 16)
+WALK_SPAN = 8
 DEVICE_NOISE_SWEEP = "dec 1 1e9 1e10"
 WORKERS = 2
 
@@ -200,9 +201,9 @@ def run_one(folder, vdd, band, share, length, step_ps, name, seed, scale, source
             "cpu_s": cpu() - before}
 
 
-def summary(runs, start, period, origin, predicted):
-    """Period and accumulated jitter of each run against the prediction, from each run's p0 rising
-    edges and its first random source's samples."""
+def summary(runs, start, period, predicted):
+    """Period jitter of each run and the timing walk of the noisy runs against the floor run, whose
+    edges carry the ring's own slow settling, both against the prediction."""
     figures = {}
     # the seed took, and the scaled run drew the same samples
     first, second = runs["seed11"]["rnd0"], runs["seed12"]["rnd0"]
@@ -214,21 +215,34 @@ def summary(runs, start, period, origin, predicted):
     for name, _, _ in RUNS:
         found_periods = jitter.periods(runs[name]["edges"], begin)
         figures |= {f"td_{name}_fs": float(np.std(found_periods)) * 1e15, f"td_{name}_periods": found_periods.size}
-    for span, value in zip(SPANS, np.mean([jitter.accumulated_jitter(runs[f"seed{seed}"]["edges"], begin, SPANS)
-                                           for seed in SEEDS], axis=0)):
-        figures[f"td_accumulated_{span}_fs"] = value * 1e15
-    floor_edges = runs["floor"]["edges"]
-    slip = floor_edges[floor_edges > begin] - origin
-    figures["td_floor_phase_slip_ps"] = float(np.max(np.abs(slip - period * np.round(slip / period)))) * 1e12
+    floor = runs["floor"]["edges"]
+    settling = np.diff(floor[floor > begin])
+    figures["td_floor_period_drift_ppm"] = float((settling[-1] - settling[0]) / period * 1e6)
+
+    # Timing walk: the period jitter of one node's crossing also holds that crossing's own noise,
+    # which does not build up, so the walk's growth over SPANS cycles is fitted apart from it.
+    walks = {name: jitter.walk(runs[name]["edges"], floor, begin) for name in ("seed11", "seed12", "scaled")}
+    variance = np.mean([jitter.span_variance(walks[f"seed{seed}"], SPANS) for seed in SEEDS], axis=0)
+    growth, edge = jitter.walk_fit(SPANS, variance)
+    scaled, _ = jitter.walk_fit(SPANS, jitter.span_variance(walks["scaled"], SPANS))
+    alone, _ = jitter.walk_fit(SPANS, jitter.span_variance(walks["seed11"], SPANS))
+    count = sum(walks[f"seed{seed}"].size - 1 for seed in SEEDS)
+    for span, value in zip(SPANS, variance):
+        figures[f"td_walk_{span}_fs"] = math.sqrt(value) * 1e15
 
     measured = math.sqrt(np.mean([figures[f"td_seed{seed}_fs"] ** 2 for seed in SEEDS]))
-    count = sum(figures[f"td_seed{seed}_periods"] for seed in SEEDS)
     figures |= {
         "td_period_jitter_fs": measured,
         "td_predicted_fs": predicted * 1e15,
         "td_ratio": measured / (predicted * 1e15),
         "td_ratio_error": measured / (predicted * 1e15) / math.sqrt(2 * count),
+        "td_walk_fs": math.sqrt(growth) * 1e15,
+        "td_edge_fs": math.sqrt(max(edge, 0.0) / 2) * 1e15,
+        "td_walk_ratio": math.sqrt(growth) / predicted,
+        # a span of WALK_SPAN cycles leaves count/WALK_SPAN independent windows
+        "td_walk_ratio_error": math.sqrt(growth) / predicted * 0.5 * math.sqrt(2 * WALK_SPAN / count),
         "td_scaled_over_seed11": figures["td_scaled_fs"] / figures["td_seed11_fs"],
+        "td_scaled_walk_over_seed11": math.sqrt(scaled / alone),
         "td_floor_over_measured": figures["td_floor_fs"] / measured,
     }
     return figures
@@ -302,33 +316,31 @@ def main():
     figures["td_runs_cpu_s"] = cpu() - before
 
     # edges and samples kept, so the figures can be read again without the runs
-    np.savez(folder / "td_runs.npz", **{f"{name}_{part}": run[part] for name, run in runs.items()
-                                         for part in ("edges", "rnd0")})
-    figures |= summary(runs, start, period, origin, predicted)
+    np.savez(folder / "td_runs.npz", start=start, period=period, predicted=predicted,
+             **{f"{name}_{part}": run[part] for name, run in runs.items() for part in ("edges", "rnd0")})
+    figures |= summary(runs, start, period, predicted)
     figures["cpu_s"] = cpu() + own_cpu()
     show(figures)
 
 
 # Report of a finished run, for make
 
-REPORTED = ("td_period_jitter_fs", "td_predicted_fs", "td_ratio", "td_ratio_error", "td_scaled_over_seed11",
-            "td_floor_fs", "cpu_s")
-
-
-def report(log):
-    path = Path(log)
+def report(folder):
+    """The figures again from a run's stored edges and samples."""
+    path = Path(folder) / "td_runs.npz"
     if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    found = ngspice.values(path.read_text())
-    missing = [name for name in REPORTED if name not in found]
-    if missing:
-        raise MeasureError(f"{path} has no {', '.join(missing)}; the run failed")
-    print(f"period jitter, measured  {found['td_period_jitter_fs']:.2f} fs rms")
-    print(f"period jitter, predicted {found['td_predicted_fs']:.2f} fs rms")
-    print(f"measured over predicted  {found['td_ratio']:.3f} +- {found['td_ratio_error']:.3f}")
-    print(f"doubled currents         {found['td_scaled_over_seed11']:.3f} times the jitter")
-    print(f"integrator floor         {found['td_floor_fs']:.3f} fs rms")
-    print(f"CPU                      {found['cpu_s']:.0f} s")
+        raise MeasureError(f"{path} was not written; the run failed")
+    stored = np.load(path)
+    runs = {name: {part: stored[f"{name}_{part}"] for part in ("edges", "rnd0")} for name, _, _ in RUNS}
+    found = summary(runs, float(stored["start"]), float(stored["period"]), float(stored["predicted"]))
+    print(f"period jitter of p0, measured         {found['td_period_jitter_fs']:.1f} fs rms")
+    print(f"period jitter, predicted              {found['td_predicted_fs']:.1f} fs rms")
+    print(f"measured over predicted               {found['td_ratio']:.3f} +- {found['td_ratio_error']:.3f}")
+    print(f"timing walk a cycle, measured         {found['td_walk_fs']:.1f} fs rms")
+    print(f"walk over predicted                   {found['td_walk_ratio']:.3f} +- {found['td_walk_ratio_error']:.3f}")
+    print(f"p0 crossing's own noise               {found['td_edge_fs']:.1f} fs rms")
+    print(f"doubled currents                      {found['td_scaled_over_seed11']:.3f} times the period jitter")
+    print(f"integrator floor                      {found['td_floor_fs']:.2f} fs rms")
 
 
 if __name__ == "__main__":

@@ -341,3 +341,36 @@ def figure_of_merit(l_dbc, offset, carrier, power):
 def ring_bound(temp_c):
     """The ideal ring's figure of merit (dB) at temp_c."""
     return -10 * math.log10(RING_BOUND * BOLTZMANN * (float(temp_c) + 273.15) / 1e-3)
+
+
+def measured_scale(ratio, error):
+    """Scale on a white density from a measured over predicted jitter ratio and its standard error:
+    1 within twice the error of agreement, else the ratio's square."""
+    if not (math.isfinite(ratio) and math.isfinite(error)) or ratio <= 0 or error < 0:
+        raise MeasureError(f"the ratio {ratio!r} +- {error!r} is not a measured figure")
+    return 1.0 if abs(ratio - 1) <= 2 * error else ratio ** 2
+
+
+def walk(edges, reference, start):
+    """Timing error of each edge after start against the same edge of a noiseless run."""
+    edges, reference = _vector(edges, "edges", 2), _vector(reference, "reference edges", 2)
+    count = min(edges.size, reference.size)
+    if abs(edges[0] - reference[0]) > 0.25 * (reference[1] - reference[0]):
+        raise MeasureError("the noisy and noiseless runs' first edges do not pair")
+    inside = reference[:count] > start
+    return edges[:count][inside] - reference[:count][inside]
+
+
+def span_variance(error, spans):
+    """Mean square change of a timing error over each span of cycles."""
+    error = _vector(error, "timing error", 2 * max(spans) + 1)
+    return np.array([np.mean((error[span:] - error[:-span]) ** 2) for span in spans])
+
+
+def walk_fit(spans, variance):
+    """Least-squares a and b of variance = a span + b: the walk's variance a cycle, and twice the
+    variance of the part of each edge's error that does not build up."""
+    spans = _vector(spans, "spans", 2)
+    fit = np.linalg.lstsq(np.column_stack([spans, np.ones(spans.size)]), _vector(variance, "variances", 2),
+                          rcond=None)[0]
+    return float(fit[0]), float(fit[1])

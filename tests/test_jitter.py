@@ -380,38 +380,64 @@ def test_noisy_deck_puts_its_seed_first_and_one_source_a_device(monkeypatch):
     assert text.index("bnoise1") < text.index(".options method=trap")
 
 
-def test_report_needs_every_figure(tmp_path, capsys):
+def test_report_reads_the_stored_runs_and_fails_without_them(tmp_path, capsys):
     from benches import jitter_td
 
-    log = tmp_path / "command.log"
-    log.write_text("td_period_jitter_fs = 90\ntd_predicted_fs = 85\ntd_ratio = 1.06\ntd_ratio_error = 0.03\n"
-                   "td_scaled_over_seed11 = 2.0\ntd_floor_fs = 0.5\ncpu_s = 4000\n")
-    jitter_td.report(log)
-    assert "1.060" in capsys.readouterr().out
-    log.write_text("td_period_jitter_fs = 90\n")
+    period, start, rng = 300e-12, 1e-9, np.random.default_rng(2)
+    floor = start + period * np.arange(300)
+    stored = {"start": start, "period": period, "predicted": 80e-15}
+    for name, seed, scale in jitter_td.RUNS:
+        walk = np.concatenate([[0.0], np.cumsum(np.random.default_rng(seed).normal(0, 80e-15, 299))])
+        stored[f"{name}_edges"] = floor + scale * walk
+        stored[f"{name}_rnd0"] = np.random.default_rng(seed).normal(0, 1, 100)
+    np.savez(tmp_path / "td_runs.npz", **stored)
+    jitter_td.report(tmp_path)
+    assert "doubled currents" in capsys.readouterr().out
     with pytest.raises(MeasureError):
-        jitter_td.report(log)
-    with pytest.raises(MeasureError):
-        jitter_td.report(tmp_path / "none.log")
+        jitter_td.report(tmp_path / "none")
 
 
 def test_summary_reads_each_run_and_refuses_samples_that_ignore_their_seed():
     from benches import jitter_td
 
     period, start, rng = 300e-12, 1e-9, np.random.default_rng(8)
+    settling = period * (1 + 1e-3 * np.arange(6000) / 6000)
+    floor = start + np.concatenate([[0.0], np.cumsum(settling)])
 
-    def run(sigma, seed):
-        steps = period + rng.normal(0, sigma, 400) if sigma else np.full(400, period)
-        return {"edges": start + np.concatenate([[0.0], np.cumsum(steps)]),
-                "rnd0": np.random.default_rng(seed).normal(0, 1, 1000)}
+    def run(walk, edge, seed):
+        error = np.concatenate([[0.0], np.cumsum(rng.normal(0, walk, 6000))]) + rng.normal(0, edge, 6001)
+        return {"edges": floor + error, "rnd0": np.random.default_rng(seed).normal(0, 1, 1000)}
 
-    runs = {"seed11": run(80e-15, 11), "seed12": run(80e-15, 12), "scaled": run(160e-15, 11), "floor": run(0, 11)}
-    figures = jitter_td.summary(runs, start, period, start, 80e-15)
-    assert figures["td_ratio"] == pytest.approx(1, abs=0.15)
-    assert figures["td_scaled_over_seed11"] == pytest.approx(2, abs=0.3)
-    assert figures["td_floor_fs"] == pytest.approx(0, abs=1e-6)
-    assert figures["td_floor_phase_slip_ps"] == pytest.approx(0, abs=1e-6)
-    assert figures["td_accumulated_16_fs"] == pytest.approx(320, rel=0.25)
+    runs = {"seed11": run(80e-15, 50e-15, 11), "seed12": run(80e-15, 50e-15, 12),
+            "scaled": run(160e-15, 100e-15, 11), "floor": {"edges": floor, "rnd0": np.zeros(1)}}
+    runs["floor"]["rnd0"] = runs["seed11"]["rnd0"]
+    figures = jitter_td.summary(runs, start, period, 80e-15)
+    # the crossing's own noise adds to the period jitter but not to the walk
+    expected = math.sqrt(80 ** 2 + 2 * 50 ** 2) / 80
+    assert figures["td_ratio"] == pytest.approx(expected, rel=0.05)
+    assert figures["td_walk_ratio"] == pytest.approx(1, abs=0.1)
+    assert figures["td_edge_fs"] == pytest.approx(50, rel=0.4)
+    assert figures["td_floor_period_drift_ppm"] == pytest.approx(1000, rel=0.01)
     runs["seed12"]["rnd0"] = runs["seed11"]["rnd0"]
     with pytest.raises(MeasureError):
-        jitter_td.summary(runs, start, period, start, 80e-15)
+        jitter_td.summary(runs, start, period, 80e-15)
+
+
+def test_walk_fit_separates_a_random_walk_from_edge_noise():
+    spans = np.array([1, 2, 4, 8, 16])
+    growth, edge = jitter.walk_fit(spans, 4e-27 * spans + 2e-27)
+    assert growth == pytest.approx(4e-27) and edge == pytest.approx(2e-27)
+    error = np.arange(40) * 1e-15
+    assert jitter.span_variance(error, (1, 4)) == pytest.approx([1e-30, 16e-30])
+    reference = 1e-9 + 300e-12 * np.arange(40)
+    assert jitter.walk(reference + error, reference, 0) == pytest.approx(error)
+    with pytest.raises(MeasureError):
+        jitter.walk(reference[1:], reference, 0)
+
+
+def test_measured_scale_keeps_an_agreeing_estimate_and_squares_a_disagreeing_ratio():
+    assert jitter.measured_scale(1.05, 0.03) == 1.0
+    assert jitter.measured_scale(1.5, 0.03) == pytest.approx(2.25)
+    assert jitter.measured_scale(0.8, 0.03) == pytest.approx(0.64)
+    with pytest.raises(MeasureError):
+        jitter.measured_scale(float("nan"), 0.03)
