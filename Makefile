@@ -179,7 +179,7 @@ $(CROSSING_RUNS): crossing.%: deps
 		$(CROSSING_OPTIONS.$(firstword $(subst ., ,$*))) -j 2 --out build/signoff/crossings.$*
 
 # The jitter bench's time-domain check at typical (doc/jitter.rst): seeded channel noise in the
-# kick-free ring, four 150-cycle runs two at a time, about 80 CPU minutes. Its configuration
+# kick-free ring, four 150-cycle runs two at a time, about 75 CPU minutes. Its configuration
 # lengthens signoff's time-outs. signoff's status is not taken, since this form prints no jitter
 # row, and the report fails if a figure is missing.
 .PHONY: jitter-td

@@ -84,8 +84,9 @@ BOTH_ON = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
 BOLTZMANN = 1.380649e-23
 
 # The time-domain check of the ring's white noise (make jitter-td): its measured over predicted
-# period jitter and the standard error from its count of periods. Outside twice that error of 1,
-# the ring's white density is scaled by the ratio's square.
+# timing walk a cycle, the part of the period jitter that builds up, and the standard error from
+# its count of periods. Outside twice that error of 1, the ring's white density is scaled by the
+# ratio's square.
 TD_RATIO = (1.040, 0.120)
 TD_ORIGIN = "make jitter-td, typical, 2026-12-23, schematic, doubled wire loads"
 
@@ -642,11 +643,11 @@ def main():
     ratio, spread = TD_RATIO
     white_scale = jitter.measured_scale(ratio, spread)
     if white_scale == 1.0:
-        print(f"ring white noise: as estimated; the time-domain check ({TD_ORIGIN}) measured {ratio:.3f} +- "
-              f"{spread:.3f} times the estimate's period jitter")
+        print(f"ring white noise: as estimated; the time-domain check ({TD_ORIGIN}) measured a timing walk "
+              f"of {ratio:.3f} +- {spread:.3f} times the estimate's a cycle")
     else:
         print(f"ring white noise: the estimate's times {white_scale:.3f}, the square of the time-domain check's "
-              f"measured over predicted period jitter, {ratio:.3f} +- {spread:.3f} ({TD_ORIGIN})")
+              f"measured over predicted timing walk a cycle, {ratio:.3f} +- {spread:.3f} ({TD_ORIGIN})")
     white *= white_scale
     free_ring = jitter.timing(f, white + jitter.loglog(noise_f, slow, f))
     duty = params.overlap / T_REF

@@ -152,6 +152,17 @@ of 0.269 ps/fC rms, the ring's L at 1 MHz -94.9 dBc/Hz (thermal part -96.0), and
 only the divider (0.055 to 0.064 ps) and doubler (0.019 to 0.030 ps) terms moved, and the total
 is the same to three digits. The plot is redrawn from this rerun.
 
+Rerun with the figure of merit and the time-domain result
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/sliq.toml jitter --corner typical`` of 2026-12-23 (schematic, doubled wire
+loads, nominal devices) reran the bench once it printed the ring's figure of merit and carried the
+time-domain check's result. It printed the lock vctrl (0.3228 V), a ring at 3.2530 GHz on 1.423 mW of ring supply,
+the ring's L at 1 MHz -94.9 dBc/Hz (thermal part -96.0), a figure of merit of 164.7 dB against the
+bound's 165.2 dB, and at wck ring 0.674, pump 0.231, resistor 0.923, divider 0.064 and doubler
+0.030 ps rms, 1.168 ps in all, in 418 CPU seconds on the shared machine. Its ring density is the estimate's
+unchanged (``jitter.ring_white_scale`` = 1), so the plot was not redrawn.
+
 Results
 -------
 
@@ -179,7 +190,16 @@ sits well inside its line.
 
 The free-running ring's phase noise at 1 MHz from 3.25 GHz is -94.9 dBc/Hz, of which the thermal
 (1/f²) part alone is -96.0 dBc/Hz. The plan asks for -85 dBc/Hz or better at 1 MHz from 3 GHz in
-the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still. The pump's noise
+the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still. The ring draws 1.42 mW from its own supply in the kick-free run (``jitter.ring_supply_mw``), so
+its thermal part is a figure of merit of 164.7 dB (``jitter.ring_fom_db``) against 165.2 dB for
+an ideal ring at 7.33 kT/P and 25 °C (``jitter.ring_fom_bound_db``, from Abidi, "Phase noise and
+jitter in CMOS ring oscillators"). No measured ring comes that close to the bound, so the figure
+is suspect. The time-domain check below finds the bench's way of combining the ISF with the
+frozen-instant noise right to within its 12% error. If the ring term is too small, the cause is
+therefore the device noise itself, BSIM-CMG's default noise parameters, which the kit's cards have
+no noise section to replace. That question stays open.
+
+The pump's noise
 current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noise current at
 10 GHz is 1.01 times 4kT/R, a check of the noise run. A wck rising edge carries 98 fs rms of
 white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
@@ -212,6 +232,122 @@ periods between kicks, five kicks read shifts 2 to 4% smaller than the 1.55-peri
 at the same phases (interpolated), so the ISF, and with it the ring term, may read a few percent
 high.
 
+Time-domain check of the ring
+-----------------------------
+
+The ring term rests on two steps that no other check exercises: the ISF read from kicks into p0,
+and the way it is combined with noise read at frozen instants (8·mean(h²·S), every node alike and
+uncorrelated). ``make jitter-td`` checks both in a transient. It runs the jitter bench in its
+time-domain form (``SLIQ_JITTER_FORM=td``, ``benches/jitter_td.py``), which repeats the bench's
+lock fit, kicked and kick-free runs and ring noise runs, and then puts the ring's channel noise
+into the kick-free deck as seeded currents.
+
+Every transistor of the ring (ring cells and band banks, 100 in all) gets a current source from
+drain to source. The trim loads' channels have drain and source on one control net, so they carry
+none. A device's density is its own short-circuit channel noise from ``.noise`` at the bench's 16
+instants, with every net of the ring held at its voltage there (nodes, tails, headers, feet,
+enables and band-bank nets), white part at 3.25 GHz, so each device carries the noise that the
+estimate's density into p0 is built from. The current is a held Gaussian sample (``trrandom``,
+seeded with ``.option seed`` ahead of signoff's own, a new value every 6.148 ps, four largest
+steps) times the device's rms at the ring's phase. That rms is the square root of the density,
+straight between the instants as the estimate takes it, on a 64-point phase grid, over
+2·(hold time). The phase comes from time against the kick-free run's p0 edge, which is safe
+because the ring wanders by only a few picoseconds over a run. A device whose largest density is
+below 10⁻⁴ of the noisiest device's is left out.
+
+The estimate predicts the period jitter from the same densities directly. Its white drift
+density W = 8·mean(h²·S) builds up W/2 of timing variance a second, so the period jitter is
+σ² = W·T/2, the form of Hajimiri's result for a sinusoidal ISF (``tests/test_jitter.py`` checks
+both). The runs measure the rms of the p0 rising-edge periods from two periods after the noise
+starts, with a straight-line drift in period taken out.
+
+================  ======  ==================  ==============================================
+Run               Seed    Currents            Purpose
+================  ======  ==================  ==============================================
+``seed11``        11      as estimated        measurement
+``seed12``        12      as estimated        measurement, second seed
+``scaled``        11      twice               the jitter must double
+``floor``         11      zero                the integrator's own period jitter
+================  ======  ==================  ==============================================
+
+Each run is the ring bench's deck (``ring.deck``) at the lock vctrl for 150 cycles after the noise
+starts, trap with KLU, a largest step of 1/200 of the period (1.537 ps), one thread, two runs at a
+time. Because ``trrandom`` sets a breakpoint at each new value and ngspice restarts its step
+after each breakpoint, a run costs about 1.5 times the kick-free deck.
+
+Two figures come out of the edges. The period jitter is the rms of the p0 rising-edge periods from
+two periods after the noise starts, with a straight-line drift in period taken out. The timing
+walk is each noisy run's edge times less the floor run's, which carry the same slow settling (the
+period still lengthens by 1745 ppm over the run). The mean square change of the walk over 1, 2, 4,
+8 and 16 cycles is fitted as a·N + b. The slope a is the timing variance that builds up each
+cycle, which is what sets the 1/f² phase noise, and b is twice the variance of the part of each
+crossing's error that does not build up. The noise current at p0 while p0 crosses moves that one
+crossing, but the ring recovers from it, so the kicks, read a period and a half later, do not
+include it.
+
+Result
+~~~~~~
+
+``make jitter-td``, typical, 2026-12-23, schematic, doubled wire loads, nominal devices. Lock
+vctrl 0.3228 V, ring 3.2530 GHz, ISF 0.269 ps/fC rms as in the bench. 64 of the 100 devices carry
+noise and the rest hold 5·10⁻⁵ of the summed density. The figures are those that
+``python3 -m benches.jitter_td`` prints from the run's stored edges (``td_runs.npz``). That run
+predates the start, period and prediction in the file, which were added to it from its log.
+
+=============================================  =================  ================
+Figure                                         Time domain        Estimate
+=============================================  =================  ================
+period jitter of p0 (seeds 11 and 12)          105.4, 113.7 fs    85.8 fs
+period jitter, both seeds                      109.6 fs (1.277    85.8 fs
+                                               ± 0.052 times)
+timing walk a cycle, a^½                       89.3 fs (1.040     85.8 fs
+                                               ± 0.120 times)
+crossing's own noise, (b/2)^½                  37.9 fs            not in the ring
+                                                                  term
+doubled currents over seed 11                  1.998 (period),    2
+                                               1.996 (walk)
+floor run's period jitter                      3.35 fs (3% of     none
+                                               the measured, so
+                                               0.05% in power)
+held samples of the first source, rms          1.009 (1 asked)
+=============================================  =================  ================
+
+The errors are counting estimates, 1/√(2n) of the figure for the n = 300 periods, and
+√(2·8/n)/2 for the walk, whose spans of up to 16 cycles leave about n/8 independent windows. The walk, which is the part
+that the ring term stands for, agrees with the estimate to 4%, well inside its 12% error. So the
+ISF from kicks into p0 and its combination with the frozen-instant densities, every node taken
+alike and uncorrelated and the inner nodes' noise taken through p0's short-circuit current, give
+the ring's white phase noise that the same device noise gives in a transient, and the jitter bench
+keeps its ring term as it is (``TD_RATIO`` in ``benches/jitter.py``, with the origin it prints).
+The p0 crossing's period jitter is 28% above the estimate's figure, and the fit puts that
+difference in the crossing's own noise, 38 fs rms an edge, which does not build up. At wck such
+an error would be a white floor of about 8 fs in the band, which is left out.
+
+The doubled run's jitter doubles to 0.2% (the same seed, so the same samples), so the currents
+act linearly and the runs' own numerical noise is small. The floor run's 3.35 fs is the
+integrator's period jitter with zero currents and the same breakpoints. The modulation takes the
+ring's phase from a fixed period, and since the ring's period drifts by 0.17% over a run, the
+density's phase slips from the ring's by up to 30 ps (0.1 period) at the ends. Moving the
+densities by up to 0.1 period either way against the ISF moves the estimate's period jitter by at
+most 1.4%.
+
+The check reads the same device noise as the estimate, BSIM-CMG's default noise parameters, so it
+says nothing about them. A device of the ring's pull-down (93 fins, 40 nm) at Vgs 0.5 V and Vds
+0.35 V gives a channel density 1.05 times 4kT·gm in ``.noise`` (a hand run, 2026-12-23). Flicker
+noise is not injected, since period jitter and the 1/f² region do not show it.
+
+=================================================================  =====
+Part of ``make jitter-td`` (CPU s, shared machine)                 CPU s
+=================================================================  =====
+lock fit, kicked and kick-free runs (``isf_cpu_s``)                310
+ring and device noise runs (``noise_cpu_s``)                       28
+four noisy runs, 47 ns each, two at a time (``td_runs_cpu_s``)     4072
+whole form (``cpu_s``)                                             4414
+=================================================================  =====
+
+It took 43 minutes of wall time with two ngspice runs at once. At 75 CPU minutes it stays out of
+the spec check, and the jitter bench carries its result as a constant.
+
 CPU
 ---
 
@@ -236,6 +372,8 @@ What the estimate leaves out
 
 - the PFD, including its input buffers on ref and fb, and the reference's own noise;
 - supply and substrate noise, and the duty detector and trim loop while they run;
+- the ring nodes' own crossing noise that does not build up (38 fs rms at p0 in the time-domain
+  check);
 - correlation between the ring's nodes and between its devices' noise at different nodes, and
   the ISF of the cells' inner nodes, whose noise is taken through the tap node's ISF;
 - the tap buffers' nodes off the path of the edge (``a``, ``c``), and the cross-coupled pairs'

@@ -163,7 +163,7 @@ and `make trim-sweep` run the pump and trim benches on 64 mismatch seeds. `make 
 logic bench, and `make model-params` runs the model bench at the three corners and refreshes the
 logic bench's parameter files in `verif/params`.
 `make jitter` runs the jitter bench at typical and redraws `doc/plots/phase_noise_typical.png`.
-`make jitter-td` runs the bench's time-domain check of the ring's white noise (about 80 CPU minutes, outside CI).
+`make jitter-td` runs the bench's time-domain check of the ring's white noise (about 75 CPU minutes, outside CI).
 `make single-loads` runs the whole check with the specification's single wire load and `make margins`
 tabulates it against a doubled-load run (`doc/margins.rst`). `make crossings` runs the short benches
 at the crossings of the specification's ranges (`doc/crossings.rst`), and `make sweeps` the 64-seed
