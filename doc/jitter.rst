@@ -157,11 +157,12 @@ Rerun with the figure of merit and the time-domain result
 
 ``signoff sim signoff/sliq.toml jitter --corner typical`` of 2026-12-23 (schematic, doubled wire
 loads, nominal devices) reran the bench once it printed the ring's figure of merit and carried the
-time-domain check's result. It printed the lock vctrl (0.3228 V), a ring at 3.2530 GHz on 1.423 mW of ring supply,
-the ring's L at 1 MHz -94.9 dBc/Hz (thermal part -96.0), a figure of merit of 164.7 dB against the
-bound's 165.2 dB, and at wck ring 0.674, pump 0.231, resistor 0.923, divider 0.064 and doubler
-0.030 ps rms, 1.168 ps in all, in 418 CPU seconds on the shared machine. Its ring density is the estimate's
-unchanged (``jitter.ring_white_scale`` = 1), so the plot was not redrawn.
+time-domain check's result. It printed the lock vctrl (0.3228 V), a ring at 3.2530 GHz on
+1.423 mW of ring supply, the ring's L at 1 MHz -94.9 dBc/Hz (thermal part -96.0), a figure of
+merit of 164.7 dB against the bound's 165.2 dB, and at wck ring 0.674, pump 0.231, resistor
+0.923, divider 0.064 and doubler 0.030 ps rms, 1.168 ps in all, in 418 CPU seconds on the shared
+machine. Its ring density is the estimate's unchanged (``jitter.ring_white_scale`` = 1), so the
+plot was not redrawn.
 
 Results
 -------
@@ -190,20 +191,23 @@ sits well inside its line.
 
 The free-running ring's phase noise at 1 MHz from 3.25 GHz is -94.9 dBc/Hz, of which the thermal
 (1/f²) part alone is -96.0 dBc/Hz. The plan asks for -85 dBc/Hz or better at 1 MHz from 3 GHz in
-the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still. The ring draws 1.42 mW from its own supply in the kick-free run (``jitter.ring_supply_mw``), so
+the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still.
+
+The ring draws 1.42 mW from its own supply in the kick-free run (``jitter.ring_supply_mw``), so
 its thermal part is a figure of merit of 164.7 dB (``jitter.ring_fom_db``) against 165.2 dB for
 an ideal ring at 7.33 kT/P and 25 °C (``jitter.ring_fom_bound_db``, from Abidi, "Phase noise and
-jitter in CMOS ring oscillators"). No measured ring comes that close to the bound, so the figure
-is suspect. The time-domain check below finds the bench's way of combining the ISF with the
+jitter in CMOS ring oscillators"). That is close enough to the bound of an ideal ring for the
+figure to be suspect. The time-domain check below finds the bench's way of combining the ISF with the
 frozen-instant noise right to within its 12% error. If the ring term is too small, the cause is
 therefore the device noise itself, BSIM-CMG's default noise parameters, which the kit's cards have
 no noise section to replace. That question stays open.
 
-The pump's noise
-current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noise current at
+The pump's noise current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noise current at
 10 GHz is 1.01 times 4kT/R, a check of the noise run. A wck rising edge carries 98 fs rms of
 white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
-divider cell's ``mb`` node (162 fs, switching at 24 mV/ps).
+divider cell's ``mb`` node (162 fs, switching at 24 mV/ps). In the two reruns the paths run
+through the tap buffer's rise path and out_buffer's trim nodes, and the figures are 149 fs and
+206 fs.
 
 The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the rerun above,
 ``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
@@ -251,15 +255,14 @@ estimate's density into p0 is built from. The current is a held Gaussian sample 
 seeded with ``.option seed`` ahead of signoff's own, a new value every 6.148 ps, four largest
 steps) times the device's rms at the ring's phase. That rms is the square root of the density,
 straight between the instants as the estimate takes it, on a 64-point phase grid, over
-2·(hold time). The phase comes from time against the kick-free run's p0 edge, which is safe
-because the ring wanders by only a few picoseconds over a run. A device whose largest density is
+2·(hold time). The phase is read from time, against the kick-free run's p0 edge and its mean
+period, and the result below says what that costs. A device whose largest density is
 below 10⁻⁴ of the noisiest device's is left out.
 
 The estimate predicts the period jitter from the same densities directly. Its white drift
 density W = 8·mean(h²·S) builds up W/2 of timing variance a second, so the period jitter is
 σ² = W·T/2, the form of Hajimiri's result for a sinusoidal ISF (``tests/test_jitter.py`` checks
-both). The runs measure the rms of the p0 rising-edge periods from two periods after the noise
-starts, with a straight-line drift in period taken out.
+both).
 
 ================  ======  ==================  ==============================================
 Run               Seed    Currents            Purpose
@@ -273,7 +276,8 @@ Run               Seed    Currents            Purpose
 Each run is the ring bench's deck (``ring.deck``) at the lock vctrl for 150 cycles after the noise
 starts, trap with KLU, a largest step of 1/200 of the period (1.537 ps), one thread, two runs at a
 time. Because ``trrandom`` sets a breakpoint at each new value and ngspice restarts its step
-after each breakpoint, a run costs about 1.5 times the kick-free deck.
+after each breakpoint, a run costs about 1.5 times the kick-free deck (a 2.8 ns hand run,
+2026-12-23).
 
 Two figures come out of the edges. The period jitter is the rms of the p0 rising-edge periods from
 two periods after the noise starts, with a straight-line drift in period taken out. The timing
@@ -313,8 +317,8 @@ held samples of the first source, rms          1.009 (1 asked)
 =============================================  =================  ================
 
 The errors are counting estimates, 1/√(2n) of the figure for the n = 300 periods, and
-√(2·8/n)/2 for the walk, whose spans of up to 16 cycles leave about n/8 independent windows. The walk, which is the part
-that the ring term stands for, agrees with the estimate to 4%, well inside its 12% error. So the
+√(2·8/n)/2 for the walk, whose spans of up to 16 cycles leave about n/8 independent windows.
+The walk, which is the part that the ring term stands for, agrees with the estimate to 4%, well inside its 12% error. So the
 ISF from kicks into p0 and its combination with the frozen-instant densities, every node taken
 alike and uncorrelated and the inner nodes' noise taken through p0's short-circuit current, give
 the ring's white phase noise that the same device noise gives in a transient, and the jitter bench
@@ -324,12 +328,13 @@ difference in the crossing's own noise, 38 fs rms an edge, which does not build 
 an error would be a white floor of about 8 fs in the band, which is left out.
 
 The doubled run's jitter doubles to 0.2% (the same seed, so the same samples), so the currents
-act linearly and the runs' own numerical noise is small. The floor run's 3.35 fs is the
-integrator's period jitter with zero currents and the same breakpoints. The modulation takes the
+act linearly and the runs' own numerical noise is small. The floor run's 3.35 fs is what is
+left with zero currents and the same breakpoints, the integrator's noise and the part of the
+settling that a straight line misses. The modulation takes the
 ring's phase from a fixed period, and since the ring's period drifts by 0.17% over a run, the
 density's phase slips from the ring's by up to 30 ps (0.1 period) at the ends. Moving the
 densities by up to 0.1 period either way against the ISF moves the estimate's period jitter by at
-most 1.4%.
+most 1.4% (a calculation by hand on the run's ISF and a rerun of its ring noise deck).
 
 The check reads the same device noise as the estimate, BSIM-CMG's default noise parameters, so it
 says nothing about them. A device of the ring's pull-down (93 fins, 40 nm) at Vgs 0.5 V and Vds
@@ -341,12 +346,14 @@ Part of ``make jitter-td`` (CPU s, shared machine)                 CPU s
 =================================================================  =====
 lock fit, kicked and kick-free runs (``isf_cpu_s``)                310
 ring and device noise runs (``noise_cpu_s``)                       28
-four noisy runs, 47 ns each, two at a time (``td_runs_cpu_s``)     4072
+four noisy runs, 48 ns each, two at a time (``td_runs_cpu_s``)     4072
 whole form (``cpu_s``)                                             4414
 =================================================================  =====
 
-It took 43 minutes of wall time with two ngspice runs at once. At 75 CPU minutes it stays out of
-the spec check, and the jitter bench carries its result as a constant.
+It took 43 minutes of wall time with two ngspice runs at once. A first attempt at 200 cycles,
+run from ``signoff/sliq.toml``, was stopped by the bench's 20-minute time-out, so the form now
+has its own configuration (``signoff/sliq.jitter-td.toml``) with longer time-outs. At 75 CPU
+minutes it stays out of the spec check, and the jitter bench carries its result as a constant.
 
 CPU
 ---
