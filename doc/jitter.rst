@@ -205,9 +205,9 @@ no noise section to replace. That question stays open.
 The pump's noise current with both sources on is 3.5 pA/√Hz at 1 MHz. The filter resistor's noise current at
 10 GHz is 1.01 times 4kT/R, a check of the noise run. A wck rising edge carries 98 fs rms of
 white error from its path (tap buffer, NANDs, out_buffer), and an fb edge 178 fs, most of it the
-divider cell's ``mb`` node (162 fs, switching at 24 mV/ps). In the two reruns the paths run
-through the tap buffer's rise path and out_buffer's trim nodes, and the figures are 149 fs and
-206 fs.
+divider cell's ``mb`` node (162 fs, switching at 24 mV/ps). The rerun with the figure of
+merit, whose paths run through the tap buffer's rise path and out_buffer's trim nodes, printed
+149 fs and 206 fs.
 
 The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the rerun above,
 ``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
