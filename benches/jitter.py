@@ -83,6 +83,13 @@ FB_PATH = [*((f"xtap0.{net}", edge) for net, edge in TAP_RISE), ("ph0", 1), ("xd
 BOTH_ON = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
 BOLTZMANN = 1.380649e-23
 
+# The time-domain check of the ring's white noise (make jitter-td): its measured over predicted
+# timing walk a cycle, the part of the period jitter that builds up, and the standard error from
+# its count of periods. Outside twice that error of 1, the ring's white density is scaled by the
+# ratio's square.
+TD_RATIO = (1.040, 0.120)
+TD_ORIGIN = "make jitter-td, typical, 2026-12-23, schematic, doubled wire loads"
+
 ESTIMATE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so these "
             "figures come from the ring's impulse sensitivity (charge kicks in a transient), device noise from "
             ".noise at frozen instants (BSIM-CMG default noise parameters) and the loop model; no noiseless "
@@ -545,7 +552,13 @@ def sensitivity(folder, vdd, band, share, carrier, nets):
     instants = late[-2] + (late[-1] - late[-2]) * np.arange(NOISE_INSTANTS) / NOISE_INSTANTS
     ring_values = [{f"p{tap}": float(np.interp(when, quiet["time"], quiet[f"v(p{tap})"])) for tap in ring.TAPS}
                    for when in instants]
-    return {"phase": isf_phase, "isf": isf, "delay": delay, "ring_values": ring_values, "frozen": frozen}, figures
+    # ring supply over the whole periods after the first kick, for the figure of merit
+    whole = origin[origin > kicks[0]]
+    inside = (quiet["time"] >= whole[0]) & (quiet["time"] <= whole[-1])
+    supply = abs(np.trapezoid(quiet["i(vring)"][inside], quiet["time"][inside])) / (whole[-1] - whole[0])
+    figures["ring_supply_mw"] = supply * vdd * 1e3
+    return {"phase": isf_phase, "isf": isf, "delay": delay, "ring_values": ring_values, "frozen": frozen,
+            "instants": instants, "origin": origin, "first_kick": float(kicks[0])}, figures
 
 
 def write_edges(path, events):
@@ -570,6 +583,10 @@ def write_phase_noise(path, frequency, sources, carrier):
 
 
 def main():
+    if os.environ.get("SLIQ_JITTER_FORM", "estimate") == "td":
+        from benches import jitter_td
+        jitter_td.main()
+        return
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -623,6 +640,15 @@ def main():
     white_current = np.array([jitter.semilog(noise_f, row, [carrier])[0] for row in thermal])
     white, slow = jitter.ring_drift(ring_found["phase"], ring_found["isf"], np.arange(NOISE_INSTANTS) / NOISE_INSTANTS,
                                     white_current, flicker, nodes=len(ring.TAPS))
+    ratio, spread = TD_RATIO
+    white_scale = jitter.measured_scale(ratio, spread)
+    if white_scale == 1.0:
+        print(f"ring white noise: as estimated; the time-domain check ({TD_ORIGIN}) measured a timing walk "
+              f"of {ratio:.3f} +- {spread:.3f} times the estimate's a cycle")
+    else:
+        print(f"ring white noise: the estimate's times {white_scale:.3f}, the square of the time-domain check's "
+              f"measured over predicted timing walk a cycle, {ratio:.3f} +- {spread:.3f} ({TD_ORIGIN})")
+    white *= white_scale
     free_ring = jitter.timing(f, white + jitter.loglog(noise_f, slow, f))
     duty = params.overlap / T_REF
     pump_current = jitter.gated(jitter.semilog(loop_f, pump_thermal, f), jitter.loglog(loop_f, pump_flicker, f), duty)
@@ -647,8 +673,13 @@ def main():
         return float(jitter.ssb_dbc(jitter.loglog(f, psd, [1e6]), carrier)[0])
 
     figures |= {
+        "ring_td_ratio": ratio,
+        "ring_white_scale": white_scale,
         "ring_l_1mhz_dbc": at_1mhz(free_ring),
         "ring_l_1mhz_thermal_dbc": at_1mhz(jitter.timing(f, np.full(f.size, white))),
+        "ring_fom_db": jitter.figure_of_merit(at_1mhz(jitter.timing(f, np.full(f.size, white))), 1e6, carrier,
+                                              figures["ring_supply_mw"] * 1e-3),
+        "ring_fom_bound_db": jitter.ring_bound(float(os.environ["SIGNOFF_TEMP"])),
         "pump_duty": duty,
         "pump_noise_1mhz_pa_rthz": math.sqrt(jitter.loglog(loop_f, pump_thermal + pump_flicker, [1e6])[0]) * 1e12,
         "resistor_noise_over_4ktr": float(resistor[-1] / (4 * BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
