@@ -340,7 +340,7 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - Two 2 ns sections on each of wck, wckb, pa and pb, the selector after them where no current
        flows, and a 1 ns filter at the comparator's gates for the kickback and the ripple of pa and
-       pb. Every first decision of a loop comes 60 ns after its code or selector changes.
+       pb. Every decision comes 52 ns after the code or selector change before it.
      - Hand runs of the detector (ripple 0.04 to 0.16 mV, a selector change settled to 0.03 mV in
        31.5 ns); ``tests/test_trim.py`` for the decision timing; the closed transient at typical.
    * - 32
@@ -354,3 +354,18 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        alternate band, the third sets band fail.
      - Logic bench cases ``rail_short_*`` and ``three_slips_lost`` and ``_relock``;
        ``tests/test_logic.py`` for the count across CHANNEL, ENABLE, BAND_OVR and a timeout's retry.
+   * - 33
+     - The jitter estimate's ring sat at the bound of an ideal ring: -96.0 dBc/Hz at 1 MHz from
+       3.25 GHz on 1.42 mW of ring supply, a figure of merit of 164.7 dB against the 165.2 dB of
+       7.33 kT/P.
+     - medium
+     - A time-domain check puts seeded channel-noise currents, sized from each ring device's own
+       ``.noise`` density at the bench's 16 instants, into the kick-free ring for 150 cycles. The
+       timing walk that builds up each cycle is 1.040 ± 0.120 times the estimate's, so the way the
+       bench combines the ISF with the frozen-instant noise is not what puts the ring near the
+       bound, and the estimate carries no correction. The period jitter of p0 is 1.277 ± 0.052
+       times the estimate because it holds 38 fs rms of crossing noise that the ring recovers
+       from. Not answered: the BSIM-CMG default noise parameters themselves, which no run here can
+       test.
+     - ``make jitter-td`` (typical, 2026-12-23, recorded in ``doc/jitter.rst``); the jitter bench
+       prints ``ring_fom_db`` beside ``ring_fom_bound_db`` and ``ring_td_ratio``.
