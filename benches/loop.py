@@ -27,7 +27,8 @@ PHASE_STEP = 500e-12
 # SLIQ_LOOP_CHANNEL runs another channel on the band measured here (channel_band).
 CHANNEL_BAND = {"typical": (12, 4), "slow": (13, 0), "fast": (10, 15)}
 
-# oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd
+# oscillator fit: the ring bench's deck on the preset band, vctrl at these shares of vdd, at the
+# core runs' own time step
 FIT_LEVELS = [0.30, 0.40, 0.50, 0.60, 0.70]
 FIT_PERIODS = 4
 FIT_GAIN = 0.95  # per volt, only to size the steps of the fit run
@@ -62,11 +63,9 @@ TR_START = 20e-9
 # last 2N.
 TR_QUICK_PRE_NS = 13
 TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
-# The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
-# come down by leakage alone, over about 20 ns at slow and still at 40 ns at typical, and the
-# ring slows by up to 0.4% meanwhile. Both quick runs start them near where they settle at
-# typical and slow (runs from above and below), and the switches' junctions lift them from below.
-BANK_START_V = -0.12
+# The band bank's floating nodes start near where they settle (ring.BANK_START_V) in the fit and
+# in both quick runs, and the switches' junctions lift them from below.
+BANK_START_V = ring.BANK_START_V
 
 # analog loop blocks whose final state starts the transistor run
 STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}
@@ -287,9 +286,7 @@ def state_nets():
 
 def bank_nets():
     """The band banks' inner nets, as named in the core."""
-    children = ngspice.subckt_nets(ROOT / "spice" / "ring_vco.sp")["ring_vco"][2]
-    inner = ngspice.subckt_nets(ROOT / "spice" / "band_bank.sp")["band_bank"][1]
-    return [f"xring.{instance}.{net}" for instance, cell in children if cell == "band_bank" for net in inner]
+    return ring.bank_nets("xring")
 
 
 def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns):
@@ -385,11 +382,13 @@ def fit_oscillator(folder, vdd, band, target):
     """The ring bench's deck on one band: frequency at each FIT_LEVELS share of vdd.
 
     The channel sits near a window end, so every step is sized for the frequency at the
-    bottom of the window.
+    bottom of the window. The band banks start where they settle and the step is the core
+    runs' own, so the fit reads the ring as it runs in the whole core.
     """
     lowest = target * (1 - FIT_GAIN * vdd * (FIT_LEVELS[-1] - FIT_LEVELS[0]))
     lengths = ring.lengths_for([lowest] * len(FIT_LEVELS), FIT_PERIODS)
-    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS, extra=("v(ph0)", "v(fb)"))
+    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS, max_step_ps=STEP_PS, extra=("v(ph0)", "v(fb)"),
+                   bank_start=ring.BANK_START_V)
     try:
         run.simulate(folder, vdd, lengths)
     except MeasureError:  # a step too short for its periods: one rerun with longer steps

@@ -32,6 +32,12 @@ MAX_STEP_PS = 5
 COARSE_STEP_PS = 10
 COARSE_BELOW = 2.0e9
 
+# The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
+# come down by leakage alone, over about 20 ns at slow and still at 40 ns at typical, and the
+# ring slows by up to 0.45% meanwhile (band 0 at slow). Decks that must read the ring as it runs
+# in the whole core start them near where they settle at typical and slow.
+BANK_START_V = -0.12
+
 RAMP = 100e-12
 EDGE = 30e-12
 GRID = 10e-12
@@ -122,12 +128,21 @@ def controls_for(band, code):
     return controls
 
 
-def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=MAX_STEP_PS, extra=()):
-    """One transient from a supply ramp with no initial condition, then vctrl held at each level in turn.
+def bank_nets(ring="xring"):
+    """The band banks' inner nets under a ring_vco instance."""
+    children = ngspice.subckt_nets(ROOT / "spice" / "ring_vco.sp")["ring_vco"][2]
+    inner = ngspice.subckt_nets(ROOT / "spice" / "band_bank.sp")["band_bank"][1]
+    return [f"{ring}.{instance}.{net}" for instance, cell in children if cell == "band_bank" for net in inner]
+
+
+def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=MAX_STEP_PS, extra=(),
+         bank_start=None):
+    """One transient from a supply ramp, then vctrl held at each level in turn.
 
     band and code are one value, or a list with one value a level that steps with vctrl. extra
-    names more vectors to save, such as v(fb). Returns the deck and the (start, stop) time of
-    each level.
+    names more vectors to save, such as v(fb). With bank_start the band banks' inner nodes start
+    there, and nothing else has an initial condition. Returns the deck and the (start, stop)
+    time of each level.
     """
     bands = list(band) if isinstance(band, (list, tuple)) else [band] * len(levels)
     codes = list(code) if isinstance(code, (list, tuple)) else [code] * len(levels)
@@ -204,6 +219,7 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
         "* quadrature sensor, off unless a bench enables it",
         f"Xsensor ph0 ph90 ph180 ph270 {' '.join(SENSOR_NETS)} pa pb vdd 0 quad_sensor",
         "",
+        *([] if bank_start is None else [f".ic v({net})={bank_start:.6g}" for net in bank_nets()]),
         # KLU gives the sparse solver's waveforms to ten digits at about 8% less CPU on these decks
         # (band 8 at typical and the loop bench's transistor pre-run, 2026-12-23).
         ".options method=trap klu",
@@ -223,14 +239,15 @@ def deck(name, vdd, band, code, levels, lengths, late_enable=False, max_step_ps=
 class Run:
     """One transient of the bench and what was measured in each of its vctrl steps."""
 
-    def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS, extra=()):
+    def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS, extra=(),
+                 bank_start=None):
         self.name, self.band, self.code, self.levels = name, band, code, levels
         self.periods, self.late_enable, self.max_step_ps = periods, late_enable, max_step_ps
-        self.extra = tuple(extra)
+        self.extra, self.bank_start = tuple(extra), bank_start
 
     def simulate(self, folder, vdd, lengths):
         text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable,
-                             self.max_step_ps, self.extra)
+                             self.max_step_ps, self.extra, self.bank_start)
         ngspice.run(text, folder, self.name)
         path = folder / f"{self.name}.txt"
         waves = ngspice.waves(path)
