@@ -41,6 +41,9 @@ GAIN_ABOVE_PER_V = 0.5
 # in 64 (1.6%), so two periods at vmid are plenty; the curves keep three for the gain.
 VMID_PERIODS = 2
 CURVE_PERIODS = 3
+# The curves set the loop's gain and lock point, so they run at the whole core's own step in the
+# loop bench (STEP_PS there), which reads the ring 0.07% faster than the 5 ps of the runs at vmid.
+CURVE_STEP_PS = 3
 
 # filter admittance: 100 kHz to 100 MHz around the zero (1.3 MHz) and the pole (24 MHz)
 AC_POINTS_PER_DECADE = 3
@@ -400,10 +403,14 @@ def halves(groups, weight):
     return [part for part in split if part]
 
 
-def merged_run(name, steps, guesses, periods, extra=()):
-    """One ring run through steps of (band, trim code, vctrl share), each sized for its guessed frequency."""
+def merged_run(name, steps, guesses, periods, extra=(), max_step_ps=None):
+    """One ring run through steps of (band, trim code, vctrl share), each sized for its guessed frequency.
+
+    The band banks start where they settle, as in the whole core.
+    """
     bands, codes, levels = (list(column) for column in zip(*steps))
-    run = ring.Run(name, bands, codes, levels, periods, max_step_ps=ring.step_for(guesses), extra=extra)
+    step = ring.step_for(guesses) if max_step_ps is None else max_step_ps
+    run = ring.Run(name, bands, codes, levels, periods, max_step_ps=step, extra=extra, bank_start=ring.BANK_START_V)
     return run, ring.lengths_for(guesses, periods)
 
 
@@ -460,7 +467,8 @@ def measure_ring(folder, vdd, vmid, corner):
             shares = CURVE_LEVELS if order % 2 == 0 else CURVE_LEVELS[::-1]
             steps += [(band, 0, level) for level in shares]
             frequencies += guess[band] if order % 2 == 0 else guess[band][::-1]
-        jobs.append(merged_run(f"curve{index}", steps, frequencies, CURVE_PERIODS, extra=("v(ph0)", "v(fb)")))
+        jobs.append(merged_run(f"curve{index}", steps, frequencies, CURVE_PERIODS, extra=("v(ph0)", "v(fb)"),
+                               max_step_ps=CURVE_STEP_PS))
     runs = pool(folder, vdd, jobs)
 
     found, spacing = {}, {}
