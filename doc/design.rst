@@ -421,7 +421,10 @@ with a fit, and both forms of the loop start from the vctrl that the fit gives.
 
 1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
    divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
-   at the corner. The preset vctrl is where that curve meets N times 250 MHz.
+   at the corner. The preset vctrl is where that curve meets N times 250 MHz. The fit runs at the
+   core runs' 3 ps step and starts the band banks' floating nodes at -0.12 V, as the core runs
+   do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model and
+   model bench).
 
 The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI
 runs the specification's two-run form:
@@ -442,8 +445,7 @@ runs the specification's two-run form:
    out of vctrl (typical), which relaxes through R in about 7 ns (12 ns at slow); the pre-run reads
    that relaxation (``tr_kick_mv``, ``tr_relax_tau_ns``). And ph0's periods over its last 2N ring
    periods give where the whole core's ring runs against the vctrl it needs for N times 250 MHz
-   (``tr_free_run_error_ppm``), since the settling run's behavioural ring is fitted to the ring
-   bench's deck and not to the core. The main run starts with vctrl and the filter's integral node
+   (``tr_free_run_error_ppm``), which shows how far the fit is from the core. The main run starts with vctrl and the filter's integral node
    moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
    ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
    period, about 6.4 ns in, and runs ten reference cycles. The band bank's capacitors hang on
@@ -548,11 +550,35 @@ fast       10       15    0.321   1.15       58      160         -3.8    -1570  
 The settle time is counted from the 500 ps step. "Core ring off" is how far the whole core's ring
 ran from N times 250 MHz at the settled vctrl in the transistor pre-run, near 20 ns, while vctrl
 was still relaxing from the start-up kick (about 0.08% of the slow figure is that relaxation); the
-main run started at its own lock point from there. Why the core's ring runs slower than the ring
-bench's deck is not found (``core_ring_offset`` in ``signoff/pending``), so the ring bench's lock
-points and the settling run's fit sit that far from the core.
-Each transistor run starts with the feedback about 100 ps late (101.7, 102.4 and 101.3 ps), and in
-every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
+main run started at its own lock point from there. The fit of these runs was made at 5 ps with the
+band banks starting from 0 V, and that read the ring fast by about as much (``doc/failures.rst``,
+Loop model and model bench). With the fit at 3 ps and the banks started at -0.12 V, the loop bench
+at each corner (``signoff sim signoff/sliq.toml loop --corner CORNER``, 2026-12-23, schematic, one
+corner after another on one core) gave:
+
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+Corner     Preset  Held    Core    Transistor  Kick    Relaxation   Model:      Model:           CPU
+           vctrl   cycles  ring    run: error  (mV)    (ns), C2     settling    transistor run   (s)
+           (V)             off     after 10                share        run
+                           (ppm)   (ps)
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+typical    0.337   42      +31     12.8        3.3     11.0, 0.087  1.6%        4.5%             891
+slow       0.300   30      -195    52.6        4.2     27.2, 0.150  1.9%        20.5%            809
+fast       0.323   54      -912    -0.9        3.1     6.0, 0.075   1.9%        5.5%             913
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+
+The fit took 106, 76 and 109 of those CPU seconds. At typical and slow the core's ring now runs
+within 0.02% of the fit. At fast, where band 15 has no floating bank node, the pre-run still reads
+-0.09%. At slow the transistor run misses model_agreement (``sliq:spec:model_agreement`` in
+``signoff/pending``). It corrects from 104 to 53 ps in ten cycles where the model, started from
+the same error, reaches 29 ps, and the miss grows by about 2.5 ps a cycle, as a ring 0.06% slower
+than the start aimed for would give. The settling run follows the model to 1.9%. The pre-run read
+its start-up relaxation with a 27 ns time constant and a C2 share of 0.15, where C1 and C2 alone
+give 0.05, because c1top itself moves by about 1.3 mV in the ring's first 5 ns. In the ``.ci/run``
+of 2026-12-23 on the fit as it was, the same row read 15.0% at slow.
+
+In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
+102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
 single cycles of 49.82 to 50.01% and a period split of 0.50 ps at typical (50.15 to 50.28% and
 0.27 ps at slow, 49.64 to 49.86% and 0.75 ps at fast). Before the differential tap buffers the
 same runs read 38.5 to 57.8% and 60.2 ps at typical.
@@ -620,8 +646,10 @@ amplifier, R, C1 and C2 from an AC run of the filter with the pump, bias and the
 gates on vctrl (a known network in the same run checks the solver to 1%), the PFD's reset overlap
 in the pump bench's deck, and the preset's time constant. A ring run starts the ring once and steps
 through several bands and levels. It counts two periods a step at vmid and three on the curves,
-which is enough for the band search (one count in 64 is 1.6%) and costs 150 CPU seconds a corner
-against 215 with the ring bench's four periods. It then runs the model on every channel: a cold start through the
+which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
+against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
+floating nodes at -0.12 V, where they settle in the core, and the channels' curves run at the core
+runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It then runs the model on every channel: a cold start through the
 band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
 window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
 lowest phase margin.

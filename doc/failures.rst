@@ -100,10 +100,10 @@ vctrl about 5 mV below the filter's integral node, which relaxes through R in ab
 step came 10 ns into the run. And the whole core's ring runs 0.33% slower at the settled vctrl
 than the ring bench's deck, to which the settling run's behavioural ring is fitted: with the pump
 off, feedback periods of 4013 ps where 4000 were expected (the transistor pre-run of a loop bench
-run at slow with the step at 30 ns). The cause of that offset is not found: in hand runs of the
-fit's own deck at slow, band 0, vctrl 0.283 V, a 1 pF capacitor on vctrl moved its frequency by
-under 0.001%, and the loop's 3 ps step against the fit's 5 ps moves it the other way (+0.07%). It
-stands in ``signoff/pending`` as core_ring_offset. The pre-run's feedback period
+run at slow with the step at 30 ns). In hand runs of the fit's own deck at slow, band 0, vctrl
+0.283 V, a 1 pF capacitor on vctrl moved its frequency by under 0.001%, and the loop's 3 ps step
+against the fit's 5 ps moves it the other way (+0.07%). The offset's cause, the fit deck's band
+banks, was found later (Loop model and model bench). The pre-run's feedback period
 now sets vctrl and the filter's integral node at the core ring's own lock point before the main
 run: with the step at 30 ns the error at slow went from 99 to 13 ps in ten cycles (loop bench
 through ``signoff sim``, 2026-12-22). Brought to 20 ns for CPU time, the same shift read the
@@ -471,9 +471,58 @@ code now opens its own run on channel 13's band.
 model_agreement, ``make lock-full`` of 2026-12-22 compared once by hand). The whole core's ring
 runs 0.32% slower at the preset vctrl than the ring bench's deck that the model is fitted to, so
 the transistor loop corrects a frequency step as well as the phase step and settles without the
-model's overshoot. With the model's curve moved by that offset the difference is 1.9%. The cause of
-the offset is open (``core_ring_offset`` in ``signoff/pending``); CI's model_agreement runs on the
-two-run form, whose transistor run starts at the core ring's own lock point.
+model's overshoot. With the model's curve moved by that offset the difference is 1.9%. CI's
+model_agreement runs on the two-run form, whose transistor run starts at the core ring's own lock
+point. The offset's cause is in the next note.
+
+**The fit deck read the ring 0.15 to 0.45% faster than the whole core runs it.** The band bank's
+capacitors hang on floating nodes behind their off switches. The ring bench's deck started those
+nodes at 0 V from its supply ramp, while the core runs start them at -0.12 V, near where they
+settle. From 0 V they take 20 ns or more to come down, and a fit run ends after about 10 ns, so
+the fit read the ring before the banks had settled. Hand runs at slow on band 0 with vctrl held
+at 0.283 V for 24 ns showed it, with the bank start and the step changed one at a time in the ring
+bench's deck and the whole core held the same way beside it:
+
+==========================================================  ==========  ===========
+Deck (slow, band 0, vctrl held)                              2 to 4 ns   20 to 22 ns
+                                                             (GHz)       (GHz)
+==========================================================  ==========  ===========
+ring bench's deck, banks from 0 V, 5 ps                      3.21057     3.19615
+ring bench's deck, banks from -0.12 V, 5 ps                  3.19621     3.19598
+ring bench's deck, banks from -0.12 V, 3 ps                  3.19848     3.19825 (1)
+whole core, pump off, vctrl held, banks from 0 V, 3 ps       3.20792     3.19833
+whole core, pump off, vctrl held, banks from -0.12 V, 3 ps   3.19390 (2) 3.19815
+==========================================================  ==========  ===========
+
+(1) At 12 to 14 ns, the end of that run. (2) vctrl still settling from its start through the
+1 kΩ that holds it in the core deck. It sat 50 to 60 µV low from 6 ns on, worth 0.006%.
+
+The core deck is ``sliq_core`` with its outside loads as the loop bench runs it, with the pump off
+and vctrl held from a source through 1 kΩ as in the ring bench's deck. With the banks started alike
+and at the same step the two decks agree within 0.01%, so the other differences between them (the
+PFD against an inverter on fb, the duty detector on wck, N = 13 against 12, the pump and filter on
+vctrl, split supplies) add less than that between them. At typical on band 4, vctrl 0.328 V, the
+core read 2.9724 GHz (vctrl 40 µV low) and the ring bench's deck, banks started and at 3 ps, 2.9718
+to 2.9721 GHz between 6 and 14 ns (0.02%). The offset grew from fast to slow because band 15 (fast)
+has every switch on and no floating node, band 4 (typical) has three of its four capacitors
+floating and band 0 (slow) all four, at the most leakage. The rest was the step: the fit ran at
+5 ps and the core at 3 ps, which reads the ring 0.07% faster.
+
+What is left shows at fast. The loop bench's pre-runs of 2026-12-23 read the core's ring +31 ppm
+from the fit at typical, -195 ppm at slow and -912 ppm at fast. At fast on band 15, vctrl held at
+0.323 V (the preset), the core read 2.4975 to 2.4978 GHz and the ring bench's deck 2.49775 GHz, so
+the decks agree there too, and both are 0.09% below the 2.5 GHz that the fit's straight lines
+between its points, 0.1 vdd apart, give at that vctrl. The curve bends between its points, and
+the fit's lock point, the settling run's ring and the model's ring all take the straight line
+(``core_ring_offset`` in ``signoff/pending``).
+
+The loop bench's fit and the model bench's ring runs now start the banks at -0.12 V
+(``ring.BANK_START_V``), and the fit and the model bench's channel curves run at 3 ps. The step is
+what costs: at typical the fit takes 97 to 106 CPU seconds against 68 at 5 ps (76 to 88 at slow
+and 109 to 121 at fast), and the model bench's curves 234 against 165 (hand runs of the benches'
+own functions, one ngspice process at a time). The ring bench's own band runs, the trim bench's
+lock point, the doubler bench and the jitter bench's fit still start the banks from 0 V
+(``ring_bank_start`` in ``signoff/pending``).
 
 Logic
 -----
