@@ -559,7 +559,7 @@ corner after another on one core) gave:
 =========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
 Corner     Preset  Held    Core    Transistor  Kick    Relaxation   Model:      Model:           CPU
            vctrl   cycles  ring    run: error  (mV)    (ns), C2     settling    transistor run   (s)
-           (V)             off     after 10                share        run
+           (V)             off     after 10            share        run
                            (ppm)   (ps)
 =========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
 typical    0.337   42      +31     12.8        3.3     11.0, 0.087  1.6%        4.5%             891
@@ -586,26 +586,30 @@ same runs read 38.5 to 57.8% and 60.2 ps at typical.
 One-run form at the three corners
 ---------------------------------
 
-``make lock-full`` at each corner on the blocks as they stand (differential tap buffers, re-centred
-band bank, PFD reset delay, replica amplifier foot, doubler complements from ph180 and ph270),
-2026-12-22, schematic, every block on transistors. The three corners ran side by side from a clean
-clone, each in its own output folder:
+``make lock-full`` at each corner on the blocks as they stand, with the fit at 3 ps and the band
+banks started at -0.12 V, 2026-12-23, schematic, every block on transistors. The three corners ran
+side by side, each in its own output folder:
 
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
-Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)
-                          vctrl   cycles  40 ps for   error   power   (ns)
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
+Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)   Model
+                          vctrl   cycles  40 ps for   error   power   (ns)                 difference
                           (V)             good (ns)   (ps)    (mW)
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
-typical    12       4     0.328   91      60          -3.3    2.67    70 + 651   3792
-slow       13       0     0.282   102     92          -6.8    1.94    70 + 651   3542
-fast       10       15    0.321   82      148         -2.1    3.72    70 + 651   3734
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
+typical    12       4     0.337   68      188         -4.4    3.10    70 + 651   6596      1.9%
+slow       13       0     0.300   60      232         -10.8   2.32    70 + 651   6493      2.5%
+fast       10       15    0.323   82      152         -2.9    4.17    70 + 651   6842      4.2%
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
 
 The settle time is counted from the 500 ps step, and the simulated time is the pre-run plus the
-main run. The CPU seconds include the fit (32, 26 and 40 s). The main run cost 5.3, 5.0 and
-5.2 CPU seconds a simulated nanosecond, and the transients are in
-``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The runs before the doubler
-change (same code otherwise) held 89, 108 and 82 cycles for 3785, 3628 and 3715 CPU seconds.
+main run. The CPU seconds include the fit (106, 96 and 131 s). The main run cost 8.9, 8.8 and
+9.3 CPU seconds a simulated nanosecond, against 5.0 to 5.3 before the calibration's blocks, and
+the transients are in ``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The
+model difference is the compare command of the next section against each run's ``loop.csv`` at
+its preset vctrl, with the parameter files of the model bench runs of the same day. Each run
+settles within 0.21 mV of its preset vctrl at typical and slow (0.02% of the ring's frequency),
+and 0.75 mV above it at fast, where the fit's straight lines put the preset 0.09% low
+(``core_ring_offset``). On the fit as it was, the runs of 2026-12-22 (before the calibration's
+blocks) held 91, 102 and 82 cycles for 3792, 3542 and 3734 CPU seconds.
 
 Loop model
 ----------
@@ -649,14 +653,18 @@ through several bands and levels. It counts two periods a step at vmid and three
 which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
 against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
 floating nodes at -0.12 V, where they settle in the core, and the channels' curves run at the core
-runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It then runs the model on every channel: a cold start through the
-band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
-window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
-lowest phase margin.
+runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
+then runs the model on every channel: a cold start through the band search, and the linear loop at
+the lock point and, for the log, with Kvco at both ends of the window on the channel's band. It
+prints the worst lock time, the bandwidth nearest a limit and the lowest phase margin. At typical
+(``signoff sim signoff/sliq.toml model --corner typical``, 2026-12-23, model figures on schematic
+blocks) these were 2.04 µs, 8.16 MHz at channel 12 and 64.9°, for 406 CPU seconds, 128 of them at
+vmid and 268 on the curves (about 165 at 5 ps).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
-generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures):
+generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures, made
+before the band banks were started and the curves run at 3 ps, and not made again since):
 
 =====================================  =============  =============  =============
 Figure                                 Typical        Slow           Fast
@@ -707,19 +715,30 @@ slow       1.9%           8.9%            8.9%
 fast       2.0%           4.7%            4.7%
 =========  =============  ==============  =================
 
-The ``make lock-full`` runs above were compared once with the same parameter files
-(``python3 -m benches.loop compare verif/params/<corner>.json loop.csv --channel N --band B --vctrl V``
-at the runs' preset vctrl): 8.9% at typical, 20.6% at slow and 5.3% at fast. Slow is over the 20%
-of model_agreement, which CI judges on the two-run form. The one-run loop at slow catches up more
-slowly than the model and does not overshoot (103 ps left after 16 cycles where the model reaches
-zero), because the whole core's ring runs 0.32% slower at the preset vctrl than the ring bench's
-deck that the model is fitted to (``core_ring_offset``), so the loop has a frequency step to
-correct as well as the phase step. Read off the run's own feedback periods against vctrl, the
-core's ring gain at slow is 2.99 GHz/V against the model's 2.90. With the model's curve moved by
-the offset read from each trace (-0.32%, -0.15% and -0.02%), the difference falls to 1.9%, 2.7%
-and 4.5%. That is a diagnostic made by hand, not a figure of the bench, and the slow comparison
-stays in ``signoff/pending`` (``model_lock_full_slow``) until the offset is understood. The transistor run of the
-two-run form starts at the core ring's own lock point and so has no such step.
+The ``make lock-full`` runs above were compared once with the command
+
+``python3 -m benches.loop compare model_params.json loop.csv --channel N --band B --vctrl V``
+
+at each run's preset vctrl. The parameter files came from model bench runs of 2026-12-23 with the
+band banks started and the curves at 3 ps: at typical ``signoff sim signoff/sliq.toml model
+--corner typical``, and at slow and fast the bench's own code run by hand with its ngspice runs one
+at a time, which gives the same file (the two typical files are equal but for ``generated_by``).
+
+=========  ==================  ===========================  ===================
+Corner     This day's params   ``verif/params`` of          Bench's own blocks
+                               2026-12-22                   (model_error_pct)
+=========  ==================  ===========================  ===================
+typical    1.9%                5.9%                         1.7%
+slow       2.5%                15.8%                        2.2%
+fast       4.2%                2.0%                         4.2%
+=========  ==================  ===========================  ===================
+
+Every corner is within the 20% of model_agreement, which CI judges on the two-run form. On the
+fit as it was, the runs of 2026-12-22 read 8.9%, 20.6% and 5.3% against the parameter files of
+that day, with the one-run loop at slow correcting a frequency step of 0.32% as well as the phase
+step (``doc/failures.rst``, Loop model and model bench). The older files still miss by 15.8% at
+slow, since their curves were read with the band banks from 0 V. At fast both files put the preset
+on the same straight line between fit points, and the run settles 0.75 mV above it.
 
 Logic and its bench
 -------------------

@@ -8,10 +8,10 @@ specification and the changed plan worked cases through it, and added the cases 
 review of the first loop read the landed netlists, benches and waveforms, with short runs of
 single blocks, and added cases 11 to 19. The review of the corners, the logic and the wire-load
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
-holds those the calibration's circuits and trim bench answer (20, 21, 26 and 28 to 31), and cases
-22 to 25, 27, 32 and 33, on the logic, the lock detector, the band search, the model's ring and
-the jitter estimate, are not answered yet (``calibration_logic``, ``core_ring_offset`` and
-``model_lock_full_slow`` in ``signoff/pending``). The
+holds those the calibration's circuits, the trim bench and the loop bench's fit answer (20, 21 and
+26 to 31), and cases 22 to 25, 32 and 33, on the logic, the lock detector, the band search and the
+jitter estimate, are not answered yet (``calibration_logic`` and ``review_open`` in
+``signoff/pending``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -271,6 +271,19 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        ``make tap-sweeps``; KLU on the chain's decks.
      - The CPU table in the design notes, from the CI run. Not fixed: the spec check costs about
        270 CPU minutes with the calibration's blocks (``ci_time`` in ``signoff/pending``).
+   * - 27
+     - The model and the settling run are fitted to the ring bench's deck, whose ring runs 0.15 to
+       0.45% faster than the same ring inside the core. make lock-full at slow against the model
+       reads 20.6%, over the 20% of model_agreement.
+     - medium
+     - The cause was the deck's band banks, whose floating nodes started at 0 V and settle over
+       20 ns or more, and its 5 ps step against the core's 3 ps. The loop bench's fit and the model
+       bench's ring runs start the banks at -0.12 V, and the fit and the model's curves run at
+       3 ps. make lock-full against the model then reads 1.9%, 2.5% and 4.2%.
+     - make lock-full and the compare command at every corner, recorded in the design notes. Left
+       open: the fit's straight lines put the preset 0.09% low at fast (``core_ring_offset``), and
+       the two-run form's transistor run at slow misses model_agreement at 20.5%
+       (``sliq:spec:model_agreement``), both in ``signoff/pending``.
    * - 28
      - With the write clock's duty trim alone each of its two cycles stays D0 - D180 off, 2.4% at
        3.5σ.

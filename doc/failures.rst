@@ -483,16 +483,16 @@ the fit read the ring before the banks had settled. Hand runs at slow on band 0 
 at 0.283 V for 24 ns showed it, with the bank start and the step changed one at a time in the ring
 bench's deck and the whole core held the same way beside it:
 
-==========================================================  ==========  ===========
-Deck (slow, band 0, vctrl held)                              2 to 4 ns   20 to 22 ns
-                                                             (GHz)       (GHz)
-==========================================================  ==========  ===========
-ring bench's deck, banks from 0 V, 5 ps                      3.21057     3.19615
-ring bench's deck, banks from -0.12 V, 5 ps                  3.19621     3.19598
-ring bench's deck, banks from -0.12 V, 3 ps                  3.19848     3.19825 (1)
-whole core, pump off, vctrl held, banks from 0 V, 3 ps       3.20792     3.19833
-whole core, pump off, vctrl held, banks from -0.12 V, 3 ps   3.19390 (2) 3.19815
-==========================================================  ==========  ===========
+==========================================================  ===========  ===========
+Deck (slow, band 0, vctrl held)                             2 to 4 ns    20 to 22 ns
+                                                            (GHz)        (GHz)
+==========================================================  ===========  ===========
+ring bench's deck, banks from 0 V, 5 ps                     3.21057      3.19615
+ring bench's deck, banks from -0.12 V, 5 ps                 3.19621      3.19598
+ring bench's deck, banks from -0.12 V, 3 ps                 3.19848      3.19825 (1)
+whole core, pump off, vctrl held, banks from 0 V, 3 ps      3.20792      3.19833
+whole core, pump off, vctrl held, banks from -0.12 V, 3 ps  3.19390 (2)  3.19815
+==========================================================  ===========  ===========
 
 (1) At 12 to 14 ns, the end of that run. (2) vctrl still settling from its start through the
 1 kΩ that holds it in the core deck. It sat 50 to 60 µV low from 6 ns on, worth 0.006%.
@@ -523,6 +523,8 @@ and 109 to 121 at fast), and the model bench's curves 234 against 165 (hand runs
 own functions, one ngspice process at a time). The ring bench's own band runs, the trim bench's
 lock point, the doubler bench and the jitter bench's fit still start the banks from 0 V
 (``ring_bank_start`` in ``signoff/pending``).
+With the fit and the model bench changed, ``make lock-full`` against the model read 1.9%, 2.5% and
+4.2% at typical, slow and fast (2026-12-23, ``doc/design.rst``, Model against the transistor runs).
 
 Logic
 -----

@@ -120,11 +120,12 @@ the filter, the divider's delay, the PFD's overlap and the preset at the corner,
 model: every channel starts cold through the register-level logic model and locks in 1.9 to 2.2
 µs, most of it the logic's own counts (preset, band search and four lock windows). The loop bench
 compares the model's phase-step response with its two runs (the row model_agreement, defined in
-`doc/design.rst`). Against the one-run transistor loop of `make lock-full` (schematic, 2026-12-22),
-compared once, the model is 8.9%, 20.6% and 5.3% off at typical, slow and fast: the whole core's
-ring runs 0.32% slower at slow than the ring bench's deck the model is fitted to
-(`core_ring_offset` in `signoff/pending`), which the two-run form's transistor run removes by
-starting at the core's own lock point. The logic bench closes the SystemVerilog around the model's
+`doc/design.rst`). The model's ring and the loop bench's fit are read with the band banks started
+where they settle in the core and at the core's 3 ps step. Against the one-run transistor loop of
+`make lock-full` (schematic, 2026-12-23), compared once with the model bench's parameter files of
+that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the two-run form the
+transistor run at slow misses model_agreement at 20.5% (loop bench, 2026-12-23, in
+`signoff/pending`). The logic bench closes the SystemVerilog around the model's
 plant in 50 cases and compares it with the register-level model in every cycle; the logic still
 runs the first design's single trim loop, and the calibration's five loops in the logic come next
 (`calibration_logic` in `signoff/pending`).
