@@ -422,7 +422,10 @@ with a fit, and both forms of the loop start from the vctrl that the fit gives.
 
 1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
    divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
-   at the corner. The preset vctrl is where that curve meets N times 250 MHz.
+   at the corner. The preset vctrl is where that curve meets N times 250 MHz. The fit runs at the
+   core runs' 3 ps step and starts the band banks' floating nodes at -0.12 V, as the core runs
+   do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model and
+   model bench).
 
 The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI
 runs the specification's two-run form:
@@ -443,8 +446,7 @@ runs the specification's two-run form:
    out of vctrl (typical), which relaxes through R in about 7 ns (12 ns at slow); the pre-run reads
    that relaxation (``tr_kick_mv``, ``tr_relax_tau_ns``). And ph0's periods over its last 2N ring
    periods give where the whole core's ring runs against the vctrl it needs for N times 250 MHz
-   (``tr_free_run_error_ppm``), since the settling run's behavioural ring is fitted to the ring
-   bench's deck and not to the core. The main run starts with vctrl and the filter's integral node
+   (``tr_free_run_error_ppm``), which shows how far the fit is from the core. The main run starts with vctrl and the filter's integral node
    moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
    ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
    period, about 6.4 ns in, and runs ten reference cycles. The band bank's capacitors hang on
@@ -549,11 +551,35 @@ fast       10       15    0.321   1.15       58      160         -3.8    -1570  
 The settle time is counted from the 500 ps step. "Core ring off" is how far the whole core's ring
 ran from N times 250 MHz at the settled vctrl in the transistor pre-run, near 20 ns, while vctrl
 was still relaxing from the start-up kick (about 0.08% of the slow figure is that relaxation); the
-main run started at its own lock point from there. Why the core's ring runs slower than the ring
-bench's deck is not found (``core_ring_offset`` in ``signoff/pending``), so the ring bench's lock
-points and the settling run's fit sit that far from the core.
-Each transistor run starts with the feedback about 100 ps late (101.7, 102.4 and 101.3 ps), and in
-every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
+main run started at its own lock point from there. The fit of these runs was made at 5 ps with the
+band banks starting from 0 V, and that read the ring fast by about as much (``doc/failures.rst``,
+Loop model and model bench). With the fit at 3 ps and the banks started at -0.12 V, the loop bench
+at each corner (``signoff sim signoff/sliq.toml loop --corner CORNER``, 2026-12-23, schematic, one
+corner after another on one core) gave:
+
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+Corner     Preset  Held    Core    Transistor  Kick    Relaxation   Model:      Model:           CPU
+           vctrl   cycles  ring    run: error  (mV)    (ns), C2     settling    transistor run   (s)
+           (V)             off     after 10            share        run
+                           (ppm)   (ps)
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+typical    0.337   42      +31     12.8        3.3     11.0, 0.087  1.6%        4.5%             891
+slow       0.300   30      -195    52.6        4.2     27.2, 0.150  1.9%        20.5%            809
+fast       0.323   54      -912    -0.9        3.1     6.0, 0.075   1.9%        5.5%             913
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+
+The fit took 106, 76 and 109 of those CPU seconds. At typical and slow the core's ring now runs
+within 0.02% of the fit. At fast, where band 15 has no floating bank node, the pre-run still reads
+-0.09%. At slow the transistor run misses model_agreement (``sliq:spec:model_agreement`` in
+``signoff/pending``). It corrects from 104 to 53 ps in ten cycles where the model, started from
+the same error, reaches 29 ps, and the miss grows by about 2.5 ps a cycle, as a ring 0.06% slower
+than the start aimed for would give. The settling run follows the model to 1.9%. The pre-run read
+its start-up relaxation with a 27 ns time constant and a C2 share of 0.15, where C1 and C2 alone
+give 0.05, because c1top itself moves by about 1.3 mV in the ring's first 5 ns. In the ``.ci/run``
+of 2026-12-23 on the fit as it was, the same row read 15.0% at slow.
+
+In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
+102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
 single cycles of 49.82 to 50.01% and a period split of 0.50 ps at typical (50.15 to 50.28% and
 0.27 ps at slow, 49.64 to 49.86% and 0.75 ps at fast). Before the differential tap buffers the
 same runs read 38.5 to 57.8% and 60.2 ps at typical.
@@ -561,26 +587,30 @@ same runs read 38.5 to 57.8% and 60.2 ps at typical.
 One-run form at the three corners
 ---------------------------------
 
-``make lock-full`` at each corner on the blocks as they stand (differential tap buffers, re-centred
-band bank, PFD reset delay, replica amplifier foot, doubler complements from ph180 and ph270),
-2026-12-22, schematic, every block on transistors. The three corners ran side by side from a clean
-clone, each in its own output folder:
+``make lock-full`` at each corner on the blocks as they stand, with the fit at 3 ps and the band
+banks started at -0.12 V, 2026-12-23, schematic, every block on transistors. The three corners ran
+side by side, each in its own output folder:
 
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
-Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)
-                          vctrl   cycles  40 ps for   error   power   (ns)
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
+Corner     Channel  Band  Preset  Held    Within      Final   Core    Simulated  CPU (s)   Model
+                          vctrl   cycles  40 ps for   error   power   (ns)                 difference
                           (V)             good (ns)   (ps)    (mW)
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
-typical    12       4     0.328   91      60          -3.3    2.67    70 + 651   3792
-slow       13       0     0.282   102     92          -6.8    1.94    70 + 651   3542
-fast       10       15    0.321   82      148         -2.1    3.72    70 + 651   3734
-=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
+typical    12       4     0.337   68      188         -4.4    3.10    70 + 651   6596      1.9%
+slow       13       0     0.300   60      232         -10.8   2.32    70 + 651   6493      2.5%
+fast       10       15    0.323   82      152         -2.9    4.17    70 + 651   6842      4.2%
+=========  =======  ====  ======  ======  ==========  ======  ======  =========  ========  ==========
 
 The settle time is counted from the 500 ps step, and the simulated time is the pre-run plus the
-main run. The CPU seconds include the fit (32, 26 and 40 s). The main run cost 5.3, 5.0 and
-5.2 CPU seconds a simulated nanosecond, and the transients are in
-``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The runs before the doubler
-change (same code otherwise) held 89, 108 and 82 cycles for 3785, 3628 and 3715 CPU seconds.
+main run. The CPU seconds include the fit (106, 96 and 131 s). The main run cost 8.9, 8.8 and
+9.3 CPU seconds a simulated nanosecond, against 5.0 to 5.3 before the calibration's blocks, and
+the transients are in ``doc/plots/lock_full_typical.png``, ``_slow.png`` and ``_fast.png``. The
+model difference is the compare command of the next section against each run's ``loop.csv`` at
+its preset vctrl, with the parameter files of the model bench runs of the same day. Each run
+settles within 0.21 mV of its preset vctrl at typical and slow (0.02% of the ring's frequency),
+and 0.75 mV above it at fast, where the fit's straight lines put the preset 0.09% low
+(``core_ring_offset``). On the fit as it was, the runs of 2026-12-22 (before the calibration's
+blocks) held 91, 102 and 82 cycles for 3792, 3542 and 3734 CPU seconds.
 
 Loop model
 ----------
@@ -628,23 +658,29 @@ amplifier, R, C1 and C2 from an AC run of the filter with the pump, bias and the
 gates on vctrl (a known network in the same run checks the solver to 1%), the PFD's reset overlap
 in the pump bench's deck, and the preset's time constant. A ring run starts the ring once and steps
 through several bands and levels. It counts two periods a step at vmid and three on the curves,
-which is enough for the band search (one count in 64 is 1.6%) and costs 150 CPU seconds a corner
-against 215 with the ring bench's four periods. It then runs the model on every channel: a cold start through the
-band search, and the linear loop at the lock point and, for the log, with Kvco at both ends of the
-window on the channel's band. It prints the worst lock time, the bandwidth nearest a limit and the
-lowest phase margin. Beside the lock time it prints the calibration time, from the ENABLE write to
+which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
+against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
+floating nodes at -0.12 V, where they settle in the core, and the channels' curves run at the core
+runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
+then runs the model on every channel: a cold start through the band search, and the linear loop at
+the lock point and, for the log, with Kvco at both ends of the window on the channel's band. It
+prints the worst lock time, the bandwidth nearest a limit and the lowest phase margin. At typical
+(``signoff sim signoff/sliq.toml model --corner typical``, 2026-12-23, model figures on schematic
+blocks) these were 2.04 µs, 8.16 MHz at channel 12 and 64.9°, for 406 CPU seconds, 128 of them at
+vmid and 268 on the curves (about 165 at 5 ps).
+Beside the lock time it prints the calibration time, from the ENABLE write to
 TRIM_DONE, for two parts: every null at code 0 with no offset (``calibration_us_zero``), and the
 longest calibration of a part that still calibrates (``calibration_us_edge``), with the comparator's
 offset at its 9 mV limit of either sign and every null placed so that one order settles a code
-inside the end of its word's range. The model bench at typical (``signoff sim signoff/sliq.toml
-model --corner typical``, 2026-12-23, model on schematic blocks) gave 2.17 µs to lock and 3.77
-and 14.52 µs to TRIM_DONE on the worst channel (13). The same cold starts on the committed
-parameter files of slow and fast give 3.77 and 14.52 µs there too, because the calibration runs in
-reference cycles and the lock times match (2.17 µs on the worst channel at every corner).
+inside the end of its word's range. On the parameter files of 2026-12-22 (model bench at typical,
+2026-12-23, before the band-bank start above) these were 3.77 and 14.52 µs on the worst channel
+(13), and the same at slow and fast, because the calibration runs in reference cycles and the lock
+times matched (2.17 µs on the worst channel at every corner).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
-generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures):
+generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures, made
+before the band banks were started and the curves run at 3 ps, and not made again since):
 
 =====================================  =============  =============  =============
 Figure                                 Typical        Slow           Fast
@@ -698,19 +734,30 @@ slow       1.9%           8.9%            8.9%
 fast       2.0%           4.7%            4.7%
 =========  =============  ==============  =================
 
-The ``make lock-full`` runs above were compared once with the same parameter files
-(``python3 -m benches.loop compare verif/params/<corner>.json loop.csv --channel N --band B --vctrl V``
-at the runs' preset vctrl): 8.9% at typical, 20.6% at slow and 5.3% at fast. Slow is over the 20%
-of model_agreement, which CI judges on the two-run form. The one-run loop at slow catches up more
-slowly than the model and does not overshoot (103 ps left after 16 cycles where the model reaches
-zero), because the whole core's ring runs 0.32% slower at the preset vctrl than the ring bench's
-deck that the model is fitted to (``core_ring_offset``), so the loop has a frequency step to
-correct as well as the phase step. Read off the run's own feedback periods against vctrl, the
-core's ring gain at slow is 2.99 GHz/V against the model's 2.90. With the model's curve moved by
-the offset read from each trace (-0.32%, -0.15% and -0.02%), the difference falls to 1.9%, 2.7%
-and 4.5%. That is a diagnostic made by hand, not a figure of the bench, and the slow comparison
-stays in ``signoff/pending`` (``model_lock_full_slow``) until the offset is understood. The transistor run of the
-two-run form starts at the core ring's own lock point and so has no such step.
+The ``make lock-full`` runs above were compared once with the command
+
+``python3 -m benches.loop compare model_params.json loop.csv --channel N --band B --vctrl V``
+
+at each run's preset vctrl. The parameter files came from model bench runs of 2026-12-23 with the
+band banks started and the curves at 3 ps: at typical ``signoff sim signoff/sliq.toml model
+--corner typical``, and at slow and fast the bench's own code run by hand with its ngspice runs one
+at a time, which gives the same file (the two typical files are equal but for ``generated_by``).
+
+=========  ==================  ===========================  ===================
+Corner     This day's params   ``verif/params`` of          Bench's own blocks
+                               2026-12-22                   (model_error_pct)
+=========  ==================  ===========================  ===================
+typical    1.9%                5.9%                         1.7%
+slow       2.5%                15.8%                        2.2%
+fast       4.2%                2.0%                         4.2%
+=========  ==================  ===========================  ===================
+
+Every corner is within the 20% of model_agreement, which CI judges on the two-run form. On the
+fit as it was, the runs of 2026-12-22 read 8.9%, 20.6% and 5.3% against the parameter files of
+that day, with the one-run loop at slow correcting a frequency step of 0.32% as well as the phase
+step (``doc/failures.rst``, Loop model and model bench). The older files still miss by 15.8% at
+slow, since their curves were read with the band banks from 0 V. At fast both files put the preset
+on the same straight line between fit points, and the run settles 0.75 mV above it.
 
 Logic and its bench
 -------------------
