@@ -672,46 +672,43 @@ Beside the lock time it prints the calibration time, from the ENABLE write to
 TRIM_DONE, for two parts: every null at code 0 with no offset (``calibration_us_zero``), and the
 longest calibration of a part that still calibrates (``calibration_us_edge``), with the comparator's
 offset at its 9 mV limit of either sign and every null placed so that one order settles a code
-inside the end of its word's range. On the parameter files of 2026-12-22 (model bench at typical,
-2026-12-23, before the band-bank start above) these were 3.77 and 14.52 µs on the worst channel
-(13), and the same at slow and fast, because the calibration runs in reference cycles and the lock
-times matched (2.17 µs on the worst channel at every corner).
+inside the end of its word's range. On the runs of ``make model-params`` below these were 3.64
+and 14.39 µs on the worst channels (12 and 13) at every corner, because the calibration runs in
+reference cycles and the lock times match (2.04 µs on the worst channel at every corner).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
-generator in ``generated_by``. From that run (2026-12-22, schematic blocks, model figures, made
-before the band banks were started and the curves run at 3 ps, and not made again since):
+generator in ``generated_by``. From that run (2026-12-23, schematic blocks, model figures, with the band banks
+started at -0.12 V and the curves run at 3 ps; the three corners side by side):
 
 =====================================  =============  =============  =============
 Figure                                 Typical        Slow           Fast
 =====================================  =============  =============  =============
 vmid (V)                               0.350          0.331          0.368
-ring at vmid, band 0 to band 15 (GHz)  4.67 to 1.56   3.40 to 0.94   6.25 to 2.63
+ring at vmid, band 0 to band 15 (GHz)  4.59 to 1.56   3.34 to 0.93   6.14 to 2.63
 UP and DN at 0.5 vdd (µA)              20.0, 19.9     15.9, 15.7     26.4, 26.3
 R (kΩ), C1 (pF), C2 (pF)               7.00, 18.0,    8.40, 21.6,    5.60, 14.4,
                                        0.90           1.08           0.73
-divider delay (ps)                     23.8           32.1           18.3
-PFD overlap (ps)                       33.5           46.7           26.2
+divider delay (ps)                     29.8           40.6           22.2
+PFD overlap (ps)                       37.8           50.5           27.4
 preset time constant (ns)              36.5           55.2           22.7
-trim step (degrees a code)             0.575          0.580          0.579
-bands of channels 10, 11, 12, 13       7, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
-lock time, worst channel (µs)          2.17           2.17           2.17
-bandwidth, each channel (MHz)          7.1 to 8.3     5.7 to 7.0     8.2 to 9.8
-phase margin, lowest (°)               64.6           64.9           62.2
-window ends: bandwidth (MHz)           5.3 to 6.0     4.3 to 5.3     5.8 to 6.9
-window ends: phase margin (°)          62.7 to 63.8   64.2 to 65.1   57.5 to 60.2
-CPU (s)                                148            115            145
+trim step (degrees a code)             0.570          0.564          0.578
+bands of channels 10, 11, 12, 13       6, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
+lock time, worst channel (µs)          2.04           2.04           2.04
+calibration, nulls at 0 / edge (µs)    3.64, 14.39    3.64, 14.39    3.64, 14.39
+bandwidth, each channel (MHz)          8.2 to 8.4     5.7 to 6.9     8.2 to 9.8
+phase margin, lowest (°)               64.9           64.9           62.2
+window ends: bandwidth (MHz)           5.2 to 6.0     4.2 to 5.3     5.8 to 6.9
+window ends: phase margin (°)          62.5 to 63.8   64.1 to 65.1   57.4 to 60.1
+CPU (s)                                439            370            436
 =====================================  =============  =============  =============
 
 The bands are the ones the model's band search kept, and every channel locks without a retry. The
 lock time is set by the logic's own counts (100 cycles of preset, 212 or 281 of search, then four
-32-cycle windows). The table comes from the model bench run before the band search's last trial
-was changed to count only the band of the pair that lacks a 64-cycle count. ``cold_start`` of
-``sliq/model.py`` rerun by hand on the same parameter files (``verif/params``, 2026-12-23) keeps
-the same bands and the same worst channel, 542 cycles (2.17 µs) at every corner, and 441 cycles
-on the channels whose search needs no final trial. The loop pulls in from the band search's
+32-cycle windows). The worst channel takes 510 cycles (2.04 µs) at every corner, and the channels
+whose search needs no final trial 441 or 473. The loop pulls in from the band search's
 residual within the first lock window or the second. Slow channel 13 ends on band 0 and fast
-channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.3 MHz
+channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.2 MHz
 with Kvco at the top of the window at slow, is near the 4 MHz limit, but the loop never sits there:
 the lock points put every channel at 5.7 MHz or more.
 
@@ -824,8 +821,9 @@ every case                                  every strobe at least 8 cycles (32 n
 
 With the five trim loops, the lock detector's loss count and the band search's final trial
 (``signoff sim signoff/sliq.toml logic``, 2026-12-23; RTL in Icarus around the model, with the model
-bench's parameters from the schematic) every one of the 69 cases passed, with no unknown output, in
-100260 cycles for 25.9 CPU seconds. The CPU table below is from the earlier ``.ci/run`` with the
+bench's parameter files of ``make model-params`` of 2026-12-23) every one of the 69 cases passed,
+with no unknown output, in 101500 cycles for 39.2 CPU seconds (beside a loop bench run on the
+same cores). The CPU table below is from the earlier ``.ci/run`` with the
 single trim loop (50 cases, 14 CPU seconds). Only the cold starts use the slow and fast parameters;
 the other cases run at typical.
 

@@ -155,8 +155,8 @@ offset past both ends (longest)             96 to 97, 47 to 49          1536 to 
 
 A full calibration with every null at code 0 takes 20 decisions (320 cycles, 1.28 µs), and the
 longest, with every order running to the far end, 386 decisions (6176 cycles, 24.7 µs). From the
-ENABLE write to TRIM_DONE, the model bench gives 3.77 µs on the worst channel with every null at 0,
-and 14.52 µs for the longest calibration of a part that still calibrates (the comparator's offset
+ENABLE write to TRIM_DONE, the model bench gives 3.64 µs on the worst channel with every null at 0,
+and 14.39 µs for the longest calibration of a part that still calibrates (the comparator's offset
 at 9 mV and every null a code inside its range, ``doc/design.rst``, Model bench).
 
 A full calibration, after lock and after every channel write or relock, starts every word at

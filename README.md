@@ -127,8 +127,8 @@ that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the
 transistor run at slow misses model_agreement at 20.5% (loop bench, 2026-12-23, in
 `signoff/pending`). The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
-five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23: no failed case,
-25.9 CPU seconds).
+five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23, on the parameter
+files of that day: no failed case, 39.2 CPU seconds).
 
 The spec check cost 229 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
 bench by bench in `doc/design.rst`) and 33 minutes of wall time on eight cores, the whole
