@@ -7,7 +7,7 @@ FULL = build/signoff/sliq.lock-full.$(CORNER)
 TRIAL = build/signoff/sliq.trial.$(CORNER)
 SCAFFOLD := ring_vco tap_buffer doubler out_buffer divider pfd charge_pump loop_filter bias_gen duty_detector
 
-.PHONY: deps lock lock-full test unit signoff ring divider doubler trial scaffold trim-sweep fo4 plots clean
+.PHONY: deps lock lock-full test unit signoff release ring divider doubler trial scaffold trim-sweep fo4 plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -24,7 +24,7 @@ lock: deps
 # the three corners can run side by side:
 #   for corner in typical slow fast; do make lock-full CORNER=$corner & done; wait
 lock-full: deps
-	-SLIQ_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out $(FULL)
+	SLIQ_LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER) --out $(FULL)
 	$(PYTHON) -m sliq.plots lock $(FULL)/spec/loop/$(CORNER)/loop.csv doc/plots/lock_full_$(CORNER).png \
 		"Lock transient: loop bench, one transistor run (make lock-full), $(CORNER), schematic"
 
@@ -38,6 +38,10 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run $(CONFIG)
+
+# the release bars: nothing may stand open
+release: deps
+	signoff run $(CONFIG) --release
 
 # one bench at one corner while designing
 ring divider doubler: deps

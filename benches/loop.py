@@ -606,6 +606,20 @@ def full_run(folder, corner, vdd, scaffold, after_step_ns):
                                           -columns["i(vcore)"], start=first - 100e-12)
     save_trace(folder, "loop", columns, "v(xcore.vctrl)", times, errors)
 
+    # count and sign rows from this run
+    t = columns["time"]
+    fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
+    counts = divide_counts(crossings(t, columns["v(ph0)"], vdd / 2), fb_edges[fb_edges >= first - PERIOD])
+    if len(times) <= TR_CYCLES:
+        raise SystemExit(f"loop: {len(times)} reference edges after the step, {TR_CYCLES + 1} needed")
+    vctrl = columns["v(xcore.vctrl)"]
+    vctrl_change = np.interp(times[TR_CYCLES], t, vctrl) - np.interp(first, t, vctrl)
+    figures = figures | {
+        "tr_cycles": len(counts),
+        "tr_count_errors": sum(count != channel for count in counts),
+        "tr_correction_ok": int(lock.correction_ok(errors[:TR_CYCLES + 1], vctrl_change)),
+    }
+
     # price of the shortest run that settles and then holds PRICED_CYCLES
     per_ns = cpu_main / run_ns
     extra = settled["held_cycles"] - PRICED_CYCLES

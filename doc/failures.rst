@@ -114,6 +114,15 @@ pre-run now needs only the period that spans 20 ns and the first edge after it. 
 shift now aims at where vctrl settles, from a geometric fit to its means over three feedback
 periods, so what relaxation is left works against the correction.
 
+**make lock-full ended with "Error 1 (ignored)"**, because in the one-run form the loop bench left
+loop_divide_count and loop_correction_sign unmeasured, and the target ignored the bench's exit.
+The one-run form now gives both from its own run (every feedback period of the run counted, and
+the correction read over the first ten reference cycles after the step), and the target no longer
+ignores a miss. A 50 ns scaffold run at typical (``SLIQ_LOOP_NS=50``, 2026-12-23) gave 13 periods
+with no count error and a correction of the right sign. The same run showed that ``make scaffold``
+had been stopping at the pre-run since the bench began saving the filter's integral node, which
+the behavioural filter had no name for. It is now ``c1top`` there too.
+
 Ring oscillator
 ---------------
 

@@ -156,8 +156,9 @@ Both install the Python packages of `requirements.txt` first (`.ci/run` also ins
 ngspice and Icarus Verilog where they are missing). `make lock` prints each row of the loop bench
 as signoff judges it, model_agreement among them, and fails when one is missed. While designing, `make ring`,
 `make divider` and `make doubler` run one bench at `CORNER=typical` (or `slow`, `fast`),
-`make lock-full` runs the whole settling on transistors in one run (about an hour of CPU a
-corner), `make trial` prices 50 ns of it, `make tap-sweeps` steps ph180's delay and duty trims through
+`make lock-full` runs the whole settling on transistors in one run (about two hours of CPU a
+corner) and judges every row of the loop bench on it, the count and correction rows from the
+run's first ten cycles after the step, `make trial` prices 50 ns of it, `make tap-sweeps` steps ph180's delay and duty trims through
 every code on the ring bench at each corner (CI steps them at their bits' carries), `make scaffold` runs it with the behavioural blocks
 of `benches/scaffold` in place of the transistors (`SCAFFOLD` picks which), and `make pump-sweep`
 and `make trim-sweep` run the pump and trim benches on 64 mismatch seeds. `make logic` runs the
@@ -169,7 +170,8 @@ logic bench's parameter files in `verif/params`.
 tabulates it against a doubled-load run (`doc/margins.rst`). `make crossings` runs the short benches
 at the crossings of the specification's ranges (`doc/crossings.rst`), and `make sweeps` the 64-seed
 pump and trim sweeps at every corner and the loop at both end channels (`make loop-ends`), recorded
-in `doc/sweeps.rst`.
+in `doc/sweeps.rst`. `make release` runs `signoff run signoff/sliq.toml --release`, which holds the
+release bars: nothing may stand in `signoff/pending`.
 
 ## Repository
 
