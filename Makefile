@@ -110,6 +110,17 @@ model-params: deps
 		cp $(MODEL_PARAMS).$$corner/spec/model/$$corner/model_params.json verif/params/$$corner.json || exit 1; \
 	done
 
+# The C bring-up driver as a static library. No -march=native: gcc 12 miscompiles under it on
+# some hosts.
+DRIVER_CXX ?= g++
+DRIVER_FLAGS := -O2 -Wall -Wextra -Werror
+.PHONY: driver
+driver: build/driver/libsliq.a
+build/driver/libsliq.a: driver/sliq.c driver/sliq.h
+	mkdir -p build/driver
+	$(DRIVER_CXX) $(DRIVER_FLAGS) -c driver/sliq.c -o build/driver/sliq.o
+	ar rcs $@ build/driver/sliq.o
+
 fo4: deps
 	signoff sim $(CONFIG) fo4 --corner typical
 
