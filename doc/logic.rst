@@ -310,40 +310,8 @@ and writes nothing. A CHANNEL write of any word but 10 to 13 raises pslverr and 
 is a RERUN write that is refused (see Rerun of one loop). Writes to read-only registers are
 ignored without an error. Codes are two's complement.
 
-=======  ==============  ============  =======  ===========  ==========================================
-Address  Register        Field         Bits     Reset        Access
-=======  ==============  ============  =======  ===========  ==========================================
-0x00     CTRL            ENABLE        0        0            RW
-0x00     CTRL            AUTO_RELOCK   1        0            RW
-0x00     CTRL            TRIM_BYPASS   2        0            RW
-0x00     CTRL            BAND_OVR      3        0            RW
-0x00     CTRL            TRIM_OVR      4        0            RW
-0x04     CHANNEL         N             3:0      10           RW, 10 to 13
-0x08     STATUS          LOCKED        0        0            RO
-0x08     STATUS          LOSS_OF_LOCK  1        0            RO, write 1 to clear
-0x08     STATUS          BAND_FAIL     2        0            RO
-0x08     STATUS          TRIM_SAT      3        0            RO, any loop saturated
-0x08     STATUS          TRIM_DONE     4        0            RO
-0x08     STATUS          STATE         10:8     0            RO
-0x08     STATUS          SATURATED     20:16    0            RO, bit 16 + loop number
-0x0C     BAND            BAND          3:0      0            RO, band in use
-0x10     TRIM            C             4:0      0            RO, ring code
-0x10     TRIM            QA            12:8     15           RO
-0x10     TRIM            QB            20:16    15           RO
-0x14     COUNT           COUNT         7:0      0            RO, last band trial or lock window
-0x18     OVERRIDE        BAND          3:0      0            RW
-0x18     OVERRIDE        C             12:8     0            RW, ring code for TRIM_OVR
-0x1C     ID              ID            31:0     0x534C4951   RO, "SLIQ"
-0x20     CODES           T180          5:0      0            RO
-0x20     CODES           T270          13:8     0            RO
-0x20     CODES           U180          21:16    0            RO
-0x20     CODES           K             28:24    0            RO
-0x24     OVERRIDE_CODES  T180          5:0      0            RW, codes for TRIM_OVR
-0x24     OVERRIDE_CODES  T270          13:8     0            RW
-0x24     OVERRIDE_CODES  U180          21:16    0            RW
-0x24     OVERRIDE_CODES  K             28:24    0            RW
-0x28     RERUN           LOOP          2:0      0            WO, reads 0, loop 0 to 4 in LOCKED
-=======  ==============  ============  =======  ===========  ==========================================
+Every field, with its bits, reset value and access, is listed in the SLIQ register map, which
+also gives the sequence that software follows.
 
 LOSS_OF_LOCK is sticky and is cleared by writing 1 to it. A loss in the same cycle as the clear
 wins. COUNT holds the raw count, so a 32-cycle trial reads about 32 near the target. The codes
