@@ -78,7 +78,7 @@ def read_corner_slack(path):
             value = float(fields[2])
         except ValueError:
             raise BenchFailure(f"{path}:{number} has no number: {line!r}") from None
-        # OpenSTA gives 1e30 where a corner has no constrained path
+        # OpenSTA gives a huge slack where a corner has no timed path
         if not math.isfinite(value) or abs(value) > 1e9:
             raise BenchFailure(f"{path}:{number} has no timed path: {line!r}")
         key = (fields[0], fields[1])

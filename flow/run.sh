@@ -1,6 +1,5 @@
 #!/bin/sh
-# Runs the stock OpenROAD-flow-scripts Makefile on sliq_logic through to the finished layout.
-# Usage: flow/run.sh [WORK_FOLDER] [make targets], default build/flow and finish.
+# The stock OpenROAD flow on sliq_logic: flow/run.sh [work folder, build/flow] [make targets, finish]
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
