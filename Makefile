@@ -118,6 +118,11 @@ fo4: deps
 logic: deps
 	signoff sim $(CONFIG) logic --out build/signoff/logic
 
+# the flow bench: the logic through the stock OpenROAD flow on asap7, about 9 CPU minutes on two cores
+.PHONY: flow
+flow: deps
+	signoff sim $(CONFIG) flow --out build/signoff/flow
+
 plots: deps
 	$(PYTHON) -m sliq.plots tuning $(SIM).ring/spec/ring/typical/tuning.csv doc/plots/tuning_typical.png
 	$(PYTHON) -m sliq.plots lock $(SIM).loop/spec/loop/typical/settle.csv doc/plots/lock_typical.png
