@@ -862,6 +862,19 @@ the calibration needs anyway (Calibration above); the trim bench's twelve window
 the replay needs. The jitter bench spends most of its time on its two impulse-sensitivity
 transients, and the logic bench's 50 cases take 14 s.
 
+The flow bench came after that run and was run on its own, held to two cores on the same machine
+while other benches ran beside it. It has no corner, since the flow times its slow and fast
+libraries in one session:
+
+=====  =====  ======================================================================
+Bench  CPU s  Run
+=====  =====  ======================================================================
+flow   552    ``signoff sim signoff/sliq.toml flow --out /tmp/flow_runs/run1``, 2026-12-23
+=====  =====  ======================================================================
+
+Two thirds of it is the detailed router (355 s) and another 61 s global routing. It takes the
+spec check to about 238 CPU minutes.
+
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast
 (443 ns). Every corner is past the specification's 30 minutes, so the two-run form serves in CI at
