@@ -110,9 +110,9 @@ CPU                                                  552 s
 
 The worst setup path is the ``fb`` counter's 7-bit increment at the 1 ns ``fb`` clock. On ``clk``
 the worst is an APB write that ``pslverr`` answers in the same cycle (``pwdata[12]`` to
-``pslverr``, 991 ps at slow). The worst hold path is a register's own feedback through one gate at fast
-(``registers.loss_of_lock``). The detailed router
-left 369 violations after its first pass and none after its fourth.
+``pslverr``, 991 ps at slow). The worst hold path is a register's own feedback through one gate
+at fast (``registers.loss_of_lock``). The detailed router left 369 violations after its first
+pass and none after its fourth.
 
 The area and the count are the flow's placed instances, filler cells excepted. They include 182
 tap cells and 252 tie cells. asap7 has no flop with a reset alone, so every flop with an
