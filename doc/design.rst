@@ -843,7 +843,23 @@ slow       782    266    1481   929 (55 + 248 + 618 + 8)                        
 fast       778    308    1971   1020 (94 + 242 + 676 + 8)                       338            51       158             4624
 =========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
 
-The sum is 13740 CPU seconds, 229 CPU minutes, against the 120 that the spec check may use
+The whole ``.ci/run`` of 2026-12-23 on a clean clone of c0be564, with the calibration's five loops
+in the logic and the fit at the core's 3 ps step, ran on the same eight cores while other work
+shared them (a load of 14 to 17), so its figures are higher than a quiet machine's:
+
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
+Corner     ring   pump   trim   loop (fit + settling + transistor + model)      model  jitter  divider  doubler  logic  sum
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
+typical    992    333    2540   1164 (125 + 330 + 702 + 8)                      507    527     65       220      40     6388
+slow       926    321    1914   1125 (109 + 335 + 674 + 8)                      424            63       195             4968
+fast       928    362    2331   1221 (158 + 326 + 728 + 9)                      489            64       201             5596
+=========  =====  =====  =====  ==============================================  =====  ======  =======  =======  =====  =====
+
+That is 16952 CPU seconds, 283 CPU minutes, and the spec check took 55 minutes of wall time. The
+flow bench, merged after that run, adds about 9 CPU minutes (552 s in its own run of 2026-12-23,
+``doc/flow.rst``).
+
+The quiet run's sum is 13740 CPU seconds, 229 CPU minutes, against the 120 that the spec check may use
 (``ci_time`` in ``signoff/pending``); the FO4 deck, which signoff runs itself, adds a few seconds
 and prints no time. The spec check took 33 minutes of wall time on the eight cores and the whole
 ``.ci/run`` about 40. Held to two cores, as CI may be, it would take about two hours. Against the
