@@ -36,16 +36,17 @@ FIT_PERIODS = 3
 FIT_GAIN_PER_V = 0.8  # sizes the fit's steps only
 FREQUENCY_TOLERANCE = 0.01
 
-# Kicks: a triangle of current into p0, 2 ps at its base. Kick k comes 1.55 k periods after the
-# first, so the 20 kicks land at 20 phases 0.05 apart. An amplitude upset decays about tenfold a
-# period here, and the offset is read over the last whole period before the next kick. Kicks 14
-# and 19, a quarter period apart in phase, are repeated at twice the charge two whole periods
-# later, on their own phase, for the linearity check.
-KICKS = 20
+# Kicks: a triangle of current into p0, 2 ps at its base. Kick k comes 1 + 17/30 k periods after
+# the first, so the 30 kicks land at 30 phases 1/30 apart (17 and 30 share no factor). An
+# amplitude upset decays about tenfold a period here, and the offset is read over the last whole
+# period before the next kick. Kicks 3 and 22 (phases 0.70 and 0.47, near a quarter period apart)
+# are repeated at twice the charge two whole periods later, on their own phase, for the linearity
+# check.
+KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
-SPACING_PERIODS = 1.5 + 1 / KICKS
-REPEATED = (14, 19)
+SPACING_PERIODS = 1 + 17 / KICKS
+REPEATED = (3, 22)
 REPEAT_PERIODS = 2
 FIRST_KICK = 0.05e-9  # after the ring bench's level window opens; the period has settled by then
 # The tolerances stay at ngspice's defaults: reltol 1e-4 moved no kick's shift by more than

@@ -198,7 +198,7 @@ def test_repeated_kicks_fall_two_whole_periods_after_their_kick_at_twice_the_cha
         assert kicks[repeat] - kicks[kick] == pytest.approx(2 * period, abs=1e-15)
     phases = [(time - kicks[0]) / period % 1 for time, charge in zip(kicks, charges) if charge == bench.KICK_CHARGE]
     assert len({round(phase, 6) % 1 for phase in phases}) == bench.KICKS
-    assert min(np.diff(kicks)) >= bench.SPACING_PERIODS * period * (1 - 1e-6)
+    assert min(np.diff(kicks)) >= bench.SPACING_PERIODS * period - 1e-15  # kick times are rounded to 1 fs
 
 
 def test_held_nets_leave_out_driven_nets_and_the_ring_inner_nodes():
