@@ -39,9 +39,8 @@ FREQUENCY_TOLERANCE = 0.01
 # Kicks: a triangle of current into p0, 2 ps at its base. Kick k comes 1 + 17/30 k periods after
 # the first, so the 30 kicks land at 30 phases 1/30 apart (17 and 30 share no factor). An
 # amplitude upset decays about tenfold a period here, and the offset is read over the last whole
-# period before the next kick. Kicks 3 and 22 (phases 0.70 and 0.47, near a quarter period apart)
-# are repeated at twice the charge two whole periods later, on their own phase, for the linearity
-# check.
+# period before the next kick. Kicks 3 and 22, 0.23 of a period apart in phase, are repeated at
+# twice the charge two whole periods later, on their own phase, for the linearity check.
 KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12

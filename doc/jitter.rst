@@ -56,15 +56,15 @@ Ring
 The ring's noise comes from its impulse sensitivity function (ISF) and its devices' noise
 currents. The bench runs the ring bench's own deck (``ring.deck``: ring, eight tap buffers,
 doubler, out_buffer and the serializer clock root, divider, phase loads and dummies) at the lock
-vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 20 charge kicks
+vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 30 charge kicks
 of 1 fC into p0, each a triangle of current 2 ps wide, against a period of 307 ps. The other
 carries the same source with no charge, so both runs take the same time points up to the first
-kick. Kicks come 1.55 periods apart and so land on 20 phases 0.05 apart. The shift of a kick is
+kick. Kicks come 1 + 17/30 periods apart and so land on 30 phases 1/30 apart. The shift of a kick is
 the change in the mean offset of all 16 ring edges (both edges of every tap) against the kick-free
 run, read over the last period before the next kick. An upset of the ring's amplitude decays
 about tenfold a period, and the mean over all 16 edges of a period cancels most of what is left.
 The shift per charge against the phase, measured from p0's rising edge, is the ISF in ps/fC.
-Kicks 14 and 19, a quarter period apart, are repeated at 2 fC two whole periods later, on their
+Kicks 3 and 22, 0.23 of a period apart, are repeated at 2 fC two whole periods later, on their
 own phase, to show that the shift is linear in the charge. Both runs use trap with a largest step
 of 1/200 of the period (1.538 ps).
 
@@ -163,6 +163,13 @@ merit of 164.7 dB against the bound's 165.2 dB, and at wck ring 0.674, pump 0.23
 0.923, divider 0.064 and doubler 0.030 ps rms, 1.168 ps in all, in 418 CPU seconds on the shared
 machine. Its ring density is the estimate's unchanged (``jitter.ring_white_scale`` = 1), so the
 plot was not redrawn.
+
+The same command with 30 kicks in place of 20 (2026-12-23, schematic, doubled wire loads, band
+banks still started from 0 V) read an ISF of 0.274 ps/fC rms (mean 0.072, peak 0.47), the ring's
+L at 1 MHz -94.7 dBc/Hz (thermal part -95.8), a figure of merit of 164.5 dB, and at wck ring 0.687
+and in all 1.176 ps rms, for 632 CPU seconds, 520 of them in the two impulse-sensitivity runs. The
+repeated kicks read 1.035 and 0.985 of twice the single kick's shift. Ten more kicks moved the
+total by 0.7%, so the 20-kick figures above stand within that.
 
 Results
 -------
