@@ -207,3 +207,15 @@ JITTER_TD = build/signoff/sliq.jitter-td
 jitter-td: deps
 	-SLIQ_JITTER_FORM=td signoff sim signoff/sliq.jitter-td.toml jitter --corner typical --out $(JITTER_TD)
 	$(PYTHON) -m benches.jitter_td $(JITTER_TD)/spec/jitter/typical
+
+# doc/datasheet_tables.rst, the datasheet's generated tables, from a whole signoff run's folder and
+# the words that name the run, for example
+#   make datasheet DATASHEET_RUN=/tmp/ci/build/signoff/sliq DATASHEET_NAME="the whole .ci/run on a clean clone of c0be564 (2026-12-23)"
+.PHONY: datasheet
+DATASHEET_RUN ?= build/signoff/sliq
+DATASHEET_NAME ?= signoff run signoff/sliq.toml
+datasheet:
+	$(PYTHON) -m sliq.datasheet doc/datasheet_tables.rst --report $(DATASHEET_RUN)/report.json \
+		--table $(DATASHEET_RUN)/spec/table.md --values $(DATASHEET_RUN)/spec/values.csv \
+		--trim $(foreach corner,typical slow fast,$(corner)=$(DATASHEET_RUN)/spec/trim/$(corner)/trim.csv) \
+		--run "$(DATASHEET_NAME)"
