@@ -32,6 +32,8 @@ charge-pump loop whose parameters the model bench measures on the schematic at e
 register map (`doc/registers.rst`) gives every field of the APB block and the sequence software
 follows, and the C bring-up driver in `driver/` runs that sequence through the integrator's bus
 hooks. The unit tests build it with g++ and run it against the register-level model and its plant.
+The SLIQ datasheet gives the pins, the operating conditions, every row at every corner, the
+calibration before and after, power and area on one page.
 
 ## Results
 
