@@ -123,15 +123,15 @@ The channel sets the divider, and the band search picks one of 16 bands at vmid 
 comes on. The bands below are the ones the model's band search kept in the model bench of the
 whole ``.ci/run`` on a clean clone of c0be564 (2026-12-23, model on schematic parameters).
 
-=======  ==========  ===========  =================================
-Channel  Ring clock  Write clock  Band at typical, slow, fast
-N        (GHz)       (GHz)
-=======  ==========  ===========  =================================
-10       2.50        5.00         6, 2, 15
-11       2.75        5.50         5, 1, 14
-12       3.00        6.00         4, 1, 12
-13       3.25        6.50         3, 0, 10
-=======  ==========  ===========  =================================
+=========  ==========  ===========  =================================
+Channel N  Ring clock  Write clock  Band at typical, slow, fast
+           (GHz)       (GHz)
+=========  ==========  ===========  =================================
+10         2.50        5.00         6, 2, 15
+11         2.75        5.50         5, 1, 14
+12         3.00        6.00         4, 1, 12
+13         3.25        6.50         3, 0, 10
+=========  ==========  ===========  =================================
 
 In that run the ring at vmid spanned 4.59 to 1.56 GHz from band 0 to band 15 at typical, 3.34 to
 0.93 GHz at slow and 6.14 to 2.63 GHz at fast. Each band moves by about a quarter of its
@@ -241,8 +241,8 @@ doubler, out_buffer, ph90 and ph270 buffers   0.030
 total                                         1.168
 ============================================  ==============
 
-In the same runs the free-running ring's phase noise was −94.9 dBc/Hz at 1 MHz from 3.25 GHz.
-Its thermal part gives a figure of merit of 164.7 dB against 165.2 dB for an ideal ring, so close
+In both runs the free-running ring's phase noise was −94.9 dBc/Hz at 1 MHz from 3.25 GHz, −96.0
+dBc/Hz of it thermal. That part gives a figure of merit of 164.7 dB against 165.2 dB for an ideal ring, so close
 to the bound that the ring term may be too small. A time-domain check with seeded noise in the
 ring (``make jitter-td``, 2026-12-23) agreed with the estimate's cycle-to-cycle walk to within its
 12% error, so if the term is too small the cause is the default device noise (Jitter, Results).
@@ -265,11 +265,11 @@ doubler, out_buffer and divider                    0.25       0.22       0.30
 dummy doubler, dummy divider cells, outside loads  0.07       0.07       0.08
 duty detector between decisions                    0.001      0.002      0.001
 quadrature sensor, while the calibration runs      0.11       0.09       0.12
-whole core in lock (loop bench, channel 12,        3.10       2.33       4.18
-13 and 10)
+whole core in lock, loop bench                     3.10       2.33       4.18
 =================================================  =========  =========  =========
 
-The specification sets power at typical only, where the row's limit is 16 mW. The logic's power
+The loop bench's whole core runs channel 12 at typical, 13 at slow and 10 at fast. The
+specification sets power at typical only, where the row's limit is 16 mW. The logic's power
 has not been estimated.
 
 Calibration
@@ -285,8 +285,9 @@ at every code 0 and at the codes that the loops pick when replayed on that seed'
    :start-after: .. datasheet-calibration
    :end-before: .. datasheet-area
 
-Each loop's row is the quantity that it nulls. The write clock's single cycles are read only at
-the picked codes. The worst single cycle at slow, 48.19%, is 0.19% inside the duty_cycle limit.
+Each loop's row is the quantity that it nulls. The phase outputs' own duties are not trimmed,
+except ph180's against ph0's, and the write clock's single cycles are read only at the picked
+codes. The worst single cycle at slow, 48.19%, is 0.19% inside the duty_cycle limit.
 The comparator's offset, largest over the seeds at −4.98, −5.18 and −4.98 mV, is cancelled by the
 two orders and is not trimmed.
 
@@ -317,20 +318,18 @@ Calibration time
 The calibration runs in reference cycles, so its time is the same at every corner wherever the
 nulls are the same.
 
-=============================================================  ==============  ==============================
-Figure                                                         Time (µs)       Source (run)
-=============================================================  ==============  ==============================
-ENABLE write to TRIM_DONE, every null at code 0, worst         3.64            model, model bench in the CI
-channel                                                                        run above, every corner
-ENABLE write to TRIM_DONE, longest part that still             14.39           same
-calibrates (comparator offset 9 mV, each null a code inside
-its range)
-calibration alone, longest of 16 seeds                         15.81, 16.77,   loops replayed on each seed's
-                                                               13.95           schematic figures, trim bench
-                                                                               in the CI run above
-calibration alone, every null at its start code, and every     1.28 and 24.7   the logic's counts (SLIQ
-order run to the far end                                                       logic, Trim loops)
-=============================================================  ==============  ==============================
+================================  ===================  ==========================================================
+Figure                            Time (µs)            Source (run)
+================================  ===================  ==========================================================
+ENABLE to TRIM_DONE, nulls at 0   3.64                 model, model bench of the CI run above, worst channel, every
+                                                       corner
+ENABLE to TRIM_DONE, longest      14.39                the same, with the comparator's offset at 9 mV and each null
+                                                       a code inside its word's range
+loops alone, 16 seeds             15.81, 16.77, 13.95  longest seed at typical, slow and fast, the loops replayed on
+                                                       each seed's schematic figures (trim bench of the CI run above)
+loops alone, bounds               1.28 to 24.7         every null at its start code, and every order run to the far
+                                                       end (the logic's counts, SLIQ logic, Trim loops)
+================================  ===================  ==========================================================
 
 The trim bench's seeds take longer than the model bench's longest part, because an order that
 saturates runs to the end of its word.
@@ -383,7 +382,9 @@ down from ``sliq_core`` with the dummies included:
    :start-after: .. datasheet-area
    :end-before: .. datasheet-end
 
-The capacitors are 99% of the estimate and the loop filter's 18 pF C1 alone is 9000 µm², so the
-analog area scales almost as one over the capacitor density. At 4 fF/µm² it would be about half.
-The estimate has no placement, no routing between blocks and no supply decoupling. With the
-logic's core, SLIQ comes to about 12100 µm² (0.012 mm²).
+The doubler row holds the dummy doubler on ph180 and ph270 as well, and div23_tspc the three
+dummy cells on ph90, ph180 and ph270 beside the divider's first cell. The capacitors are 99% of
+the estimate and the loop filter's 18 pF C1 alone is 9000 µm², so the analog area scales almost
+as one over the capacitor density. At 4 fF/µm² it would be about half. The estimate has no
+placement, no routing between blocks and no supply decoupling. With the logic's core, SLIQ comes
+to about 12100 µm² (0.012 mm²).
