@@ -1,8 +1,4 @@
-"""Datasheet tables from one whole signoff run: every row at every corner, the calibration, the area.
-
-    python3 -m sliq.datasheet OUT.rst --report report.json --table table.md --values values.csv \
-        --trim typical=trim.csv slow=trim.csv fast=trim.csv --run TEXT
-"""
+"""Datasheet tables from one whole signoff run: every row at every corner, the calibration, the area."""
 
 import argparse
 import csv
