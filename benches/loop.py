@@ -57,12 +57,17 @@ TR_PRE_NS = 25  # a feedback period after TR_START, and a nanosecond
 TR_START = 20e-9
 
 # quick form, the default
-# The step comes at the first full feedback period. The start-up pulls about 8 mV out of vctrl
-# (typical) over the first 6 ns, relaxing through R with 7 ns (12 ns at slow), and the pre-run
-# reads that relaxation over its last N ring periods and the core ring's lock point over its
-# last 2N.
+# The step comes at the first full feedback period. The start-up pulls about 3 mV out of vctrl
+# (slow) in its first instant, relaxing through R with the filter's own time constant, and the
+# pre-run reads what is left of it just before the step and the core ring's lock point over its
+# last 2N ring periods.
 TR_QUICK_PRE_NS = 13
 TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
+# Both quick runs take their clearing reference edge here, before any feedback edge of the step.
+# The pump is off, so a PFD output left high ties vctrl to a disabled source or sink stack, whose
+# enable switch leaks about 95 nA at slow (125 C). The pre-run has no other reference edge, so DN
+# stays high from the next feedback edge on, and the relaxation it shows after that is the leak.
+TR_QUICK_CLEAR = 1e-9
 # The band bank's floating nodes start near where they settle (ring.BANK_START_V) in the fit and
 # in both quick runs, and the switches' junctions lift them from below.
 BANK_START_V = ring.BANK_START_V
@@ -157,32 +162,6 @@ def settled_value(values):
     return third
 
 
-def relaxation(starts, stops, means):
-    """Level, time constant and amplitude at time zero of v = level + amplitude * exp(-t / tau),
-    from its means over three windows of equal length and equal spacing.
-
-    Means that do not move towards a level in shrinking steps give the last mean, no time
-    constant (inf) and no amplitude.
-    """
-    starts, stops, means = (np.asarray(values, dtype=float) for values in (starts, stops, means))
-    if any(values.shape != (3,) for values in (starts, stops, means)) or not (
-            np.all(np.isfinite(starts)) and np.all(np.isfinite(stops)) and np.all(np.isfinite(means))):
-        raise MeasureError("three windows with finite ends and means are needed")
-    width = stops[0] - starts[0]
-    spacing = (starts[2] - starts[0]) / 2
-    if not (width > 0 and spacing > 0 and np.allclose(stops - starts, width, rtol=0.01, atol=0)
-            and abs(starts[1] - starts[0] - spacing) < 0.01 * spacing):
-        raise MeasureError("the windows must be of one length and equally spaced")
-    first, second, third = means
-    if not ((second - first) * (third - second) > 0 and abs(third - second) < abs(second - first)):
-        return float(third), math.inf, 0.0
-    level = (first * third - second * second) / (first + third - 2 * second)
-    tau = -spacing / math.log((third - second) / (second - first))
-    # the mean of exp(-t / tau) over [start, start + width]
-    shape = math.exp(-starts[0] / tau) * tau * (1 - math.exp(-width / tau)) / width
-    return float(level), tau, float((first - level) / shape)
-
-
 def ring_windows(t, ring_edges, periods, spacing, *waves):
     """Three windows of a number of ring periods, spacing periods apart, the last ending at the
     last ring edge: their starts and stops, and the mean of each wave over each window."""
@@ -202,31 +181,34 @@ class LockStart:
     """Initial vctrl and c1top of the main transistor run, and how far its edges lead the pre-run's.
 
     The pre-run starts from the settling run's final state, and the ring's start-up pulls charge
-    out of vctrl. After that kick, d = c1top - vctrl relaxes as d_end + kick * exp(-t / tau) while
-    the charge-weighted mean (1 - beta) * c1top + beta * vctrl stays put, with beta = C2 / (C1 +
-    C2) = tau / (R * C1) and R * C1 read from c1top's slope against d. The filter is linear, so
-    starting vctrl higher than c1top by kick leaves d at d_end, and vctrl at that mean less
-    (1 - beta) * d_end. Both nodes then move by one offset to the lock point, which windows of N
-    ring periods (one feedback period, so the divider's load pattern averages out) give as
-    vctrl's mean less the ring's error over kvco. It is drawn as a line in time to the step,
-    since the ring drifts slowly at a fixed vctrl.
+    out of vctrl. After that, d = c1top - vctrl relaxes through R with tau = R * C1 * C2 / (C1 + C2)
+    while the charge-weighted mean (1 - beta) * c1top + beta * vctrl stays put, with beta = C2 /
+    (C1 + C2), both from the filter's measured R, C1 and C2. The filter is linear, so starting
+    vctrl higher than c1top by kick, d's mean over a window before the step carried back to time
+    zero, leaves no relaxation in the main run, and vctrl there at that mean. Both nodes then move
+    by one offset to the lock point, which windows of N ring periods (one feedback period, so the
+    divider's load pattern averages out) give as vctrl's mean less the ring's error over kvco. It
+    is drawn as a line in time to the step, since the ring drifts slowly at a fixed vctrl.
     """
 
-    def __init__(self, lock_windows, relax_windows, step_means, kvco, step_time):
+    def __init__(self, lock_windows, relax_window, step_means, kvco, step_time, filter_values):
         if not (math.isfinite(kvco) and kvco > 0 and math.isfinite(step_time)):
             raise MeasureError("a positive kvco and a finite step time are needed")
+        r, c1, c2 = filter_values
+        if not all(math.isfinite(value) and value > 0 for value in filter_values):
+            raise MeasureError("the filter's R, C1 and C2 must be positive")
         self.kvco = kvco
-        starts, stops, differences, c1top_means = relax_windows
-        self.d_end, self.tau, self.kick = relaxation(starts, stops, differences)
-        self.beta = 0.0
-        if self.kick:
-            centres = (starts + stops) / 2
-            slope = (c1top_means[2] - c1top_means[0]) / (centres[2] - centres[0])
-            self.beta = self.tau * -slope / differences[1]
-            if not 0 < self.beta < 0.5:
-                raise MeasureError(f"C2 / (C1 + C2) reads {self.beta:.3g} from the relaxation; 0 to 0.5 expected")
+        self.beta = c2 / (c1 + c2)
+        self.tau = r * c1 * self.beta
+
+        # the mean of exp(-t / tau) over the window
+        start, stop, difference = relax_window
+        if not (0 <= start < stop and math.isfinite(difference)):
+            raise MeasureError("the relaxation window must have finite ends and mean")
+        shape = self.tau * (math.exp(-start / self.tau) - math.exp(-stop / self.tau)) / (stop - start)
+        self.kick = difference / shape
         c1top, vctrl = step_means
-        settles = (1 - self.beta) * c1top + self.beta * vctrl - (1 - self.beta) * self.d_end
+        settles = (1 - self.beta) * c1top + self.beta * vctrl
 
         starts, stops, vctrl_means = lock_windows
         points = vctrl_means - (PERIOD / (stops - starts) - 1) / kvco
@@ -238,7 +220,7 @@ class LockStart:
 
     def advance(self, time):
         """How much earlier a ring or feedback edge at this time of the pre-run comes in the main run."""
-        relaxed = 0.0 if self.kick == 0 else (1 - self.beta) * self.kick * self.tau * (1 - math.exp(-time / self.tau))
+        relaxed = (1 - self.beta) * self.kick * self.tau * (1 - math.exp(-time / self.tau))
         return self.kvco * (self.offset * time + relaxed)
 
 
@@ -255,20 +237,29 @@ def step_edges(fb_edges, ring_edges, channel, after):
     raise MeasureError(f"no feedback period after {after * 1e9:g} ns holds {channel} ring cycles")
 
 
-def read_pre_run(columns, vdd, channel, kvco):
+def read_pre_run(columns, vdd, channel, kvco, filter_values):
     """The step's two feedback edges in the transistor pre-run and the main run's LockStart."""
     t = columns["time"]
     vctrl, c1top = columns["v(xcore.vctrl)"], columns["v(xcore.xlf.c1top)"]
     ring_edges = crossings(t, columns["v(ph0)"], vdd / 2)
     before, after = step_edges(crossings(t, columns["v(fb)"], vdd / 2), ring_edges, channel, TR_QUICK_START)
     lock_windows = ring_windows(t, ring_edges, channel, channel // 2, vctrl)
-    relax_windows = ring_windows(t, ring_edges, channel // 3, channel // 3, c1top - vctrl, c1top)
+
+    # The relaxation is read before the step's second feedback edge, which leaves DN high in the
+    # pre-run and ties vctrl to the disabled pump's leak from then on.
+    last = np.searchsorted(ring_edges, after) - 1
+    first_edge = last - channel // 2
+    if first_edge < 0 or ring_edges[first_edge] <= before:
+        raise MeasureError("the pre-run holds no N / 2 ring periods between the step's feedback edges")
+    relax_start, relax_stop = ring_edges[[first_edge, last]]
+    relax_window = (relax_start, relax_stop, quadrature.window_mean(t, c1top - vctrl, relax_start, relax_stop))
+
     first_edge = np.searchsorted(ring_edges, after) - channel // 2
     if not 0 <= first_edge < ring_edges.size - channel:
         raise MeasureError("the pre-run holds no N ring periods around the step")
     around = ring_edges[[first_edge, first_edge + channel]]
     step_means = [quadrature.window_mean(t, wave, *around) for wave in (c1top, vctrl)]
-    return before, after, LockStart(lock_windows, relax_windows, step_means, kvco, after)
+    return before, after, LockStart(lock_windows, relax_window, step_means, kvco, after, filter_values)
 
 
 def state_nets():
@@ -481,6 +472,10 @@ def save_trace(folder, name, columns, vctrl_name, times, errors):
 def two_run(folder, corner, vdd):
     quick = transistor_form()
     channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
+    # the model's blocks first, since the quick transistor run takes its filter from them
+    before = cpu()
+    params, model_figures = block_params(folder, corner, vdd, band, fit, fit_run)
+    model_cpu = cpu() - before
 
     # settling run
     def settling(clear, first, pump_on, stop_ns):
@@ -500,10 +495,13 @@ def two_run(folder, corner, vdd):
     figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
                           "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
 
-    figures |= transistor_run(folder, corner, vdd, channel, band, final, figures["kvco_rel_per_v"], quick)
+    filter_values = (params.r, params.c1, params.c2)
+    figures |= transistor_run(folder, corner, vdd, channel, band, final, figures["kvco_rel_per_v"], quick,
+                              filter_values)
     settle_edges = math.floor((RUN_NS * 1e-9 - first_settle) / PERIOD) - 1
     comparison = Comparison(channel, band, fit, preset, fit_run,
-                            [("settle", "settle.csv", settle_edges), ("transistor", "transistor.csv", TR_CYCLES)])
+                            [("settle", "settle.csv", settle_edges), ("transistor", "transistor.csv", TR_CYCLES)],
+                            measured=(params, model_figures, model_cpu))
     return figures, comparison
 
 
@@ -537,7 +535,7 @@ def settled_start(columns, vdd, kvco, final):
     return ics, predicted + 300e-12, predicted + PERIOD, figures
 
 
-def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False):
+def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False, filter_values=None):
     """The whole core on transistors, started in lock from the settling run's final state, for
     TR_CYCLES reference cycles after the feedback steps TR_PHASE late."""
     def transistors(clear, first, pump_on, stop_ns, state):
@@ -548,13 +546,14 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False)
         # after the start-up kick. The main run starts from the same state moved to the core
         # ring's own lock point and with the kick taken out.
         final = dict(final) | {net: BANK_START_V for net in bank_nets()}
-        columns, _, cpu_pre = simulate(folder, "transistor_pre", transistors(1.0, 1.0, 1.0, TR_QUICK_PRE_NS, final))
+        columns, _, cpu_pre = simulate(folder, "transistor_pre",
+                                       transistors(TR_QUICK_CLEAR, 1.0, 1.0, TR_QUICK_PRE_NS, final))
         try:
-            before, after, start = read_pre_run(columns, vdd, channel, kvco)
+            _, after, start = read_pre_run(columns, vdd, channel, kvco, filter_values)
         except MeasureError as error:
             raise SystemExit(f"transistor pre-run: {error}") from None
         ics = final | {"vctrl": final["vctrl"] + start.vctrl_shift, "xlf.c1top": final["xlf.c1top"] + start.c1top_shift}
-        clear = before - start.advance(before) + 300e-12
+        clear = TR_QUICK_CLEAR
         fb_next = after - start.advance(after)
         figures = {"tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
                    "tr_kick_mv": start.kick * 1e3, "tr_relax_tau_ns": start.tau * 1e9, "tr_c2_share": start.beta,
@@ -631,9 +630,10 @@ class Comparison:
     """What the model needs to replay this bench's runs: the channel, band, fitted ring curve,
     preset vctrl, the fit run (for the divider delay) and each trace with its least edge count."""
 
-    def __init__(self, channel, band, fit, preset, fit_run, traces):
+    def __init__(self, channel, band, fit, preset, fit_run, traces, measured=None):
         self.channel, self.band, self.fit, self.preset, self.fit_run = channel, band, fit, preset, fit_run
         self.traces = traces
+        self.measured = measured  # block_params already run, and its CPU seconds
 
 
 def block_params(folder, corner, vdd, band, fit, fit_run):
@@ -708,14 +708,19 @@ def model_error(params, channel, band, vctrl, path, edges):
 
 def compare_runs(folder, corner, vdd, comparison):
     before = cpu()
-    params, figures = block_params(folder, corner, vdd, comparison.band, comparison.fit, comparison.fit_run)
+    if comparison.measured is None:
+        params, figures = block_params(folder, corner, vdd, comparison.band, comparison.fit, comparison.fit_run)
+        measured_cpu = 0.0
+    else:
+        params, figures, measured_cpu = comparison.measured
+        figures = dict(figures)
     errors = {}
     for name, filename, edges in comparison.traces:
         errors[name] = model_error(params, comparison.channel, comparison.band, comparison.preset,
                                    folder / filename, edges)
         figures[f"model_error_{name}_pct"] = errors[name]
     figures["model_error_pct"] = max(errors.values())
-    figures["model_cpu_s"] = cpu() - before
+    figures["model_cpu_s"] = cpu() - before + measured_cpu
     return figures
 
 

@@ -34,42 +34,6 @@ def test_the_transistor_form_is_quick_unless_settled_is_asked(monkeypatch):
             loop.transistor_form()
 
 
-def window_means(level, kick, tau, starts, width):
-    """Exact means of level + kick * exp(-t / tau) over [start, start + width]."""
-    return [level + kick * tau * (math.exp(-start / tau) - math.exp(-(start + width) / tau)) / width
-            for start in starts]
-
-
-def windows(first, width, spacing):
-    starts = np.array([first, first + spacing, first + 2 * spacing])
-    return starts, starts + width
-
-
-@pytest.mark.parametrize("level, kick, tau", [(0.3339, -0.008, 7.2e-9), (0.35, 0.004, 9e-9)])
-def test_a_first_order_relaxation_gives_its_level_time_constant_and_kick(level, kick, tau):
-    starts, stops = windows(7e-9, 2e-9, 2e-9)
-    found = loop.relaxation(starts, stops, window_means(level, kick, tau, starts, 2e-9))
-    assert found == pytest.approx((level, tau, kick), rel=1e-9, abs=1e-12)
-
-
-def test_means_that_do_not_relax_give_the_last_and_no_kick():
-    starts, stops = windows(7e-9, 2e-9, 2e-9)
-    for means in ([0.30, 0.31, 0.32], [0.30, 0.31, 0.305], [0.30, 0.30, 0.30]):
-        assert loop.relaxation(starts, stops, means) == (means[-1], math.inf, 0.0)
-
-
-def test_garbled_relaxation_windows_fail():
-    starts, stops = windows(7e-9, 2e-9, 2e-9)
-    with pytest.raises(MeasureError):
-        loop.relaxation(starts, stops, [0.3, math.nan, 0.32])
-    with pytest.raises(MeasureError):
-        loop.relaxation(starts, stops, [0.3, 0.31])
-    with pytest.raises(MeasureError):
-        loop.relaxation(starts, stops + [0, 0, 1e-9], [0.30, 0.31, 0.315])  # unequal lengths
-    with pytest.raises(MeasureError):
-        loop.relaxation(starts + [0, 0.5e-9, 0], stops + [0, 0.5e-9, 0], [0.30, 0.31, 0.315])
-
-
 def test_ring_windows_end_at_the_last_edge():
     t = np.linspace(0, 13e-9, 13001)
     edges = np.arange(40) * 0.3e-9 + 0.1e-9
@@ -87,14 +51,21 @@ def test_too_few_or_unordered_ring_edges_fail():
         loop.ring_windows(t, np.arange(40)[::-1] * 0.3e-9, 12, 6, t)
 
 
-def pre_run(lock_vctrl=0.3344, kick=0.0086, tau=7.2e-9, rc1=126e-9, d_end=0.12e-3, kvco=1.03, channel=12,
-            stop=13e-9):
+# R, C1 and C2 that give R * C1 = 126 ns and tau = 7.2 ns
+FILTER = (7e3, 18e-12, 18e-12 * 7.2 / (126 - 7.2))
+
+
+def pre_run(lock_vctrl=0.3344, kick=0.0086, tau=7.2e-9, rc1=126e-9, kvco=1.03, channel=12, stop=13e-9,
+            leak_from=None):
     """Waveforms of a pre-run: d = c1top - vctrl relaxes from the kick with tau, c1top follows
-    C1 * dc1top/dt = -d / R, and the ring runs kvco * (vctrl - lock_vctrl) off N times the reference."""
+    C1 * dc1top/dt = -d / R, and the ring runs kvco * (vctrl - lock_vctrl) off N times the reference.
+    From leak_from on, vctrl also falls by 0.1 mV a ns, as a held DN on the disabled pump gives."""
     t = np.arange(0, stop, 1e-12)
-    d = d_end + kick * np.exp(-t / tau)
-    c1top = 0.3346 - (d_end * t + kick * tau * (1 - np.exp(-t / tau))) / rc1
+    d = kick * np.exp(-t / tau)
+    c1top = 0.3346 - kick * tau * (1 - np.exp(-t / tau)) / rc1
     vctrl = c1top - d
+    if leak_from is not None:
+        vctrl = vctrl - 1e5 * np.clip(t - leak_from, 0, None)
     frequency = channel / PERIOD * (1 + kvco * (vctrl - lock_vctrl))
     cycles = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))])
     ring = 0.35 * (1 + np.tanh(20 * np.sin(2 * np.pi * (cycles - 0.02))))
@@ -104,57 +75,66 @@ def pre_run(lock_vctrl=0.3344, kick=0.0086, tau=7.2e-9, rc1=126e-9, d_end=0.12e-
 
 def test_the_pre_run_gives_a_start_at_the_lock_point_without_the_kick():
     columns = pre_run()
-    before, after, start = loop.read_pre_run(columns, 0.7, 12, 1.03)
+    before, after, start = loop.read_pre_run(columns, 0.7, 12, 1.03, FILTER)
     assert after - before == pytest.approx(PERIOD, rel=0.01)
+    assert start.tau == pytest.approx(7.2e-9, rel=1e-9)
+    assert start.beta == pytest.approx(7.2 / 126, rel=1e-9)
     # windows of whole ring periods differ in length by the ring's own drift, a few parts in 1000
-    assert start.tau == pytest.approx(7.2e-9, rel=5e-3)
     assert start.kick == pytest.approx(0.0086, rel=5e-3)
-    assert start.beta == pytest.approx(7.2 / 126, rel=0.01)
     assert start.lock_vctrl == pytest.approx(0.3344, abs=5e-6)
 
-    # vctrl settles at c1top's and vctrl's charge-weighted mean less (1 - beta) * d_end
+    # vctrl settles at c1top's and vctrl's charge-weighted mean
     index = np.searchsorted(columns["time"], after)
-    weighted = (1 - start.beta) * columns["v(xcore.xlf.c1top)"][index] + start.beta * columns["v(xcore.vctrl)"][index]
-    settles = weighted - (1 - start.beta) * 0.12e-3
+    settles = (1 - start.beta) * columns["v(xcore.xlf.c1top)"][index] + start.beta * columns["v(xcore.vctrl)"][index]
     assert start.offset == pytest.approx(0.3344 - settles, abs=5e-6)
     assert start.vctrl_shift - start.c1top_shift == pytest.approx(0.0086, rel=5e-3)
     assert start.vctrl_shift == pytest.approx(start.offset + (1 - start.beta) * start.kick, abs=1e-9)
 
     # the main run's ring gains the offset and what the kick would have taken
-    gained = (1 - start.beta) * 0.0086 * 7.2e-9 * (1 - math.exp(-after / 7.2e-9))
+    gained = (1 - start.beta) * start.kick * 7.2e-9 * (1 - math.exp(-after / 7.2e-9))
     assert start.advance(after) == pytest.approx(1.03 * (start.offset * after + gained), rel=1e-6)
     assert start.advance(after) > start.advance(before) > 0
 
 
+def test_a_leak_after_the_step_leaves_the_start_alone():
+    clean = loop.read_pre_run(pre_run(), 0.7, 12, 1.03, FILTER)
+    after = clean[1]
+    held = loop.read_pre_run(pre_run(leak_from=after + 50e-12), 0.7, 12, 1.03, FILTER)
+    assert held[2].kick == pytest.approx(clean[2].kick, rel=1e-6)
+    # the lock point comes from the ring against vctrl, so the leak does not move it either
+    assert held[2].lock_vctrl == pytest.approx(clean[2].lock_vctrl, abs=2e-6)
+    assert held[2].vctrl_shift == pytest.approx(clean[2].vctrl_shift, abs=1e-5)
+
+
 def test_a_drifting_lock_point_is_read_at_the_step():
-    steady = loop.read_pre_run(pre_run(), 0.7, 12, 1.03)[2]
+    steady = loop.read_pre_run(pre_run(), 0.7, 12, 1.03, FILTER)[2]
     t = np.arange(0, 13e-9, 1e-12)
-    _, after, start = loop.read_pre_run(pre_run(lock_vctrl=0.3344 + 20e3 * t), 0.7, 12, 1.03)  # 20 uV a ns
+    _, after, start = loop.read_pre_run(pre_run(lock_vctrl=0.3344 + 20e3 * t), 0.7, 12, 1.03, FILTER)  # 20 uV a ns
     assert start.lock_vctrl == pytest.approx(0.3344 + 20e3 * after, abs=1e-5)
     assert start.lock_vctrl > steady.lock_vctrl
 
 
 def test_no_relaxation_moves_both_nodes_alike():
-    start = loop.read_pre_run(pre_run(kick=0.0, d_end=0.0), 0.7, 12, 1.03)[2]
-    assert start.kick == 0 and start.beta == 0
-    assert start.vctrl_shift == start.c1top_shift == pytest.approx(0.3344 - 0.3346, abs=5e-6)
-    assert start.advance(4e-9) == pytest.approx(1.03 * start.offset * 4e-9, rel=1e-9)
+    start = loop.read_pre_run(pre_run(kick=0.0), 0.7, 12, 1.03, FILTER)[2]
+    assert start.kick == pytest.approx(0, abs=1e-9)
+    assert start.vctrl_shift == pytest.approx(start.c1top_shift, abs=1e-9)
+    assert start.vctrl_shift == pytest.approx(0.3344 - 0.3346, abs=5e-6)
+    assert start.advance(4e-9) == pytest.approx(1.03 * start.offset * 4e-9, rel=1e-6)
 
 
 def test_a_bad_gain_or_filter_reading_fails():
     columns = pre_run()
     for kvco in (0.0, -1.0, math.nan):
         with pytest.raises(MeasureError):
-            loop.read_pre_run(columns, 0.7, 12, kvco)
-    rising = dict(columns)
-    rising["v(xcore.xlf.c1top)"] = 2 * columns["v(xcore.xlf.c1top)"].max() - columns["v(xcore.xlf.c1top)"]
-    with pytest.raises(MeasureError):  # c1top rising while vctrl rises
-        loop.read_pre_run(rising, 0.7, 12, 1.03)
+            loop.read_pre_run(columns, 0.7, 12, kvco, FILTER)
+    for values in ((0.0, 18e-12, 1e-12), (7e3, math.nan, 1e-12), (7e3, 18e-12, -1e-12)):
+        with pytest.raises(MeasureError):
+            loop.read_pre_run(columns, 0.7, 12, 1.03, values)
 
 
 def test_a_pre_run_too_short_for_its_windows_fails():
     with pytest.raises(MeasureError):
-        loop.read_pre_run(pre_run(stop=7e-9), 0.7, 12, 1.03)
+        loop.read_pre_run(pre_run(stop=7e-9), 0.7, 12, 1.03, FILTER)
 
 
 def test_the_step_takes_the_first_full_feedback_period_after_the_start():
