@@ -570,13 +570,33 @@ fast       0.323   54      -912    -0.9        3.1     6.0, 0.075   1.9%        
 
 The fit took 106, 76 and 109 of those CPU seconds. At typical and slow the core's ring now runs
 within 0.02% of the fit. At fast, where band 15 has no floating bank node, the pre-run still reads
--0.09%. At slow the transistor run misses model_agreement (``sliq:spec:model_agreement`` in
-``signoff/pending``). It corrects from 104 to 53 ps in ten cycles where the model, started from
-the same error, reaches 29 ps, and the miss grows by about 2.5 ps a cycle, as a ring 0.06% slower
-than the start aimed for would give. The settling run follows the model to 1.9%. The pre-run read
-its start-up relaxation with a 27 ns time constant and a C2 share of 0.15, where C1 and C2 alone
-give 0.05, because c1top itself moves by about 1.3 mV in the ring's first 5 ns. In the ``.ci/run``
-of 2026-12-23 on the fit as it was, the same row read 15.0% at slow.
+-0.09%. At slow the transistor run missed model_agreement. It corrected from 104 to 53 ps in ten
+cycles where the model reaches 29 ps. The pre-run holds DN high from its first feedback edge on,
+since it has no reference edge, and with the pump disabled that ties vctrl to the sink stack's
+leak, about 95 nA at slow. The pre-run read that leak as a relaxation of 27 ns with a C2 share of
+0.15 and started the main run's c1top 1.2 mV low (Design failures, Loop model and model bench). In the ``.ci/run`` of 2026-12-23 on the fit as it was, the same row read 15.0% at slow.
+
+Both quick runs now clear the PFD at 1 ns, before the step's first feedback edge. The pre-run
+reads the relaxation over the N/2 ring periods before the step's second feedback edge, and takes
+its time constant and C2 share from the filter's R, C1 and C2, which the bench now measures before
+the transistor run. The same command at slow and then at typical (2026-12-23, schematic, one
+process at a time on a machine shared with other runs) gave:
+
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+Corner     Preset  Held    Core    Transistor  Kick    Relaxation   Model:      Model:           CPU
+           vctrl   cycles  ring    run: error  (mV)    (ns), C2     settling    transistor run   (s)
+           (V)             off     after 10            share        run
+                           (ppm)   (ps)                (filter)
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+typical    0.337   42      +47     9.9         3.3     6.0, 0.048   1.6%        7.2%             1066
+slow       0.300   30      -185    25.5        2.6     8.6, 0.047   1.9%        4.8%             1130
+=========  ======  ======  ======  ==========  ======  ===========  ==========  ===============  =====
+
+The fit took 138 and 93 of those CPU seconds and the settling run 274 and 297, where the same
+settling run at slow took 256 on the fit as it was, so the machine's load accounts for most of
+the rise. At slow the transistor run now corrects from 100.5 to 25.5 ps in ten cycles. At typical
+the row moved from 4.5% to 7.2%, still well inside the 20%. The cause of that is not yet known.
+Fast was not rerun with the new start.
 
 In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
 102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had

@@ -10,8 +10,7 @@ single blocks, and added cases 11 to 19. The review of the corners, the logic an
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
 holds the cases the calibration's circuits, its logic, the lock detector, the band search, the trim
 bench, the loop bench's fit and the jitter estimate's time-domain check answer (20 to 33). What
-stays open behind them is in ``signoff/pending`` (``sliq:spec:model_agreement`` at slow,
-``core_ring_offset``, ``ring_bank_start``, ``model_params``, ``jitter_kicks``). The
+stays open behind them is in ``signoff/pending`` (``core_ring_offset``, ``ring_bank_start``, ``model_params``, ``jitter_kicks``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
@@ -320,9 +319,10 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        bench's ring runs start the banks at -0.12 V, and the fit and the model's curves run at
        3 ps. make lock-full against the model then reads 1.9%, 2.5% and 4.2%.
      - make lock-full and the compare command at every corner, recorded in the design notes. Left
-       open: the fit's straight lines put the preset 0.09% low at fast (``core_ring_offset``), and
-       the two-run form's transistor run at slow misses model_agreement at 20.5%
-       (``sliq:spec:model_agreement``), both in ``signoff/pending``.
+       open: the fit's straight lines put the preset 0.09% low at fast (``core_ring_offset`` in
+       ``signoff/pending``). The two-run form's transistor run at slow missed model_agreement at
+       20.5% until its pre-run stopped reading the disabled pump's leak as the start-up
+       relaxation, and reads 4.75% since (loop bench, 2026-12-23).
    * - 28
      - With the write clock's duty trim alone each of its two cycles stays D0 - D180 off, 2.4% at
        3.5σ.

@@ -526,6 +526,38 @@ lock point, the doubler bench and the jitter bench's fit still start the banks f
 With the fit and the model bench changed, ``make lock-full`` against the model read 1.9%, 2.5% and
 4.2% at typical, slow and fast (2026-12-23, ``doc/design.rst``, Model against the transistor runs).
 
+**The quick pre-run read a pump leak as the start-up relaxation at slow.** The loop bench's
+two-run form missed model_agreement at slow with 20.5%, and a rerun gave 20.47% (``signoff sim
+signoff/sliq.toml loop --corner slow``, 2026-12-23, schematic, 952 CPU s). The pre-run has no
+reference edge, so the PFD sets DN at the first feedback edge and holds it there for the rest of
+the run. With the pump disabled, this connects vctrl to the sink stack, and the stack's enable
+switch (20 fins, off) leaks about 95 nA at slow (125 °C). The main run clears the PFD 300 ps after
+that edge and has no such leak. The fit over the pre-run's last 4 ns therefore read the leak as a
+relaxation of 27 ns with a C2 share of 0.15, settling at d = c1top - vctrl = -1.24 mV, where R,
+C1 and C2 give 8.6 ns and 0.047. The main run started with c1top 1.19 mV low, and before the step
+vctrl relaxed towards a point about 1.2 mV below the lock point, 0.11% of the ring.
+
+We reran the run's pre-run deck by hand with the PFD's outputs, the pump's source and sink nodes
+and band 0's bank nodes saved. A second deck took the clearing edge where the main run has it. In
+that deck d fell by 11% a nanosecond (8.6 ns) until the next feedback edge left DN high, and from
+there the same 95 nA drew it down. Over whole feedback periods the bank nodes moved by 5 mV across
+the 12 ns, and the lock windows' line takes what that does to the ring. With the fix below the row
+reads 4.75%, so the banks are not the main cause. c1top itself moved by only 0.14 mV in the
+pre-run's first 5 ns. The 1.2 mV that the earlier note took for its motion there was the main
+run's shift of c1top.
+
+Both quick runs now take their clearing edge at 1 ns, before the step's first feedback edge, so
+the PFD goes through the same states in both until the step. The pre-run reads d over the N/2 ring
+periods just before the step's second feedback edge. tau and the C2 share come from the R, C1 and
+C2 that the bench measures for the model, now measured before the transistor run, so no CPU is
+added. The lock point is still read from the last 2N periods, because it compares the ring with
+vctrl and the leak does not move it. With that the pre-run reads a kick of 2.6 mV and shifts c1top
+by +0.11 mV where it had -1.19. The transistor run corrects from 100.5 to 25.5 ps in ten cycles
+and model_agreement reads 4.75% at slow (same command, 2026-12-23, schematic, 1130 CPU s on a
+machine shared with other runs, where the unchanged settling run took 297 s against 256).
+At typical the same command then read 7.2%, against 4.5% before, and the transistor run ends at
+9.9 ps where it ended at 12.8 ps. Why typical moved is not known yet. Fast was not rerun.
+
 Logic
 -----
 

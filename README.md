@@ -124,8 +124,9 @@ compares the model's phase-step response with its two runs (the row model_agreem
 where they settle in the core and at the core's 3 ps step. Against the one-run transistor loop of
 `make lock-full` (schematic, 2026-12-23), compared once with the model bench's parameter files of
 that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the two-run form the
-transistor run at slow misses model_agreement at 20.5% (loop bench, 2026-12-23, in
-`signoff/pending`). The logic bench closes the SystemVerilog around the model's
+transistor run at slow follows the model to 4.75% (loop bench, 2026-12-23, schematic), since its
+pre-run no longer reads the disabled pump's leak as the start-up relaxation (Design failures, Loop
+model and model bench). The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
 five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23: no failed case,
 25.9 CPU seconds).
