@@ -45,13 +45,7 @@ WORKERS = 2
 def read_cells(path):
     """{subcircuit: (ports, [(device, drain, gate, source)], [(instance, nets, cell)])} of a SPICE file."""
     found, current = {}, None
-    joined = []
-    for line in Path(path).read_text().splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
+    joined = ngspice.spice_lines(Path(path).read_text())
     for line in joined:
         tokens = [token.lower() for token in line.split()]
         if tokens[0] == ".subckt":

@@ -10,7 +10,7 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from sliq import crossings, margins, quadrature, trim
+from sliq import crossings, margins, ngspice, quadrature, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sliq.toml"
@@ -329,13 +329,7 @@ def read_cells(folder=SPICE):
     cells = {}
     for path in sorted(Path(folder).glob("*.sp")):
         current = None
-        joined = []
-        for line in path.read_text().splitlines():
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                joined.append(line.strip())
+        joined = ngspice.spice_lines(path.read_text())
         for line in joined:
             tokens = line.split()
             head = tokens[0].lower()
@@ -436,14 +430,7 @@ AREA_HEADER = ("Block", "Instances", "Devices", "Fins", "Devices (µm²)", "C (p
 
 # Page
 
-def grid(header, lines):
-    widths = [max(len(header[index]), *(len(line[index]) for line in lines)) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def row(cells):
-        return "  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
-
-    return [rule, row(header), rule, *(row(line) for line in lines), rule]
+grid = crossings.grid
 
 
 ROW_HEADER = ("Row", "Corner", "Figure", "Unit", "Limit", "Margin", "Status", "Source")

@@ -97,6 +97,18 @@ def waves(path):
 SUPPLY_NETS = {"0", "gnd", "vdd", "vss"}
 
 
+def spice_lines(text):
+    """The statements of a SPICE text: comments dropped, continuation lines joined, blanks left out."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
 def subckt_nets(path):
     """{subcircuit name: (ports, internal nets, [(instance, its subcircuit)])} of a SPICE file.
 
@@ -104,14 +116,7 @@ def subckt_nets(path):
     so a device kind it does not know is never skipped unseen. Supplies are left out.
     """
     found, current = {}, None
-    lines = Path(path).read_text().splitlines()
-    joined = []
-    for line in lines:
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
+    joined = spice_lines(Path(path).read_text())
     for line in joined:
         tokens = line.split()
         head = tokens[0].lower()
