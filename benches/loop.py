@@ -457,10 +457,37 @@ def lock_point(folder, corner, vdd):
         band, _, _ = ring.lock_search(folder, vdd, target, band, fit[1][len(FIT_LEVELS) // 2])
         *fit, run = fit_oscillator(folder, vdd, band, target)
         preset = tuning.vctrl_at(*fit, target)
-    figures = {"channel": channel, "band": band, **chosen, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
-               "kvco_rel_per_v": tuning.relative_gain(*fit, preset)}
-    figures |= {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
+    figures = {f"fit_ghz_{round(100 * level)}": f / 1e9 for level, f in zip(FIT_LEVELS, fit[1])}
+
+    # The curve bends between points 0.1 vdd apart, and the straight line put the preset 0.09% low
+    # at fast on band 15, so one more run reads the ring at the preset and the preset is taken again.
+    line_preset = preset
+    fit, point = refine_at(folder, vdd, band, fit, preset, target)
+    preset = tuning.vctrl_at(*fit, target)
+    figures |= {"channel": channel, "band": band, **chosen, "fit_cpu_s": cpu() - before, "preset_vctrl_v": preset,
+                "kvco_rel_per_v": tuning.relative_gain(*fit, preset), "fit_ghz_preset": point / 1e9,
+                "preset_refit_mv": (preset - line_preset) * 1e3}
     return channel, band, fit, preset, figures, run
+
+
+def refine_at(folder, vdd, band, fit, vctrl, target):
+    """The fit with one more point, the ring read alone at vctrl, and that point's frequency."""
+    run = ring.Run("fit_preset", band, 0, [vctrl / vdd], FIT_PERIODS, max_step_ps=STEP_PS,
+                   bank_start=ring.BANK_START_V)
+    run.simulate(folder, vdd, ring.lengths_for([target * (1 - FIT_GAIN * vdd * 0.1)], FIT_PERIODS))
+    return with_point(fit, vctrl, run.frequency[0]), run.frequency[0]
+
+
+def with_point(fit, vctrl, frequency, nearest=2e-3):
+    """The curve with (vctrl, frequency) put in its place; a point within nearest of another replaces it."""
+    volts, frequencies = (list(map(float, column)) for column in fit)
+    if not volts[0] < vctrl < volts[-1]:
+        raise MeasureError(f"the preset {vctrl:.4g} V lies outside the fit")
+    kept = [(v, f) for v, f in zip(volts, frequencies) if abs(v - vctrl) >= nearest]
+    points = sorted(kept + [(vctrl, frequency)])
+    if any(b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise MeasureError("the ring's frequency at the preset does not lie between its neighbours on the fit")
+    return [v for v, _ in points], [f for _, f in points]
 
 
 def save_trace(folder, name, columns, vctrl_name, times, errors):

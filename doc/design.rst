@@ -599,6 +599,28 @@ the rise. At slow the transistor run now corrects from 100.5 to 25.5 ps in ten c
 the row moved from 4.5% to 7.2%, still well inside the 20%. The cause of that is not yet known.
 At fast it moved from 5.5% to 4.1%.
 
+The fit's straight lines between points 0.1 vdd apart put the preset 0.09% low at fast, where the
+curve bends most between them. The fit now reads the ring once more alone at the preset it found,
+puts that point on the curve and takes the preset again (``fit_ghz_preset``, ``preset_refit_mv``).
+The same command at the three corners side by side (2026-12-23, schematic) gave:
+
+=========  ======  ========  ======  ======  ==========  ==========  ===============  =====
+Corner     Preset  Preset    Held    Core    Transistor  Model:      Model:           CPU
+           vctrl   moved by  cycles  ring    run: error  settling    transistor run   (s)
+           (V)     (mV)              off     after 10    run
+                                     (ppm)   (ps)
+=========  ======  ========  ======  ======  ==========  ==========  ===============  =====
+typical    0.337   +0.26     43      +349    10.4        1.6%        5.6%             1109
+slow       0.301   +0.15     31      -42     25.7        1.9%        4.3%             1090
+fast       0.324   +0.77     55      +13     0.7         1.9%        3.1%             1138
+=========  ======  ========  ======  ======  ==========  ==========  ===============  =====
+
+The extra run costs 20 to 30 CPU seconds (fit 135, 120 and 160 s). At fast the core's ring now
+runs 13 ppm from the lock point, against -889 before, and at slow -42 against -185. At typical it
+reads +349 ppm against +47: the single run at the preset reads the ring 0.03% slower than the
+core runs it there, while at fast it reads 2.49775 GHz, the same as the core held at that vctrl
+(hand runs of 2026-12-23). The cause at typical is not established (``core_ring_offset``).
+
 In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
 102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
 single cycles of 49.82 to 50.01% and a period split of 0.50 ps at typical (50.15 to 50.28% and

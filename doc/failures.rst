@@ -523,7 +523,9 @@ from the fit at typical, -195 ppm at slow and -912 ppm at fast. At fast on band 
 the decks agree there too, and both are 0.09% below the 2.5 GHz that the fit's straight lines
 between its points, 0.1 vdd apart, give at that vctrl. The curve bends between its points, and
 the fit's lock point, the settling run's ring and the model's ring all take the straight line
-(``core_ring_offset`` in ``signoff/pending``).
+(``core_ring_offset`` in ``signoff/pending``). The fit now reads the ring once more at the preset
+and takes the preset again from the curve with that point, which brought the pre-run to +13 ppm
+at fast and -42 ppm at slow, but +349 ppm at typical (loop bench, 2026-12-23).
 
 The loop bench's fit and the model bench's ring runs now start the banks at -0.12 V
 (``ring.BANK_START_V``), and the fit and the model bench's channel curves run at 3 ps. The step is

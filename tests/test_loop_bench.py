@@ -158,3 +158,29 @@ def test_every_band_bank_node_of_the_ring_starts_set():
     nets = loop.bank_nets()
     assert len(nets) == 32  # eight taps, four capacitors each
     assert "xring.xband0.x0" in nets and "xring.xband315.x3" in nets
+
+
+def test_a_point_at_the_preset_goes_in_its_place_on_the_fit():
+    from benches import loop
+
+    volts, frequencies = loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.30, 2.49e9)
+    assert volts == [0.21, 0.28, 0.30, 0.35]
+    assert frequencies == [2.0e9, 2.4e9, 2.49e9, 2.7e9]
+
+
+def test_a_point_at_the_preset_replaces_a_fit_point_within_two_millivolts():
+    from benches import loop
+
+    volts, frequencies = loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.281, 2.41e9)
+    assert volts == [0.21, 0.281, 0.35]
+    assert frequencies == [2.0e9, 2.41e9, 2.7e9]
+
+
+def test_a_point_at_the_preset_off_the_curve_or_outside_it_stops_the_bench():
+    from benches import loop
+    from sliq.measure import MeasureError
+
+    with pytest.raises(MeasureError):
+        loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.30, 2.8e9)
+    with pytest.raises(MeasureError):
+        loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.40, 2.8e9)
