@@ -56,7 +56,8 @@ def simulate(folder, vdd, channel, band, share):
     sweep = channel == TRIM_CHANNEL
     extra = ("v(double)",) if sweep else ()
     total = length + (len(TRIM_CODES) * TRIM_HOLD + TRIM_TAIL if sweep else 0.0)
-    text, windows = ring.deck(name, vdd, band, 0, [share], [total], max_step_ps=MAX_STEP_PS, extra=extra)
+    text, windows = ring.deck(name, vdd, band, 0, [share], [total], max_step_ps=MAX_STEP_PS, extra=extra,
+                              bank_start=ring.BANK_START_V)
     begin = windows[0][0]
     switches = [begin + length + index * TRIM_HOLD for index in range(len(TRIM_CODES))] if sweep else []
     if sweep:

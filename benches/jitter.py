@@ -105,7 +105,7 @@ def fit(folder, vdd, channel, band):
     volts = [level * vdd for level in FIT_LEVELS]
     middle = FIT_LEVELS[len(FIT_LEVELS) // 2] * vdd
     guesses = [target * (1 + FIT_GAIN_PER_V * (volt - middle)) for volt in volts]
-    run = ring.Run("fit", band, 0, list(FIT_LEVELS), FIT_PERIODS)
+    run = ring.Run("fit", band, 0, list(FIT_LEVELS), FIT_PERIODS, bank_start=ring.BANK_START_V)
     try:
         run.simulate(folder, vdd, ring.lengths_for(guesses, FIT_PERIODS))
     except MeasureError:
@@ -193,7 +193,7 @@ def held_nets(netlist):
 def frozen_netlist(vdd, band, share):
     """The ring bench's deck at vctrl = share of vdd with its supplies and enable at their final
     values, and no analysis."""
-    text, _ = ring.deck("frozen", vdd, band, 0, [share], [1e-9])
+    text, _ = ring.deck("frozen", vdd, band, 0, [share], [1e-9], bank_start=ring.BANK_START_V)
     netlist = text.split("\n.options method=trap")[0]
     netlist, count = re.subn(r"^(v(?:ring|tap|rest|load|en) \S+ 0) pwl\(0 0 \S+ (\S+)\)$", r"\1 \2", netlist,
                              flags=re.M)
@@ -215,7 +215,8 @@ def kick_source(kicks, charges):
 def isf_deck(name, vdd, band, share, length, step_ps, kicks, charges, snapshot=()):
     """The ring bench's deck with kicks into p0, and for the kick-free run the snapshot nets over
     its last SNAPSHOT, written to NAME_snapshot.txt."""
-    text, windows = ring.deck(name, vdd, band, 0, [share], [length], max_step_ps=step_ps, extra=("v(fb)",))
+    text, windows = ring.deck(name, vdd, band, 0, [share], [length], max_step_ps=step_ps, extra=("v(fb)",),
+                              bank_start=ring.BANK_START_V)
     saves = [".save " + " ".join(f"v({net})" for net in snapshot[index:index + 8])
              for index in range(0, len(snapshot), 8)]
     text = text.replace(".options method=trap", "\n".join([kick_source(kicks, charges), *saves,

@@ -33,10 +33,21 @@ COARSE_STEP_PS = 10
 COARSE_BELOW = 2.0e9
 
 # The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
-# come down by leakage alone, over about 20 ns at slow and still at 40 ns at typical, and the
-# ring slows by up to 0.45% meanwhile (band 0 at slow). Decks that must read the ring as it runs
-# in the whole core start them near where they settle at typical and slow.
-BANK_START_V = -0.12
+# come down by leakage alone, still after 40 ns at typical, and the ring runs up to 0.5% fast
+# meanwhile (band 0). Decks that must read the ring as it runs in the whole core start them where
+# they settle, which moves with the corner's leakage. From these values band 0 at vctrl 0.5 vdd
+# held its frequency within 0.02% over 30 ns, and starts 0.01 to 0.04 V off drifted toward them at
+# typical and fast (hand runs of the ring deck on bands 0 and 4, 2026-12-23).
+BANK_SETTLE_V = {"typical": -0.10, "slow": -0.12, "fast": -0.08}
+
+
+def bank_start(corner):
+    if corner not in BANK_SETTLE_V:
+        raise ValueError(f"no band bank start is known for corner {corner!r}")
+    return BANK_SETTLE_V[corner]
+
+
+BANK_START_V = bank_start(os.environ.get("SIGNOFF_CORNER", "typical"))
 
 RAMP = 100e-12
 EDGE = 30e-12
@@ -335,7 +346,7 @@ class Sweep:
     def simulate(self, folder, vdd, lengths):
         length = GRID * np.ceil(lengths[0] / GRID)
         text, windows = deck(self.name, vdd, self.band, 0, [self.level], [length * len(self.codes)],
-                             max_step_ps=SWEEP_STEP_PS)
+                             max_step_ps=SWEEP_STEP_PS, bank_start=BANK_START_V)
         begin = windows[0][0]
         starts = [begin + index * length for index in range(len(self.codes))]
         own = {f"v{net}" for net in trim_nets(self.trim)}
@@ -394,7 +405,7 @@ def lock_search(folder, vdd, target, band, seen_hz, name="search"):
     middle_hz = {}
     expected = seen_hz
     for _ in BANDS:
-        run = Run(f"{name}_band{band}", band, 0, STAIRCASE, COUNT_PERIODS)
+        run = Run(f"{name}_band{band}", band, 0, STAIRCASE, COUNT_PERIODS, bank_start=BANK_START_V)
         lengths = lengths_for([SEARCH_SIZING * expected] * len(STAIRCASE), COUNT_PERIODS)
         try:
             run.simulate(folder, vdd, lengths)
@@ -444,11 +455,14 @@ def main():
 
     # Short probes set the step lengths. Band 0 is probed at both ends of the window and
     # band 15 at the bottom only, with band 0's rise over the window taken for every band.
-    # The period is near linear in the band code.
+    # The period is near linear in the band code. The probes alone start with no initial
+    # condition, as the start-mode row asks, so that row is read on them, with probe15's enable
+    # raised after the supply. Every other run starts the bank nodes at BANK_START_V.
     ends = [STAIRCASE[0], STAIRCASE[-1]]
     fastest, slowest = pool([
         (Run("probe0", 0, 0, ends, PROBE_PERIODS), lengths_for([PROBE_GUESS[0]] * 2, PROBE_PERIODS)),
-        (Run("probe15", 15, 0, ends[:1], PROBE_PERIODS), lengths_for([PROBE_GUESS[15]], PROBE_PERIODS)),
+        (Run("probe15", 15, 0, ends[:1], PROBE_PERIODS, late_enable=True),
+         lengths_for([PROBE_GUESS[15]], PROBE_PERIODS)),
     ])
     rise = fastest.frequency[1] / fastest.frequency[0]
 
@@ -458,7 +472,8 @@ def main():
         return [bottom * (1 + (rise - 1) * (level - ends[0]) / (ends[1] - ends[0])) for level in STAIRCASE]
 
     runs = {run.band: run for run in pool(
-        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS, max_step_ps=step_for(expected(band))),
+        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS, max_step_ps=step_for(expected(band)),
+              bank_start=BANK_START_V),
           lengths_for(expected(band), COUNT_PERIODS)) for band in BANDS])}
     curves = {band: (volts, runs[band].frequency) for band in BANDS}
 
@@ -466,7 +481,8 @@ def main():
     middle = volts[MIDDLE]
     trim_band = min(BANDS, key=lambda band: abs(runs[band].frequency[MIDDLE] - 3.0e9))
     base = runs[trim_band]
-    trims = pool([(Run(f"trim{code:+d}", trim_band, code, [STAIRCASE[MIDDLE]], COUNT_PERIODS, late_enable=True),
+    trims = pool([(Run(f"trim{code:+d}", trim_band, code, [STAIRCASE[MIDDLE]], COUNT_PERIODS, late_enable=True,
+                       bank_start=BANK_START_V),
                    lengths_for([base.frequency[MIDDLE]], COUNT_PERIODS)) for code in TRIM_CODES])
     codes = [TRIM_CODES[0], 0, TRIM_CODES[1]]
     trim_frequency = [trims[0].frequency[0], base.frequency[MIDDLE], trims[1].frequency[0]]
@@ -477,7 +493,7 @@ def main():
         "f_high_ghz": runs[0].frequency[-1] / 1e9,
         "overlap_pct": min(measure.band_overlap([(runs[band].frequency[0], runs[band].frequency[-1])
                                                  for band in BANDS])),
-        "start_mode_ok": int(all(run.start_ok for run in [*runs.values(), *trims])),
+        "start_mode_ok": int(all(run.start_ok for run in (fastest, slowest))),
         "trim_shift_pct_per_code": tuning.trim_shift_pct(codes, trim_frequency),
         "trim_step_deg": (trim_spacing[-1] - trim_spacing[0]) / (codes[-1] - codes[0]),
         "kvco_span_rel_per_v": tuning.relative_gain(volts, base.frequency, middle),

@@ -475,7 +475,7 @@ def fit_vctrl(folder, vdd, band):
     Where the corner's band needs vctrl outside the window, as at a crossing of the ranges, the
     ring bench's lock search picks the band.
     """
-    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS)
+    run = ring.Run("fit", band, 0, FIT_LEVELS, FIT_PERIODS, bank_start=ring.BANK_START_V)
     lengths = ring.lengths_for([RING_HZ * 0.9, RING_HZ * 1.1], FIT_PERIODS)
     try:
         run.simulate(folder, vdd, lengths)

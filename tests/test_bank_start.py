@@ -1,8 +1,13 @@
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from benches import loop, model, ring
+from benches import doubler, jitter, loop, model, ring, trim
 from sliq import ngspice
 
 VDD = 0.7
@@ -63,3 +68,136 @@ def test_the_model_curves_run_at_the_core_step_and_the_vmid_runs_at_the_ring_ben
     assert run.max_step_ps == ring.COARSE_STEP_PS
     run, _ = model.merged_run("curve", steps, [3e9, 3e9], model.CURVE_PERIODS, max_step_ps=model.CURVE_STEP_PS)
     assert run.max_step_ps == model.CURVE_STEP_PS and run.bank_start == ring.BANK_START_V
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.fixture
+def decks(monkeypatch, no_preamble):
+    made = {}
+
+    def run(text, folder, name):
+        made[name] = text
+        raise Stop
+
+    monkeypatch.setattr(ngspice, "run", run)
+    return made
+
+
+def started(text):
+    found = initial_conditions(text)
+    return sorted(found) == sorted(ring.bank_nets()) and {float(value) for value in found.values()} == {
+        ring.BANK_START_V}
+
+
+def test_the_lock_search_and_the_trim_fit_start_the_banks(runs):
+    ring.lock_search(None, VDD, 3e9, 4, 3e9)
+    trim.fit_vctrl(None, VDD, 3)
+    assert [run.name for run in runs] == ["search_band4", "fit"]
+    assert all(run.bank_start == ring.BANK_START_V for run in runs)
+
+
+def test_the_tap_trim_sweep_starts_the_banks(decks):
+    with pytest.raises(Stop):
+        ring.Sweep("t180", 3, 0.45, [-1, 0]).simulate(None, VDD, [0.5e-9])
+    assert started(decks["sweep_t180"])
+
+
+@pytest.mark.parametrize("channel", [10, 13])
+def test_the_doubler_runs_start_the_banks(decks, channel):
+    with pytest.raises(Stop):
+        doubler.simulate(None, VDD, channel, 4, 0.5)
+    assert started(decks[f"doubler_n{channel}"])
+
+
+def test_the_jitter_decks_start_the_banks(monkeypatch, no_preamble):
+    fits = []
+
+    def simulate(run, folder, vdd, lengths):
+        fits.append(run)
+        run.frequency = [3.1e9, 3.2e9, 3.3e9]
+        return run
+
+    monkeypatch.setattr(ring.Run, "simulate", simulate)
+    jitter.fit(None, VDD, 13, 3)
+    assert fits[0].bank_start == ring.BANK_START_V
+    assert started(jitter.frozen_netlist(VDD, 3, 0.46))
+    text, _ = jitter.isf_deck("isf", VDD, 3, 0.46, 2e-9, 1.5, [1e-9], [1e-15])
+    assert started(text)
+
+
+def fake_ring(monkeypatch, tmp_path):
+    """Run and Sweep with made-up figures; each run starts in mode only with no initial condition."""
+    made = []
+
+    def simulate(run, folder, vdd, lengths):
+        made.append(run)
+        levels = run.levels if isinstance(run.levels, list) else [run.levels]
+        scale = 5e9 / (1 + 0.2 * run.band)
+        run.frequency = [scale * (1 + (level - 0.5) * 0.5) for level in levels]
+        run.spacing = [90.0 + 0.01 * run.code] * len(levels)
+        run.ring_mw = run.tap_mw = [1.0] * len(levels)
+        run.phase_duty = [[0.5] * 4 for _ in levels]
+        run.wck_duty = [(0.499, 0.501) for _ in levels]
+        run.wck_split = [1e-12 for _ in levels]
+        run.start_ok = run.bank_start is None
+        return run
+
+    def sweep(run, folder, vdd, lengths):
+        codes = np.array(run.codes, dtype=float)
+        run.rise, run.duty = 0.1e-12 * codes, 0.5 + 0.001 * codes
+        run.period = np.full(codes.size, 1 / 3.25e9)
+        return run
+
+    monkeypatch.setattr(ring.Run, "simulate", simulate)
+    monkeypatch.setattr(ring.Sweep, "simulate", sweep)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return made
+
+
+def test_the_start_mode_row_is_read_on_runs_with_no_initial_condition(monkeypatch, tmp_path, capsys):
+    made = fake_ring(monkeypatch, tmp_path)
+    ring.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["start_mode_ok"]) == 1
+    plain = [run for run in made if run.bank_start is None]
+    assert sorted(run.name for run in plain) == ["probe0", "probe15"]
+    assert any(run.late_enable for run in plain) and not all(run.late_enable for run in plain)
+    assert all(run.bank_start == ring.BANK_START_V for run in made if run not in plain)
+    assert {run.name for run in made} >= {f"band{band}" for band in ring.BANDS} | {"trim-15", "trim+15"}
+
+
+def test_a_probe_out_of_mode_fails_the_start_mode_row(monkeypatch, tmp_path, capsys):
+    made = fake_ring(monkeypatch, tmp_path)
+    simulate = ring.Run.simulate
+
+    def late_probe_wrong(run, folder, vdd, lengths):
+        simulate(run, folder, vdd, lengths)
+        run.start_ok = run.start_ok and run.name != "probe15"
+        return run
+
+    monkeypatch.setattr(ring.Run, "simulate", late_probe_wrong)
+    ring.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["start_mode_ok"]) == 0
+
+
+def test_each_corner_has_its_own_bank_start():
+    starts = [ring.bank_start(corner) for corner in ("typical", "slow", "fast")]
+    assert starts == [-0.10, -0.12, -0.08]
+    with pytest.raises(ValueError):
+        ring.bank_start("slow_cold")
+
+
+def test_the_bank_start_follows_the_corner_of_the_run():
+    root = Path(__file__).resolve().parent.parent
+    found = {}
+    for corner in ("slow", "fast"):
+        environment = dict(os.environ, SIGNOFF_CORNER=corner)
+        done = subprocess.run([sys.executable, "-c", "from benches import ring; print(ring.BANK_START_V)"],
+                              cwd=root, env=environment, capture_output=True, text=True, check=True)
+        found[corner] = float(done.stdout)
+    assert found == {"slow": -0.12, "fast": -0.08}
