@@ -163,6 +163,15 @@ slow       49.48 to 50.32           0.19        0.29           31
 fast       49.80 to 50.31           0.61        0.23           33
 =========  =======================  ==========  =============  =====
 
+The bench's decks start the band banks' floating nodes where they settle in the core. Its rerun
+at typical on 6642ab7 (``signoff sim signoff/sliq.toml doubler --corner typical --out
+/tmp/bank_runs/doubler_typical``, 2026-12-23, schematic, doubled wire loads) read single cycles of
+49.92 to 50.03%, a skew of 0.12 ps and wck against wckb 0.19 ps, but the largest step of the write
+clock's duty trim came to 0.210%, over the 0.2% of row ``wck_trim_step``. Its lock points date
+from 2026-12-22, and with the banks started the ring ran at 3.197 GHz for channel 13, 1.6% slow.
+The step read at a carry then takes in the difference between the two write-clock cycles of a
+ring period (Design failures, Loop model and model bench).
+
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
 root (8+8 fins and 10 fF on each output). Ahead of the split it carries the write clock's duty
@@ -232,6 +241,20 @@ Every trim is monotonic at every corner. The smallest t step at typical, 0.017 p
 into bit 3 (codes -25 to -24), is a differential error of 0.13 ps against the 0.14 ps of the
 others; the rows limit the largest step and ask only that every step rise.
 
+The ring bench's band, trim, sweep and lock-search runs start the band banks' floating nodes where
+they settle in the core, so that its curves and lock points are the core's. Only its two probes
+start from the supply ramp with no initial condition, as the start-mode row asks, and that row is
+read on them (probe15 with its enable raised after the supply). On 6642ab7 the bench was rerun at
+each corner (``signoff sim signoff/sliq.toml ring --corner typical --out
+/tmp/bank_runs/ring_typical``, and likewise into ``ring_slow`` and ``ring_fast``, 2026-12-23,
+schematic, doubled wire loads). Every row stayed met. Band 0 at the top of the window reads slower
+than in the ``.ci/run`` of 2026-12-23 (5.084 against 5.110 GHz at typical). The largest delay step
+of ph180's trims moved by up to 0.015 ps, inside the 0.04 ps that the sweep's edges wander, and the
+largest duty step by up to 0.017%. The ring
+period shift of those trims at slow fell from 0.066% to 0.013% a code. The sweeps run on channel
+13's band, band 0 at slow, and from 0 V its banks leaked down through the sweep, which the figure
+read as the trims' load. The figures are in Design failures, Loop model and model bench.
+
 ``duty_detector`` has two 2 ns averager sections on each of wck, wckb, pa and pb (10 kΩ and 200 fF
 on the write clock, 50 kΩ and 40 fF on the sensor, whose drivers would otherwise sag into the
 load), the selector ``sel`` after the averagers where no current flows, the ``chop`` exchange, a
@@ -257,7 +280,8 @@ replays the five loops on that, runs the chain once more at the picked codes wit
 and reads the four spacings and every single write-clock cycle there. At typical one closed
 transient takes the seed and two decisions the replay put nearest their thresholds, one through
 the sensor and one on the write clock, and checks that the circuit latches what the replay
-decided (row ``trim_replay``).
+decided (row ``trim_replay``). The lock vctrl comes from a fit on the ring bench's deck with the
+band banks started where they settle. The chain's own transients start them from 0 V.
 
 Results of the trim bench (``signoff sim`` of 2026-12-23, schematic, doubled wire loads, 16 seeds:
 c94e61d at typical and slow, 1888212 at fast, the same circuits; worst over the seeds):
@@ -423,9 +447,11 @@ with a fit, and both forms of the loop start from the vctrl that the fit gives.
 1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
    divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
    at the corner. The preset vctrl is where that curve meets N times 250 MHz. The fit runs at the
-   core runs' 3 ps step and starts the band banks' floating nodes at -0.12 V, as the core runs
-   do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model and
-   model bench).
+   core runs' 3 ps step and starts the band banks' floating nodes where they settle, as the core
+   runs do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model
+   and model bench). That start is -0.10 V at typical, -0.12 V at slow and -0.08 V at fast
+   (``ring.BANK_START_V``). The loop runs quoted in this section started the banks at -0.12 V at
+   every corner and have not been rerun with the starts by corner.
 
 The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI
 runs the specification's two-run form:
@@ -660,8 +686,9 @@ in the pump bench's deck, and the preset's time constant. A ring run starts the 
 through several bands and levels. It counts two periods a step at vmid and three on the curves,
 which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
 against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
-floating nodes at -0.12 V, where they settle in the core, and the channels' curves run at the core
-runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
+floating nodes where they settle in the core (``ring.BANK_START_V``, -0.12 V at every corner in the
+runs quoted here and since 2026-12-23 -0.10 V at typical and -0.08 V at fast, not rerun), and the
+channels' curves run at the core runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
 then runs the model on every channel: a cold start through the band search, and the linear loop at
 the lock point and, for the log, with Kvco at both ends of the window on the channel's band. It
 prints the worst lock time, the bandwidth nearest a limit and the lowest phase margin. At typical

@@ -530,10 +530,116 @@ The loop bench's fit and the model bench's ring runs now start the banks at -0.1
 what costs: at typical the fit takes 97 to 106 CPU seconds against 68 at 5 ps (76 to 88 at slow
 and 109 to 121 at fast), and the model bench's curves 234 against 165 (hand runs of the benches'
 own functions, one ngspice process at a time). The ring bench's own band runs, the trim bench's
-lock point, the doubler bench and the jitter bench's fit still start the banks from 0 V
-(``ring_bank_start`` in ``signoff/pending``).
+lock point, the doubler bench and the jitter bench's decks still started the banks from 0 V.
 With the fit and the model bench changed, ``make lock-full`` against the model read 1.9%, 2.5% and
 4.2% at typical, slow and fast (2026-12-23, ``doc/design.rst``, Model against the transistor runs).
+
+-0.12 V proved right at slow only. A floating node settles where the current through its off
+switch nets to zero over a ring period, and that point moves with the corner's leakage. Hand runs of the ring bench's deck
+(``ring.deck``, one band, vctrl held at 0.5 vdd, 5 ps) bracket the settled start at each corner
+(schematic, doubled wire loads, 2026-12-23, read over 2 ns windows):
+
+=======  ====  =========  ============  ============
+Corner   Band  Start (V)  1 to 3 ns     27 to 29 ns
+                          (GHz)         (GHz)
+=======  ====  =========  ============  ============
+typical  0     0          4.61554       4.60757
+typical  0     -0.12      4.58675       4.59067
+typical  0     -0.10      4.59088       4.59154
+typical  0     -0.09      4.59315       4.59224
+typical  4     -0.12      3.03855       3.03969
+slow     0     -0.12      3.34148       3.34148
+slow     4     -0.12      1.99901       1.99902
+fast     0     0          6.17059       6.16954
+fast     0     -0.12      6.13612       6.13976
+fast     0     -0.08      6.14742       6.14780
+fast     0     -0.06      6.15346       6.15289
+fast     4     -0.12      4.53995       4.54130
+fast     4     -0.08      4.54460       4.54456
+=======  ====  =========  ============  ============
+
+At slow -0.12 V holds band 0 to 0.001% over 40 ns. At typical it starts band 0 about 0.1% slow,
+and the ring was still speeding up at 40 ns (4.59119 GHz), while from -0.10 and -0.09 V it drifts
+by about 0.02% in 30 ns, each toward the other. At fast, where leakage at -40 °C is least, -0.12 V
+reads band 0 0.2% slow and -0.08 V holds it and band 4 within 0.01%. From 0 V band 0 reads 0.5%
+fast at typical and 0.4% at fast. The benches now start the banks by corner, -0.10 V at typical,
+-0.12 V at slow and -0.08 V at fast (``ring.BANK_SETTLE_V``). ``ring.BANK_START_V`` takes the
+value of the run's corner, so the loop bench and the model bench follow it too. A crossing of the
+ranges takes its corner's value, although the settled point moves with temperature.
+
+These decks now start the banks where they settle: the ring bench's
+band, trim, sweep and lock-search runs, the doubler bench, the trim bench's lock fit, and the
+jitter bench's fit, kicked and kick-free runs and frozen netlist. The ring bench's start-mode row
+asks for a start from the supply ramp with no initial condition, so it is read on the bench's two
+probes alone, which keep that start. probe15 now raises its enable after the supply, the start
+that the trim runs gave the row before. The trim bench's chain transients and the noisy runs of
+``make jitter-td`` still start the banks from 0 V.
+
+The benches were rerun one at a time on 6642ab7 with ``signoff sim signoff/sliq.toml BENCH --corner
+CORNER --out /tmp/bank_runs/BENCH_CORNER`` (2026-12-23, schematic, doubled wire loads, nominal
+devices, on a machine shared with other runs). Against the whole ``.ci/run`` of 2026-12-23 on a
+clean clone of c0be564, whose machine was shared too:
+
+==============================================  ==============  ==============  ==============  ==============  ==============  ==============
+Row                                             Typical before  Typical after   Slow before     Slow after      Fast before     Fast after
+==============================================  ==============  ==============  ==============  ==============  ==============  ==============
+ring_low (GHz, at most 2.5)                     1.371           1.372           0.837           0.837           2.274           2.274
+ring_high (GHz, at least 3.25)                  5.110           5.084           3.657           3.644           6.883           6.859
+band_overlap (%, at least 15)                   51.43           51.89           23.69           25.17           70.11           70.32
+ring_start_mode                                 1               1               1               1               1               1
+trim_frequency_shift (%, at most 0.1)           0.0085          0.0085          0.0056          0.0024          0.0139          0.0139
+ring_tap_duty (%, at most 0.5)                  0.128           0.140           0.185           0.183           0.181           0.184
+ring_wck_cycle_duty_low and _high (%)           49.80, 50.41    49.80, 50.30    49.97, 51.63    49.97, 51.37    49.56, 50.33    49.61, 50.31
+tap_delay_step (ps, at most 0.2)                0.148           0.160           0.176           0.171           0.153           0.167
+tap_duty_step (%, at most 0.2)                  0.130           0.127           0.141           0.145           0.135           0.118
+tap_trim_frequency_shift (%, at most 0.1)       0.0117          0.0093          0.0660          0.0126          0.0164          0.0197
+ring bench CPU (s)                              992             1029            926             731             928             719
+doubler_cycle_duty_low and _high (%)            49.92, 50.03    49.92, 50.03
+doubler_skew (ps, at most 0.8)                  0.128           0.122
+doubler_complement_skew (ps, at most 0.5)       0.193           0.193
+wck_trim_step (%, at most 0.2)                  0.180           **0.210**
+wck_trim_range_low and _high (%)                -2.31, +2.20    -2.31, +2.24
+doubler bench CPU (s)                           220             182
+jitter (ps, at most 5)                          1.168           1.175
+jitter bench CPU (s)                            527             585
+==============================================  ==============  ==============  ==============  ==============  ==============  ==============
+
+The monotonic rows stayed met. ring_high fell because band 0 has all four capacitors floating,
+and band_overlap rose with it. The tap trims' ring period shift at slow fell because the sweeps
+run on band 0 there, whose banks leaked down through the sweep from 0 V. The jitter rerun also
+carries the bench's move from 20 to 30 kicks (Jitter, Rerun with 30 kicks and the band banks
+started). Both runs shared their machine, so their CPU figures compare only roughly.
+
+wck_trim_step was met and is now missed at typical. Three hand runs of the doubler bench's
+channel 13 run and k sweep (``doubler.simulate`` and the steps of ``trim_figures``, typical,
+2026-12-23) give the cause:
+
+=================================  ==========  =================  ============================
+Banks, vctrl                       Ring (GHz)  Steps of k (%)     Largest
+=================================  ==========  =================  ============================
+from 0 V, 0.442 vdd (the table)    3.2071      0.090 to 0.180     codes -15 to -14
+-0.10 V, 0.442 vdd (the table)     3.1970      0.092 to 0.210     codes -15 to -14
+-0.10 V, 0.458 vdd (ring bench)    3.2355      0.110 to 0.173     codes -10 to -9
+=================================  ==========  =================  ============================
+
+The first reproduces the ``.ci/run``. The bench's lock points (``doubler.LOCK``) date from
+2026-12-22 and already ran the ring 1.3% slow at channel 13. With the banks started it runs 1.6%
+slow, inside the bench's 2% tolerance. Each code is held 240 ps, about one and a half write-clock
+cycles, and read on the first edges inside its windows, so the reading moves between the two
+write-clock cycles of a ring period from code to code, and a step then carries their difference.
+Near code -15 the steps alternate (0.115, 0.210, 0.092, 0.187%), so two steps sum to about
+0.3%, twice the trim's own step. At the ring bench's new lock point for channel 13 (0.458 vdd)
+the alternation is gone and the largest step is 0.173%. The row stays missed here. Lock points
+refreshed from the ring bench at every corner, or a sweep that reads the same cycle at every
+code, would both need reruns at the three corners.
+
+The trim bench was not run whole (about 40 CPU minutes a corner). Its lock fit (``trim.fit_vctrl``,
+hand runs, 2026-12-23) moved from 0.32434 to 0.32745 V at typical (band 3), from 0.29712 to
+0.30287 V at slow (band 0) and from 0.37183 to 0.37256 V at fast (band 10), about 25 CPU seconds a
+run. Not rerun: the doubler bench at slow and fast, the whole trim bench,
+and the loop and model benches, which at typical and fast now start the banks at -0.10 and -0.08 V
+where their quoted runs had -0.12 V. At fast the loop runs band 15, whose switches are all on, so
+only the model bench's bands with off switches move there.
 
 Logic
 -----

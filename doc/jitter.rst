@@ -56,15 +56,15 @@ Ring
 The ring's noise comes from its impulse sensitivity function (ISF) and its devices' noise
 currents. The bench runs the ring bench's own deck (``ring.deck``: ring, eight tap buffers,
 doubler, out_buffer and the serializer clock root, divider, phase loads and dummies) at the lock
-vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 20 charge kicks
+vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 30 charge kicks
 of 1 fC into p0, each a triangle of current 2 ps wide, against a period of 307 ps. The other
 carries the same source with no charge, so both runs take the same time points up to the first
-kick. Kicks come 1.55 periods apart and so land on 20 phases 0.05 apart. The shift of a kick is
+kick. Kicks come 1 + 17/30 periods apart and so land on 30 phases 1/30 apart. The shift of a kick is
 the change in the mean offset of all 16 ring edges (both edges of every tap) against the kick-free
 run, read over the last period before the next kick. An upset of the ring's amplitude decays
 about tenfold a period, and the mean over all 16 edges of a period cancels most of what is left.
 The shift per charge against the phase, measured from p0's rising edge, is the ISF in ps/fC.
-Kicks 14 and 19, a quarter period apart, are repeated at 2 fC two whole periods later, on their
+Kicks 3 and 22, near a quarter period apart, are repeated at 2 fC two whole periods later, on their
 own phase, to show that the shift is linear in the charge. Both runs use trap with a largest step
 of 1/200 of the period (1.538 ps).
 
@@ -164,21 +164,62 @@ merit of 164.7 dB against the bound's 165.2 dB, and at wck ring 0.674, pump 0.23
 machine. Its ring density is the estimate's unchanged (``jitter.ring_white_scale`` = 1), so the
 plot was not redrawn.
 
+Rerun with 30 kicks and the band banks started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench now reads the ISF from 30 kicks, 1 + 17/30 periods apart, so they land on 30 phases
+1/30 apart, and repeats kicks 3 and 22 at 2 fC. Its fit, kicked and kick-free runs and frozen
+netlist also start the band banks' floating nodes where they settle in the core (-0.10 V at
+typical, ``ring.BANK_START_V``), since band 3 has two of its four capacitors floating and from 0 V
+they leak down through the whole kick schedule (Design failures, Loop model and model bench).
+``.ic`` has no effect on the operating points of the noise runs. Two runs of
+``signoff sim signoff/sliq.toml jitter --corner typical`` on 2026-12-23 (schematic, doubled wire
+loads, nominal devices, 30 kicks) show both steps:
+
+==========================================  ===============  ===============
+Figure                                      Banks from 0 V   Banks started
+==========================================  ===============  ===============
+lock vctrl (V)                              0.3228           0.3257
+ring in the kick-free run (GHz)             3.2527           3.2534
+ISF rms, mean, peak (ps/fC)                 0.274, 0.072,    0.275, 0.072,
+                                            0.468            0.461
+2 fC over twice 1 fC                        1.035, 0.985     1.008, 0.975
+kick-free run's timing noise (ps)           0.0012           0.0008
+ring L at 1 MHz, thermal part (dBc/Hz)      -94.7, -95.8     -94.7, -95.8
+figure of merit (dB)                        164.5            164.5
+ring at wck (ps rms)                        0.687            0.684
+pump (ps rms)                               0.231            0.231
+resistor (ps rms)                           0.923            0.924
+divider (ps rms)                            0.065            0.064
+doubler (ps rms)                            0.030            0.030
+total, row jitter (ps rms)                  1.176            1.175
+CPU (s)                                     632              585
+==========================================  ===============  ===============
+
+The first ran on d852d93, before the decks started the banks (``--out /tmp/jit30``), and the
+second on 6642ab7 (``--out /tmp/bank_runs/jitter_typical``), each on a machine shared with other
+benches. The 30 kicks
+raise the ISF's rms from 0.269 to 0.274 ps/fC and the ring term from 0.674 to 0.687 ps against the
+20-kick run below. Starting the banks moves the lock vctrl up by 2.9 mV, because the ring runs
+slower once they settle, and leaves every contribution within 0.002 ps. The ring's slow drift
+over the kicks is smaller, which shows in the kick-free run's timing noise. The time-domain check
+below was made on 20 kicks with the banks from 0 V and has not been rerun.
+
 Results
 -------
 
 Integrated jitter at wck, 10 kHz to 125 MHz, against the plan's Budgets section (model figures on
-schematic blocks, from the run above):
+schematic blocks, from the rerun with 30 kicks and the band banks started):
 
 ====================================================  ==============  ===========
 Source                                                Estimate        Budget
                                                       (ps rms)        (ps rms)
 ====================================================  ==============  ===========
-ring, thermal and flicker (``jitter.ring_ps``)        0.674           2.0
+ring, thermal and flicker (``jitter.ring_ps``)        0.684           2.0
 charge pump and its bias (``jitter.pump_ps``)         0.231           1.5
-loop filter resistor (``jitter.resistor_ps``)         0.923           0.8
-divider and ph0 tap buffer (``jitter.divider_ps``)    0.055           0.5
-doubler, out_buffer, ph90 and ph270 tap buffers       0.019           0.5
+loop filter resistor (``jitter.resistor_ps``)         0.924           0.8
+divider and ph0 tap buffer (``jitter.divider_ps``)    0.064           0.5
+doubler, out_buffer, ph90 and ph270 tap buffers       0.030           0.5
 (``jitter.doubler_ps``)
 total (``jitter.rms_ps``)                             **1.17**        2.7
 ====================================================  ==============  ===========
@@ -189,12 +230,12 @@ of the plan's starting values) by lowering Icp and keeping R at 7 kΩ, so the re
 voltage now reaches the ring through 1.65 times the gain that the budget assumed. The ring itself
 sits well inside its line.
 
-The free-running ring's phase noise at 1 MHz from 3.25 GHz is -94.9 dBc/Hz, of which the thermal
-(1/f²) part alone is -96.0 dBc/Hz. The plan asks for -85 dBc/Hz or better at 1 MHz from 3 GHz in
+The free-running ring's phase noise at 1 MHz from 3.25 GHz is -94.7 dBc/Hz, of which the thermal
+(1/f²) part alone is -95.8 dBc/Hz. The plan asks for -85 dBc/Hz or better at 1 MHz from 3 GHz in
 the 1/f² region, and at 3 GHz the same timing noise would read 0.7 dB lower still.
 
-The ring draws 1.42 mW from its own supply in the kick-free run (``jitter.ring_supply_mw``), so
-its thermal part is a figure of merit of 164.7 dB (``jitter.ring_fom_db``) against 165.2 dB for
+The ring draws 1.43 mW from its own supply in the kick-free run (``jitter.ring_supply_mw``), so
+its thermal part is a figure of merit of 164.5 dB (``jitter.ring_fom_db``) against 165.2 dB for
 an ideal ring at 7.33 kT/P and 25 °C (``jitter.ring_fom_bound_db``, from Abidi, "Phase noise and
 jitter in CMOS ring oscillators"). That is close enough to the bound of an ideal ring for the
 figure to be suspect. The time-domain check below finds the bench's way of combining the ISF with the
@@ -209,7 +250,8 @@ divider cell's ``mb`` node (162 fs, switching at 24 mV/ps). The rerun with the f
 merit, whose paths run through the tap buffer's rise path and out_buffer's trim nodes, printed
 149 fs and 206 fs.
 
-The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the rerun above,
+The phase noise by source at wck is in ``doc/plots/phase_noise_typical.png`` (the rerun with the
+calibration's blocks,
 ``python3 -m sliq.plots phase_noise`` on the bench's ``phase_noise.csv``; estimate, schematic,
 doubled wire loads). The resistor and the ring peak near 3 MHz, inside the loop's bandwidth, and
 the pump sets the floor below 300 kHz, where the ring and resistor terms are held down by the
@@ -219,14 +261,14 @@ Checks of the method
 --------------------
 
 ===================================================  ==========================================
-Check                                                Result (run above)
+Check                                                Result (30 kicks, banks started)
 ===================================================  ==========================================
-2 fC kick over twice the 1 fC shift, same phase      1.031 at phase 0.589 (shift 1.24 times the
-                                                     rms), 0.981 at phase 0.343 (0.82 times)
-kick-free run's own timing noise (edges about a      0.0007 ps, against 0.016 ps for the smallest
+2 fC kick over twice the 1 fC shift, same phase      1.008 at phase 0.566 (shift 1.29 times the
+                                                     rms), 0.975 at phase 0.359 (0.90 times)
+kick-free run's own timing noise (edges about a      0.0008 ps, against 0.006 ps for the smallest
 quadratic over the kicks)                            shift and 0.27 ps rms
 offset before the first kick                         0 ps (same time points)
-ring frequency against the channel                   +0.09%
+ring frequency against the channel                   +0.10%
 ===================================================  ==========================================
 
 Hand runs of the same decks (2026-12-23, an earlier schedule of 21 kicks at vctrl 0.3165 V) back
