@@ -5,6 +5,8 @@ import os
 import resource
 import sys
 
+import numpy as np
+
 from benches import ring
 from sliq import measure, ngspice, tuning
 
@@ -31,16 +33,20 @@ SETTLE = 0.3e-9
 RING_PERIODS = 4
 
 # Duty trim sweep at channel 13, appended to that channel's run: every code of k in turn, each
-# held for 240 ps. A code is read on the first rising and the first falling edge that enter the
-# out_buffer inside their windows after the switch, so that both trim nodes switch after the
-# bits have settled and before they move again. At slow the bit inverters settle about 45 ps
-# after the switch, and edges entering sooner read up to 0.14 ps off. Each window is longer than
-# a write-clock cycle, so it always holds its edge.
+# held for 400 ps. A code is read on the first two rising and the first two falling edges that
+# enter the out_buffer after the switch, so that both write-clock cycles of a ring period are in
+# and both trim nodes switch after the bits have settled and before they move again. The two
+# cycles come from different NAND2 paths and take the trim a little differently, and a code read
+# on one cycle alone steps unevenly (0.092 to 0.210% near code -15 at typical, hand runs of
+# 2026-12-23). At slow the bit inverters settle about 45 ps after the switch, and edges entering
+# sooner read up to 0.14 ps off.
 TRIM_CHANNEL = 13
 TRIM_CODES = range(-16, 16)
-TRIM_HOLD = 240e-12
-TRIM_RISING_WINDOW = (45e-12, 205e-12)
-TRIM_FALLING_WINDOW = (55e-12, 230e-12)
+TRIM_HOLD = 400e-12
+TRIM_RISING_AFTER = 45e-12
+TRIM_FALLING_AFTER = 55e-12
+TRIM_CYCLES = 2
+PICK = 1e-12  # half-width of the window that hands one found edge to trim_shift
 TRIM_EDGE = 10e-12
 TRIM_TAIL = 80e-12
 
@@ -142,11 +148,17 @@ def trim_figures(waves, vdd, switches):
     """
     t = waves["time"]
     level = vdd / 2
+    rises = measure.crossings(t, waves["v(double)"], level, True)
+    falls = measure.crossings(t, waves["v(double)"], level, False)
     shifts = []
     for switch in switches:
-        rising = [switch + offset for offset in TRIM_RISING_WINDOW]
-        falling = [switch + offset for offset in TRIM_FALLING_WINDOW]
-        shifts.append(measure.trim_shift(t, waves["v(double)"], waves["v(wck)"], level, rising, falling))
+        rising = rises[rises > switch + TRIM_RISING_AFTER][:TRIM_CYCLES]
+        falling = falls[falls > switch + TRIM_FALLING_AFTER][:TRIM_CYCLES]
+        if rising.size < TRIM_CYCLES or falling.size < TRIM_CYCLES:
+            raise measure.MeasureError(f"fewer than {TRIM_CYCLES} write-clock cycles after the trim switch at {switch:.4g} s")
+        shifts.append(np.mean([measure.trim_shift(t, waves["v(double)"], waves["v(wck)"], level,
+                                                  (rise - PICK, rise + PICK), (fall - PICK, fall + PICK))
+                               for rise, fall in zip(rising, falling)]))
     cycle = 1 / (2 * CHANNELS[TRIM_CHANNEL])
     duty = {code: 100 * shift / cycle for code, shift in zip(TRIM_CODES, shifts)}
     steps = [duty[code + 1] - duty[code] for code in TRIM_CODES[:-1]]

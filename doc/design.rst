@@ -163,14 +163,13 @@ slow       49.48 to 50.32           0.19        0.29           31
 fast       49.80 to 50.31           0.61        0.23           33
 =========  =======================  ==========  =============  =====
 
-The bench's decks start the band banks' floating nodes where they settle in the core. Its rerun
-at typical on 6642ab7 (``signoff sim signoff/sliq.toml doubler --corner typical --out
-/tmp/bank_runs/doubler_typical``, 2026-12-23, schematic, doubled wire loads) read single cycles of
-49.92 to 50.03%, a skew of 0.12 ps and wck against wckb 0.19 ps, but the largest step of the write
-clock's duty trim came to 0.210%, over the 0.2% of row ``wck_trim_step``. Its lock points date
-from 2026-12-22, and with the banks started the ring ran at 3.197 GHz for channel 13, 1.6% slow.
-The step read at a carry then takes in the difference between the two write-clock cycles of a
-ring period (Design failures, Loop model and model bench).
+The bench's decks start the band banks' floating nodes where they settle in the core. The duty
+trim's sweep holds each code of k for 400 ps and reads it on both write-clock cycles of a ring
+period, since the loop nulls their mean and a single cycle's reading steps unevenly (Design
+failures, Loop model and model bench). The bench at the three corners on that sweep (``signoff
+sim signoff/sliq.toml doubler --corner CORNER``, 2026-12-24, schematic, doubled wire loads) read
+single cycles of 49.92 to 50.03%, 49.65 to 50.16% and 49.80 to 50.28%, and the largest step of k
+0.161, 0.173 and 0.166% at typical, slow and fast.
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock

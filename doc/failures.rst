@@ -629,16 +629,20 @@ cycles, and read on the first edges inside its windows, so the reading moves bet
 write-clock cycles of a ring period from code to code, and a step then carries their difference.
 Near code -15 the steps alternate (0.115, 0.210, 0.092, 0.187%), so two steps sum to about
 0.3%, twice the trim's own step. At the ring bench's new lock point for channel 13 (0.458 vdd)
-the alternation is gone and the largest step is 0.173%. The row stays missed here. Lock points
-refreshed from the ring bench at every corner, or a sweep that reads the same cycle at every
-code, would both need reruns at the three corners.
+the alternation is gone and the largest step is 0.173%. The trim loop nulls wck's duty averaged
+over both cycles, so the sweep now holds each code 400 ps and reads it on both write-clock cycles
+of a ring period, the first two rising and the first two falling edges after the switch, and
+takes their mean. The doubler bench at the three corners side by side (2026-12-24, schematic,
+doubled wire loads) then read steps of at most 0.161, 0.173 and 0.166% at typical, slow and fast
+(0.180, 0.192 and 0.192% in the ``.ci/run`` of c0be564), ranges of -2.35 to +2.21%, -2.59 to
++2.35% and -2.32 to +2.23%, and every other row as before, for 228, 187 and 237 CPU seconds.
 
 The trim bench was not run whole (about 40 CPU minutes a corner). Its lock fit (``trim.fit_vctrl``,
 hand runs, 2026-12-23) moved from 0.32434 to 0.32745 V at typical (band 3), from 0.29712 to
 0.30287 V at slow (band 0) and from 0.37183 to 0.37256 V at fast (band 10), about 25 CPU seconds a
-run. Not rerun: the doubler bench at slow and fast, the whole trim bench,
-and the loop and model benches, which at typical and fast now start the banks at -0.10 and -0.08 V
-where their quoted runs had -0.12 V. At fast the loop runs band 15, whose switches are all on, so
+run. Not rerun: the whole trim bench and the loop bench, which at typical and fast now starts the
+banks at -0.10 and -0.08 V where its quoted runs had -0.12 V; the model bench was rerun at the
+three corners for ``make model-params`` (2026-12-24), and CI runs the loop bench. At fast the loop runs band 15, whose switches are all on, so
 only the model bench's bands with off switches move there.
 
 Logic
