@@ -163,6 +163,14 @@ slow       49.48 to 50.32           0.19        0.29           31
 fast       49.80 to 50.31           0.61        0.23           33
 =========  =======================  ==========  =============  =====
 
+The bench's decks start the band banks' floating nodes where they settle in the core. The duty
+trim's sweep holds each code of k for 400 ps and reads it on both write-clock cycles of a ring
+period, since the loop nulls their mean and a single cycle's reading steps unevenly (Design
+failures, Loop model and model bench). The bench at the three corners on that sweep (``signoff
+sim signoff/sliq.toml doubler --corner CORNER``, 2026-12-24, schematic, doubled wire loads) read
+single cycles of 49.92 to 50.03%, 49.65 to 50.16% and 49.80 to 50.28%, and the largest step of k
+0.161, 0.173 and 0.166% at typical, slow and fast.
+
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
 root (8+8 fins and 10 fF on each output). Ahead of the split it carries the write clock's duty
@@ -232,6 +240,20 @@ Every trim is monotonic at every corner. The smallest t step at typical, 0.017 p
 into bit 3 (codes -25 to -24), is a differential error of 0.13 ps against the 0.14 ps of the
 others; the rows limit the largest step and ask only that every step rise.
 
+The ring bench's band, trim, sweep and lock-search runs start the band banks' floating nodes where
+they settle in the core, so that its curves and lock points are the core's. Only its two probes
+start from the supply ramp with no initial condition, as the start-mode row asks, and that row is
+read on them (probe15 with its enable raised after the supply). On 6642ab7 the bench was rerun at
+each corner (``signoff sim signoff/sliq.toml ring --corner typical --out
+/tmp/bank_runs/ring_typical``, and likewise into ``ring_slow`` and ``ring_fast``, 2026-12-23,
+schematic, doubled wire loads). Every row stayed met. Band 0 at the top of the window reads slower
+than in the ``.ci/run`` of 2026-12-23 (5.084 against 5.110 GHz at typical). The largest delay step
+of ph180's trims moved by up to 0.015 ps, inside the 0.04 ps that the sweep's edges wander, and the
+largest duty step by up to 0.017%. The ring
+period shift of those trims at slow fell from 0.066% to 0.013% a code. The sweeps run on channel
+13's band, band 0 at slow, and from 0 V its banks leaked down through the sweep, which the figure
+read as the trims' load. The figures are in Design failures, Loop model and model bench.
+
 ``duty_detector`` has two 2 ns averager sections on each of wck, wckb, pa and pb (10 kΩ and 200 fF
 on the write clock, 50 kΩ and 40 fF on the sensor, whose drivers would otherwise sag into the
 load), the selector ``sel`` after the averagers where no current flows, the ``chop`` exchange, a
@@ -257,7 +279,8 @@ replays the five loops on that, runs the chain once more at the picked codes wit
 and reads the four spacings and every single write-clock cycle there. At typical one closed
 transient takes the seed and two decisions the replay put nearest their thresholds, one through
 the sensor and one on the write clock, and checks that the circuit latches what the replay
-decided (row ``trim_replay``).
+decided (row ``trim_replay``). The lock vctrl comes from a fit on the ring bench's deck with the
+band banks started where they settle. The chain's own transients start them from 0 V.
 
 Results of the trim bench (``signoff sim`` of 2026-12-23, schematic, doubled wire loads, 16 seeds:
 c94e61d at typical and slow, 1888212 at fast, the same circuits; worst over the seeds):
@@ -423,9 +446,11 @@ with a fit, and both forms of the loop start from the vctrl that the fit gives.
 1. **Fit.** The ring bench's own deck (the ring with its real loads: tap buffers, doubler,
    divider input, trims, dummies) runs the preset band at vctrl = 0.3, 0.4, 0.5, 0.6 and 0.7 vdd
    at the corner. The preset vctrl is where that curve meets N times 250 MHz. The fit runs at the
-   core runs' 3 ps step and starts the band banks' floating nodes at -0.12 V, as the core runs
-   do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model and
-   model bench).
+   core runs' 3 ps step and starts the band banks' floating nodes where they settle, as the core
+   runs do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model
+   and model bench). That start is -0.10 V at typical, -0.12 V at slow and -0.08 V at fast
+   (``ring.BANK_START_V``). The loop runs quoted in this section started the banks at -0.12 V at
+   every corner and have not been rerun with the starts by corner.
 
 The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI
 runs the specification's two-run form:
@@ -703,8 +728,9 @@ in the pump bench's deck, and the preset's time constant. A ring run starts the 
 through several bands and levels. It counts two periods a step at vmid and three on the curves,
 which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
 against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
-floating nodes at -0.12 V, where they settle in the core, and the channels' curves run at the core
-runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
+floating nodes where they settle in the core (``ring.BANK_START_V``, -0.12 V at every corner in the
+runs quoted here and since 2026-12-23 -0.10 V at typical and -0.08 V at fast, not rerun), and the
+channels' curves run at the core runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It
 then runs the model on every channel: a cold start through the band search, and the linear loop at
 the lock point and, for the log, with Kvco at both ends of the window on the channel's band. It
 prints the worst lock time, the bandwidth nearest a limit and the lowest phase margin. At typical
@@ -716,40 +742,42 @@ TRIM_DONE, for two parts: every null at code 0 with no offset (``calibration_us_
 longest calibration of a part that still calibrates (``calibration_us_edge``), with the comparator's
 offset at its 9 mV limit of either sign and every null placed so that one order settles a code
 inside the end of its word's range. On the runs of ``make model-params`` below these were 3.64
-and 14.39 µs on the worst channels (12 and 13) at every corner, because the calibration runs in
-reference cycles and the lock times match (2.04 µs on the worst channel at every corner).
+and 14.39 µs on the worst channels at typical and slow and 3.77 and 14.52 µs at fast. The
+calibration runs in reference cycles and adds the same 1.6 µs and 12.35 µs to the lock time
+everywhere, and fast's worst channel locks one band-search trial later (2.17 µs against 2.04).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
-generator in ``generated_by``. From that run (2026-12-23, schematic blocks, model figures, with the band banks
-started at -0.12 V and the curves run at 3 ps; the three corners side by side):
+generator in ``generated_by``. From that run (2026-12-24, schematic blocks, model figures, with the band banks
+started where they settle at each corner and the curves run at 3 ps; the three corners side by
+side):
 
 =====================================  =============  =============  =============
 Figure                                 Typical        Slow           Fast
 =====================================  =============  =============  =============
 vmid (V)                               0.350          0.331          0.368
-ring at vmid, band 0 to band 15 (GHz)  4.59 to 1.56   3.34 to 0.93   6.14 to 2.63
+ring at vmid, band 0 to band 15 (GHz)  4.59 to 1.56   3.34 to 0.93   6.15 to 2.63
 UP and DN at 0.5 vdd (µA)              20.0, 19.9     15.9, 15.7     26.4, 26.3
 R (kΩ), C1 (pF), C2 (pF)               7.00, 18.0,    8.40, 21.6,    5.60, 14.4,
                                        0.90           1.08           0.73
 divider delay (ps)                     29.8           40.6           22.2
 PFD overlap (ps)                       37.8           50.5           27.4
 preset time constant (ns)              36.5           55.2           22.7
-trim step (degrees a code)             0.570          0.564          0.578
+trim step (degrees a code)             0.571          0.564          0.578
 bands of channels 10, 11, 12, 13       6, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
-lock time, worst channel (µs)          2.04           2.04           2.04
-calibration, nulls at 0 / edge (µs)    3.64, 14.39    3.64, 14.39    3.64, 14.39
+lock time, worst channel (µs)          2.04           2.04           2.17
+calibration, nulls at 0 / edge (µs)    3.64, 14.39    3.64, 14.39    3.77, 14.52
 bandwidth, each channel (MHz)          8.2 to 8.4     5.7 to 6.9     8.2 to 9.8
 phase margin, lowest (°)               64.9           64.9           62.2
 window ends: bandwidth (MHz)           5.2 to 6.0     4.2 to 5.3     5.8 to 6.9
 window ends: phase margin (°)          62.5 to 63.8   64.1 to 65.1   57.4 to 60.1
-CPU (s)                                439            370            436
+CPU (s)                                467            375            455
 =====================================  =============  =============  =============
 
 The bands are the ones the model's band search kept, and every channel locks without a retry. The
 lock time is set by the logic's own counts (100 cycles of preset, 212 or 281 of search, then four
-32-cycle windows). The worst channel takes 510 cycles (2.04 µs) at every corner, and the channels
-whose search needs no final trial 441 or 473. The loop pulls in from the band search's
+32-cycle windows). The worst channel takes 510 cycles (2.04 µs) at typical and slow and 542
+(2.17 µs, channel 12) at fast, and the channels whose search needs no final trial 441 or 473. The loop pulls in from the band search's
 residual within the first lock window or the second. Slow channel 13 ends on band 0 and fast
 channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.2 MHz
 with Kvco at the top of the window at slow, is near the 4 MHz limit, but the loop never sits there:
@@ -864,9 +892,8 @@ every case                                  every strobe at least 8 cycles (32 n
 
 With the five trim loops, the lock detector's loss count and the band search's final trial
 (``signoff sim signoff/sliq.toml logic``, 2026-12-23; RTL in Icarus around the model, with the model
-bench's parameter files of ``make model-params`` of 2026-12-23) every one of the 69 cases passed,
-with no unknown output, in 101500 cycles for 39.2 CPU seconds (beside a loop bench run on the
-same cores). The CPU table below is from the earlier ``.ci/run`` with the
+bench's parameter files of ``make model-params`` of 2026-12-24) every one of the 69 cases passed,
+with no unknown output, in 101470 cycles for 33.2 CPU seconds. The CPU table below is from the earlier ``.ci/run`` with the
 single trim loop (50 cases, 14 CPU seconds). Only the cold starts use the slow and fast parameters;
 the other cases run at typical.
 

@@ -135,8 +135,8 @@ transistor run at slow follows the model to 4.75% (loop bench, 2026-12-23, schem
 pre-run no longer reads the disabled pump's leak as the start-up relaxation (Design failures, Loop
 model and model bench). The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
-five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-23, on the parameter
-files of that day: no failed case, 39.2 CPU seconds).
+five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-24, on the parameter
+files of that day: no failed case, 33.2 CPU seconds).
 
 The spec check cost 229 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
 bench by bench in `doc/design.rst`) and 33 minutes of wall time on eight cores, the whole
