@@ -121,7 +121,7 @@ Frequency plan
 
 The channel sets the divider, and the band search picks one of 16 bands at vmid before the pump
 comes on. The bands below are the ones the model's band search kept in the model bench of the
-whole ``.ci/run`` on a clean clone of c0be564 (2026-12-23, model on schematic parameters).
+whole ``.ci/run`` on a clean clone of dbcb921 (2026-12-24, model on schematic parameters).
 
 =========  ==========  ===========  =================================
 Channel N  Ring clock  Write clock  Band at typical, slow, fast
@@ -134,7 +134,7 @@ Channel N  Ring clock  Write clock  Band at typical, slow, fast
 =========  ==========  ===========  =================================
 
 In that run the ring at vmid spanned 4.59 to 1.56 GHz from band 0 to band 15 at typical, 3.34 to
-0.93 GHz at slow and 6.14 to 2.63 GHz at fast. Each band moves by about a quarter of its
+0.93 GHz at slow and 6.15 to 2.63 GHz at fast. Each band moves by about a quarter of its
 frequency over the control window. The rows ring_low, ring_high and band_overlap below give the
 ends of the range and the overlap of adjacent bands at every corner.
 
@@ -142,8 +142,9 @@ Rows at every corner
 --------------------
 
 The tables below hold every row that signoff judges, from the whole ``.ci/run`` on a clean clone
-of c0be564 on 2026-12-23 (``signoff run signoff/sliq.toml``, eight cores shared with other work),
-which ended SIGNOFF OPEN. Every net carried the doubled wire load. The pump and trim rows are the
+of dbcb921 on 2026-12-24 (``signoff run signoff/sliq.toml``, eight cores shared with other work),
+which ended SIGNOFF OPEN. setup_slack, hold_slack and route_violations are timed on the routed
+logic with the stock flow's own extraction (SLIQ logic layout, Results). Every net carried the doubled wire load. The pump and trim rows are the
 worst of 16 mismatch seeds. static_phase_error is an offset with no trim, and duty_cycle and
 quadrature are after the calibration. The loop bench ran channel 12 at typical, 13 at slow and 10
 at fast, the channel that puts vctrl nearest an end of the window.
@@ -160,31 +161,18 @@ The second holds the project's own rows.
    :start-after: .. datasheet-project
    :end-before: .. datasheet-calibration
 
-Two rows are missed and stand open in the pending list:
+One row is missed and stands open in the pending list:
 
-- **model_agreement is missed at slow** with 20.47% against 20%, the figure of the CI run above.
-  The miss is in the comparison with the loop bench's transistor run, whose pre-run read the
-  disabled pump's leak as the start-up relaxation. A later fix of the loop bench, which takes the
-  quick runs' clearing edge before the step's first feedback edge, read 4.75% at slow and 7.15% at
-  typical (loop bench, 2026-12-23, schematic). Fast was not rerun with the fix, and the CI run
-  above does not contain it.
-- **trim_saturated is missed at every corner.** On 4, 12 and 1 of the 16 seeds at typical, slow
-  and fast a loop ran into an end of its word in one order. The quadrature sensor's offsets
+- **trim_saturated is missed at every corner.** On 7, 12 and 2 of the 16 seeds at typical, slow
+  and fast a loop ran into an end of its word in one order (4, 12 and 1 in the run of c0be564,
+  before the benches started the band banks where they settle). The quadrature sensor's offsets
   after its exchange, common to both orders, take one order of a delay loop past the end of its
   trim. Three recorded attempts at sizing the sensor's paths after the exchange did not end it
   (Trim saturation, attempts 1 to 3). Where an order saturates, the kept midpoint misses the
   null, yet quadrature and duty_cycle still hold in this run.
 
-setup_slack, hold_slack and route_violations were not measured in that run, since the flow bench
-came after c0be564. On its own (``signoff sim signoff/sliq.toml flow``, 2026-12-23) the flow bench
-met all three, with a worst setup slack of 482.04 ps, a worst hold slack of 24.55 ps and no route
-violation. These are timed on the routed logic with the flow's own extraction (SLIQ logic layout,
-Results).
-
-Other open items move some of these figures a little. The ring, trim, doubler and jitter benches
-still start the band banks' floating nodes from 0 V, which reads the ring up to 0.45% fast on a
-band with off switches. At fast the whole core's ring runs 0.09% below N times 250 MHz at the loop
-bench's preset vctrl.
+At typical the whole core's ring still runs 0.025% above N times 250 MHz at the loop bench's
+refitted preset vctrl, a cause not yet found (SLIQ design notes, Loop bench).
 
 Tuning, lock and phase noise
 ----------------------------
@@ -194,7 +182,7 @@ Tuning, lock and phase noise
 Tuning curves of the 16 bands at typical over the control window (ring bench of the whole
 ``.ci/run`` on a clean clone of b6682ea, 2026-12-23, schematic, doubled wire loads). That run came
 before the tap buffers' trims and the quadrature sensor were added. The CI run above reads the
-same ends at typical (1.37 GHz for band 15 at the bottom of the window, 5.11 GHz for band 0 at the
+same ends at typical within 0.5% (1.37 GHz for band 15 at the bottom of the window, 5.08 GHz for band 0 at the
 top).
 
 .. image:: plots/lock_full_typical.png
@@ -216,8 +204,8 @@ fast       10       15    152             −2.9         82      4.17          4
 The settle time is counted from the step. The model difference compares the loop model, on the
 model bench's parameter files of the same day, with each run (SLIQ design notes, Model against
 the transistor runs). From cold start, band search included, the model locks every channel in
-1.76 to 2.04 µs at every corner (model bench in the CI run above), most of it the logic's own
-counts. A start that times out and retries on the alternate band takes longer, up to 5.93 µs by
+1.76 to 2.17 µs at every corner (model bench in the CI run above), most of it the logic's own
+counts (2.17 µs on fast channel 12, whose search needs its final trial). A start that times out and retries on the alternate band takes longer, up to 5.93 µs by
 the logic's counts (SLIQ register map, Wait for lock), and no model start needed one.
 
 .. image:: plots/phase_noise_typical.png
@@ -228,23 +216,25 @@ noise simulation. ngspice has no periodic noise analysis and its devices make no
 transient, so the jitter bench combines the ring's impulse sensitivity, measured with charge kicks
 in a transient, with device noise from ``.noise`` at frozen instants of the cycle, and feeds the
 sources through the loop model. The device noise rests on BSIM-CMG's default noise parameters,
-because the kit's model cards have no noise section. The CI run above printed the same terms:
+because the kit's model cards have no noise section. The CI run above, whose bench reads the
+ISF from 30 kicks with the band banks started, printed these terms:
 
 ============================================  ==============
 Source at wck, 10 kHz to 125 MHz              Jitter (ps rms)
 ============================================  ==============
-ring, thermal and flicker                     0.674
+ring, thermal and flicker                     0.684
 charge pump and its bias                      0.231
 loop filter resistor                          0.923
 divider and ph0 tap buffer                    0.064
 doubler, out_buffer, ph90 and ph270 buffers   0.030
-total                                         1.168
+total                                         1.175
 ============================================  ==============
 
-In both runs the free-running ring's phase noise was −94.9 dBc/Hz at 1 MHz from 3.25 GHz, −96.0
-dBc/Hz of it thermal. That part gives a figure of merit of 164.7 dB against 165.2 dB for an ideal ring, so close
+In the CI run the free-running ring's phase noise was −94.7 dBc/Hz at 1 MHz from 3.25 GHz, −95.8
+dBc/Hz of it thermal (−94.9 and −96.0 in the run of the plot, on 20 kicks). That part gives a
+figure of merit of 164.5 dB against 165.2 dB for an ideal ring, so close
 to the bound that the ring term may be too small. A time-domain check with seeded noise in the
-ring (``make jitter-td``, 2026-12-23) agreed with the estimate's cycle-to-cycle walk to within its
+ring (``make jitter-td``, 2026-12-23, on 20 kicks) agreed with the estimate's cycle-to-cycle walk to within its
 12% error, so if the term is too small the cause is the default device noise (Jitter, Results).
 
 Power
@@ -287,7 +277,7 @@ at every code 0 and at the codes that the loops pick when replayed on that seed'
 
 Each loop's row is the quantity that it nulls. The phase outputs' own duties are not trimmed,
 except ph180's against ph0's, and the write clock's single cycles are read only at the picked
-codes. The worst single cycle at slow, 48.19%, is 0.19% inside the duty_cycle limit.
+codes. The worst single cycle at slow, 48.24%, is 0.24% inside the duty_cycle limit.
 The comparator's offset, largest over the seeds at −4.98, −5.18 and −4.98 mV, is cancelled by the
 two orders and is not trimmed.
 
@@ -316,16 +306,17 @@ Calibration time
 ~~~~~~~~~~~~~~~~
 
 The calibration runs in reference cycles, so its time is the same at every corner wherever the
-nulls are the same.
+nulls are the same. At fast the worst channel's band search takes one trial more, which adds
+0.13 µs to the time from ENABLE.
 
 ================================  ===================  ==========================================================
 Figure                            Time (µs)            Source (run)
 ================================  ===================  ==========================================================
-ENABLE to TRIM_DONE, nulls at 0   3.64                 model, model bench of the CI run above, worst channel, every
-                                                       corner
-ENABLE to TRIM_DONE, longest      14.39                the same, with the comparator's offset at 9 mV and each null
+ENABLE to TRIM_DONE, nulls at 0   3.64, 3.64, 3.77     model, model bench of the CI run above, worst channel at
+                                                       typical, slow and fast
+ENABLE to TRIM_DONE, longest      14.39, 14.39, 14.52  the same, with the comparator's offset at 9 mV and each null
                                                        a code inside its word's range
-loops alone, 16 seeds             15.81, 16.77, 13.95  longest seed at typical, slow and fast, the loops replayed on
+loops alone, 16 seeds             15.74, 16.45, 14.40  longest seed at typical, slow and fast, the loops replayed on
                                                        each seed's schematic figures (trim bench of the CI run above)
 loops alone, bounds               1.28 to 24.7         every null at its start code, and every order run to the far
                                                        end (the logic's counts, SLIQ logic, Trim loops)

@@ -644,7 +644,10 @@ The extra run costs 20 to 30 CPU seconds (fit 135, 120 and 160 s). At fast the c
 runs 13 ppm from the lock point, against -889 before, and at slow -42 against -185. At typical it
 reads +349 ppm against +47: the single run at the preset reads the ring 0.03% slower than the
 core runs it there, while at fast it reads 2.49775 GHz, the same as the core held at that vctrl
-(hand runs of 2026-12-23). The cause at typical is not established (``core_ring_offset``).
+(hand runs of 2026-12-23). The cause at typical is not established (``core_ring_offset``). With
+the banks started at -0.10 V at typical and -0.08 V at fast, the ``.ci/run`` of dbcb921
+(2026-12-24, schematic) read +253, -42 and +20 ppm, 43, 31 and 55 cycles held and model agreement
+of 1.6%, 4.3% and 3.0%.
 
 In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
 102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
@@ -928,6 +931,12 @@ fast       928    362    2331   1221 (158 + 326 + 728 + 9)                      
 That is 16952 CPU seconds, 283 CPU minutes, and the spec check took 55 minutes of wall time. The
 flow bench, merged after that run, adds about 9 CPU minutes (552 s in its own run of 2026-12-23,
 ``doc/flow.rst``).
+
+The whole ``.ci/run`` of 2026-12-24 on a clean clone of dbcb921, with nothing beside it, cost 14107
+CPU seconds (235 CPU minutes) on the same shared cores: ring 861, 822 and 814 at typical, slow and
+fast, pump 288, 294 and 327, trim 1891, 1396 and 1696, loop 889, 867 and 923, model 453, 373 and
+438, doubler 181, 161 and 193, divider 55, 54 and 46, jitter 597, logic 36 and flow 452. It took 39
+minutes of wall time.
 
 The quiet run's sum is 13740 CPU seconds, 229 CPU minutes, against the 120 that the spec check may use
 (``ci_time`` in ``signoff/pending``); the FO4 deck, which signoff runs itself, adds a few seconds

@@ -316,13 +316,16 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - The cause was the deck's band banks, whose floating nodes started at 0 V and settle over
        20 ns or more, and its 5 ps step against the core's 3 ps. The loop bench's fit and the model
-       bench's ring runs start the banks at -0.12 V, and the fit and the model's curves run at
-       3 ps. make lock-full against the model then reads 1.9%, 2.5% and 4.2%.
-     - make lock-full and the compare command at every corner, recorded in the design notes. Left
-       open: the fit's straight lines put the preset 0.09% low at fast (``core_ring_offset`` in
+       bench's ring runs start the banks where they settle (-0.10, -0.12 and -0.08 V at typical,
+       slow and fast), and the fit and the model's curves run at 3 ps. make lock-full against the
+       model read 1.9%, 2.5% and 4.2% (banks at -0.12 V). The fit also reads the ring at its own
+       preset, which took fast's offset from -889 to +20 ppm.
+     - make lock-full and the compare command at every corner, recorded in the design notes; the
+       loop bench's pre-run prints the core ring's offset (``tr_free_run_error_ppm``). Left open:
+       +253 ppm at typical in the .ci/run of dbcb921 (``core_ring_offset`` in
        ``signoff/pending``). The two-run form's transistor run at slow missed model_agreement at
        20.5% until its pre-run stopped reading the disabled pump's leak as the start-up
-       relaxation, and reads 4.75% since (loop bench, 2026-12-23).
+       relaxation. The same run read 1.6%, 4.3% and 3.0%.
    * - 28
      - With the write clock's duty trim alone each of its two cycles stays D0 - D180 off, 2.4% at
        3.5σ.

@@ -38,7 +38,9 @@ calibration before and after, power and area on one page.
 ## Results
 
 Figures from the whole `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a clean
-clone of bcb4b85 on 2026-12-23, on the eight cores of this machine, which ended `SIGNOFF OPEN`.
+clone of dbcb921 on 2026-12-24, on the eight cores of this machine, which ended `SIGNOFF OPEN`
+with trim_saturated the one row open. The SLIQ datasheet holds the same run's figures with their
+limits and margins.
 Every net carries the doubled wire load that stands in for layout (0.30 fF, and two or three on
 the nets that run between blocks). The rows marked model come from the loop model, with its
 parameters measured by the model bench on the schematic at the corner; logic_bench and
@@ -54,62 +56,64 @@ seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). Every row that is not m
 | Row | Limit | Typical | Slow | Fast | Bench (run) |
 |---|---|---|---|---|---|
 | ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.27 | ring |
-| ring_high, band 0 at the window's top | at least 3.25 GHz | 5.11 | 3.66 | 6.88 | ring |
-| band_overlap, worst of 15 pairs | at least 15% | 51.4 | 23.7 | 70.1 | ring |
-| lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.17 | 2.17 | 2.17 | model |
-| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 7.04 | 5.68 | 8.19 | model |
-| phase_margin, lowest channel (model) | at least 50° | 64.6 | 64.9 | 62.2 | model |
+| ring_high, band 0 at the window's top | at least 3.25 GHz | 5.08 | 3.64 | 6.86 | ring |
+| band_overlap, worst of 15 pairs | at least 15% | 51.9 | 25.2 | 70.3 | ring |
+| lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.04 | 2.04 | 2.17 | model |
+| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 8.16 | 5.65 | 8.20 | model |
+| phase_margin, lowest channel (model) | at least 50° | 64.9 | 64.9 | 62.2 | model |
 | jitter, wck, 10 kHz to 125 MHz (estimate) | at most 5 ps | 1.17 | | | jitter |
-| lock_typical and lock_corners, cycles held at the end | at least 20 | 42 | 29 | 54 | loop (settling run) |
+| lock_typical and lock_corners, cycles held at the end | at least 20 | 43 | 31 | 55 | loop (settling run) |
 | power of the locked core | at most 16 mW | 3.10 | (2.33) | (4.18) | loop (transistor run) |
 | static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 17.5 | 25.7 | 15.9 | pump |
-| duty_cycle, worst single write-clock cycle after the calibration | 48 to 52% | 48.95 | 48.19 | 51.04 | trim |
-| quadrature, worst spacing after the calibration | at most 3° | 1.08 | 2.21 | 1.25 | trim |
+| duty_cycle, worst single write-clock cycle after the calibration | 48 to 52% | 49.15 | 48.24 | 48.86 | trim |
+| quadrature, worst spacing after the calibration | at most 3° | 1.51 | 1.40 | 1.14 | trim |
 | reference_spur (stretch) | at most -40 dBc | -73.5 | -73.6 | -65.0 | pump |
 | jitter_stretch (stretch) | at most 4 ps | 1.17 | | | jitter |
-| model_agreement, model against the loop runs' phase-step response | at most 20% | 5.7 | 15.0 | 5.3 | loop (model against both runs) |
-| logic_bench, failed cases of 50 | 0 | 0 | | | logic (Icarus, cocotb) |
+| model_agreement, model against the loop runs' phase-step response | at most 20% | 1.6 | 4.3 | 3.0 | loop (model against both runs) |
+| logic_bench, failed cases of 69 | 0 | 0 | | | logic (Icarus, cocotb) |
 | logic_reset, output ports ever unknown | 0 | 0 | | | logic (Icarus, cocotb) |
+| setup_slack, routed logic, worst of slow and fast | at least 0 ps | 482.04 | | | flow (OpenROAD) |
+| hold_slack, routed logic, worst of slow and fast | at least 0 ps | 24.55 | | | flow (OpenROAD) |
+| route_violations, detailed route | 0 | 0 | | | flow (OpenROAD) |
 | loop_divide_count, feedback cycles not of N ring cycles | 0 | 0 | 0 | 0 | loop (transistor run) |
 | loop_correction_sign, vctrl rises and the 100 ps error shrinks | 1 | 1 | 1 | 1 | loop (transistor run) |
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
-| trim_frequency_shift, per ring trim code | at most 0.1% | 0.008 | 0.006 | 0.014 | ring |
-| tap_trim_frequency_shift, per tap trim code | at most 0.1% | 0.012 | 0.066 | 0.016 | ring |
-| tap_delay_step, largest step of ph180's delay trim (monotonic at every corner) | at most 0.2 ps | 0.148 | 0.176 | 0.153 | ring |
-| tap_duty_step, largest step of ph180's duty trim (monotonic at every corner) | at most 0.2% | 0.130 | 0.141 | 0.135 | ring |
-| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.13 | 0.18 | 0.18 | ring |
-| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.80 to 50.41 | 49.97 to 51.63 | 49.56 to 50.33 | ring |
+| trim_frequency_shift, per ring trim code | at most 0.1% | 0.008 | 0.002 | 0.014 | ring |
+| tap_trim_frequency_shift, per tap trim code | at most 0.1% | 0.009 | 0.013 | 0.020 | ring |
+| tap_delay_step, largest step of ph180's delay trim (monotonic at every corner) | at most 0.2 ps | 0.160 | 0.171 | 0.167 | ring |
+| tap_duty_step, largest step of ph180's duty trim (monotonic at every corner) | at most 0.2% | 0.127 | 0.145 | 0.118 | ring |
+| ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.14 | 0.18 | 0.18 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.80 to 50.30 | 49.97 to 51.37 | 49.61 to 50.31 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.03 | 49.65 to 50.15 | 49.80 to 50.28 | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.13 | 0.28 | 0.34 | doubler |
-| doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.24 | doubler |
-| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.180 | 0.192 | 0.192 | doubler |
-| wck_trim_range_low and _high | beyond -2 and +2% | -2.31, +2.20 | -2.54, +2.36 | -2.32, +2.23 | doubler |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.03 | 49.65 to 50.16 | 49.80 to 50.28 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.12 | 0.28 | 0.34 | doubler |
+| doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.23 | doubler |
+| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.161 | 0.173 | 0.166 | doubler |
+| wck_trim_range_low and _high | beyond -2 and +2% | -2.35, +2.21 | -2.59, +2.35 | -2.32, +2.23 | doubler |
 | pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.11 | 1.15 | 1.08 | pump |
 | comparator_latch_states, threshold with the latch high against low | at most 0.2 mV | 0 | 0 | 0 | trim |
-| trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 4 | 12 | 1 | trim |
+| trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 7 | 12 | 2 | trim |
 | trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 5.8 | | | fo4 |
 
 The specification sets power at typical only, so the slow and fast figures are shown in
-parentheses and judged by no row. The first seventeen lines hold the specification's rows, the rest
+parentheses and judged by no row. The first twenty lines hold the specification's rows, the rest
 are the project's own. The logic rows are judged once, since RTL simulation has no corner; the
 logic bench runs the cold starts with every corner's model parameters. quadrature and duty_cycle
 are met at every corner by the calibration's five loops, replayed on each seed's transistor
 figures and measured on transistors at the codes they pick (`doc/design.rst`, Calibration), and
 the closed transient at typical latched both of its decisions as the replay did. trim_saturated is
 missed: the quadrature sensor's own offsets after its exchange, common to both orders, take one
-order of a delay loop past the end of its trim on 4 of 16 seeds at typical and 12 at slow, and
-where that happens the kept midpoint misses the null (residuals up to 1.6 ps at slow, still
-inside the quadrature row). On 64 seeds (`make trim-sweep`, `doc/sweeps.rst`) quadrature holds at
-every corner (1.46°, 2.75° and 1.25°), but the worst single write-clock cycle at slow is 52.32%,
-over duty_cycle's 52%, on a seed where the write clock's own loop saturated. Three recorded
-attempts at sizing the sensor's paths after its exchange did not end the saturation
-(`doc/attempts/trim_saturated_1..3.rst`). The flow bench came after that run. On its own
-(`signoff sim signoff/sliq.toml flow`, 2026-12-23) it met setup_slack at 482.04 ps, hold_slack at
-24.55 ps and route_violations at 0, worst of the slow and fast corners on the routed logic of the
-kit's stock OpenROAD flow with its own extraction (SLIQ logic layout, Results). Every part of the
+order of a delay loop past the end of its trim on 7 of 16 seeds at typical, 12 at slow and 2 at
+fast (4, 12 and 1 in the run of c0be564, before the benches started the band banks where they
+settle), and where that happens the kept midpoint misses the null while the quadrature row still
+holds. On 64 seeds (`make trim-sweep`, 2026-12-23, `doc/sweeps.rst`) quadrature holds at every
+corner (1.46°, 2.75° and 1.25°), but the worst single write-clock cycle at slow is 52.32%, over
+duty_cycle's 52%, on a seed where the write clock's own loop saturated. Three recorded attempts at
+sizing the sensor's paths after its exchange did not end the saturation
+(`doc/attempts/trim_saturated_1..3.rst`). The flow rows come from the routed logic of the kit's
+stock OpenROAD flow with its own extraction (SLIQ logic layout, Results). Every part of the
 specification not built yet stands in `signoff/pending`.
 
 The loop runs in the specification's two-run form at the channel that puts vctrl nearest an end
@@ -118,22 +122,23 @@ loop on transistors costs about an hour of CPU a corner (`make lock-full`, in `d
 a 550 ns settling run with a 500 ps phase error (PFD, pump, filter and bias on transistors, ring
 and divider behavioural), then ten reference cycles with every block on transistors, started in
 lock with the feedback 100 ps late. In the settling run at typical the phase error came within 40
-ps for good 200 ns after the step and ended 6.3 ps off, with 42 cycles held. The transient is in
+ps for good 196 ns after the step and ended 6.2 ps off, with 43 cycles held. The transient is in
 `doc/plots/lock_typical.png`, the tuning curves in `doc/plots/tuning_typical.png` and the phase
-noise by source in `doc/plots/phase_noise_typical.png` (redrawn from the run above).
+noise by source in `doc/plots/phase_noise_typical.png` (from earlier runs named in
+`doc/design.rst` and `doc/jitter.rst`).
 
 The model bench measures the ring on all 16 bands and on each channel's band, the pump's currents,
 the filter, the divider's delay, the PFD's overlap and the preset at the corner, and runs the
-model: every channel starts cold through the register-level logic model and locks in 1.9 to 2.2
+model: every channel starts cold through the register-level logic model and locks in 1.76 to 2.17
 µs, most of it the logic's own counts (preset, band search and four lock windows). The loop bench
 compares the model's phase-step response with its two runs (the row model_agreement, defined in
 `doc/design.rst`). The model's ring and the loop bench's fit are read with the band banks started
 where they settle in the core and at the core's 3 ps step. Against the one-run transistor loop of
 `make lock-full` (schematic, 2026-12-23), compared once with the model bench's parameter files of
-that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the two-run form the
-transistor run at slow follows the model to 4.75% (loop bench, 2026-12-23, schematic), since its
-pre-run no longer reads the disabled pump's leak as the start-up relaxation (Design failures, Loop
-model and model bench). The logic bench closes the SystemVerilog around the model's
+that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the two-run form of
+the run above the model follows the transistor runs to 1.6%, 4.3% and 3.0%, since the pre-run no
+longer reads the disabled pump's leak as the start-up relaxation (Design failures, Loop model and
+model bench). The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
 five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-24, on the parameter
 files of that day: no failed case, 33.2 CPU seconds).
