@@ -10,7 +10,7 @@ single blocks, and added cases 11 to 19. The review of the corners, the logic an
 work, with a reading of the plan as it changed for the calibration, added cases 20 to 33; the table
 holds the cases the calibration's circuits, its logic, the lock detector, the band search, the trim
 bench, the loop bench's fit and the jitter estimate's time-domain check answer (20 to 33). What
-stays open behind them is in ``signoff/pending`` (``core_ring_offset``, ``ring_bank_start``). The
+stays open behind them is in ``signoff/pending`` (``core_ring_offset``, ``trim_saturated``, the sweeps' misses and ``ci_time``). The
 failing cases are the readers' hand calculations (R3 also small Python and ngspice calculations on
 the kit's models), not bench runs; the bench or row in the last column is what now measures them. Each row gives the case that failed,
 how serious it was, what changed, and the bench, row or test that now covers it. A row whose cover
