@@ -647,7 +647,9 @@ core runs it there, while at fast it reads 2.49775 GHz, the same as the core hel
 (hand runs of 2026-12-23). The cause at typical is not established (``core_ring_offset``). With
 the banks started at -0.10 V at typical and -0.08 V at fast, the ``.ci/run`` of dbcb921
 (2026-12-24, schematic) read +253, -42 and +20 ppm, 43, 31 and 55 cycles held and model agreement
-of 1.6%, 4.3% and 3.0%.
+of 1.6%, 4.3% and 3.0%. The ring bench's deck at the preset reads the same over 4 periods and over 24 (hand runs
+at typical, 0.3372 V, 2026-12-24: +649 and +653 ppm from 3 GHz), so the single run has settled,
+and the remaining difference at typical lies between the whole core and that deck.
 
 In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
 102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had
