@@ -114,8 +114,8 @@ model-params: deps
 		cp $(MODEL_PARAMS).$$corner/spec/model/$$corner/model_params.json verif/params/$$corner.json || exit 1; \
 	done
 
-# The C bring-up driver as a static library. No -march=native: gcc 12 miscompiles under it on
-# some hosts.
+# The C bring-up driver as a static library, built for the generic target, since gcc 12
+# miscompiles with host-specific tuning on some hosts.
 DRIVER_CXX ?= g++
 DRIVER_FLAGS := -O2 -Wall -Wextra -Werror
 .PHONY: driver
