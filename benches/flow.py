@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.logic import BenchFailure, workdir
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("asap7") / "sliq_logic" / "base"
@@ -18,17 +20,6 @@ CHECKS = ("setup", "hold")
 
 # The corner report is written with two decimals, the metrics with more.
 ROUNDING_PS = 0.006
-
-
-class BenchFailure(RuntimeError):
-    pass
-
-
-def workdir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) if folder else ROOT / "build" / "flow"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder.resolve()
 
 
 def run_flow(work, log):
@@ -136,7 +127,7 @@ def figures(work):
 
 
 def main():
-    folder = workdir()
+    folder = workdir("flow")
     work = folder / "orfs"
     run_flow(work, folder / "flow.log")
     result = figures(work)

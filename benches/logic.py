@@ -21,9 +21,9 @@ class BenchFailure(RuntimeError):
     pass
 
 
-def workdir():
+def workdir(name="logic"):
     folder = os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) if folder else ROOT / "build" / "logic"
+    folder = Path(folder) if folder else ROOT / "build" / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder.resolve()
 

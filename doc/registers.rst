@@ -104,7 +104,8 @@ LOSS_OF_LOCK, the flag of an earlier run is cleared next by writing 1 to it.
 Wait for lock
 ~~~~~~~~~~~~~
 
-Software polls STATUS until LOCKED or BAND_FAIL is set. A start locks within 3.53 µs of the
+Software polls STATUS until LOCKED or BAND_FAIL is set. By the logic's own cycle counts at the
+250 MHz reference (SLIQ logic, Cold start), a start locks within 3.53 µs of the
 ENABLE write on the band it searched, or within 5.93 µs on the alternate band after a timeout.
 A start that cannot lock sets BAND_FAIL 1482 cycles (5.93 µs) after the write. A wait of 6.4 µs
 therefore covers every start that has no loss of lock on the way.
@@ -128,8 +129,8 @@ Loop  Name      Word  Codes        Trims                               SATURATED
 
 A loop whose null lies past an end of its word stops there, sets its SATURATED bit and TRIM_SAT,
 and the calibration goes on with the next loop. When the last loop finishes, TRIM_DONE is set and
-the state moves to LOCKED. The whole calibration takes 1.28 µs with every null at its start code
-and 24.7 µs at most, so software waits up to 25 µs for TRIM_DONE with LOCKED still set. It then
+the state moves to LOCKED. By the logic's counts (SLIQ logic, Trim loops), the whole calibration
+takes 1.28 µs with every null at its start code and 24.7 µs at most, so software waits up to 25 µs for TRIM_DONE with LOCKED still set. It then
 reads SATURATED. The write clock and the phases are usable from then on.
 
 Every full calibration (after the first lock, after a CHANNEL write and after a relock that

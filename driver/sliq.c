@@ -122,6 +122,19 @@ int sliq_set_channel(struct sliq *device, unsigned channel)
 }
 
 /* waits */
+/* One read of STATUS in a wait, after a poll delay unless it is the first. */
+static int poll_status(struct sliq *device, unsigned poll, uint32_t *status)
+{
+    if (poll)
+        delay_poll(device);
+    *status = read_register(device, SLIQ_STATUS);
+    if (state_of(*status) == SLIQ_STATE_OFF)
+        return SLIQ_ERR_STATE;
+    if (*status & SLIQ_STATUS_BAND_FAIL)
+        return SLIQ_ERR_BAND_FAIL;
+    return SLIQ_OK;
+}
+
 int sliq_wait_lock(struct sliq *device, unsigned polls)
 {
     unsigned poll;
@@ -131,14 +144,10 @@ int sliq_wait_lock(struct sliq *device, unsigned polls)
 
     for (poll = 0; poll < polls; poll++) {
         uint32_t status;
+        int error = poll_status(device, poll, &status);
 
-        if (poll)
-            delay_poll(device);
-        status = read_register(device, SLIQ_STATUS);
-        if (state_of(status) == SLIQ_STATE_OFF)
-            return SLIQ_ERR_STATE;
-        if (status & SLIQ_STATUS_BAND_FAIL)
-            return SLIQ_ERR_BAND_FAIL;
+        if (error)
+            return error;
         if (status & SLIQ_STATUS_LOCKED)
             return SLIQ_OK;
     }
@@ -158,14 +167,10 @@ int sliq_wait_calibration(struct sliq *device, unsigned polls)
 
     for (poll = 0; poll < polls; poll++) {
         uint32_t status;
+        int error = poll_status(device, poll, &status);
 
-        if (poll)
-            delay_poll(device);
-        status = read_register(device, SLIQ_STATUS);
-        if (state_of(status) == SLIQ_STATE_OFF)
-            return SLIQ_ERR_STATE;
-        if (status & SLIQ_STATUS_BAND_FAIL)
-            return SLIQ_ERR_BAND_FAIL;
+        if (error)
+            return error;
         if (status & SLIQ_STATUS_LOSS_OF_LOCK)
             return SLIQ_ERR_LOSS_OF_LOCK;
         if (!(status & SLIQ_STATUS_LOCKED))
