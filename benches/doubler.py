@@ -33,7 +33,7 @@ SETTLE = 0.3e-9
 RING_PERIODS = 4
 
 # Duty trim sweep at channel 13, appended to that channel's run: every code of k in turn, each
-# held for 400 ps. A code is read on the first two rising and the first two falling edges that
+# held for 460 ps. A code is read on the first two rising and the first two falling edges that
 # enter the out_buffer after the switch, so that both write-clock cycles of a ring period are in
 # and both trim nodes switch after the bits have settled and before they move again. The two
 # cycles come from different NAND2 paths and take the trim a little differently, and a code read
@@ -42,7 +42,7 @@ RING_PERIODS = 4
 # sooner read up to 0.14 ps off.
 TRIM_CHANNEL = 13
 TRIM_CODES = range(-16, 16)
-TRIM_HOLD = 400e-12
+TRIM_HOLD = 460e-12
 TRIM_RISING_AFTER = 45e-12
 TRIM_FALLING_AFTER = 55e-12
 TRIM_CYCLES = 2
@@ -150,12 +150,17 @@ def trim_figures(waves, vdd, switches):
     level = vdd / 2
     rises = measure.crossings(t, waves["v(double)"], level, True)
     falls = measure.crossings(t, waves["v(double)"], level, False)
+    wck_falls = measure.crossings(t, waves["v(wck)"], level, False)
     shifts = []
     for switch in switches:
-        rising = rises[rises > switch + TRIM_RISING_AFTER][:TRIM_CYCLES]
-        falling = falls[falls > switch + TRIM_FALLING_AFTER][:TRIM_CYCLES]
+        end = switch + TRIM_HOLD
+        rising = rises[(rises > switch + TRIM_RISING_AFTER) & (rises < end)][:TRIM_CYCLES]
+        falling = falls[(falls > switch + TRIM_FALLING_AFTER) & (falls < end)][:TRIM_CYCLES]
         if rising.size < TRIM_CYCLES or falling.size < TRIM_CYCLES:
-            raise measure.MeasureError(f"fewer than {TRIM_CYCLES} write-clock cycles after the trim switch at {switch:.4g} s")
+            raise measure.MeasureError(f"fewer than {TRIM_CYCLES} write-clock cycles inside the code held from {switch:.4g} s")
+        leaving = wck_falls[wck_falls > falling[-1]][:1]
+        if leaving.size == 0 or leaving[0] >= end:
+            raise measure.MeasureError(f"the last edge read after {switch:.4g} s leaves out_buffer under the next code")
         shifts.append(np.mean([measure.trim_shift(t, waves["v(double)"], waves["v(wck)"], level,
                                                   (rise - PICK, rise + PICK), (fall - PICK, fall + PICK))
                                for rise, fall in zip(rising, falling)]))

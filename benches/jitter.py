@@ -47,6 +47,8 @@ KICK_HALF_WIDTH = 1e-12
 SPACING_PERIODS = 1 + 17 / KICKS
 REPEATED = (3, 22)
 REPEAT_PERIODS = 2
+MAX_PHASE_GAP = 0.25
+LINEARITY_TOLERANCE = 0.1
 FIRST_KICK = 0.05e-9  # after the ring bench's level window opens; the period has settled by then
 # The tolerances stay at ngspice's defaults: reltol 1e-4 moved no kick's shift by more than
 # 0.0002 ps (hand runs of these decks, 2026-12-23) for 30% more CPU time.
@@ -523,14 +525,30 @@ def sensitivity(folder, vdd, band, share, carrier, nets):
     before_first, _ = jitter.kick_offsets(reference, moved, kicks[0] - period, kicks[0], period)
     single = charges == KICK_CHARGE
     isf_phase, isf = phases[single], shifts[single] / KICK_CHARGE
-    isf_rms = float(np.sqrt(np.mean(isf ** 2)))
+
+    # The kicks are timed from the channel's period and the ring runs up to a tenth of a percent
+    # off it, so their phases bunch. The estimate interpolates between them, and so do these
+    # figures, but a gap over a quarter period would leave a lobe of the ISF unread.
+    wrapped = np.sort(isf_phase % 1.0)
+    widest = float(np.max(np.diff(np.r_[wrapped, wrapped[0] + 1])))
+    if widest > MAX_PHASE_GAP:
+        raise MeasureError(f"the kicks leave {widest:.3f} of a period between phases, at most {MAX_PHASE_GAP} allowed")
+    if len(pairs) != len(REPEATED):
+        raise MeasureError(f"{len(pairs)} repeated kicks found, {len(REPEATED)} scheduled")
+    for kick, repeat in pairs:
+        if abs(shifts[repeat] / (2 * shifts[kick]) - 1) > LINEARITY_TOLERANCE:
+            raise MeasureError(f"twice the charge moved the edges {shifts[repeat] / shifts[kick]:.3f} times as far")
+    grid = np.arange(jitter.PHASE_POINTS) / jitter.PHASE_POINTS
+    spread = jitter.periodic(isf_phase, isf, grid)
+    isf_rms = float(np.sqrt(np.mean(spread ** 2)))
     figures = {
         "ring_ghz": ring_hz / 1e9,
         "isf_step_ps": step_ps,
         "isf_kicks": int(np.sum(single)),
         "isf_charge_fc": KICK_CHARGE * 1e15,
         "isf_rms_ps_per_fc": isf_rms * 1e-3,
-        "isf_mean_ps_per_fc": float(np.mean(isf)) * 1e-3,
+        "isf_mean_ps_per_fc": float(np.mean(spread)) * 1e-3,
+        "isf_widest_gap": widest,
         "isf_peak_ps_per_fc": float(np.max(np.abs(isf))) * 1e-3,
         "isf_smallest_shift_ps": float(np.min(np.abs(shifts[single]))) * 1e12,
         "isf_timing_noise_ps": timing_noise([origin], kicks[0], kicks[-1] + spacing) * 1e12,

@@ -242,7 +242,10 @@ def read_pre_run(columns, vdd, channel, kvco, filter_values):
     t = columns["time"]
     vctrl, c1top = columns["v(xcore.vctrl)"], columns["v(xcore.xlf.c1top)"]
     ring_edges = crossings(t, columns["v(ph0)"], vdd / 2)
-    before, after = step_edges(crossings(t, columns["v(fb)"], vdd / 2), ring_edges, channel, TR_QUICK_START)
+    fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
+    before, after = step_edges(fb_edges, ring_edges, channel, TR_QUICK_START)
+    if np.any((fb_edges > TR_QUICK_CLEAR) & (fb_edges < before)):
+        raise MeasureError("a feedback edge between the clearing edge and the step leaves DN high before it")
     lock_windows = ring_windows(t, ring_edges, channel, channel // 2, vctrl)
 
     # The relaxation is read before the step's second feedback edge, which leaves DN high in the
@@ -601,6 +604,8 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
     save_trace(folder, "transistor", columns, "v(xcore.vctrl)", tr_times, tr_errors)
     fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
     counts = divide_counts(crossings(t, columns["v(ph0)"], vdd / 2), fb_edges[fb_edges >= first - PERIOD])
+    if len(counts) < TR_CYCLES:
+        raise SystemExit(f"transistor: {len(counts)} feedback cycles counted, {TR_CYCLES} needed")
     vctrl = columns["v(xcore.vctrl)"]
     vctrl_change = np.interp(tr_times[-1], t, vctrl) - np.interp(first, t, vctrl)
     figures |= {
@@ -636,8 +641,9 @@ def full_run(folder, corner, vdd, scaffold, after_step_ns):
     t = columns["time"]
     fb_edges = crossings(t, columns["v(fb)"], vdd / 2)
     counts = divide_counts(crossings(t, columns["v(ph0)"], vdd / 2), fb_edges[fb_edges >= first - PERIOD])
-    if len(times) <= TR_CYCLES:
-        raise SystemExit(f"loop: {len(times)} reference edges after the step, {TR_CYCLES + 1} needed")
+    if len(times) <= TR_CYCLES or len(counts) < TR_CYCLES:
+        raise SystemExit(f"loop: {len(times)} reference edges and {len(counts)} feedback cycles after the step, "
+                         f"{TR_CYCLES + 1} and {TR_CYCLES} needed")
     vctrl = columns["v(xcore.vctrl)"]
     vctrl_change = np.interp(times[TR_CYCLES], t, vctrl) - np.interp(first, t, vctrl)
     figures = figures | {

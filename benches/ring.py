@@ -38,16 +38,21 @@ COARSE_BELOW = 2.0e9
 # they settle, which moves with the corner's leakage. From these values band 0 at vctrl 0.5 vdd
 # held its frequency within 0.02% over 30 ns, and starts 0.01 to 0.04 V off drifted toward them at
 # typical and fast (hand runs of the ring deck on bands 0 and 4, 2026-12-23).
-BANK_SETTLE_V = {"typical": -0.10, "slow": -0.12, "fast": -0.08}
+# The settled point moves with leakage and so with temperature: a run at another temperature (a
+# crossing of the ranges) has no value here and stops.
+BANK_SETTLE_V = {("typical", 25.0): -0.10, ("slow", 125.0): -0.12, ("fast", -40.0): -0.08}
 
 
-def bank_start(corner):
-    if corner not in BANK_SETTLE_V:
-        raise ValueError(f"no band bank start is known for corner {corner!r}")
-    return BANK_SETTLE_V[corner]
+def bank_start(corner, temp):
+    key = (corner, float(temp))
+    if key not in BANK_SETTLE_V:
+        raise ValueError(f"no band bank start is known for corner {corner!r} at {temp} C")
+    return BANK_SETTLE_V[key]
 
 
-BANK_START_V = bank_start(os.environ.get("SIGNOFF_CORNER", "typical"))
+# benches run under signoff, which names the corner and its temperature
+BANK_START_V = (bank_start(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"])
+                if "SIGNOFF_CORNER" in os.environ else None)
 
 RAMP = 100e-12
 EDGE = 30e-12

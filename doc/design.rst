@@ -164,12 +164,13 @@ fast       49.80 to 50.31           0.61        0.23           33
 =========  =======================  ==========  =============  =====
 
 The bench's decks start the band banks' floating nodes where they settle in the core. The duty
-trim's sweep holds each code of k for 400 ps and reads it on both write-clock cycles of a ring
+trim's sweep holds each code of k for 460 ps and reads it on both write-clock cycles of a ring
 period, since the loop nulls their mean and a single cycle's reading steps unevenly (Design
 failures, Loop model and model bench). The bench at the three corners on that sweep (``signoff
 sim signoff/sliq.toml doubler --corner CORNER``, 2026-12-24, schematic, doubled wire loads) read
 single cycles of 49.92 to 50.03%, 49.65 to 50.16% and 49.80 to 50.28%, and the largest step of k
-0.161, 0.173 and 0.166% at typical, slow and fast.
+0.158, 0.171 and 0.162% at typical, slow and fast (the CI run of dbcb921, at a 400 ps hold, read
+0.161, 0.173 and 0.166%).
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock

@@ -664,12 +664,14 @@ write-clock cycles of a ring period from code to code, and a step then carries t
 Near code -15 the steps alternate (0.115, 0.210, 0.092, 0.187%), so two steps sum to about
 0.3%, twice the trim's own step. At the ring bench's new lock point for channel 13 (0.458 vdd)
 the alternation is gone and the largest step is 0.173%. The trim loop nulls wck's duty averaged
-over both cycles, so the sweep now holds each code 400 ps and reads it on both write-clock cycles
+over both cycles, so the sweep now holds each code 460 ps and reads it on both write-clock cycles
 of a ring period, the first two rising and the first two falling edges after the switch, and
-takes their mean. The doubler bench at the three corners side by side (2026-12-24, schematic,
-doubled wire loads) then read steps of at most 0.161, 0.173 and 0.166% at typical, slow and fast
-(0.180, 0.192 and 0.192% in the ``.ci/run`` of c0be564), ranges of -2.35 to +2.21%, -2.59 to
-+2.35% and -2.32 to +2.23%, and every other row as before, for 228, 187 and 237 CPU seconds.
+takes their mean. At 400 ps the second falling edge left out_buffer after the next code was
+applied, which the bench now refuses. The doubler bench at the three corners side by side
+(2026-12-24, schematic, doubled wire loads, 460 ps) then read steps of at most 0.158, 0.171 and
+0.162% at typical, slow and fast (0.180, 0.192 and 0.192% in the ``.ci/run`` of c0be564), ranges
+of -2.35 to +2.20%, -2.58 to +2.35% and -2.32 to +2.24%, and every other row as before, for 208,
+172 and 210 CPU seconds.
 
 The trim bench was not run whole (about 40 CPU minutes a corner). Its lock fit (``trim.fit_vctrl``,
 hand runs, 2026-12-23) moved from 0.32434 to 0.32745 V at typical (band 3), from 0.29712 to
@@ -678,6 +680,23 @@ run. Not rerun: the whole trim bench and the loop bench, which at typical and fa
 banks at -0.10 and -0.08 V where its quoted runs had -0.12 V; the model bench was rerun at the
 three corners for ``make model-params`` (2026-12-24), and CI runs the loop bench. At fast the loop runs band 15, whose switches are all on, so
 only the model bench's bands with off switches move there.
+
+**A reading of the change found four more bench faults.** The band banks' start was keyed on the
+corner's name alone, so a crossing at another temperature took a value read at the corner's own
+(slow's -0.12 V, read at 125 °C, for slow at -40 °C). It is now keyed on corner and temperature,
+and any other pair stops the bench (``crossing_bank_start`` in ``signoff/pending``). The jitter
+bench times its kicks from the channel's period, and with the ring 0.1% off it the 30 kicks'
+phases bunched in fours, leaving gaps of 0.185 of a period in the ``.ci/run`` of dbcb921 where the
+schedule means 1/30. The ISF's printed rms and mean were plain means over those bunched phases
+(0.275 ps/fC rms against 0.270 interpolated over the period, as the estimate itself does). They
+now come from the same interpolation, and the bench stops on a gap over a quarter period, a missing
+repeated kick, or a repeated kick more than 10% off twice the single one
+(``jitter_kick_phases``). The loop bench's count row took any number of feedback cycles, so a
+divider that stopped after two would have passed it; both forms now need ten. And the quick
+pre-run's relaxation window would hold the pump's leak if a feedback edge fell between the
+clearing edge and the step (none did at the three corners of that run, whose first edges after
+1 ns came at 2.47, 2.36 and 2.87 ns); the bench now stops if one does. The doubler's trim sweep
+now also stops if an edge it reads leaves out_buffer after the next code is applied.
 
 Logic
 -----

@@ -205,6 +205,13 @@ slower once they settle, and leaves every contribution within 0.002 ps. The ring
 over the kicks is smaller, which shows in the kick-free run's timing noise. The time-domain check
 below was made on 20 kicks with the banks from 0 V and has not been rerun.
 
+The kicks are timed from the channel's period, and the ring runs about 0.1% off it, so their
+phases bunch in fours (a widest gap of 0.185 of a period in the ``.ci/run`` of dbcb921). The
+estimate interpolates the ISF over the period, and the printed rms and mean now come from that
+interpolation too (0.270 ps/fC rms for that run's kicks, where the plain mean over the kicks gave
+0.275). The bench stops on a gap over a quarter period (``jitter_kick_phases`` in
+``signoff/pending``).
+
 Results
 -------
 

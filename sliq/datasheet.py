@@ -173,8 +173,10 @@ def row_lines(rows, names, cornerless, values, found, pending):
                 raise DatasheetError(f"row {name} is not measured in the table but has a figure")
             lines.append((name, "", "not measured", unit, limit, "", status, source(name, row, "no netlist")))
             continue
-        if not corners:
-            raise DatasheetError(f"row {name} is {meaning} in the table but has no figure")
+        missing = [corner for corner in row.get("corners", CORNERS) if (name, corner) not in values]
+        if not corners or missing:
+            raise DatasheetError(f"row {name} is {meaning} in the table but has no figure at "
+                                 f"{', '.join(missing or CORNERS)}")
         for index, corner in enumerate(corners):
             value, netlist = values[(name, corner)]
             lines.append((name, NO_CORNER if bench in cornerless else corner, number(value),
@@ -185,7 +187,7 @@ def row_lines(rows, names, cornerless, values, found, pending):
 
 def row_tables(rows, specification, cornerless, values, found, pending):
     """The specification's rows and the project's own, each as table lines."""
-    stray = {key for key in values if key[0] not in rows}
+    stray = {key for key in values if key[0] not in rows or key[1] not in CORNERS}
     if stray:
         raise DatasheetError(f"figures of rows the configuration does not hold: {sorted(stray)}")
     groups = [name for name in rows if name in specification], [name for name in rows if name not in specification]
@@ -264,13 +266,20 @@ def calibration(seeds):
     return found
 
 
-def same_run(found, values, corner, path):
+SAME_RUN_ROWS = ("quadrature", "duty_cycle", "trim_saturated")
+
+
+def same_run(found, values, corner, path, checked=SAME_RUN_ROWS):
     """The trim table and values.csv must come from one run: the worst spacing and single cycle
     after, and the seeds saturated, must agree."""
-    for row, mine in (("quadrature", found["quadrature"][1]), ("duty_cycle", found["cycle_duty"]),
-                      ("trim_saturated", found["saturated_any"])):
+    mine_of = {"quadrature": found["quadrature"][1], "duty_cycle": found["cycle_duty"],
+               "trim_saturated": found["saturated_any"]}
+    for row in checked:
+        mine = mine_of[row]
         value = values.get((row, corner))
-        if value is not None and not math.isclose(value[0], mine, abs_tol=2e-3):
+        if value is None:
+            raise DatasheetError(f"values.csv has no {row} at {corner} to check {path} against")
+        if not math.isclose(value[0], mine, abs_tol=2e-3):
             raise DatasheetError(f"{path} gives {row} {mine:g} at {corner}, values.csv {value[0]:g}: not one run")
 
 
@@ -485,6 +494,8 @@ def trim_paths(items):
         corner, _, path = item.partition("=")
         if corner not in CORNERS or not path:
             raise DatasheetError(f"--trim takes CORNER=PATH with a corner of {', '.join(CORNERS)}, not '{item}'")
+        if corner in found:
+            raise DatasheetError(f"--trim names {corner} twice")
         found[corner] = Path(path)
     return found
 
@@ -500,7 +511,7 @@ def build(report, table, values_path, trims, run, config=CONFIG, spice=SPICE):
     by_corner = {}
     for corner, path in trims.items():
         by_corner[corner] = calibration(read_trim(path))
-        same_run(by_corner[corner], values, corner, path)
+        same_run(by_corner[corner], values, corner, path, [row for row in SAME_RUN_ROWS if row in rows])
     return render(run, verdict, row_tables(rows, specification, cornerless, values, found, pending),
                   calibration_lines(by_corner), area_lines(read_cells(spice)))
 

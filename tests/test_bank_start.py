@@ -13,6 +13,13 @@ from sliq import ngspice
 VDD = 0.7
 
 
+@pytest.fixture(autouse=True)
+def typical_bank_start(monkeypatch):
+    # the benches take the start from signoff's corner and temperature, which a unit test lacks
+    monkeypatch.setattr(ring, "BANK_START_V", ring.bank_start("typical", 25))
+    monkeypatch.setattr(loop, "BANK_START_V", ring.bank_start("typical", 25))
+
+
 @pytest.fixture
 def no_preamble(monkeypatch):
     monkeypatch.setattr(ngspice, "preamble", lambda *args, **kwargs: "")
@@ -33,7 +40,12 @@ def test_the_bank_nodes_start_set_only_when_asked(no_preamble):
 
 
 def test_the_core_and_the_bench_name_the_same_bank_nodes():
-    assert loop.bank_nets() == ring.bank_nets("xring")
+    spice = Path(__file__).resolve().parent.parent / "spice"
+    rings = [name for name, cell in ngspice.subckt_nets(spice / "sliq_core.sp")["sliq_core"][2] if cell == "ring_vco"]
+    banks = [name for name, cell in ngspice.subckt_nets(spice / "ring_vco.sp")["ring_vco"][2] if cell == "band_bank"]
+    inner = ngspice.subckt_nets(spice / "band_bank.sp")["band_bank"][1]
+    assert len(rings) == 1 and len(banks) == 8 and inner
+    assert sorted(loop.bank_nets()) == sorted(f"{rings[0]}.{bank}.{net}" for bank in banks for net in inner)
     assert loop.BANK_START_V == ring.BANK_START_V
 
 
@@ -186,17 +198,19 @@ def test_a_probe_out_of_mode_fails_the_start_mode_row(monkeypatch, tmp_path, cap
 
 
 def test_each_corner_has_its_own_bank_start():
-    starts = [ring.bank_start(corner) for corner in ("typical", "slow", "fast")]
+    starts = [ring.bank_start(corner, temp) for corner, temp in (("typical", 25), ("slow", 125), ("fast", -40))]
     assert starts == [-0.10, -0.12, -0.08]
     with pytest.raises(ValueError):
-        ring.bank_start("slow_cold")
+        ring.bank_start("slow_cold", 125)
+    with pytest.raises(ValueError):
+        ring.bank_start("slow", -40)
 
 
 def test_the_bank_start_follows_the_corner_of_the_run():
     root = Path(__file__).resolve().parent.parent
     found = {}
-    for corner in ("slow", "fast"):
-        environment = dict(os.environ, SIGNOFF_CORNER=corner)
+    for corner, temp in (("slow", "125"), ("fast", "-40")):
+        environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp)
         done = subprocess.run([sys.executable, "-c", "from benches import ring; print(ring.BANK_START_V)"],
                               cwd=root, env=environment, capture_output=True, text=True, check=True)
         found[corner] = float(done.stdout)

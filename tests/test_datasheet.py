@@ -22,7 +22,7 @@ def test_rows_split_into_the_specification_and_the_project():
     assert specification == {"ring_high", "duty_cycle", "jitter_stretch", "logic_bench", "setup_slack"}
     assert cornerless == {"logic"}
     ours, project = tables()
-    assert [line[0] for line in project] == ["trim_saturated", "trim_saturated"]
+    assert [line[0] for line in project] == ["trim_saturated"] * 3
     assert ours[0][0] == "ring_high"
 
 
@@ -126,9 +126,19 @@ def test_garbled_trim_tables_fail(tmp_path):
 def test_trim_table_of_another_run_fails():
     found = datasheet.calibration(datasheet.read_trim(CASES / "trim.csv"))
     values = datasheet.read_values(CASES / "values.csv")
-    datasheet.same_run(found, values, "slow", "trim.csv")
+    rows = ("duty_cycle", "trim_saturated")
+    datasheet.same_run(found, values, "slow", "trim.csv", rows)
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.same_run(found, values, "typical", "trim.csv")
+        datasheet.same_run(found, values, "typical", "trim.csv", rows)
+    with pytest.raises(datasheet.DatasheetError, match="no quadrature"):
+        datasheet.same_run(found, values, "slow", "trim.csv")
+    agreeing = {("quadrature", "slow"): (0.9, "schematic"), ("duty_cycle", "slow"): (48.5, "schematic"),
+                ("trim_saturated", "slow"): (2.0, "schematic")}
+    datasheet.same_run(found, agreeing, "slow", "trim.csv")
+    for key, value in ((("quadrature", "slow"), 3.5), (("duty_cycle", "slow"), 51.0),
+                       (("trim_saturated", "slow"), 1.0)):
+        with pytest.raises(datasheet.DatasheetError, match=key[0]):
+            datasheet.same_run(found, agreeing | {key: (value, "schematic")}, "slow", "trim.csv")
 
 
 def test_spice_numbers():
@@ -189,5 +199,32 @@ def test_main_writes_every_section(tmp_path):
     for marker in (*datasheet.MARKERS.values(), datasheet.END):
         assert text.count(marker + "\n") == 1
     assert "SIGNOFF OPEN" in text
-    assert datasheet.main([str(out), "--report", str(CASES / "report.json"), "--table", str(CASES / "table.md"),
-                           "--values", str(CASES / "values.csv"), "--trim", f"median={trim}", "--run", "x"]) == 1
+
+
+def test_main_writes_the_file_and_refuses_an_unknown_corner(tmp_path, monkeypatch, capsys):
+    build = datasheet.build
+    monkeypatch.setattr(datasheet, "build", lambda *args, **kwargs: build(*args, config=CONFIG, **kwargs))
+    out = tmp_path / "tables.rst"
+    common = [str(out), "--report", str(CASES / "report.json"), "--table", str(CASES / "table.md"),
+              "--values", str(CASES / "values.csv"), "--run", "x"]
+    assert datasheet.main([*common, "--trim", f"slow={CASES / 'trim.csv'}"]) == 0
+    assert out.read_text().count(datasheet.END + "\n") == 1
+    out.unlink()
+    assert datasheet.main([*common, "--trim", f"median={CASES / 'trim.csv'}"]) == 1
+    assert "--trim takes CORNER=PATH" in capsys.readouterr().err and not out.exists()
+
+
+def test_a_row_short_of_a_corner_or_at_an_unknown_corner_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    text = (CASES / "values.csv").read_text()
+    values.write_text(text.replace("ring_high,fast,6.88,GHz,schematic\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="ring_high .* no figure at fast"):
+        tables(values=values)
+    values.write_text(text + "ring_high,slow_cold,3.5,GHz,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="slow_cold"):
+        tables(values=values)
+
+
+def test_a_corner_named_twice_in_trim_fails():
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.trim_paths(["slow=a.csv", "slow=b.csv"])

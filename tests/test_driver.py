@@ -553,7 +553,9 @@ def test_overrides_skip_the_search_and_the_trim(library):
     assert not chip.plant.decisions and not chip.logic.trim_done
     seen = {state(value) for kind, offset, value in chip.transfers if kind == "read" and offset == Address.STATUS}
     assert State.SEARCH not in seen
+    mark = len(chip.transfers)
     chip.expect(ENUMS["SLIQ_ERR_STATE"], "sliq_rerun", 0, 10)
+    assert not any(offset == Address.RERUN for offset, _ in chip.writes(mark))
 
 
 def test_trim_bypass_leaves_every_code_0(library):

@@ -174,6 +174,8 @@ def test_a_point_at_the_preset_replaces_a_fit_point_within_two_millivolts():
     volts, frequencies = loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.281, 2.41e9)
     assert volts == [0.21, 0.281, 0.35]
     assert frequencies == [2.0e9, 2.41e9, 2.7e9]
+    volts, _ = loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.2825, 2.41e9)
+    assert volts == [0.21, 0.28, 0.2825, 0.35]
 
 
 def test_a_point_at_the_preset_off_the_curve_or_outside_it_stops_the_bench():

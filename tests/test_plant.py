@@ -86,6 +86,9 @@ def test_an_offset_that_turns_with_the_swap_moves_the_null():
 def test_the_sensor_off_reads_nothing_and_the_write_clock_pair_always_runs():
     plant = Plant(params(), nulls={"u180": 10.0, "k": -5.0})
     assert plant.sensor_mv(settings()) == 0.0
+    duty = settings("duty180")
+    assert plant.sensor_mv(duty) != 0.0
+    assert plant.sensor_mv(Controls(**{**duty.__dict__, "qs_en": 0})) == 0.0
     assert strobe(plant, settings()) == 1
     assert plant.comparator_input_mv(settings("wck")) == pytest.approx(1.8 * 5.0)
 

@@ -23,12 +23,14 @@ figure = "jitter.rms_ps"
 max = 4
 unit = "ps"
 stretch = true
+corners = ["typical"]
 about = "Integrated jitter, stretch goal"
 
 [[spec]]
 name = "logic_bench"
 figure = "logic.failed_cases"
 max = 0
+corners = ["typical"]
 about = "Failed checks of the self-checking logic bench closed around the model"
 
 [[spec]]
