@@ -143,8 +143,7 @@ def statuses(table, rows):
 
 # Row table
 
-def number(value):
-    return f"{value:.4g}"
+number = margins.number
 
 
 def source(name, row, netlist):
