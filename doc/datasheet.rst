@@ -121,7 +121,7 @@ Frequency plan
 
 The channel sets the divider, and the band search picks one of 16 bands at vmid before the pump
 comes on. The bands below are the ones the model's band search kept in the model bench of the
-whole ``.ci/run`` on a clean clone of dbcb921 (2026-12-24, model on schematic parameters).
+whole ``.ci/run`` on a clean clone of f4cbabe (2026-12-24, model on schematic parameters).
 
 =========  ==========  ===========  =================================
 Channel N  Ring clock  Write clock  Band at typical, slow, fast
@@ -142,7 +142,7 @@ Rows at every corner
 --------------------
 
 The tables below hold every row that signoff judges, from the whole ``.ci/run`` on a clean clone
-of dbcb921 on 2026-12-24 (``signoff run signoff/sliq.toml``, eight cores shared with other work),
+of f4cbabe on 2026-12-24 (``signoff run signoff/sliq.toml``, eight cores shared with other work),
 which ended SIGNOFF OPEN. setup_slack, hold_slack and route_violations are timed on the routed
 logic with the stock flow's own extraction (SLIQ logic layout, Results). Every net carried the doubled wire load. The pump and trim rows are the
 worst of 16 mismatch seeds. static_phase_error is an offset with no trim, and duty_cycle and

@@ -681,17 +681,17 @@ banks at -0.10 and -0.08 V where its quoted runs had -0.12 V; the model bench wa
 three corners for ``make model-params`` (2026-12-24), and CI runs the loop bench. At fast the loop runs band 15, whose switches are all on, so
 only the model bench's bands with off switches move there.
 
-**A reading of the change found four more bench faults.** The band banks' start was keyed on the
+**A reading of the change found more bench faults.** The band banks' start was keyed on the
 corner's name alone, so a crossing at another temperature took a value read at the corner's own
 (slow's -0.12 V, read at 125 °C, for slow at -40 °C). It is now keyed on corner and temperature,
 and any other pair stops the bench (``crossing_bank_start`` in ``signoff/pending``). The jitter
 bench times its kicks from the channel's period, and with the ring 0.1% off it the 30 kicks'
-phases bunched in fours, leaving gaps of 0.185 of a period in the ``.ci/run`` of dbcb921 where the
-schedule means 1/30. The ISF's printed rms and mean were plain means over those bunched phases
+phases bunched in fours, leaving gaps of 0.067 of a period (twice the schedule's 1/30) in the
+``.ci/run`` of f4cbabe, 2026-12-24. The ISF's printed rms and mean were plain means over those bunched phases
 (0.275 ps/fC rms against 0.270 interpolated over the period, as the estimate itself does). They
 now come from the same interpolation, and the bench stops on a gap over a quarter period, a missing
-repeated kick, or a repeated kick more than 10% off twice the single one
-(``jitter_kick_phases``). The loop bench's count row took any number of feedback cycles, so a
+repeated kick, or a repeated kick more than 10% off twice the single one. The kicks are still
+timed from the channel's period. The loop bench's count row took any number of feedback cycles, so a
 divider that stopped after two would have passed it; both forms now need ten. And the quick
 pre-run's relaxation window would hold the pump's leak if a feedback edge fell between the
 clearing edge and the step (none did at the three corners of that run, whose first edges after

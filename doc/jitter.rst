@@ -206,11 +206,11 @@ over the kicks is smaller, which shows in the kick-free run's timing noise. The 
 below was made on 20 kicks with the banks from 0 V and has not been rerun.
 
 The kicks are timed from the channel's period, and the ring runs about 0.1% off it, so their
-phases bunch in fours (a widest gap of 0.185 of a period in the ``.ci/run`` of dbcb921). The
-estimate interpolates the ISF over the period, and the printed rms and mean now come from that
-interpolation too (0.270 ps/fC rms for that run's kicks, where the plain mean over the kicks gave
-0.275). The bench stops on a gap over a quarter period (``jitter_kick_phases`` in
-``signoff/pending``).
+phases bunch in fours, with a widest gap of 0.067 of a period (``isf_widest_gap``) against the
+schedule's 1/30. The estimate interpolates the ISF over the period, and the printed rms and mean
+now come from that interpolation too: the ``.ci/run`` of f4cbabe (2026-12-24, schematic) printed
+0.270 ps/fC rms, where the plain mean over the same kicks gave 0.275, and 1.175 ps in all. The
+bench stops on a gap over a quarter period.
 
 Results
 -------

@@ -38,7 +38,7 @@ calibration before and after, power and area on one page.
 ## Results
 
 Figures from the whole `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a clean
-clone of dbcb921 on 2026-12-24, on the eight cores of this machine, which ended `SIGNOFF OPEN`
+clone of f4cbabe on 2026-12-24 with the locked files beside it, on the eight cores of this machine, which ended `SIGNOFF OPEN`
 with trim_saturated the one row open. The SLIQ datasheet holds the same run's figures with their
 limits and margins.
 Every net carries the doubled wire load that stands in for layout (0.30 fF, and two or three on
@@ -89,8 +89,8 @@ seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). Every row that is not m
 | doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.03 | 49.65 to 50.16 | 49.80 to 50.28 | doubler |
 | doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.12 | 0.28 | 0.34 | doubler |
 | doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.23 | doubler |
-| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.161 | 0.173 | 0.166 | doubler |
-| wck_trim_range_low and _high | beyond -2 and +2% | -2.35, +2.21 | -2.59, +2.35 | -2.32, +2.23 | doubler |
+| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.158 | 0.171 | 0.162 | doubler |
+| wck_trim_range_low and _high | beyond -2 and +2% | -2.35, +2.20 | -2.58, +2.35 | -2.32, +2.24 | doubler |
 | pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.11 | 1.15 | 1.08 | pump |
 | comparator_latch_states, threshold with the latch high against low | at most 0.2 mV | 0 | 0 | 0 | trim |
 | trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 7 | 12 | 2 | trim |
