@@ -70,8 +70,12 @@ SETTLE = 0.5e-9
 # of 2026-12-23).
 WINDOW_PERIODS = 2.3
 GUARD = 20e-12
-# the picked codes' run also reads every single write-clock cycle, so it holds three periods
-PICKED_PERIODS = 3.2
+# The picked codes' run also reads four cycles of wck and of wckb from their first rising edges,
+# which may come half a ring period after the start, so it needs 2.5 periods, and 2.7 with the
+# grid leaves about 80 ps. A shorter stop leaves every earlier sample as it was, and only the
+# averaged period moves, which moved a spacing by at most 0.06 deg against 3.2 periods (16 seeds,
+# typical and fast).
+PICKED_PERIODS = 2.7
 
 # comparator threshold, found by bisection on the averaged difference, in volts: 0.2 mV resolution
 # over +-25 mV, against offsets of a few millivolts
@@ -337,6 +341,11 @@ def window_plan(windows):
     return settings, starts, now
 
 
+def picked_window():
+    """Start and stop of the picked codes' run: its read opens START after the supply ramp."""
+    return START, GRID * math.ceil((START + PICKED_PERIODS * PERIOD + GUARD) / GRID)
+
+
 def read_window(waves, vdd, start, stop, cycles=False):
     """Figures of two ring periods from just after start: spacings, duties, period, the averaged wck minus
     wckb and pa minus pb in mV, and with cycles every single write-clock cycle after them."""
@@ -428,8 +437,7 @@ class Seed:
         return found
 
     def picked_run(self, codes):
-        start = START
-        stop = GRID * math.ceil((start + PICKED_PERIODS * PERIOD + GUARD) / GRID)
+        start, stop = picked_window()
         name = f"picked_seed{self.seed}"
         waves = self.simulate(name, chain_deck(name, self.folder, self.seed, self.vdd, self.band, self.vctrl,
                                                [(0.0, codes, (0, 0, 0))], stop))

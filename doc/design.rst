@@ -980,3 +980,100 @@ all three. The one-run form at every corner would take about 121 CPU minutes for
 against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
 the blocks before the repair) cost 851 CPU seconds, with 4.7 CPU seconds a nanosecond in its main
 run.
+
+The trim bench's cost
+~~~~~~~~~~~~~~~~~~~~~
+
+Two thirds to three quarters of the trim bench is its windows deck, one a seed, and no cheaper
+form of that deck was found that keeps the replay's codes. The decks of one seed at typical cost as below. The
+counts are ngspice's own for seed 1 (the bench's decks rerun by hand with ``rusage``, 2026-12-24),
+and one Newton iteration of the chain cost 5.5 to 6.2 ms of CPU on this machine as its load
+rose from 12 to 24.
+
+========================  =========  ======  ==========  =====  ==================
+Deck                      Simulated  Time    Newton      CPU s  Decks a corner
+                          (ns)       points  iterations
+========================  =========  ======  ==========  =====  ==================
+windows                   15.58      3195    13915       87     16
+picked codes, before      1.72       357     1521        9.1    16
+picked codes, now         1.56       325     1382        7.8    16
+comparator threshold      0.52 × 30                      2.6    32
+========================  =========  ======  ==========  =====  ==================
+
+The fit and, at typical, the closed run make up the rest. Every time point of the windows deck
+sits at the 5 ps largest step, with 4.4 iterations a point, and 93% of its CPU is the devices'
+own evaluation. These changes were tried on seed 1 at typical:
+
+=================================  ====================  ===================================================
+Change                             Newton iterations     Largest change of a window's figures
+=================================  ====================  ===================================================
+largest step 7 ps                  11534 (-17%)          spacing 0.89°, duty 0.17%, averaged difference
+                                                         7.0 mV, sensor 4.6 mV, period 0.52 ps
+largest step 10 ps                 20028 (+44%)          spacing 3.3°, averaged difference 12 mV
+reltol 2e-3, first 2 ns            -3%                   not read
+reltol 1e-2, first 2 ns            -8%                   not read
+abstol 1e-10, bypass, first 2 ns   none                  not read
+gear, first 2 ns                   +3.5%                 not read
+=================================  ====================  ===================================================
+
+Starting ngspice with the kit's models takes 0.02 s, so running several short decks in one
+process saves nothing either.
+
+The replay's codes move with far less than any of these. Seed 1's smallest decision margin in
+the replay is 0.017 mV. With random errors added to every window's averaged difference and sensor
+reading the replay picked other codes in 13 of 100 draws at 0.03 mV rms, 16 at 0.1 mV and 61 at
+0.3 mV, and in 27 of 100 with 0.01° on the spacings alone. A window's reads also move with where
+it opens. Opened at 400 or 450 ps after its change rather than 500, a read moved by up to 0.6 mV
+in the averaged difference and 0.24° in a spacing (seed 1's windows read from 150 to 500 ps after
+each change). The settle is also close to what the sensor needs. After ph180's duty code moved, the sensor read
+3.6 mV off 300 ps after the change and within 0.04 mV of its 500 ps reading at 350 ps. So a
+shorter settle or window, a longer step or a looser tolerance would change the codes on some
+seeds, and the one cut made leaves every sample of the windows deck as it was.
+
+That cut is the picked codes' run. It now stops 2.7 ring periods after its start rather than 3.2,
+which is what its reads need (a unit test moves the edges through a whole period with the ring
+1% slow). Its earlier samples are the same as before and only the averaged period moves. Against
+the runs before the change, with the same 16 seeds, the figures moved as below. The tolerance is
+what we hold the bench to for a change that leaves the windows as they were.
+
+========================================================  ==============  ==========  ==========
+Figure                                                    Tolerance       Typical     Fast
+========================================================  ==============  ==========  ==========
+picked codes, every seed                                  the same        the same    the same
+thresholds, sensor gains, steps and sensor errors         the same        the same    the same
+spacings and duties before the calibration                the same        the same    the same
+worst write-clock cycle and wck mean after                the same        the same    the same
+closed run's decisions and comparator inputs              the same        the same    not run
+spacing after, any seed (°)                               0.12 (0.1 ps)   0.035       0.059
+phase output's duty after, any seed (%)                   0.05            0.007       0.011
+residual of delay180, ring or delay270 (ps)               0.1             0.020       0.034
+residual of duty180 or wck (%)                            0.05            0.013       0.022
+worst spacing after over the seeds, quad_error_deg (°)    0.12            0.003       0.013
+========================================================  ==============  ==========  ==========
+
+The figures after the calibration move only because the averaged period, which places every
+edge in the read, is taken over the run's whole length, and the dummies' loads make successive
+periods alternate.
+
+The runs were ``signoff sim signoff/sliq.toml trim --corner typical`` and ``--corner fast`` on
+2026-12-24, before the change (folders ``baseline.typical`` and ``baseline.fast``) and after it
+(``new.typical`` and ``new.fast``), each held to cores 0 and 1. Other work kept the machine's
+load at 12 to 17 during the typical run before the change and at 20 to 25 during the others, and
+the runs shared the two cores with each other and with the hand runs above:
+
+=========  =======================  ===========
+Corner     CPU s before the change  CPU s after
+=========  =======================  ===========
+typical    1885                     2155
+fast       1895                     1958
+=========  =======================  ===========
+
+The runs after the change cost more although they ran fewer iterations, so the load decides these
+figures. By its iterations the cut is 139 a seed, about 0.8 to 1.3 CPU s a seed and 13 to 21 a
+corner, which is 1% of the bench.
+
+Reaching 700 CPU s a corner at slow and fast would need the windows deck at about a third of its
+cost, and at typical the closed run comes on top. That takes fewer windows, a shorter read or
+fewer devices. The twelve windows are what the sensor's fit needs (two straight readings and one
+swapped in each mode, besides the codes), two periods are what the dummies' alternating loads
+need, and the devices are the design's, so none of these is a change to the bench alone.

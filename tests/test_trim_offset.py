@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from benches import trim
@@ -103,3 +104,29 @@ def test_residuals_of_a_window():
     assert left["delay270"] == pytest.approx(0.0)
     assert left["duty180"] == pytest.approx(0.5)
     assert left["wck"] == pytest.approx(1.0)
+
+
+def square(t, period, delay, duty=0.5, edge=10e-12):
+    """A clock crossing VDD/2 upwards at delay + k period, with straight edges."""
+    phase = np.mod(t - delay + edge / 2, period)
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * period) / edge, 0, 1))
+
+
+def test_picked_run_holds_its_reads_wherever_the_edges_fall():
+    # a ring 1% slow, and a write clock whose longer cycle is 5 ps longer than its shorter
+    start, stop = trim.picked_window()
+    period = 1.01 * trim.PERIOD
+    t = np.arange(0, stop, 1e-12)
+    for delay in np.arange(0, period, 5e-12):
+        waves = {"time": t, "v(pa)": np.zeros_like(t), "v(pb)": np.zeros_like(t)}
+        for index, phase in enumerate(trim.PHASES):
+            waves[f"v(ph{phase})"] = square(t, period, delay + index * period / 4)
+        short = period / 2 - 2.5e-12
+        wck = np.maximum(square(t, period, delay, short / 2 / period), square(t, period, delay + short, 0.25))
+        waves["v(wck)"], waves["v(wckb)"] = wck, VDD - wck
+        for supply in trim.SUPPLIES:
+            waves[f"i(v{supply})"] = np.zeros_like(t)
+        found = trim.read_window(waves, VDD, start, stop, cycles=True)
+        assert found["spacing_deg"] == pytest.approx([90] * 4, abs=0.05)
+        # the cycles split 5 ps of the period, so the worst one is 1.2% off
+        assert found["cycle_duty_pct"] == pytest.approx(50, abs=1.5)
