@@ -1019,16 +1019,19 @@ gear, first 2 ns                   +3.5%                 not read
 Starting ngspice with the kit's models takes 0.02 s, so running several short decks in one
 process saves nothing either.
 
-The replay's codes move with far less than any of these. Seed 1's smallest decision margin in
-the replay is 0.017 mV. With random errors added to every window's averaged difference and sensor
+The replay's codes move with far less than any of these. Seed 1's smallest decision margin in the
+replay is 0.017 mV. With random errors added to every window's averaged difference and sensor
 reading the replay picked other codes in 13 of 100 draws at 0.03 mV rms, 16 at 0.1 mV and 61 at
-0.3 mV, and in 27 of 100 with 0.01° on the spacings alone. A window's reads also move with where
-it opens. Opened at 400 or 450 ps after its change rather than 500, a read moved by up to 0.6 mV
-in the averaged difference and 0.24° in a spacing (seed 1's windows read from 150 to 500 ps after
-each change). The settle is also close to what the sensor needs. After ph180's duty code moved, the sensor read
-3.6 mV off 300 ps after the change and within 0.04 mV of its 500 ps reading at 350 ps. So a
-shorter settle or window, a longer step or a looser tolerance would change the codes on some
-seeds, and the one cut made leaves every sample of the windows deck as it was.
+0.3 mV, and in 27 of 100 with 0.01° on the spacings alone. A window's reads also move with where it
+opens. Opened at 400 or 450 ps after its change rather than 500, a read moved by up to 0.6 mV in the
+averaged difference and 0.24° in a spacing (seed 1's windows read from 150 to 500 ps after each
+change). The settle is also close to what the sensor needs. After ph180's duty code moved, the
+sensor read 3.6 mV off 300 ps after the change and within 0.04 mV of its 500 ps reading at 350 ps.
+So a longer step or a looser tolerance would change the codes, and a shorter settle does. With a
+0.4 ns settle, 8% less simulated time, the replay picked other codes on 14 of the 16 seeds, by up to
+three codes, and the spacings before the calibration moved by up to 0.22° (the windows of every seed
+rerun by hand at typical and replayed on the thresholds of the run before the change). The one cut
+made leaves every sample of the windows deck as it was.
 
 That cut is the picked codes' run. It now stops 2.7 ring periods after its start rather than 3.2,
 which is what its reads need (a unit test moves the edges through a whole period with the ring

@@ -455,13 +455,14 @@ lies inside the bisection's resolution and the plant's piecewise-linear reading 
 No fix is made; the miss stands in ``signoff/pending`` (``trim_replay_sweep``), and CI's seeds give
 0 of 2.
 
-**The trim bench could not be cut to its CPU share** of 700 s a corner (1885 CPU s at
-typical before the cut, ``signoff sim`` of 2026-12-24). Two thirds of it is the windows deck, and
+**The trim bench could not be cut to its CPU share** of 700 s a corner (1885 CPU s at typical before
+the cut, ``signoff sim`` of 2026-12-24). Two thirds to three quarters of it is the windows deck, and
 the replay's codes follow that deck's samples closely: on seed 1 errors of 0.03 mV rms in the
-windows' readings changed the codes in 13 of 100 draws, while a 7 ps step moved the readings by
-up to 7 mV and a 10 ps step took more iterations than 5 ps. Only the picked codes' run was
-shortened, which leaves every code as it was. The rest needs fewer windows or devices in the chain
-(the trim bench's cost, in the design notes' CPU section).
+windows' readings changed the codes in 13 of 100 draws, a 0.4 ns settle changed them on 14 of the 16
+seeds at typical, a 7 ps step moved the readings by up to 7 mV and a 10 ps step took more iterations
+than 5 ps. Only the picked codes' run was shortened, which leaves every code as it was. The rest
+needs fewer windows or devices in the chain (the trim bench's cost, in the design notes' CPU
+section).
 
 Loop model and model bench
 --------------------------
