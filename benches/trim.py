@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import ring
-from sliq import calibration, measure, mismatch, ngspice, quadrature, trim
+from sliq import calibration, logic, measure, mismatch, ngspice, quadrature, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ring_vco", "divider", "duty_detector"]
@@ -98,13 +98,22 @@ SUPPLIES = ("vdd_ring", "vdd_tap", "vdd", "vdd_load", "vdd_det")
 FINGERPRINT = ["xcomparator.ninp", "xcomparator.ninn", "xcomparator.nlatchnp", "nsetpa"]
 
 CLOSED_CORNER = "typical"
-# The start-up of the ring kicks the averagers by about 5 mV. At 20 ns the comparator input was
-# still 0.9 mV off its settled value (seed 12, typical, doubled wire loads), at 40 ns it is settled.
-CLOSED_FIRST = 40e-9
-CLOSED_READ = 2e-9
-# The second decision comes 34 ns after its codes and selector change, near the 32 ns that the
-# logic allows, rather than at the next fref/16 edge.
-CLOSED_SECOND = 34e-9
+# Each closed decision runs from the step before it: the ring starts with the logic's codes and
+# selector of the previous decision, the logic changes them CLOSED_LEAD later, and the strobe comes
+# 13 reference cycles after the change, as the logic makes it.
+CLOSED_LEAD = 1e-9
+CLOSED_READ = OFFSET_READ - OFFSET_CLOCK
+# Decisions the replay puts nearer their threshold than this are not checked, since it does not
+# know its input that well. It reads the chain from two-period windows 0.5 ns after a change and
+# adds each knob's own change, and on seed 50 at typical its input sat 0.27 mV (mode 00, sweep of
+# 2026-12-23) and 0.81 mV (write clock, five words set, 2026-12-24) from the comparator input of
+# the closed run. 1 mV is the decision uncertainty that the architecture budgets.
+CLOSED_GUARD_MV = 1.0
+# The thresholds are bisected at the write clock's common mode, so only sensor modes whose own
+# common mode lies this near it are checked. Modes 00 and 10 sit about 20 mV below it, the duty
+# mode about 80 mV above and mode 01 near 0.16 V (seed 50, typical), where the comparator needs
+# 2 to 3.5 ns to resolve a small input.
+CLOSED_COMMON_V = 0.03
 
 
 def blocks(vdd):
@@ -493,82 +502,170 @@ def fit_vctrl(folder, vdd, band):
 
 
 def nearest(seeds):
-    """(seed, sensor decision, write-clock decision) for the closed run: the seed whose replay put a
-    decision through the sensor nearest its threshold, that decision, and the seed's write-clock
-    decision nearest its threshold. A decision is (loop, order, codes, latch state, margin in mV).
+    """(seed, sensor decision, write-clock decision) for the closed run, each an index into the seed's
+    replayed decisions: the seed whose replay put a decision through the sensor nearest its
+    threshold, that decision, and the seed's write-clock decision nearest its threshold.
 
-    Only decisions at least the bisection's resolution past their threshold count, since the
-    replay's own figures can't tell which way a nearer one goes.
+    A decision counts only where its replayed input lies outside the bisection's bracket by
+    CLOSED_GUARD_MV, since nearer than that the replay can't tell which way it goes, and a sensor
+    decision only in a mode whose common mode lies within CLOSED_COMMON_V of the one the
+    threshold was bisected at.
     """
-    resolution = 1e3 * 2 * OFFSET_SPAN / 2 ** OFFSET_STEPS
+    guard = 1e3 * OFFSET_SPAN / 2 ** OFFSET_STEPS + CLOSED_GUARD_MV
+    loops = {loop.name: loop for loop in trim.LOOPS}
+
+    def near_common(seed, mode):
+        bisected = seed.window_figures[0]["common_v"]
+        return all(abs(figures["sensor_common_v"] - bisected) <= CLOSED_COMMON_V
+                   for (_, window_mode, _), figures in zip(WINDOWS, seed.window_figures) if window_mode == mode)
 
     def decided(seed, sensor):
-        return [entry for entry in seed.replay.margins
-                if (entry[0] != "wck") == sensor and abs(entry[-1]) >= resolution]
+        found = []
+        for index, (name, *_, margin) in enumerate(seed.replay.margins):
+            mode = loops[name].mode
+            if (mode is not None) != sensor or abs(margin) < guard:
+                continue
+            if mode is None or near_common(seed, mode):
+                found.append(index)
+        return found
 
-    chosen = min(seeds, key=lambda seed: min((abs(entry[-1]) for entry in decided(seed, True)), default=math.inf))
-    first = min(decided(chosen, True), key=lambda entry: abs(entry[-1]))
-    second = min(decided(chosen, False), key=lambda entry: abs(entry[-1]))
+    def margin(seed, index):
+        return abs(seed.replay.margins[index][-1])
+
+    chosen = min(seeds, key=lambda seed: min((margin(seed, index) for index in decided(seed, True)), default=math.inf))
+    first = min(decided(chosen, True), key=lambda index: margin(chosen, index))
+    second = min(decided(chosen, False), key=lambda index: margin(chosen, index))
     return chosen, first, second
 
 
-def closed(seed, folder, first, second):
-    """The chain with the comparator clocked at two decisions, the first through the sensor and the
-    second on the write clock, each against the replay's decision there.
+def logic_states(result):
+    """The trim logic's outputs after every reference edge of the replayed calibration, from the
+    register-level model (sliq.logic.TrimLoop) with the replay's decisions on dout, and the edge
+    after which each decision's strobe rises.
 
-    The codes, sensor, selector and chop are held at each decision's state rather than stepped by
-    the trim logic's sequence; where the latched decisions agree with the replay's, the circuit
-    decides as the replay does where the replay is least sure.
+    States are (codes, selector); index -1 holds the state before the start (every code 0, sensor
+    and selector idle). The model's codes and selector at every strobe must be the replay's.
     """
-    loops = {loop.name: loop for loop in trim.LOOPS}
-    decisions = []
-    for entry in (first, second):
-        name, order, codes, _, margin = entry
-        loop = loops[name]
-        sel, chop, value = seed.replay.comparator_input_mv(loop, codes, order)
-        decisions.append((loop, order, codes, sel, chop, value, int(margin > 0), margin))
-    edges = [CLOSED_FIRST, CLOSED_FIRST + CLOSED_READ + CLOSED_SECOND]
-    change = CLOSED_FIRST + CLOSED_READ
+    model = logic.TrimLoop()
+    model.start()
+    decisions = result.decisions
+    states = [(dict(model.codes), model.selector)]
+    strobes, latch = [], 0
+    for edge in range(1, logic.FRAME * (len(decisions) + 2)):
+        rising = not model.dclk
+        model.advance()
+        model.clock(latch)
+        states.append((dict(model.codes), model.selector))
+        if rising and model.dclk:
+            if len(strobes) == len(decisions):
+                raise measure.MeasureError("the logic model strobed more often than the replay decided")
+            decision = decisions[len(strobes)]
+            loop = trim.LOOPS[trim.WORDS.index(decision.word)]
+            if states[-1] != (dict(decision.codes), trim.selector(loop, decision.order)):
+                raise measure.MeasureError(f"the logic model's state at strobe {len(strobes)} is not the replay's")
+            strobes.append(edge)
+            latch = decision.decision
+        if model.done:
+            break
+    if not model.done or len(strobes) != len(decisions):
+        raise measure.MeasureError("the logic model did not finish the replayed calibration")
+    states.append(({word: 0 for word in trim.WORDS}, trim.IDLE))
+    return states, strobes
 
-    settings, chops, sels, presets = [], [], [], {}
-    for time, (loop, order, codes, sel, chop, value, _, _) in zip((0.0, change), decisions):
-        sensor = (1, loop.mode, order) if loop.mode is not None else (0, 0, 0)
-        settings.append((time, codes, sensor))
-        chops.append((time, chop))
-        sels.append((time, sel))
-    # the averagers start where each pair will be read: pa and pb at the first decision, wck and
-    # wckb at the second
-    sensor_first = decisions[0][5] / 1e3
-    presets["pa"] = (sensor_first, seed.window_figures[0]["sensor_common_v"])
-    presets["wck"] = (decisions[1][5] / 1e3, seed.window_figures[0]["common_v"])
-    clock = [(edges[0], 1), (edges[1] - 4e-9, 0), (edges[1], 1)]
-    stop = GRID * math.ceil((edges[1] + CLOSED_READ + GRID) / GRID)
-    name = f"closed_seed{seed.seed}"
-    waves = seed.simulate(name, chain_deck(name, folder, seed.seed, seed.vdd, seed.band, seed.vctrl, settings, stop,
-                                           chop=chops[1:], clock=clock, sel=sels, presets=presets,
-                                           saves=("v(dout)", f"v({COMPARATOR_OUTPUTS[0]})",
-                                                  f"v({COMPARATOR_OUTPUTS[1]})", "v(xdet.inp)", "v(xdet.inn)")))
+
+def averager_start(seed, codes, selector):
+    """{pair: (difference, common)} in volts that the averagers settle at with these codes and
+    sensor setting: the replay's figures for the step before a closed decision."""
+    starts = {"wck": (seed.plant.figures(codes)["difference_mv"] / 1e3, seed.window_figures[0]["common_v"])}
+    if not selector.qs_en:
+        # the sensor's latches are cleared, so pa and pb sit at 0 V
+        starts["pa"] = (0.0, 0.0)
+        return starts
+    loop = next(loop for loop in trim.LOOPS if loop.mode == selector.qs_mode)
+    _, _, value = seed.replay.comparator_input_mv(loop, codes, selector.qs_swap)
+    common = [figures["sensor_common_v"] for (_, mode, swap), figures in zip(WINDOWS, seed.window_figures)
+              if (mode, swap) == (selector.qs_mode, selector.qs_swap)]
+    starts["pa"] = (value / 1e3, float(np.mean(common)))
+    return starts
+
+
+def closed_decision(seed, folder, states, strobes, index):
+    """One closed transient on the chain: the logic's state before decision index, its change
+    CLOSED_LEAD in, and the strobe 13 reference cycles later. Returns the row of the decision."""
+    vdd = seed.vdd
+    decision = seed.result.decisions[index]
+    name, order, codes, state, margin = seed.replay.margins[index]
+    loop = trim.LOOPS[trim.WORDS.index(decision.word)]
+    sel, chop, value = seed.replay.comparator_input_mv(loop, codes, order)
+    strobe_edge = strobes[index]
+    change_edge = strobe_edge - (logic.FRAME - logic.DECIDE_FRAME - 1)
+    before, after = states[change_edge - 1], states[change_edge]
+    if after != states[strobe_edge]:
+        raise measure.MeasureError(f"the logic changed its outputs between the change and strobe {index}")
+
+    # the previous step, then the logic's change and strobe
+    strobe = CLOSED_LEAD + (strobe_edge - change_edge) * logic.T_REF
+    settings, sels, chops = [], [], []
+    for time, (step_codes, selector) in ((0.0, before), (CLOSED_LEAD, after)):
+        settings.append((time, step_codes, (selector.qs_en, selector.qs_mode, selector.qs_swap)))
+        sels.append((time, selector.det_sel))
+        chops.append((max(time, GRID), selector.chop))
+    stop = GRID * math.ceil((strobe + CLOSED_READ + GRID) / GRID)
+    run = f"closed_seed{seed.seed}_decision{index}"
+    starts = averager_start(seed, *before)
+    text = chain_deck(run, folder, seed.seed, vdd, seed.band, seed.vctrl, settings, stop,
+                      chop=chops, clock=[(strobe, 1)], sel=sels, presets=starts,
+                      saves=("v(dout)", f"v({COMPARATOR_OUTPUTS[0]})", f"v({COMPARATOR_OUTPUTS[1]})",
+                             "v(xdet.inp)", "v(xdet.inn)"))
+    # the latch holds the previous decision, as the replay has it
+    high, low = (vdd, 0.0) if state else (0.0, vdd)
+    text = text.replace("\n.options", f"\n.ic v({LATCH_NODES[0]})={high} v({LATCH_NODES[1]})={low}\n.options", 1)
+    print(f"closed seed {seed.seed}, decision {index}: the step before holds codes "
+          f"{' '.join(f'{word} {code:+d}' for word, code in before[0].items())} and sensor "
+          f"{before[1].qs_en}/{before[1].qs_mode}/{before[1].qs_swap}; averagers started at "
+          + ", ".join(f"{pair} {1e3 * difference:+.3f} mV about {common:.4f} V" for pair, (difference, common) in starts.items()))
+    waves = seed.simulate(run, text)
+
     t = waves["time"]
-    rows = []
-    for edge, (loop, order, codes, sel, chop, value, predicted, margin) in zip(edges, decisions):
-        read = edge + CLOSED_READ
-        sides = [float(np.interp(read, t, waves[f"v({side})"])) for side in COMPARATOR_OUTPUTS]
-        if min(sides) > 0.2 * seed.vdd or max(sides) < 0.8 * seed.vdd:
-            raise measure.MeasureError(f"{name}: the comparator did not resolve at {edge * 1e9:.1f} ns")
-        decision = int(np.interp(read, t, waves["v(dout)"]) > seed.vdd / 2)
-        before = edge - 20e-12
-        seen = float(np.interp(before, t, waves["v(xdet.inp)"] - waves["v(xdet.inn)"]))
-        rows.append((edge, loop.name, order, codes[loop.word], predicted, decision, 1e3 * seen,
-                     value * (-1 if chop else 1), margin))
-    return rows
+    read = strobe + CLOSED_READ
+    sides = [float(np.interp(read, t, waves[f"v({side})"])) for side in COMPARATOR_OUTPUTS]
+    if min(sides) > 0.2 * vdd or max(sides) < 0.8 * vdd:
+        raise measure.MeasureError(f"{run}: the comparator did not resolve")
+    level = float(np.interp(read, t, waves["v(dout)"]))
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise measure.MeasureError(f"{run}: the latch was still switching")
+    seen = float(np.interp(strobe - GRID, t, waves["v(xdet.inp)"] - waves["v(xdet.inn)"]))
+    return (decision.time_ns * 1e-9, name, order, codes[loop.word], int(margin > 0), int(level > vdd / 2),
+            1e3 * seen, value * (-1 if chop else 1), margin)
+
+
+def closed(seed, folder, first, second):
+    """The chain at the two decisions that nearest() picked, the first through the sensor and the
+    second on the write clock, each run from the step before it with the codes, selector, chop and
+    strobe of the logic model, and each against the replay's decision there."""
+    states, strobes = logic_states(seed.result)
+    commons = " ".join(f"{mode}{swap} {figures['sensor_common_v']:.4f}"
+                       for (_, mode, swap), figures in zip(WINDOWS, seed.window_figures))
+    print(f"closed seed {seed.seed}: the sensor's common mode in each window (mode, swap, V) {commons}")
+    with ThreadPoolExecutor(WORKERS) as workers:
+        return list(workers.map(lambda index: closed_decision(seed, folder, states, strobes, index), (first, second)))
 
 
 def seeds():
-    """mismatch.SEEDS, or the 64 of mismatch.SWEEP_SEEDS with SLIQ_TRIM_SEEDS=sweep (make trim-sweep)."""
+    """mismatch.SEEDS, the 64 of mismatch.SWEEP_SEEDS with SLIQ_TRIM_SEEDS=sweep (make trim-sweep), or
+    a list of seeds such as SLIQ_TRIM_SEEDS=50,35."""
     chosen = os.environ.get("SLIQ_TRIM_SEEDS", "ci")
-    if chosen not in ("ci", "sweep"):
-        raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} is neither ci nor sweep")
-    return mismatch.SWEEP_SEEDS if chosen == "sweep" else mismatch.SEEDS
+    if chosen == "ci":
+        return mismatch.SEEDS
+    if chosen == "sweep":
+        return mismatch.SWEEP_SEEDS
+    try:
+        listed = tuple(int(part) for part in chosen.split(","))
+    except ValueError:
+        raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} is neither ci, sweep nor a list of seeds") from None
+    if any(seed < 1 for seed in listed) or len(set(listed)) != len(listed):
+        raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} must list distinct seeds from 1 up")
+    return listed
 
 
 def write_table(folder, done):
@@ -678,9 +775,12 @@ def main():
 
     if corner == CLOSED_CORNER:
         seed, first, second = nearest(done)
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
         rows = closed(seed, folder, first, second)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["closed_cpu_s"] = after.ru_utime + after.ru_stime - spent.ru_utime - spent.ru_stime
         for edge, name, order, code, predicted, decision, seen, expected, margin in rows:
-            print(f"closed seed {seed.seed}: edge {edge * 1e9:.1f} ns, loop {name}, order {order}, code {code:+d}, "
+            print(f"closed seed {seed.seed}: strobe {edge * 1e9:.0f} ns into the calibration, loop {name}, order {order}, code {code:+d}, "
                   f"replay {predicted}, circuit {decision}, comparator input {seen:+.3f} mV, predicted "
                   f"{expected:+.3f} mV, {margin:+.3f} mV past the threshold")
         figures["replay_mismatches"] = sum(predicted != decision for _, _, _, _, predicted, decision, *_ in rows)

@@ -2,6 +2,7 @@ import pytest
 
 from benches import trim
 from sliq import measure
+from sliq import trim as loops
 
 VDD = 0.7
 
@@ -103,3 +104,75 @@ def test_residuals_of_a_window():
     assert left["delay270"] == pytest.approx(0.0)
     assert left["duty180"] == pytest.approx(0.5)
     assert left["wck"] == pytest.approx(1.0)
+
+
+def null_calibration():
+    # every loop's input a linear function of its code, nulls a few codes from zero
+    nulls = {"t180": 3, "c": -2, "t270": -1, "u180": 2, "k": 0}
+
+    def decide(loop, codes, order):
+        high = (codes[loop.word] - nulls[loop.word]) * loop.straight_high_step < 0
+        return int(high != bool(order))
+
+    return loops.calibrate(decide)
+
+
+def test_logic_states_strobe_each_decision_13_cycles_after_its_change():
+    result = null_calibration()
+    states, strobes = trim.logic_states(result)
+    assert len(strobes) == len(result.decisions)
+    for decision, edge in zip(result.decisions, strobes):
+        assert edge * 4.0 == pytest.approx(decision.time_ns)
+        codes, selector = states[edge]
+        assert codes == dict(decision.codes)
+        # the change comes 13 cycles before the strobe and holds until it
+        assert all(states[other] == states[edge] for other in range(edge - 13, edge + 1))
+    # the first decision's step before it is the idle state at code 0
+    assert states[strobes[0] - 14] == ({word: 0 for word in loops.WORDS}, loops.IDLE)
+
+
+def test_logic_states_refuse_a_replay_the_logic_does_not_make():
+    result = null_calibration()
+    wrong = result.decisions[3]
+    decisions = (*result.decisions[:3], type(wrong)(wrong.edge, wrong.loop, wrong.word, wrong.order,
+                                                     wrong.codes, 1 - wrong.decision), *result.decisions[4:])
+    with pytest.raises(measure.MeasureError):
+        trim.logic_states(type(result)(result.results, decisions, result.codes, result.changes))
+
+
+@pytest.mark.parametrize("chosen, expected", [("ci", tuple(range(1, 17))), ("50", (50,)), ("50,35", (50, 35))])
+def test_seeds_from_the_environment(monkeypatch, chosen, expected):
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", chosen)
+    assert trim.seeds() == expected
+
+
+@pytest.mark.parametrize("chosen", ["all", "50,", "0", "5,5"])
+def test_seeds_refuse_a_bad_list(monkeypatch, chosen):
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", chosen)
+    with pytest.raises(ValueError):
+        trim.seeds()
+
+
+class Replayed:
+    def __init__(self, seed, margins, commons=None):
+        self.seed = seed
+        self.replay = type("Replay", (), {"margins": [(name, 0, {}, 0, margin) for name, margin in margins]})()
+        commons = commons or {}
+        self.window_figures = [{"common_v": 0.346, "sensor_common_v": commons.get(mode, 0.33)}
+                               for _, mode, _ in trim.WINDOWS]
+
+
+def test_nearest_skips_decisions_inside_the_guard():
+    guard = 1e3 * trim.OFFSET_SPAN / 2 ** trim.OFFSET_STEPS + trim.CLOSED_GUARD_MV
+    first = Replayed(1, [("delay180", -0.99 * guard), ("ring", 1.3 * guard), ("wck", 2.0), ("wck", -0.5 * guard)])
+    second = Replayed(2, [("delay180", 1.1 * guard), ("wck", -3.0), ("wck", 1.5)])
+    seed, sensor, write_clock = trim.nearest([first, second])
+    assert (seed.seed, sensor, write_clock) == (2, 0, 2)
+
+
+def test_nearest_skips_sensor_modes_far_from_the_bisected_common_mode():
+    # the ring loop reads mode 01, whose common mode sits near 0.16 V
+    first = Replayed(1, [("ring", 1.0), ("delay270", -2.0), ("wck", 2.0)], commons={1: 0.156})
+    second = Replayed(2, [("delay180", 1.5), ("wck", -3.0)])
+    seed, sensor, write_clock = trim.nearest([first, second])
+    assert (seed.seed, sensor, write_clock) == (2, 0, 1)
