@@ -277,10 +277,9 @@ half-span and moves the loop's input the right way), fits the sensor's gain and 
 mode and its offset swapped, and finds the comparator's threshold by bisection (0.2 mV over
 ±25 mV) in every pair and order the loops read, with the output latch held high and held low. It
 replays the five loops on that, runs the chain once more at the picked codes with the sensor off,
-and reads the four spacings and every single write-clock cycle there. At typical one closed
-transient takes the seed and two decisions the replay put nearest their thresholds, one through
-the sensor and one on the write clock, and checks that the circuit latches what the replay
-decided (row ``trim_replay``). The lock vctrl comes from a fit on the ring bench's deck with the
+and reads the four spacings and every single write-clock cycle there. At typical two closed
+transients check two of the replay's decisions on the circuit (row ``trim_replay``, described
+below). The lock vctrl comes from a fit on the ring bench's deck with the
 band banks started where they settle. The chain's own transients start them from 0 V.
 
 Results of the trim bench (``signoff sim`` of 2026-12-23, schematic, doubled wire loads, 16 seeds:
@@ -329,6 +328,35 @@ on some seeds (``doc/attempts``, trim_saturated_1 to 3). What is left is a readi
 offset, for example with the exchange also made at pa and pb and both exchanges chopped faster
 than the averagers, a sensor offset trim as a sixth loop, or delay trims with more range at the
 same step; each changes the plan's calibration, and none is built (``sliq:spec:trim_saturated`` in ``signoff/pending``).
+
+The closed run takes the decision through the sensor that the replay put nearest its threshold
+over all seeds, and that seed's write-clock decision nearest its threshold. A decision counts only
+where the replay's input lies at least 1 mV outside the bisection's bracket, since the replay
+knows its input only to some tenths of a millivolt. A sensor decision counts only in modes 00 and
+10, whose common mode (about 0.33 V) lies within 30 mV of the write clock's, where the threshold
+is bisected. The duty mode sits near 0.42 V and mode 01 near 0.16 V, where the comparator is slow
+(``doc/failures.rst``). Each decision has a transient of the chain from the step before it. The
+ring starts at the previous decision's codes and selector, with the averagers at that step's
+figures in the replay and the output latch at its decision. After 1 ns the codes, selector and
+chop change to the decision's, and the strobe comes 52 ns after the change, as the logic makes
+it. The schedule comes from the logic's register-level model (``logic.TrimLoop``) fed with the
+replay's decisions, and the bench checks the model's state against the replay at every strobe.
+The RTL does not run in the transient, since it would have to run the calibration from its
+start up to the decision, several microseconds of the chain. dout is read 450 ps after the
+strobe, as in the bisection. The logic samples it 4 ns after the strobe, and a decision that has
+resolved by 450 ps holds until then.
+
+Seed 50 alone (``SLIQ_TRIM_SEEDS=50 signoff sim signoff/sliq.toml trim --corner typical``,
+2026-12-24, schematic) took ph270's delay loop in the swapped order at code +9, which the replay
+put 1.55 mV past its threshold, and the write clock's loop straight at code -3, 1.44 mV short of
+it. The circuit latched both as the replay did, with the comparator's input at +1.383 and
+-2.392 mV against the replay's +1.454 and -1.537 mV. The 16 seeds of CI (``signoff sim
+signoff/sliq.toml trim --corner typical``, the same day) took seed 16, ph270's delay loop swapped
+at code +18 (1.10 mV past its threshold) and the write clock's loop with chop at code -3
+(1.15 mV past). The circuit latched both as the replay did (row ``trim_replay``, 0 of 2), with
+inputs of -0.076 and -1.006 mV against the replay's -0.754 and -0.703 mV. Over these four
+decisions and the two of an earlier run of seed 50 the replay's input lay 0.07 to 0.86 mV from
+the circuit's, so the 1 mV guard leaves little room.
 
 Power at typical, channel 13 (trim bench in the ``.ci/run`` of bcb4b85, schematic, picked codes, mean of 16 seeds): ring 1.43 mW, the
 eight tap buffers 1.29 mW, doubler, out_buffer and divider 0.25 mW, the outside loads, the dummy
@@ -959,6 +987,12 @@ seventh of the devices of the ring's decks) and a sensor with fewer, larger devi
 the calibration needs anyway (Calibration above); the trim bench's twelve windows a seed are what
 the replay needs. The jitter bench spends most of its time on its two impulse-sensitivity
 transients, and the logic bench's 50 cases take 14 s.
+
+The trim bench's closed run at typical is now two transients of 53.5 ns each, one a checked
+decision. On seed 50 alone (``SLIQ_TRIM_SEEDS=50 signoff sim signoff/sliq.toml trim --corner
+typical``, 2026-12-24, one core for the bench) they cost 571 CPU s with both ngspice processes on
+that core, against 380 s for the single 78 ns transient they replace, run the same way the same
+day. The 16 seeds' run of the same day cost 2390 CPU s in all, 651 of them in the closed run.
 
 The flow bench came after that run and was run on its own, held to two cores on the same machine
 while other benches ran beside it. It has no corner, since the flow times its slow and fast

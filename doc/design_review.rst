@@ -239,7 +239,7 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - The plan's own runs exceeded a two-core CI.
      - high
      - Averagers start from initial conditions, duty and quadrature are read from waveforms, the
-       trim is replayed on per-seed figures, and one closed trim transient runs at typical.
+       trim is replayed on per-seed figures, and two short closed trim transients run at typical.
      - The CPU table in the design notes, from the CI run.
    * - 20
      - One trim cannot null both quadrature and the write clock's duty, and cannot reach a
@@ -358,7 +358,8 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        flows, and a 1 ns filter at the comparator's gates for the kickback and the ripple of pa and
        pb. Every decision comes 52 ns after the code or selector change before it.
      - Hand runs of the detector (ripple 0.04 to 0.16 mV, a selector change settled to 0.03 mV in
-       31.5 ns); ``tests/test_trim.py`` for the decision timing; the closed transient at typical.
+       31.5 ns); ``tests/test_trim.py`` for the decision timing; the closed transients at typical,
+       each 52 ns from the logic's change before its decision to the strobe.
    * - 32
      - Three losses within 2 µs could never happen, since requalifying takes 512 ns and an
        auto-relock restart about 2.4 µs. A band 0.1% short at the rail slipped every 4 µs and read
