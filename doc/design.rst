@@ -355,8 +355,8 @@ signoff/sliq.toml trim --corner typical``, the same day) took seed 16, ph270's d
 at code +18 (1.10 mV past its threshold) and the write clock's loop with chop at code -3
 (1.15 mV past). The circuit latched both as the replay did (row ``trim_replay``, 0 of 2), with
 inputs of -0.076 and -1.006 mV against the replay's -0.754 and -0.703 mV. Over these four
-decisions and the two of an earlier run of seed 50 the replay's input lay 0.07 to 0.86 mV from
-the circuit's, so the 1 mV guard leaves little room.
+decisions and the four of two earlier runs of seed 50 (``doc/failures.rst``) the replay's input
+lay 0.07 to 0.90 mV from the circuit's, so the 1 mV guard leaves little room.
 
 Power at typical, channel 13 (trim bench in the ``.ci/run`` of bcb4b85, schematic, picked codes, mean of 16 seeds): ring 1.43 mW, the
 eight tap buffers 1.29 mW, doubler, out_buffer and divider 0.25 mW, the outside loads, the dummy

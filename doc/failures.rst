@@ -457,7 +457,11 @@ changed nothing. The replay takes its input from two-period windows 0.5 ns after
 the averagers still lag and the pa and pb drivers sag into them, and adds each knob's own change,
 so the input is known to some tenths of a millivolt. The closed run now checks only decisions that
 the replay puts at least 1 mV outside the bisection's bracket, the decision uncertainty of the
-architecture's budget (SLIQ architecture, Budgets). The rerun of seed 50 is in the next note.
+architecture's budget (SLIQ architecture, Budgets). The old closed run on seed 50 alone
+(2026-12-24, the bench having changed since the sweep) took other decisions and again latched one
+the other way, the write clock's, which the replay put 0.42 mV short of its threshold, where the
+circuit's input lay 0.90 mV from the replay's. The reruns with the new closed run are in the next
+note.
 
 **The closed run started from a state the chip never has.** It preset the detector's averagers
 at the values each pair would be read at, held the codes of the two decisions it checked, and
