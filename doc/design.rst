@@ -334,7 +334,8 @@ over all seeds, and that seed's write-clock decision nearest its threshold. A de
 where the replay's input lies at least 1 mV outside the bisection's bracket, since the replay
 knows its input only to some tenths of a millivolt. A sensor decision counts only in modes 00 and
 10, whose common mode (about 0.33 V) lies within 30 mV of the write clock's, where the threshold
-is bisected. The duty mode sits near 0.42 V and mode 01 near 0.16 V, where the comparator is slow
+is bisected. The duty mode sits near 0.42 V, where seed 1's threshold moved by 0.2 mV, and mode
+01 near 0.16 V, where the comparator needs up to 4 ns to resolve a small input
 (``doc/failures.rst``). Each decision has a transient of the chain from the step before it. The
 ring starts at the previous decision's codes and selector, with the averagers at that step's
 figures in the replay and the output latch at its decision. After 1 ns the codes, selector and
