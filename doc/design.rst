@@ -992,8 +992,9 @@ transients, and the logic bench's 50 cases take 14 s.
 The trim bench's closed run at typical is now two transients of 53.5 ns each, one a checked
 decision. On seed 50 alone (``SLIQ_TRIM_SEEDS=50 signoff sim signoff/sliq.toml trim --corner
 typical``, 2026-12-24, one core for the bench) they cost 571 CPU s with both ngspice processes on
-that core, against 380 s for the single 78 ns transient they replace, run the same way the same
-day. The 16 seeds' run of the same day cost 2390 CPU s in all, 651 of them in the closed run.
+that core, and 296 and 288 s when their decks were rerun one at a time by hand, against 380 s for
+the single 78 ns transient they replace, run the same way the same day. The logic's 52 ns from
+the change to the strobe, once for each decision, sets most of it. The 16 seeds' run of the same day cost 2390 CPU s in all, 651 of them in the closed run.
 
 The flow bench came after that run and was run on its own, held to two cores on the same machine
 while other benches ran beside it. It has no corner, since the flow times its slow and fast
