@@ -204,22 +204,17 @@ def deck(name, vdd, plan=None, step_ps=MAX_STEP_PS, seed=None, state=None, force
             f"vstair stair 0 {POINTS[0] * vdd:.6g}",
             "vrefsource refsource 0 0",
             "vclocksource clocksource 0 0",
-            *[f"v{net} {net} 0 0" for net in ("up", "upb", "dn", "dnb")],
+            "vstate state 0 0",
+            *switch_sources(vdd),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
+            f"dc vstair {POINTS[0] * vdd:.6g} {POINTS[-1] * vdd + 1e-6:.6g} {(POINTS[1] - POINTS[0]) * vdd:.6g} "
+            f"vstate 0 {len(DC_STATES) - 1} 1",
+            f"wrdata {name}_dc.txt i(vhold) {AMP_BIAS} " + " ".join(f"v({net})" for net in state_nets()),
+            ".endc",
+            ".end",
         ]
-        for state, levels in DC_STATES.items():
-            lines += [*[f"alter v{net} dc={level * vdd:.6g}" for net, level in levels.items()],
-                      f"dc vstair {POINTS[0] * vdd:.6g} {POINTS[-1] * vdd + 1e-6:.6g} "
-                      f"{(POINTS[1] - POINTS[0]) * vdd:.6g}",
-                      f"wrdata {name}_{state}.txt i(vhold) {AMP_BIAS}"]
-        lines += [f"alter v{net} dc={level * vdd:.6g}" for net, level in DC_STATES["idle"].items()]
-        for point, level in enumerate(POINTS):
-            lines += [f"alter vstair dc={level * vdd:.6g}", "op"]
-            for index, net in enumerate(state_nets()):
-                lines += [f"let state{point}_{index} = v({net})", f"print state{point}_{index}"]
-        lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     lines += [
@@ -249,6 +244,21 @@ def deck(name, vdd, plan=None, step_ps=MAX_STEP_PS, seed=None, state=None, force
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def switch_sources(vdd):
+    """The pump switches as functions of v(state), which picks the entry of DC_STATES by its index.
+
+    One nested sweep over the levels and the states then carries its solution from point to
+    point. Separate sweeps and an op at every level each started from nothing and cost seven
+    times the iterations.
+    """
+    lines = []
+    for net in ("up", "upb", "dn", "dnb"):
+        terms = [f"u(v(state) - {index - 0.5:g})*u({index + 0.5:g} - v(state))"
+                 for index, levels in enumerate(DC_STATES.values()) if levels[net]]
+        lines.append(f"b{net} {net} 0 V = {vdd:.6g}*(" + " + ".join(terms) + ")")
+    return lines
 
 
 def cpu():
@@ -355,27 +365,29 @@ def pulse_width(t, v, vdd, start):
 def dc_run(folder, name, vdd, seed=None):
     """UP and DN currents and the replica amplifier's bias at each level from a DC sweep, and the
     analog blocks' state between pulses at each level."""
-    log = ngspice.run(deck(name, vdd, seed=seed, forced=True), folder, name)
+    ngspice.run(deck(name, vdd, seed=seed, forced=True), folder, name)
+    path = folder / f"{name}_dc.txt"
+    columns = ngspice.waves(path)
+    path.unlink()
+    nets = state_nets()
+    missing = [net for net in nets if f"v({net})" not in columns]
+    if missing:
+        raise MeasureError(f"{name}: no DC state of {', '.join(missing)}")
+    if columns["i(vhold)"].size != len(POINTS) * len(DC_STATES):
+        raise MeasureError(f"{name}: the sweep has {columns['i(vhold)'].size} points, "
+                           f"{len(POINTS) * len(DC_STATES)} expected")
+    levels = np.array([level * vdd for level in POINTS])
     sweeps = {}
-    for state in DC_STATES:
-        path = folder / f"{name}_{state}.txt"
-        sweeps[state] = ngspice.waves(path)
-        path.unlink()
-        if sweeps[state]["i(vhold)"].size != len(POINTS):
-            raise MeasureError(f"{name}: the {state} sweep has {sweeps[state]['i(vhold)'].size} points, "
-                               f"{len(POINTS)} expected")
+    for index, state in enumerate(DC_STATES):
+        rows = slice(index * len(POINTS), (index + 1) * len(POINTS))
+        if np.any(np.abs(columns["v-sweep"][rows] - levels) > 1e-5):
+            raise MeasureError(f"{name}: the {state} points are not the levels of the window")
+        sweeps[state] = {key: value[rows] for key, value in columns.items()}
     up = sweeps["up"]["i(vhold)"] - sweeps["idle"]["i(vhold)"]
     down = sweeps["idle"]["i(vhold)"] - sweeps["down"]["i(vhold)"]
     if np.any(up <= 0) or np.any(down <= 0):
         raise MeasureError(f"{name}: an UP or DN current is not positive")
-    printed = ngspice.values(log)
-    nets = state_nets()
-    states = []
-    for point in range(len(POINTS)):
-        missing = [net for index, net in enumerate(nets) if f"state{point}_{index}" not in printed]
-        if missing:
-            raise MeasureError(f"{name}: no DC state of {', '.join(missing)}")
-        states.append({net: printed[f"state{point}_{index}"] for index, net in enumerate(nets)})
+    states = [{net: float(sweeps["idle"][f"v({net})"][point]) for net in nets} for point in range(len(POINTS))]
     return {"up": up, "down": down, "amp_bias": float(np.mean(sweeps["idle"][AMP_BIAS.lower()])), "states": states}
 
 

@@ -216,6 +216,13 @@ mismatch. The complements now come from ph180 and ph270.
 ring ran 6.7% fast at slow. The bench now refuses a run more than 2% off the channel, and the lock
 points were refitted.
 
+**A coarser step moved the write-clock trim's steps at fast.** At 2.5 ps the doubler bench took
+17% fewer Newton iterations and read every figure at typical within 0.02% and 0.025 ps of 2 ps,
+but at fast the largest step of k went from 0.162 to 0.191% and the smallest from 0.137 to 0.110%,
+against the row's 0.2% (``signoff sim signoff/sliq.toml doubler --corner fast``, 2026-12-24). At
+3 ps channel 10's wck/wckb skew at typical moved by 0.06 ps, and a reltol of 2e-3 saved only 4%
+of the iterations. The step stays at 2 ps.
+
 Divider
 -------
 
@@ -307,6 +314,30 @@ started from the DC state between pulses at that level.
 **The charge a few ps either side of zero was wrong at 10 ps steps** by up to 0.05 fC, which made
 the gain near zero read twice its true value. The gain run takes 5 ps steps; the seed runs, which
 only need the zero, stay at 10 ps, where the zero moved by under 1 ps against 3 ps at typical.
+
+**Reading the first cycle of each seed run moved the zero-charge offsets by up to 7.8 ps** (mean
++2.1 ps over the 80 runs at typical, ``signoff sim signoff/sliq.toml pump --corner typical``,
+2026-12-24). The DC state between pulses is not the state that a pulse leaves on the pump's inner
+nodes, so the first pulse of a run carries about 0.1 fC less than the next. The settle cycle stays.
+
+**Bringing the first fb edge 1 ns earlier moved the offsets too.** With the 500 MHz clock shifted
+by half its period, fb came at 2.5 ns instead of 3.5 ns and each seed run was 10% shorter, but the
+offsets moved by +0.21 ps on average (0.43 ps at most) and the nominal gain ratio at 0.7 vdd by
+4.5% (same bench and run date). The start-up is still settling at the first pulse, so the clock
+keeps its phase.
+
+**The spur depends on where the cycle's window starts.** Moving the window from 1.5 to 3.4 ns
+before the fb edge, which would have let each seed run stop 1.5 ns sooner, left the charge within
+0.0006 fC but cut one seed's ripple from 15.9 to 13.1 µV (seed 1 at 0.3 vdd, typical). The holding
+source's current rings from step to step at the 10 ps step, and the first harmonic picks up part
+of it. The window stays at 1.5 ns.
+
+**The fast seed runs are not repeatable to a picosecond.** The seed transients start from the DC
+state written as ``.ic`` values of six digits. The same bench with seven digits moved 27 of the 80
+runs at fast by up to 8.4 ps and one level's 3σ by 1.9 ps (``signoff sim signoff/sliq.toml pump
+--corner fast``, 2026-12-24), because at the 10 ps step the run's time points follow small changes
+of its start. The worst offset, 15.9 ps, is far inside the 40 ps row, so the step stays, and a
+finer step at fast has not been tried.
 
 Trim bench
 ----------
