@@ -36,16 +36,19 @@ FIT_PERIODS = 3
 FIT_GAIN_PER_V = 0.8  # sizes the fit's steps only
 FREQUENCY_TOLERANCE = 0.01
 
-# Kicks: a triangle of current into p0, 2 ps at its base. Kick k comes 1 + 17/30 k periods after
-# the first, so the 30 kicks land at 30 phases 1/30 apart (17 and 30 share no factor). An
+# Kicks: a triangle of current into p0, 2 ps at its base. Kick k comes 1 + 13/30 k periods after
+# the first, so the 30 kicks land at 30 phases 1/30 apart (13 and 30 share no factor). An
 # amplitude upset decays about tenfold a period here, and the offset is read over the last whole
-# period before the next kick. Kicks 3 and 22, 0.23 of a period apart in phase, are repeated at
-# twice the charge two whole periods later, on their own phase, for the linearity check.
+# period before the next kick, which opens 0.43 of a period after the kick. Kicks 8 and 27, 0.23
+# of a period apart in phase and both on strong parts of the ISF, are repeated at twice the charge
+# two whole periods later, on their own phase, for the linearity check. With 1 + 17/30 (and kicks
+# 3 and 22 repeated, on the same phases) the runs were 8% longer, and the ISF's rms read 1.7% and
+# its peak 4.7% higher (typical, 2026-12-24).
 KICKS = 30
 KICK_CHARGE = 1e-15
 KICK_HALF_WIDTH = 1e-12
-SPACING_PERIODS = 1 + 17 / KICKS
-REPEATED = (3, 22)
+SPACING_PERIODS = 1 + 13 / KICKS
+REPEATED = (8, 27)
 REPEAT_PERIODS = 2
 MAX_PHASE_GAP = 0.25
 LINEARITY_TOLERANCE = 0.1
@@ -57,6 +60,11 @@ STEPS_A_CYCLE = 200
 SNAPSHOT = 4.2e-9
 
 NOISE_INSTANTS = 16
+# Every frozen instant's operating point starts from nothing, and direct Newton fails on the
+# floating inner nodes of off devices. Source stepping reaches it in a third of the iterations of
+# gmin stepping on the ring's deck and seven eighths on the whole core's, and the noise densities
+# agree to 3e-5 (typical, 2026-12-24).
+OP_OPTIONS = ".options gminsteps=0"
 RING_NOISE_SWEEP = "dec 2 1e4 1e10"
 EDGE_NOISE_SWEEP = "dec 2 1e4 1e12"
 CAPACITANCE_AT_HZ = 1e11
@@ -251,8 +259,9 @@ def isf_runs(folder, vdd, band, share, period, snapshot):
     """The kicked and kick-free runs side by side; returns both runs' waveforms, the kick times
     and charges, and the kick-free run's snapshot."""
     step_ps = math.floor(period / STEPS_A_CYCLE * 1e15) / 1e3
-    spacing = SPACING_PERIODS * period
     kicks, charges, pairs = kick_schedule(ring.START + FIRST_KICK, period)
+    # Kick times are rounded to 1 fs, so a window closes at the nearest next kick as scheduled.
+    spacing = float(np.min(np.diff(kicks)))
     length = kicks[-1] + spacing + 0.1e-9 - ring.START
 
     def one(name, amount, kept):
@@ -368,6 +377,7 @@ def ring_noise(folder, vdd, band, share, frozen_values):
         *ring.trim_sources(vdd),
         *ring.tap_lines("vdd"),
         *hold_sources(nets, frozen_values[0], measured=("p0",)),
+        OP_OPTIONS,
         ".control",
         "set sqrnoise",
         "set wr_singlescale",
@@ -447,6 +457,7 @@ def edge_noise(folder, vdd, band, share, nets, frozen, events):
         "* jitter bench: noise of each switching node at its frozen instant",
         frozen_netlist(vdd, band, share).split("\n", 1)[1],
         *hold_sources(nets, values_at(runs[0][2]["time"]), measured=measured),
+        OP_OPTIONS,
         ".control",
         "set sqrnoise",
         "set wr_singlescale",

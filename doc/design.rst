@@ -375,8 +375,9 @@ ring's four tuning devices load vctrl, the reference comes through 200 Ω with 2
 is the modulus output of the divider's own first cell (div23_tspc). That cell runs with modin
 high from a 500 MHz clock through a tap buffer's two inverters, which gives one fb edge a
 reference period with the divider's own output stage and load, at a quarter of the cost of the
-ring and the whole divider. For each of the 16 seeds a DC sweep gives the UP and DN currents and
-the analog blocks' state between pulses at every level. One short transient a level then starts
+ring and the whole divider. For each of the 16 seeds one DC sweep over the levels and the pump's
+three switch states gives the UP and DN currents and the analog blocks' state between pulses at
+every level. One short transient a level then starts
 from that state and measures the charge of one cycle at zero offset, and the DC current on the
 side of the charge turns it into the zero-charge offset. A nominal run at a finer step measures
 the charge at offsets of ±2 and ±20 ps at both ends of the window, for the gain around zero
@@ -980,3 +981,86 @@ all three. The one-run form at every corner would take about 121 CPU minutes for
 against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
 the blocks before the repair) cost 851 CPU seconds, with 4.7 CPU seconds a nanosecond in its main
 run.
+
+Pump, doubler and jitter benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On 2026-12-24 we looked for CPU time in these three benches with their rows, corners, seeds,
+devices and loads kept. Each was run before and after with ``taskset -c 4 signoff sim
+signoff/sliq.toml BENCH --corner CORNER`` on core 4 of this machine (schematic, doubled wire
+loads), and the table gives the ``cpu_s`` that each printed. The machine carried a load of about
+24 on its eight cores from other work, and other runs shared core 4 at times, so the same deck
+cost up to 40% more from one run to the next. For example the pump's gain run, which did not
+change, printed 39.4 s before and 55.9 s after at typical, and the old pump bench printed 264 and
+319 s in two runs at typical whose decks differed only in the seventh digit of some ``.ic`` values. The Newton iteration counts below do
+not depend on the load.
+
+=======  =======  ======  =====  =========================================================
+Bench    Corner   Before  After  Change
+=======  =======  ======  =====  =========================================================
+pump     typical  264     261    one nested DC sweep a seed in place of three sweeps and
+                                 five operating points
+pump     fast     334     278    the same
+jitter   typical  591     530    kicks 1 + 13/30 periods apart, source stepping in the
+                                 noise runs' operating points
+doubler  typical  204     204    none kept (a 2.5 ps step failed at fast)
+doubler  fast     239     239    none kept
+=======  =======  ======  =====  =========================================================
+
+The pump bench's DC run made three sweeps of vctrl (UP, DN and idle) and then an operating point
+at each level for the blocks' state between pulses. Each of the eight began from nothing and took
+about 400 Newton iterations, 3873 in all for seed 1 at typical. The switches are now B sources of
+one state source, a single sweep runs over the levels inside the states, and the idle points give
+the state: 536 iterations, 0.6 CPU s against 3.0 s run back to back. The 17 DC runs so cost about
+40 s less a corner. The 80 seed transients and the two gain runs, four fifths of the bench, are
+unchanged. Each seed transient is a settle cycle and a measured cycle (10.1 ns at a 10 ps step).
+Dropping the settle cycle, starting the first fb edge 1 ns sooner and stopping 1.5 ns sooner all
+moved the figures (Design failures, Phase detector, charge pump and bias), so the bench stays
+above its 180 s a corner.
+
+The jitter bench's kicked and kick-free runs are 80% of its time. The kicks now come 1 + 13/30
+periods apart, which shortens both runs from 16.65 to 15.41 ns, and kicks 8 and 27 are the
+repeated ones so that the linearity check stays on the same two phases. The noise runs' operating
+points use source stepping instead of gmin stepping: 1283 against 4116 iterations for the ring's
+16 instants and 6160 against 6999 for the 39 edge nodes, with the noise densities within 3e-5.
+The kick count, the 1.538 ps step (200 steps a cycle) and the guards are kept. The two runs went
+from 469 to 436 CPU s and the noise runs from 84 to 55 s. The kick-free run must span the kicked
+one, since the ring's period still drifts with the band banks through the run, so the bench stays
+above its 250 s. The jitter rows are judged at typical only, so no second corner was run. The ISF
+peak moved most because the kicks now sample the period at slightly other phases (the widest gap
+went from 0.067 to 0.043 of a period).
+
+The doubler bench's time is the channel 13 run, whose write-clock trim sweep holds each of the 32
+codes 460 ps at a 2 ps step (72% of the bench), and the channel 10 run. The hold is what the read
+edges need after the bits settle (Taps, doubler and output buffer above), and a 2.5 ps step
+moved the trim's steps by up to 0.03% at fast (Design failures, Doubler and output buffer), so
+the bench stays at about 200 s against its 100.
+
+Starting ngspice with the corner's header, the OSDI model and one device takes 0.02 s, so running
+several short decks in one process would save nothing measurable in these benches.
+
+Every printed figure was compared with the run before. Tolerances and the largest changes found:
+
+==============================================  ==============  ===========  ===========
+Figure                                          Tolerance       Typical      Fast
+==============================================  ==============  ===========  ===========
+pump offsets, means and 3σ (ps)                 0.01            0.0003       0.92, see below
+pump currents, mismatch, overlap, gain ratio    last digit      1e-5         0
+pump ripple and spur                            0.1%            0            0
+jitter ISF rms and mean (ps/fC)                 2%              1.7%         not run
+jitter ISF peak (ps/fC)                         5%              4.7%         not run
+jitter linearity ratios, at the same phase      0.05            0.021        not run
+jitter edge rms, terms and total (ps rms)       2%              1.6%         not run
+jitter ring L at 1 MHz (dB)                     0.2             0.12         not run
+==============================================  ==============  ===========  ===========
+
+At fast the seed transients are not repeatable to that tolerance, before or after the change.
+The DC state reaches each transient as ``.ic`` values of six digits. Our sweep's state differs
+from the operating points' in the ninth digit, which flips the sixth in some nets, and 13 of the
+80 seed runs moved by up to 4.2 ps (the 3σ at 0.6 vdd by 0.92 ps and the most positive offset by
+0.66 ps, while the row's worst offset stayed at 15.94 ps, and one run that had stopped at 10 ps no
+longer stopped). The gain runs and the printed ripple and spur did not move. The old bench with the same values written
+to seven digits moved 27 runs by up to 8.4 ps and a 3σ by 1.9 ps, and at typical nothing by more
+than 1e-5 ps.
+The fast offsets thus carry a few ps of numerical scatter at the 10 ps step, well inside the 40 ps
+row, and the change stays within it.

@@ -336,8 +336,9 @@ of it. The window stays at 1.5 ns.
 state written as ``.ic`` values of six digits. The same bench with seven digits moved 27 of the 80
 runs at fast by up to 8.4 ps and one level's 3σ by 1.9 ps (``signoff sim signoff/sliq.toml pump
 --corner fast``, 2026-12-24), because at the 10 ps step the run's time points follow small changes
-of its start. The worst offset, 15.9 ps, is far inside the 40 ps row, so the step stays, and a
-finer step at fast has not been tried.
+of its start. At typical the same seven-digit run moved no figure by more than 1e-5 ps. The worst
+offset at fast, 15.9 ps, is far inside the 40 ps row, so the step stays, and a finer step there
+has not been tried.
 
 Trim bench
 ----------
@@ -728,6 +729,11 @@ pre-run's relaxation window would hold the pump's leak if a feedback edge fell b
 clearing edge and the step (none did at the three corners of that run, whose first edges after
 1 ns came at 2.47, 2.36 and 2.87 ns); the bench now stops if one does. The doubler's trim sweep
 now also stops if an edge it reads leaves out_buffer after the next code is applied.
+
+**The jitter bench stopped with "a kick comes before the window of the previous one has closed"**
+once the kicks came 1 + 13/30 periods apart (typical, 2026-12-24). Kick times are rounded to 1 fs,
+and the guard allows only 1e-6 of the spacing, 0.44 fs. The window after a kick now closes at
+the nearest next kick as scheduled, which is at most 1 fs sooner than the nominal spacing.
 
 Logic
 -----

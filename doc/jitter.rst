@@ -59,12 +59,12 @@ doubler, out_buffer and the serializer clock root, divider, phase loads and dumm
 vctrl, held through 1 kΩ as in the ring bench, twice side by side. One run gets 30 charge kicks
 of 1 fC into p0, each a triangle of current 2 ps wide, against a period of 307 ps. The other
 carries the same source with no charge, so both runs take the same time points up to the first
-kick. Kicks come 1 + 17/30 periods apart and so land on 30 phases 1/30 apart. The shift of a kick is
+kick. Kicks come 1 + 13/30 periods apart and so land on 30 phases 1/30 apart. The shift of a kick is
 the change in the mean offset of all 16 ring edges (both edges of every tap) against the kick-free
 run, read over the last period before the next kick. An upset of the ring's amplitude decays
 about tenfold a period, and the mean over all 16 edges of a period cancels most of what is left.
 The shift per charge against the phase, measured from p0's rising edge, is the ISF in ps/fC.
-Kicks 3 and 22, 0.23 of a period apart, are repeated at 2 fC two whole periods later, on their
+Kicks 8 and 27, 0.23 of a period apart, are repeated at 2 fC two whole periods later, on their
 own phase, to show that the shift is linear in the charge. Both runs use trap with a largest step
 of 1/200 of the period (1.538 ps).
 
@@ -422,6 +422,33 @@ whole bench (``jitter.cpu_s``)                                     176
 Two earlier runs of the bench that day, with the same figures, cost 183 and 194 CPU seconds. The
 two transients are nearly all of it: the deck carries about 580 transistors, and a largest step
 of 1.538 ps over 11.7 ns makes about 7600 steps a run.
+
+Rerun with closer kicks
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the kicks 1 + 13/30 periods apart and source stepping in the noise runs' operating points,
+``signoff sim signoff/sliq.toml jitter --corner typical`` on 2026-12-24 (schematic, doubled wire
+loads, nominal devices, ``--out build/try/jitter_typical_final2``) printed against the run just
+before the change:
+
+==========================================  ===============  ===============
+Figure                                      Before           After
+==========================================  ===============  ===============
+ISF rms, mean, peak (ps/fC)                 0.270, 0.070,    0.265, 0.071,
+                                            0.461            0.439
+widest phase gap (period)                   0.067            0.043
+2 fC over twice 1 fC, phases 0.35 and 0.58  0.975, 1.008     0.996, 1.010
+ring L at 1 MHz, thermal part (dBc/Hz)      -94.7, -95.8     -94.8, -96.0
+ring at wck (ps rms)                        0.684            0.675
+divider (ps rms)                            0.064            0.063
+total, row jitter (ps rms)                  1.175            1.169
+kicked and kick-free runs (CPU s)           469              436
+noise runs (CPU s)                          84               55
+whole bench (CPU s)                         591              530
+==========================================  ===============  ===============
+
+Both ran on core 4 of a machine loaded with other work, so the CPU seconds carry the noise that
+the design notes' CPU cost section describes.
 
 What the estimate leaves out
 ----------------------------
