@@ -564,11 +564,16 @@ def closed(seed, folder, first, second):
 
 
 def seeds():
-    """mismatch.SEEDS, or the 64 of mismatch.SWEEP_SEEDS with SLIQ_TRIM_SEEDS=sweep (make trim-sweep)."""
+    """mismatch.SEEDS, the 64 of mismatch.SWEEP_SEEDS with SLIQ_TRIM_SEEDS=sweep (make trim-sweep), or
+    a list of seeds such as SLIQ_TRIM_SEEDS=35 or 29,35 for a rerun by hand."""
     chosen = os.environ.get("SLIQ_TRIM_SEEDS", "ci")
-    if chosen not in ("ci", "sweep"):
-        raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} is neither ci nor sweep")
-    return mismatch.SWEEP_SEEDS if chosen == "sweep" else mismatch.SEEDS
+    if chosen == "ci":
+        return mismatch.SEEDS
+    if chosen == "sweep":
+        return mismatch.SWEEP_SEEDS
+    if not re.fullmatch(r"[1-9]\d*(,[1-9]\d*)*", chosen):
+        raise ValueError(f"SLIQ_TRIM_SEEDS={chosen!r} is neither ci, sweep nor a list of seeds")
+    return tuple(int(part) for part in chosen.split(","))
 
 
 def write_table(folder, done):

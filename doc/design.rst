@@ -166,11 +166,30 @@ fast       49.80 to 50.31           0.61        0.23           33
 The bench's decks start the band banks' floating nodes where they settle in the core. The duty
 trim's sweep holds each code of k for 460 ps and reads it on both write-clock cycles of a ring
 period, since the loop nulls their mean and a single cycle's reading steps unevenly (Design
-failures, Loop model and model bench). The bench at the three corners on that sweep (``signoff
-sim signoff/sliq.toml doubler --corner CORNER``, 2026-12-24, schematic, doubled wire loads) read
-single cycles of 49.92 to 50.03%, 49.65 to 50.16% and 49.80 to 50.28%, and the largest step of k
-0.158, 0.171 and 0.162% at typical, slow and fast (the CI run of dbcb921, at a 400 ps hold, read
-0.161, 0.173 and 0.166%).
+failures, Loop model and model bench). With k's trim loads at 56 nm the bench at the three
+corners on that sweep (``signoff sim signoff/sliq.toml doubler --corner CORNER``, 2026-12-24,
+schematic, doubled wire loads) read single cycles of 49.92 to 50.03%, 49.65 to 50.16% and 49.80 to
+50.28%, and the largest step of k 0.158, 0.171 and 0.162% at typical, slow and fast (the CI run of
+dbcb921, at a 400 ps hold, read 0.161, 0.173 and 0.166%).
+
+k's loads are now 60 nm long, for the range that Calibration below explains. The same command
+at each corner on the 60 nm loads (2026-12-24, schematic, doubled wire loads, nominal devices) read:
+
+=========  =================  =========  =============  ==============  ==============  =====
+Corner     Single cycles (%)  Skew (ps)  wck/wckb (ps)  k step,         k range (%)     CPU s
+                                                        smallest and
+                                                        largest (%)
+=========  =================  =========  =============  ==============  ==============  =====
+typical    49.92 to 50.04     0.10       0.19           0.147, 0.171    -2.52, +2.37    239
+slow       49.64 to 50.17     0.30       0.34           0.160, 0.184    -2.77, +2.52    207
+fast       49.81 to 50.26     0.32       0.23           0.149, 0.173    -2.50, +2.41    240
+=========  =================  =========  =============  ==============  ==============  =====
+
+Every row of the bench is met and k is monotonic at every corner. The runs shared their core with a
+trim bench run, so the CPU figures read high against the 133 to 158 s of CI. At slow 64 nm loads
+read a largest step of 0.197% and a range of -2.96 to +2.69% (same command), too close to the
+0.2% limit. The other benches that carry out_buffer (ring, loop, model, jitter, and trim at typical
+and fast) have not been rerun on the 60 nm loads.
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
@@ -240,6 +259,22 @@ wck against wckb over the k sweep (ps)       0.20            0.35            0.2
 Every trim is monotonic at every corner. The smallest t step at typical, 0.017 ps at the carry
 into bit 3 (codes -25 to -24), is a differential error of 0.13 ps against the 0.14 ps of the
 others; the rows limit the largest step and ask only that every step rise.
+
+The k rows of that table are of the 56 nm loads that k had then. k has to cover more than the ±2%
+of SLIQ architecture (Budgets). Once the duty loop has matched ph180's duty to ph0's, both
+write-clock cycles end late or early together by ph0's own duty error, so the write clock's
+averaged duty ahead of k carries about twice that error. Seed 35 at slow is the example: ph0's duty
+is 51.73% at code 0, the duty loop brings ph180's to 51.75%, and at k = 0 the write clock would run
+about 3.6% long, past k's end. Over CI's 16 seeds at slow that figure (the write clock's residual
+less k's shift at its code) has a σ of 1.46%, and ph0's duty alone 0.56% (trim bench at slow,
+2026-12-24, 56 nm loads). The range rule there, the spread at 3.5σ plus the comparator's 9 mV
+(0.64% at 14 mV per %), asks for about ±5.8%, and five bits with no step over 0.2% give ±3.1% at
+best. The loads were therefore lengthened to 60 nm, which keeps slow's largest step at 0.184% (64
+nm read 0.197%), and the shortfall stays open (``signoff/pending``). Another target for the duty
+loop would not help. With k at its end the cycle that ends on ph0's falling edge stays as long as
+ph0's duty and the 0°-to-90° spacing make it, and a lower ph180 duty only shortens the other cycle.
+A 6-bit k or a duty reference for ph0 would be needed, and both change the register map and the
+logic.
 
 The ring bench's band, trim, sweep and lock-search runs start the band banks' floating nodes where
 they settle in the core, so that its curves and lock points are the core's. Only its two probes
@@ -336,7 +371,15 @@ doubler and the dummy divider cells 0.07 mW, the detector under 0.001 mW between
 the sensor 0.11 mW while it is on (0.09 at slow, 0.12 at fast). The PFD, pump, filter and bias
 are not in this bench; the loop bench's whole core at channel 12 draws 3.10 mW (row power).
 
-The 64-seed sweeps (``make trim-sweep``) are in ``doc/sweeps.rst``.
+With k's loads at 60 nm the bench at slow (``signoff sim signoff/sliq.toml trim --corner slow``,
+2026-12-24, schematic, CI's 16 seeds, 1660 CPU s) gives a worst cycle of 48.42% on seed 7, against
+48.24% at 56 nm on the same circuits, and every figure of the other loops is unchanged. Seed 7
+still runs k into its top end, and seed 35, rerun alone (``SLIQ_TRIM_SEEDS=35``), into its bottom
+end at 51.51% (Design failures, Trim bench). The figures of the table above are older and stand
+for 56 nm.
+
+The 64-seed sweeps (``make trim-sweep``) are in ``doc/sweeps.rst``. ``SLIQ_TRIM_SEEDS`` also takes
+a list of seeds (``35`` or ``29,35``) to rerun seeds by hand.
 
 Divider
 -------

@@ -455,6 +455,36 @@ lies inside the bisection's resolution and the plant's piecewise-linear reading 
 No fix is made; the miss stands in ``signoff/pending`` (``trim_replay_sweep``), and CI's seeds give
 0 of 2.
 
+**k ran into its end on seed 35 at slow because the duty loop doubles ph0's duty error.** Rerun
+on its own on the circuits of 28408dd (``SLIQ_TRIM_SEEDS=35 signoff sim signoff/sliq.toml trim
+--corner slow``, 2026-12-24, schematic), seed 35 gave a worst cycle of 51.69%, so the sweep's
+52.32% belongs to the circuits of 1888212, but k still stopped at -16 with 1.08% left. Once the
+duty loop has matched ph180's duty to ph0's, the write clock's averaged duty ahead of k carries
+about twice ph0's own duty error (Calibration in the design notes), and at slow that spreads with
+a σ of 1.46% over CI's seeds against a k of -2.58 to +2.35%. On CI's seeds seed 7 runs into k's
+other end, with ph0's duty at 48.49%. k's trim loads went from 56 to 60 nm, which widens k by
+about 7% and keeps its largest step under 0.2% at every corner (doubler bench in the design
+notes). Trim bench at slow, schematic, 2026-12-24, the command above and the same with
+``SLIQ_TRIM_SEEDS`` unset for CI's 16 seeds:
+
+==========================================  ============  ============  ============  ============
+Figure                                      Seed 35,      Seed 35,      CI's 16,      CI's 16,
+                                            56 nm         60 nm         56 nm         60 nm
+==========================================  ============  ============  ============  ============
+worst single write-clock cycle (%)          51.69         51.51         48.24 (7)     48.42 (7)
+k on the worst seed, and what is left       -16, +1.08%   -16, +0.92%   +15, -1.02%   +15, -0.85%
+3σ estimate of a cycle's error (%)                                      1.83          1.77
+seeds with a loop at an end of its range    1             1             12            12
+CPU (s)                                     97            123           1515          1660
+==========================================  ============  ============  ============  ============
+
+The CI figures of the other loops did not move. Seed 29, at 51.92% the sweep's second worst, gives
+51.70% at 60 nm with k at -16 and 1.18% left (``SLIQ_TRIM_SEEDS=29``, 122 CPU s), and was not run
+at 56 nm. k still ends on all three seeds, since five bits with no step over 0.2% hold ±3.1% at
+best against about ±5.8% that the range rule of SLIQ architecture (Budgets) asks for here, so the
+item stays in ``signoff/pending`` (``duty_cycle_sweep_slow``). The runs shared their core with
+other runs to different degrees, so their CPU figures compare only roughly.
+
 Loop model and model bench
 --------------------------
 

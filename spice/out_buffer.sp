@@ -48,19 +48,21 @@ Nkbufn4 kbuf4 kbar4 vss vss nmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajun
 * its node far more than the falling one. On fall_trim the loads are on for k high and delay
 * wck's falling edge, and on rise_trim they are on for k low and delay its rising edge. The
 * total trim load is the same at every code, which keeps the steps even. With one device type on
-* both nodes, code 0 sits 0.5 ps above the untrimmed buffer at every corner, within 0.03 ps.
-* PMOS and NMOS loads on one node instead gave a step that grew by a third from slow to fast and
-* moved code 0 by up to 2 ps. l=56n sets the step.
-Nfall0 kbuf0 fall_trim kbuf0 vdd pmos_slvt l=56n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nfall1 kbuf1 fall_trim kbuf1 vdd pmos_slvt l=56n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nfall2 kbuf2 fall_trim kbuf2 vdd pmos_slvt l=56n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nfall3 kbuf3 fall_trim kbuf3 vdd pmos_slvt l=56n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Nfall4 kbuf4 fall_trim kbuf4 vdd pmos_slvt l=56n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
-Nrise0 kbar0 rise_trim kbar0 vdd pmos_slvt l=56n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nrise1 kbar1 rise_trim kbar1 vdd pmos_slvt l=56n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nrise2 kbar2 rise_trim kbar2 vdd pmos_slvt l=56n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nrise3 kbar3 rise_trim kbar3 vdd pmos_slvt l=56n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Nrise4 kbar4 rise_trim kbar4 vdd pmos_slvt l=56n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
+* both nodes, code 0 sat 0.5 ps above the untrimmed buffer at every corner, within 0.03 ps, at
+* l=56n. PMOS and NMOS loads on one node instead gave a step that grew by a third from slow to fast
+* and moved code 0 by up to 2 ps. l=60n sets the step. We take the longest that keeps slow's largest
+* step clear of 0.2% (0.184%, and 0.197% at l=64n), since k has to take up about twice ph0's own
+* duty error once the ph180 duty loop has run.
+Nfall0 kbuf0 fall_trim kbuf0 vdd pmos_slvt l=60n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfall1 kbuf1 fall_trim kbuf1 vdd pmos_slvt l=60n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nfall2 kbuf2 fall_trim kbuf2 vdd pmos_slvt l=60n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nfall3 kbuf3 fall_trim kbuf3 vdd pmos_slvt l=60n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nfall4 kbuf4 fall_trim kbuf4 vdd pmos_slvt l=60n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
+Nrise0 kbar0 rise_trim kbar0 vdd pmos_slvt l=60n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nrise1 kbar1 rise_trim kbar1 vdd pmos_slvt l=60n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nrise2 kbar2 rise_trim kbar2 vdd pmos_slvt l=60n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nrise3 kbar3 rise_trim kbar3 vdd pmos_slvt l=60n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nrise4 kbar4 rise_trim kbar4 vdd pmos_slvt l=60n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
 
 * split: inverter towards wck, pass gate matched to it towards wckb
 Nsplitp wck_split drive vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}

@@ -103,3 +103,18 @@ def test_residuals_of_a_window():
     assert left["delay270"] == pytest.approx(0.0)
     assert left["duty180"] == pytest.approx(0.5)
     assert left["wck"] == pytest.approx(1.0)
+
+
+def test_seed_lists(monkeypatch):
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "ci")
+    assert len(trim.seeds()) == 16
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "sweep")
+    assert len(trim.seeds()) == 64
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "35")
+    assert trim.seeds() == (35,)
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "29,35")
+    assert trim.seeds() == (29, 35)
+    for wrong in ("", "0", "35,", "a", "3 5"):
+        monkeypatch.setenv("SLIQ_TRIM_SEEDS", wrong)
+        with pytest.raises(ValueError):
+            trim.seeds()
