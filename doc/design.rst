@@ -188,8 +188,8 @@ fast       49.81 to 50.26     0.32       0.23           0.149, 0.173    -2.50, +
 Every row of the bench is met and k is monotonic at every corner. The runs shared their core with a
 trim bench run, so the CPU figures read high against the 133 to 158 s of CI. At slow 64 nm loads
 read a largest step of 0.197% and a range of -2.96 to +2.69% (same command), too close to the
-0.2% limit. The other benches that carry out_buffer (ring, loop, model, jitter, and trim at typical
-and fast) have not been rerun on the 60 nm loads.
+0.2% limit. The other benches that carry out_buffer (ring, loop, model, jitter, and trim at typical)
+have not been rerun on the 60 nm loads.
 
 ``out_buffer`` splits the doubled clock into wck (an inverter) and wckb (a pass gate matched to
 it), with a cross-coupled pair aligning the complementary edges, and drives the serializer clock
@@ -375,8 +375,10 @@ With k's loads at 60 nm the bench at slow (``signoff sim signoff/sliq.toml trim 
 2026-12-24, schematic, CI's 16 seeds, 1660 CPU s) gives a worst cycle of 48.42% on seed 7, against
 48.24% at 56 nm on the same circuits, and every figure of the other loops is unchanged. Seed 7
 still runs k into its top end, and seed 35, rerun alone (``SLIQ_TRIM_SEEDS=35``), into its bottom
-end at 51.51% (Design failures, Trim bench). The figures of the table above are older and stand
-for 56 nm.
+end at 51.51% (Design failures, Trim bench). At fast the same bench on the 60 nm loads gives
+48.89% (seed 14), 1.14° and 2 seeds with a loop at an end, none of them on k (2019 CPU s, on a
+shared core), against 48.86%, 1.14° and 2 in the CI run of f4cbabe at 56 nm. The figures of the
+table above are older and stand for 56 nm.
 
 The 64-seed sweeps (``make trim-sweep``) are in ``doc/sweeps.rst``. ``SLIQ_TRIM_SEEDS`` also takes
 a list of seeds (``35`` or ``29,35``) to rerun seeds by hand.
