@@ -661,7 +661,7 @@ def closed(seed, folder, first, second):
 
 def seeds():
     """mismatch.SEEDS, the 64 of mismatch.SWEEP_SEEDS with SLIQ_TRIM_SEEDS=sweep (make trim-sweep), or
-    a list of seeds such as SLIQ_TRIM_SEEDS=50,35."""
+    a list of seeds such as SLIQ_TRIM_SEEDS=50,35 or 29,35 for a rerun by hand."""
     chosen = os.environ.get("SLIQ_TRIM_SEEDS", "ci")
     if chosen == "ci":
         return mismatch.SEEDS

@@ -203,3 +203,18 @@ def test_nearest_skips_sensor_modes_far_from_the_bisected_common_mode():
     second = Replayed(2, [("delay180", 1.5), ("wck", -3.0)])
     seed, sensor, write_clock = trim.nearest([first, second])
     assert (seed.seed, sensor, write_clock) == (2, 0, 1)
+
+
+def test_seed_lists(monkeypatch):
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "ci")
+    assert len(trim.seeds()) == 16
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "sweep")
+    assert len(trim.seeds()) == 64
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "35")
+    assert trim.seeds() == (35,)
+    monkeypatch.setenv("SLIQ_TRIM_SEEDS", "29,35")
+    assert trim.seeds() == (29, 35)
+    for wrong in ("", "0", "35,", "a", "3 5"):
+        monkeypatch.setenv("SLIQ_TRIM_SEEDS", wrong)
+        with pytest.raises(ValueError):
+            trim.seeds()
