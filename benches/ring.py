@@ -6,6 +6,7 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -63,6 +64,12 @@ SETTLE = 100e-12
 # Three counted periods a level, for CPU time: every band's frequency read within 0.01% of the
 # four-period figures (typical, ring bench runs of 2026-12-22).
 COUNT_PERIODS = 3
+# A step read for frequency alone counts one period after a skipped one. The first period after
+# a step of band or vctrl ran up to 0.13% off and the second within 0.03% of the settled period,
+# as close as three counted periods with the first, at three quarters of the length (bands 4 to 7
+# at typical, hand runs of this deck, 2026-12-24).
+SKIP_PERIODS = 1
+FREQUENCY_PERIODS = 1
 MARGIN = 0.96
 RETRY_STRETCH = 1.5
 PROBE_PERIODS = 2
@@ -256,10 +263,11 @@ class Run:
     """One transient of the bench and what was measured in each of its vctrl steps."""
 
     def __init__(self, name, band, code, levels, periods, late_enable=False, max_step_ps=MAX_STEP_PS, extra=(),
-                 bank_start=None):
+                 bank_start=None, skip=0, duties=True):
         self.name, self.band, self.code, self.levels = name, band, code, levels
         self.periods, self.late_enable, self.max_step_ps = periods, late_enable, max_step_ps
         self.extra, self.bank_start = tuple(extra), bank_start
+        self.skip, self.duties = skip, duties
 
     def simulate(self, folder, vdd, lengths):
         text, windows = deck(self.name, vdd, self.band, self.code, self.levels, lengths, self.late_enable,
@@ -277,12 +285,14 @@ class Run:
         self.frequency, self.spacing, self.ring_mw, self.tap_mw = [], [], [], []
         self.phase_duty, self.wck_duty, self.wck_split = [], [], []
         for begin, end in windows:
-            edges = rising[(rising >= begin + SETTLE) & (rising <= end)]
+            edges = rising[(rising >= begin + SETTLE) & (rising <= end)][self.skip:]
             if edges.size < self.periods + 1:
                 raise measure.MeasureError(f"{self.name}: {max(edges.size - 1, 0)} periods in a step, "
                                            f"{self.periods} needed")
-            self.frequency.append(measure.frequency(t, taps[0], vdd / 2, edges[0], edges[-1]))
+            self.frequency.append((edges.size - 1) / (edges[-1] - edges[0]))
             self.spacing.append(tuning.spacing_deg(t, taps[0], taps[2], vdd / 2, edges[0], edges[-1]))
+            if not self.duties:
+                continue
             inside = (t >= edges[0]) & (t <= edges[-1])
             self.ring_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vring)"][inside]))
             self.tap_mw.append(-1e3 * vdd * _mean(t[inside], waves["i(vtap)"][inside]))
@@ -384,12 +394,66 @@ def step_for(frequencies):
     return COARSE_STEP_PS if max(frequencies) < COARSE_BELOW else MAX_STEP_PS
 
 
-def lengths_for(frequencies, periods):
-    """Step lengths that settle and then hold the counted periods at the expected frequencies.
+def lengths_for(frequencies, periods, skip=0):
+    """Step lengths that settle, pass the skipped periods and then hold the counted periods at the
+    expected frequencies.
 
     One period more than counted is allowed for where the first edge falls.
     """
-    return [SETTLE + (periods + 1) / (MARGIN * f) for f in frequencies]
+    return [SETTLE + (skip + periods + 1) / (MARGIN * f) for f in frequencies]
+
+
+def band_chains(bands):
+    """The bands in as few chains as their codes allow, each band once, with every band along a
+    chain holding all the bits of the one before it.
+
+    A chain runs as one transient: switching a bit on ties its bank node to ground, while a bit
+    switched off would leave its node floating near 0 V, well above where it settles.
+    """
+    bands = sorted(bands)
+    following = {}
+
+    def extend(band, seen):
+        for later in bands:
+            if later != band and band & ~later == 0 and later not in seen:
+                seen.add(later)
+                before = next((key for key, value in following.items() if value == later), None)
+                if before is None or extend(before, seen):
+                    following[band] = later
+                    return True
+        return False
+
+    for band in bands:
+        extend(band, set())
+    chains = []
+    for band in bands:
+        if band in following.values():
+            continue
+        chain = [band]
+        while chain[-1] in following:
+            chain.append(following[chain[-1]])
+        chains.append(chain)
+    return chains
+
+
+READINGS = ("frequency", "spacing", "ring_mw", "tap_mw", "phase_duty", "wck_duty", "wck_split")
+
+
+def band_view(runs):
+    """{band: what its steps over STAIRCASE read} from runs that step through several bands.
+
+    A band read for frequency alone has only frequency and spacing.
+    """
+    found = {}
+    for run in runs:
+        for index, (band, level) in enumerate(zip(run.band, run.levels)):
+            found.setdefault(band, {})[level] = index, run
+    views = {}
+    for band, levels in found.items():
+        picked = [levels[level] for level in STAIRCASE]
+        views[band] = SimpleNamespace(**{name: [getattr(run, name)[index] for index, run in picked]
+                                         for name in READINGS if all(getattr(run, name) for _, run in picked)})
+    return views
 
 
 # lock search: each try is sized for this share of the frequency expected at the window's middle
@@ -476,15 +540,48 @@ def main():
         bottom = 1 / ((1 - share) / fastest.frequency[0] + share / slowest.frequency[0])
         return [bottom * (1 + (rise - 1) * (level - ends[0]) / (ends[1] - ends[0])) for level in STAIRCASE]
 
-    runs = {run.band: run for run in pool(
-        [(Run(f"band{band}", band, 0, STAIRCASE, COUNT_PERIODS, max_step_ps=step_for(expected(band)),
-              bank_start=BANK_START_V),
-          lengths_for(expected(band), COUNT_PERIODS)) for band in BANDS])}
+    # Duties are read at the channels' bands alone. The bands within one of those the probes'
+    # curves give, and of the band they put nearest 3 GHz, hold COUNT_PERIODS a step, and the others
+    # are read for frequency alone. A lock band that falls outside gets a run of its own.
+    guessed = {band: (volts, expected(band)) for band in BANDS}
+    near = {tuning.lock_point(guessed, target, volts[MIDDLE])[0] for target in CHANNELS.values()}
+    near.add(min(BANDS, key=lambda band: abs(expected(band)[MIDDLE] - 3.0e9)))
+    read_duties = {band + offset for band in near for offset in (-1, 0, 1)} & set(BANDS)
+
+    def band_jobs(chosen, duties, name="bands"):
+        """Chains of the chosen bands (band_chains), those at the coarse step apart, each band over
+        the staircase upward and the next one downward, so vctrl never jumps across the window."""
+        jobs = []
+        for step in (MAX_STEP_PS, COARSE_STEP_PS):
+            for chain in band_chains([band for band in chosen if step_for(expected(band)) == step]):
+                order = [(band, level) for index, band in enumerate(chain)
+                         for level in (STAIRCASE if index % 2 == 0 else STAIRCASE[::-1])]
+                bands, levels = [band for band, _ in order], [level for _, level in order]
+                frequencies = [expected(band)[STAIRCASE.index(level)] for band, level in order]
+                label = name + "_".join(map(str, [""] + chain))
+                if duties:
+                    jobs.append((Run(label, bands, 0, levels, COUNT_PERIODS, max_step_ps=step,
+                                     bank_start=BANK_START_V), lengths_for(frequencies, COUNT_PERIODS)))
+                else:
+                    jobs.append((Run(label, bands, 0, levels, FREQUENCY_PERIODS, max_step_ps=step,
+                                     bank_start=BANK_START_V, skip=SKIP_PERIODS, duties=False),
+                                 lengths_for(frequencies, FREQUENCY_PERIODS, SKIP_PERIODS)))
+        return jobs
+
+    runs = band_view(pool(band_jobs(sorted(read_duties), True) +
+                          band_jobs([band for band in BANDS if band not in read_duties], False)))
     curves = {band: (volts, runs[band].frequency) for band in BANDS}
+    middle = volts[MIDDLE]
+    locks = {channel: tuning.lock_point(curves, target, middle) for channel, target in CHANNELS.items()}
+    trim_band = min(BANDS, key=lambda band: abs(runs[band].frequency[MIDDLE] - 3.0e9))
+    unread = sorted(({band for band, _ in locks.values()} | {trim_band}) - read_duties)
+    if unread:
+        print(f"bands {unread} were read for frequency alone; rerunning them for their duties", file=sys.stderr)
+        for band, view in band_view(pool(band_jobs(unread, True, "duties"))).items():
+            vars(runs[band]).update({name: value for name, value in vars(view).items()
+                                     if name not in ("frequency", "spacing")})
 
     # Trim at the band nearest 3 GHz mid-window, started with the enable raised after the supply.
-    middle = volts[MIDDLE]
-    trim_band = min(BANDS, key=lambda band: abs(runs[band].frequency[MIDDLE] - 3.0e9))
     base = runs[trim_band]
     trims = pool([(Run(f"trim{code:+d}", trim_band, code, [STAIRCASE[MIDDLE]], COUNT_PERIODS, late_enable=True,
                        bank_start=BANK_START_V),
@@ -506,8 +603,7 @@ def main():
         "ring_power_mw": base.ring_mw[MIDDLE],
         "tap_power_mw": base.tap_mw[MIDDLE],
     }
-    for channel, target in CHANNELS.items():
-        band, vctrl = tuning.lock_point(curves, target, middle)
+    for channel, (band, vctrl) in locks.items():
         figures[f"lock_band_n{channel}"] = band
         figures[f"lock_vctrl_n{channel}"] = vctrl
 

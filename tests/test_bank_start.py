@@ -147,8 +147,8 @@ def fake_ring(monkeypatch, tmp_path):
     def simulate(run, folder, vdd, lengths):
         made.append(run)
         levels = run.levels if isinstance(run.levels, list) else [run.levels]
-        scale = 5e9 / (1 + 0.2 * run.band)
-        run.frequency = [scale * (1 + (level - 0.5) * 0.5) for level in levels]
+        bands = run.band if isinstance(run.band, list) else [run.band] * len(levels)
+        run.frequency = [5e9 / (1 + 0.2 * band) * (1 + (level - 0.5) * 0.5) for band, level in zip(bands, levels)]
         run.spacing = [90.0 + 0.01 * run.code] * len(levels)
         run.ring_mw = run.tap_mw = [1.0] * len(levels)
         run.phase_duty = [[0.5] * 4 for _ in levels]
@@ -179,7 +179,9 @@ def test_the_start_mode_row_is_read_on_runs_with_no_initial_condition(monkeypatc
     assert sorted(run.name for run in plain) == ["probe0", "probe15"]
     assert any(run.late_enable for run in plain) and not all(run.late_enable for run in plain)
     assert all(run.bank_start == ring.BANK_START_V for run in made if run not in plain)
-    assert {run.name for run in made} >= {f"band{band}" for band in ring.BANDS} | {"trim-15", "trim+15"}
+    stepped = [run for run in made if isinstance(run.band, list)]
+    assert sorted(band for run in stepped for band in set(run.band)) == list(ring.BANDS)
+    assert {run.name for run in made} >= {"trim-15", "trim+15"}
 
 
 def test_a_probe_out_of_mode_fails_the_start_mode_row(monkeypatch, tmp_path, capsys):
@@ -215,3 +217,25 @@ def test_the_bank_start_follows_the_corner_of_the_run():
                               cwd=root, env=environment, capture_output=True, text=True, check=True)
         found[corner] = float(done.stdout)
     assert found == {"slow": -0.12, "fast": -0.08}
+
+
+def test_a_lock_band_read_for_frequency_alone_is_rerun_for_its_duties(monkeypatch, tmp_path, capsys):
+    made = fake_ring(monkeypatch, tmp_path)
+    simulate = ring.Run.simulate
+
+    def probe15_slow(run, folder, vdd, lengths):
+        simulate(run, folder, vdd, lengths)
+        if run.name == "probe15":
+            run.frequency = [0.3 * f for f in run.frequency]
+        if not run.duties:
+            run.ring_mw = run.tap_mw = run.phase_duty = run.wck_duty = run.wck_split = []
+        return run
+
+    monkeypatch.setattr(ring.Run, "simulate", probe15_slow)
+    ring.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    reread = {band for run in made if run.name.startswith("duties") for band in run.band}
+    locks = {int(float(printed[f"lock_band_n{channel}"])) for channel in ring.CHANNELS}
+    assert reread and reread <= locks | {int(float(printed["trim_band"]))}
+    assert all(run.duties for run in made if run.name.startswith("duties"))
+    assert float(printed["wck_cycle_duty_min_pct"]) == pytest.approx(49.9)
