@@ -446,7 +446,8 @@ def band_view(runs):
     """
     found = {}
     for run in runs:
-        for index, (band, level) in enumerate(zip(run.band, run.levels)):
+        bands = run.band if isinstance(run.band, list) else [run.band] * len(run.levels)
+        for index, (band, level) in enumerate(zip(bands, run.levels)):
             found.setdefault(band, {})[level] = index, run
     views = {}
     for band, levels in found.items():
@@ -541,14 +542,20 @@ def main():
         return [bottom * (1 + (rise - 1) * (level - ends[0]) / (ends[1] - ends[0])) for level in STAIRCASE]
 
     # Duties are read at the channels' bands alone. The bands within one of those the probes'
-    # curves give, and of the band they put nearest 3 GHz, hold COUNT_PERIODS a step, and the others
-    # are read for frequency alone. A lock band that falls outside gets a run of its own.
+    # curves give, and of the band they put nearest 3 GHz, run on their own with COUNT_PERIODS a
+    # step. In chains the write clock's periods split by 5 ps against 0.9 (typical, ring bench
+    # runs of 2026-12-24), since a band step upsets it for longer than SETTLE. The others are read
+    # for frequency alone, in chains. A lock band that falls outside gets a run of its own.
     guessed = {band: (volts, expected(band)) for band in BANDS}
     near = {tuning.lock_point(guessed, target, volts[MIDDLE])[0] for target in CHANNELS.values()}
     near.add(min(BANDS, key=lambda band: abs(expected(band)[MIDDLE] - 3.0e9)))
     read_duties = {band + offset for band in near for offset in (-1, 0, 1)} & set(BANDS)
 
-    def band_jobs(chosen, duties, name="bands"):
+    def duty_jobs(chosen, name="band"):
+        return [(Run(f"{name}{band}", band, 0, STAIRCASE, COUNT_PERIODS, max_step_ps=step_for(expected(band)),
+                     bank_start=BANK_START_V), lengths_for(expected(band), COUNT_PERIODS)) for band in chosen]
+
+    def frequency_jobs(chosen):
         """Chains of the chosen bands (band_chains), those at the coarse step apart, each band over
         the staircase upward and the next one downward, so vctrl never jumps across the window."""
         jobs = []
@@ -558,18 +565,13 @@ def main():
                          for level in (STAIRCASE if index % 2 == 0 else STAIRCASE[::-1])]
                 bands, levels = [band for band, _ in order], [level for _, level in order]
                 frequencies = [expected(band)[STAIRCASE.index(level)] for band, level in order]
-                label = name + "_".join(map(str, [""] + chain))
-                if duties:
-                    jobs.append((Run(label, bands, 0, levels, COUNT_PERIODS, max_step_ps=step,
-                                     bank_start=BANK_START_V), lengths_for(frequencies, COUNT_PERIODS)))
-                else:
-                    jobs.append((Run(label, bands, 0, levels, FREQUENCY_PERIODS, max_step_ps=step,
-                                     bank_start=BANK_START_V, skip=SKIP_PERIODS, duties=False),
-                                 lengths_for(frequencies, FREQUENCY_PERIODS, SKIP_PERIODS)))
+                jobs.append((Run("bands" + "_".join(map(str, [""] + chain)), bands, 0, levels, FREQUENCY_PERIODS,
+                                 max_step_ps=step, bank_start=BANK_START_V, skip=SKIP_PERIODS, duties=False),
+                             lengths_for(frequencies, FREQUENCY_PERIODS, SKIP_PERIODS)))
         return jobs
 
-    runs = band_view(pool(band_jobs(sorted(read_duties), True) +
-                          band_jobs([band for band in BANDS if band not in read_duties], False)))
+    runs = band_view(pool(duty_jobs(sorted(read_duties)) +
+                          frequency_jobs([band for band in BANDS if band not in read_duties])))
     curves = {band: (volts, runs[band].frequency) for band in BANDS}
     middle = volts[MIDDLE]
     locks = {channel: tuning.lock_point(curves, target, middle) for channel, target in CHANNELS.items()}
@@ -577,7 +579,7 @@ def main():
     unread = sorted(({band for band, _ in locks.values()} | {trim_band}) - read_duties)
     if unread:
         print(f"bands {unread} were read for frequency alone; rerunning them for their duties", file=sys.stderr)
-        for band, view in band_view(pool(band_jobs(unread, True, "duties"))).items():
+        for band, view in band_view(pool(duty_jobs(unread, "duties"))).items():
             vars(runs[band]).update({name: value for name, value in vars(view).items()
                                      if name not in ("frequency", "spacing")})
 

@@ -179,8 +179,8 @@ def test_the_start_mode_row_is_read_on_runs_with_no_initial_condition(monkeypatc
     assert sorted(run.name for run in plain) == ["probe0", "probe15"]
     assert any(run.late_enable for run in plain) and not all(run.late_enable for run in plain)
     assert all(run.bank_start == ring.BANK_START_V for run in made if run not in plain)
-    stepped = [run for run in made if isinstance(run.band, list)]
-    assert sorted(band for run in stepped for band in set(run.band)) == list(ring.BANDS)
+    bands = [run for run in made if run.bank_start is not None and not run.name.startswith("trim")]
+    assert sorted(band for run in bands for band in set(np.atleast_1d(run.band))) == list(ring.BANDS)
     assert {run.name for run in made} >= {"trim-15", "trim+15"}
 
 
@@ -234,7 +234,7 @@ def test_a_lock_band_read_for_frequency_alone_is_rerun_for_its_duties(monkeypatc
     monkeypatch.setattr(ring.Run, "simulate", probe15_slow)
     ring.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    reread = {band for run in made if run.name.startswith("duties") for band in run.band}
+    reread = {run.band for run in made if run.name.startswith("duties")}
     locks = {int(float(printed[f"lock_band_n{channel}"])) for channel in ring.CHANNELS}
     assert reread and reread <= locks | {int(float(printed["trim_band"]))}
     assert all(run.duties for run in made if run.name.startswith("duties"))
