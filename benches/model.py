@@ -43,11 +43,9 @@ VMID_GUESS_HZ = {"typical": (4.53e9, 1.51e9), "slow": (3.30e9, 0.907e9), "fast":
 GAIN_BELOW_PER_V = 1.4
 GAIN_ABOVE_PER_V = 0.5
 # Fewer counted periods than the ring bench, for CPU time. The band search resolves one count
-# in 64 (1.6%), so two periods at vmid are plenty. The curves are read as the ring bench reads the
-# bands it takes no duty from, one period after a skipped one (ring.SKIP_PERIODS).
+# in 64 (1.6%), so two periods at vmid are plenty; the curves keep three for the gain.
 VMID_PERIODS = 2
-CURVE_PERIODS = ring.FREQUENCY_PERIODS
-CURVE_SKIP = ring.SKIP_PERIODS
+CURVE_PERIODS = 3
 # The curves set the loop's gain and lock point, so they run at the whole core's own step in the
 # loop bench (STEP_PS there), which reads the ring 0.07% faster than the 5 ps of the runs at vmid.
 CURVE_STEP_PS = 3
@@ -410,17 +408,15 @@ def halves(groups, weight):
     return [part for part in split if part]
 
 
-def merged_run(name, steps, guesses, periods, extra=(), max_step_ps=None, skip=0):
+def merged_run(name, steps, guesses, periods, extra=(), max_step_ps=None):
     """One ring run through steps of (band, trim code, vctrl share), each sized for its guessed frequency.
 
-    The band banks start where they settle, as in the whole core. Each step is read for frequency
-    and spacing after skip periods.
+    The band banks start where they settle, as in the whole core.
     """
     bands, codes, levels = (list(column) for column in zip(*steps))
     step = ring.step_for(guesses) if max_step_ps is None else max_step_ps
-    run = ring.Run(name, bands, codes, levels, periods, max_step_ps=step, extra=extra, bank_start=ring.BANK_START_V,
-                   skip=skip, duties=False)
-    return run, ring.lengths_for(guesses, periods, skip)
+    run = ring.Run(name, bands, codes, levels, periods, max_step_ps=step, extra=extra, bank_start=ring.BANK_START_V)
+    return run, ring.lengths_for(guesses, periods)
 
 
 def channel_bands(band_vmid_hz, channels=CHANNELS):
@@ -437,6 +433,8 @@ def measure_ring(folder, vdd, vmid, corner):
     A run starts the ring once and then steps through several bands, codes and levels, since
     the start takes 0.8 ns of every run. Bands below 2 GHz run at the ring bench's coarse step.
     """
+    if len(TRIM_CODES) != ring.WORKERS:
+        raise MeasureError("one trim code a curve run is needed")
     if corner not in VMID_GUESS_HZ:
         raise MeasureError(f"no step-length guesses for corner {corner}")
     share = vmid / vdd
@@ -460,21 +458,22 @@ def measure_ring(folder, vdd, vmid, corner):
     trim_band = bands[TRIM_CHANNEL]
     volts = [level * vdd for level in CURVE_LEVELS]
     guess = {band: curve_guess(at_vmid[band], vmid, volts) for band in set(bands.values())}
-    # Each trim code has a run of its own on channel 13's band, and the curves run at code 0. A
-    # change of code settles more slowly than a step of band or vctrl: the first curve window
-    # after one read the spacing 1.5 degrees off and the frequency 0.1 to 0.3% off the ring
-    # bench's (typical, model bench runs of 2026-12-24). On the curves the bands alternate rising
-    # and falling through the window, so vctrl never jumps across it.
-    read = {"extra": ("v(ph0)", "v(fb)"), "max_step_ps": CURVE_STEP_PS, "skip": CURVE_SKIP}
-    jobs = [merged_run(f"trim{code:+d}", [(trim_band, code, share)], [at_vmid[trim_band]], CURVE_PERIODS, **read)
-            for code in TRIM_CODES]
-    for index, part in enumerate(halves(sorted(guess), lambda band: sum(1 / f for f in guess[band]))):
-        steps, frequencies = [], []
-        for order, band in enumerate(sorted(part)):
+    # Each run starts with one trim code on channel 13's band, since the spacing takes longer
+    # than the settling time to follow a change of code (0-to-90 spacing 1.5 degrees off in
+    # the first window after it, typical). The bands then alternate rising and falling through
+    # the window, so vctrl never jumps across it.
+    parts = halves(sorted(guess), lambda band: sum(1 / f for f in guess[band]))
+    if len(parts) < len(TRIM_CODES):
+        parts.append([])
+    jobs = []
+    for index, (code, part) in enumerate(zip(TRIM_CODES, parts)):
+        steps, frequencies = [(trim_band, code, share)], [at_vmid[trim_band]]
+        for order, band in enumerate(sorted(part, key=lambda band: band != trim_band)):
             shares = CURVE_LEVELS if order % 2 == 0 else CURVE_LEVELS[::-1]
             steps += [(band, 0, level) for level in shares]
             frequencies += guess[band] if order % 2 == 0 else guess[band][::-1]
-        jobs.append(merged_run(f"curve{index}", steps, frequencies, CURVE_PERIODS, **read))
+        jobs.append(merged_run(f"curve{index}", steps, frequencies, CURVE_PERIODS, extra=("v(ph0)", "v(fb)"),
+                               max_step_ps=CURVE_STEP_PS))
     runs = pool(folder, vdd, jobs)
 
     found, spacing = {}, {}

@@ -255,19 +255,24 @@ period shift of those trims at slow fell from 0.066% to 0.013% a code. The sweep
 13's band, band 0 at slow, and from 0 V its banks leaked down through the sweep, which the figure
 read as the trims' load. The figures are in Design failures, Loop model and model bench.
 
-The bands run in chains, one transient a chain, along which band bits only turn on
-(``band_chains()``). A bit switched on ties its bank node to ground within picoseconds, while a bit
-switched off would leave its node floating near 0 V, well above where it settles. Six chains hold
-the 16 codes (0, 1, 3, 7, 15 is one), and the bands at the coarse step run in chains of their own.
-Each band climbs the staircase and the next one descends it, so vctrl never jumps across the
-window. Duties are read at the channels' bands alone, so only the bands within one code of those
-that the probes' curves predict, and of the band they put nearest 3 GHz, count three periods a
-level. The others are read for frequency alone, over one period after a skipped one. A lock band
-outside the predicted ones gets a run of its own for its duties. The first period after a step of
+Duties are read at the channels' bands alone, so only the bands within one code of those that the
+probes' curves predict, and of the band they put nearest 3 GHz, run as before, one to a run with
+three counted periods a level. A lock band outside the predicted ones gets such a run of its own.
+The other bands are read for frequency alone, in chains, one transient a chain, along which band
+bits only turn on (``band_chains()``). A bit switched on ties its bank node to ground within
+picoseconds, while a bit switched off would leave its node floating near 0 V, well above where it
+settles. Six chains hold the 16 codes (0, 1, 3, 7, 15 is one), and the bands at the coarse step
+run in chains of their own. Each band climbs the staircase and the next one descends it, so vctrl
+never jumps across the window. A band step upsets the write clock for longer than the settling
+time, which is why the duty bands are not chained: a first version that chained them read the
+write clock's consecutive periods 5.0 ps apart where single runs read 0.87 ps (typical,
+``signoff sim signoff/sliq.toml ring --corner typical``, 2026-12-24). In the
+chains each level is read over one period after a skipped one. The first period after a step of
 band or vctrl ran up to 0.13% off the settled period and the second within 0.03% (bands 4 to 7 at
 typical, hand runs of the bench's deck, 2026-12-24). Three counted periods with the first read
-within 0.033% of it there, and one after a skipped one within 0.029%, in one period less. At typical the probes put the channels on bands 3 to 6, so bands
-2 to 7 count three periods, in three chains, and the other ten run in four.
+within 0.033% of it there, and one after a skipped one within 0.029%, in one period less. At
+typical the probes put the channels on bands 3 to 6, so bands 2 to 7 run one to a run, and the
+other ten in four chains.
 
 ``duty_detector`` has two 2 ns averager sections on each of wck, wckb, pa and pb (10 kΩ and 200 fF
 on the write clock, 50 kΩ and 40 fF on the sensor, whose drivers would otherwise sag into the
@@ -745,10 +750,9 @@ the same decks, the pump's UP and DN currents at 0.1 to 0.9 vdd with the bias ge
 amplifier, R, C1 and C2 from an AC run of the filter with the pump, bias and the ring's four tuning
 gates on vctrl (a known network in the same run checks the solver to 1%), the PFD's reset overlap
 in the pump bench's deck, and the preset's time constant. A ring run starts the ring once and steps
-through several bands and levels. It reads each step as the ring bench reads the bands it takes
-no duty from, one period after a skipped one. At vmid that takes as long as the two counted
-periods it replaced and reads closer, and on the curves three quarters as long as the three it
-replaced. Every ring run starts the band banks'
+through several bands and levels. It counts two periods a step at vmid and three on the curves,
+which is enough for the band search (one count in 64 is 1.6%) and cost 150 CPU seconds a corner
+against 215 with the ring bench's four periods (2026-12-22). Every ring run starts the band banks'
 floating nodes where they settle in the core (``ring.BANK_START_V``, -0.12 V at every corner in the
 runs quoted here and since 2026-12-23 -0.10 V at typical and -0.08 V at fast, not rerun), and the
 channels' curves run at the core runs' 3 ps step, so that the model's ring is the whole core's (the loop bench's fit, above). It

@@ -184,6 +184,14 @@ slow band 15, frequencies within 0.12%). The last runs cost 460, 512 and 519 CPU
 slow and fast on a machine shared with other benches, which moves the figure by up to 40% from run
 to run.
 
+**Chaining the duty bands split the write clock's periods by 5 ps.** To save the start of every
+run, a first version of the restructured ring bench stepped every band through chains of bands in
+one transient each, the channels' bands included. The band step upsets the write clock for longer
+than the 100 ps settling time, and the worst split of consecutive write-clock periods read 5.02 ps
+against 0.87 ps, with the lowest single cycle at 49.23% against 49.80% (typical, ``signoff sim
+signoff/sliq.toml ring --corner typical``, 2026-12-24). The bands that carry duties now run one to a
+run as before, and only the bands read for frequency alone are chained.
+
 Doubler and output buffer
 -------------------------
 
@@ -697,6 +705,28 @@ pre-run's relaxation window would hold the pump's leak if a feedback edge fell b
 clearing edge and the step (none did at the three corners of that run, whose first edges after
 1 ns came at 2.47, 2.36 and 2.87 ns); the bench now stops if one does. The doubler's trim sweep
 now also stops if an edge it reads leaves out_buffer after the next code is applied.
+
+**The model bench reads a curve point in the settling of a trim code change.** Each curve run
+begins with channel 13's band at one trim code and then steps to code 0 for the curves. The
+frequency follows a change of code more slowly than a step of band or vctrl, and the first curve
+window after it read band 3 at 0.3 vdd 0.15% below the ring bench's figure and band 5 at 0.3 vdd
+0.18% above, where the curves' 3 ps step alone reads about 0.07% above the ring bench's 5 ps
+(typical, ``signoff sim signoff/sliq.toml model --corner typical`` and ``ring --corner typical``,
+2026-12-24). A version with the trim codes in short runs of their own, and the curves read over
+one period after a skipped one, put those points within 0.03% of the ring bench's and took 11 to
+14% fewer time steps, but it moved the model's figures (next entry), so it was not kept.
+
+**The model's band search sits on ties at typical and slow.** With the curves read as above and
+the vmid runs as before, the cold start of channel 10 at typical kept band 7 instead of 6 (band 6 at
+2.60 GHz and band 7 at 2.42 GHz weigh nearly alike against 2.5 GHz), which moved the row's
+bandwidth from 8.16 MHz at channel 12 to 7.03 MHz at channel 10 and the lowest phase margin from
+64.9° to 64.6°. At slow channel 12 needed one more search trial, and the worst lock time went from
+2.04 to 2.17 µs with the calibration times 0.128 µs longer (``signoff sim signoff/sliq.toml model
+--corner slow``, 2026-12-24). Every curve point of those runs moved by less than 0.06% apart from
+the ones above, so these figures turn on changes of that size in the ring's curves, and a bench
+reading that is only as close as the one before cannot hold them. No fix is made. Reading the
+vmid runs over one period after a skipped one put every band within 0.055% of the ring bench's
+figure at the same step, against 0.14% with two counted periods, and flips the same tie.
 
 Logic
 -----

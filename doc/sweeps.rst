@@ -27,8 +27,8 @@ Loop at the end channels
 In CI the loop bench runs one channel a corner, from the table ``CHANNEL_BAND`` in
 ``benches/loop.py``. ``SLIQ_LOOP_CHANNEL`` (10 to 13) runs another channel, and the bench then
 measures the band for it at the corner as the model bench does: vmid from the bias generator's
-operating point, the ring bench's deck on all 16 bands at vmid (one period a band after a skipped
-one), and the band whose frequency there is nearest N times 250 MHz. That is the band the model's band
+operating point, the ring bench's deck on all 16 bands at vmid (two counted periods a band), and
+the band whose frequency there is nearest N times 250 MHz. That is the band the model's band
 search kept at every channel and corner in ``make model-params`` of 2026-12-22, since the search
 runs at vmid and its last trial keeps the nearer count of two adjacent bands. The band runs cost
 51 to 116 CPU seconds. At typical the step lengths, which the model bench sizes from the
