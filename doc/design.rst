@@ -992,6 +992,50 @@ flow   552    ``signoff sim signoff/sliq.toml flow --out /tmp/flow_runs/run1``, 
 Two thirds of it is the detailed router (355 s) and another 61 s global routing. It takes the
 spec check to about 238 CPU minutes.
 
+The ring and model benches were profiled deck by deck against their shares of 350 and 150 CPU
+seconds a corner, with ``taskset -c 3 signoff sim signoff/sliq.toml ring --corner typical`` (and
+``model``, and both at slow), before and after the ring bench's change (Ring oscillator above), on
+core 3 of this machine while other work of the day shared it, 2026-12-24, schematic blocks. Nearly
+every time step of either bench runs at its largest step, and every step costs 25 to 30 ms of CPU
+at typical (4.2 Newton iterations, 92% of it in the device models). About 0.3 s of an ngspice
+process goes to loading, and looser absolute tolerances left the iterations as they were. The count of largest
+steps is therefore the cost, and the CPU seconds move by up to 15% with the load on the core (the
+model bench's runs at vmid, the same decks in both runs at typical, took 132 and 153 s):
+
+=========  =======  ==============  ===============  ==============  ===============
+Bench      Corner   Steps, before   Steps, after     CPU s, before   CPU s, after
+=========  =======  ==============  ===============  ==============  ===============
+ring       typical  31685           28608            831             841
+ring       slow     32960           29330            862             770
+model      typical  16402           (not changed)    465
+model      slow     14229           (not changed)    421
+=========  =======  ==============  ===============  ==============  ===============
+
+The ring bench's steps fell by 9.7% at typical and 11.0% at slow, all of it in the band runs
+(17507 to 14430 at typical). Its two trim sweeps take 11240 steps at a 2 ps largest step, 35 to
+40% of the bench, and its 48 band windows take what their figures need: a settling, a period
+for where the first edge falls and the counted periods. The share of 350 s is not met, and the
+bench would need to read fewer periods or take coarser steps to meet it, which moves figures
+beyond the tolerances below. The model bench is as before, since a closer reading of its curves
+moved its band search off ties (Design failures, Loop model and model bench).
+
+The ring bench's printed figures were held to these tolerances against the run before the change:
+
+==============================================================  ==========  ============  ============
+Figures                                                         Tolerance   Largest       Largest
+                                                                            change,       change,
+                                                                            typical       slow
+==============================================================  ==========  ============  ============
+f_low_ghz, f_high_ghz                                           0.05%       0.032%        0.012%
+overlap_pct                                                     0.1 points  0.046 points  0
+lock vctrl, duties, write-clock cycles, trims, sweeps, power    equal       0             0
+==============================================================  ==========  ============  ============
+
+The figures read on the bands that carry duties come from the same decks as before and are equal
+to the last digit. The tuning curve of a band read for frequency alone moved by up to 0.076% (band
+15 at 0.5 vdd, typical) and 0.078% (band 14 at 0.7 vdd, slow), where the run before read the first
+period after the step.
+
 The one-run form, cut to the settling plus 30 held cycles (``priced_cpu_s`` of the runs above),
 would cost 2500 CPU seconds at typical (a 407 ns main run), 2114 at slow (363 ns) and 2651 at fast
 (443 ns). Every corner is past the specification's 30 minutes, so the two-run form serves in CI at
