@@ -440,7 +440,7 @@ READINGS = ("frequency", "spacing", "ring_mw", "tap_mw", "phase_duty", "wck_duty
 
 
 def band_view(runs):
-    """{band: what its steps over STAIRCASE read} from runs that step through several bands.
+    """{band: what its steps over STAIRCASE read} from runs of one band or of several.
 
     A band read for frequency alone has only frequency and spacing.
     """
