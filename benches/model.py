@@ -468,7 +468,13 @@ def measure_ring(folder, vdd, vmid, corner):
     jobs = []
     for index, (code, part) in enumerate(zip(TRIM_CODES, parts)):
         steps, frequencies = [(trim_band, code, share)], [at_vmid[trim_band]]
-        for order, band in enumerate(sorted(part, key=lambda band: band != trim_band)):
+        ordered = sorted(part, key=lambda band: band != trim_band)
+        # The ring's frequency follows the code's return to 0 more slowly than a step of band
+        # or vctrl, so the first curve point is read twice and the second reading is kept.
+        if ordered:
+            steps.append((ordered[0], 0, CURVE_LEVELS[0]))
+            frequencies.append(guess[ordered[0]][0])
+        for order, band in enumerate(ordered):
             shares = CURVE_LEVELS if order % 2 == 0 else CURVE_LEVELS[::-1]
             steps += [(band, 0, level) for level in shares]
             frequencies += guess[band] if order % 2 == 0 else guess[band][::-1]

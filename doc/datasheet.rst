@@ -306,8 +306,8 @@ Calibration time
 ~~~~~~~~~~~~~~~~
 
 The calibration runs in reference cycles, so its time is the same at every corner wherever the
-nulls are the same. At fast the worst channel's band search takes one trial more, which adds
-0.13 µs to the time from ENABLE.
+nulls are the same. At slow and fast the worst channel's band search takes one trial more, which
+adds 0.13 µs to the time from ENABLE.
 
 ================================  ===================  ==========================================================
 Figure                            Time (µs)            Source (run)

@@ -841,16 +841,18 @@ Beside the lock time it prints the calibration time, from the ENABLE write to
 TRIM_DONE, for two parts: every null at code 0 with no offset (``calibration_us_zero``), and the
 longest calibration of a part that still calibrates (``calibration_us_edge``), with the comparator's
 offset at its 9 mV limit of either sign and every null placed so that one order settles a code
-inside the end of its word's range. On the runs of ``make model-params`` below these were 3.64
-and 14.39 µs on the worst channels at typical and slow and 3.77 and 14.52 µs at fast. The
-calibration runs in reference cycles and adds the same 1.6 µs and 12.35 µs to the lock time
-everywhere, and fast's worst channel locks one band-search trial later (2.17 µs against 2.04).
+inside the end of its word's range. On the runs below these were 3.64 and 14.39 µs on the
+worst channel at typical and 3.77 and 14.52 µs at slow and fast. The calibration runs in
+reference cycles and adds the same 1.6 µs and 12.35 µs to the lock time everywhere, and the
+worst channels at slow and fast lock one band-search trial later (2.17 µs against 2.04).
 
 ``make model-params`` runs the bench at the three corners and copies each parameter file to
 ``verif/params/<corner>.json`` for the logic bench. The files are generated and name their
-generator in ``generated_by``. From that run (2026-12-24, schematic blocks, model figures, with the band banks
-started where they settle at each corner and the curves run at 3 ps; the three corners side by
-side):
+generator in ``generated_by``. The files now in ``verif/params`` come from ``signoff sim
+signoff/sliq.toml model`` at each corner (2026-12-24, schematic blocks, model figures, with the
+band banks started where they settle, the curves run at 3 ps and the first curve point of each
+run read after the trim code's return has settled; the three corners side by side), which is
+what ``make model-params`` runs:
 
 =====================================  =============  =============  =============
 Figure                                 Typical        Slow           Fast
@@ -864,20 +866,20 @@ divider delay (ps)                     29.8           40.6           22.2
 PFD overlap (ps)                       37.8           50.5           27.4
 preset time constant (ns)              36.5           55.2           22.7
 trim step (degrees a code)             0.571          0.564          0.578
-bands of channels 10, 11, 12, 13       6, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
-lock time, worst channel (µs)          2.04           2.04           2.17
-calibration, nulls at 0 / edge (µs)    3.64, 14.39    3.64, 14.39    3.77, 14.52
-bandwidth, each channel (MHz)          8.2 to 8.4     5.7 to 6.9     8.2 to 9.8
-phase margin, lowest (°)               64.9           64.9           62.2
-window ends: bandwidth (MHz)           5.2 to 6.0     4.2 to 5.3     5.8 to 6.9
-window ends: phase margin (°)          62.5 to 63.8   64.1 to 65.1   57.4 to 60.1
-CPU (s)                                467            375            455
+bands of channels 10, 11, 12, 13       7, 5, 4, 3     2, 1, 1, 0     15, 14, 12, 10
+lock time, worst channel (µs)          2.04           2.17           2.17
+calibration, nulls at 0 / edge (µs)    3.64, 14.39    3.77, 14.52    3.77, 14.52
+bandwidth, each channel (MHz)          7.1 to 8.2     5.7 to 6.9     8.2 to 9.8
+phase margin, lowest (°)               64.6           64.9           62.2
+window ends: bandwidth (MHz)           5.1 to 5.8     4.2 to 5.2     5.7 to 6.9
+window ends: phase margin (°)          62.4 to 63.5   64.1 to 65.0   57.3 to 60.2
+CPU (s)                                510            434            495
 =====================================  =============  =============  =============
 
 The bands are the ones the model's band search kept, and every channel locks without a retry. The
 lock time is set by the logic's own counts (100 cycles of preset, 212 or 281 of search, then four
-32-cycle windows). The worst channel takes 510 cycles (2.04 µs) at typical and slow and 542
-(2.17 µs, channel 12) at fast, and the channels whose search needs no final trial 441 or 473. The loop pulls in from the band search's
+32-cycle windows). The worst channel takes 510 cycles (2.04 µs) at typical and 542 (2.17 µs,
+channel 12) at slow and fast, and the channels whose search needs no final trial 441 or 473. The loop pulls in from the band search's
 residual within the first lock window or the second. Slow channel 13 ends on band 0 and fast
 channel 10 on band 15, the end bands of review case 17, and both lock. The lowest bandwidth, 4.2 MHz
 with Kvco at the top of the window at slow, is near the 4 MHz limit, but the loop never sits there:

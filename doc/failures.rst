@@ -836,9 +836,17 @@ bandwidth from 8.16 MHz at channel 12 to 7.03 MHz at channel 10 and the lowest p
 2.04 to 2.17 µs with the calibration times 0.128 µs longer (``signoff sim signoff/sliq.toml model
 --corner slow``, 2026-12-24). Every curve point of those runs moved by less than 0.06% apart from
 the ones above, so these figures turn on changes of that size in the ring's curves, and a bench
-reading that is only as close as the one before cannot hold them. No fix is made. Reading the
+reading that is only as close as the one before cannot hold them. Reading the
 vmid runs over one period after a skipped one put every band within 0.055% of the ring bench's
 figure at the same step, against 0.14% with two counted periods, and flips the same tie.
+
+The first curve point of each run is now read twice and the second reading kept, and the rest of
+the curve runs stay as they were. With it the model bench (``signoff sim signoff/sliq.toml model``
+at the three corners, 2026-12-24, schematic, whose parameter files are now ``verif/params``) printed lock times of 2.04, 2.168 and 2.168 us, bandwidth
+7.05, 5.66 and 8.20 MHz and phase margin 64.6, 64.9 and 62.2 degrees at typical, slow and fast.
+Channel 10 at typical now takes band 7, as the runs above found, and the driver test that
+changes from channel 13 to 10 locks on band 6, so its check against the cold start's band is a
+listed miss (``driver_channel_tie`` in ``signoff/pending``).
 
 Logic
 -----

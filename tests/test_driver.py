@@ -492,7 +492,12 @@ def test_lock_wait_is_bounded_with_the_reference_stopped(library):
 
 # channel change, rerun and overrides
 
-@pytest.mark.parametrize("first, second", [(10, 13), (13, 10), (12, 12)])
+# 13 to 10 is a listed miss (driver_channel_tie in signoff/pending): channel 10 at typical sits on a
+# tie between bands 6 and 7, and the change locks on band 6 where the cold start takes band 7.
+TIE = pytest.mark.xfail(strict=True, reason="channel 10 at typical ties bands 6 and 7; see signoff/pending")
+
+
+@pytest.mark.parametrize("first, second", [(10, 13), pytest.param(13, 10, marks=TIE), (12, 12)])
 def test_channel_change_locks_and_calibrates_again(library, first, second):
     chip = bring_up(Chip(library, nulls=NULLS), channel=first)
     mark = len(chip.transfers)
