@@ -35,23 +35,28 @@ COARSE_BELOW = 2.0e9
 # The band bank's capacitors hang on floating nodes behind their off switches. From 0 V these
 # come down by leakage alone, still after 40 ns at typical, and the ring runs up to 0.5% fast
 # meanwhile (band 0). Decks that must read the ring as it runs in the whole core start them where
-# they settle, which moves with the corner's leakage. From these values band 0 at vctrl 0.5 vdd
-# held its frequency within 0.02% over 30 ns, and starts 0.01 to 0.04 V off drifted toward them at
-# typical and fast (hand runs of the ring deck on bands 0 and 4, 2026-12-23).
-# The settled point moves with leakage and so with temperature: a run at another temperature (a
-# crossing of the ranges) has no value here and stops.
-BANK_SETTLE_V = {("typical", 25.0): -0.10, ("slow", 125.0): -0.12, ("fast", -40.0): -0.08}
+# they settle, which moves with leakage and so with temperature, and a little with the supply.
+# From these values band 0 at vctrl 0.5 vdd held its frequency within 0.02% over 30 ns (hand runs
+# of the ring deck, 2026-12-23 at the three corners and 2026-12-24 at the two crossings that move
+# the temperature). A run at any other temperature or supply has no value here and stops.
+BANK_SETTLE_V = {
+    ("typical", 25.0, 0.7): -0.10,
+    ("slow", 125.0, 0.665): -0.12,
+    ("fast", -40.0, 0.735): -0.08,
+    ("slow", -40.0, 0.665): -0.07,
+    ("fast", 125.0, 0.665): -0.12,
+}
 
 
-def bank_start(corner, temp):
-    key = (corner, float(temp))
+def bank_start(corner, temp, vdd):
+    key = (corner, float(temp), round(float(vdd), 4))
     if key not in BANK_SETTLE_V:
-        raise ValueError(f"no band bank start is known for corner {corner!r} at {temp} C")
+        raise ValueError(f"no band bank start is known for corner {corner!r} at {temp} C and {vdd} V")
     return BANK_SETTLE_V[key]
 
 
-# benches run under signoff, which names the corner and its temperature
-BANK_START_V = (bank_start(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"])
+# benches run under signoff, which names the corner, its temperature and its supply
+BANK_START_V = (bank_start(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_VDD"])
                 if "SIGNOFF_CORNER" in os.environ else None)
 
 RAMP = 100e-12

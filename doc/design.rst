@@ -450,7 +450,8 @@ with a fit, and both forms of the loop start from the vctrl that the fit gives.
    core runs' 3 ps step and starts the band banks' floating nodes where they settle, as the core
    runs do, so that it reads the ring as the whole core runs it (``doc/failures.rst``, Loop model
    and model bench). That start is -0.10 V at typical, -0.12 V at slow and -0.08 V at fast
-   (``ring.BANK_START_V``). The loop runs quoted in this section started the banks at -0.12 V at
+   (``ring.BANK_START_V``), and -0.07 V at slow_cold and -0.12 V at fast_hot_low
+   (``doc/crossings.rst``). The loop runs quoted in this section started the banks at -0.12 V at
    every corner and have not been rerun with the starts by corner.
 
 The whole core on transistors costs more than 30 CPU minutes a corner (see CPU cost below), so CI

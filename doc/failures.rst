@@ -802,3 +802,40 @@ The bisection now reads at 500 ps, 450 ps after the edge, and fails a step whose
 switching.
 At typical and slow the thresholds are the same at 250 ps, 500 ps and 1 ns (seeds 1 and 12, by
 hand). The same early read had stopped the 64-seed trim sweep at slow, which now runs through.
+
+**The crossings that move the temperature had no band bank start.** The start was known at each
+corner's own temperature only, so the benches that use it stopped at slow_cold and fast_hot_low
+(``make crossings``). We measured it there the way the corners' values were found, with hand runs
+of the ring bench's deck (``ring.deck``, band 0, vctrl held at 0.5 vdd, 5 ps, 30.8 ns, schematic,
+doubled wire loads, 2026-12-24), read over 2 ns windows:
+
+=========================  =========  ===========  ===========  ===============
+Process, vdd, temperature, Start (V)  1 to 3 ns    9 to 11 ns   28.6 to 30.6 ns
+cscale                                (GHz)        (GHz)        (GHz)
+=========================  =========  ===========  ===========  ===============
+ss, 0.665 V, -40 °C, 1.2   -0.12      3.86419      3.86484      3.86621
+ss, 0.665 V, -40 °C, 1.2   -0.10      3.86933      3.86956      3.87010
+ss, 0.665 V, -40 °C, 1.2   -0.08      3.87450      3.87457      3.87468
+ss, 0.665 V, -40 °C, 1.2   -0.07      3.87713      3.87712      3.87715
+ss, 0.665 V, -40 °C, 1.2   -0.06      3.87970      3.87967      3.87963
+ff, 0.665 V, 125 °C, 0.8   -0.14      4.65783      4.65806      4.65810
+ff, 0.665 V, 125 °C, 0.8   -0.12      4.65820      4.65806      4.65810
+ff, 0.665 V, 125 °C, 0.8   -0.10      4.65876      4.65805      4.65809
+ff, 0.665 V, 125 °C, 0.8   -0.08      4.65954      4.65803      4.65806
+ff, 0.735 V, 125 °C, 0.8   -0.12      5.20211      5.20158      5.20154
+ff, 0.735 V, 125 °C, 0.8   -0.08      5.20383      5.20155      5.20157
+ff, 0.735 V, -40 °C, 1.2   -0.08      6.07256      6.07244      6.07260
+=========================  =========  ===========  ===========  ===============
+
+At slow_cold the leakage is least and the banks hardly move in 30 ns, so the start sets the ring's
+frequency for the whole run. From -0.12 V the ring speeds up by 0.05%, and from -0.07 V it holds
+within 0.001%. At fast_hot_low the leakage is large and every start from -0.14 to -0.08 V reaches
+the same frequency within 9 ns. There -0.12 V reads the first 2 ns within 0.003% of it. At the
+fast corner's supply and 125 °C the same start reads 0.011% fast in the first 2 ns and -0.08 V
+0.044%, which puts the settled start about 0.01 V lower. The supply moves it far less than the
+temperature does, but it moves it, so ``ring.BANK_SETTLE_V`` is now keyed on corner, temperature
+and supply. It holds -0.07 V at slow_cold and -0.12 V at fast_hot_low, and any other combination
+stops the bench. The last row, at fast_passive_high's conditions, shows the fast corner's -0.08 V
+holding within 0.001% at cscale 1.2 against the corner's 0.8, so the passive crossings keep their
+corners' values. cscale was not tried at slow, where the banks settle within a few nanoseconds
+at 125 °C. The twelve hand runs cost 1825 CPU seconds, one ngspice process at a time.

@@ -15,9 +15,9 @@ VDD = 0.7
 
 @pytest.fixture(autouse=True)
 def typical_bank_start(monkeypatch):
-    # the benches take the start from signoff's corner and temperature, which a unit test lacks
-    monkeypatch.setattr(ring, "BANK_START_V", ring.bank_start("typical", 25))
-    monkeypatch.setattr(loop, "BANK_START_V", ring.bank_start("typical", 25))
+    # the benches take the start from signoff's corner, temperature and supply, which a unit test lacks
+    monkeypatch.setattr(ring, "BANK_START_V", ring.bank_start("typical", 25, 0.7))
+    monkeypatch.setattr(loop, "BANK_START_V", ring.bank_start("typical", 25, 0.7))
 
 
 @pytest.fixture
@@ -198,20 +198,36 @@ def test_a_probe_out_of_mode_fails_the_start_mode_row(monkeypatch, tmp_path, cap
 
 
 def test_each_corner_has_its_own_bank_start():
-    starts = [ring.bank_start(corner, temp) for corner, temp in (("typical", 25), ("slow", 125), ("fast", -40))]
+    starts = [ring.bank_start(corner, temp, vdd)
+              for corner, temp, vdd in (("typical", 25, 0.7), ("slow", 125, 0.665), ("fast", -40, 0.735))]
     assert starts == [-0.10, -0.12, -0.08]
     with pytest.raises(ValueError):
-        ring.bank_start("slow_cold", 125)
+        ring.bank_start("slow_cold", 125, 0.665)
     with pytest.raises(ValueError):
-        ring.bank_start("slow", -40)
+        ring.bank_start("typical", -40, 0.7)
+
+
+def test_the_crossings_that_move_the_temperature_have_their_own_bank_start():
+    assert ring.bank_start("slow", -40, 0.665) == -0.07
+    assert ring.bank_start("fast", 125, 0.665) == -0.12
+
+
+def test_an_unmeasured_supply_stops_the_bank_start():
+    with pytest.raises(ValueError):
+        ring.bank_start("fast", 125, 0.735)
+    with pytest.raises(ValueError):
+        ring.bank_start("slow", -40, 0.735)
+    with pytest.raises(ValueError):
+        ring.bank_start("typical", 25, 0.665)
 
 
 def test_the_bank_start_follows_the_corner_of_the_run():
     root = Path(__file__).resolve().parent.parent
     found = {}
-    for corner, temp in (("slow", "125"), ("fast", "-40")):
-        environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp)
+    for name, corner, temp, vdd in (("slow", "slow", "125", "0.665"), ("fast", "fast", "-40", "0.735"),
+                                    ("fast_hot_low", "fast", "125.0", "0.665")):
+        environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_TEMP=temp, SIGNOFF_VDD=vdd)
         done = subprocess.run([sys.executable, "-c", "from benches import ring; print(ring.BANK_START_V)"],
                               cwd=root, env=environment, capture_output=True, text=True, check=True)
-        found[corner] = float(done.stdout)
-    assert found == {"slow": -0.12, "fast": -0.08}
+        found[name] = float(done.stdout)
+    assert found == {"slow": -0.12, "fast": -0.08, "fast_hot_low": -0.12}
