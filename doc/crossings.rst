@@ -89,10 +89,42 @@ on the band that reaches it, and every lock point above lies between 0.39 and 0.
 Results
 -------
 
-The tables below come from ``sliq/crossings.py`` (``make crossings``) and hold every row that each
-bench judges, with signoff's verdict.
+The doubler, ring, trim and loop benches start the band banks' floating nodes where they settle.
+That start moves with temperature, so these benches stopped at slow_cold and fast_hot_low until it
+was measured there, -0.07 V and -0.12 V (``doc/failures.rst``, Crossings). They were rerun at
+those two crossings on 2026-12-24, one at a time on one core, each with its make target under
+``taskset -c 7`` (for example ``make crossing.slow_cold.ring``). The folders of the other runs
+were not at hand, so the table was written by ``python3 -m sliq.crossings build/signoff
+doc/crossings_table.rst`` with a ``--not-run`` reason for each run that was not repeated, and their
+figures stand in the runs of 2026-12-23 below. The tables hold every row that each bench judges,
+with signoff's verdict.
 
 .. include:: crossings_table.rst
+
+The doubler and ring benches at both crossings miss three rows that every named corner meets,
+all on the calibration's trims (figures in parentheses from the whole ``.ci/run`` on a clean clone
+of f4cbabe, 2026-12-24, schematic):
+
+- wck_trim_range_high reads 1.983% at slow_cold against at least 2 (2.352% at slow), where the
+  steps of k are 0.124 to 0.140%.
+- tap_delay_monotonic reads 0 at slow_cold, where one carry of ph180's delay trim steps back by
+  0.399 ps.
+- tap_delay_step reads 0.249 ps at fast_hot_low against at most 0.2 (0.171 ps at slow).
+
+They stand in ``doc/failures.rst`` (Crossings) with what is known of them, and no trim was
+changed. Every other row of the two benches holds. As in the runs of 2026-12-23 the doubler ran
+13% fast at slow_cold and 25% slow at fast_hot_low at its table's points, and its search found
+the ring bench's own lock bands for channels 10 and 13 (3 and 1 at slow_cold, 9 and 5 at
+fast_hot_low). The loop bench at slow_cold met every row, with model_agreement at 5.05% against
+14.03% in its run of 2026-12-23, and lock_corners at 53 cycles.
+
+Runs of 2026-12-23
+------------------
+
+These runs came before the calibration's five loops were added to the benches and before the
+benches started the band banks where they settle.
+
+.. include:: crossings_table_2026-12-23.rst
 
 Every row of the divider, doubler, ring, pump and loop benches holds at every crossing. The
 figures in parentheses below come from the whole run with doubled wire loads at the named corners
@@ -139,7 +171,7 @@ bench's own, the same that stopped the first 64-seed sweep at slow (``doc/sweeps
 a corner. The bench now reads at 500 ps and fails a step whose latch is still switching, and
 ``make crossing.slow_cold.trim`` was rerun with it (2026-12-23, schematic, doubled wire loads):
 every step resolved, duty_cycle held at 48.70% and quadrature read 4.36°, the figures in the
-table above.
+table of 2026-12-23 above.
 
 Not run
 -------
@@ -152,11 +184,21 @@ Not run
   are judged at typical only in CI and are shown at the crossings for reference.
 - The one-run loop (``make lock-full``), about an hour of CPU a run. The crossings run the two-run
   form that CI runs.
+- With the measured bank start, the trim bench at slow_cold and fast_hot_low (about 30 CPU
+  minutes a run) and the loop bench at fast_hot_low were not run for want of time. Their runs of
+  2026-12-23 stand in the second table.
+- The divider, FO4 and pump benches, which do not start the band banks, were not rerun at
+  slow_cold and fast_hot_low, and no bench was rerun at the passive crossings.
 
 CPU time
 --------
 
-The runs kept to two ngspice processes at a time (two of the one-process benches side by side,
+The runs of 2026-12-24 went one at a time on one core, with the two ngspice processes of a run
+sharing it. The doubler took 617 and 697 CPU seconds at slow_cold and fast_hot_low, four times its
+runs of 2026-12-23, which had no sweep of the write clock's duty trim, the ring 1004 and 856, and the
+loop 1119 at slow_cold. The twelve hand runs that found the bank start took 1825 CPU seconds.
+
+The runs of 2026-12-23 kept to two ngspice processes at a time (two of the one-process benches side by side,
 or one ring, pump or trim run alone) on a machine that also ran two whole sign-off runs. The CPU column of each table is the whole ``signoff sim``
 command's, and those runs took 134 CPU minutes, of which the four loop runs took 57. About 17
 CPU minutes more went into runs that were repeated (the doubler's four first runs, refused by its

@@ -114,7 +114,11 @@ fast       ff       0.735        −40 °C       0.8
 
 Four further crossings of these ranges (slow and cold, fast and hot at the low supply, and the
 passives against the process) were run once outside CI with each block's shortest bench, before
-the calibration's five loops were added (Crossings of the ranges).
+the calibration's five loops were added. At slow and cold and at fast and hot the doubler and
+ring benches were rerun on 2026-12-24 with the band banks started where they settle there, and
+the loop bench at slow and cold. Three rows of the calibration's trims are missed there
+(wck_trim_range_high and tap_delay_monotonic at slow and cold, tap_delay_step at fast and hot),
+as Crossings of the ranges records.
 
 Frequency plan
 --------------

@@ -809,23 +809,23 @@ corner's own temperature only, so the benches that use it stopped at slow_cold a
 of the ring bench's deck (``ring.deck``, band 0, vctrl held at 0.5 vdd, 5 ps, 30.8 ns, schematic,
 doubled wire loads, 2026-12-24), read over 2 ns windows:
 
-=========================  =========  ===========  ===========  ===============
-Process, vdd, temperature, Start (V)  1 to 3 ns    9 to 11 ns   28.6 to 30.6 ns
-cscale                                (GHz)        (GHz)        (GHz)
-=========================  =========  ===========  ===========  ===============
-ss, 0.665 V, -40 °C, 1.2   -0.12      3.86419      3.86484      3.86621
-ss, 0.665 V, -40 °C, 1.2   -0.10      3.86933      3.86956      3.87010
-ss, 0.665 V, -40 °C, 1.2   -0.08      3.87450      3.87457      3.87468
-ss, 0.665 V, -40 °C, 1.2   -0.07      3.87713      3.87712      3.87715
-ss, 0.665 V, -40 °C, 1.2   -0.06      3.87970      3.87967      3.87963
-ff, 0.665 V, 125 °C, 0.8   -0.14      4.65783      4.65806      4.65810
-ff, 0.665 V, 125 °C, 0.8   -0.12      4.65820      4.65806      4.65810
-ff, 0.665 V, 125 °C, 0.8   -0.10      4.65876      4.65805      4.65809
-ff, 0.665 V, 125 °C, 0.8   -0.08      4.65954      4.65803      4.65806
-ff, 0.735 V, 125 °C, 0.8   -0.12      5.20211      5.20158      5.20154
-ff, 0.735 V, 125 °C, 0.8   -0.08      5.20383      5.20155      5.20157
-ff, 0.735 V, -40 °C, 1.2   -0.08      6.07256      6.07244      6.07260
-=========================  =========  ===========  ===========  ===============
+===========================  =========  ===========  ===========  ===============
+Process, vdd, temperature,   Start (V)  1 to 3 ns    9 to 11 ns   28.6 to 30.6 ns
+cscale                                  (GHz)        (GHz)        (GHz)
+===========================  =========  ===========  ===========  ===============
+ss, 0.665 V, -40 °C, 1.2     -0.12      3.86419      3.86484      3.86621
+ss, 0.665 V, -40 °C, 1.2     -0.10      3.86933      3.86956      3.87010
+ss, 0.665 V, -40 °C, 1.2     -0.08      3.87450      3.87457      3.87468
+ss, 0.665 V, -40 °C, 1.2     -0.07      3.87713      3.87712      3.87715
+ss, 0.665 V, -40 °C, 1.2     -0.06      3.87970      3.87967      3.87963
+ff, 0.665 V, 125 °C, 0.8     -0.14      4.65783      4.65806      4.65810
+ff, 0.665 V, 125 °C, 0.8     -0.12      4.65820      4.65806      4.65810
+ff, 0.665 V, 125 °C, 0.8     -0.10      4.65876      4.65805      4.65809
+ff, 0.665 V, 125 °C, 0.8     -0.08      4.65954      4.65803      4.65806
+ff, 0.735 V, 125 °C, 0.8     -0.12      5.20211      5.20158      5.20154
+ff, 0.735 V, 125 °C, 0.8     -0.08      5.20383      5.20155      5.20157
+ff, 0.735 V, -40 °C, 1.2     -0.08      6.07256      6.07244      6.07260
+===========================  =========  ===========  ===========  ===============
 
 At slow_cold the leakage is least and the banks hardly move in 30 ns, so the start sets the ring's
 frequency for the whole run. From -0.12 V the ring speeds up by 0.05%, and from -0.07 V it holds
@@ -839,3 +839,20 @@ stops the bench. The last row, at fast_passive_high's conditions, shows the fast
 holding within 0.001% at cscale 1.2 against the corner's 0.8, so the passive crossings keep their
 corners' values. cscale was not tried at slow, where the banks settle within a few nanoseconds
 at 125 °C. The twelve hand runs cost 1825 CPU seconds, one ngspice process at a time.
+
+**The write clock's duty trim reached only +1.983% at slow_cold**, against at least 2% for
+wck_trim_range_high (``make crossing.slow_cold.doubler``, 2026-12-24, schematic, doubled wire
+loads, band banks started at -0.07 V). The steps of k there are 0.124 to 0.140% of a cycle,
+against up to 0.171% at slow (125 °C), so the same codes span -2.077 to +1.983% where slow spans
+-2.583 to +2.352%. Why the cold shrinks the steps at the slow process was not examined, and k was
+not resized. The miss stands in ``doc/crossings.rst``.
+
+**ph180's delay trim missed its rows at both crossings that move the temperature**
+(``make crossing.slow_cold.ring`` and ``make crossing.fast_hot_low.ring``, 2026-12-24, schematic,
+doubled wire loads, band banks started at -0.07 and -0.12 V). At slow_cold one carry stepped back
+by 0.399 ps (tap_delay_monotonic 0), with the largest step rising 0.186 ps and a range of -3.56 to
++4.47 ps. At fast_hot_low every carry rose but the largest step was 0.249 ps against at most 0.2
+(tap_delay_step), with steps from 0.151 ps and a range of -5.57 to +5.31 ps. At every named
+corner the carries rise and the largest step is 0.160 to 0.171 ps. The bench does not print which
+carry fell at slow_cold, and the sweep was not rerun over all 64 codes (``make tap-sweeps``) at
+either crossing, so neither cause is known. The misses stand in ``doc/crossings.rst``.
