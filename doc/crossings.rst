@@ -44,6 +44,11 @@ the doubler's table point for channel 10, the ring ran 13% fast at slow_cold, 10
 slow_passive_low, 25% slow at fast_hot_low and 26% slow at fast_passive_high (the band capacitors
 scale with cscale, so the passive crossings move the ring too).
 
+The band banks' start (``ring.BANK_SETTLE_V``) is keyed on corner, temperature and supply for that
+reason, and a bench that uses it stops wherever it has not been measured. It is measured at
+slow_cold and fast_hot_low, and the passive crossings take their corners' values, since cscale 1.2
+did not move it at fast (``doc/failures.rst``, Crossings).
+
 Bench changes
 -------------
 
