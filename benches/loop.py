@@ -42,8 +42,12 @@ PRICED_CYCLES = 30
 START = 60e-9
 STEP_PS = 3
 # The settling run carries no write clock (its ring is behavioural), so its fastest edges are the
-# PFD's, of 20 ps and more.
-SETTLE_STEP_PS = 4
+# PFD's, of 20 ps and more. At 6 ps it held one cycle fewer at slow than at 4 ps and as many at
+# typical (hand runs, 2026-12-24), and at 8 ps it stopped with "timestep too small". Its pre-run
+# has no reference edge and only places the step, to within about 1 ps at 20 ps. A run that stops
+# with "timestep too small" is run again at the next step.
+SETTLE_STEPS_PS = (6, 4)
+SETTLE_PRE_STEPS_PS = (20, 4)
 
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
@@ -60,8 +64,9 @@ TR_START = 20e-9
 # The step comes at the first full feedback period. The start-up pulls about 3 mV out of vctrl
 # (slow) in its first instant, relaxing through R with the filter's own time constant, and the
 # pre-run reads what is left of it just before the step and the core ring's lock point over its
-# last 2N ring periods.
-TR_QUICK_PRE_NS = 13
+# last 2N ring periods. It must hold N/2 ring periods past the step's second feedback edge (at
+# 6.5 ns at typical), and is rerun to 13 ns when that edge comes too late for 10.5 ns.
+TR_QUICK_PRE_NS = (10.5, 13)
 TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
 # Both quick runs take their clearing reference edge here, before any feedback edge of the step.
 # The pump is off, so a PFD output left high ties vctrl to a disabled source or sink stack, whose
@@ -283,7 +288,7 @@ def bank_nets():
     return ring.bank_nets("xring")
 
 
-def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns):
+def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns, step_ps):
     """PFD, pump, filter and bias on transistors around the fitted oscillator and divider."""
     volts, frequency = fit
     ends = [(2 * volts[0] - volts[1], 2 * frequency[0] - frequency[1]), *zip(volts, frequency),
@@ -323,7 +328,7 @@ def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on,
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(fb) v(vctrl) " + " ".join(f"v({net})" for net in nets),
-        f"tran 1p {stop_ns}n 0 {SETTLE_STEP_PS}p uic",
+        f"tran 1p {stop_ns}n 0 {step_ps}p uic",
         "wrdata loop.txt v(ref) v(fb) v(vctrl)",
         *[f"meas tran state{index} find v({net}) at={stop_ns - 0.01}n" for index, net in enumerate(nets)],
         ".endc",
@@ -355,16 +360,35 @@ def simulate(folder, name, text):
     return columns, ngspice.values(log), cpu() - before
 
 
-def phase_stepped(folder, name, vdd, make_deck, pre_ns, start):
+def simulate_steps(folder, name, make_deck, steps):
+    """Runs make_deck(step) at each step in turn until one ends without "timestep too small".
+
+    Returns what simulate does, with the CPU seconds of every try, and the step that ran.
+    """
+    before = cpu()
+    for step in steps:
+        try:
+            columns, printed, _ = simulate(folder, name, make_deck(step))
+        except ngspice.SimulationError as error:
+            if step == steps[-1] or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: {error}; rerun at the next step", file=sys.stderr)
+            continue
+        return columns, printed, cpu() - before, step
+
+
+def phase_stepped(folder, name, vdd, make_deck, pre_ns, start, pre_steps=(None,)):
     """A pre-run with the pump off finds the feedback edges; the main run then puts the
     reference's first edge PHASE_STEP ahead of a feedback edge.
 
     With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
     the main run too. A clearing reference edge just after one feedback edge empties the PFD,
     whatever start-up left in it, so the next reference edge starts a cleanly paired cycle.
-    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns).
+    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns, step),
+    with step from pre_steps (see simulate_steps).
     """
-    columns, _, cpu_pre = simulate(folder, f"{name}_pre", make_deck(1.0, 1.0, 1.0, pre_ns))
+    columns, _, cpu_pre, _ = simulate_steps(folder, f"{name}_pre",
+                                            lambda step: make_deck(1.0, 1.0, 1.0, pre_ns, step), pre_steps)
     fb_edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > start]
     if fb_edges.size < 2:
@@ -508,12 +532,13 @@ def two_run(folder, corner, vdd):
     model_cpu = cpu() - before
 
     # settling run
-    def settling(clear, first, pump_on, stop_ns):
-        return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns)
+    def settling(clear, first, pump_on, stop_ns, step):
+        return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns, step)
 
-    clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
+    clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START, SETTLE_PRE_STEPS_PS)
     first = first_settle = fb_next - PHASE_STEP
-    columns, printed, cpu_main = simulate(folder, "settle", settling(clear, first, first - 1e-9, RUN_NS))
+    columns, printed, cpu_main, step = simulate_steps(
+        folder, "settle", lambda step: settling(clear, first, first - 1e-9, RUN_NS, step), SETTLE_STEPS_PS)
     settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
                                           start=first - 100e-12)
     save_trace(folder, "settle", columns, "v(vctrl)", times, errors)
@@ -523,7 +548,8 @@ def two_run(folder, corner, vdd):
         raise SystemExit(f"the settling run printed no final value of {', '.join(missing)}")
     final = {net: printed[f"state{index}"] for index, net in enumerate(nets)}
     figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
-                          "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
+                          "settle_cpu_s": cpu_pre + cpu_main, "settle_pre_cpu_s": cpu_pre, "settle_step_ps": step,
+                          "settled_vctrl_v": final["vctrl"]}
 
     filter_values = (params.r, params.c1, params.c2)
     figures |= transistor_run(folder, corner, vdd, channel, band, final, figures["kvco_rel_per_v"], quick,
@@ -576,16 +602,21 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
         # after the start-up kick. The main run starts from the same state moved to the core
         # ring's own lock point and with the kick taken out.
         final = dict(final) | {net: BANK_START_V for net in bank_nets()}
-        columns, _, cpu_pre = simulate(folder, "transistor_pre",
-                                       transistors(TR_QUICK_CLEAR, 1.0, 1.0, TR_QUICK_PRE_NS, final))
-        try:
-            _, after, start = read_pre_run(columns, vdd, channel, kvco, filter_values)
-        except MeasureError as error:
-            raise SystemExit(f"transistor pre-run: {error}") from None
+        cpu_pre = 0.0
+        for pre_ns in TR_QUICK_PRE_NS:
+            columns, _, cpu = simulate(folder, "transistor_pre", transistors(TR_QUICK_CLEAR, 1.0, 1.0, pre_ns, final))
+            cpu_pre += cpu
+            try:
+                _, after, start = read_pre_run(columns, vdd, channel, kvco, filter_values)
+                break
+            except MeasureError as error:
+                if pre_ns == TR_QUICK_PRE_NS[-1]:
+                    raise SystemExit(f"transistor pre-run: {error}") from None
+                print(f"transistor pre-run to {pre_ns:g} ns: {error}; rerun longer", file=sys.stderr)
         ics = final | {"vctrl": final["vctrl"] + start.vctrl_shift, "xlf.c1top": final["xlf.c1top"] + start.c1top_shift}
         clear = TR_QUICK_CLEAR
         fb_next = after - start.advance(after)
-        figures = {"tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
+        figures = {"tr_pre_ns": pre_ns, "tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
                    "tr_kick_mv": start.kick * 1e3, "tr_relax_tau_ns": start.tau * 1e9, "tr_c2_share": start.beta,
                    "tr_vctrl_shift_mv": start.vctrl_shift * 1e3, "tr_c1top_shift_mv": start.c1top_shift * 1e3}
     else:
@@ -626,7 +657,7 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
 def full_run(folder, corner, vdd, scaffold, after_step_ns):
     channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
-    def whole(clear, first, pump_on, stop_ns):
+    def whole(clear, first, pump_on, stop_ns, step=None):
         return core_deck(corner, vdd, channel, band, preset, clear, first, pump_on, stop_ns, scaffold=scaffold)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "loop", vdd, whole, PRE_NS, START)

@@ -468,14 +468,16 @@ runs the specification's two-run form:
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
    settling run's final node voltages, and the calibration's words sit at mid-code with the sensor
-   off. A 13 ns pre-run with the pump off shows two things. The ring's start-up pulls about 8 mV
+   off. A pre-run of 10.5 ns with the pump off shows two things. The ring's start-up pulls about 8 mV
    out of vctrl (typical), which relaxes through R in about 7 ns (12 ns at slow); the pre-run reads
    that relaxation (``tr_kick_mv``, ``tr_relax_tau_ns``). And ph0's periods over its last 2N ring
    periods give where the whole core's ring runs against the vctrl it needs for N times 250 MHz
    (``tr_free_run_error_ppm``), which shows how far the fit is from the core. The main run starts with vctrl and the filter's integral node
    moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
    ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
-   period, about 6.4 ns in, and runs ten reference cycles. The band bank's capacitors hang on
+   period, about 6.4 ns in, and runs ten reference cycles. The pre-run must hold N/2 ring
+   periods past the step's second feedback edge, so when that edge comes after 8 ns the pre-run
+   is run again to 13 ns (``tr_pre_ns``). The band bank's capacitors hang on
    floating nodes behind their off switches, and from 0 V these drift for 20 ns or more and slow
    the ring by up to 0.4%, so both runs start them at -0.12 V, near where they settle at typical
    and slow. The run gives the number of ring cycles in each feedback cycle
@@ -514,11 +516,13 @@ Column              Meaning
 
 Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in the transistor and one-run forms and 4 ps in the settling run (its held cycles
-moved by one at slow and fast against 3 ps, loop bench runs of 2026-12-22); in a settling run made
-by hand at 12 ps the run stopped at fast with "timestep too small" at the reference input, and at
-6 ps the held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback
-period within 0.4 ps. Every device is at its nominal threshold, with no
+step is 3 ps in the transistor and one-run forms. The settling run's main run takes 6 ps and its
+pre-run 20 ps, and either is run again at 4 ps if ngspice stops with "timestep too small"
+(``settle_step_ps`` gives the step that ran). On the blocks of 2026-12-22 the held cycles moved by
+one at slow and fast between 3 and 4 ps, and at 6 ps they fell at typical from 64 to 45. On the
+present blocks 6 ps holds as many cycles as 4 ps at typical and one fewer at slow (CPU cost, Loop
+bench). The pre-run has no reference edge and only places the step, and at 20 ps its feedback
+edges lie within 1.1 ps of those at 4 ps. Every device is at its nominal threshold, with no
 mismatch. A run is bounded by its simulated time and never by the clock: the ngspice runner
 (``sliq/ngspice.py``) has no time limit, and the only guard is signoff's time-out for the bench,
 which is sized in ``signoff/sliq.toml`` for ``make lock-full`` at slow on a machine three times
@@ -980,3 +984,105 @@ all three. The one-run form at every corner would take about 121 CPU minutes for
 against the 120 that the whole spec check may use. The 50 ns trial (``make trial``, typical, on
 the blocks before the repair) cost 851 CPU seconds, with 4.7 CPU seconds a nanosecond in its main
 run.
+
+Loop bench
+~~~~~~~~~~
+
+The loop bench's two-run form at typical (``taskset -c 2 signoff sim signoff/sliq.toml loop
+--corner typical``, 2026-12-24, schematic, one process on core 2 while other benches ran on the
+other cores) cost 909 CPU seconds before the changes below. Every deck is bound by its largest
+step and not by ngspice's error control, since 98 to 99.8% of each run's time points sit at that
+step:
+
+====================  =======================================  =========  ====  ===========  ======
+Run                   Deck                                     Simulated  Step  Time points  CPU s
+                                                               (ns)       (ps)
+====================  =======================================  =========  ====  ===========  ======
+fit                   ring bench deck, five vctrl levels       13.2       3                  89
+fit at the preset     ring bench deck, one level               2.8        3                  18
+settling pre-run      162 transistors, behavioural ring        70         4     17523        25
+settling main run     the same                                 550        4     139004       202
+transistor pre-run    whole core (1359 transistors) and loads  13         3     4371         115
+transistor main run   the same                                 48.4       3     16301        452
+model blocks          pump, filter and PFD decks                                             7
+====================  =======================================  =========  ====  ===========  ======
+
+The fit's two figures are the logs' wall times, since the bench prints only their sum (107 s).
+
+The settling run costs what its transistors cost at a small step. Its 162 transistors (the PFD
+54, the pump with its replica amplifier 65, the bias generator 29, the filter 10 and the four
+tuning loads) cost 1.45 ms a time point. The behavioural ring and divider are cheap: with vctrl
+held by a source they ran the 70 ns pre-run alone for 0.08 CPU seconds (hand run). What they need
+is the step, since the feedback edge takes about 35 ps and the PFD's edges 20 ps. Nothing in the
+run needs 3 ps, and at 6 ps it holds as many cycles as at 4 ps at typical and one fewer at slow,
+while at 8 ps it stops (Design failures, Loop bench). The pre-run has no reference edge and only
+places the step. At 20 ps its feedback edges lie within 1.1 ps of those at 4 ps at typical and
+slow, for 6 CPU seconds against 25.
+
+The transistor part simulates 61.4 ns for ten counted cycles (42 ns). The rest is the 13 ns
+pre-run and the 6.35 ns before the step in the main run. The lead comes from the divider. The ring
+starts at once (its first period is 389 ps and the next 333 ps), but from initial conditions the
+divider gives a start-up edge at 0.06 ns and begins its first full feedback period at 2.47 ns
+(2.36 ns at slow), so the clearing edge is paired with that edge and the step comes at the next
+one. Better initial conditions from the fit or the settling run would not move it. Only initial
+conditions on the divider's own state could, and those would change the start-up that the
+pre-run reads. The pre-run's lock windows end with the run, and the baseline's pre-run waveform
+cut at 10.5 ns (hand reading, typical) put the lock point 11 µV higher (11 ppm) and the vctrl
+shift 0.01 mV higher, so the pre-run now ends at 10.5 ns. At 3 ps the whole core costs 26 to 28 ms
+a time point, and the ten cycles alone cost about 380 CPU seconds.
+
+The fit repeats no other run of the bench. Its five levels give the behavioural ring's curve, the
+``fit_ghz`` figures and the divider delay of the model, and the transistor pre-run reads the
+core's ring at one vctrl only, after the settling run that needs the curve. What is repeated is
+the settling main run's first 60 ns, which are the pre-run's (about 17 CPU seconds at 6 ps), and
+the transistor main run's first 6.35 ns, which are the pre-run's at a vctrl a few millivolts
+higher. Taking out the first would need every node of the PFD, the pump and the behavioural phase
+carried over as initial conditions, and it was not done.
+
+The same command before and after, one corner after another on core 2 (2026-12-24, schematic):
+
+=========  ======  ===  ========  ===============  =====  =====
+Corner     Run     Fit  Settling  Transistor       Model  Total
+                                  (its pre-run)
+=========  ======  ===  ========  ===============  =====  =====
+typical    before  107  228       567 (115)        7      909
+typical    after   118  158       534 (100)        7      817
+slow       before  116  233       517 (108)        7      872
+slow       after   117  171       532 (95)         7      828
+=========  ======  ===  ========  ===============  =====  =====
+
+Hand runs shared core 2 with parts of both "before" runs. The fit's deck did not change and
+cost 107 and 118 s, so CPU seconds on this machine move by about 10% from run to run.
+
+The decks, rows and corners are the same, and the printed figures stay within these tolerances
+of the "before" runs (largest change at typical and slow):
+
+==========================================================  ==============  ===============================
+Figures                                                     Tolerance       Largest change
+==========================================================  ==============  ===============================
+fit, preset, gain and the model's block figures             exact           none
+``held_cycles``                                             1 cycle         -1 (slow)
+``settle_ns``, ``settle_after_step_ns``                     4 ns            +4 ns (typical)
+``initial_phase_error_ps``, ``final_phase_error_ps``        2 ps            +1.03 ps (slow, initial)
+``settled_vctrl_v``                                         0.05 mV         -0.012 mV (typical)
+``tr_free_run_error_ppm``                                   40 ppm          -23.8 ppm (typical)
+``tr_kick_mv`` and the start's two shifts                   0.05 mV         +0.023 mV (typical, vctrl)
+``tr_initial_phase_error_ps``, ``tr_final_phase_error_ps``  1 ps            +0.32 ps (slow, final)
+``tr_vctrl_change_mv``                                      0.05 mV         +0.008 mV (slow)
+``tr_cycles``, ``tr_count_errors``, ``tr_correction_ok``    exact           none
+``power_mw``                                                0.5%            below 0.001%
+``tr_wck_duty_*_pct``, ``tr_wck_split_ps``                  0.05 (% or ps)  0.016 ps (typical, split)
+``model_error_*_pct``                                       0.5 points      -0.32 points (slow, transistor)
+==========================================================  ==============  ===============================
+
+The model agreement (the row model_agreement) read 1.59% at typical and 3.96% at slow after the
+changes, against 1.61% and 4.28% before. ``tr_free_run_error_ppm`` moves with the pre-run's end
+(about 11 ppm at typical) and with the settled vctrl (12 µV at typical), and the settling figures
+move with the step's placement, now within about 1 ps of 500 ps.
+
+The loop bench's share of the spec check is 450 CPU seconds a corner, and it still costs about
+820. The ten counted cycles on the whole core at 3 ps cost about 380 CPU seconds alone, and the
+step's lead and the fit, settling and pre-runs that the rows and figures need add the rest, so
+the share cannot be met by the bench's structure with the core as it stands. The one-run form
+(``make lock-full``) runs the same decks as before and was not rerun (it takes about an hour a
+corner).

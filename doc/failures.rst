@@ -123,6 +123,14 @@ with no count error and a correction of the right sign. The same run showed that
 had been stopping at the pre-run since the bench began saving the filter's integral node, which
 the behavioural filter had no name for. It is now ``c1top`` there too.
 
+**The settling run stopped with "timestep too small" at coarser steps.** To cut the bench's CPU
+time the settling decks of a typical loop bench run (2026-12-24) were run by hand at larger steps.
+The main run at 8 ps stopped at 67.5 ns, at the first reference edge after the step, with the
+trouble at the filter's preset source (``vpreset``), and the pre-run at 50 ps stopped at 2 ns, at
+the first feedback edge, with the trouble at the PFD's feedback clock node (``xpfd.clku``). The
+main run at 6 ps and the pre-run at 20 ps ran through at typical and slow. The bench now takes
+those steps and runs a deck again at 4 ps when ngspice stops with "timestep too small".
+
 Ring oscillator
 ---------------
 
