@@ -44,10 +44,10 @@ STEP_PS = 3
 # The settling run carries no write clock (its ring is behavioural), so its fastest edges are the
 # PFD's, of 20 ps and more. At 6 ps it held one cycle fewer at slow than at 4 ps and as many at
 # typical (hand runs, 2026-12-24), and at 8 ps it stopped with "timestep too small". Its pre-run
-# has no reference edge and only places the step, to within about 1 ps at 20 ps. A run that stops
-# with "timestep too small" is run again at the next step.
-SETTLE_STEPS_PS = (6, 4)
-SETTLE_PRE_STEPS_PS = (20, 4)
+# has no reference edge and only places the step, to within 0.7 ps at 10 ps; at 20 ps it stopped
+# at fast.
+SETTLE_STEP_PS = 6
+SETTLE_PRE_STEP_PS = 10
 
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
@@ -360,35 +360,16 @@ def simulate(folder, name, text):
     return columns, ngspice.values(log), cpu() - before
 
 
-def simulate_steps(folder, name, make_deck, steps):
-    """Runs make_deck(step) at each step in turn until one ends without "timestep too small".
-
-    Returns what simulate does, with the CPU seconds of every try, and the step that ran.
-    """
-    before = cpu()
-    for step in steps:
-        try:
-            columns, printed, _ = simulate(folder, name, make_deck(step))
-        except ngspice.SimulationError as error:
-            if step == steps[-1] or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name}: {error}; rerun at the next step", file=sys.stderr)
-            continue
-        return columns, printed, cpu() - before, step
-
-
-def phase_stepped(folder, name, vdd, make_deck, pre_ns, start, pre_steps=(None,)):
+def phase_stepped(folder, name, vdd, make_deck, pre_ns, start):
     """A pre-run with the pump off finds the feedback edges; the main run then puts the
     reference's first edge PHASE_STEP ahead of a feedback edge.
 
     With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
     the main run too. A clearing reference edge just after one feedback edge empties the PFD,
     whatever start-up left in it, so the next reference edge starts a cleanly paired cycle.
-    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns, step),
-    with step from pre_steps (see simulate_steps).
+    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns, pre).
     """
-    columns, _, cpu_pre, _ = simulate_steps(folder, f"{name}_pre",
-                                            lambda step: make_deck(1.0, 1.0, 1.0, pre_ns, step), pre_steps)
+    columns, _, cpu_pre = simulate(folder, f"{name}_pre", make_deck(1.0, 1.0, 1.0, pre_ns, pre=True))
     fb_edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > start]
     if fb_edges.size < 2:
@@ -532,13 +513,13 @@ def two_run(folder, corner, vdd):
     model_cpu = cpu() - before
 
     # settling run
-    def settling(clear, first, pump_on, stop_ns, step):
+    def settling(clear, first, pump_on, stop_ns, pre=False):
+        step = SETTLE_PRE_STEP_PS if pre else SETTLE_STEP_PS
         return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns, step)
 
-    clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START, SETTLE_PRE_STEPS_PS)
+    clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
     first = first_settle = fb_next - PHASE_STEP
-    columns, printed, cpu_main, step = simulate_steps(
-        folder, "settle", lambda step: settling(clear, first, first - 1e-9, RUN_NS, step), SETTLE_STEPS_PS)
+    columns, printed, cpu_main = simulate(folder, "settle", settling(clear, first, first - 1e-9, RUN_NS))
     settled, times, errors = lock.analyse(columns["time"], columns["v(ref)"], columns["v(fb)"], vdd, PERIOD,
                                           start=first - 100e-12)
     save_trace(folder, "settle", columns, "v(vctrl)", times, errors)
@@ -548,7 +529,7 @@ def two_run(folder, corner, vdd):
         raise SystemExit(f"the settling run printed no final value of {', '.join(missing)}")
     final = {net: printed[f"state{index}"] for index, net in enumerate(nets)}
     figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
-                          "settle_cpu_s": cpu_pre + cpu_main, "settle_pre_cpu_s": cpu_pre, "settle_step_ps": step,
+                          "settle_cpu_s": cpu_pre + cpu_main, "settle_pre_cpu_s": cpu_pre,
                           "settled_vctrl_v": final["vctrl"]}
 
     filter_values = (params.r, params.c1, params.c2)
@@ -612,7 +593,6 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
             except MeasureError as error:
                 if pre_ns == TR_QUICK_PRE_NS[-1]:
                     raise SystemExit(f"transistor pre-run: {error}") from None
-                print(f"transistor pre-run to {pre_ns:g} ns: {error}; rerun longer", file=sys.stderr)
         ics = final | {"vctrl": final["vctrl"] + start.vctrl_shift, "xlf.c1top": final["xlf.c1top"] + start.c1top_shift}
         clear = TR_QUICK_CLEAR
         fb_next = after - start.advance(after)
@@ -657,7 +637,7 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
 def full_run(folder, corner, vdd, scaffold, after_step_ns):
     channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
-    def whole(clear, first, pump_on, stop_ns, step=None):
+    def whole(clear, first, pump_on, stop_ns, pre=False):
         return core_deck(corner, vdd, channel, band, preset, clear, first, pump_on, stop_ns, scaffold=scaffold)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "loop", vdd, whole, PRE_NS, START)

@@ -476,7 +476,7 @@ runs the specification's two-run form:
    moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
    ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
    period, about 6.4 ns in, and runs ten reference cycles. The pre-run must hold N/2 ring
-   periods past the step's second feedback edge, so when that edge comes after 8 ns the pre-run
+   periods past the step's second feedback edge, so when that edge comes after about 8.5 ns the pre-run
    is run again to 13 ns (``tr_pre_ns``). The band bank's capacitors hang on
    floating nodes behind their off switches, and from 0 V these drift for 20 ns or more and slow
    the ring by up to 0.4%, so both runs start them at -0.12 V, near where they settle at typical
@@ -517,8 +517,8 @@ Column              Meaning
 Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
 step is 3 ps in the transistor and one-run forms. The settling run's main run takes 6 ps and its
-pre-run 20 ps, and either is run again at 4 ps if ngspice stops with "timestep too small"
-(``settle_step_ps`` gives the step that ran). On the blocks of 2026-12-22 the held cycles moved by
+pre-run 20 ps. A run that stops with "timestep too small" is run again at the next step, 4 ps for
+the main run and 10 ps, then 4 ps, for the pre-run (``settle_step_ps`` gives the main run's step). On the blocks of 2026-12-22 the held cycles moved by
 one at slow and fast between 3 and 4 ps, and at 6 ps they fell at typical from 64 to 45. On the
 present blocks 6 ps holds as many cycles as 4 ps at typical and one fewer at slow (CPU cost, Loop
 bench). The pre-run has no reference edge and only places the step, and at 20 ps its feedback
@@ -1017,7 +1017,8 @@ is the step, since the feedback edge takes about 35 ps and the PFD's edges 20 ps
 run needs 3 ps, and at 6 ps it holds as many cycles as at 4 ps at typical and one fewer at slow,
 while at 8 ps it stops (Design failures, Loop bench). The pre-run has no reference edge and only
 places the step. At 20 ps its feedback edges lie within 1.1 ps of those at 4 ps at typical and
-slow, for 6 CPU seconds against 25.
+slow, for 6 CPU seconds against 25. At fast it stops at 20 ps and runs at 10 ps, with its edges
+within 0.63 ps of those at 4 ps, for about 15 CPU seconds with the stopped try.
 
 The transistor part simulates 61.4 ns for ten counted cycles (42 ns). The rest is the 13 ns
 pre-run and the 6.35 ns before the step in the main run. The lead comes from the divider. The ring

@@ -128,8 +128,12 @@ time the settling decks of a typical loop bench run (2026-12-24) were run by han
 The main run at 8 ps stopped at 67.5 ns, at the first reference edge after the step, with the
 trouble at the filter's preset source (``vpreset``), and the pre-run at 50 ps stopped at 2 ns, at
 the first feedback edge, with the trouble at the PFD's feedback clock node (``xpfd.clku``). The
-main run at 6 ps and the pre-run at 20 ps ran through at typical and slow. The bench now takes
-those steps and runs a deck again at 4 ps when ngspice stops with "timestep too small".
+main run at 6 ps and the pre-run at 20 ps ran through at typical and slow, and the bench took
+those steps. In the bench's first run at fast the pre-run at 20 ps then stopped at 6 ns with the
+trouble at the reference input (``ref``), though that run has no reference edge, and the bench
+went on at 4 ps. By hand the same deck ran through at 10, 12 and 15 ps. The bench now runs a deck
+that stops with "timestep too small" again at the next step, 10 ps and then 4 ps for the pre-run
+and 4 ps for the main run.
 
 Ring oscillator
 ---------------

@@ -188,39 +188,6 @@ def test_a_point_at_the_preset_off_the_curve_or_outside_it_stops_the_bench():
         loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.40, 2.8e9)
 
 
-def fake_simulate(failures):
-    """A stand-in for loop.simulate that fails with each message of failures in turn, then runs."""
-    tried = []
-
-    def simulate(folder, name, text):
-        tried.append(text)
-        if len(tried) <= len(failures):
-            raise loop.ngspice.SimulationError(f"{name}: {failures[len(tried) - 1]}")
-        return {"time": np.zeros(2)}, {}, 1.0
-
-    return simulate, tried
-
-
-def test_a_step_too_coarse_for_the_run_is_retried_at_the_next(monkeypatch):
-    simulate, tried = fake_simulate(["timestep too small"])
-    monkeypatch.setattr(loop, "simulate", simulate)
-    _, _, _, step = loop.simulate_steps("folder", "settle_pre", lambda step: f"step {step}", (20, 4))
-    assert step == 4
-    assert tried == ["step 20", "step 4"]
-
-
-def test_any_other_failure_or_one_at_the_last_step_stops_the_run(monkeypatch):
-    simulate, _ = fake_simulate(["unknown subckt"])
-    monkeypatch.setattr(loop, "simulate", simulate)
-    with pytest.raises(loop.ngspice.SimulationError):
-        loop.simulate_steps("folder", "settle_pre", lambda step: f"step {step}", (20, 4))
-    simulate, tried = fake_simulate(["timestep too small", "Timestep too small"])
-    monkeypatch.setattr(loop, "simulate", simulate)
-    with pytest.raises(loop.ngspice.SimulationError):
-        loop.simulate_steps("folder", "settle", lambda step: f"step {step}", (6, 4))
-    assert len(tried) == 2
-
-
 def test_the_first_pre_run_length_reads_the_start_as_the_longest_does():
     first, last = loop.TR_QUICK_PRE_NS[0], loop.TR_QUICK_PRE_NS[-1]
     short, full = (loop.read_pre_run(pre_run(stop=stop * 1e-9), 0.7, 12, 1.03, FILTER) for stop in (first, last))
