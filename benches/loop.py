@@ -42,11 +42,10 @@ PRICED_CYCLES = 30
 START = 60e-9
 STEP_PS = 3
 # The settling run carries no write clock (its ring is behavioural), so its fastest edges are the
-# PFD's, of 20 ps and more. At 6 ps it held one cycle fewer at slow than at 4 ps and as many at
-# typical (hand runs, 2026-12-24), and at 8 ps it stopped with "timestep too small". Its pre-run
-# has no reference edge and only places the step, to within 0.7 ps at 10 ps; at 20 ps it stopped
-# at fast.
-SETTLE_STEP_PS = 6
+# PFD's, of 20 ps and more. At 6 ps it held 62 cycles at fast against 55 at 4 ps (hand runs,
+# 2026-12-24). Its pre-run has no reference edge and only places the step, to within 0.7 ps at
+# 10 ps; at 20 ps it stopped at fast.
+SETTLE_STEP_PS = 4
 SETTLE_PRE_STEP_PS = 10
 
 # transistor run
