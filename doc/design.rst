@@ -516,13 +516,12 @@ Column              Meaning
 
 Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in the transistor and one-run forms. The settling run's main run takes 6 ps and its
-pre-run 20 ps. A run that stops with "timestep too small" is run again at the next step, 4 ps for
-the main run and 10 ps, then 4 ps, for the pre-run (``settle_step_ps`` gives the main run's step). On the blocks of 2026-12-22 the held cycles moved by
-one at slow and fast between 3 and 4 ps, and at 6 ps they fell at typical from 64 to 45. On the
-present blocks 6 ps holds as many cycles as 4 ps at typical and one fewer at slow (CPU cost, Loop
-bench). The pre-run has no reference edge and only places the step, and at 20 ps its feedback
-edges lie within 1.1 ps of those at 4 ps. Every device is at its nominal threshold, with no
+step is 3 ps in the transistor and one-run forms, 4 ps in the settling run and 10 ps in its
+pre-run. On the blocks of 2026-12-22 the settling run's held cycles moved by one at slow and fast
+between 3 and 4 ps, and at 6 ps they fell at typical from 64 to 45. On the present blocks 6 ps
+held as many cycles as 4 ps at typical, one fewer at slow and seven more at fast (hand runs of the
+bench's decks, 2026-12-24), so the settling run stays at 4 ps. The pre-run has no reference edge
+and only places the step, and at 10 ps its feedback edges lie within 0.7 ps of those at 4 ps. Every device is at its nominal threshold, with no
 mismatch. A run is bounded by its simulated time and never by the clock: the ngspice runner
 (``sliq/ngspice.py``) has no time limit, and the only guard is signoff's time-out for the bench,
 which is sized in ``signoff/sliq.toml`` for ``make lock-full`` at slow on a machine three times
@@ -1013,12 +1012,13 @@ The settling run costs what its transistors cost at a small step. Its 162 transi
 54, the pump with its replica amplifier 65, the bias generator 29, the filter 10 and the four
 tuning loads) cost 1.45 ms a time point. The behavioural ring and divider are cheap: with vctrl
 held by a source they ran the 70 ns pre-run alone for 0.08 CPU seconds (hand run). What they need
-is the step, since the feedback edge takes about 35 ps and the PFD's edges 20 ps. Nothing in the
-run needs 3 ps, and at 6 ps it holds as many cycles as at 4 ps at typical and one fewer at slow,
-while at 8 ps it stops (Design failures, Loop bench). The pre-run has no reference edge and only
-places the step. At 20 ps its feedback edges lie within 1.1 ps of those at 4 ps at typical and
-slow, for 6 CPU seconds against 25. At fast it stops at 20 ps and runs at 10 ps, with its edges
-within 0.63 ps of those at 4 ps, for about 15 CPU seconds with the stopped try.
+is the step, since the feedback edge takes about 35 ps and the PFD's edges 20 ps, and the held
+cycles ask for the feedback period within 0.4 ps. Nothing in the run needs 3 ps, but 4 ps is as
+coarse as it goes. At 6 ps the main run cost 141 to 146 CPU seconds against about 200 and held
+43, 30 and 62 cycles at typical, slow and fast against 43, 31 and 55 at 4 ps, and at 8 ps it
+stopped (Design failures, Loop bench). The pre-run has no reference edge and only places the
+step. At 10 ps its feedback edges lie within 0.33, 0.40 and 0.63 ps of those at 4 ps at typical,
+slow and fast, for about 12 CPU seconds against 25 (hand runs). At 20 ps it stopped at fast.
 
 The transistor part simulates 61.4 ns for ten counted cycles (42 ns). The rest is the 13 ns
 pre-run and the 6.35 ns before the step in the main run. The lead comes from the divider. The ring
@@ -1035,7 +1035,7 @@ a time point, and the ten cycles alone cost about 380 CPU seconds.
 The fit repeats no other run of the bench. Its five levels give the behavioural ring's curve, the
 ``fit_ghz`` figures and the divider delay of the model, and the transistor pre-run reads the
 core's ring at one vctrl only, after the settling run that needs the curve. What is repeated is
-the settling main run's first 60 ns, which are the pre-run's (about 17 CPU seconds at 6 ps), and
+the settling main run's first 60 ns, which are the pre-run's (about 23 CPU seconds), and
 the transistor main run's first 6.35 ns, which are the pre-run's at a vctrl a few millivolts
 higher. Taking out the first would need every node of the PFD, the pump and the behavioural phase
 carried over as initial conditions, and it was not done.

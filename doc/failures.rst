@@ -123,17 +123,19 @@ with no count error and a correction of the right sign. The same run showed that
 had been stopping at the pre-run since the bench began saving the filter's integral node, which
 the behavioural filter had no name for. It is now ``c1top`` there too.
 
-**The settling run stopped with "timestep too small" at coarser steps.** To cut the bench's CPU
-time the settling decks of a typical loop bench run (2026-12-24) were run by hand at larger steps.
-The main run at 8 ps stopped at 67.5 ns, at the first reference edge after the step, with the
-trouble at the filter's preset source (``vpreset``), and the pre-run at 50 ps stopped at 2 ns, at
-the first feedback edge, with the trouble at the PFD's feedback clock node (``xpfd.clku``). The
-main run at 6 ps and the pre-run at 20 ps ran through at typical and slow, and the bench took
-those steps. In the bench's first run at fast the pre-run at 20 ps then stopped at 6 ns with the
-trouble at the reference input (``ref``), though that run has no reference edge, and the bench
-went on at 4 ps. By hand the same deck ran through at 10, 12 and 15 ps. The bench now runs a deck
-that stops with "timestep too small" again at the next step, 10 ps and then 4 ps for the pre-run
-and 4 ps for the main run.
+**The settling run at coarser steps stopped or moved the held cycles.** To cut the bench's CPU
+time the settling decks of the loop bench's runs (2026-12-24) were run by hand at larger steps.
+The main run at 8 ps stopped with "timestep too small" at 67.5 ns, at the first reference edge
+after the step, with the trouble at the filter's preset source (``vpreset``), and the pre-run at
+50 ps stopped at 2 ns, at the first feedback edge, with the trouble at the PFD's feedback clock
+node (``xpfd.clku``). The bench then took 6 ps for the main run and 20 ps for the pre-run, which
+had run at typical and slow, and ran a deck that stopped again at 4 ps. At fast the pre-run at
+20 ps stopped at 6 ns with the trouble at the reference input (``ref``), though that run has no
+reference edge. The bench went on at 4 ps and printed all its figures, but signoff failed every
+row of the bench, since the command's output held the simulator's "Timestep too small". The same
+run held 62 cycles at fast where the main run at 4 ps holds 55. The bench now has no rerun. It
+takes 10 ps for the pre-run, which ran at all three corners by hand, and keeps 4 ps for the main
+run.
 
 Ring oscillator
 ---------------
