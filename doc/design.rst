@@ -1042,18 +1042,21 @@ carried over as initial conditions, and it was not done.
 
 The same command before and after, one corner after another on core 2 (2026-12-24, schematic):
 
-=========  ======  ===  ========  ===============  =====  =====
-Corner     Run     Fit  Settling  Transistor       Model  Total
-                                  (its pre-run)
-=========  ======  ===  ========  ===============  =====  =====
-typical    before  107  228       567 (115)        7      909
-typical    after   118  158       534 (100)        7      817
-slow       before  116  233       517 (108)        7      872
-slow       after   117  171       532 (95)         7      828
-=========  ======  ===  ========  ===============  =====  =====
+=========  ======  ===  ==============  ===============  =====  =====
+Corner     Run     Fit  Settling        Transistor       Model  Total
+                        (its pre-run)   (its pre-run)
+=========  ======  ===  ==============  ===============  =====  =====
+typical    before  107  228 (about 25)  567 (115)        7      909
+typical    after   121  229 (10)        559 (93)         7      915
+slow       before  116  233 (about 25)  517 (108)        7      872
+slow       after   106  259 (13)        602 (101)        8      976
+=========  ======  ===  ==============  ===============  =====  =====
 
-Hand runs shared core 2 with parts of both "before" runs. The fit's deck did not change and
-cost 107 and 118 s, so CPU seconds on this machine move by about 10% from run to run.
+The two pre-runs cost 37 CPU seconds less at typical and 19 less at slow. The totals do not show
+it, since the machine was busier during the "after" runs: the fit's deck did not change and cost
+107 and 121 s at typical, so CPU seconds here move by 10% or more from run to run. Hand runs
+shared core 2 with parts of both "before" runs. The bench was not rerun at fast on its final form,
+whose 10 ps pre-run ran there only by hand.
 
 The decks, rows and corners are the same, and the printed figures stay within these tolerances
 of the "before" runs (largest change at typical and slow):
@@ -1062,27 +1065,26 @@ of the "before" runs (largest change at typical and slow):
 Figures                                                     Tolerance       Largest change
 ==========================================================  ==============  ===============================
 fit, preset, gain and the model's block figures             exact           none
-``held_cycles``                                             1 cycle         -1 (slow)
-``settle_ns``, ``settle_after_step_ns``                     4 ns            +4 ns (typical)
-``initial_phase_error_ps``, ``final_phase_error_ps``        2 ps            +1.03 ps (slow, initial)
-``settled_vctrl_v``                                         0.05 mV         -0.012 mV (typical)
-``tr_free_run_error_ppm``                                   40 ppm          -23.8 ppm (typical)
-``tr_kick_mv`` and the start's two shifts                   0.05 mV         +0.023 mV (typical, vctrl)
-``tr_initial_phase_error_ps``, ``tr_final_phase_error_ps``  1 ps            +0.32 ps (slow, final)
-``tr_vctrl_change_mv``                                      0.05 mV         +0.008 mV (slow)
+``held_cycles``, ``settle_ns``, ``settled_vctrl_v``         exact           none
+``initial_phase_error_ps``, ``final_phase_error_ps``        1 ps            +0.33 ps (typical, initial)
+``tr_free_run_error_ppm``                                   20 ppm          +13.2 ppm (slow)
+``tr_kick_mv``, ``tr_relax_tau_ns``, ``tr_c2_share``        exact           none
+``tr_vctrl_shift_mv``, ``tr_c1top_shift_mv``                0.02 mV         -0.015 mV (slow)
+``tr_initial_phase_error_ps``, ``tr_final_phase_error_ps``  0.5 ps          +0.32 ps (slow, final)
+``tr_vctrl_change_mv``                                      0.02 mV         +0.008 mV (slow)
 ``tr_cycles``, ``tr_count_errors``, ``tr_correction_ok``    exact           none
-``power_mw``                                                0.5%            below 0.001%
-``tr_wck_duty_*_pct``, ``tr_wck_split_ps``                  0.05 (% or ps)  0.016 ps (typical, split)
+``power_mw``                                                0.1%            below 0.001%
+``tr_wck_duty_*_pct``, ``tr_wck_split_ps``                  0.05 (% or ps)  -0.015 ps (typical, split)
 ``model_error_*_pct``                                       0.5 points      -0.32 points (slow, transistor)
 ==========================================================  ==============  ===============================
 
-The model agreement (the row model_agreement) read 1.59% at typical and 3.96% at slow after the
-changes, against 1.61% and 4.28% before. ``tr_free_run_error_ppm`` moves with the pre-run's end
-(about 11 ppm at typical) and with the settled vctrl (12 µV at typical), and the settling figures
-move with the step's placement, now within about 1 ps of 500 ps.
+The model agreement (the row model_agreement) read 1.61% at typical and 3.96% at slow after
+the changes, against 1.61% and 4.28% before. ``tr_free_run_error_ppm`` moves with the pre-run's
+end (11 ppm at typical), and the settling figures with the step's placement, now within about
+1 ps of 500 ps.
 
 The loop bench's share of the spec check is 450 CPU seconds a corner, and it still costs about
-820. The ten counted cycles on the whole core at 3 ps cost about 380 CPU seconds alone, and the
+900. The ten counted cycles on the whole core at 3 ps cost 380 to 420 CPU seconds alone, and the
 step's lead and the fit, settling and pre-runs that the rows and figures need add the rest, so
 the share cannot be met by the bench's structure with the core as it stands. The one-run form
 (``make lock-full``) runs the same decks as before and was not rerun (it takes about an hour a
