@@ -42,8 +42,11 @@ PRICED_CYCLES = 30
 START = 60e-9
 STEP_PS = 3
 # The settling run carries no write clock (its ring is behavioural), so its fastest edges are the
-# PFD's, of 20 ps and more.
+# PFD's, of 20 ps and more. At 6 ps it held 62 cycles at fast against 55 at 4 ps (hand runs,
+# 2026-12-24). Its pre-run has no reference edge and only places the step, to within 0.7 ps at
+# 10 ps; at 20 ps it stopped at fast.
 SETTLE_STEP_PS = 4
+SETTLE_PRE_STEP_PS = 10
 
 # transistor run
 TR_PHASE = 100e-12  # feedback this much late at the first reference edge
@@ -60,8 +63,9 @@ TR_START = 20e-9
 # The step comes at the first full feedback period. The start-up pulls about 3 mV out of vctrl
 # (slow) in its first instant, relaxing through R with the filter's own time constant, and the
 # pre-run reads what is left of it just before the step and the core ring's lock point over its
-# last 2N ring periods.
-TR_QUICK_PRE_NS = 13
+# last 2N ring periods. It must hold N/2 ring periods past the step's second feedback edge (at
+# 6.5 ns at typical), and is rerun to 13 ns when that edge comes too late for 10.5 ns.
+TR_QUICK_PRE_NS = (10.5, 13)
 TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
 # Both quick runs take their clearing reference edge here, before any feedback edge of the step.
 # The pump is off, so a PFD output left high ties vctrl to a disabled source or sink stack, whose
@@ -283,7 +287,7 @@ def bank_nets():
     return ring.bank_nets("xring")
 
 
-def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns):
+def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on, stop_ns, step_ps):
     """PFD, pump, filter and bias on transistors around the fitted oscillator and divider."""
     volts, frequency = fit
     ends = [(2 * volts[0] - volts[1], 2 * frequency[0] - frequency[1]), *zip(volts, frequency),
@@ -323,7 +327,7 @@ def settling_deck(corner, vdd, channel, band, vctrl, fit, clear, first, pump_on,
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(fb) v(vctrl) " + " ".join(f"v({net})" for net in nets),
-        f"tran 1p {stop_ns}n 0 {SETTLE_STEP_PS}p uic",
+        f"tran 1p {stop_ns}n 0 {step_ps}p uic",
         "wrdata loop.txt v(ref) v(fb) v(vctrl)",
         *[f"meas tran state{index} find v({net}) at={stop_ns - 0.01}n" for index, net in enumerate(nets)],
         ".endc",
@@ -362,9 +366,9 @@ def phase_stepped(folder, name, vdd, make_deck, pre_ns, start):
     With the pump off the ring and divider run free, so the pre-run's feedback edges hold for
     the main run too. A clearing reference edge just after one feedback edge empties the PFD,
     whatever start-up left in it, so the next reference edge starts a cleanly paired cycle.
-    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns).
+    The pump comes on a nanosecond before it. make_deck(clear, first, pump_on, stop_ns, pre).
     """
-    columns, _, cpu_pre = simulate(folder, f"{name}_pre", make_deck(1.0, 1.0, 1.0, pre_ns))
+    columns, _, cpu_pre = simulate(folder, f"{name}_pre", make_deck(1.0, 1.0, 1.0, pre_ns, pre=True))
     fb_edges = crossings(columns["time"], columns["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > start]
     if fb_edges.size < 2:
@@ -508,8 +512,9 @@ def two_run(folder, corner, vdd):
     model_cpu = cpu() - before
 
     # settling run
-    def settling(clear, first, pump_on, stop_ns):
-        return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns)
+    def settling(clear, first, pump_on, stop_ns, pre=False):
+        step = SETTLE_PRE_STEP_PS if pre else SETTLE_STEP_PS
+        return settling_deck(corner, vdd, channel, band, preset, fit, clear, first, pump_on, stop_ns, step)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "settle", vdd, settling, PRE_NS, START)
     first = first_settle = fb_next - PHASE_STEP
@@ -523,7 +528,8 @@ def two_run(folder, corner, vdd):
         raise SystemExit(f"the settling run printed no final value of {', '.join(missing)}")
     final = {net: printed[f"state{index}"] for index, net in enumerate(nets)}
     figures |= settled | {"settle_after_step_ns": settled["settle_ns"] - first * 1e9, "settle_run_ns": RUN_NS,
-                          "settle_cpu_s": cpu_pre + cpu_main, "settled_vctrl_v": final["vctrl"]}
+                          "settle_cpu_s": cpu_pre + cpu_main, "settle_pre_cpu_s": cpu_pre,
+                          "settled_vctrl_v": final["vctrl"]}
 
     filter_values = (params.r, params.c1, params.c2)
     figures |= transistor_run(folder, corner, vdd, channel, band, final, figures["kvco_rel_per_v"], quick,
@@ -576,16 +582,20 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
         # after the start-up kick. The main run starts from the same state moved to the core
         # ring's own lock point and with the kick taken out.
         final = dict(final) | {net: BANK_START_V for net in bank_nets()}
-        columns, _, cpu_pre = simulate(folder, "transistor_pre",
-                                       transistors(TR_QUICK_CLEAR, 1.0, 1.0, TR_QUICK_PRE_NS, final))
-        try:
-            _, after, start = read_pre_run(columns, vdd, channel, kvco, filter_values)
-        except MeasureError as error:
-            raise SystemExit(f"transistor pre-run: {error}") from None
+        cpu_pre = 0.0
+        for pre_ns in TR_QUICK_PRE_NS:
+            columns, _, cpu = simulate(folder, "transistor_pre", transistors(TR_QUICK_CLEAR, 1.0, 1.0, pre_ns, final))
+            cpu_pre += cpu
+            try:
+                _, after, start = read_pre_run(columns, vdd, channel, kvco, filter_values)
+                break
+            except MeasureError as error:
+                if pre_ns == TR_QUICK_PRE_NS[-1]:
+                    raise SystemExit(f"transistor pre-run: {error}") from None
         ics = final | {"vctrl": final["vctrl"] + start.vctrl_shift, "xlf.c1top": final["xlf.c1top"] + start.c1top_shift}
         clear = TR_QUICK_CLEAR
         fb_next = after - start.advance(after)
-        figures = {"tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
+        figures = {"tr_pre_ns": pre_ns, "tr_free_run_error_ppm": kvco * (final["vctrl"] - start.lock_vctrl) * 1e6,
                    "tr_kick_mv": start.kick * 1e3, "tr_relax_tau_ns": start.tau * 1e9, "tr_c2_share": start.beta,
                    "tr_vctrl_shift_mv": start.vctrl_shift * 1e3, "tr_c1top_shift_mv": start.c1top_shift * 1e3}
     else:
@@ -626,7 +636,7 @@ def transistor_run(folder, corner, vdd, channel, band, final, kvco, quick=False,
 def full_run(folder, corner, vdd, scaffold, after_step_ns):
     channel, band, fit, preset, figures, fit_run = lock_point(folder, corner, vdd)
 
-    def whole(clear, first, pump_on, stop_ns):
+    def whole(clear, first, pump_on, stop_ns, pre=False):
         return core_deck(corner, vdd, channel, band, preset, clear, first, pump_on, stop_ns, scaffold=scaffold)
 
     clear, fb_next, cpu_pre = phase_stepped(folder, "loop", vdd, whole, PRE_NS, START)

@@ -563,14 +563,16 @@ runs the specification's two-run form:
 3. **Transistor run.** The whole ``sliq_core`` on transistors with its outside loads, started in
    lock: vctrl, the filter, the bias generator, the pump and the replica amplifier begin at the
    settling run's final node voltages, and the calibration's words sit at mid-code with the sensor
-   off. A 13 ns pre-run with the pump off shows two things. The ring's start-up pulls about 8 mV
+   off. A pre-run of 10.5 ns with the pump off shows two things. The ring's start-up pulls about 8 mV
    out of vctrl (typical), which relaxes through R in about 7 ns (12 ns at slow); the pre-run reads
    that relaxation (``tr_kick_mv``, ``tr_relax_tau_ns``). And ph0's periods over its last 2N ring
    periods give where the whole core's ring runs against the vctrl it needs for N times 250 MHz
    (``tr_free_run_error_ppm``), which shows how far the fit is from the core. The main run starts with vctrl and the filter's integral node
    moved to the core ring's own lock point and the kick taken out (``tr_vctrl_shift_mv``,
    ``tr_c1top_shift_mv``), puts the feedback 100 ps late at the divider's first full feedback
-   period, about 6.4 ns in, and runs ten reference cycles. The band bank's capacitors hang on
+   period, about 6.4 ns in, and runs ten reference cycles. The pre-run must hold N/2 ring
+   periods past the step's second feedback edge, so when that edge comes after about 8.5 ns the pre-run
+   is run again to 13 ns (``tr_pre_ns``). The band bank's capacitors hang on
    floating nodes behind their off switches, and from 0 V these drift for 20 ns or more and slow
    the ring by up to 0.4%, so both runs start them at -0.12 V, near where they settle at typical
    and slow. The run gives the number of ring cycles in each feedback cycle
@@ -609,11 +611,12 @@ Column              Meaning
 
 Both forms start from initial conditions (uic) with the supplies on and in the initial
 conditions, since the PFD's dynamic nodes leave no operating point at -40 °C. The largest time
-step is 3 ps in the transistor and one-run forms and 4 ps in the settling run (its held cycles
-moved by one at slow and fast against 3 ps, loop bench runs of 2026-12-22); in a settling run made
-by hand at 12 ps the run stopped at fast with "timestep too small" at the reference input, and at
-6 ps the held cycles at typical fell from 64 to 45, since the 100 ppm test asks for the feedback
-period within 0.4 ps. Every device is at its nominal threshold, with no
+step is 3 ps in the transistor and one-run forms, 4 ps in the settling run and 10 ps in its
+pre-run. On the blocks of 2026-12-22 the settling run's held cycles moved by one at slow and fast
+between 3 and 4 ps, and at 6 ps they fell at typical from 64 to 45. On the present blocks 6 ps
+held as many cycles as 4 ps at typical, one fewer at slow and seven more at fast (hand runs of the
+bench's decks, 2026-12-24), so the settling run stays at 4 ps. The pre-run has no reference edge
+and only places the step, and at 10 ps its feedback edges lie within 0.7 ps of those at 4 ps. Every device is at its nominal threshold, with no
 mismatch. A run is bounded by its simulated time and never by the clock: the ngspice runner
 (``sliq/ngspice.py``) has no time limit, and the only guard is signoff's time-out for the bench,
 which is sized in ``signoff/sliq.toml`` for ``make lock-full`` at slow on a machine three times
@@ -1311,3 +1314,109 @@ to seven digits moved 27 runs by up to 8.4 ps and a 3σ by 1.9 ps, and at typica
 than 1e-5 ps.
 The fast offsets thus carry a few ps of numerical scatter at the 10 ps step, well inside the 40 ps
 row, and the change stays within it.
+
+Loop bench
+~~~~~~~~~~
+
+The loop bench's two-run form at typical (``taskset -c 2 signoff sim signoff/sliq.toml loop
+--corner typical``, 2026-12-24, schematic, one process on core 2 while other benches ran on the
+other cores) cost 909 CPU seconds before the changes below. Every deck is bound by its largest
+step and not by ngspice's error control, since 98 to 99.8% of each run's time points sit at that
+step:
+
+====================  =======================================  =========  ====  ===========  ======
+Run                   Deck                                     Simulated  Step  Time points  CPU s
+                                                               (ns)       (ps)
+====================  =======================================  =========  ====  ===========  ======
+fit                   ring bench deck, five vctrl levels       13.2       3                  89
+fit at the preset     ring bench deck, one level               2.8        3                  18
+settling pre-run      162 transistors, behavioural ring        70         4     17523        25
+settling main run     the same                                 550        4     139004       202
+transistor pre-run    whole core (1359 transistors) and loads  13         3     4371         115
+transistor main run   the same                                 48.4       3     16301        452
+model blocks          pump, filter and PFD decks                                             7
+====================  =======================================  =========  ====  ===========  ======
+
+The fit's two figures are the logs' wall times, since the bench prints only their sum (107 s).
+
+The settling run costs what its transistors cost at a small step. Its 162 transistors (the PFD
+54, the pump with its replica amplifier 65, the bias generator 29, the filter 10 and the four
+tuning loads) cost 1.45 ms a time point. The behavioural ring and divider are cheap: with vctrl
+held by a source they ran the 70 ns pre-run alone for 0.08 CPU seconds (hand run). What they need
+is the step, since the feedback edge takes about 35 ps and the PFD's edges 20 ps, and the held
+cycles ask for the feedback period within 0.4 ps. Nothing in the run needs 3 ps, but 4 ps is as
+coarse as it goes. At 6 ps the main run cost 141 to 146 CPU seconds against about 200 and held
+43, 30 and 62 cycles at typical, slow and fast against 43, 31 and 55 at 4 ps, and at 8 ps it
+stopped (Design failures, Loop bench). The pre-run has no reference edge and only places the
+step. At 10 ps its feedback edges lie within 0.33, 0.40 and 0.63 ps of those at 4 ps at typical,
+slow and fast, for about 12 CPU seconds against 25 (hand runs). At 20 ps it stopped at fast.
+
+The transistor part simulates 61.4 ns for ten counted cycles (42 ns). The rest is the 13 ns
+pre-run and the 6.35 ns before the step in the main run. The lead comes from the divider. The ring
+starts at once (its first period is 389 ps and the next 333 ps), but from initial conditions the
+divider gives a start-up edge at 0.06 ns and begins its first full feedback period at 2.47 ns
+(2.36 ns at slow), so the clearing edge is paired with that edge and the step comes at the next
+one. Better initial conditions from the fit or the settling run would not move it. Only initial
+conditions on the divider's own state could, and those would change the start-up that the
+pre-run reads. The pre-run's lock windows end with the run, and the baseline's pre-run waveform
+cut at 10.5 ns (hand reading, typical) put the lock point 11 µV higher (11 ppm) and the vctrl
+shift 0.01 mV higher, so the pre-run now ends at 10.5 ns. At 3 ps the whole core costs 26 to 28 ms
+a time point, and the ten cycles alone cost about 380 CPU seconds.
+
+The fit repeats no other run of the bench. Its five levels give the behavioural ring's curve, the
+``fit_ghz`` figures and the divider delay of the model, and the transistor pre-run reads the
+core's ring at one vctrl only, after the settling run that needs the curve. What is repeated is
+the settling main run's first 60 ns, which are the pre-run's (about 23 CPU seconds), and
+the transistor main run's first 6.35 ns, which are the pre-run's at a vctrl a few millivolts
+higher. Taking out the first would need every node of the PFD, the pump and the behavioural phase
+carried over as initial conditions, and it was not done.
+
+The same command before and after, one corner after another on core 2 (2026-12-24, schematic):
+
+=========  ======  ===  ==============  ===============  =====  =====
+Corner     Run     Fit  Settling        Transistor       Model  Total
+                        (its pre-run)   (its pre-run)
+=========  ======  ===  ==============  ===============  =====  =====
+typical    before  107  228 (about 25)  567 (115)        7      909
+typical    after   121  229 (10)        559 (93)         7      915
+slow       before  116  233 (about 25)  517 (108)        7      872
+slow       after   106  259 (13)        602 (101)        8      976
+=========  ======  ===  ==============  ===============  =====  =====
+
+The two pre-runs cost 37 CPU seconds less at typical and 19 less at slow. The totals do not show
+it, since the machine was busier during the "after" runs: the fit's deck did not change and cost
+107 and 121 s at typical, so CPU seconds here move by 10% or more from run to run. Hand runs
+shared core 2 with parts of both "before" runs. The bench was not rerun at fast on its final form,
+whose 10 ps pre-run ran there only by hand.
+
+The decks, rows and corners are the same, and the printed figures stay within these tolerances
+of the "before" runs (largest change at typical and slow):
+
+==========================================================  ==============  ===============================
+Figures                                                     Tolerance       Largest change
+==========================================================  ==============  ===============================
+fit, preset, gain and the model's block figures             exact           none
+``held_cycles``, ``settle_ns``, ``settled_vctrl_v``         exact           none
+``initial_phase_error_ps``, ``final_phase_error_ps``        1 ps            +0.33 ps (typical, initial)
+``tr_free_run_error_ppm``                                   20 ppm          +13.2 ppm (slow)
+``tr_kick_mv``, ``tr_relax_tau_ns``, ``tr_c2_share``        exact           none
+``tr_vctrl_shift_mv``, ``tr_c1top_shift_mv``                0.02 mV         -0.015 mV (slow)
+``tr_initial_phase_error_ps``, ``tr_final_phase_error_ps``  0.5 ps          +0.32 ps (slow, final)
+``tr_vctrl_change_mv``                                      0.02 mV         +0.008 mV (slow)
+``tr_cycles``, ``tr_count_errors``, ``tr_correction_ok``    exact           none
+``power_mw``                                                0.1%            below 0.001%
+``tr_wck_duty_*_pct``, ``tr_wck_split_ps``                  0.05 (% or ps)  -0.015 ps (typical, split)
+``model_error_*_pct``                                       0.5 points      -0.32 points (slow, transistor)
+==========================================================  ==============  ===============================
+
+The model agreement (the row model_agreement) read 1.61% at typical and 3.96% at slow after
+the changes, against 1.61% and 4.28% before. ``tr_free_run_error_ppm`` moves with the pre-run's
+end (11 ppm at typical), and the settling figures with the step's placement, now within about
+1 ps of 500 ps.
+
+The loop bench's share of the spec check is 450 CPU seconds a corner, and it still costs about
+900. The ten counted cycles on the whole core at 3 ps cost 380 to 420 CPU seconds alone, and the
+step's lead and the fit, settling and pre-runs that the rows and figures need add the rest, so
+the share cannot be met by the bench's structure with the core as it stands. The one-run form
+(``make lock-full``) runs the same decks as before and was not rerun (it takes about an hour a
+corner).

@@ -123,6 +123,20 @@ with no count error and a correction of the right sign. The same run showed that
 had been stopping at the pre-run since the bench began saving the filter's integral node, which
 the behavioural filter had no name for. It is now ``c1top`` there too.
 
+**The settling run at coarser steps stopped or moved the held cycles.** To cut the bench's CPU
+time the settling decks of the loop bench's runs (2026-12-24) were run by hand at larger steps.
+The main run at 8 ps stopped with "timestep too small" at 67.5 ns, at the first reference edge
+after the step, with the trouble at the filter's preset source (``vpreset``), and the pre-run at
+50 ps stopped at 2 ns, at the first feedback edge, with the trouble at the PFD's feedback clock
+node (``xpfd.clku``). The bench then took 6 ps for the main run and 20 ps for the pre-run, which
+had run at typical and slow, and ran a deck that stopped again at 4 ps. At fast the pre-run at
+20 ps stopped at 6 ns with the trouble at the reference input (``ref``), though that run has no
+reference edge. The bench went on at 4 ps and printed all its figures, but signoff failed every
+row of the bench, since the command's output held the simulator's "Timestep too small". The same
+run held 62 cycles at fast where the main run at 4 ps holds 55. The bench now has no rerun. It
+takes 10 ps for the pre-run, which ran at all three corners by hand, and keeps 4 ps for the main
+run.
+
 Ring oscillator
 ---------------
 

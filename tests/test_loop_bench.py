@@ -186,3 +186,11 @@ def test_a_point_at_the_preset_off_the_curve_or_outside_it_stops_the_bench():
         loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.30, 2.8e9)
     with pytest.raises(MeasureError):
         loop.with_point(([0.21, 0.28, 0.35], [2.0e9, 2.4e9, 2.7e9]), 0.40, 2.8e9)
+
+
+def test_the_first_pre_run_length_reads_the_start_as_the_longest_does():
+    first, last = loop.TR_QUICK_PRE_NS[0], loop.TR_QUICK_PRE_NS[-1]
+    short, full = (loop.read_pre_run(pre_run(stop=stop * 1e-9), 0.7, 12, 1.03, FILTER) for stop in (first, last))
+    assert short[:2] == pytest.approx(full[:2])
+    assert short[2].lock_vctrl == pytest.approx(full[2].lock_vctrl, abs=10e-6)
+    assert short[2].vctrl_shift == pytest.approx(full[2].vctrl_shift, abs=10e-6)
