@@ -72,9 +72,9 @@ TR_QUICK_START = 2e-9  # the step's first feedback period begins after this
 # enable switch leaks about 95 nA at slow (125 C). The pre-run has no other reference edge, so DN
 # stays high from the next feedback edge on, and the relaxation it shows after that is the leak.
 TR_QUICK_CLEAR = 1e-9
-# The band bank's floating nodes start near where they settle (ring.BANK_START_V) in the fit and
-# in both quick runs, and the switches' junctions lift them from below.
-BANK_START_V = ring.BANK_START_V
+# The band bank's floating nodes start near where they settle in the fit (ring.BANK_START_V) and,
+# with the value for a start from initial conditions, in both quick runs.
+BANK_START_V = ring.BANK_START_UIC_V
 
 # analog loop blocks whose final state starts the transistor run
 STATE_BLOCKS = {"xbias": "bias_gen", "xcp": "charge_pump", "xlf": "loop_filter"}

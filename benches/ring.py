@@ -49,16 +49,34 @@ BANK_SETTLE_V = {
 }
 
 
-def bank_start(corner, temp, vdd):
+# The whole core's decks start from initial conditions (uic) rather than from an operating point.
+# From the same start the floating nodes then sit 10 to 20 mV higher once the ring runs, and the
+# ring runs up to 0.03% fast (typical, band 4). Those decks start the banks lower by that much:
+# each value below matched the ring's frequency over 8 ns to the operating-point start above, at
+# the lock point's vctrl (hand runs of the loop bench's fit deck, 2026-12-24). At fast the loop's
+# band 15 has every switch on, so the fast value was read on band 4.
+BANK_SETTLE_UIC_V = {
+    ("typical", 25.0, 0.7): -0.114,
+    ("slow", 125.0, 0.665): -0.130,
+    ("fast", -40.0, 0.735): -0.100,
+    ("slow", -40.0, 0.665): -0.087,
+    ("fast", 125.0, 0.665): -0.135,
+}
+
+
+def bank_start(corner, temp, vdd, uic=False):
     key = (corner, float(temp), round(float(vdd), 4))
-    if key not in BANK_SETTLE_V:
+    table = BANK_SETTLE_UIC_V if uic else BANK_SETTLE_V
+    if key not in table:
         raise ValueError(f"no band bank start is known for corner {corner!r} at {temp} C and {vdd} V")
-    return BANK_SETTLE_V[key]
+    return table[key]
 
 
 # benches run under signoff, which names the corner, its temperature and its supply
-BANK_START_V = (bank_start(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_VDD"])
-                if "SIGNOFF_CORNER" in os.environ else None)
+SIGNOFF_POINT = ((os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_TEMP"], os.environ["SIGNOFF_VDD"])
+                 if "SIGNOFF_CORNER" in os.environ else None)
+BANK_START_V = bank_start(*SIGNOFF_POINT) if SIGNOFF_POINT else None
+BANK_START_UIC_V = bank_start(*SIGNOFF_POINT, uic=True) if SIGNOFF_POINT else None
 
 RAMP = 100e-12
 EDGE = 30e-12

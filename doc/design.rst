@@ -747,8 +747,22 @@ core runs it there, while at fast it reads 2.49775 GHz, the same as the core hel
 the banks started at -0.10 V at typical and -0.08 V at fast, the ``.ci/run`` of dbcb921
 (2026-12-24, schematic) read +253, -42 and +20 ppm, 43, 31 and 55 cycles held and model agreement
 of 1.6%, 4.3% and 3.0%. The ring bench's deck at the preset reads the same over 4 periods and over 24 (hand runs
-at typical, 0.3372 V, 2026-12-24: +649 and +653 ppm from 3 GHz), so the single run has settled,
-and the remaining difference at typical lies between the whole core and that deck.
+at typical, 0.3372 V, 2026-12-24: +649 and +653 ppm from 3 GHz), so the single run has settled.
+
+The difference at typical came from how the decks start. The fit's deck starts from an operating
+point and the core's decks from initial conditions (uic), and from the same bank start the floating
+bank nodes then sit about 12 mV apart once the ring runs, which is worth 0.03% of its frequency
+on band 4. With vctrl held at the preset by a source, the whole core ran at 3.00030 GHz and the
+fit's deck at 2.99940, and the fit's deck started with uic ran at 3.00026 (hand runs, typical,
+2026-12-24). The core's decks now start the banks at the value that gives a uic start of the
+fit's deck the frequency of its operating-point start (``ring.BANK_SETTLE_UIC_V``, 10 to 20 mV
+below ``BANK_SETTLE_V``). The loop bench at the three corners then read the core ring at -10,
+-96 and +9 ppm from the lock point, 43, 31 and 55 cycles held and model agreement of 4.8%, 5.6%
+and 3.2% (``signoff sim signoff/sliq.toml loop``, 2026-12-24, schematic). At slow the core with
+vctrl held at the preset runs within about 30 ppm of the fit's deck after 8 ns, with the ring's
+frequency wandering by about 60 ppm from one nanosecond to the next, so the -96 ppm lies in how
+the quick pre-run reads the lock point while vctrl relaxes, a cause not established
+(``core_ring_offset``).
 
 In the runs of 2026-12-22 each transistor run started with the feedback about 100 ps late (101.7,
 102.4 and 101.3 ps), and in every one of them each of the 11 feedback cycles held N ring cycles. The write clock in lock had

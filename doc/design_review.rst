@@ -321,9 +321,12 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        model read 1.9%, 2.5% and 4.2% (banks at -0.12 V). The fit also reads the ring at its own
        preset, which took fast's offset from -889 to +20 ppm.
      - make lock-full and the compare command at every corner, recorded in the design notes; the
-       loop bench's pre-run prints the core ring's offset (``tr_free_run_error_ppm``). Left open:
-       +253 ppm at typical in the .ci/run of dbcb921 (``core_ring_offset`` in
-       ``signoff/pending``). The two-run form's transistor run at slow missed model_agreement at
+       loop bench's pre-run prints the core ring's offset (``tr_free_run_error_ppm``). The
+       +253 ppm at typical in the .ci/run of dbcb921 came from the core's decks starting with
+       uic, which leaves the floating bank nodes higher than the fit's operating-point start.
+       The core's decks now start the banks lower (``ring.BANK_SETTLE_UIC_V``), and the loop
+       bench read -10, -96 and +9 ppm (2026-12-24). Left open: -96 ppm at slow
+       (``core_ring_offset`` in ``signoff/pending``). The two-run form's transistor run at slow missed model_agreement at
        20.5% until its pre-run stopped reading the disabled pump's leak as the start-up
        relaxation. The same run read 1.6%, 4.3% and 3.0%.
    * - 28

@@ -665,6 +665,20 @@ lock point, the doubler bench and the jitter bench's decks still started the ban
 With the fit and the model bench changed, ``make lock-full`` against the model read 1.9%, 2.5% and
 4.2% at typical, slow and fast (2026-12-23, ``doc/design.rst``, Model against the transistor runs).
 
+**The core's ring ran 0.025% fast at typical against the fit's deck.** The loop bench's quick
+pre-run read the core ring +253 ppm from the lock point at typical (``.ci/run`` of dbcb921), with
+the banks started at the same -0.10 V in the fit and in the core. The core's decks start from
+initial conditions (uic) and the fit's from an operating point, and that alone moved the floating
+bank nodes: with vctrl held at the preset by a source, the fit's deck ran at 2.99940 GHz from its
+operating point and 3.00026 GHz with uic, and the whole core at 3.00030 GHz, with the bank nodes
+about 12 mV higher in the uic runs (hand runs of the loop bench's decks at typical, 8 to 30 ns,
+2026-12-24). A 0 ohm source on vctrl in place of the fit's 1 kohm moved the fit's deck by 13 ppm.
+The core's decks now start the banks lower, by the amount that gives a uic start of the fit's deck
+the frequency of its operating-point start over 8 ns: -0.114, -0.130 and -0.100 V at typical, slow
+and fast, and -0.087 and -0.135 V at slow_cold and fast_hot_low (``ring.BANK_SETTLE_UIC_V``; at
+fast the loop's band 15 has no floating node, so that value was read on band 4). The pre-run then
+read -10, -96 and +9 ppm at typical, slow and fast (loop bench, 2026-12-24).
+
 **The quick pre-run read a pump leak as the start-up relaxation at slow.** The loop bench's
 two-run form missed model_agreement at slow with 20.5%, and a rerun gave 20.47% (``signoff sim
 signoff/sliq.toml loop --corner slow``, 2026-12-23, schematic, 952 CPU s). The pre-run has no

@@ -255,3 +255,19 @@ def test_a_lock_band_read_for_frequency_alone_is_rerun_for_its_duties(monkeypatc
     assert reread and reread <= locks | {int(float(printed["trim_band"]))}
     assert all(run.duties for run in made if run.name.startswith("duties"))
     assert float(printed["wck_cycle_duty_min_pct"]) == pytest.approx(49.9)
+
+
+def test_the_core_decks_start_the_banks_below_the_operating_point_start():
+    assert set(ring.BANK_SETTLE_UIC_V) == set(ring.BANK_SETTLE_V)
+    for key, value in ring.BANK_SETTLE_UIC_V.items():
+        assert ring.BANK_SETTLE_V[key] - 0.025 < value < ring.BANK_SETTLE_V[key]
+    with pytest.raises(ValueError):
+        ring.bank_start("typical", 25, 0.735, uic=True)
+
+
+def test_the_loop_bench_takes_the_start_for_initial_conditions():
+    root = Path(__file__).resolve().parent.parent
+    environment = dict(os.environ, SIGNOFF_CORNER="typical", SIGNOFF_TEMP="25", SIGNOFF_VDD="0.7")
+    done = subprocess.run([sys.executable, "-c", "from benches import loop, ring; print(loop.BANK_START_V, ring.BANK_START_V)"],
+                          cwd=root, env=environment, capture_output=True, text=True, check=True)
+    assert [float(value) for value in done.stdout.split()] == [-0.114, -0.10]
