@@ -106,22 +106,30 @@ with signoff's verdict.
 
 .. include:: crossings_table.rst
 
-The doubler and ring benches at both crossings miss three rows that every named corner meets,
-all on the calibration's trims (figures in parentheses from the whole ``.ci/run`` on a clean clone
-of f4cbabe, 2026-12-24, schematic):
+The ring runs at both crossings and the doubler run at fast_hot_low were made before the ring
+bench's frequency-only bands were chained (doc/design.rst, CPU cost), and the doubler at
+slow_cold, the trim bench at both crossings and the loop bench at both crossings after that and
+after k's loads went from 56 to 60 nm, the loop bench with the core's bank start for initial
+conditions (``ring.BANK_SETTLE_UIC_V``). They miss these rows, which every named corner meets
+(figures in parentheses from the whole ``.ci/run`` on a clean clone of f4cbabe, 2026-12-24,
+schematic):
 
-- wck_trim_range_high reads 1.983% at slow_cold against at least 2 (2.352% at slow), where the
-  steps of k are 0.124 to 0.140%.
 - tap_delay_monotonic reads 0 at slow_cold, where one carry of ph180's delay trim steps back by
   0.399 ps.
 - tap_delay_step reads 0.249 ps at fast_hot_low against at most 0.2 (0.171 ps at slow).
+- The trim bench stops at slow_cold on seeds 7, 9, 11 and 16, where mode 0's two straight
+  windows, at two codes of ph180's delay trim, lie less than the sensor fit's 8 mV apart in their
+  ideal readings, so none of its rows has a figure there. Whether the delay trim's carry above is
+  the cause was not checked.
+- trim_saturated reads 1 at fast_hot_low (2 at fast), which ``signoff/pending`` lists with three
+  recorded attempts, with duty_cycle at 49.28% and quadrature at 0.89 degrees.
 
-They stand in ``doc/failures.rst`` (Crossings) with what is known of them, and no trim was
-changed. Every other row of the two benches holds. As in the runs of 2026-12-23 the doubler ran
-13% fast at slow_cold and 25% slow at fast_hot_low at its table's points, and its search found
-the ring bench's own lock bands for channels 10 and 13 (3 and 1 at slow_cold, 9 and 5 at
-fast_hot_low). The loop bench at slow_cold met every row, with model_agreement at 5.05% against
-14.03% in its run of 2026-12-23, and lock_corners at 53 cycles.
+The first doubler run at slow_cold, on k's 56 nm loads, read wck_trim_range_high 1.983% against
+at least 2, and the rerun on 60 nm reads 2.131%. These stand in ``doc/failures.rst``
+(Crossings) and in ``signoff/pending`` (``crossing_misses``), and no trim was changed for them.
+Every other row of these runs holds. As in the runs of 2026-12-23 the doubler ran 13% fast at
+slow_cold and 25% slow at fast_hot_low at its table's points, and its search found the ring
+bench's own lock bands for channels 10 and 13 (3 and 1 at slow_cold, 9 and 5 at fast_hot_low).
 
 Runs of 2026-12-23
 ------------------
@@ -189,9 +197,6 @@ Not run
   are judged at typical only in CI and are shown at the crossings for reference.
 - The one-run loop (``make lock-full``), about an hour of CPU a run. The crossings run the two-run
   form that CI runs.
-- With the measured bank start, the trim bench at slow_cold and fast_hot_low (about 30 CPU
-  minutes a run) and the loop bench at fast_hot_low were not run for want of time. Their runs of
-  2026-12-23 stand in the second table.
 - The divider, FO4 and pump benches, which do not start the band banks, were not rerun at
   slow_cold and fast_hot_low, and no bench was rerun at the passive crossings.
 
