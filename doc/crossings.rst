@@ -130,6 +130,9 @@ at least 2, and the rerun on 60 nm reads 2.131%. These stand in ``doc/failures.r
 Every other row of these runs holds. As in the runs of 2026-12-23 the doubler ran 13% fast at
 slow_cold and 25% slow at fast_hot_low at its table's points, and its search found the ring
 bench's own lock bands for channels 10 and 13 (3 and 1 at slow_cold, 9 and 5 at fast_hot_low).
+The loop bench met every row at both crossings, with model_agreement at 5.36% and 3.76% and
+53 and 47 cycles held at slow_cold and fast_hot_low (14.03% and 11.71% in the runs of
+2026-12-23).
 
 Runs of 2026-12-23
 ------------------

@@ -827,7 +827,8 @@ only the model bench's bands with off switches move there.
 **A reading of the change found more bench faults.** The band banks' start was keyed on the
 corner's name alone, so a crossing at another temperature took a value read at the corner's own
 (slow's -0.12 V, read at 125 °C, for slow at -40 °C). It is now keyed on corner and temperature,
-and any other pair stops the bench (``crossing_bank_start`` in ``signoff/pending``). The jitter
+and any other pair stops the bench (since measured at slow_cold and fast_hot_low and keyed on the
+supply too, Crossings). The jitter
 bench times its kicks from the channel's period, and with the ring 0.1% off it the 30 kicks'
 phases bunched in fours, leaving gaps of 0.067 of a period (twice the schedule's 1/30) in the
 ``.ci/run`` of f4cbabe, 2026-12-24. The ISF's printed rms and mean were plain means over those bunched phases
