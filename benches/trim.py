@@ -111,7 +111,7 @@ CLOSED_READ = OFFSET_READ - OFFSET_CLOCK
 # know its input that well. It reads the chain from two-period windows 0.5 ns after a change and
 # adds each knob's own change, and on seed 50 at typical its input sat 0.27 mV (mode 00, sweep of
 # 2026-12-23) and 0.81 mV (write clock, five words set, 2026-12-24) from the comparator input of
-# the closed run. 1 mV is the decision uncertainty that the architecture budgets.
+# the closed run. 1 mV is the decision uncertainty budgeted for the comparator.
 CLOSED_GUARD_MV = 1.0
 # The thresholds are bisected at the write clock's common mode, so only sensor modes whose own
 # common mode lies this near it are checked. Modes 00 and 10 sit about 20 mV below it, the duty
