@@ -115,23 +115,23 @@ fast       ff       0.735        −40 °C       0.8
 Four further crossings of these ranges (slow and cold, fast and hot at the low supply, and the
 passives against the process) were run once outside CI with each block's shortest bench, before
 the calibration's five loops were added. At slow and cold and at fast and hot the doubler and
-ring benches were rerun on 2026-12-24 with the band banks started where they settle there, and
-the loop bench at slow and cold. Three rows of the calibration's trims are missed there
-(wck_trim_range_high and tap_delay_monotonic at slow and cold, tap_delay_step at fast and hot),
-as Crossings of the ranges records.
+ring, trim and loop benches were rerun on 2026-12-24 with the band banks started where they
+settle there. Rows of the calibration's trims are missed there (tap_delay_monotonic at slow and
+cold, tap_delay_step at fast and hot, and the trim bench stops on four seeds at slow and cold), as
+Crossings of the ranges records.
 
 Frequency plan
 --------------
 
 The channel sets the divider, and the band search picks one of 16 bands at vmid before the pump
 comes on. The bands below are the ones the model's band search kept in the model bench of the
-whole ``.ci/run`` on a clean clone of f4cbabe (2026-12-24, model on schematic parameters).
+whole ``.ci/run`` on a clean clone of b103940 (2026-12-24, model on schematic parameters).
 
 =========  ==========  ===========  =================================
 Channel N  Ring clock  Write clock  Band at typical, slow, fast
            (GHz)       (GHz)
 =========  ==========  ===========  =================================
-10         2.50        5.00         6, 2, 15
+10         2.50        5.00         7, 2, 15
 11         2.75        5.50         5, 1, 14
 12         3.00        6.00         4, 1, 12
 13         3.25        6.50         3, 0, 10
@@ -146,7 +146,7 @@ Rows at every corner
 --------------------
 
 The tables below hold every row that signoff judges, from the whole ``.ci/run`` on a clean clone
-of f4cbabe on 2026-12-24 (``signoff run signoff/sliq.toml``, eight cores shared with other work),
+of b103940 on 2026-12-24 (``signoff run signoff/sliq.toml``, eight cores, nothing else running),
 which ended SIGNOFF OPEN. setup_slack, hold_slack and route_violations are timed on the routed
 logic with the stock flow's own extraction (SLIQ logic layout, Results). Every net carried the doubled wire load. The pump and trim rows are the
 worst of 16 mismatch seeds. static_phase_error is an offset with no trim, and duty_cycle and
@@ -316,11 +316,11 @@ adds 0.13 µs to the time from ENABLE.
 ================================  ===================  ==========================================================
 Figure                            Time (µs)            Source (run)
 ================================  ===================  ==========================================================
-ENABLE to TRIM_DONE, nulls at 0   3.64, 3.64, 3.77     model, model bench of the CI run above, worst channel at
+ENABLE to TRIM_DONE, nulls at 0   3.64, 3.77, 3.77     model, model bench of the CI run above, worst channel at
                                                        typical, slow and fast
-ENABLE to TRIM_DONE, longest      14.39, 14.39, 14.52  the same, with the comparator's offset at 9 mV and each null
+ENABLE to TRIM_DONE, longest      14.39, 14.52, 14.52  the same, with the comparator's offset at 9 mV and each null
                                                        a code inside its word's range
-loops alone, 16 seeds             15.74, 16.45, 14.40  longest seed at typical, slow and fast, the loops replayed on
+loops alone, 16 seeds             15.74, 16.38, 14.46  longest seed at typical, slow and fast, the loops replayed on
                                                        each seed's schematic figures (trim bench of the CI run above)
 loops alone, bounds               1.28 to 24.7         every null at its start code, and every order run to the far
                                                        end (the logic's counts, SLIQ logic, Trim loops)

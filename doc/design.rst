@@ -1055,6 +1055,15 @@ fast, pump 288, 294 and 327, trim 1891, 1396 and 1696, loop 889, 867 and 923, mo
 438, doubler 181, 161 and 193, divider 55, 54 and 46, jitter 597, logic 36 and flow 452. It took 39
 minutes of wall time.
 
+The whole ``.ci/run`` of 2026-12-24 on a clean clone of b103940, with the locked files beside it
+and nothing else running on the eight cores, after the cuts below and the closed trim run's new
+form, cost 18034 CPU seconds (300 CPU minutes) in the benches: ring 1003, 944 and 986 at typical,
+slow and fast, pump 337, 325 and 346, trim 2655, 1791 and 2217, loop 1098, 1071 and 1143, model
+642, 542 and 632, doubler 264, 257 and 304, divider 58, 59 and 54, jitter 722, logic 44 and flow
+541. The spec check took 40 minutes of wall time and the whole run 54. The doubler bench, whose
+decks changed only in k's load length, cost 264 CPU s at typical against 155 in the run of
+f4cbabe, so much of the rise is the machine's speed on the day rather than the benches.
+
 The quiet run's sum is 13740 CPU seconds, 229 CPU minutes, against the 120 that the spec check may use
 (``ci_time`` in ``signoff/pending``); the FO4 deck, which signoff runs itself, adds a few seconds
 and prints no time. The spec check took 33 minutes of wall time on the eight cores and the whole

@@ -38,7 +38,7 @@ calibration before and after, power and area on one page.
 ## Results
 
 Figures from the whole `.ci/run` (`make test`, so `signoff run signoff/sliq.toml`) on a clean
-clone of f4cbabe on 2026-12-24 with the locked files beside it, on the eight cores of this machine, which ended `SIGNOFF OPEN`
+clone of b103940 on 2026-12-24 with the locked files beside it, on the eight cores of this machine, which ended `SIGNOFF OPEN`
 with trim_saturated the one row open. The SLIQ datasheet holds the same run's figures with their
 limits and margins.
 Every net carries the doubled wire load that stands in for layout (0.30 fF, and two or three on
@@ -57,19 +57,19 @@ seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). Every row that is not m
 |---|---|---|---|---|---|
 | ring_low, band 15 at the window's bottom | at most 2.5 GHz | 1.37 | 0.84 | 2.27 | ring |
 | ring_high, band 0 at the window's top | at least 3.25 GHz | 5.08 | 3.64 | 6.86 | ring |
-| band_overlap, worst of 15 pairs | at least 15% | 51.9 | 25.2 | 70.3 | ring |
-| lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.04 | 2.04 | 2.17 | model |
-| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 8.16 | 5.65 | 8.20 | model |
-| phase_margin, lowest channel (model) | at least 50° | 64.9 | 64.9 | 62.2 | model |
+| band_overlap, worst of 15 pairs | at least 15% | 51.8 | 25.2 | 70.3 | ring |
+| lock_time, cold start with band search, worst channel (model) | at most 5 µs | 2.04 | 2.17 | 2.17 | model |
+| bandwidth, closed loop, channel nearest a limit (model) | 4 to 16 MHz | 7.05 | 5.66 | 8.20 | model |
+| phase_margin, lowest channel (model) | at least 50° | 64.6 | 64.9 | 62.2 | model |
 | jitter, wck, 10 kHz to 125 MHz (estimate) | at most 5 ps | 1.17 | | | jitter |
 | lock_typical and lock_corners, cycles held at the end | at least 20 | 43 | 31 | 55 | loop (settling run) |
 | power of the locked core | at most 16 mW | 3.10 | (2.33) | (4.18) | loop (transistor run) |
 | static_phase_error, worst over 16 seeds and 5 vctrl points | at most 40 ps | 17.5 | 25.7 | 15.9 | pump |
-| duty_cycle, worst single write-clock cycle after the calibration | 48 to 52% | 49.15 | 48.24 | 48.86 | trim |
-| quadrature, worst spacing after the calibration | at most 3° | 1.51 | 1.40 | 1.14 | trim |
+| duty_cycle, worst single write-clock cycle after the calibration | 48 to 52% | 49.09 | 48.42 | 48.89 | trim |
+| quadrature, worst spacing after the calibration | at most 3° | 1.51 | 1.40 | 1.15 | trim |
 | reference_spur (stretch) | at most -40 dBc | -73.5 | -73.6 | -65.0 | pump |
 | jitter_stretch (stretch) | at most 4 ps | 1.17 | | | jitter |
-| model_agreement, model against the loop runs' phase-step response | at most 20% | 1.6 | 4.3 | 3.0 | loop (model against both runs) |
+| model_agreement, model against the loop runs' phase-step response | at most 20% | 4.8 | 5.6 | 3.2 | loop (model against both runs) |
 | logic_bench, failed cases of 69 | 0 | 0 | | | logic (Icarus, cocotb) |
 | logic_reset, output ports ever unknown | 0 | 0 | | | logic (Icarus, cocotb) |
 | setup_slack, routed logic, worst of slow and fast | at least 0 ps | 482.04 | | | flow (OpenROAD) |
@@ -80,20 +80,20 @@ seeds (threshold sigma 15 mV/sqrt(nfin), seeds 1 to 16). Every row that is not m
 | ring_start_mode, taps in order after a supply ramp | 1 | 1 | 1 | 1 | ring |
 | trim_frequency_shift, per ring trim code | at most 0.1% | 0.008 | 0.002 | 0.014 | ring |
 | tap_trim_frequency_shift, per tap trim code | at most 0.1% | 0.009 | 0.013 | 0.020 | ring |
-| tap_delay_step, largest step of ph180's delay trim (monotonic at every corner) | at most 0.2 ps | 0.160 | 0.171 | 0.167 | ring |
+| tap_delay_step, largest step of ph180's delay trim (monotonic at every corner) | at most 0.2 ps | 0.161 | 0.171 | 0.166 | ring |
 | tap_duty_step, largest step of ph180's duty trim (monotonic at every corner) | at most 0.2% | 0.127 | 0.145 | 0.118 | ring |
 | ring_tap_duty, phase outputs off 50% | at most 0.5% | 0.14 | 0.18 | 0.18 | ring |
-| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.80 to 50.30 | 49.97 to 51.37 | 49.61 to 50.31 | ring |
+| ring_wck_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.81 to 50.33 | 49.99 to 51.36 | 49.62 to 50.30 | ring |
 | divider_ratio, wrong cases of 12 | 0 | 0 | 0 | 0 | divider |
 | divider_start, counts after a supply ramp | 1 | 1 | 1 | 1 | divider |
-| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.03 | 49.65 to 50.16 | 49.80 to 50.28 | doubler |
-| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.12 | 0.28 | 0.34 | doubler |
+| doubler_cycle_duty_low and _high, single write-clock cycles | 48 to 52% | 49.92 to 50.04 | 49.64 to 50.17 | 49.81 to 50.26 | doubler |
+| doubler_skew, rise and fall skew as duty error | at most 0.8 ps | 0.10 | 0.30 | 0.32 | doubler |
 | doubler_complement_skew, wck against wckb | at most 0.5 ps | 0.19 | 0.34 | 0.23 | doubler |
-| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.158 | 0.171 | 0.162 | doubler |
-| wck_trim_range_low and _high | beyond -2 and +2% | -2.35, +2.20 | -2.58, +2.35 | -2.32, +2.24 | doubler |
+| wck_trim_step, largest step of the write clock's duty trim (monotonic) | at most 0.2% | 0.171 | 0.184 | 0.173 | doubler |
+| wck_trim_range_low and _high | beyond -2 and +2% | -2.52, +2.37 | -2.77, +2.52 | -2.50, +2.41 | doubler |
 | pump_gain_ratio, gain at 2 ps over gain at 20 ps | at least 0.8 | 1.11 | 1.15 | 1.08 | pump |
 | comparator_latch_states, threshold with the latch high against low | at most 0.2 mV | 0 | 0 | 0 | trim |
-| trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 7 | 12 | 2 | trim |
+| trim_saturated, seeds with a loop at an end of its range (pending) | 0 | 6 | 12 | 2 | trim |
 | trim_replay, closed-run decisions unlike the replay's | 0 | 0 | | | trim (typical only) |
 | parasitic_estimate, hand-written FO4 faster than the kit's | at most 25% | 5.8 | | | fo4 |
 
@@ -105,7 +105,7 @@ are met at every corner by the calibration's five loops, replayed on each seed's
 figures and measured on transistors at the codes they pick (`doc/design.rst`, Calibration), and
 the closed transient at typical latched both of its decisions as the replay did. trim_saturated is
 missed: the quadrature sensor's own offsets after its exchange, common to both orders, take one
-order of a delay loop past the end of its trim on 7 of 16 seeds at typical, 12 at slow and 2 at
+order of a delay loop past the end of its trim on 6 of 16 seeds at typical, 12 at slow and 2 at
 fast (4, 12 and 1 in the run of c0be564, before the benches started the band banks where they
 settle), and where that happens the kept midpoint misses the null while the quadrature row still
 holds. On 64 seeds (`make trim-sweep`, 2026-12-23, `doc/sweeps.rst`) quadrature holds at every
@@ -136,19 +136,24 @@ compares the model's phase-step response with its two runs (the row model_agreem
 where they settle in the core and at the core's 3 ps step. Against the one-run transistor loop of
 `make lock-full` (schematic, 2026-12-23), compared once with the model bench's parameter files of
 that day, the model is 1.9%, 2.5% and 4.2% off at typical, slow and fast. In the two-run form of
-the run above the model follows the transistor runs to 1.6%, 4.3% and 3.0%, since the pre-run no
+the run above the model follows the transistor runs to 4.8%, 5.6% and 3.2%, since the pre-run no
 longer reads the disabled pump's leak as the start-up relaxation (Design failures, Loop model and
-model bench). The logic bench closes the SystemVerilog around the model's
+model bench), and the core's decks start the band banks at their own value for a start from
+initial conditions, which brought the core ring to -10, -96 and +9 ppm of the lock point (+253 ppm
+at typical before, Design failures, Loop model and model bench). The logic bench closes the SystemVerilog around the model's
 plant in 69 cases and compares it with the register-level model in every cycle, the calibration's
 five trim loops included (`signoff sim signoff/sliq.toml logic`, 2026-12-24, on the parameter
 files of that day: no failed case, 33.2 CPU seconds).
 
-The spec check cost 229 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
-bench by bench in `doc/design.rst`) and 33 minutes of wall time on eight cores, the whole
-`.ci/run` about 40, against the 120 CPU minutes that it may use (`ci_time` in `signoff/pending`):
-the trim bench runs twelve windows on the whole chain for each of 16 seeds at every corner, and
-the tap buffers' trims and the quadrature sensor add about 560 devices to every deck of the chain.
-On two cores, as CI may have, the check would take about two hours.
+The spec check cost 300 CPU minutes in that run (the sum of the benches' own CPU seconds, priced
+bench by bench in `doc/design.rst`) and 40 minutes of wall time on eight cores, the whole
+`.ci/run` 54, against the 120 CPU minutes that it may use (`ci_time` in `signoff/pending`, first
+attempt in `doc/attempts/ci_time_1.rst`). The run of f4cbabe earlier the same day cost 229 for benches
+that have since changed little (the doubler bench 263 CPU s at typical against 155), so a good part
+of the difference is this machine's speed on the day. The trim bench runs twelve windows on the
+whole chain for each of 16 seeds at every corner, and the tap buffers' trims and the quadrature
+sensor add about 560 devices to every deck of the chain. On two cores, as CI may have, the check
+would take about two and a half hours.
 
 ## Running it
 
