@@ -753,7 +753,7 @@ The difference at typical came from how the decks start. The fit's deck starts f
 point and the core's decks from initial conditions (uic), and from the same bank start the floating
 bank nodes then sit about 12 mV apart once the ring runs, which is worth 0.03% of its frequency
 on band 4. With vctrl held at the preset by a source, the whole core ran at 3.00030 GHz and the
-fit's deck at 2.99940, and the fit's deck started with uic ran at 3.00026 (hand runs, typical,
+fit's deck at 2.99940, and the fit's deck started with uic ran at 3.00026 (hand runs, typical, schematic,
 2026-12-24). The core's decks now start the banks at the value that gives a uic start of the
 fit's deck the frequency of its operating-point start (``ring.BANK_SETTLE_UIC_V``, 10 to 20 mV
 below ``BANK_SETTLE_V``). The loop bench at the three corners then read the core ring at -10,
@@ -1375,7 +1375,7 @@ step. At 10 ps its feedback edges lie within 0.33, 0.40 and 0.63 ps of those at 
 slow and fast, for about 12 CPU seconds against 25 (hand runs). At 20 ps it stopped at fast.
 
 The transistor part simulates 61.4 ns for ten counted cycles (42 ns). The rest is the 13 ns
-pre-run and the 6.35 ns before the step in the main run. The lead comes from the divider. The ring
+pre-run and the 6.35 ns before the step in the main run. Those 6.35 ns come from the divider. The ring
 starts at once (its first period is 389 ps and the next 333 ps), but from initial conditions the
 divider gives a start-up edge at 0.06 ns and begins its first full feedback period at 2.47 ns
 (2.36 ns at slow), so the clearing edge is paired with that edge and the step comes at the next

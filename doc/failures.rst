@@ -671,7 +671,7 @@ the banks started at the same -0.10 V in the fit and in the core. The core's dec
 initial conditions (uic) and the fit's from an operating point, and that alone moved the floating
 bank nodes: with vctrl held at the preset by a source, the fit's deck ran at 2.99940 GHz from its
 operating point and 3.00026 GHz with uic, and the whole core at 3.00030 GHz, with the bank nodes
-about 12 mV higher in the uic runs (hand runs of the loop bench's decks at typical, 8 to 30 ns,
+about 12 mV higher in the uic runs (hand runs of the loop bench's decks at typical, schematic, 8 to 30 ns,
 2026-12-24). A 0 ohm source on vctrl in place of the fit's 1 kohm moved the fit's deck by 13 ppm.
 The core's decks now start the banks lower, by the amount that gives a uic start of the fit's deck
 the frequency of its operating-point start over 8 ns: -0.114, -0.130 and -0.100 V at typical, slow
@@ -1035,3 +1035,11 @@ by 0.399 ps (tap_delay_monotonic 0), with the largest step rising 0.186 ps and a
 corner the carries rise and the largest step is 0.160 to 0.171 ps. The bench does not print which
 carry fell at slow_cold, and the sweep was not rerun over all 64 codes (``make tap-sweeps``) at
 either crossing, so neither cause is known. The misses stand in ``doc/crossings.rst``.
+
+**The trim bench stopped at slow_cold on four seeds in the sensor's fit.** With the band banks'
+start measured there, ``make crossing.slow_cold.trim`` (2026-12-24, schematic, doubled wire loads)
+stopped on seeds 7, 9, 11 and 16: mode 0's two straight windows, at two codes of ph180's delay
+trim, lay less than the fit's 8 mV apart in their ideal readings, so the sensor's gain in that mode
+could not be found and no row had a figure there. The same crossing's ring run found one carry of
+ph180's delay trim stepping back by 0.399 ps, which may shrink that span, but the cause was not
+checked and nothing is fixed (``crossing_misses`` in ``signoff/pending``).
