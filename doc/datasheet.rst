@@ -120,6 +120,17 @@ settle there. Rows of the calibration's trims are missed there (tap_delay_monoto
 cold, tap_delay_step at fast and hot, and the trim bench stops on four seeds at slow and cold), as
 Crossings of the ranges records.
 
+The band search picks the band at the temperature and supply of the start, and one band tunes
+over only part of the ring's move across these ranges. A wide move of temperature or supply after
+lock can therefore take the channel out of the held band's reach inside the control window, and
+lock is lost; SLIQ register map, Loss of lock, gives what the logic and software do then. No run
+here holds a band while temperature or supply moves, so no figure is given for the move a band
+holds. The crossings show the size of the ring's move: in the runs of 2026-12-23 (schematic,
+Crossings of the ranges, Bench changes), slow's band for channel 13 (band 0) needed vctrl outside
+the window at slow and cold, where only the temperature differs (−40 against 125 °C), and the
+search took band 1 there; at fast and hot at the low supply, channel 10 took band 9 where fast
+takes band 15.
+
 Frequency plan
 --------------
 

@@ -389,3 +389,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        test.
      - ``make jitter-td`` (typical, 2026-12-23, recorded in ``doc/jitter.rst``); the jitter bench
        prints ``ring_fom_db`` beside ``ring_fom_bound_db`` and ``ring_td_ratio``.
+   * - 34
+     - Later reading: no document said a move of temperature or supply after lock can leave the
+       channel out of the held band's reach.
+     - low
+     - Datasheet, Operating conditions; register map, Loss of lock.
+     - No run holds a band while temperature moves.

@@ -206,7 +206,9 @@ Loss of lock
   At the first loss, with AUTO_RELOCK set, the sequence restarts at PRESET and searches and trims
   again. Without it the logic waits in LOST with the pump on, and the detector qualifies again over
   four windows. LOCKED then returns and the state goes back to LOCKED with the trim codes kept, or to
-  TRIM if the loss had interrupted the trim.
+  TRIM if the loss had interrupted the trim. A channel that the held band no longer reaches, as
+  after a wide move of temperature or supply since the start, never qualifies, and the logic then
+  stays in LOST until software writes CHANNEL or clears ENABLE.
 
   The second loss retries the search's alternate band whatever AUTO_RELOCK says. It goes through
   PRESET to ACQUIRE with the alternate, as a timeout does, with TRIM_DONE and TRIM_SAT cleared, and

@@ -205,6 +205,15 @@ Loss of lock
   again, and the third sets BAND_FAIL. The write clock must be taken as bad from the loss until
   software has seen LOCKED and TRIM_DONE again.
 
+  When a wide move of temperature or supply after lock takes the channel out of the held band's
+  reach (SLIQ datasheet, Operating conditions), lock never qualifies again. Without AUTO_RELOCK
+  the logic then waits in LOST until software acts, and software whose wait for lock runs out
+  restarts the sequence with a CHANNEL write (``sliq_set_channel``, and the same channel will
+  do), which searches the band where the part now is and starts the count of losses again from
+  zero. With AUTO_RELOCK the first loss since the start searches again by itself, but each loss
+  counts toward BAND_FAIL with no time window, as any loss does, and only a CHANNEL write or a new
+  ENABLE starts the count again.
+
 Band at the rail
   A band just short of the channel with vctrl at the rail qualifies lock, then slips every few
   microseconds. Software sees LOCKED, then LOSS_OF_LOCK during or after the calibration, and in
