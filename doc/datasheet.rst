@@ -125,11 +125,11 @@ over only part of the ring's move across these ranges. A wide move of temperatur
 lock can therefore take the channel out of the held band's reach inside the control window, and
 lock is lost; SLIQ register map, Loss of lock, gives what the logic and software do then. No run
 here holds a band while temperature or supply moves, so no figure is given for the move a band
-holds. The crossings show the size of the ring's move: in the runs of 2026-12-23 (schematic,
-Crossings of the ranges, Bench changes), slow's band for channel 13 (band 0) needed vctrl outside
-the window at slow and cold, where only the temperature differs (−40 against 125 °C), and the
-search took band 1 there; at fast and hot at the low supply, channel 10 took band 9 where fast
-takes band 15.
+holds. The crossings show how far the ring moves in bands: in their runs of 2026-12-23
+(schematic, Crossings of the ranges, Bench changes), slow's band for channel 13 (band 0 in the
+Frequency plan below) needed vctrl outside the window at slow and cold, where only the temperature
+differs (−40 against 125 °C), and the search took band 1 there; at fast and hot at the low supply,
+channel 10 took band 9 where the Frequency plan gives band 15 at fast.
 
 Frequency plan
 --------------
